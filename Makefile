@@ -1,0 +1,25 @@
+PDK ?= sky130A
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+CONFIG = signoff/thyristor_ring.toml
+STAGE_LAYOUT = layout/thyristor_stage.tcl layout/draw.tcl layout/netlist.tcl cells/thyristor_stage.spice
+
+.PHONY: all views test check-kit
+
+all: views
+	signoff sim $(CONFIG) stage_delay --corner tt --schematic
+
+views: build/gds/thyristor_stage.gds
+
+check-kit:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	@test -f $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc || { echo "no Magic set-up for $(PDK) under PDK_ROOT"; exit 1; }
+
+# The script deletes its old views first, so a failed run leaves no GDS behind
+build/gds/thyristor_stage.gds: $(STAGE_LAYOUT) | check-kit
+	$(MAGIC) layout/thyristor_stage.tcl < /dev/null
+	@test -f $@ || { echo "layout/thyristor_stage.tcl wrote no GDS"; exit 1; }
+
+test: views
+	tclsh tests/all.tcl; suite=$$?; \
+	signoff run $(CONFIG); signoff=$$?; \
+	test $$suite -eq 0 -a $$signoff -eq 0

@@ -1,0 +1,362 @@
+namespace eval draw {
+    variable grid 0.005
+    variable stub 0.26        ;# met2 stub and met1 track width
+    variable pitch 0.50       ;# track pitch, also the least distance between stubs of two nets
+    variable reach 0.16       ;# metal past a via centre, covers the one-direction enclosure
+    variable pins {}          ;# net -> list of {x y side}
+    variable rows {}
+}
+
+# GEOMETRY
+proc draw::i {value} {
+    variable grid
+    return "[expr {round($value / $grid)}]i"
+}
+
+proc draw::rect {layer x1 y1 x2 y2} {
+    box [draw::i [expr {min($x1, $x2)}]] [draw::i [expr {min($y1, $y2)}]] \
+        [draw::i [expr {max($x1, $x2)}]] [draw::i [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc draw::square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    draw::rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Via1 between a met1 shape and a met2 stub, both already long enough on one axis
+proc draw::via1 {x y} {
+    draw::square via1 $x $y 0.26
+}
+
+proc draw::via2 {x y} {
+    draw::rect met2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    draw::square met3 $x $y 0.5
+    draw::square via2 $x $y 0.28
+}
+
+proc draw::via3 {x y} {
+    draw::square met3 $x $y 0.5
+    draw::square met4 $x $y 0.5
+    draw::square via3 $x $y 0.32
+}
+
+# DEVICES
+# The generator draws gate length along x, with source and drain stripes on met1
+# at either side, gate pads on met1 and a guard ring of its own on li.
+# Where two guard rings abut, only the taller device keeps its tap contacts on the
+# shared side, because two columns of contacts at different pitches break licon.2.
+proc draw::device {device x y row left_contacts right_contacts} {
+    set model [dict get $device model]
+    set w [dict get $device w]
+    set l [dict get $device l]
+    set options [list viagb 0 viagt 0 glc $left_contacts grc $right_contacts]
+    if {$row eq "n"} {
+        lappend options topc 1 botc 0
+    } else {
+        lappend options topc 0 botc 1
+    }
+    set cell [magic::gencell_makecell sky130::$model w $w l $l nf 1 m 1 guard 1 {*}$options]
+    box [draw::i $x] [draw::i $y] [draw::i $x] [draw::i $y]
+    set use [getcell $cell]
+    identify [dict get $device name]
+    set width [expr {$l + 1.43}]
+    if {$row eq "n"} {
+        set height [expr {$w + 1.26}]
+        set diff_low [expr {$y + 0.475}]
+        set gate_y [expr {$y + 0.475 + $w + 0.275}]
+    } else {
+        set height [expr {$w + 1.31}]
+        set diff_low [expr {$y + 0.835}]
+        set gate_y [expr {$y + 0.515}]
+    }
+    return [dict create x $x y $y width $width height $height diff_low $diff_low \
+        diff_high [expr {$diff_low + $w}] gate_y $gate_y \
+        left [expr {$x + 0.57}] right [expr {$x + $width - 0.57}] \
+        centre [expr {$x + $width / 2.0}] pad_left [expr {$x + 0.735}] \
+        pad_right [expr {$x + $width - 0.735}]]
+}
+
+proc draw::add_pin {net x y side} {
+    variable pins
+    dict lappend pins $net [list $x $y $side]
+}
+
+# A row of devices placed side by side from x0, bottom-aligned (n) or top-aligned (p).
+# Each entry is {instance left_net right_net}; a stripe on a supply goes to the rail,
+# a stripe that shares a net with its neighbour's is bridged, any other gets a stub.
+proc draw::row {cells cell row x0 y_edge entries supplies} {
+    set widths {}
+    foreach entry $entries {
+        lappend widths [dict get [netlist::device $cells $cell [lindex $entry 0]] w]
+    }
+    set x $x0
+    set placed {}
+    set index 0
+    foreach entry $entries {
+        lassign $entry name left right
+        set device [netlist::device $cells $cell $name]
+        lassign [dict get $device nodes] drain gate source
+        if {[lsort [list $drain $source]] ne [lsort [list $left $right]]} {
+            error "$name: layout stripes $left/$right differ from netlist drain/source $drain/$source"
+        }
+        set w [dict get $device w]
+        if {$row eq "n"} {
+            set y $y_edge
+        } else {
+            set y [expr {$y_edge - ($w + 1.31)}]
+        }
+        set left_contacts [expr {$index == 0 || [lindex $widths $index-1] < $w}]
+        set right_contacts [expr {$index == [llength $entries] - 1 || [lindex $widths $index+1] <= $w}]
+        set geometry [draw::device $device $x $y $row $left_contacts $right_contacts]
+        incr index
+        dict set geometry name $name
+        dict set geometry gate $gate
+        dict set geometry left_net $left
+        dict set geometry right_net $right
+        lappend placed $geometry
+        set x [expr {$x + [dict get $geometry width]}]
+    }
+
+    # Stripes: rail, bridge or stub
+    set count [llength $placed]
+    for {set k 0} {$k < $count} {incr k} {
+        set geometry [lindex $placed $k]
+        set stubbed {}
+        foreach side {left right} {
+            set net [dict get $geometry ${side}_net]
+            set stripe_x [dict get $geometry $side]
+            if {$net in $supplies} {
+                if {$row eq "n"} {
+                    draw::rect met1 [expr {$stripe_x - 0.115}] $y_edge \
+                        [expr {$stripe_x + 0.115}] [expr {[dict get $geometry diff_low] + 0.1}]
+                } else {
+                    draw::rect met1 [expr {$stripe_x - 0.115}] [expr {[dict get $geometry diff_high] - 0.1}] \
+                        [expr {$stripe_x + 0.115}] $y_edge
+                }
+                continue
+            }
+            set neighbour [expr {$side eq "left" ? $k - 1 : $k + 1}]
+            set other [expr {$side eq "left" ? "right" : "left"}]
+            if {$neighbour >= 0 && $neighbour < $count
+                    && [dict get [lindex $placed $neighbour] ${other}_net] eq $net} {
+                if {$side eq "right"} {
+                    set next [lindex $placed $neighbour]
+                    set low [expr {max([dict get $geometry diff_low], [dict get $next diff_low])}]
+                    set high [expr {min([dict get $geometry diff_high], [dict get $next diff_high])}]
+                    set middle [expr {($low + $high) / 2.0}]
+                    draw::rect met1 [expr {$stripe_x - 0.115}] [expr {$middle - 0.115}] \
+                        [expr {[dict get $next left] + 0.115}] [expr {$middle + 0.115}]
+                }
+                # A bridged pair needs one stub from its left device, and none when
+                # the pair holds every terminal of its net
+                if {$side eq "left" || [draw::terminals $cells $cell $net] == 2} continue
+            }
+            set middle [expr {([dict get $geometry diff_low] + [dict get $geometry diff_high]) / 2.0}]
+            draw::rect met1 [expr {$stripe_x - 0.13}] [expr {$middle - 0.16}] \
+                [expr {$stripe_x + 0.13}] [expr {$middle + 0.16}]
+            draw::via1 $stripe_x $middle
+            draw::add_pin $net $stripe_x $middle $row
+            lappend stubbed $side
+        }
+
+        # Gate via, moved off-centre away from a stubbed stripe
+        set gate_y [dict get $geometry gate_y]
+        if {[llength $stubbed] == 2} {
+            error "[dict get $geometry name]: both stripes and the gate need stubs"
+        } elseif {$stubbed eq "right"} {
+            set gate_x [dict get $geometry left]
+            draw::rect met1 [expr {$gate_x - 0.16}] [expr {$gate_y - 0.13}] \
+                [expr {[dict get $geometry pad_left] + 0.05}] [expr {$gate_y + 0.13}]
+        } elseif {$stubbed eq "left"} {
+            set gate_x [dict get $geometry right]
+            draw::rect met1 [expr {[dict get $geometry pad_right] - 0.05}] [expr {$gate_y - 0.13}] \
+                [expr {$gate_x + 0.16}] [expr {$gate_y + 0.13}]
+        } else {
+            set gate_x [dict get $geometry centre]
+            draw::rect met1 [expr {$gate_x - 0.16}] [expr {$gate_y - 0.13}] \
+                [expr {$gate_x + 0.16}] [expr {$gate_y + 0.13}]
+        }
+        draw::via1 $gate_x $gate_y
+        draw::add_pin [dict get $geometry gate] $gate_x $gate_y $row
+    }
+
+    # Guard rings to the rail, by contacts on their outer side
+    for {set contact [expr {$x0 + 0.3}]} {$contact < $x - 0.3} {set contact [expr {$contact + 0.5}]} {
+        draw::square mcon $contact $y_edge 0.17
+    }
+    return $placed
+}
+
+# Device terminals on a net, bulk aside, counting a port as one more
+proc draw::terminals {cells cell net} {
+    set count [expr {$net in [dict get $cells $cell ports] ? 1 : 0}]
+    foreach device [dict get $cells $cell devices] {
+        set nodes [dict get $device nodes]
+        if {[dict get $device kind] eq "mos"} {set nodes [lrange $nodes 0 2]}
+        foreach node $nodes {if {$node eq $net} {incr count}}
+    }
+    return $count
+}
+
+# CHANNEL
+# Left-edge track assignment with vertical constraints. A p-side stub comes down to its
+# track and an n-side stub comes up to its own, so where the two lie closer than a pitch
+# the p-side net must take the higher track. A cycle is an error, never a dogleg.
+proc draw::assign_tracks {spans} {
+    variable pins
+    variable pitch
+    set nets [dict keys $pins]
+    set above [dict create]
+    foreach net $nets {dict set above $net {}}
+    foreach upper $nets {
+        foreach pin [dict get $pins $upper] {
+            lassign $pin x y side
+            if {$side ne "p"} continue
+            foreach lower $nets {
+                if {$lower eq $upper} continue
+                foreach other [dict get $pins $lower] {
+                    lassign $other ox oy oside
+                    if {$oside eq "n" && abs($ox - $x) < $pitch - 1e-6} {
+                        dict set above $lower [lsort -unique [concat [dict get $above $lower] $upper]]
+                    }
+                }
+            }
+        }
+    }
+
+    set ordered [lsort -command [list draw::compare_spans $spans] $nets]
+    set track_of [dict create]
+    set track 0
+    while {[dict size $track_of] < [llength $nets]} {
+        set end -1e9
+        set taken {}
+        foreach net $ordered {
+            if {[dict exists $track_of $net]} continue
+            set ready 1
+            foreach upper [dict get $above $net] {
+                if {![dict exists $track_of $upper]} {set ready 0; break}
+            }
+            if {!$ready} continue
+            lassign [dict get $spans $net] low high
+            if {$low > $end + $pitch} {
+                lappend taken $net
+                set end $high
+            }
+        }
+        if {[llength $taken] == 0} {
+            set left {}
+            foreach net $nets {if {![dict exists $track_of $net]} {lappend left $net}}
+            error "channel: vertical constraints form a cycle among $left"
+        }
+        foreach net $taken {dict set track_of $net $track}
+        incr track
+    }
+    return [list $track $track_of]
+}
+
+proc draw::compare_spans {spans a b} {
+    set difference [expr {[lindex [dict get $spans $a] 0] - [lindex [dict get $spans $b] 0]}]
+    if {$difference < 0} {return -1}
+    if {$difference > 0} {return 1}
+    return [string compare $a $b]
+}
+
+# Least distance between stubs of different nets on the same side
+proc draw::check_stubs {} {
+    variable pins
+    variable pitch
+    set all {}
+    dict for {net list} $pins {
+        foreach pin $list {lappend all [list $net {*}$pin]}
+    }
+    foreach first $all {
+        foreach second $all {
+            lassign $first net x y side
+            lassign $second other ox oy oside
+            if {$net ne $other && $side eq $oside && abs($x - $ox) < $pitch - 1e-6} {
+                error "stubs of $net and $other lie [format %.3f [expr {abs($x - $ox)}]] um apart at x = $x"
+            }
+        }
+    }
+}
+
+# Spans of every net, with the ends that ports must reach
+proc draw::spans {extend} {
+    variable pins
+    variable reach
+    set spans [dict create]
+    dict for {net list} $pins {
+        set xs {}
+        foreach pin $list {lappend xs [lindex $pin 0]}
+        set low [expr {[tcl::mathfunc::min {*}$xs] - $reach}]
+        set high [expr {[tcl::mathfunc::max {*}$xs] + $reach}]
+        if {[dict exists $extend $net]} {
+            lassign [dict get $extend $net] to_low to_high
+            if {$to_low ne ""} {set low [expr {min($low, $to_low)}]}
+            if {$to_high ne ""} {set high [expr {max($high, $to_high)}]}
+        }
+        if {$high - $low < 0.5} {set high [expr {$low + 0.5}]}
+        dict set spans $net [list $low $high]
+    }
+    return $spans
+}
+
+# Tracks from y_top downwards, stubs from each pin to its track
+proc draw::route {spans track_of y_top} {
+    variable pins
+    variable pitch
+    variable stub
+    variable reach
+    set half [expr {$stub / 2.0}]
+    set levels [dict create]
+    dict for {net track} $track_of {
+        set y [expr {$y_top - $track * $pitch}]
+        dict set levels $net $y
+        lassign [dict get $spans $net] low high
+        draw::rect met1 $low [expr {$y - $half}] $high [expr {$y + $half}]
+        foreach pin [dict get $pins $net] {
+            lassign $pin x pin_y side
+            if {$pin_y eq ""} {
+                # A via stack that lands on the track itself
+            } elseif {abs($pin_y - $y) > 1e-6} {
+                if {$pin_y < $y} {
+                    draw::rect met2 [expr {$x - $half}] [expr {$pin_y - $reach}] [expr {$x + $half}] [expr {$y + $reach}]
+                } else {
+                    draw::rect met2 [expr {$x - $half}] [expr {$y - $reach}] [expr {$x + $half}] [expr {$pin_y + $reach}]
+                }
+            }
+            draw::via1 $x $y
+        }
+
+        # Stubs of one net closer than a pitch are filled between, so no narrow gap is left
+        foreach first [dict get $pins $net] {
+            foreach second [dict get $pins $net] {
+                lassign $first x1 y1
+                lassign $second x2 y2
+                if {!($x1 < $x2 && $x2 - $x1 < $pitch)} continue
+                if {$y1 eq ""} {set y1 $y}
+                if {$y2 eq ""} {set y2 $y}
+                set low [expr {max(min($y1, $y), min($y2, $y)) - $reach}]
+                set high [expr {min(max($y1, $y), max($y2, $y)) + $reach}]
+                draw::rect met2 $x1 $low $x2 $high
+            }
+        }
+    }
+    return $levels
+}
+
+# MIM CAPACITORS
+# The generator puts the bottom plate on met3, with a met4 strip beside it, and the
+# top plate on met4 over capm.
+proc draw::mim {device x y} {
+    set w [dict get $device w]
+    set l [dict get $device l]
+    set cell [magic::gencell_makecell sky130::[dict get $device model] w $w l $l nx 1 ny 1]
+    box [draw::i $x] [draw::i $y] [draw::i $x] [draw::i $y]
+    getcell $cell
+    identify [dict get $device name]
+    return [dict create x $x y $y width [expr {$w + 1.86}] height [expr {$l + 0.4}] \
+        top_low [expr {$x + 0.395}] top_high [expr {$x + $w + 0.005}] \
+        top_middle [expr {$y + 0.2 + $l / 2.0}]]
+}

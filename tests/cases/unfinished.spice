@@ -1,0 +1,3 @@
+* subcircuit with no end
+.subckt unfinished A B VDD VSS
+XM1 A B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1

@@ -1,0 +1,73 @@
+package require tcltest 2
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root layout draw.tcl]
+
+proc pins {args} {
+    set draw::pins [dict create]
+    foreach {net x side} $args {draw::add_pin $net $x 1.0 $side}
+}
+
+# STUB SPACING
+test stubs-apart {stubs of two nets one pitch apart are accepted} -body {
+    pins a 1.0 n b 1.5 n
+    draw::check_stubs
+} -result {}
+
+test stubs-close {stubs of two nets just under a pitch apart fail} -body {
+    pins a 1.0 n b 1.49 n
+    draw::check_stubs
+} -returnCodes error -match glob -result {stubs of a and b lie 0.490 um apart*}
+
+test stubs-same-net {stubs of one net may lie close} -body {
+    pins a 1.0 n a 1.2 n
+    draw::check_stubs
+} -result {}
+
+test stubs-other-side {stubs on opposite sides may lie close} -body {
+    pins a 1.0 n b 1.2 p
+    draw::check_stubs
+} -result {}
+
+# TRACKS
+test tracks-p-above {a p-side net above a close n-side net} -body {
+    pins a 1.0 p a 5.0 n b 1.2 n b 0.0 n
+    lassign [draw::assign_tracks [draw::spans {}]] count tracks
+    list $count [dict get $tracks a] [dict get $tracks b]
+} -result {2 0 1}
+
+test tracks-p-above-swapped {the same with the nets named the other way round} -body {
+    pins b 1.0 p b 5.0 n a 1.2 n a 0.0 n
+    lassign [draw::assign_tracks [draw::spans {}]] count tracks
+    list $count [dict get $tracks b] [dict get $tracks a]
+} -result {2 0 1}
+
+test tracks-share {nets whose spans lie apart share a track} -body {
+    pins a 1.0 n a 2.0 n b 3.0 n b 4.0 n
+    lassign [draw::assign_tracks [draw::spans {}]] count tracks
+    list $count [dict get $tracks a] [dict get $tracks b]
+} -result {1 0 0}
+
+test tracks-overlap {nets whose spans overlap take two tracks} -body {
+    pins a 1.0 n a 3.5 n b 3.0 n b 4.0 n
+    lassign [draw::assign_tracks [draw::spans {}]] count tracks
+    list $count [dict get $tracks a] [dict get $tracks b]
+} -result {2 0 1}
+
+test tracks-cycle {constraints in a cycle fail} -body {
+    pins a 1.0 p b 1.2 n b 3.0 p a 3.2 n
+    draw::assign_tracks [draw::spans {}]
+} -returnCodes error -match glob -result {channel: vertical constraints form a cycle among a b}
+
+test spans-extend {a port's track reaches the cell edge} -body {
+    pins a 5.0 n a 6.0 n
+    dict get [draw::spans [dict create a {0 {}}]] a
+} -result {0 6.16}
+
+test spans-short {a lone pin still gets a track long enough for its area} -body {
+    pins a 5.0 n
+    dict get [draw::spans {}] a
+} -result {4.84 5.34}
+
+cleanupTests
