@@ -4,7 +4,7 @@
 
 * HALF A, FIRES ON IN RISING
 XM1A   qb_a q_a  VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=1    l=1
-XM2A   q_a  qb_a VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=2
+XM2A   q_a  qb_a VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=4
 XMRPA  qb_a IN   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2
 XMRNA  q_a  rn_a VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.35
 XMENA  qb_a IN   s_a  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
@@ -15,7 +15,7 @@ XCLA   qb_a VSS  sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 
 * HALF B, FIRES ON INB RISING
 XM1B   qb_b q_b  VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=1    l=1
-XM2B   q_b  qb_b VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=2
+XM2B   q_b  qb_b VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=4
 XMRPB  qb_b INB  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2
 XMRNB  q_b  rn_b VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.35
 XMENB  qb_b INB  s_b  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35

@@ -33,6 +33,20 @@ set groups {
     }
 }
 set group_gap 0.5     ;# guard rings of two groups stay apart by diff/tap.3
+set mim_names {XCLA XCLB}
+
+# Every device of the netlist is drawn exactly once
+set drawn $mim_names
+foreach group $groups {
+    foreach entries $group {
+        foreach entry $entries {lappend drawn [lindex $entry 0]}
+    }
+}
+set listed {}
+foreach device [dict get $cells $cell devices] {lappend listed [dict get $device name]}
+if {[lsort $drawn] ne [lsort -unique $drawn] || [lsort $drawn] ne [lsort $listed]} {
+    error "placement and netlist differ: drawn [lsort $drawn], netlist [lsort $listed]"
+}
 
 # Group origins and the p row's height come from the sizes, before anything is drawn
 proc row_width {cells cell entries} {
@@ -66,7 +80,7 @@ foreach group $groups origin $origins {
 # LOAD CAPACITORS, OVER THE SINKS OF EACH HALF
 set mim_offset 2.3
 set mim_base 0.6
-foreach {name group} {XCLA 0 XCLB 1} {
+foreach name $mim_names group {0 1} {
     set device [netlist::device $cells $cell $name]
     set x [expr {[lindex $origins $group] + $mim_offset}]
     set mims($name) [draw::mim $device $x $mim_base]
@@ -115,7 +129,7 @@ set draw::pins $moved
 set levels [draw::route $spans $track_of $top_track]
 
 # CAPACITOR TERMINALS
-foreach name {XCLA XCLB} {
+foreach name $mim_names {
     set geometry $mims($name)
     set x $riser($name)
     set net [lindex [dict get [netlist::device $cells $cell $name] nodes] 0]
@@ -161,7 +175,10 @@ incr index
 port_label VSS 0 [expr {-$rail}] 0.5 $rail $index
 
 # OUTPUT
-puts "thyristor_stage: [format %.2f $right_edge] x [format %.2f [expr {$p_top + $rail * 2}]] um, $track_count tracks"
+select top cell
+lassign [box values] x1 y1 x2 y2
+puts [format "thyristor_stage: %.2f x %.2f um over all layers, %d tracks" \
+    [expr {($x2 - $x1) * $draw::grid}] [expr {($y2 - $y1) * $draw::grid}] $track_count]
 writeall force
 gds write [file join $out gds $cell.gds]
 quit -noprompt

@@ -1,0 +1,176 @@
+Design review
+=============
+
+The design review found ten faults in the architecture before any design work, and its fixes are now part of the architecture. This table keeps the identifiers DR1 to DR10 and records, for each one, the failing case, the fix and what covers it today. Where the test or run does not exist yet, the table names the step of the architecture (Order of work) that brings it. The stage and ring netlists, the Magic script of the stage layout with tests of its netlist reader, the stage delay bench (stage_delay, at tt on a two-stage chain), the signoff configuration and the CI entry exist now. The ring layout and every ring bench are still to come.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 14 7 25 25 23
+
+   * - ID
+     - Title
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR1
+     - One control range does not give 20:1 at ff
+     - high
+     - The baseline spans only 8:1 at ff between 20 and 400 nA, because a fixed delay of 10 to 15 ns remains at the top of the range. Reaching 20:1 needs a bottom current near 8 nA, where a 1/1 um reset PMOS can leak as much as the sink at 85 C and the ring stops.
+     - The range is set from net QB leakage at ff (at most 10 % of Ictrl,min) and from sink headroom at ss, for a span of 50:1 to 70:1. The reset PMOS is 0.42/2 um, the bias diode and mirror output are 2/4 um, and each QB carries a 3.7 by 3.7 um MIM load. ``cedryn size`` must show 22:1 at every corner, and benches feed ICTRL through a PMOS mirror.
+     - The sizes are in the stage and ring netlists. No tuning bench exists yet. It comes in step 2 on the extracted ring at tt, ss and ff, the leakage test comes with ``cedryn fit`` in step 3, and the 22:1 margin with ``cedryn size`` in step 5. Run R2-2c below gave a valid schematic ring at ff, 85 C and 8 nA, which is not a tuning figure.
+   * - DR2
+     - The supply row fails, and not because of the latch
+     - high
+     - At tt and 30 nA the baseline period grows 11.7 % from 0.9 to 1.2 V. The extra charge per edge matches the charge that the input edge injects onto QB through the gates of MRP and MEN, and eq. (1) of Properties and Design of CMOS Thyristor Delay Elements (Section II) has no term for it.
+     - An explicit load on QB, a small MRP, and an input-edge charge term Qin(VDD) in the delay model.
+     - The load and the small MRP are in the stage netlist. The Qin fit and its test against a two-supply transient of one half come in step 3. The supply bench at tt, ss and ff comes in step 5. Nothing runs today.
+   * - DR3
+     - Several fronts can circulate, and period/8 hides it
+     - medium
+     - After a supply ramp every latch leaves (0,0) at once and the ring can hold three fronts. The period is then 8d/3, so period/8 reads a third of the stage delay and the 1 MHz search lands far off.
+     - RST on the OUT-side NOR of every stage launches exactly one front. The delay is measured edge to edge between neighbouring stages, and a ring run counts only when the period is within 10 % of 8d. The free power-up and the (1,0,0,1) pattern stay as reported start cases.
+     - RST is in the stage and ring netlists. The start-case bench and the validity test inside every ring bench come in step 2. In the R2-2 schematic runs below, which released RST after the supply ramp, every period was within 0.8 % of 8d.
+   * - DR4
+     - A dead ring can pass a max row
+     - high
+     - model_error, supply_sensitivity and ring_current pass on a small figure, so a bench that prints 0 for a dead or invalid ring passes them.
+     - On a max row the measure is left to fail, which voids the run and fails the row. Only tuning_ratio and yield.works print 0 for a dead ring, with the failing measures in may_fail.
+     - No bench of a max row exists yet. The test with ICTRL at zero comes with each bench, the current bench in step 2, the model bench in step 3 and the supply bench in step 5.
+   * - DR5
+     - Neither planted fault is sure to be caught
+     - high
+     - Under the reset_undersized layout patch only labelled top-cell nets can be probed, so a yield bench that probes Q and QB voids instead of failing. A model bench that reads a stored prediction never runs the patched model, and a clean model already 25 % off would hide the 0.56 scaling that halving Cg2 causes.
+     - yield.works is decided from the ports and the supply current alone. The model bench calls ``cedryn predict`` at run time, and the clean model holds every point within 20 %.
+     - Neither fault entry exists yet. model_cg2_halved comes in step 3 and reset_undersized in step 4, each with a passing clean run beside it.
+   * - DR6
+     - Mismatch tail outruns a nominal-length yield run
+     - medium
+     - At Ictrl,min and -40 C the weak-inversion mirror spreads the period by about 16 % (one sigma), so the slowest of 50 samples runs about 1.43 times nominal. A run sized for three nominal periods scores that sample dead, and the row can read 0.94 on a good design.
+     - The Ictrl,min run is long enough for a ring 1.6 times slower than nominal, and it ends early once no edge has come for two expected periods.
+     - Not built. The yield bench and its test case with a ring slowed by 1.5 come in step 4.
+   * - DR7
+     - The loop at a twentieth of the reference misses lock time and budget
+     - high
+     - At 1.6 kHz bandwidth, slewing from a discharged filter takes about 1.15 ms before settling starts, so lock_time fails on slewing alone. The run covers about 1,900 ring periods, or 50 to 60 CPU minutes on one thread.
+     - A bandwidth of a tenth of the reference, phase margin counted with the PFD sampling delay, a V-to-I offset current, a start 5 % below target, a stop five reference periods after lock and after 40 at most, and a run length set from the cost per ring period.
+     - Not built. The lock bench and the test of the loop values against a hand calculation come in step 6. R2-2 below moves the offset current.
+   * - DR8
+     - The loop filter cannot be integrated at that bandwidth
+     - medium
+     - C1 + C2 is about Icp times KVCO times 1.1e-9 s², which is about 220 pF (0.11 mm² of MIM) at 2 MHz/V and 100 nA. Leakage of pump, switch and V-to-I must stay below 1 % of Icp for the static offset to stay under 1 % of the reference period.
+     - The filter stays an ideal bench element in this release. ``cedryn pll`` prints the capacitor area and the static offset that leakage causes, and keeps Icp at least 100 times the leakage.
+     - Not built. ``cedryn pll`` and its test come in step 6. R2-3 below raises the ratio to 1000 for that step.
+   * - DR9
+     - CI time on two cores reaches the limit
+     - high
+     - Yield with its fault re-run, the lock bench, about 50 other bench runs, and DRC, LVS, extraction, tests and installs put the critical path on two cores near 60 minutes.
+     - Every bench length is a count of periods set from the measured CPU time per ring period on the extracted ring. Runs end early on a dead ring, the lock bench starts first, and the budget is 55 minutes on two cores.
+     - No timed run exists. The cost per ring period is measured with the ring in step 2. The timed CI run on a two-core machine comes with the release candidate in step 7 and is recorded in the release notes.
+   * - DR10
+     - The locked open-items list blocks the planned release
+     - medium
+     - The open-items list holds rows for the next-release stages and the charge pump, and no release may be cut while it holds a row, yet the plan released before that work.
+     - No release is cut from the release candidate of step 7. The release follows the threshold-elevated stage, the opposing-current stage and the laid-out charge pump with PFD, which come after the seven steps of the architecture.
+     - The open-items list holds release:threshold_elevated_stage, release:opposing_current_stage and release:charge_pump_pfd today. The check is ``signoff run --release``, which needs an empty list and has not been run.
+
+Second review
+-------------
+
+A second review, filed as an issue, sent three cases. We ran the shortest simulation that shows each case where a simulation serves, and used arithmetic for the part that is not built. The second and third cases hold and are entered below. Both fall on parts of step 6, so the table gives the rule that part must follow when it is built. No limit is changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 14 34 32 14
+
+   * - ID
+     - Case
+     - What the run or the arithmetic showed
+     - Rule for the part when it is built
+     - Open item
+   * - R2-2
+     - The V-to-I offset stops a fast part from slowing down to the PLL target
+     - On the ring schematic at ff, 1.2 V and 85 C (run R2-2a) the ring ran at 1 MHz with 83 nA and at the 1.048576 MHz target with 88.5 nA. An offset just below the 1 MHz current therefore leaves 4.9 % of room in frequency and 6.6 % in current. Near 1 MHz the frequency moves 0.74 % for each 1 % of current. At 0.9 V and 85 C the same 83 nA already gave 1.045 MHz, 0.3 % below target (run R2-2b). A part a few percent fast, or an offset a few percent high, has a lowest frequency above the target and cannot lock. At 8 nA the ring at ff and 85 C stayed valid at 0.187 MHz (1.2 V) and 0.202 MHz (0.9 V) (run R2-2c).
+     - The V-to-I offset current is placed at or just above Ictrl,min, never near the 1 MHz current of any corner. ``cedryn pll`` must show that the ring frequency at the offset current, at ff and 85 C, at both 0.9 V and 1.2 V, with the offset and the mirror at their 3-sigma fast spread, stays below 1.048576 MHz.
+     - cedryn:pll
+   * - R2-3
+     - The pump leakage rule allows a static phase error as large as the lock window
+     - In lock the pump must return, every reference period, the charge that leaks away, so the static offset over the reference period equals the leakage over Icp. At the ratio of 100 that is 1 % of 30.52 us, or 305 ns, which is the whole lock window, so a loop at the limit never settles inside it. The lock bench runs only at tt, where leakage is far below the hot value, so it would not show the fault.
+     - Icp is at least 1000 times the worst leakage of pump, switches and V-to-I at ff, 85 C and 1.2 V, which holds the static offset to 30.5 ns (0.1 % of the reference period). ``cedryn pll`` counts that offset against the 1 % window in its lock-time estimate. Note that C1 + C2 grows in proportion to Icp at a fixed bandwidth.
+     - cedryn:pll, and stretch:lock_time for the lock-time estimate
+
+The first case did not hold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first case held that a half which never resets leaves Q between the rails while the ring runs on, so that only the 5 uA current test could catch it, and that test is too loose at Ictrl,max. Properties and Design of CMOS Thyristor Delay Elements (Section IV.D) describes a failed reset as leaving the nodes between the rails with high static power. We shrank the reset NMOS of half A in a private copy of the stage at ss, 0.9 V and -40 C (run R2-1a). At W = 0.42 um the half cleared with L up to 8.5 um and hung from L = 9 um. A hung half holds Q at 0.70 V or more with QB near ground, and draws 1.25 uA while its input is low and about 10 pA while it is high, close to what the case expected.
+
+The NOR latch reads that Q as high, though. The stage then leaves both outputs low, and the next stage never fires. In the ring with one hung half (run R2-1c) OUT made a single rising edge and then stopped, at 8 nA and at 1 uA. The valid-ring test therefore scores the sample 0 whatever the current, and the 5 uA test stays as the architecture has it. The hung current is still about 46 times the healthy current at 8 nA, so the current test is not needed to catch it.
+
+The same sweep at the skewed corners (run R2-1e) hung at fs with L = 9 um, but at sf the half still cleared at 9 um and hung only at 20 um, because there the fast reset PMOS breaks the loop from the QB side. With the present MRP an undersized reset NMOS therefore fails first at fs, and the reset map in step 4 should show that.
+
+Runs
+~~~~
+
+Every run used ngspice 45 on the schematic netlists, with the private size changes named below, one thread and seed 1, and fed ICTRL from a bench current source instead of a PMOS mirror. The stage runs biased the sinks through a 2/4 um diode-connected nfet as in the ring. Currents are VDD currents of the cells and do not include ICTRL. None of these figures is a signoff result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Run
+     - Circuit and conditions
+     - Result
+   * - R2-1a
+     - One stage at ss, 0.9 V, -40 C, with the PDK ss section (nominal res and cap) and a bias of 8 nA. Half A reset NMOS at W = 0.42 um, L from 2 to 20 um. At L = 9 um also with a bias of 1 uA, and with high res and cap.
+     - Clears up to L = 8.5 um and hangs from 9 um. Hung Q is 0.70 V at 9 um and 0.84 V at 20 um. The static current with IN low is 1.25 uA at 9 um and 0.79 uA at 20 um, about 10 pA with IN high. At L = 9 um the 1 uA bias and the high res and cap gave the same figures.
+   * - R2-1b
+     - Three stages in a chain at ss, 0.9 V, -40 C, driven near a period of 8d, with the middle stage measured. Bias 8 nA and 1 uA.
+     - Stage delay 2.53 us and 38.9 ns. Middle stage current 6.7 nA and 0.435 uA, so 0.027 uA and 1.74 uA for four stages. With high res and cap, 0.028 uA and 1.89 uA.
+   * - R2-1c
+     - Ring at ss, 0.9 V, -40 C, with the half A reset NMOS of stage 1 at 0.42/9 um. ICTRL 8 nA and 1 uA.
+     - One rising edge on OUT, then none for 55 us (8 nA) and 2.9 us (1 uA). Stage 1 holds both outputs low and the ring draws 1.25 uA.
+   * - R2-1d
+     - Healthy ring at ss, 0.9 V, -40 C, ICTRL 1 uA.
+     - Period 316 ns and VDD current 1.74 uA.
+   * - R2-1e
+     - As R2-1a at sf and fs, L = 4, 9 and 20 um.
+     - At fs the half hangs at 9 um (Q 0.83 V, 2.43 uA). At sf it clears at 9 um and hangs at 20 um (Q 0.71 V, 0.87 uA). Both clear at 4 um.
+   * - R2-2a
+     - Ring at ff with low res and cap, 1.2 V, 85 C, ICTRL from 40 to 110 nA, three periods after release.
+     - See the table below. 1 MHz at 83 nA, target at 88.5 nA.
+   * - R2-2b
+     - Ring at ff with low res and cap, ICTRL 83 nA, at 1.2 V and -40, 27 and 85 C, and at 0.9 V and 85 C. Also the PDK ff section (nominal res and cap) at 85 nA, 1.2 V, 85 C.
+     - 0.620, 0.780 and 0.998 MHz at 1.2 V, and 1.045 MHz at 0.9 V. With nominal cap 85 nA gave 0.916 MHz against 1.018 MHz with low cap.
+   * - R2-2c
+     - Ring at ff with low res and cap, 85 C, ICTRL 8 nA, at 1.2 V and 0.9 V.
+     - 0.187 MHz and 0.202 MHz, both valid rings.
+
+Run R2-2a, ring frequency against ICTRL at ff, 1.2 V and 85 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - ICTRL (nA)
+     - 40
+     - 50
+     - 60
+     - 70
+     - 80
+     - 85
+     - 90
+     - 95
+     - 100
+     - 110
+   * - Frequency (MHz)
+     - 0.586
+     - 0.693
+     - 0.788
+     - 0.884
+     - 0.973
+     - 1.018
+     - 1.062
+     - 1.105
+     - 1.144
+     - 1.229
+
+In the chain of R2-1b at 8 nA, a maximum time step of 10 ns let the NOR latch of the middle stage flip with both of its inputs low, which read as a 25 ns stage delay on one edge. With a 1 ns or 0.25 ns step the two edges agreed and the delay moved by less than 0.1 %. Slow benches must therefore cap the time step as well as set the stop time.
