@@ -5,15 +5,18 @@ set here [file dirname [file normalize [info script]]]
 tcltest::configure -testdir $here -singleproc 1 -verbose {body error}
 set passed 0
 set failed 0
-set failures {}
 proc tcltest::cleanupTestsHook {} {
-    upvar #0 passed passed failed failed failures failures
+    upvar #0 passed passed failed failed
     incr passed $tcltest::numTests(Passed)
     incr failed $tcltest::numTests(Failed)
-    lappend failures {*}$tcltest::failFiles
 }
+
+# A test file that can't be read counts as one failure
 foreach file [lsort [glob -directory $here *.test]] {
-    source $file
+    if {[catch {source $file} problem]} {
+        puts "[file tail $file] could not run: $problem"
+        incr failed
+    }
 }
-puts "[expr {$passed}] passed, [expr {$failed}] failed"
+puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
