@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review found ten faults in the architecture before any design work, and its fixes are now part of the architecture. This table keeps the identifiers DR1 to DR10 and records, for each one, the failing case, the fix and what covers it today. Where the test or run does not exist yet, the table names the step of the architecture (Order of work) that brings it. The stage and ring netlists, the Magic script of the stage layout with tests of its netlist reader, the stage delay bench (stage_delay, at tt on a two-stage chain), the signoff configuration and the CI entry exist now. The ring layout and every ring bench are still to come.
+The design review found ten faults in the architecture before any design work, and its fixes are now part of the architecture. This table keeps the identifiers DR1 to DR10 and records, for each one, the failing case, the fix and what covers it today. Where the test or run does not exist yet, the table names the step of the architecture (Order of work) that brings it. The stage and ring netlists, the Magic script of the stage layout with tests of its netlist reader, the stage delay bench (stage_delay, one stage measured into a second with a third as load, at five control currents), the signoff configuration and the CI entry exist now. The ring layout and every ring bench are still to come.
 
 .. list-table::
    :header-rows: 1
@@ -18,13 +18,13 @@ The design review found ten faults in the architecture before any design work, a
      - high
      - The baseline spans only 8:1 at ff between 20 and 400 nA, because a fixed delay of 10 to 15 ns remains at the top of the range. Reaching 20:1 needs a bottom current near 8 nA, where a 1/1 um reset PMOS can leak as much as the sink at 85 C and the ring stops.
      - The range is set from net QB leakage at ff (at most 10 % of Ictrl,min) and from sink headroom at ss, for a span of 50:1 to 70:1. The reset PMOS is 0.42/2 um, the bias diode and mirror output are 2/4 um, and each QB carries a 3.7 by 3.7 um MIM load. ``cedryn size`` must show 22:1 at every corner, and benches feed ICTRL through a PMOS mirror.
-     - The sizes are in the stage and ring netlists. No tuning bench exists yet. It comes in step 2 on the extracted ring at tt, ss and ff, the leakage test comes with ``cedryn fit`` in step 3, and the 22:1 margin with ``cedryn size`` in step 5. Run R2-2c below gave a valid schematic ring at ff, 85 C and 8 nA, which is not a tuning figure.
+     - The sizes are in the stage and ring netlists. The datasheet's leakage budget, from quick single-device runs at ff, 85 C and 1.2 V, puts 0.57 nA net on QB and 0.39 nA into Q, against 0.8 nA for an Ictrl,min of 8 nA. M2 was lengthened to 1/4 um for the Q figure. No tuning bench exists yet. It comes in step 2 on the extracted ring at tt, ss and ff, the leakage test comes with ``cedryn fit`` in step 3, and the 22:1 margin with ``cedryn size`` in step 5. Run R2-2c below gave a valid schematic ring at ff, 85 C and 8 nA, which is not a tuning figure.
    * - DR2
      - The supply row fails, and not because of the latch
      - high
      - At tt and 30 nA the baseline period grows 11.7 % from 0.9 to 1.2 V. The extra charge per edge matches the charge that the input edge injects onto QB through the gates of MRP and MEN, and eq. (1) of Properties and Design of CMOS Thyristor Delay Elements (Section II) has no term for it.
      - An explicit load on QB, a small MRP, and an input-edge charge term Qin(VDD) in the delay model.
-     - The load and the small MRP are in the stage netlist. The Qin fit and its test against a two-supply transient of one half come in step 3. The supply bench at tt, ss and ff comes in step 5. Nothing runs today.
+     - The load and the small MRP are in the stage netlist. The stage bench swept at 0.9 to 1.2 V on the schematic (datasheet, Supply spread) gives 0.22 to 2.6 % at tt, but 3.9 to 11.7 % at ss, so the supply row at ss stays open. The Qin fit and its test against a two-supply transient of one half come in step 3. The supply bench at tt, ss and ff comes in step 5.
    * - DR3
      - Several fronts can circulate, and period/8 hides it
      - medium

@@ -1,0 +1,159 @@
+# thyristor_stage
+
+The stage is a complementary CMOS thyristor delay stage for the Cedryn ring oscillator on SKY130. It runs from 1.0 V (0.9 V to 1.2 V) and uses only nfet_01v8_lvt and pfet_01v8_lvt devices with L of at least 0.35 um, plus one MIM capacitor in each half.
+
+The stage holds two n-type thyristor halves. Half A fires when IN rises and half B when INB rises. In each half a current sink, enabled by the half's own input, drains QB, the gate node of the main PMOS M2. When QB has fallen by about one PMOS threshold, M2 lifts Q, the main NMOS M1 pulls QB down, and the half latches with Q high. A half is reset when its input falls. A NOR latch, set by Q of half A and reset by Q of half B, drives OUT and OUTB, so the next stage sees sharp complementary edges. RST is a third input on the OUT-side NOR and holds OUT low.
+
+The delay is set by the control current, which reaches both sinks through BN from a 1:1 bias diode in the ring. Both halves are n-type, so the rise and fall delays depend on the same PMOS threshold and match.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| IN, INB | input | complementary trigger pair from the previous stage |
+| OUT, OUTB | output | complementary latch outputs |
+| BN | input | gate of both current sinks, from the bias diode (nfet_01v8_lvt 2/4 um) |
+| RST | input | preset, active high, holds OUT low |
+| VDD, VSS | supply | 1.0 V nominal, 0.9 V to 1.2 V |
+
+## Devices
+
+Sizes are W/L in um as drawn in cells/thyristor_stage.spice. Each half holds one copy of the first eight rows, and the instance names carry the half's letter (XM1A, XMRPB).
+
+| device | role | type | W/L | connection |
+|---|---|---|---|---|
+| M1 | main | nfet_01v8_lvt | 1/1 | QB to VSS, gate Q |
+| M2 | main | pfet_01v8_lvt | 1/4 | Q to VDD, gate QB |
+| MRP | reset | pfet_01v8_lvt | 0.42/2 | QB to VDD, gate IN |
+| MRN | reset | nfet_01v8_lvt | 0.5/0.35 | Q to VSS, gate from the local inverter |
+| MEN | sink, enable | nfet_01v8_lvt | 0.42/0.35 | QB to the sink node, gate IN |
+| MCS | sink, mirror output | nfet_01v8_lvt | 2/4 | sink node to VSS, gate BN |
+| INVN, INVP | inverter | nfet_01v8_lvt, pfet_01v8_lvt | 0.42/0.35, 0.42/1 | drives the gate of MRN from IN |
+| CL | load | cap_mim_m3_1 | 3.7 x 3.7 | QB to VSS |
+| NOR3P1 to NOR3P3 | latch | pfet_01v8_lvt | 1/0.5 | series pull-up of OUT (RST, q_b, OUTB) |
+| NOR3N1 to NOR3N3 | latch | nfet_01v8_lvt | 0.42/0.5 | pull-down of OUT |
+| NOR2P1, NOR2P2 | latch | pfet_01v8_lvt | 1/0.5 | series pull-up of OUTB (q_a, OUT) |
+| NOR2N1, NOR2N2 | latch | nfet_01v8_lvt | 0.42/0.5 | pull-down of OUTB |
+
+From the kit's model parameters, CL is 29.6 fF at nominal, 34.7 fF with cap high (the ss corner) and 25.1 fF with cap low (the ff corner).
+
+## Sizing
+
+### Leakage onto QB and Q (DR1)
+
+Ictrl,min is set at ff, 85 C and 1.2 V, where the net leakage onto QB against the sink, and the leakage into Q, must each stay below 10 % of Ictrl,min. For Ictrl,min = 8 nA that is 0.8 nA. The off currents below are from quick single-device runs in ngspice (ff models, 85 C, VGS = 0, |VDS| = 1.2 V, bulk tied to source).
+
+| device | W/L (um) | off current | per um of width |
+|---|---|---|---|
+| pfet_01v8_lvt | 1/0.35 | 274 nA | 274 nA |
+| pfet_01v8_lvt | 1/0.5 | 48.3 nA | 48.3 nA |
+| pfet_01v8_lvt | 1/1 | 4.95 nA | 4.95 nA |
+| pfet_01v8_lvt | 1/2 | 0.93 nA | 0.93 nA |
+| pfet_01v8_lvt | 1/4 | 0.39 nA | 0.39 nA |
+| pfet_01v8_lvt (MRP) | 0.42/2 | 0.59 nA | 1.39 nA |
+| nfet_01v8_lvt (M1) | 1/1 | 0.020 nA | 0.020 nA |
+| nfet_01v8_lvt (MRN) | 0.5/0.35 | 0.021 nA | 0.041 nA |
+
+MRP is the only PMOS on QB. At 0.42 um wide it would leak more than 115 nA at L = 0.35 um and more than 2 nA at L = 1 um, a quarter of Ictrl,min. At 0.42/2 um it leaks 0.59 nA, M1 takes 0.02 nA of that away, and the net 0.57 nA is 7.1 % of 8 nA. This holds with the full 1.2 V across MRP. While QB is still near VDD, MRP sees about 0.4 V and leaks 0.50 nA. Note that the narrow device leaks more per um than the 1 um reference (1.39 against 0.93 nA at L = 2 um), so leakage must be taken at the drawn width.
+
+M2 leaks into Q while MRN is off during the firing phase, and that charge helps turn M1 on early. At 1/2 um the net was 0.91 nA (0.93 nA less 0.02 nA through MRN), which is 11.3 % of 8 nA and above the 10 % bound. M2 is therefore 1/4 um in both halves. It leaks 0.39 nA, which is 4.9 % of 8 nA before the 0.02 nA through MRN is taken off. The longer channel also raises the ratio of MRN to M2 in the reset fight (Reset ratios below).
+
+### QB load (DR2)
+
+The input edge couples charge onto QB through the gates of MRP and MEN, and that charge grows with VDD. DR2 puts the growth at about 0.4 fC per edge over the supply range. The sink removes about C_QB times the threshold swing per edge, which with CL at 29.6 fF and a swing of 0.37 V is 11 fC, so the extra charge moves the current-source phase by 3.6 % at most. This is well inside the 10 % supply row, and the load also makes the delay depend less on wiring. A smaller load raises this share, and a larger one costs area. The stage bench stays below this bound at tt, but not at ss or at ff and 8 nA, and part of that spread comes from the bench mirror (Supply spread below).
+
+### Reset ratios
+
+The reset is a ratioed fight at 0.9 V and -40 C. We ran each pair alone at DC with both devices fully on (quick ngspice runs on the kit's .lib section for each corner, 0.9 V, -40 C, one thread, seed 1).
+
+| fight | reset W/L | main W/L | ratio | node held at |
+|---|---|---|---|---|
+| MRN pulls Q down against M2 | 1.43 | 0.25 | 5.7 | Q at 2 mV (sf), 5 mV (ss), 15 mV (fs) |
+| MRP pulls QB up against M1 | 0.21 | 1.00 | 0.21 | QB at 2 mV (sf), 4 mV (ss), 14 mV (fs) |
+
+With M2 at 1/2 um the same run held Q at 4, 10 and 32 mV. MRP alone cannot lift QB while M1 is on, so the reset runs in order. MRN wins by a wide margin and pulls Q to 10 % of VDD within 3.3 ns, M1 turns off, and MRP then recharges QB and its load. MRP is kept small for leakage and input charge, so this recharge is the slow part.
+
+We timed the recharge in quick transients on a copy of the stage bench at 1 uA, which loads the kit's .lib section for the corner and keeps trtol=0.01. The time runs from the 50 % fall of the input of X2 to QB of X2 at 90 % of VDD, and both halves gave the same figure within 0.1 ns. The .lib ss section holds res and cap at nominal, so at ss we also loaded the kit's parameter files for ss devices with res high and cap high, as the ss corner of signoff/thyristor_ring.toml does. The budget is half a ring period, four stage delays at 1 uA from the schematic table below.
+
+| corner | models | Q at 10 % | QB at 90 % | budget | share of budget |
+|---|---|---|---|---|---|
+| ss | .lib ss, res and cap nominal | 2.9 ns | 97.3 ns | 222 ns | 44 % |
+| ss | ss devices, res high, cap high | 3.0 ns | 108.5 ns | 222 ns | 49 % |
+| sf | .lib sf, res and cap nominal | 3.3 ns | 137.7 ns | 216 ns | 64 % |
+
+With M2 at 1/2 um the same runs gave 96.1 ns at ss (res and cap high) and 121.3 ns at sf against budgets of 174 ns and 166 ns. The larger gate of M2 on QB slows the recharge by about 13 %, while the stage delay and its budget grow by 28 % to 30 %. The recharge on the extracted stage was not run. The published 0.6 ratio is met by MRN against M2 and not by MRP against M1. The reset map sets the real boundary.
+
+Note that in the kit's model files the sf corner holds the faster nfet and the slower pfet (nfet_01v8_lvt vth0 27 mV lower and u0 5 % higher, pfet_01v8_lvt |vth0| 149 mV higher and u0 10 % lower), and fs the reverse. The MRN fight is therefore hardest at fs and the QB recharge slowest at sf, as the runs above show.
+
+### Sink headroom at ss, 0.9 V, -40 C
+
+Ictrl,max is set where the bias diode and the stacked sink run out of room. We ran the bench's current mirror (pfet_01v8_lvt 16/8 um), the bias diode and one MEN and MCS stack alone, with QB swept (quick run, ss, 0.9 V, -40 C).
+
+| Ictrl | V(BN) | mirror output | sink current at QB = 0.9 V | change at QB = 0.45 V | change at QB = 0.30 V |
+|---|---|---|---|---|---|
+| 1 uA | 0.612 V | 984 nA | 937 nA | -0.2 % | -0.35 % |
+| 8 nA | 0.417 V | 7.96 nA | 7.84 nA | -0.3 % | -2.1 % |
+
+At 1 uA the diode leaves 0.29 V for the mirror output. The sink runs 4.8 % below the diode current because MCS sits at 0.21 V against the diode's 0.61 V, and this copy error is the same in every stage. QB falls by about one PMOS threshold before the feedback takes over, to roughly 0.45 V, where the stack still carries its full current.
+
+## Layout
+
+The stage is drawn in Magic by layout/thyristor_stage.tcl from the kit's device generators, with every W and L read from cells/thyristor_stage.spice, and `make views` writes build/gds/thyristor_stage.gds. Each half takes one column, with its n devices in the lower row and its p devices in the upper row, and the latch takes a third column on the right. The two MIM loads sit over the sink devices (MCS and MEN) of their half, and each QB reaches its MIM top plate by a met4 riser from its routing track. The cell is 37.05 x 10.51 um over the rails (the met1 extent in the GDS).
+
+`signoff run signoff/thyristor_ring.toml --only drc,lvs,pex` on this layout gave the following.
+
+| check or figure | result |
+|---|---|
+| drc | pass |
+| lvs | pass |
+| pex | pass |
+| thyristor_stage.area_um2 | 396.28 (limit 600) |
+| thyristor_stage.wiring_fF | 79.57 |
+
+The area figure is the bounding box of the GDS, 37.58 x 10.545 um, which is larger than the rails because the n-well and the bottom-plate straps reach past them.
+
+## Stage delay
+
+The bench is benches/stage_delay.sp. X1 is driven by ideal complementary edges, X2 is measured and X3 loads it. ICTRL comes from an ideal reference through a pfet_01v8_lvt 16/8 um mirror into the bias diode (nfet_01v8_lvt 2/4 um), which is 1:1 with every MCS. The supply ramps with RST high, and RST is released after the ramp. The delay is taken from X1.OUT to X2.OUT at 50 % of VDD on the second input cycle, and every time in the bench is a count of an expected delay that scales with 1/Ictrl. The bench sets trtol=0.01, because with the default a single time step carried a half from rest into its latched state and X2 seemed to fire with X1.
+
+The delays below are the mean of rise and fall in ns, from `signoff sim signoff/thyristor_ring.toml stage_delay --corner tt,ss,ff,sf,fs --schematic`, on the netlist with M2 at 1/4 um.
+
+| corner | 8 nA | 27 nA | 89 nA | 300 nA | 1 uA | 8 nA over 1 uA |
+|---|---|---|---|---|---|---|
+| tt, 1.0 V, 27 C | 1809.8 | 660.49 | 249.47 | 95.882 | 39.561 | 45.7 |
+| ss, 0.9 V, -40 C | 3393.9 | 1139.3 | 393.61 | 138.19 | 55.544 | 61.1 |
+| ff, 1.2 V, 85 C | 853.72 | 365.04 | 159.00 | 69.975 | 31.957 | 26.7 |
+| sf, 0.9 V, -40 C | 3174.9 | 1060.4 | 365.61 | 129.21 | 54.044 | 58.7 |
+| fs, 0.9 V, -40 C | 1944.0 | 692.97 | 256.63 | 97.927 | 41.251 | 47.1 |
+
+Rise and fall agree within 0.8 % up to 300 nA and within 2.3 % at 1 uA. The ratio in the last column is the stage bench's, not the ring's tuning row, and ff is the tightest corner. The bench also prints the current that its mirror delivers, which runs from 1.6 % low (ss, 1 uA) to 6.9 % high (ff, 8 nA). At ff and 8 nA the diode-connected pfet sits at only 0.11 V, about three thermal voltages, while the output pfet sees about 0.9 V.
+
+A hand calculation of eq. (1) of Properties and Design of CMOS Thyristor Delay Elements (Section II) checks the low end of the table. QB carries CL (29.6 fF), the gate of M2 (1 x 4 um, about 8.6 fF when off, taking the 2.16 fF per um2 of an off pfet_01v8_lvt gate from Cedryn architecture, Delay model) and about 1.5 fF of drains and overlaps, so about 40 fF. With |Vth,p| of 0.37 V near 10 nA (the same section), t_lin = 40 fF x 0.37 V / 8 nA = 1.85 us, against 1.81 us simulated at tt on the schematic. At 1 uA the same term is 14.8 ns of the 39.6 ns, and the rest is the feedback phase and the latch. Both capacitance terms are estimates, and `cedryn fit` replaces them with fitted values.
+
+### Extracted stage
+
+The same bench on the extracted stage, from `signoff sim signoff/thyristor_ring.toml stage_delay --corner tt,ss,ff,sf,fs` after `make views`, gives these delays (mean of rise and fall, ns).
+
+| corner | 8 nA | 27 nA | 89 nA | 300 nA | 1 uA | 8 nA over 1 uA |
+|---|---|---|---|---|---|---|
+| tt, 1.0 V, 27 C | 2421.1 | 887.63 | 338.81 | 132.25 | 55.893 | 43.3 |
+| ss, 0.9 V, -40 C | 4414.8 | 1493.5 | 525.28 | 191.93 | 86.124 | 51.3 |
+| ff, 1.2 V, 85 C | 1184.0 | 503.83 | 218.99 | 96.194 | 43.981 | 26.9 |
+| sf, 0.9 V, -40 C | 4210.0 | 1416.9 | 497.49 | 185.13 | 87.879 | 47.9 |
+| fs, 0.9 V, -40 C | 2625.0 | 942.49 | 353.78 | 137.16 | 59.401 | 44.2 |
+
+The extracted stage is 1.34 times slower than the schematic at tt and 8 nA. The ratio is 1.30 to 1.39 at 8 nA over the five corners and grows with the current, up to 1.63 at sf and 1 uA. Rise and fall agree within 2.3 % up to 300 nA and within 5.6 % at 1 uA.
+
+Most of the difference is wiring on the two internal nodes of each half. The extracted netlist puts 8.3 fF on qb_a (3.6 fF to VSS, 1.8 fF to VDD, and the rest to IN, BN, RST and q_a) against the 29.6 fF of CL, and 8.0 fF on q_a (2.6 fF to VSS and 2.1 fF to BN). Half B is alike, with 8.3 fF on qb_b and 7.3 fF on q_b. The schematic gives no drain and source areas, so junction capacitance appears only in the extracted netlist, where every transistor carries ad, as, pd and ps (M2 has 0.29 um2 and 2.58 um on each side). We split the two in quick ngspice runs of the stage bench at tt on copies of the extracted netlist. Without any wiring capacitance the delay at 8 nA was 1795 ns, within 1 % of the schematic, and without ad, as, pd and ps it moved by less than 1 %. With only the wiring on qb_a and qb_b it was 2250 ns, and with the wiring on q_a and q_b added as well 2475 ns, so the QB wiring gives about 70 % of the difference and the Q wiring the rest.
+
+### Supply spread
+
+The spread is (largest - smallest) over the delay at 1.0 V, across 0.9, 1.0, 1.1 and 1.2 V at the corner's own process and temperature, from `signoff sim signoff/thyristor_ring.toml stage_delay --corner tt,ss,ff --schematic --at vdd=0.9,1.0,1.1,1.2`.
+
+| corner | 8 nA | 27 nA | 89 nA | 300 nA | 1 uA |
+|---|---|---|---|---|---|
+| tt | 1.6 % | 1.3 % | 0.22 % | 0.47 % | 2.6 % |
+| ss | 5.7 % | 5.2 % | 4.1 % | 3.9 % | 11.7 % |
+| ff | 4.3 % | 2.7 % | 2.2 % | 2.1 % | 0.80 % |
+
+The supply row is taken at the current that gives 1 MHz, near 125 ns per stage. On the schematic that lies between the 89 nA and 300 nA columns at tt and ff, and just above 300 nA at ss. On the extracted stage it moves to about 330 nA at tt and about 570 nA at ss (interpolated on a log scale), nearer the supply-sensitive end at ss. That end is the top of the range, because at ss and 1 uA the delay at 0.9 V is 8.4 % above the 1.0 V value. Part of every spread comes from the bench mirror, whose output rises by 0.7 % to 2.5 % from 0.9 V to 1.2 V. The supply sweep was not run on the extracted stage.
