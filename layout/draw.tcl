@@ -4,7 +4,6 @@ namespace eval draw {
     variable pitch 0.50       ;# track pitch, also the least distance between stubs of two nets
     variable reach 0.16       ;# metal past a via centre, covers the one-direction enclosure
     variable pins {}          ;# net -> list of {x y side}
-    variable rows {}
 }
 
 # GEOMETRY
@@ -58,7 +57,7 @@ proc draw::device {device x y row left_contacts right_contacts} {
     }
     set cell [magic::gencell_makecell sky130::$model w $w l $l nf 1 m 1 guard 1 {*}$options]
     box [draw::i $x] [draw::i $y] [draw::i $x] [draw::i $y]
-    set use [getcell $cell]
+    getcell $cell
     identify [dict get $device name]
     set width [expr {$l + 1.43}]
     if {$row eq "n"} {
@@ -83,8 +82,8 @@ proc draw::add_pin {net x y side} {
 }
 
 # A row of devices placed side by side from x0, bottom-aligned (n) or top-aligned (p).
-# Each entry is {instance left_net right_net}; a stripe on a supply goes to the rail,
-# a stripe that shares a net with its neighbour's is bridged, any other gets a stub.
+# Each entry is {instance left_net right_net}. A stripe on a supply goes to the rail, a
+# stripe that shares its net with the neighbouring stripe is bridged, and any other gets a stub.
 proc draw::row {cells cell row x0 y_edge entries supplies} {
     set widths {}
     foreach entry $entries {
