@@ -45,6 +45,12 @@ proc draw::via3 {x y} {
 # at either side, gate pads on met1 and a guard ring of its own on li.
 # Where two guard rings abut, only the taller device keeps its tap contacts on the
 # shared side, because two columns of contacts at different pitches break licon.2.
+proc draw::footprint {device row} {
+    set width [expr {[dict get $device l] + 1.43}]
+    set height [expr {[dict get $device w] + ($row eq "n" ? 1.26 : 1.31)}]
+    return [list $width $height]
+}
+
 proc draw::device {device x y row left_contacts right_contacts} {
     set model [dict get $device model]
     set w [dict get $device w]
@@ -59,13 +65,11 @@ proc draw::device {device x y row left_contacts right_contacts} {
     box [draw::i $x] [draw::i $y] [draw::i $x] [draw::i $y]
     getcell $cell
     identify [dict get $device name]
-    set width [expr {$l + 1.43}]
+    lassign [draw::footprint $device $row] width height
     if {$row eq "n"} {
-        set height [expr {$w + 1.26}]
         set diff_low [expr {$y + 0.475}]
         set gate_y [expr {$y + 0.475 + $w + 0.275}]
     } else {
-        set height [expr {$w + 1.31}]
         set diff_low [expr {$y + 0.835}]
         set gate_y [expr {$y + 0.515}]
     }
@@ -103,7 +107,7 @@ proc draw::row {cells cell row x0 y_edge entries supplies} {
         if {$row eq "n"} {
             set y $y_edge
         } else {
-            set y [expr {$y_edge - ($w + 1.31)}]
+            set y [expr {$y_edge - [lindex [draw::footprint $device p] 1]}]
         }
         set left_contacts [expr {$index == 0 || [lindex $widths $index-1] < $w}]
         set right_contacts [expr {$index == [llength $entries] - 1 || [lindex $widths $index+1] <= $w}]
@@ -355,7 +359,6 @@ proc draw::mim {device x y} {
     box [draw::i $x] [draw::i $y] [draw::i $x] [draw::i $y]
     getcell $cell
     identify [dict get $device name]
-    return [dict create x $x y $y width [expr {$w + 1.86}] height [expr {$l + 0.4}] \
-        top_low [expr {$x + 0.395}] top_high [expr {$x + $w + 0.005}] \
-        top_middle [expr {$y + 0.2 + $l / 2.0}]]
+    return [dict create x $x y $y width [expr {$w + 1.86}] \
+        top_low [expr {$x + 0.395}] top_middle [expr {$y + 0.2 + $l / 2.0}]]
 }

@@ -49,10 +49,11 @@ if {[lsort $drawn] ne [lsort -unique $drawn] || [lsort $drawn] ne [lsort $listed
 }
 
 # Group origins and the p row's height come from the sizes, before anything is drawn
-proc row_width {cells cell entries} {
+proc row_width {cells cell entries row} {
     set width 0
     foreach entry $entries {
-        set width [expr {$width + [dict get [netlist::device $cells $cell [lindex $entry 0]] l] + 1.43}]
+        set device [netlist::device $cells $cell [lindex $entry 0]]
+        set width [expr {$width + [lindex [draw::footprint $device $row] 0]}]
     }
     return $width
 }
@@ -62,10 +63,10 @@ set p_height 0
 foreach group $groups {
     lassign $group n_entries p_entries
     lappend origins $x
-    set x [expr {$x + max([row_width $cells $cell $n_entries], [row_width $cells $cell $p_entries]) + $group_gap}]
+    set x [expr {$x + max([row_width $cells $cell $n_entries n], [row_width $cells $cell $p_entries p]) + $group_gap}]
     foreach entry $p_entries {
         set device [netlist::device $cells $cell [lindex $entry 0]]
-        set p_height [expr {max($p_height, [dict get $device w] + 1.31)}]
+        set p_height [expr {max($p_height, [lindex [draw::footprint $device p] 1])}]
     }
 }
 set right_edge [expr {$x - $group_gap}]
