@@ -1,0 +1,508 @@
+namespace eval ring {
+    variable here [file dirname [file normalize [info script]]]
+    variable range {8e-9 1e-6}    ;# Ictrl,min and Ictrl,max, the same at every corner
+    variable settle 3             ;# periods after release before the window
+    variable window 3             ;# periods measured
+    variable tolerance 0.10       ;# period against eight stage delays
+    variable slack 1.3            ;# run length for a ring this much slower than expected
+    variable low 0.3              ;# an edge must pass from 30 % to 70 % of VDD
+    variable high 0.7
+    variable target 1e-6          ;# the 1 MHz period of the current row
+    variable search_steps 6
+    variable search_tolerance 0.005
+}
+
+# EXPECTED DELAY
+# A bound above the extracted stage's delay at every corner, which sets every length
+# and the time-step cap of a run. It is not a figure.
+proc ring::expected_delay {ictrl} {
+    return [expr {20e-9 + 40e-15 / $ictrl}]
+}
+
+proc ring::timing {ictrl} {
+    variable settle
+    variable window
+    variable slack
+    set delay [ring::expected_delay $ictrl]
+    set ramp [expr {2 * $delay}]
+    set release [expr {$ramp + 2 * $delay}]
+    set stop [expr {$release + ($settle + $window + 1) * 8 * $delay * $slack}]
+    set step [expr {min(40e-9, $delay / 50)}]
+    return [dict create ramp $ramp release $release stop $stop step $step]
+}
+
+# NGSPICE DATA
+# wrdata with wr_singlescale and wr_vecnames: one line of names, then one row of numbers a time point
+proc ring::read_data {path names} {
+    if {![file readable $path]} {
+        error "no ngspice data in $path"
+    }
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[lindex $header 0] ne "time"} {
+        error "$path: first line is not a header of vector names"
+    }
+    set columns {}
+    foreach name $names {
+        set index [lsearch -exact $header $name]
+        if {$index < 0} {error "$path: no vector $name"}
+        lappend columns $index
+    }
+    set data [dict create time {}]
+    foreach name $names {dict set data $name {}}
+    set number 1
+    set last -1.0
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $header]} {
+            error "$path line $number: [llength $fields] fields, the header has [llength $header]"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field] || [string match -nocase *nan* $field]
+                    || [string match -nocase *inf* $field]} {
+                error "$path line $number: '$field' is not a number"
+            }
+        }
+        set time [lindex $fields 0]
+        if {$time < $last} {error "$path line $number: time runs backwards"}
+        set last $time
+        dict lappend data time $time
+        foreach name $names index $columns {
+            dict lappend data $name [lindex $fields $index]
+        }
+    }
+    if {[llength [dict get $data time]] < 2} {
+        error "$path: fewer than two time points"
+    }
+    return $data
+}
+
+# EDGES
+# Each edge is {time sense}, with the time of the last mid-rail crossing before the
+# node left the band, so a glitch inside the band is no edge.
+proc ring::edges {times values vdd} {
+    variable low
+    variable high
+    set below [expr {$low * $vdd}]
+    set above [expr {$high * $vdd}]
+    set middle [expr {$vdd / 2.0}]
+    set edges {}
+    set state unknown
+    set crossing ""
+    set previous_time ""
+    foreach time $times value $values {
+        if {$previous_time ne "" && ($previous_value < $middle) != ($value < $middle)} {
+            set crossing [expr {$previous_time + ($middle - $previous_value) \
+                * ($time - $previous_time) / ($value - $previous_value)}]
+        }
+        if {$value >= $above} {
+            if {$state eq "low" && $crossing ne ""} {lappend edges [list $crossing 1]}
+            set state high
+        } elseif {$value <= $below} {
+            if {$state eq "high" && $crossing ne ""} {lappend edges [list $crossing -1]}
+            set state low
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return $edges
+}
+
+proc ring::after {edges time} {
+    set kept {}
+    foreach edge $edges {
+        if {[lindex $edge 0] > $time} {lappend kept $edge}
+    }
+    return $kept
+}
+
+# PERIOD, DELAY AND VALIDITY
+# stages holds the edges of OUT of stages 1 to 4. A delay runs from an edge of one
+# stage to the next edge of the stage after it, of the same sense, and of the
+# opposite sense from stage 4 to stage 1 across the crossing. The period is taken
+# over whole periods of stage 1's rising edges after the settling periods.
+proc ring::measure {stages release} {
+    variable settle
+    variable window
+    if {[llength $stages] != 4} {
+        error "the ring has four stages, not [llength $stages]"
+    }
+    set first [ring::after [lindex $stages 0] $release]
+    set rising {}
+    foreach edge $first {
+        if {[lindex $edge 1] == 1} {lappend rising [lindex $edge 0]}
+    }
+    set result [dict create valid 0 fronts 0]
+    set needed [expr {$settle + $window + 1}]
+    if {[llength $rising] < $needed} {
+        dict set result reason "dead: [llength $rising] rising edges of stage 1 after release, $needed needed"
+        return $result
+    }
+    set start [lindex $rising $settle]
+    set end [lindex $rising [expr {$settle + $window}]]
+    set period [expr {($end - $start) / $window}]
+
+    set delays {}
+    set rises {}
+    set falls {}
+    for {set stage 0} {$stage < 4} {incr stage} {
+        set next [expr {($stage + 1) % 4}]
+        set flip [expr {$next == 0 ? -1 : 1}]
+        foreach edge [lindex $stages $stage] {
+            lassign $edge time sense
+            if {$time < $start || $time >= $end} continue
+            set found ""
+            foreach later [lindex $stages $next] {
+                if {[lindex $later 0] > $time && [lindex $later 1] == $sense * $flip} {
+                    set found [lindex $later 0]
+                    break
+                }
+            }
+            if {$found eq ""} {
+                dict set result reason "dead: stage [expr {$next + 1}] has no edge after [format %.4g $time] s"
+                return $result
+            }
+            set delay [expr {$found - $time}]
+            lappend delays $delay
+            if {$sense * $flip == 1} {lappend rises $delay} else {lappend falls $delay}
+        }
+    }
+    if {[llength $rises] == 0 || [llength $falls] == 0} {
+        dict set result reason "dead: no complete edge pair in the window"
+        return $result
+    }
+    set delay [ring::average $delays]
+    set fronts [expr {round(8 * $delay / $period)}]
+    set valid [ring::valid $period $delay]
+    dict set result valid $valid
+    dict set result fronts $fronts
+    dict set result period $period
+    dict set result delay $delay
+    dict set result rise [ring::average $rises]
+    dict set result fall [ring::average $falls]
+    dict set result start $start
+    dict set result end $end
+    if {!$valid} {
+        dict set result reason [format "invalid: period %.4g s against eight delays %.4g s" $period [expr {8 * $delay}]]
+    }
+    return $result
+}
+
+# One front gives a period of exactly eight delays, and three fronts give a third of that
+proc ring::valid {period delay} {
+    variable tolerance
+    return [expr {abs($period - 8 * $delay) <= $tolerance * 8 * $delay}]
+}
+
+proc ring::average {values} {
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+# Mean of a waveform over a window, by the trapezoid rule
+proc ring::mean {times values from to} {
+    if {$to <= $from} {error "empty window from $from to $to"}
+    if {$from < [lindex $times 0] || $to > [lindex $times end]} {
+        error "window $from to $to lies outside the run"
+    }
+    set area 0.0
+    foreach t1 [lrange $times 0 end-1] t2 [lrange $times 1 end] \
+            v1 [lrange $values 0 end-1] v2 [lrange $values 1 end] {
+        if {$t2 <= $from || $t1 >= $to || $t2 == $t1} continue
+        set a [expr {max($t1, $from)}]
+        set b [expr {min($t2, $to)}]
+        set slope [expr {($v2 - $v1) / ($t2 - $t1)}]
+        set va [expr {$v1 + $slope * ($a - $t1)}]
+        set vb [expr {$v1 + $slope * ($b - $t1)}]
+        set area [expr {$area + ($va + $vb) / 2.0 * ($b - $a)}]
+    }
+    return [expr {$area / ($to - $from)}]
+}
+
+# NGSPICE RUNS
+proc ring::environment {} {
+    global env
+    set settings [dict create]
+    foreach {key name} {header SIGNOFF_HEADER netlist SIGNOFF_NETLIST dir SIGNOFF_DIR vdd SIGNOFF_VDD corner SIGNOFF_CORNER} {
+        if {![info exists env($name)] || $env($name) eq ""} {
+            error "$name is not set; the bench runs under signoff"
+        }
+        dict set settings $key $env($name)
+    }
+    return $settings
+}
+
+# One run in its own folder. settings holds the deck's parameters, and lines any more deck lines.
+proc ring::simulate {context name settings {lines {}}} {
+    variable here
+    set folder [file join [dict get $context dir] $name]
+    file delete -force $folder
+    file mkdir $folder
+    set handle [open [file join $here ring.sp]]
+    set body [split [read $handle] \n]
+    close $handle
+
+    set deck [list "[lindex $body 0] ($name)" \
+        ".include \"[dict get $context header]\"" \
+        ".include \"[dict get $context netlist]\""]
+    foreach line [lrange $body 1 end] {
+        if {[string trim $line] eq ".end"} continue
+        lappend deck $line
+    }
+    dict for {key value} $settings {lappend deck ".param $key=$value"}
+    lappend deck {*}$lines .end
+    set handle [open [file join $folder deck.sp] w]
+    puts $handle [join $deck \n]
+    close $handle
+
+    set previous [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b deck.sp >& run.log}]
+    cd $previous
+    return [ring::finish $folder $settings $status]
+}
+
+proc ring::finish {folder settings status} {
+    set log [file join $folder run.log]
+    if {![file readable $log]} {error "ngspice in $folder left no log"}
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error|\maborted\M|timestep too small|singular matrix} $line]} {
+            error "ngspice in $folder: [string trim $line]"
+        }
+    }
+    if {$status} {error "ngspice in $folder exited with an error; see its run.log"}
+    set data [ring::read_data [file join $folder ring.data] \
+        {v(xdut.o1) v(xdut.o2) v(xdut.o3) v(xdut.o4) i(vdd) i(vsense)}]
+    set stop [dict get $settings stop]
+    if {[lindex [dict get $data time] end] < $stop * 0.999} {
+        error "ngspice in $folder stopped at [lindex [dict get $data time] end] s of $stop s"
+    }
+    if {![regexp {Transient analysis time = (\S+)} $text -> seconds] || ![string is double -strict $seconds]} {
+        error "ngspice in $folder gave no transient analysis time"
+    }
+    dict set data cpu $seconds
+    return $data
+}
+
+# ONE RING RUN
+# case reset releases RST after the ramp, free leaves RST low over a power-up, and
+# pattern starts at full supply from the latch pattern (1,0,0,1) with RST low.
+proc ring::settings {ictrl case} {
+    set settings [dict create ictrl $ictrl {*}[ring::timing $ictrl]]
+    switch -- $case {
+        reset {dict set settings preset 1}
+        free {dict set settings preset 0}
+        pattern {
+            dict set settings preset 0
+            dict set settings start_level 1
+        }
+        default {error "no ring start case $case"}
+    }
+    return $settings
+}
+
+proc ring::pattern_lines {vdd} {
+    set lines {}
+    foreach stage {1 2 3 4} level {1 0 0 1} {
+        set high [expr {$level * $vdd}]
+        set low [expr {(1 - $level) * $vdd}]
+        lappend lines ".ic v(xdut.o$stage)=$high v(xdut.o${stage}b)=$low"
+    }
+    return $lines
+}
+
+proc ring::analyse {data settings vdd} {
+    set times [dict get $data time]
+    set stages {}
+    foreach stage {1 2 3 4} {
+        lappend stages [ring::edges $times [dict get $data v(xdut.o$stage)] $vdd]
+    }
+    set release [dict get $settings release]
+    if {[dict exists $settings start_level] && [dict get $settings start_level] == 1} {set release 0}
+    set result [ring::measure $stages $release]
+    dict set result cpu [dict get $data cpu]
+    dict set result length [lindex $times end]
+    dict set result stages $stages
+    dict set result release $release
+    if {[dict exists $result start]} {
+        set from [dict get $result start]
+        set to [dict get $result end]
+        # A source's current is negative where it delivers, and VSENSE carries ICTRL into the port
+        set supply [expr {-[ring::mean $times [dict get $data i(vdd)] $from $to]}]
+        set control [ring::mean $times [dict get $data i(vsense)] $from $to]
+        dict set result supply $supply
+        dict set result control $control
+        dict set result current [expr {$supply + $control}]
+    }
+    return $result
+}
+
+proc ring::run {context name ictrl {case reset}} {
+    set settings [ring::settings $ictrl $case]
+    set lines [expr {$case eq "pattern" ? [ring::pattern_lines [dict get $context vdd]] : {}}]
+    set data [ring::simulate $context $name $settings $lines]
+    set result [ring::analyse $data $settings [dict get $context vdd]]
+    ring::write_edges [file join [dict get $context dir] $name edges.txt] $result
+    return $result
+}
+
+# Edge lists are short, so a run's edges can be kept where its waveforms can't
+proc ring::write_edges {path result} {
+    set handle [open $path w]
+    puts $handle "release [dict get $result release]"
+    foreach edges [dict get $result stages] stage {1 2 3 4} {
+        foreach edge $edges {puts $handle "$stage [join $edge]"}
+    }
+    close $handle
+}
+
+proc ring::read_edges {path} {
+    if {![file readable $path]} {error "no edge list in $path"}
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    if {![regexp {^release (\S+)$} [lindex $lines 0] -> release] || ![string is double -strict $release]} {
+        error "$path: the first line does not give the release time"
+    }
+    set stages {{} {} {} {}}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {![regexp {^([1-4]) (\S+) (-?1)$} $line -> stage time sense] || ![string is double -strict $time]} {
+            error "$path line $number: not an edge: $line"
+        }
+        lset stages [expr {$stage - 1}] [concat [lindex $stages [expr {$stage - 1}]] [list [list $time $sense]]]
+    }
+    return [list $release $stages]
+}
+
+# REPORT
+proc ring::value {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+proc ring::report {prefix result} {
+    if {[dict exists $result reason]} {
+        puts "# $prefix: [dict get $result reason]"
+    }
+    ring::value ${prefix}_cpu_s [dict get $result cpu]
+    ring::value ${prefix}_valid [dict get $result valid]
+    ring::value ${prefix}_fronts [dict get $result fronts]
+    if {![dict exists $result period]} return
+    ring::value ${prefix}_period_ns [expr {[dict get $result period] * 1e9}]
+    ring::value ${prefix}_delay_ns [expr {[dict get $result delay] * 1e9}]
+    ring::value ${prefix}_rise_ns [expr {[dict get $result rise] * 1e9}]
+    ring::value ${prefix}_fall_ns [expr {[dict get $result fall] * 1e9}]
+    ring::value ${prefix}_cpu_per_period_s [expr {[dict get $result cpu] * [dict get $result period] / [dict get $result length]}]
+    if {[dict exists $result current]} {
+        ring::value ${prefix}_ictrl_na [expr {[dict get $result control] * 1e9}]
+        ring::value ${prefix}_vdd_ua [expr {[dict get $result supply] * 1e6}]
+    }
+}
+
+# TUNING
+# A dead or invalid ring at either end gives a ratio of 0, which fails the min row.
+proc ring::ratio {low high} {
+    if {![dict get $low valid] || ![dict get $high valid]} {return 0}
+    return [expr {[dict get $low delay] / [dict get $high delay]}]
+}
+
+proc ring::tuning {context} {
+    variable range
+    lassign $range minimum maximum
+    set low [ring::run $context min $minimum]
+    set high [ring::run $context max $maximum]
+    ring::report min $low
+    ring::report max $high
+    ring::value delay_ratio [ring::ratio $low $high]
+}
+
+# CURRENT AT 1 MHZ
+# The search steps on log current against log period. runner is called with a current
+# and returns the run's result. A dead or invalid ring, or no point within the
+# tolerance after the last step, is an error, so a max row never sees a figure.
+proc ring::search {runner start} {
+    variable range
+    variable target
+    variable search_steps
+    variable search_tolerance
+    lassign $range minimum maximum
+    set ictrl $start
+    set previous {}
+    for {set step 1} {$step <= $search_steps} {incr step} {
+        set result [{*}$runner $ictrl $step]
+        if {![dict get $result valid]} {
+            error "no valid ring at [format %.4g $ictrl] A: [dict get $result reason]"
+        }
+        set period [dict get $result period]
+        dict set result ictrl $ictrl
+        dict set result steps $step
+        if {abs($period / $target - 1) <= $search_tolerance} {
+            return $result
+        }
+        set slope -1.0
+        if {$previous ne ""} {
+            lassign $previous last_ictrl last_period
+            set measured [expr {log($period / $last_period) / log($ictrl / $last_ictrl)}]
+            if {$measured < -0.2 && $measured > -5} {set slope $measured}
+        }
+        set previous [list $ictrl $period]
+        set next [expr {$ictrl * pow($target / $period, 1.0 / $slope)}]
+        if {$next > $maximum} {
+            if {$ictrl >= $maximum} {error "the ring is slower than 1 MHz at Ictrl,max"}
+            set next $maximum
+        } elseif {$next < $minimum} {
+            if {$ictrl <= $minimum} {error "the ring is faster than 1 MHz at Ictrl,min"}
+            set next $minimum
+        }
+        set ictrl $next
+    }
+    error "no control current within [expr {$search_tolerance * 100}] % of 1 MHz after $search_steps steps"
+}
+
+proc ring::current {context} {
+    set result [ring::search [list ring::search_run $context] 300e-9]
+    ring::report point $result
+    ring::value steps [dict get $result steps]
+    ring::value ictrl_na [expr {[dict get $result control] * 1e9}]
+    ring::value frequency_mhz [expr {1e-6 / [dict get $result period]}]
+    ring::value idd_ua [expr {[dict get $result current] * 1e6}]
+}
+
+proc ring::search_run {context ictrl step} {
+    return [ring::run $context step$step $ictrl]
+}
+
+# START CASES
+# Reported figures only: how many fronts run after each start.
+proc ring::startup {context} {
+    variable range
+    lassign $range minimum maximum
+    set ictrl [expr {sqrt($minimum * $maximum)}]
+    ring::value ictrl_set_na [expr {$ictrl * 1e9}]
+    foreach case {reset free pattern} {
+        ring::report $case [ring::run $context $case $ictrl $case]
+    }
+}
+
+# ENTRY
+proc ring::main {arguments} {
+    set benches {tuning current startup}
+    set bench [lindex $arguments 0]
+    if {[llength $arguments] != 1 || $bench ni $benches} {
+        error "usage: tclsh benches/ring.tcl [join $benches |]"
+    }
+    ring::$bench [ring::environment]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {ring::main $argv} problem]} {
+        puts stderr "ring bench: $problem"
+        exit 1
+    }
+}

@@ -1,0 +1,288 @@
+package require tcltest 2
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches ring.tcl]
+set cases [file join $root tests cases]
+
+# Edges of a ring with one front. delays holds the eight stage delays in the order
+# the front meets them: stages 1 to 2, 2 to 3, 3 to 4 and 4 to 1 from the rising
+# edge of stage 1, then the same four from its falling edge. A delay counts as a
+# rise or a fall by the edge it ends on, so the fourth and eighth cross over.
+proc one_front {delays periods {start 0.0}} {
+    set stages {{} {} {} {}}
+    set time $start
+    set sense 1
+    for {set period 0} {$period < $periods} {incr period} {
+        foreach half {0 1} {
+            lset stages 0 [concat [lindex $stages 0] [list [list $time $sense]]]
+            foreach stage {1 2 3} {
+                set time [expr {$time + [lindex $delays [expr {4 * $half + $stage - 1}]]}]
+                lset stages $stage [concat [lindex $stages $stage] [list [list $time $sense]]]
+            }
+            set time [expr {$time + [lindex $delays [expr {4 * $half + 3}]]}]
+            set sense [expr {-$sense}]
+        }
+    }
+    return $stages
+}
+
+proc close_to {value expected {share 1e-9}} {
+    expr {abs($value - $expected) <= $share * abs($expected)}
+}
+
+# EDGES
+test edges-interpolated {an edge takes the mid-rail crossing, found between samples} -body {
+    ring::edges {0 1 2 3 4 5} {0 0 0.4 1.0 1.0 0.0} 1.0
+} -result {{2.1666666666666665 1} {4.5 -1}}
+
+test edges-glitch {a pulse that stays inside the band is no edge} -body {
+    ring::edges {0 1 2 3 4} {0 0.45 0.65 0.45 0} 1.0
+} -result {}
+
+test edges-start-high {a node that starts high gives no edge until it has been low} -body {
+    ring::edges {0 1 2 3} {1.0 1.0 0.0 1.0} 1.0
+} -result {{1.5 -1} {2.5 1}}
+
+# PERIOD AND DELAY
+test measure-equal {equal delays give the period and the delay} -body {
+    set result [ring::measure [one_front [lrepeat 8 100e-9] 8] 0]
+    list [dict get $result valid] [dict get $result fronts] \
+        [close_to [dict get $result period] 800e-9] [close_to [dict get $result delay] 100e-9]
+} -result {1 1 1 1}
+
+test measure-stages-one-order {unequal stage delays, the slow stage first} -body {
+    set delays {200e-9 100e-9 100e-9 100e-9 200e-9 100e-9 100e-9 100e-9}
+    set result [ring::measure [one_front $delays 8] 0]
+    list [close_to [dict get $result period] 1000e-9] [close_to [dict get $result delay] 125e-9]
+} -result {1 1}
+
+test measure-stages-other-order {unequal stage delays, the slow stage last} -body {
+    set delays {100e-9 100e-9 100e-9 200e-9 100e-9 100e-9 100e-9 200e-9}
+    set result [ring::measure [one_front $delays 8] 0]
+    list [close_to [dict get $result period] 1000e-9] [close_to [dict get $result delay] 125e-9]
+} -result {1 1}
+
+test measure-rise-slower {rise and fall are told apart when the rise is slower} -body {
+    set delays {140e-9 140e-9 140e-9 100e-9 100e-9 100e-9 100e-9 140e-9}
+    set result [ring::measure [one_front $delays 8] 0]
+    list [close_to [dict get $result rise] 140e-9] [close_to [dict get $result fall] 100e-9]
+} -result {1 1}
+
+test measure-fall-slower {and when the fall is slower} -body {
+    set delays {100e-9 100e-9 100e-9 140e-9 140e-9 140e-9 140e-9 100e-9}
+    set result [ring::measure [one_front $delays 8] 0]
+    list [close_to [dict get $result rise] 100e-9] [close_to [dict get $result fall] 140e-9]
+} -result {1 1}
+
+test measure-three-fronts {three fronts give a third of the period and are no valid ring} -body {
+    set stages {{} {} {} {}}
+    foreach offset {0 1100e-9 2200e-9} {
+        set front [one_front [lrepeat 8 100e-9] 10 $offset]
+        for {set k 0} {$k < 4} {incr k} {
+            lset stages $k [concat [lindex $stages $k] [lindex $front $k]]
+        }
+    }
+    # Fronts alternate in sense, so the second front starts with a falling edge
+    for {set k 0} {$k < 4} {incr k} {
+        set merged {}
+        foreach edge [lsort -real -index 0 [lindex $stages $k]] {lappend merged $edge}
+        set sense 1
+        set rebuilt {}
+        foreach edge $merged {
+            lappend rebuilt [list [lindex $edge 0] $sense]
+            set sense [expr {-$sense}]
+        }
+        lset stages $k $rebuilt
+    }
+    set result [ring::measure $stages 0]
+    list [dict get $result valid] [dict get $result fronts]
+} -result {0 3}
+
+test measure-dead {a ring that never starts gives no figure} -body {
+    set result [ring::measure {{} {} {} {}} 0]
+    list [dict get $result valid] [dict get $result fronts] [dict exists $result period] \
+        [string match dead:* [dict get $result reason]]
+} -result {0 0 0 1}
+
+test measure-stops {a ring that stops inside the window gives no figure} -body {
+    set stages [one_front [lrepeat 8 100e-9] 8]
+    lset stages 2 [lrange [lindex $stages 2] 0 8]
+    set result [ring::measure $stages 0]
+    list [dict get $result valid] [dict exists $result period] [string match dead:* [dict get $result reason]]
+} -result {0 0 1}
+
+test measure-release {edges before release are not counted} -body {
+    set result [ring::measure [one_front [lrepeat 8 100e-9] 8] 1e-6]
+    dict get $result reason
+} -result {dead: 6 rising edges of stage 1 after release, 7 needed}
+
+test measure-stages {a list of other than four stages fails} -body {
+    ring::measure {{} {} {}} 0
+} -returnCodes error -result {the ring has four stages, not 3}
+
+# VALIDITY LIMIT
+test valid-inside-high {a period just inside 8 delays plus 10 %} -body {
+    ring::valid [expr {880e-9 * 0.9999}] 100e-9
+} -result 1
+
+test valid-past-high {a period just past 8 delays plus 10 %} -body {
+    ring::valid [expr {880e-9 * 1.0001}] 100e-9
+} -result 0
+
+test valid-inside-low {a period just inside 8 delays less 10 %} -body {
+    ring::valid [expr {720e-9 * 1.0001}] 100e-9
+} -result 1
+
+test valid-past-low {a period just past 8 delays less 10 %} -body {
+    ring::valid [expr {720e-9 * 0.9999}] 100e-9
+} -result 0
+
+# TUNING RATIO
+test ratio-valid {the ratio is the low-current delay over the high-current delay} -body {
+    ring::ratio {valid 1 delay 2e-6} {valid 1 delay 80e-9}
+} -result 25.0
+
+test ratio-dead-low {a dead ring at Ictrl,min gives 0} -body {
+    ring::ratio {valid 0 fronts 0} {valid 1 delay 80e-9}
+} -result 0
+
+test ratio-dead-high {a dead ring at Ictrl,max gives 0} -body {
+    ring::ratio {valid 1 delay 2e-6} {valid 0 fronts 0}
+} -result 0
+
+# MEAN CURRENT
+test mean-ramp {the mean of a ramp over part of the run} -body {
+    close_to [ring::mean {0 1 2} {0 1 2} 0.5 1.5] 1.0
+} -result 1
+
+test mean-step {a window that starts between samples} -body {
+    close_to [ring::mean {0 1 1 3} {1 1 3 3} 0.5 3] [expr {(0.5 * 1 + 2 * 3) / 2.5}]
+} -result 1
+
+test mean-outside {a window past the run fails} -body {
+    ring::mean {0 1 2} {0 1 2} 1 3
+} -returnCodes error -result {window 1 to 3 lies outside the run}
+
+# NGSPICE OUTPUT
+set vectors {v(xdut.o1) v(xdut.o2) v(xdut.o3) v(xdut.o4) i(vdd) i(vsense)}
+
+test data-read {a wrdata file is read by vector name} -body {
+    set data [ring::read_data [file join $cases ring_good.data] $vectors]
+    list [dict get $data time] [dict get $data i(vsense)]
+} -result {{0.0 1e-9 2e-9} {1e-7 1e-7 1.01e-7}}
+
+test data-missing {a missing data file fails} -body {
+    ring::read_data [file join $cases no_such.data] $vectors
+} -returnCodes error -match glob -result {no ngspice data in *no_such.data}
+
+test data-garbled {a field that is no number fails} -body {
+    ring::read_data [file join $cases ring_garbled.data] $vectors
+} -returnCodes error -match glob -result {*line 3: '0.5x' is not a number}
+
+test data-short {a row with a field missing fails} -body {
+    ring::read_data [file join $cases ring_short.data] $vectors
+} -returnCodes error -match glob -result {*line 3: 6 fields, the header has 7}
+
+test data-no-vector {a file without a probed node fails} -body {
+    ring::read_data [file join $cases ring_good.data] {v(xdut.o5)}
+} -returnCodes error -match glob -result {*no vector v(xdut.o5)}
+
+test data-nan {a nan from ngspice fails} -body {
+    ring::read_data [file join $cases ring_nan.data] $vectors
+} -returnCodes error -match glob -result {*line 2: 'nan' is not a number}
+
+test data-no-header {a file with no header fails} -body {
+    ring::read_data [file join $cases ring_no_header.data] $vectors
+} -returnCodes error -match glob -result {*first line is not a header of vector names}
+
+test log-error {an error in the ngspice log fails the run} -setup {
+    set folder [makeDirectory ring_error]
+    file copy -force [file join $cases ring_error.log] [file join $folder run.log]
+    file copy -force [file join $cases ring_good.data] [file join $folder ring.data]
+} -body {
+    ring::finish $folder {stop 2e-9} 0
+} -cleanup {
+    removeDirectory ring_error
+} -returnCodes error -match glob -result {ngspice in *: Error: no such vector v(xdut.o1)}
+
+test log-cut {a run that ends before its stop time fails} -setup {
+    set folder [makeDirectory ring_cut]
+    makeFile "Transient analysis time = 1.5" run.log $folder
+    file copy -force [file join $cases ring_good.data] [file join $folder ring.data]
+} -body {
+    ring::finish $folder {stop 3e-9} 0
+} -cleanup {
+    removeDirectory ring_cut
+} -returnCodes error -match glob -result {ngspice in * stopped at 2e-9 s of 3e-9 s}
+
+test log-exit {ngspice's own error exit fails the run} -setup {
+    set folder [makeDirectory ring_exit]
+    makeFile "Transient analysis time = 1.5" run.log $folder
+    file copy -force [file join $cases ring_good.data] [file join $folder ring.data]
+} -body {
+    ring::finish $folder {stop 2e-9} 1
+} -cleanup {
+    removeDirectory ring_exit
+} -returnCodes error -match glob -result {ngspice in * exited with an error*}
+
+test log-no-time {a log without the transient analysis time fails} -setup {
+    set folder [makeDirectory ring_time]
+    makeFile "Note: Simulation executed from .control section" run.log $folder
+    file copy -force [file join $cases ring_good.data] [file join $folder ring.data]
+} -body {
+    ring::finish $folder {stop 2e-9} 0
+} -cleanup {
+    removeDirectory ring_time
+} -returnCodes error -match glob -result {ngspice in * gave no transient analysis time}
+
+test environment-missing {a bench run outside signoff fails} -setup {
+    set saved [array get env SIGNOFF_*]
+    foreach name [array names env SIGNOFF_*] {unset env($name)}
+} -body {
+    ring::environment
+} -cleanup {
+    array set env $saved
+} -returnCodes error -result {SIGNOFF_HEADER is not set; the bench runs under signoff}
+
+test edges-garbled {an edge list with a broken line fails} -body {
+    ring::read_edges [file join $cases ring_garbled.edges]
+} -returnCodes error -match glob -result {*line 3: not an edge: 2 1.5e-7 0}
+
+# SEARCH FOR 1 MHZ
+# A ring whose stage delay is 15 ns plus 30 fC over the current
+proc model_ring {ictrl step} {
+    set delay [expr {15e-9 + 30e-15 / $ictrl}]
+    return [dict create valid 1 period [expr {8 * $delay}] delay $delay]
+}
+
+proc dead_ring {ictrl step} {
+    return {valid 0 fronts 0 reason {dead: 0 rising edges of stage 1 after release, 7 needed}}
+}
+
+test search-converges {the search lands within its tolerance of 1 MHz} -body {
+    set result [ring::search model_ring 300e-9]
+    set expected [expr {30e-15 / (125e-9 - 15e-9)}]
+    list [expr {abs([dict get $result period] / 1e-6 - 1) <= 0.005}] \
+        [expr {abs([dict get $result ictrl] / $expected - 1) < 0.01}] [expr {[dict get $result steps] <= 6}]
+} -result {1 1 1}
+
+test search-from-below {the search also lands from a start far below} -body {
+    set result [ring::search model_ring 10e-9]
+    expr {abs([dict get $result period] / 1e-6 - 1) <= 0.005}
+} -result 1
+
+test search-dead {a dead ring gives no current figure} -body {
+    ring::search dead_ring 300e-9
+} -returnCodes error -match glob -result {no valid ring at 3e-07 A: dead:*}
+
+proc slow_ring {ictrl step} {
+    set delay [expr {200e-9 + 30e-15 / $ictrl}]
+    return [dict create valid 1 period [expr {8 * $delay}] delay $delay]
+}
+
+test search-out-of-range {a ring slower than 1 MHz at Ictrl,max fails} -body {
+    ring::search slow_ring 300e-9
+} -returnCodes error -result {the ring is slower than 1 MHz at Ictrl,max}
+
+cleanupTests
