@@ -258,6 +258,40 @@ proc draw::assign_tracks {spans} {
     return [list $track $track_of]
 }
 
+# Levels set by hand must keep the same rules: a p-side net lies above a close
+# n-side net, and nets on one level keep a pitch between their spans
+proc draw::check_levels {spans levels} {
+    variable pins
+    variable pitch
+    dict for {upper list} $pins {
+        foreach pin $list {
+            lassign $pin x y side
+            if {$side ne "p"} continue
+            dict for {lower others} $pins {
+                if {$lower eq $upper} continue
+                foreach other $others {
+                    lassign $other ox oy oside
+                    if {$oside eq "n" && abs($ox - $x) < $pitch - 1e-6
+                            && [dict get $levels $upper] < [dict get $levels $lower] + $pitch - 1e-6} {
+                        error "levels: p-side $upper at x = $x must lie a pitch above n-side $lower"
+                    }
+                }
+            }
+        }
+    }
+    foreach first [dict keys $levels] {
+        foreach second [dict keys $levels] {
+            if {[string compare $first $second] >= 0} continue
+            if {abs([dict get $levels $first] - [dict get $levels $second]) > $pitch - 1e-6} continue
+            lassign [dict get $spans $first] low high
+            lassign [dict get $spans $second] other_low other_high
+            if {$other_low <= $high + $pitch && $low <= $other_high + $pitch} {
+                error "levels: $first and $second share a level and come within a pitch"
+            }
+        }
+    }
+}
+
 proc draw::compare_spans {spans a b} {
     set difference [expr {[lindex [dict get $spans $a] 0] - [lindex [dict get $spans $b] 0]}]
     if {$difference < 0} {return -1}
@@ -349,6 +383,24 @@ proc draw::route {spans track_of y_top} {
     return $levels
 }
 
+# LINKS
+# Met1 from one port stub to a met2 riser at x_riser, and met1 from the riser into the other
+proc draw::link {x_from y_from x_riser y_to x_to} {
+    variable stub
+    variable reach
+    set half [expr {$stub / 2.0}]
+    foreach {x y} [list $x_from $y_from $x_to $y_to] {
+        if {$x < $x_riser} {
+            draw::rect met1 $x [expr {$y - $half}] [expr {$x_riser + $reach}] [expr {$y + $half}]
+        } else {
+            draw::rect met1 [expr {$x_riser - $reach}] [expr {$y - $half}] $x [expr {$y + $half}]
+        }
+        draw::via1 $x_riser $y
+    }
+    draw::rect met2 [expr {$x_riser - $half}] [expr {min($y_from, $y_to) - $reach}] \
+        [expr {$x_riser + $half}] [expr {max($y_from, $y_to) + $reach}]
+}
+
 # MIM CAPACITORS
 # The generator puts the bottom plate on met3, with a met4 strip beside it, and the
 # top plate on met4 over capm.
@@ -361,4 +413,12 @@ proc draw::mim {device x y} {
     identify [dict get $device name]
     return [dict create x $x y $y width [expr {$w + 1.86}] \
         top_low [expr {$x + 0.395}] top_middle [expr {$y + 0.2 + $l / 2.0}]]
+}
+
+# PORTS
+proc draw::port_label {name x1 y1 x2 y2 index} {
+    draw::rect met1 $x1 $y1 $x2 $y2
+    box [draw::i $x1] [draw::i $y1] [draw::i $x2] [draw::i $y2]
+    label $name c met1
+    port make $index
 }

@@ -70,4 +70,25 @@ test spans-short {a lone pin still gets a track long enough for its area} -body 
     dict get [draw::spans {}] a
 } -result {4.84 5.34}
 
+# LEVELS SET BY HAND
+test levels-p-above {a p-side net a pitch above a close n-side net is accepted} -body {
+    pins a 1.0 p b 1.2 n
+    draw::check_levels [draw::spans {}] {a 7.0 b 6.5}
+} -result {}
+
+test levels-p-below {a p-side net below a close n-side net fails} -body {
+    pins a 1.0 p b 1.2 n
+    draw::check_levels [draw::spans {}] {a 6.5 b 7.0}
+} -returnCodes error -result {levels: p-side a at x = 1.0 must lie a pitch above n-side b}
+
+test levels-shared-close {two nets on one level closer than a pitch fail} -body {
+    pins a 1.0 n b 1.6 n
+    draw::check_levels [draw::spans {}] {a 5.0 b 5.0}
+} -returnCodes error -result {levels: a and b share a level and come within a pitch}
+
+test levels-shared-apart {two nets on one level with a pitch between their spans are accepted} -body {
+    pins a 1.0 n b 3.0 n
+    draw::check_levels [draw::spans {}] {a 5.0 b 5.0}
+} -result {}
+
 cleanupTests
