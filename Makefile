@@ -2,22 +2,30 @@ PDK ?= sky130A
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIG = signoff/thyristor_ring.toml
 STAGE_LAYOUT = layout/thyristor_stage.tcl layout/draw.tcl layout/netlist.tcl cells/thyristor_stage.spice
+RING_LAYOUT = layout/thyristor_ring.tcl layout/draw.tcl layout/netlist.tcl cells/thyristor_ring.spice cells/thyristor_stage.spice
 
 .PHONY: all views test check-kit
 
 all: views
 	signoff sim $(CONFIG) stage_delay --corner tt --schematic
 
-views: build/gds/thyristor_stage.gds
+views: build/gds/thyristor_stage.gds build/gds/thyristor_ring.gds
 
 check-kit:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	@test -f $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc || { echo "no Magic set-up for $(PDK) under PDK_ROOT"; exit 1; }
 
-# The script deletes its old views first, so a failed run leaves no GDS behind
+# The old GDS goes first, so a failed run leaves none behind
 build/gds/thyristor_stage.gds: $(STAGE_LAYOUT) | check-kit
+	@rm -f $@
 	$(MAGIC) layout/thyristor_stage.tcl < /dev/null
 	@test -f $@ || { echo "layout/thyristor_stage.tcl wrote no GDS"; exit 1; }
+
+# The ring places the stage's views from build/mag
+build/gds/thyristor_ring.gds: $(RING_LAYOUT) build/gds/thyristor_stage.gds | check-kit
+	@rm -f $@
+	$(MAGIC) layout/thyristor_ring.tcl < /dev/null
+	@test -f $@ || { echo "layout/thyristor_ring.tcl wrote no GDS"; exit 1; }
 
 test: views
 	tclsh tests/all.tcl; suite=$$?; \
