@@ -157,3 +157,84 @@ The spread is (largest - smallest) over the delay at 1.0 V, across 0.9, 1.0, 1.1
 | ff | 4.3 % | 2.7 % | 2.2 % | 2.1 % | 0.80 % |
 
 The supply row is taken at the current that gives 1 MHz, near 125 ns per stage. On the schematic that lies between the 89 nA and 300 nA columns at tt and ff, and just above 300 nA at ss. On the extracted stage it moves to about 330 nA at tt and about 570 nA at ss (interpolated on a log scale), nearer the supply-sensitive end at ss. That end is the top of the range, because at ss and 1 uA the delay at 0.9 V is 8.4 % above the 1.0 V value. Part of every spread comes from the bench mirror, whose output rises by 0.7 % to 2.5 % from 0.9 V to 1.2 V. The supply sweep was not run on the extracted stage.
+
+## Control range
+
+The ring is tuned from Ictrl,min = 8 nA to Ictrl,max = 1 uA at every corner, a span of 125:1. Leakage sets the bottom of the range at ff, 85 C and 1.2 V, and the headroom of the bias diode, the sink and the bench mirror sets the top at 0.9 V and -40 C. Both were measured at DC on the extracted stage by the leakage and headroom benches. The two halves carry the same devices and gave the same figures within 0.1 %, so the tables give half A.
+
+### Leakage
+
+The leakage bench puts a half in its firing phase, with its input at VDD, the other input at 0, BN at 0 and RST low.
+
+- QB is held by a source and swept from VDD down by 0.45 V, with Q held at 0, and the source reads the net current onto QB.
+- A second stage also holds its sink node at QB. MEN then carries nothing, and the off current of MCS is read apart. That current is part of the sink's own current once BN is set, so the net onto QB without it is the figure held to the bound.
+- Q is held and swept from 0 to VDD/2 with QB held at VDD, and the source reads the net current into Q.
+- The bench sets gmin to 1 fS, because the default of 1 pS puts more current on the junctions than the whole leakage at -40 C.
+
+The worst net currents over each sweep are given below in pA, from `signoff sim signoff/thyristor_ring.toml leakage --corner tt,ss,ff,sf,fs`. A negative figure means that the leakage to ground wins and nothing leaks against the sink.
+
+| corner | onto QB | share of 8 nA | onto QB, sink as drawn | MCS off | into Q | share of 8 nA |
+|---|---|---|---|---|---|---|
+| tt, 1.0 V, 27 C | 0.80 | 0.010 % | 0.48 | 0.36 | 1.54 | 0.019 % |
+| ss, 0.9 V, -40 C | -0.0009 | below 0.001 % | -0.0024 | 0.0025 | 0.0010 | below 0.001 % |
+| ff, 1.2 V, 85 C | 483.5 | 6.04 % | 470.2 | 14.3 | 381.8 | 4.77 % |
+| sf, 0.9 V, -40 C | -0.0055 | below 0.001 % | -0.011 | 0.0071 | 0.0009 | below 0.001 % |
+| fs, 0.9 V, -40 C | 0.69 | 0.0087 % | 0.69 | 0.0023 | 0.54 | 0.0067 % |
+
+At ff the net onto QB grows as QB falls, because MRP sees more voltage while M1 leaks less. Q leaks most at 0, where MRN has no voltage across it and M2 has all of it.
+
+| ff, 1.2 V, 85 C | QB at VDD | 150 mV below | 300 mV below | 450 mV below |
+|---|---|---|---|---|
+| net onto QB (pA) | -20.7 | 436.4 | 464.5 | 483.5 |
+
+The net into Q is 381.8 pA with Q at 0 and 336.3 pA at mid-rail. The worst net onto QB at ff is thus 0.48 nA, 6.0 % of Ictrl,min, and the worst into Q is 0.38 nA, 4.8 %. Both stay below the 10 % bound, which would hold for an Ictrl,min down to 4.9 nA. At tt the leakage is 250 to 600 times lower. At the cold corners it is below 0.01 pA, at the floor that gmin leaves, and only shows that leakage plays no part there.
+
+These figures agree with the quick single-device runs in Leakage onto QB and Q (DR1), which gave 0.50 nA through MRP at about 0.4 V less 0.02 nA through M1, and 0.39 nA through M2. The same bench on the schematic, `signoff sim signoff/thyristor_ring.toml leakage headroom --corner ss,ff,fs --schematic`, gives 484.3 pA onto QB and 381.7 pA into Q at ff. The extracted and schematic figures differ by less than 0.2 %.
+
+### Headroom
+
+The headroom bench feeds the bias diode through the bench mirror, with the reference branch on its own source at the corner's supply, and the diode sets BN of the extracted stages.
+
+- QB of a firing half is held and swept from VDD down by 0.45 V, with Q held at 0 so that M1 stays off, and the source reads the net sink current. The reference runs from 8 nA to 3 uA.
+- A second sweep runs the reference from 0.1 uA to 20 uA in steps of 50 nA, with QB held at both ends of the swing.
+- A device runs out of room where its VDS falls to the model's VDSAT. For the mirror this is the output device at VDD - V(BN). For the stack it is MCS, whose drain is the sink node, at the bottom of the swing. MCS cannot be probed on the extracted stage, so its VDSAT is taken from the bias diode, which has the same size and VGS.
+- The bench also gives the current at which the net sink current at the bottom of the swing falls 1 % below its value with QB at VDD.
+
+At ss the sweep gives the following, from `signoff sim signoff/thyristor_ring.toml headroom --corner tt,ss,ff,sf,fs`. The copy errors are against the mirror's reference, the sink against the mirror's output with QB at VDD, and the sink at the bottom of the swing against the reference.
+
+| Ictrl | V(BN) | mirror Vsd | mirror copy error | sink copy error | sink change over the swing | sink node at the bottom | sink at the bottom |
+|---|---|---|---|---|---|---|---|
+| 8 nA | 0.417 V | 0.483 V | -0.54 % | -1.52 % | -0.35 % | 0.355 V | -2.39 % |
+| 27 nA | 0.456 V | 0.444 V | -1.14 % | -3.32 % | -0.31 % | 0.322 V | -4.72 % |
+| 89 nA | 0.499 V | 0.401 V | -1.45 % | -4.47 % | -0.26 % | 0.287 V | -6.10 % |
+| 300 nA | 0.549 V | 0.351 V | -1.49 % | -4.78 % | -0.19 % | 0.246 V | -6.38 % |
+| 1 uA | 0.612 V | 0.288 V | -1.58 % | -4.80 % | -0.20 % | 0.198 V | -6.49 % |
+| 2 uA | 0.662 V | 0.238 V | -2.21 % | -5.93 % | -0.55 % | 0.165 V | -8.52 % |
+| 3 uA | 0.696 V | 0.204 V | -4.00 % | -9.17 % | -1.43 % | 0.145 V | -14.05 % |
+
+The sink copy error comes from MCS sitting at a lower VDS than the diode, and it is the same in every stage. Up to 1 uA the sink current changes by no more than 0.35 % over the swing. Past 2 uA the stack and then the mirror leave saturation, and the errors grow quickly. These figures agree with Sink headroom at ss, 0.9 V, -40 C, which gave 984 nA from the mirror, 937 nA in the sink and a change of -0.2 % at 1 uA.
+
+The same run gives the margins at 1 uA and the currents where each part runs out of room at every corner.
+
+| corner | V(BN) at 1 uA | mirror margin at 1 uA | stack margin at 1 uA | mirror at VDSAT | stack at VDSAT | sink 1 % down over the swing |
+|---|---|---|---|---|---|---|
+| tt | 0.560 V | 302 mV | 234 mV | 5.11 uA | 5.32 uA | 6.69 uA |
+| ss | 0.612 V | 181 mV | 100 mV | 3.72 uA | 2.70 uA | 2.56 uA |
+| ff | 0.513 V | 519 mV | 453 mV | 8.38 uA | 11.33 uA | 16.88 uA |
+| sf | 0.562 V | 236 mV | 189 mV | 5.04 uA | 5.32 uA | 5.98 uA |
+| fs | 0.619 V | 152 mV | 85 mV | 2.94 uA | 2.47 uA | 2.56 uA |
+
+The stack runs out of room first at ss and fs, and the mirror at tt, ff and sf. The tightest corner is fs rather than ss, because its slow NMOS raises V(BN) and lowers the sink node (0.183 V at the bottom of the swing and 1 uA, against 0.198 V at ss). At 1 uA the stack keeps 85 mV above VDSAT at fs and 100 mV at ss, and the sink current falls by 0.18 % and 0.20 % over the swing. In current, the margin at 1 uA is 2.47 times at fs and 2.70 times at ss.
+
+At ff and 8 nA the net sink current falls by 6.4 % over the swing. This is the leakage through MRP from the table above and not a lack of room. At the same point the sink draws 11.7 % more than the mirror gives, because MCS sits at a larger VDS than the diode, so the net discharge of QB stays above the reference.
+
+### The range
+
+| bound | value | set by | corner | figure | bound that the figure allows |
+|---|---|---|---|---|---|
+| Ictrl,min | 8 nA | net leakage onto QB | ff, 1.2 V, 85 C | 0.48 nA, 6.0 % of 8 nA | 4.9 nA |
+| Ictrl,max | 1 uA | stack at VDSAT | fs, 0.9 V, -40 C | 85 mV margin at 1 uA | 2.47 uA |
+
+Both bounds are held with the present sizes. If the ring's tuning ratio needs more span at ff, the headroom allows Ictrl,max up to about 2.4 uA, which leaves the stack just inside saturation at fs and the sink within 1 % over the swing at ss and fs. The bench mirror has room up to 2.94 uA at fs, so it does not set this limit.
+
+The benches were not run with mismatch, at supplies other than the corner's own, or in the ring, which is not drawn yet.
