@@ -7,7 +7,7 @@ RING_LAYOUT = layout/thyristor_ring.tcl layout/draw.tcl layout/netlist.tcl cells
 .PHONY: all views test check-kit
 
 all: views
-	signoff sim $(CONFIG) stage_delay --corner tt --schematic
+	signoff sim $(CONFIG) stage_delay tuning current startup --corner tt --schematic
 
 views: build/gds/thyristor_stage.gds build/gds/thyristor_ring.gds
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review found ten faults in the architecture before any design work, and its fixes are now part of the architecture. This table keeps the identifiers DR1 to DR10 and records, for each one, the failing case, the fix and what covers it today. Where the test or run does not exist yet, the table names the step of the architecture (Order of work) that brings it. The stage and ring netlists, the Magic script of the stage layout with tests of its netlist reader, the stage delay bench (stage_delay, one stage measured into a second with a third as load, at five control currents), the signoff configuration and the CI entry exist now. The ring layout and every ring bench are still to come.
+The design review found ten faults in the architecture before any design work, and its fixes are now part of the architecture. This table keeps the identifiers DR1 to DR10 and records, for each one, the failing case, the fix and what covers it today. Where the test or run does not exist yet, the table names the step of the architecture (Order of work) that brings it. The stage and ring netlists, the Magic scripts of both layouts, the stage delay bench (stage_delay, one stage measured into a second with a third as load, at five control currents), the leakage and headroom benches of the control range, the ring's tuning, current and startup benches, the signoff configuration and the CI entry exist now.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +18,7 @@ The design review found ten faults in the architecture before any design work, a
      - high
      - The baseline spans only 8:1 at ff between 20 and 400 nA, because a fixed delay of 10 to 15 ns remains at the top of the range. Reaching 20:1 needs a bottom current near 8 nA, where a 1/1 um reset PMOS can leak as much as the sink at 85 C and the ring stops.
      - The range is set from net QB leakage at ff (at most 10 % of Ictrl,min) and from sink headroom at ss, for a span of 50:1 to 70:1. The reset PMOS is 0.42/2 um, the bias diode and mirror output are 2/4 um, and each QB carries a 3.7 by 3.7 um MIM load. ``cedryn size`` must show 22:1 at every corner, and benches feed ICTRL through a PMOS mirror.
-     - The sizes are in the stage and ring netlists. The datasheet's leakage budget, from quick single-device runs at ff, 85 C and 1.2 V, puts 0.57 nA net on QB and 0.39 nA into Q, against 0.8 nA for an Ictrl,min of 8 nA. M2 was lengthened to 1/4 um for the Q figure. No tuning bench exists yet. It comes in step 2 on the extracted ring at tt, ss and ff, the leakage test comes with ``cedryn fit`` in step 3, and the 22:1 margin with ``cedryn size`` in step 5. Run R2-2c below gave a valid schematic ring at ff, 85 C and 8 nA, which is not a tuning figure.
+     - The control range is 8 nA to 1 uA at every corner (datasheet, Control range). On the extracted stage at ff, 85 C and 1.2 V the leakage bench gives 0.48 nA net onto QB (6.0 % of Ictrl,min) and 0.38 nA into Q (4.8 %). The headroom bench leaves the sink stack 100 mV above saturation at ss and 85 mV at fs at 1 uA. The tuning bench on the extracted ring gives 42.9 at tt, 50.1 at ss and 27.0 at ff, with valid rings at both ends (``signoff run signoff/thyristor_ring.toml``), and feeds ICTRL through a PMOS mirror. The leakage test of ``cedryn fit`` comes in step 3, and the 22:1 margin of ``cedryn size`` in step 5.
    * - DR2
      - The supply row fails, and not because of the latch
      - high
@@ -30,13 +30,13 @@ The design review found ten faults in the architecture before any design work, a
      - medium
      - After a supply ramp every latch leaves (0,0) at once and the ring can hold three fronts. The period is then 8d/3, so period/8 reads a third of the stage delay and the 1 MHz search lands far off.
      - RST on the OUT-side NOR of every stage launches exactly one front. The delay is measured edge to edge between neighbouring stages, and a ring run counts only when the period is within 10 % of 8d. The free power-up and the (1,0,0,1) pattern stay as reported start cases.
-     - RST is in the stage and ring netlists. The start-case bench and the validity test inside every ring bench come in step 2. In the R2-2 schematic runs below, which released RST after the supply ramp, every period was within 0.8 % of 8d.
+     - RST is in the stage and ring netlists, and every ring bench releases it after the supply ramp. The ring measurement (benches/ring.tcl) takes the delay edge to edge between neighbouring stages and counts a run only when the period is eight delays within 10 %. Its tests in tests/ring.test cover a period just inside and just past both 10 % bounds, three fronts, unequal stage delays in both orders, a dead ring and broken ngspice output. The startup bench gave one front after three periods from the preset, a free power-up and the (1,0,0,1) pattern at tt, ss, ff, sf and fs on the extracted ring (datasheet, Start cases).
    * - DR4
      - A dead ring can pass a max row
      - high
      - model_error, supply_sensitivity and ring_current pass on a small figure, so a bench that prints 0 for a dead or invalid ring passes them.
      - On a max row the measure is left to fail, which voids the run and fails the row. Only tuning_ratio and yield.works print 0 for a dead ring, with the failing measures in may_fail.
-     - No bench of a max row exists yet. The test with ICTRL at zero comes with each bench, the current bench in step 2, the model bench in step 3 and the supply bench in step 5.
+     - The current bench stops with an error, and prints no idd_ua, when any step of its search finds a dead or invalid ring. The test dead-current in tests/dead_ring.test runs the bench's deck and search on the schematic ring with ICTRL at zero and expects that error. The tuning bench prints 0 for a dead end (test dead-tuning). The model bench comes in step 3 and the supply bench in step 5, each with the same test.
    * - DR5
      - Neither planted fault is sure to be caught
      - high
@@ -66,7 +66,7 @@ The design review found ten faults in the architecture before any design work, a
      - high
      - Yield with its fault re-run, the lock bench, about 50 other bench runs, and DRC, LVS, extraction, tests and installs put the critical path on two cores near 60 minutes.
      - Every bench length is a count of periods set from the measured CPU time per ring period on the extracted ring. Runs end early on a dead ring, the lock bench starts first, and the budget is 55 minutes on two cores.
-     - No timed run exists. The cost per ring period is measured with the ring in step 2. The timed CI run on a two-core machine comes with the release candidate in step 7 and is recorded in the release notes.
+     - The cost of a period on the extracted ring at tt is 1.1 to 1.7 CPU seconds over the control range, and every ring bench sets its lengths as counts of expected periods (doc/budget.md). The full sign-off run took 79 s of wall time on 8 cores. The timed CI run on a two-core machine comes with the release candidate in step 7 and is recorded in the release notes. The early end of a run on a dead ring is not built yet.
    * - DR10
      - The locked open-items list blocks the planned release
      - medium

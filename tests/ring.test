@@ -285,4 +285,19 @@ test search-out-of-range {a ring slower than 1 MHz at Ictrl,max fails} -body {
     ring::search slow_ring 300e-9
 } -returnCodes error -result {the ring is slower than 1 MHz at Ictrl,max}
 
+# RING AGAINST THE STAGE BENCH
+# The fixtures are the edges of the extracted ring at tt and 89 nA (startup bench,
+# reset case) and the figures of the stage bench on the extracted stage at tt. One
+# front passes eight stage delays a period.
+test ring-against-stage {the ring's period is eight delays of the stage bench} -body {
+    lassign [ring::read_edges [file join $root tests fixtures ring_tt_89n.edges]] release stages
+    set result [ring::measure $stages $release]
+    set handle [open [file join $root tests fixtures stage_delay_tt.txt]]
+    set text [read $handle]
+    close $handle
+    if {![regexp {delay_ns_89n=([0-9.]+)} $text -> stage_ns]} {error "no 89 nA delay in the stage figures"}
+    set ratio [expr {[dict get $result period] / (8 * $stage_ns * 1e-9)}]
+    list [dict get $result valid] [expr {$ratio > 0.95 && $ratio < 1.05}]
+} -result {1 1}
+
 cleanupTests

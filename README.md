@@ -4,7 +4,7 @@ Cedryn sizes CMOS thyristor delay stages on SKY130 and proves them on a four-sta
 
 ## Set-up
 
-    make         # every view from source, then the stage bench at tt on the schematic
+    make         # every view from source, then the stage and ring benches at tt on the schematic
     make test    # the tcltest suite, then signoff run signoff/thyristor_ring.toml
 
 The project needs the SKY130A kit under PDK_ROOT, Magic, Netgen, KLayout, ngspice, Tcl 8.6 and `signoff`, the sign-off command installed on the machine. `signoff` judges every view and bench against the locked specification in signoff/thyristor_ring.limits.toml. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in signoff/pending, which lists every figure not met and every part of the specification not built yet.
@@ -15,7 +15,7 @@ The project needs the SKY130A kit under PDK_ROOT, Magic, Netgen, KLayout, ngspic
 |---|---|
 | cells/ | thyristor_stage.spice and thyristor_ring.spice, the hand-written netlists that hold every size |
 | layout/ | Magic Tcl scripts, which read the sizes from cells/ and write build/gds/ |
-| benches/ | ngspice decks that signoff runs on the extracted netlists |
+| benches/ | ngspice decks that signoff runs on the extracted netlists, and ring.tcl, which runs and measures the ring benches |
 | signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | tcltest files; own inputs in tests/cases |
-| doc/ | datasheet.md and design_review.rst |
+| tests/ | tcltest files; own inputs in tests/cases, output of earlier runs in tests/fixtures |
+| doc/ | datasheet.md, design_review.rst and budget.md (the CPU cost of a ring period) |

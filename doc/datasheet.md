@@ -158,6 +158,19 @@ The spread is (largest - smallest) over the delay at 1.0 V, across 0.9, 1.0, 1.1
 
 The supply row is taken at the current that gives 1 MHz, near 125 ns per stage. On the schematic that lies between the 89 nA and 300 nA columns at tt and ff, and just above 300 nA at ss. On the extracted stage it moves to about 330 nA at tt and about 570 nA at ss (interpolated on a log scale), nearer the supply-sensitive end at ss. That end is the top of the range, because at ss and 1 uA the delay at 0.9 V is 8.4 % above the 1.0 V value. Part of every spread comes from the bench mirror, whose output rises by 0.7 % to 2.5 % from 0.9 V to 1.2 V. The supply sweep was not run on the extracted stage.
 
+# thyristor_ring
+
+The ring holds four stages in a loop with one crossing, so stage 1 takes OUTB and OUT of stage 4 as its IN and INB. A diode-connected nfet_01v8_lvt (2/4 um) takes the control current and sets BN of all eight sinks at 1:1, and one inverter on each of OUT and OUTB of stage 4 buffers the outputs. RST holds OUT of every stage low, so releasing it launches exactly one front from stage 1. A front passes every stage once on each edge, and the period is eight stage delays.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| ICTRL | input | control current, sunk into the bias diode, 8 nA to 1 uA |
+| RST | input | preset, active high, holds every OUT low |
+| OUT, OUTB | output | buffered ring outputs (inverters of pfet 1/0.5 um and nfet 0.42/0.5 um) |
+| VDD, VSS | supply | 1.0 V nominal, 0.9 V to 1.2 V |
+
 ## Control range
 
 The ring is tuned from Ictrl,min = 8 nA to Ictrl,max = 1 uA at every corner, a span of 125:1. Leakage sets the bottom of the range at ff, 85 C and 1.2 V, and the headroom of the bias diode, the sink and the bench mirror sets the top at 0.9 V and -40 C. Both were measured at DC on the extracted stage by the leakage and headroom benches. The two halves carry the same devices and gave the same figures within 0.1 %, so the tables give half A.
@@ -237,4 +250,74 @@ At ff and 8 nA the net sink current falls by 6.4 % over the swing. This is the l
 
 Both bounds are held with the present sizes. If the ring's tuning ratio needs more span at ff, the headroom allows Ictrl,max up to about 2.4 uA, which leaves the stack just inside saturation at fs and the sink within 1 % over the swing at ss and fs. The bench mirror has room up to 2.94 uA at fs, so it does not set this limit.
 
-The benches were not run with mismatch, at supplies other than the corner's own, or in the ring, which is not drawn yet.
+The leakage and headroom benches were not run with mismatch or at supplies other than the corner's own. The tuning bench below runs both ends of the range in the extracted ring.
+
+## Layout
+
+layout/thyristor_ring.tcl places four instances of the stage from build/mag in two rows. Stages 1 and 2 run left to right in the lower row, and stages 3 and 4 run back in the upper row, turned by 180 degrees. The rows share one VDD bus, and one n-well band under it joins their wells. The link from stage 2 to stage 3 turns on the right with BN and RST, and the crossed link from stage 4 to stage 1 turns on the left. The bias diode and the output buffer sit left of stage 1, so every link between stages is 2.5 to 10 um long.
+
+`signoff run signoff/thyristor_ring.toml` gave the following for the ring.
+
+| check or figure | result |
+|---|---|
+| drc | pass (KLayout deck and Magic full rules) |
+| lvs | pass, 117 devices and 6 ports |
+| pex | pass |
+| thyristor_ring.area_um2 | 1907.8 |
+| thyristor_ring.wiring_fF | 329.42 |
+
+The extracted wiring capacitance on each stage output is below, summed over every capacitor of the extracted ring that touches the net (`signoff extract signoff/thyristor_ring.toml thyristor_ring`).
+
+| net | o1 | o1b | o2 | o2b | o3 | o3b | o4 | o4b | ICTRL |
+|---|---|---|---|---|---|---|---|---|---|
+| wiring (fF) | 13.18 | 16.26 | 13.58 | 17.65 | 13.18 | 16.26 | 19.20 | 16.47 | 57.13 |
+
+o4 carries the most, because it feeds the INB wiring of stage 1, which is longer inside the stage than IN's, and the buffer's input.
+
+## Ring benches
+
+The ring benches are command benches of signoff, run by benches/ring.tcl on the deck benches/ring.sp. Each ngspice run ramps VDD with RST high, releases RST two expected stage delays after the ramp, and feeds ICTRL through a pfet_01v8_lvt 16/8 um mirror whose reference branch runs from its own source at the corner's supply. Each buffer output carries 5 fF for the divider's input. The measurement takes the mid-rail crossings of OUT of every stage, where a crossing counts only once the node has passed from 30 % to 70 % of VDD. The period is the mean over three periods of stage 1's rising edges, after three periods of settling. The stage delay runs from an edge of OUT of one stage to the next edge of OUT of the following stage, of the opposite sense across the crossing, and is averaged over the four stages and both edges in the same window. A run is a valid ring only when the period is eight delays within 10 %. The number of fronts is eight delays over the period, rounded.
+
+The runs are lengthened for a ring 1.3 times slower than an expected delay of 20 ns + 40 fC / Ictrl, which lies above the extracted stage's delay at every corner, and the time step is capped at a fiftieth of that delay and at 40 ns. Every ngspice run has one thread and trtol=0.01.
+
+### Tuning range
+
+The tuning bench runs the ring at Ictrl,min and Ictrl,max. The figures below are from `signoff sim signoff/thyristor_ring.toml tuning --corner tt,ss,ff` on the extracted ring, and `signoff run signoff/thyristor_ring.toml` gave the same ratios.
+
+| corner | delivered at 8 nA | stage delay | delivered at 1 uA | stage delay | delay ratio |
+|---|---|---|---|---|---|
+| tt, 1.0 V, 27 C | 8.19 nA | 2432.7 ns | 996.0 nA | 56.685 ns | 42.9 |
+| ss, 0.9 V, -40 C | 7.96 nA | 4419.3 ns | 984.2 nA | 88.144 ns | 50.1 |
+| ff, 1.2 V, 85 C | 8.56 nA | 1204.4 ns | 1005.2 nA | 44.599 ns | 27.0 |
+
+Every run was a valid ring with one front. The tuning_ratio row (at least 20) is met with the least margin at ff. The bench mirror delivers 6.9 % more than Ictrl,min at ff, which lowers that ratio a little. At 1 uA the rise delay is 4.5 to 9.5 % longer than the fall delay (58.3 ns against 55.1 ns at tt), and at 8 nA they agree within 1.6 %. The VDD current at 1 uA is 2.61 uA at tt, 1.34 uA at ss and 4.91 uA at ff.
+
+### Current at 1 MHz
+
+The current bench searches for the control current that gives a period of 1 us. It starts at 300 nA and steps on log current against log period, at most six steps, until the period lies within 0.5 % of 1 us. It then prints idd_ua, the mean current into the ring's VDD pin plus the control current over the measured periods. A dead or invalid ring at any step, a target outside the control range, or no point within 0.5 % after six steps stops the bench with an error, so the row then has no figure and fails. The figures are from `signoff sim signoff/thyristor_ring.toml current --corner tt,ss,ff` on the extracted ring, and `signoff run signoff/thyristor_ring.toml` gave the same.
+
+| corner | steps | frequency | ICTRL | VDD pin | idd_ua |
+|---|---|---|---|---|---|
+| tt, 1.0 V, 27 C | 3 | 1.0000 MHz | 326.9 nA | 1.190 uA | 1.517 |
+| ss, 0.9 V, -40 C | 4 | 0.9998 MHz | 542.4 nA | 0.941 uA | 1.484 |
+| ff, 1.2 V, 85 C | 3 | 0.9994 MHz | 209.8 nA | 1.938 uA | 2.148 |
+
+The ring_current row (at most 5 uA) is met at every corner, with the least margin at ff.
+
+### Start cases
+
+The startup bench runs the ring at 89.4 nA, the geometric mean of the range, from three starts and prints the number of fronts after three periods: the preset start of every other bench, a power-up with RST held low, and a start at full supply from the latch pattern (1,0,0,1) of stage outputs with RST low, set by .ic. The pattern holds three fronts when it is set. The figures are from `signoff sim signoff/thyristor_ring.toml startup --corner tt,ss,ff,sf,fs` on the extracted ring.
+
+| corner | preset | free power-up | pattern (1,0,0,1) | stage delay, preset |
+|---|---|---|---|---|
+| tt | 1 | 1 | 1 | 339.6 ns |
+| ss | 1 | 1 | 1 | 524.5 ns |
+| ff | 1 | 1 | 1 | 221.4 ns |
+| sf | 1 | 1 | 1 | 497.8 ns |
+| fs | 1 | 1 | 1 | 354.1 ns |
+
+Every start ended with one front, and the free and pattern starts gave the preset's period within 0.02 %. In the tt pattern run OUT of stage 1 fell 0.7 ns after the start and rose 319 ns later, and from its next edge on it switched at the one-front spacing, so the three fronts merged within the first period. The merging is not certain in general, because mismatch can hold fronts apart, so every other bench starts from the preset.
+
+### Ring against the stage bench
+
+At tt and 89.4 nA the ring's period is 2716.8 ns. The stage bench (`signoff sim signoff/thyristor_ring.toml stage_delay --corner tt`) gives 338.81 ns at 89 nA for one extracted stage driven by another, so eight stage delays are 2710.5 ns, 0.23 % below the ring's period. A test (ring-against-stage in tests/ring.test) runs the ring's measurement on the edges of that ring run, kept in tests/fixtures, and holds the two within 5 %.
