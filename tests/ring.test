@@ -198,7 +198,7 @@ test data-no-header {a file with no header fails} -body {
 
 test log-error {an error in the ngspice log fails the run} -setup {
     set folder [makeDirectory ring_error]
-    file copy -force [file join $cases ring_error.log] [file join $folder run.log]
+    file copy -force [file join $cases ring_error_log.txt] [file join $folder run.log]
     file copy -force [file join $cases ring_good.data] [file join $folder ring.data]
 } -body {
     ring::finish $folder {stop 2e-9} 0
