@@ -157,23 +157,17 @@ draw::rect met1 0 [expr {-$rail}] $right_edge $rail
 draw::rect met1 0 [expr {$p_top - $rail}] $right_edge [expr {$p_top + $rail}]
 
 # PORTS
-proc port_label {name x1 y1 x2 y2 index} {
-    draw::rect met1 $x1 $y1 $x2 $y2
-    box [draw::i $x1] [draw::i $y1] [draw::i $x2] [draw::i $y2]
-    label $name c met1
-    port make $index
-}
 set half [expr {$draw::stub / 2.0}]
 set index 1
 foreach {name at} [list IN 0 INB 0 OUT $right_edge OUTB $right_edge BN 0 RST 0] {
     set y [dict get $levels $name]
     set x1 [expr {$at == 0 ? 0 : $at - 0.3}]
-    port_label $name $x1 [expr {$y - $half}] [expr {$x1 + 0.3}] [expr {$y + $half}] $index
+    draw::port_label $name $x1 [expr {$y - $half}] [expr {$x1 + 0.3}] [expr {$y + $half}] $index
     incr index
 }
-port_label VDD 0 [expr {$p_top - $rail}] 0.5 [expr {$p_top + $rail}] $index
+draw::port_label VDD 0 [expr {$p_top - $rail}] 0.5 [expr {$p_top + $rail}] $index
 incr index
-port_label VSS 0 [expr {-$rail}] 0.5 $rail $index
+draw::port_label VSS 0 [expr {-$rail}] 0.5 $rail $index
 
 # OUTPUT
 select top cell
