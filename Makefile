@@ -4,10 +4,13 @@ CONFIG = signoff/thyristor_ring.toml
 STAGE_LAYOUT = layout/thyristor_stage.tcl layout/draw.tcl layout/netlist.tcl cells/thyristor_stage.spice
 RING_LAYOUT = layout/thyristor_ring.tcl layout/draw.tcl layout/netlist.tcl cells/thyristor_ring.spice cells/thyristor_stage.spice
 
+# Each step writes build/logs/NAME.log and prints one line. A failed step prints the last 40 lines of its log, and -show prints the whole log.
+STEP = sh tools/step
+
 .PHONY: all views test check-kit
 
 all: views
-	signoff sim $(CONFIG) stage_delay tuning current startup --corner tt --schematic
+	@$(STEP) -show signoff_sim signoff sim $(CONFIG) stage_delay tuning current startup --corner tt --schematic
 
 views: build/gds/thyristor_stage.gds build/gds/thyristor_ring.gds
 
@@ -18,16 +21,14 @@ check-kit:
 # The old GDS goes first, so a failed run leaves none behind
 build/gds/thyristor_stage.gds: $(STAGE_LAYOUT) | check-kit
 	@rm -f $@
-	$(MAGIC) layout/thyristor_stage.tcl < /dev/null
-	@test -f $@ || { echo "layout/thyristor_stage.tcl wrote no GDS"; exit 1; }
+	@$(STEP) -makes $@ magic_thyristor_stage $(MAGIC) layout/thyristor_stage.tcl < /dev/null
 
 # The ring places the stage's views from build/mag
 build/gds/thyristor_ring.gds: $(RING_LAYOUT) build/gds/thyristor_stage.gds | check-kit
 	@rm -f $@
-	$(MAGIC) layout/thyristor_ring.tcl < /dev/null
-	@test -f $@ || { echo "layout/thyristor_ring.tcl wrote no GDS"; exit 1; }
+	@$(STEP) -makes $@ magic_thyristor_ring $(MAGIC) layout/thyristor_ring.tcl < /dev/null
 
 test: views
-	tclsh tests/all.tcl; suite=$$?; \
-	signoff run $(CONFIG); signoff=$$?; \
+	@$(STEP) -show tests tclsh tests/all.tcl; suite=$$?; \
+	$(STEP) -show signoff_run signoff run $(CONFIG); signoff=$$?; \
 	test $$suite -eq 0 -a $$signoff -eq 0

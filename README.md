@@ -7,6 +7,8 @@ Cedryn sizes CMOS thyristor delay stages on SKY130 and proves them on a four-sta
     make         # every view from source, then the stage and ring benches at tt on the schematic
     make test    # the tcltest suite, then signoff run signoff/thyristor_ring.toml
 
+Each step writes its output to build/logs/ and prints one line with ok or FAILED. `make` also prints the bench figures, and `make test` the whole output of the suite and of signoff. A failed layout step prints the last 40 lines of its log. Either command exits with an error when a step fails.
+
 The project needs the SKY130A kit under PDK_ROOT, Magic, Netgen, KLayout, ngspice, Tcl 8.6 and `signoff`, the sign-off command installed on the machine. `signoff` judges every view and bench against the locked specification in signoff/thyristor_ring.limits.toml. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in signoff/pending, which lists every figure not met and every part of the specification not built yet.
 
 ## Layout
@@ -18,4 +20,5 @@ The project needs the SKY130A kit under PDK_ROOT, Magic, Netgen, KLayout, ngspic
 | benches/ | ngspice decks that signoff runs on the extracted netlists, and ring.tcl, which runs and measures the ring benches |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | tcltest files; own inputs in tests/cases, output of earlier runs in tests/fixtures |
+| tools/ | step, which runs one make step with its output in build/logs/ |
 | doc/ | datasheet.md, design_review.rst and budget.md (the CPU cost of a ring period) |
