@@ -240,7 +240,13 @@ proc ring::simulate {context name settings {lines {}}} {
     set folder [file join [dict get $context dir] $name]
     file delete -force $folder
     file mkdir $folder
-    set handle [open [file join $here ring.sp]]
+    ring::write_deck $folder [file join $here ring.sp] $context $name $settings $lines
+    return [ring::finish $folder $settings [ring::ngspice $folder]]
+}
+
+# The deck is the template with the header and the netlist of context put in after its title
+proc ring::write_deck {folder template context name settings lines} {
+    set handle [open $template]
     set body [split [read $handle] \n]
     close $handle
 
@@ -256,15 +262,18 @@ proc ring::simulate {context name settings {lines {}}} {
     set handle [open [file join $folder deck.sp] w]
     puts $handle [join $deck \n]
     close $handle
+}
 
+proc ring::ngspice {folder} {
     set previous [pwd]
     cd $folder
     set status [catch {exec ngspice -b deck.sp >& run.log}]
     cd $previous
-    return [ring::finish $folder $settings $status]
+    return $status
 }
 
-proc ring::finish {folder settings status} {
+proc ring::finish {folder settings status {file ring.data}
+        {vectors {v(xdut.o1) v(xdut.o2) v(xdut.o3) v(xdut.o4) i(vdd) i(vsense)}}} {
     set log [file join $folder run.log]
     if {![file readable $log]} {error "ngspice in $folder left no log"}
     set handle [open $log]
@@ -276,8 +285,7 @@ proc ring::finish {folder settings status} {
         }
     }
     if {$status} {error "ngspice in $folder exited with an error; see its run.log"}
-    set data [ring::read_data [file join $folder ring.data] \
-        {v(xdut.o1) v(xdut.o2) v(xdut.o3) v(xdut.o4) i(vdd) i(vsense)}]
+    set data [ring::read_data [file join $folder $file] $vectors]
     set stop [dict get $settings stop]
     if {[lindex [dict get $data time] end] < $stop * 0.999} {
         error "ngspice in $folder stopped at [lindex [dict get $data time] end] s of $stop s"

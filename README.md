@@ -15,7 +15,7 @@ The project needs the SKY130A kit under PDK_ROOT, Magic, Netgen, KLayout, ngspic
 |---|---|
 | cells/ | thyristor_stage.spice and thyristor_ring.spice, the hand-written netlists that hold every size |
 | layout/ | Magic Tcl scripts, which read the sizes from cells/ and write build/gds/ |
-| benches/ | ngspice decks that signoff runs on the extracted netlists, and ring.tcl, which runs and measures the ring benches |
+| benches/ | ngspice decks that signoff runs on the extracted netlists, ring.tcl, which runs and measures the ring benches, and reset.tcl, which searches the reset boundary of the stage |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | tcltest files; own inputs in tests/cases, output of earlier runs in tests/fixtures |
 | doc/ | datasheet.md, design_review.rst and budget.md (the CPU cost of a ring period) |

@@ -19,13 +19,14 @@ A period costs 1.1 to 1.7 CPU seconds over the whole range. The step cap sets mo
 
 Each run ramps the supply over two expected stage delays, releases RST two delays later, and then runs seven expected periods (three to settle, three to measure and one to spare), lengthened by 1.3 for a slow ring. The expected delay, 20 ns + 40 fC / Ictrl, lies above the extracted stage's delay at every corner, so a run holds 10 to 33 real periods. The longest runs are at ff and 8 nA, where the expected delay is 4.2 times the real one.
 
-The CPU times below are the sums of the transient analysis times of every run, from the sign-off run for tuning and current and from `signoff sim signoff/thyristor_ring.toml startup --corner tt,ss,ff,sf,fs` for startup.
+The CPU times below are the sums of the transient analysis times of every run, from the sign-off run for tuning and current, from `signoff sim signoff/thyristor_ring.toml startup --corner tt,ss,ff,sf,fs` for startup, and from `signoff sim signoff/thyristor_ring.toml reset --corner ss,sf,fs` for reset.
 
 | bench | runs a corner | corners | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|---|
 | tuning | 2 | tt, ss, ff | 44.0 s | 29.0 s | 75.0 s | | |
 | current | 3 or 4 search steps | tt, ss, ff | 44.3 s (3) | 37.0 s (4) | 63.3 s (3) | | |
 | startup | 3 | every corner, not in the sign-off run | 55.4 s | 39.7 s | 85.9 s | 37.3 s | 54.8 s |
+| reset, one stage | 20 trials | ss, sf and fs, not in the sign-off run | | 8.7 s | | 10.7 s | 9.6 s |
 
 ## Sign-off run
 
