@@ -4,7 +4,7 @@ thyristor stage delay in three parts, at the 1 MHz current, 0.9 V to 1.2 V
 * Times are counts of the expected delay at the current of the run.
 .param ictrl=300n
 .param supply={vdd}          ; the search and the sweep set it, and the corner supply is only its start
-.param expected={20n + 40f/ictrl}
+.param expected={45n + 40f/ictrl}
 .param edge=100p
 .param ramp={3*expected}
 .param release={4*expected}

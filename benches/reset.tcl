@@ -3,7 +3,7 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] l
 
 namespace eval reset {
     variable here [file dirname [file normalize [info script]]]
-    variable delay 90e-9         ;# stage delay at Ictrl,max, just above the ss figure of the tuning bench (88.1 ns)
+    variable delay 80e-9         ;# stage delay at Ictrl,max, just above the ss figure of the tuning bench (76.6 ns)
     variable ictrl 1e-6          ;# Ictrl,max
     variable low 0.1             ;# Q must fall to 10 % of VDD
     variable high 0.9            ;# and QB rise to 90 %, within the budget

@@ -14,9 +14,10 @@ namespace eval ring {
 
 # EXPECTED DELAY
 # A bound above the extracted stage's delay at every corner, which sets every length
-# and the time-step cap of a run. It is not a figure.
+# and the time-step cap of a run. It is not a figure. ss is the slowest corner, at
+# 4863 ns at 8 nA and 76.6 ns at 1 uA, so the bound clears it by 4 % and 11 %.
 proc ring::expected_delay {ictrl} {
-    return [expr {20e-9 + 40e-15 / $ictrl}]
+    return [expr {45e-9 + 40e-15 / $ictrl}]
 }
 
 proc ring::timing {ictrl} {
