@@ -10,6 +10,8 @@ namespace eval ring {
     variable target 1e-6          ;# the 1 MHz period of the current row
     variable search_steps 6
     variable search_tolerance 0.005
+    variable supplies {0.9 1.0 1.1 1.2}   ;# ring supplies of the supply row, with 1.0 V as reference
+    variable control_tolerance 0.002      ;# ICTRL may move this much over the sweep
 }
 
 # EXPECTED DELAY
@@ -135,7 +137,7 @@ proc ring::measure {stages release} {
     foreach edge $first {
         if {[lindex $edge 1] == 1} {lappend rising [lindex $edge 0]}
     }
-    set result [dict create valid 0 fronts 0]
+    set result [dict create valid 0 fronts 0 rising [llength $rising]]
     set needed [expr {$settle + $window + 1}]
     if {[llength $rising] < $needed} {
         dict set result reason "dead: [llength $rising] rising edges of stage 1 after release, $needed needed"
@@ -234,13 +236,14 @@ proc ring::environment {} {
     return $settings
 }
 
-# One run in its own folder. settings holds the deck's parameters, and lines any more deck lines.
-proc ring::simulate {context name settings {lines {}}} {
+# One run in its own folder. settings holds the deck's parameters, lines any more deck
+# lines, and template the deck in benches/ that the run starts from.
+proc ring::simulate {context name settings {lines {}} {template ring.sp}} {
     variable here
     set folder [file join [dict get $context dir] $name]
     file delete -force $folder
     file mkdir $folder
-    set handle [open [file join $here ring.sp]]
+    set handle [open [file join $here $template]]
     set body [split [read $handle] \n]
     close $handle
 
@@ -490,9 +493,138 @@ proc ring::startup {context} {
     }
 }
 
+# SUPPLY SENSITIVITY
+# The control current is searched at 1.0 V, and the last search run is the 1.0 V
+# point. runner is called with a supply, a current and a run name and returns the run.
+proc ring::supply_bench {runner} {
+    variable supplies
+    variable settle
+    variable window
+    variable spent 0.0
+    set search [ring::search [list ring::supply_step $runner] 300e-9]
+    set ictrl [dict get $search ictrl]
+    set results [dict create]
+    foreach supply $supplies {
+        if {$supply == 1.0} {
+            dict set results $supply $search
+        } else {
+            set result [{*}$runner $supply $ictrl v[string map {. p} $supply]]
+            set spent [expr {$spent + [dict get $result cpu]}]
+            dict set results $supply $result
+        }
+    }
+
+    ring::value ictrl_set_na [expr {$ictrl * 1e9}]
+    ring::value steps [dict get $search steps]
+    set needed [expr {$settle + $window + 1}]
+    foreach supply $supplies {
+        set prefix v[string map {. p} $supply]
+        set result [dict get $results $supply]
+        ring::report $prefix $result
+        ring::value ${prefix}_spare_edges [expr {[dict get $result rising] - $needed}]
+    }
+    ring::value cpu_s $spent
+
+    set figures [ring::supply_figures $results]
+    ring::value ictrl_move_pct [dict get $figures move]
+    ring::value delay_change_pct [dict get $figures change]
+}
+
+proc ring::supply_step {runner ictrl step} {
+    variable spent
+    set result [{*}$runner 1.0 $ictrl step$step]
+    set spent [expr {$spent + [dict get $result cpu]}]
+    ring::value step${step}_ictrl_na [expr {$ictrl * 1e9}]
+    if {[dict exists $result period]} {
+        ring::value step${step}_period_ns [expr {[dict get $result period] * 1e9}]
+    }
+    return $result
+}
+
+# A dead or invalid ring at any supply, or ICTRL moving past its tolerance, is an
+# error, so the max row never sees a figure.
+proc ring::supply_figures {results} {
+    variable supplies
+    set delays [dict create]
+    set controls [dict create]
+    foreach supply $supplies {
+        set result [dict get $results $supply]
+        if {![dict get $result valid]} {
+            error "no valid ring at $supply V: [dict get $result reason]"
+        }
+        dict set delays $supply [dict get $result delay]
+        dict set controls $supply [dict get $result control]
+    }
+    set move [ring::control_move $controls]
+    return [dict create move $move change [ring::spread $delays]]
+}
+
+proc ring::finite {value} {
+    return [expr {[string is double -strict $value] && ![string match -nocase *nan* $value]
+        && ![string match -nocase *inf* $value]}]
+}
+
+# Points of supply -> value, one at each supply of the row and each a positive number
+proc ring::supply_points {points what} {
+    variable supplies
+    foreach supply $supplies {
+        if {![dict exists $points $supply]} {error "no $what at $supply V"}
+        set value [dict get $points $supply]
+        if {![ring::finite $value] || $value <= 0} {
+            error "the $what at $supply V is not a positive number: '$value'"
+        }
+    }
+    if {[dict size $points] != [llength $supplies]} {
+        error "$what at [join [dict keys $points] {, }] V, where the row takes [join $supplies {, }] V"
+    }
+}
+
+# Percent of the delay at 1.0 V
+proc ring::spread {delays} {
+    ring::supply_points $delays delay
+    set values [dict values $delays]
+    set largest [tcl::mathfunc::max {*}$values]
+    set smallest [tcl::mathfunc::min {*}$values]
+    return [expr {100.0 * ($largest - $smallest) / [dict get $delays 1.0]}]
+}
+
+# Largest movement of ICTRL from its value at 1.0 V, in percent
+proc ring::control_move {controls} {
+    variable control_tolerance
+    ring::supply_points $controls ICTRL
+    set reference [dict get $controls 1.0]
+    set worst 0.0
+    set where 1.0
+    dict for {supply control} $controls {
+        set move [expr {abs($control / $reference - 1)}]
+        if {$move > $worst} {
+            set worst $move
+            set where $supply
+        }
+    }
+    if {$worst > $control_tolerance} {
+        error [format "ICTRL moves by %.4g %% at %s V against 1.0 V, more than %.4g %%" \
+            [expr {100 * $worst}] $where [expr {100 * $control_tolerance}]]
+    }
+    return [expr {100 * $worst}]
+}
+
+proc ring::supply_run {context supply ictrl name} {
+    set settings [ring::settings $ictrl reset]
+    dict set settings supply $supply
+    set data [ring::simulate $context $name $settings {} supply.sp]
+    set result [ring::analyse $data $settings $supply]
+    ring::write_edges [file join [dict get $context dir] $name edges.txt] $result
+    return $result
+}
+
+proc ring::supply {context} {
+    ring::supply_bench [list ring::supply_run $context]
+}
+
 # ENTRY
 proc ring::main {arguments} {
-    set benches {tuning current startup}
+    set benches {tuning current startup supply}
     set bench [lindex $arguments 0]
     if {[llength $arguments] != 1 || $bench ni $benches} {
         error "usage: tclsh benches/ring.tcl [join $benches |]"

@@ -50,4 +50,19 @@ test dead-tuning {the tuning ratio of a ring with ICTRL at zero is 0} -setup {
     removeDirectory dead_ring
 } -result 0
 
+# The supply bench runs its own deck, with the mirror on its own 1.0 V source
+proc dead_supply_run {context supply ictrl name} {
+    set settings [dict replace [ring::settings 300e-9 reset] ictrl 0 supply $supply]
+    set data [ring::simulate $context $name $settings {} supply.sp]
+    return [ring::analyse $data $settings $supply]
+}
+
+test dead-supply {the supply bench gives no figure for a ring with ICTRL at zero} -setup {
+    set folder [makeDirectory dead_ring]
+} -body {
+    ring::supply_bench [list dead_supply_run [dead_context $folder]]
+} -cleanup {
+    removeDirectory dead_ring
+} -returnCodes error -match glob -result {no valid ring at 3e-07 A: dead: *}
+
 cleanupTests
