@@ -1,9 +1,9 @@
 thyristor stage delay, X1 to X2 with real edges
 
 * TIMING
-* Times are counts of an expected delay, which is set above the ss delay at every current.
+* Times are counts of an expected delay, which is set above the extracted ss delay at every current.
 .param ictrl=1u
-.param expected={20n + 30f/ictrl}
+.param expected={45n + 40f/ictrl}
 .param edge=100p
 .param ramp={3*expected}
 .param release={4*expected}
