@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review found ten faults in the architecture before any design work, and its fixes are now part of the architecture. This table keeps the identifiers DR1 to DR10 and records, for each one, the failing case, the fix and what covers it today. Where the test or run does not exist yet, the table names the step of the architecture (Order of work) that brings it. The stage and ring netlists, the Magic scripts of both layouts, the stage delay bench (stage_delay, one stage measured into a second with a third as load, at five control currents), the leakage and headroom benches of the control range, the ring's tuning, current and startup benches, the signoff configuration and the CI entry exist now.
+The design review found ten faults in the architecture before any design work, and a later round found five more. Their fixes are now part of the architecture. This table keeps the identifiers DR1 to DR15 and records, for each one, the failing case, the fix and what covers it today. Where the test or run does not exist yet, the table names the step of the architecture (Order of work) that brings it. The stage and ring netlists, the Magic scripts of both layouts, the stage delay bench (stage_delay, one stage measured into a second with a third as load, at five control currents), the stage's parts, leakage, headroom and reset benches, the ring's tuning, current, startup and supply benches, the signoff configuration and the CI entry exist now.
 
 .. list-table::
    :header-rows: 1
@@ -73,6 +73,36 @@ The design review found ten faults in the architecture before any design work, a
      - The open-items list holds rows for the next-release stages and the charge pump, and no release may be cut while it holds a row, yet the plan released before that work.
      - No release is cut from the release candidate of step 7. The release follows the threshold-elevated stage, the opposing-current stage and the laid-out charge pump with PFD, which come after the seven steps of the architecture.
      - The open-items list holds release:threshold_elevated_stage, release:opposing_current_stage and release:charge_pump_pfd today. The check is ``signoff run --release``, which needs an empty list and has not been run.
+   * - DR11
+     - An undersized reset PMOS speeds the ring up instead of stopping it
+     - high
+     - At ss, 0.9 V, -40 C and 1 uA, MRP at 0.42/5, 0.42/10 and 0.42/20 um gave periods of 646, 419 and 398 ns against 695 ns, every one a valid ring. The halves fire early because QB has not recovered, so a map that expects a hang past the MRP boundary, or a fault that shrinks MRP, would both fail.
+     - The reset map has two parts. MRN against M2 is a hang boundary, as a ratio, and MRP is a recharge-time boundary at Ictrl,max. The reset_undersized fault takes the reset NMOS well past its hang point.
+     - The reset bench (benches/reset.tcl) already finds the two boundaries apart for today's stage at every corner: a hang for MRN and a slow recharge of QB for MRP (datasheet, Reset margin). Its tests in tests/reset.test cover the decision just inside and just past 10 % and 90 %, the least passing size from unequal results in both orders, a missing role and broken ngspice output. The map over main sizes, its ring runs just inside and outside each boundary, and the fault come in step 4.
+   * - DR12
+     - The yield current counts ICTRL twice, and a healthy skew corner fails
+     - high
+     - A bench mirror on the ring's supply adds its reference branch, ICTRL again. At fs, 0.9 V, -40 C and 1 uA the ring plus ICTRL was 3.13 uA, and 3.86 uA with a faster latch, so 4.13 and 4.86 uA with the branch, against 5 uA.
+     - The yield current is the ring's VDD pin plus ICTRL, as current.idd_ua counts it, with the mirror's reference on its own source.
+     - Every ring bench already runs the mirror's reference branch from its own source (benches/ring.sp, benches/supply.sp). After the stage was resized for the supply row, the tuning bench at Ictrl,max gives a VDD pin plus ICTRL of DR12_SF at sf and DR12_FS at fs, at 0.9 V and -40 C on the extracted ring (datasheet, Tuning range). The yield bench that prints this current beside its verdict comes in step 4.
+   * - DR13
+     - The yield row does not fit in CI at a small time step
+     - high
+     - One Ictrl,min sample needs about 200 us of simulated time at ss. It costs 13 CPU s at a 42 ns cap, 86 s at 2 ns and about 170 s at 1 ns, so 50 samples and the fault's re-run at 2 ns take about 53 minutes on two cores.
+     - A long bench keeps the largest time-step cap at which 40, 10 and 2 ns agree within 0.5 % and give the same edge count at Ictrl,min at ss, sf and fs, and doc/budget.md is measured at that cap before the yield row lands.
+     - Not built. The time-step check and the budget entry come with the yield bench in step 4. The ring benches cap the step at a fiftieth of the expected delay and at 40 ns today.
+   * - DR14
+     - A resized stage leaves the fits out of date
+     - medium
+     - The model stores its fits per corner. M2 at 2/4 um adds about 8.6 fF to the 48 fF on QB, so t_lin grows about 18 %, and a faster latch moves the Ictrl,max point by about 9 %. Fits that are not made again can push the clean model past 20 % and hide the Cg2 fault.
+     - Fits record the sizes they were made from, and a test fails when design/fit disagrees with the netlist. Whoever resizes the stage fits it again at every corner.
+     - The stage was resized for the supply row (M2 2/4 um, M1 0.5/0.5 um, latch devices at L = 0.35 um) before any fit existed, so no fit is out of date. The fits, the test that compares their sizes with cells/thyristor_stage.spice and the model bench come in step 3.
+   * - DR15
+     - The supply bench does not hold the control current fixed
+     - medium
+     - A mirror on the swept supply moves its output by 0.7 to 2.5 % from 0.9 to 1.2 V. At ss and tt the delay falls with VDD already, so this adds about 2 points to a figure whose target is 7 %.
+     - The mirror runs from its own 1.0 V source and only the ring's VDD is swept. The bench prints ICTRL at each supply, and the figure fails when ICTRL moves by more than 0.2 %.
+     - The supply bench (benches/supply.sp, run by benches/ring.tcl) does this. On the extracted ring ICTRL moved by DR15_MOVE at most over the four supplies. tests/supply.test holds moves just inside and just past 0.2 % in both directions, and a dead or invalid ring at any supply, which give no figure.
 
 Second review
 -------------
@@ -107,6 +137,8 @@ The first case held that a half which never resets leaves Q between the rails wh
 The NOR latch reads that Q as high, though. The stage then leaves both outputs low, and the next stage never fires. In the ring with one hung half (run R2-1c) OUT made a single rising edge and then stopped, at 8 nA and at 1 uA. The valid-ring test therefore scores the sample 0 whatever the current, and the 5 uA test stays as the architecture has it. The hung current is still about 46 times the healthy current at 8 nA, so the current test is not needed to catch it.
 
 The same sweep at the skewed corners (run R2-1e) hung at fs with L = 9 um, but at sf the half still cleared at 9 um and hung only at 20 um, because there the fast reset PMOS breaks the loop from the QB side. With the present MRP an undersized reset NMOS therefore fails first at fs, and the reset map in step 4 should show that.
+
+The R2-1 runs do not record the size of M2. The reset bench's trial, run on a private copy of the schematic with MRN at W = 0.42 um, reproduces R2-1a and R2-1e with M2 at 1/2 um: ss cleared at 8.5 um and hung from 9 um, sf cleared at 12 um and hung at 20 um, and fs hung from 8.5 um, with hung Q at 0.70 V (ss, 9 um), 0.84 V (ss, 20 um), 0.71 V (sf) and 0.83 V (fs). With M2 at 1/4 um the same trial still cleared at 12 um at ss. The R2-1 runs were therefore most likely made with M2 at 1/2 um, the size the stage had before the leakage bound moved it to 1/4 um. Today's stage has M2 at 2/4 um, and its boundaries at W = 0.5 um are in the datasheet (Reset margin).
 
 Runs
 ~~~~

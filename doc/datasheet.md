@@ -22,18 +22,18 @@ Sizes are W/L in um as drawn in cells/thyristor_stage.spice. Each half holds one
 
 | device | role | type | W/L | connection |
 |---|---|---|---|---|
-| M1 | main | nfet_01v8_lvt | 1/1 | QB to VSS, gate Q |
-| M2 | main | pfet_01v8_lvt | 1/4 | Q to VDD, gate QB |
+| M1 | main | nfet_01v8_lvt | 0.5/0.5 | QB to VSS, gate Q |
+| M2 | main | pfet_01v8_lvt | 2/4 | Q to VDD, gate QB |
 | MRP | reset | pfet_01v8_lvt | 0.42/2 | QB to VDD, gate IN |
 | MRN | reset | nfet_01v8_lvt | 0.5/0.35 | Q to VSS, gate from the local inverter |
 | MEN | sink, enable | nfet_01v8_lvt | 0.42/0.35 | QB to the sink node, gate IN |
 | MCS | sink, mirror output | nfet_01v8_lvt | 2/4 | sink node to VSS, gate BN |
 | INVN, INVP | inverter | nfet_01v8_lvt, pfet_01v8_lvt | 0.42/0.35, 0.42/1 | drives the gate of MRN from IN |
 | CL | load | cap_mim_m3_1 | 3.7 x 3.7 | QB to VSS |
-| NOR3P1 to NOR3P3 | latch | pfet_01v8_lvt | 1/0.5 | series pull-up of OUT (RST, q_b, OUTB) |
-| NOR3N1 to NOR3N3 | latch | nfet_01v8_lvt | 0.42/0.5 | pull-down of OUT |
-| NOR2P1, NOR2P2 | latch | pfet_01v8_lvt | 1/0.5 | series pull-up of OUTB (q_a, OUT) |
-| NOR2N1, NOR2N2 | latch | nfet_01v8_lvt | 0.42/0.5 | pull-down of OUTB |
+| NOR3P1 to NOR3P3 | latch | pfet_01v8_lvt | 1.5/0.35 | series pull-up of OUT (RST, q_b, OUTB) |
+| NOR3N1 to NOR3N3 | latch | nfet_01v8_lvt | 0.42/0.35 | pull-down of OUT |
+| NOR2P1, NOR2P2 | latch | pfet_01v8_lvt | 1.5/0.35 | series pull-up of OUTB (q_a, OUT) |
+| NOR2N1, NOR2N2 | latch | nfet_01v8_lvt | 0.42/0.35 | pull-down of OUTB |
 
 From the kit's model parameters, CL is 29.6 fF at nominal, 34.7 fF with cap high (the ss corner) and 25.1 fF with cap low (the ff corner).
 
@@ -51,39 +51,61 @@ Ictrl,min is set at ff, 85 C and 1.2 V, where the net leakage onto QB against th
 | pfet_01v8_lvt | 1/2 | 0.93 nA | 0.93 nA |
 | pfet_01v8_lvt | 1/4 | 0.39 nA | 0.39 nA |
 | pfet_01v8_lvt (MRP) | 0.42/2 | 0.59 nA | 1.39 nA |
-| nfet_01v8_lvt (M1) | 1/1 | 0.020 nA | 0.020 nA |
+| nfet_01v8_lvt | 1/1 | 0.020 nA | 0.020 nA |
 | nfet_01v8_lvt (MRN) | 0.5/0.35 | 0.021 nA | 0.041 nA |
 
-MRP is the only PMOS on QB. At 0.42 um wide it would leak more than 115 nA at L = 0.35 um and more than 2 nA at L = 1 um, a quarter of Ictrl,min. At 0.42/2 um it leaks 0.59 nA, M1 takes 0.02 nA of that away, and the net 0.57 nA is 7.1 % of 8 nA. This holds with the full 1.2 V across MRP. While QB is still near VDD, MRP sees about 0.4 V and leaks 0.50 nA. Note that the narrow device leaks more per um than the 1 um reference (1.39 against 0.93 nA at L = 2 um), so leakage must be taken at the drawn width.
+MRP is the only PMOS on QB. At 0.42 um wide it would leak more than 115 nA at L = 0.35 um and more than 2 nA at L = 1 um, a quarter of Ictrl,min. At 0.42/2 um it leaks 0.59 nA, M1 (0.5/0.5 um, the same W/L as the 1/1 um row) takes about 0.02 nA of that away, and the net 0.57 nA is 7.1 % of 8 nA. This holds with the full 1.2 V across MRP. While QB is still near VDD, MRP sees about 0.4 V and leaks 0.50 nA. Note that the narrow device leaks more per um than the 1 um reference (1.39 against 0.93 nA at L = 2 um), so leakage must be taken at the drawn width.
 
-M2 leaks into Q while MRN is off during the firing phase, and that charge helps turn M1 on early. At 1/2 um the net was 0.91 nA (0.93 nA less 0.02 nA through MRN), which is 11.3 % of 8 nA and above the 10 % bound. M2 is therefore 1/4 um in both halves. It leaks 0.39 nA, which is 4.9 % of 8 nA before the 0.02 nA through MRN is taken off. The longer channel also raises the ratio of MRN to M2 in the reset fight (Reset ratios below).
+M2 leaks into Q while MRN is off during the firing phase, and that charge helps turn M1 on early. At 1/2 um the net was 0.91 nA (0.93 nA less 0.02 nA through MRN), which is 11.3 % of 8 nA and above the 10 % bound, so M2 keeps L = 4 um. At 1/4 um it leaked 0.39 nA (4.9 %). The supply row later widened it to 2/4 um (Supply sensitivity below), and the leakage bench then gives 0.53 nA into Q at ff, 6.6 % of 8 nA. The long channel also keeps MRN far ahead of M2 in the reset fight (Reset margin below).
 
 ### QB load (DR2)
 
-The input edge couples charge onto QB through the gates of MRP and MEN, and that charge grows with VDD. DR2 puts the growth at about 0.4 fC per edge over the supply range. The sink removes about C_QB times the threshold swing per edge, which with CL at 29.6 fF and a swing of 0.37 V is 11 fC, so the extra charge moves the current-source phase by 3.6 % at most. This is well inside the 10 % supply row, and the load also makes the delay depend less on wiring. A smaller load raises this share, and a larger one costs area. The stage bench stays below this bound at tt, but not at ss or at ff and 8 nA, and part of that spread comes from the bench mirror (Supply spread below).
+The input edge couples charge onto QB through the gates of MRP and MEN, and that charge grows with VDD. DR2 puts the growth at about 0.4 fC per edge over the supply range. The sink removes about C_QB times the threshold swing per edge, which with CL at 29.6 fF and a swing of 0.37 V is 11 fC, so the extra charge moves the current-source phase by 3.6 % at most. This is well inside the 10 % supply row, and the load also makes the delay depend less on wiring. A smaller load raises this share, and a larger one costs area. The input charge is not the whole supply dependence, though, as the next section shows.
 
-### Reset ratios
+### Supply sensitivity (DR2)
 
-The reset is a ratioed fight at 0.9 V and -40 C. We ran each pair alone at DC with both devices fully on (quick ngspice runs on the kit's .lib section for each corner, 0.9 V, -40 C, one thread, seed 1).
+The supply row holds the stage delay at the 1 MHz current within 10 % from 0.9 V to 1.2 V, and we design for 7 %. The stage first met it at tt and ff but not at ss, where the extracted ring moved 12.85 % (the supply bench of the ring, run on the first sizes). The charge of the input edge makes the delay grow with VDD, while the time after Q crosses mid-rail shrinks with VDD, and at ss, 0.9 V and -40 C that second part wins. It holds Q's rise through M2 to the NOR2 threshold and the series PMOS of the NOR latch, all of them near threshold at 0.9 V.
 
-| fight | reset W/L | main W/L | ratio | node held at |
-|---|---|---|---|---|
-| MRN pulls Q down against M2 | 1.43 | 0.25 | 5.7 | Q at 2 mV (sf), 5 mV (ss), 15 mV (fs) |
-| MRP pulls QB up against M1 | 0.21 | 1.00 | 0.21 | QB at 2 mV (sf), 4 mV (ss), 14 mV (fs) |
+benches/parts.sp splits the delay of one extracted stage, driven by a second and loaded by a third as in the stage bench, into three parts. It first searches the control current at which the stage delay at 1.0 V is 125 ns (a 1 MHz ring), with the mirror on its own 1.0 V source, and then runs 0.9, 1.0, 1.1 and 1.2 V at that current. On the rising edge the parts run from OUT of the driving stage crossing mid-rail to q_a, from q_a to OUTB (the NOR2 falls), and from OUTB to OUT (the NOR3 rises through its three PMOS). On the falling edge they run from q_b to OUT (the NOR3 falls) and from OUT to OUTB (the NOR2 rises through its two PMOS). The figures below are in ns, from `signoff sim signoff/thyristor_ring.toml parts --corner tt,ss,ff,sf,fs` on the extracted stage.
 
-With M2 at 1/2 um the same run held Q at 4, 10 and 32 mV. MRP alone cannot lift QB while M1 is on, so the reset runs in order. MRN wins by a wide margin and pulls Q to 10 % of VDD within 3.3 ns, M1 turns off, and MRP then recharges QB and its load. MRP is kept small for leakage and input charge, so this recharge is the slow part.
+| corner | current | VDD | stage delay | IN to Q | Q to OUTB | OUTB to OUT | Q to OUT, falling | OUT to OUTB, falling |
+|---|---|---|---|---|---|---|---|---|
+PARTS_TABLE
 
-We timed the recharge in quick transients on a copy of the stage bench at 1 uA, which loads the kit's .lib section for the corner and keeps trtol=0.01. The time runs from the 50 % fall of the input of X2 to QB of X2 at 90 % of VDD, and both halves gave the same figure within 0.1 ns. The .lib ss section holds res and cap at nominal, so at ss we also loaded the kit's parameter files for ss devices with res high and cap high, as the ss corner of signoff/thyristor_ring.toml does. The budget is half a ring period, four stage delays at 1 uA from the schematic table below.
+With the first sizes the same deck gave 115.1 and 111.9 ns for IN to Q at ss, 13.1 and 5.5 ns for Q to OUTB and 8.6 and 3.1 ns for OUTB to OUT, at 0.9 and 1.2 V. We tried single changes and then combinations, each on a copy of the project with only the sizes changed, by `signoff sim signoff/thyristor_ring.toml parts --corner ss,tt,ff` on the extracted stage. Those runs used an expected delay of 20 ns + 40 fC / Ictrl in the deck, so their figures differ from the table above by a few tenths of a percent. The spread below is over the four supplies, taken from the stage deck and not from the ring.
 
-| corner | models | Q at 10 % | QB at 90 % | budget | share of budget |
-|---|---|---|---|---|---|
-| ss | .lib ss, res and cap nominal | 2.9 ns | 97.3 ns | 222 ns | 44 % |
-| ss | ss devices, res high, cap high | 3.0 ns | 108.5 ns | 222 ns | 49 % |
-| sf | .lib sf, res and cap nominal | 3.3 ns | 137.7 ns | 216 ns | 64 % |
+| sizes | ss | tt | ff |
+|---|---|---|---|
+| first sizes (M1 1/1, M2 1/4, latch PMOS 1/0.5, latch NMOS 0.42/0.5) | 11.90 % | 2.76 % | 0.50 % |
+| M2 2/4 | 9.17 % | 2.55 % | 0.25 % |
+| M2 1/2 | 9.80 % | 3.60 % | 1.08 % |
+| M1 0.5/0.5 | 9.96 % | 2.30 % | 0.20 % |
+| every latch device at L = 0.35 um | 9.46 % | 2.04 % | 0.17 % |
+| M2 2/4, M1 0.5/0.5, latch at L = 0.35 um | 6.08 % | 1.43 % | 0.53 % |
+| as above, with NOR2N1 and NOR3N2 at 0.84/0.35 | 6.06 % | 1.39 % | 0.57 % |
+| as above, with M2 2.5/4 instead of the NOR NMOS change | 5.79 % | 1.39 % | 0.60 % |
+| M2 2/4, M1 0.5/0.5, latch at L = 0.35 um with the PMOS at 1.5 um (chosen) | 5.04 % | 0.78 % | 0.79 % |
 
-With M2 at 1/2 um the same runs gave 96.1 ns at ss (res and cap high) and 121.3 ns at sf against budgets of 174 ns and 166 ns. The larger gate of M2 on QB slows the recharge by about 13 %, while the stage delay and its budget grow by 28 % to 30 %. The recharge on the extracted stage was not run. The published 0.6 ratio is met by MRN against M2 and not by MRP against M1. The reset map sets the real boundary.
+Two more attempts stopped in the layout scripts. With M2 at 1/2 um the ring script found two nets on one level within a pitch, and with the NOR3 PMOS at 2/0.35 um the stage's channel router found a cycle of vertical constraints. Neither was pursued.
 
-Note that in the kit's model files the sf corner holds the faster nfet and the slower pfet (nfet_01v8_lvt vth0 27 mV lower and u0 5 % higher, pfet_01v8_lvt |vth0| 149 mV higher and u0 10 % lower), and fs the reverse. The MRN fight is therefore hardest at fs and the QB recharge slowest at sf, as the runs above show.
+The sizes that changed, and why:
+
+- M2 goes from 1/4 to 2/4 um. It lifts Q from mid-rail to the latch threshold twice as fast. A shorter channel gives the same drive with less gate on QB, but at 1/2 um it leaks 0.91 nA into Q at ff, above the 10 % bound, while 2/4 um leaks 0.53 nA.
+- M1 goes from 1/1 to 0.5/0.5 um. It keeps its W/L, and so its pull on QB and its leakage, with a quarter of the gate area on Q.
+- The NOR PMOS go from 1/0.5 to 1.5/0.35 um, twice the drive for about the same gate area (0.53 against 0.50 um2), so the series stacks of both edges pull up faster without loading q_a, q_b and OUTB more.
+- The NOR NMOS go from 0.42/0.5 to 0.42/0.35 um, 1.4 times the drive with 70 % of the gate.
+
+The price is current at ff. The PMOS at L = 0.35 um leak more at 85 C, and the ring's current at 1 MHz at ff rose from 2.15 uA to 3.46 uA (current bench, before and after). The row allows 5 uA.
+
+### Reset margin
+
+The reset is a ratioed fight at 0.9 V and -40 C. When a half's input falls, MRN must pull Q below the threshold of M1 against the latched M2, and MRP then recharges QB and its load. MRP alone cannot lift QB while M1 is on, so the reset runs in that order. The kit's sf corner holds the faster nfet and the slower pfet (nfet_01v8_lvt vth0 27 mV lower and u0 5 % higher, pfet_01v8_lvt |vth0| 149 mV higher and u0 10 % lower), and fs the reverse. MRN therefore fights M2 hardest at fs, and MRP recharges QB slowest at sf.
+
+The reset bench (benches/reset.tcl on benches/reset.sp) runs one extracted stage with its sinks at Ictrl,max through the bench mirror and the 2/4 um bias diode. IN rises, half A fires and latches, and IN then falls. A trial passes when Q has fallen to 10 % of VDD and QB has risen to 90 % within half a ring period at Ictrl,max, taken as four stage delays of 80 ns (the ring's ss delay at 1 uA is 76.6 ns). The bench finds MRN, MRP, M1 and M2 of half A in the netlist by their terminals and lengthens one reset device at a time, keeping its W, by eight bisection steps on log L up to 40 um. A device longer than 20 um is written as a series stack of equal parts, because the kit's models end at 20 um. The boundary is the least W/L that passes, and the margin is the stage's own W/L over it. The figures are from `signoff sim signoff/thyristor_ring.toml reset --corner tt,ss,ff,sf,fs`.
+
+RESET_TABLE
+
+MRN has a wide margin at every corner, and the least is at fs, as expected. MRN is 0.5/0.35 um, so its boundary sits far below the published 0.6 ratio of MRN to M2 in W/L (Properties and Design of CMOS Thyristor Delay Elements, Section IV.D), which the bench prints beside it for comparison only. MRP has the smaller margin, least at sf, and there the failure is a slow recharge and not a hang. The reset map of step 4 sweeps the main size as well.
 
 ### Sink headroom at ss, 0.9 V, -40 C
 
