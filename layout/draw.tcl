@@ -206,7 +206,8 @@ proc draw::terminals {cells cell net} {
 # Left-edge track assignment with vertical constraints. A p-side stub comes down to its
 # track and an n-side stub comes up to its own, so where the two lie closer than a pitch
 # the p-side net must take the higher track. A cycle is an error, never a dogleg.
-proc draw::assign_tracks {spans} {
+# Nets listed in bottom take one track each under all others, in the order given.
+proc draw::assign_tracks {spans {bottom {}}} {
     variable pins
     variable pitch
     set nets [dict keys $pins]
@@ -228,17 +229,23 @@ proc draw::assign_tracks {spans} {
         }
     }
 
+    if {[llength [lsort -unique $bottom]] != [llength $bottom]} {
+        error "channel: bottom nets $bottom repeat a net"
+    }
+    foreach net $bottom {
+        if {$net ni $nets} {error "channel: bottom net $net has no pins"}
+    }
     set ordered [lsort -command [list draw::compare_spans $spans] $nets]
     set track_of [dict create]
     set track 0
-    while {[dict size $track_of] < [llength $nets]} {
+    while {[dict size $track_of] < [llength $nets] - [llength $bottom]} {
         set end -1e9
         set taken {}
         foreach net $ordered {
-            if {[dict exists $track_of $net]} continue
+            if {[dict exists $track_of $net] || $net in $bottom} continue
             set ready 1
             foreach upper [dict get $above $net] {
-                if {![dict exists $track_of $upper]} {set ready 0; break}
+                if {![dict exists $track_of $upper] && $upper ni $bottom} {set ready 0; break}
             }
             if {!$ready} continue
             lassign [dict get $spans $net] low high
@@ -249,11 +256,26 @@ proc draw::assign_tracks {spans} {
         }
         if {[llength $taken] == 0} {
             set left {}
-            foreach net $nets {if {![dict exists $track_of $net]} {lappend left $net}}
+            foreach net $nets {
+                if {![dict exists $track_of $net] && $net ni $bottom} {lappend left $net}
+            }
             error "channel: vertical constraints form a cycle among $left"
         }
         foreach net $taken {dict set track_of $net $track}
         incr track
+    }
+
+    # Bottom nets
+    foreach net $bottom {
+        dict set track_of $net $track
+        incr track
+    }
+    dict for {lower uppers} $above {
+        foreach upper $uppers {
+            if {[dict get $track_of $upper] > [dict get $track_of $lower]} {
+                error "channel: bottom net $upper has a p-side pin close to n-side $lower below it"
+            }
+        }
     }
     return [list $track $track_of]
 }

@@ -97,11 +97,20 @@ foreach group $groups origin $origins {
 }
 
 # CHANNEL
+# BN is a high-impedance node at low control current, and a net switching beside it kicks
+# the sinks for the next firing. So BN takes the lowest track, over the VSS guard rings,
+# and a VSS track above it, tied to the rail in each gap between groups, keeps the others off.
+foreach origin [lrange $origins 1 end] {
+    set x [expr {$origin - $group_gap / 2.0}]
+    draw::via1 $x 0
+    draw::add_pin VSS $x 0 n
+}
 set extend [dict create IN [list 0 {}] INB [list 0 {}] OUT [list {} $right_edge] \
-    OUTB [list {} $right_edge] BN [list 0 $right_edge] RST [list 0 $right_edge]]
+    OUTB [list {} $right_edge] BN [list 0 $right_edge] RST [list 0 $right_edge] \
+    VSS [list 0 $right_edge]]
 draw::check_stubs
 set spans [draw::spans $extend]
-lassign [draw::assign_tracks $spans] track_count track_of
+lassign [draw::assign_tracks $spans {VSS BN}] track_count track_of
 
 set clearance 0.35
 set channel_low [expr {$n_height + $clearance}]

@@ -60,6 +60,57 @@ test tracks-cycle {constraints in a cycle fail} -body {
     draw::assign_tracks [draw::spans {}]
 } -returnCodes error -match glob -result {channel: vertical constraints form a cycle among a b}
 
+# NETS HELD AT THE BOTTOM
+test tracks-bottom {bottom nets take the lowest tracks in the order given} -body {
+    pins a 1.0 n a 5.0 n b 2.0 n c 3.0 n
+    lassign [draw::assign_tracks [draw::spans {}] {c b}] count tracks
+    list $count [dict get $tracks a] [dict get $tracks c] [dict get $tracks b]
+} -result {3 0 1 2}
+
+test tracks-bottom-swapped {the same bottom nets in the other order} -body {
+    pins a 1.0 n a 5.0 n b 2.0 n c 3.0 n
+    lassign [draw::assign_tracks [draw::spans {}] {b c}] count tracks
+    list $count [dict get $tracks a] [dict get $tracks b] [dict get $tracks c]
+} -result {3 0 1 2}
+
+test tracks-bottom-alone {a bottom net keeps its track although its span lies apart} -body {
+    pins a 1.0 n b 3.0 n
+    lassign [draw::assign_tracks [draw::spans {}] {b}] count tracks
+    list $count [dict get $tracks a] [dict get $tracks b]
+} -result {2 0 1}
+
+test tracks-bottom-free {a net that must lie above a bottom net is still routed} -body {
+    pins a 1.0 p a 5.0 n b 1.2 n
+    lassign [draw::assign_tracks [draw::spans {}] {b}] count tracks
+    list $count [dict get $tracks a] [dict get $tracks b]
+} -result {2 0 1}
+
+test tracks-bottom-p-side {a bottom net with a p-side pin just under a pitch from an n-side pin fails} -body {
+    pins a 1.0 p b 1.49 n b 5.0 n
+    draw::assign_tracks [draw::spans {}] {a}
+} -returnCodes error -result {channel: bottom net a has a p-side pin close to n-side b below it}
+
+test tracks-bottom-order {bottom nets in an order against a vertical constraint fail} -body {
+    pins a 1.0 p b 1.2 n
+    draw::assign_tracks [draw::spans {}] {b a}
+} -returnCodes error -result {channel: bottom net a has a p-side pin close to n-side b below it}
+
+test tracks-bottom-p-side-apart {a bottom net with a p-side pin a pitch from others is accepted} -body {
+    pins a 1.0 p b 1.5 n b 5.0 n
+    lassign [draw::assign_tracks [draw::spans {}] {a}] count tracks
+    list $count [dict get $tracks b] [dict get $tracks a]
+} -result {2 0 1}
+
+test tracks-bottom-missing {a bottom net without pins fails} -body {
+    pins a 1.0 n
+    draw::assign_tracks [draw::spans {}] {shield}
+} -returnCodes error -result {channel: bottom net shield has no pins}
+
+test tracks-bottom-repeated {a bottom net named twice fails} -body {
+    pins a 1.0 n b 3.0 n
+    draw::assign_tracks [draw::spans {}] {b b}
+} -returnCodes error -result {channel: bottom nets b b repeat a net}
+
 test spans-extend {a port's track reaches the cell edge} -body {
     pins a 5.0 n a 6.0 n
     dict get [draw::spans [dict create a {0 {}}]] a

@@ -98,7 +98,7 @@ At 1 uA the diode leaves 0.29 V for the mirror output. The sink runs 4.8 % below
 
 ## Layout
 
-The stage is drawn in Magic by layout/thyristor_stage.tcl from the kit's device generators, with every W and L read from cells/thyristor_stage.spice, and `make views` writes build/gds/thyristor_stage.gds. Each half takes one column, with its n devices in the lower row and its p devices in the upper row, and the latch takes a third column on the right. The two MIM loads sit over the sink devices (MCS and MEN) of their half, and each QB reaches its MIM top plate by a met4 riser from its routing track. The cell is 37.05 x 10.51 um over the rails (the met1 extent in the GDS).
+The stage is drawn in Magic by layout/thyristor_stage.tcl from the kit's device generators, with every W and L read from cells/thyristor_stage.spice, and `make views` writes build/gds/thyristor_stage.gds. Each half takes one column, with its n devices in the lower row and its p devices in the upper row, and the latch takes a third column on the right. The two MIM loads sit over the sink devices (MCS and MEN) of their half, and each QB reaches its MIM top plate by a met4 riser from its routing track. BN is high-impedance at low control current, so it runs on the lowest track of the routing channel, over the VSS guard rings, with a VSS track above it that is tied to the rail between the columns. No switching net then runs beside BN, and each of its couplings to a switching net stays below 0.2 fF in the extracted netlist. The cell is 37.05 x 10.51 um over the rails (the met1 extent in the GDS).
 
 `signoff run signoff/thyristor_ring.toml --only drc,lvs,pex` on this layout gave the following.
 
