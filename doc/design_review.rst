@@ -18,25 +18,25 @@ The design review found ten faults in the architecture before any design work, a
      - high
      - The baseline spans only 8:1 at ff between 20 and 400 nA, because a fixed delay of 10 to 15 ns remains at the top of the range. Reaching 20:1 needs a bottom current near 8 nA, where a 1/1 um reset PMOS can leak as much as the sink at 85 C and the ring stops.
      - The range is set from net QB leakage at ff (at most 10 % of Ictrl,min) and from sink headroom at ss, for a span of 50:1 to 70:1. The reset PMOS is 0.42/2 um, the bias diode and mirror output are 2/4 um, and each QB carries a 3.7 by 3.7 um MIM load. ``cedryn size`` must show 22:1 at every corner, and benches feed ICTRL through a PMOS mirror.
-     - The control range is 8 nA to 1 uA at every corner (datasheet, Control range). On the extracted stage at ff, 85 C and 1.2 V the leakage bench gives 0.48 nA net onto QB (6.0 % of Ictrl,min) and 0.38 nA into Q (4.8 %). The headroom bench leaves the sink stack 100 mV above saturation at ss and 85 mV at fs at 1 uA. The tuning bench on the extracted ring gives 42.9 at tt, 50.1 at ss and 27.0 at ff, with valid rings at both ends (``signoff run signoff/thyristor_ring.toml``), and feeds ICTRL through a PMOS mirror. The leakage test of ``cedryn fit`` comes in step 3, and the 22:1 margin of ``cedryn size`` in step 5.
+     - The control range is 8 nA to 1 uA at every corner (datasheet, Control range). On the extracted stage at ff, 85 C and 1.2 V the leakage bench gives 0.48 nA net onto QB (6.1 % of Ictrl,min) and 0.53 nA into Q (6.6 %), the latter with M2 at 2/4 um after the resize for the supply row. The headroom bench leaves the sink stack 100 mV above saturation at ss and 85 mV at fs at 1 uA. The tuning bench on the extracted ring gives 47.2 at tt, 63.2 at ss and 27.2 at ff, with valid rings at both ends, and feeds ICTRL through a PMOS mirror. The leakage test of ``cedryn fit`` comes in step 3, and the 22:1 margin of ``cedryn size`` in step 5.
    * - DR2
      - The supply row fails, and not because of the latch
      - high
      - At tt and 30 nA the baseline period grows 11.7 % from 0.9 to 1.2 V. The extra charge per edge matches the charge that the input edge injects onto QB through the gates of MRP and MEN, and eq. (1) of Properties and Design of CMOS Thyristor Delay Elements (Section II) has no term for it.
      - An explicit load on QB, a small MRP, and an input-edge charge term Qin(VDD) in the delay model.
-     - The load and the small MRP are in the stage netlist. The stage bench swept at 0.9 to 1.2 V on the schematic (datasheet, Supply spread) gives 0.22 to 2.6 % at tt, but 3.9 to 11.7 % at ss, so the supply row at ss stays open. The Qin fit and its test against a two-supply transient of one half come in step 3. The supply bench at tt, ss and ff comes in step 5.
+     - The load and the small MRP are in the stage netlist. The supply bench on the extracted ring (benches/supply.sp, datasheet, Supply sensitivity) gave 3.09 %, 12.85 % and 0.71 % at tt, ss and ff with the first sizes. The stage deck benches/parts.sp put most of the ss spread after Q crosses mid-rail, in Q's rise through M2 and the series PMOS of the NOR latch, not in the input charge. With M2 at 2/4 um, M1 at 0.5/0.5 um and the latch devices at L = 0.35 um the bench gives 1.20 %, 5.59 % and 0.26 %, so the row is met. The Qin fit and its test against a two-supply transient of one half come in step 3.
    * - DR3
      - Several fronts can circulate, and period/8 hides it
      - medium
      - After a supply ramp every latch leaves (0,0) at once and the ring can hold three fronts. The period is then 8d/3, so period/8 reads a third of the stage delay and the 1 MHz search lands far off.
      - RST on the OUT-side NOR of every stage launches exactly one front. The delay is measured edge to edge between neighbouring stages, and a ring run counts only when the period is within 10 % of 8d. The free power-up and the (1,0,0,1) pattern stay as reported start cases.
-     - RST is in the stage and ring netlists, and every ring bench releases it after the supply ramp. The ring measurement (benches/ring.tcl) takes the delay edge to edge between neighbouring stages and counts a run only when the period is eight delays within 10 %. Its tests in tests/ring.test cover a period just inside and just past both 10 % bounds, three fronts, unequal stage delays in both orders, a dead ring and broken ngspice output. The startup bench gave one front after three periods from the preset, a free power-up and the (1,0,0,1) pattern at tt, ss, ff, sf and fs on the extracted ring (datasheet, Start cases).
+     - RST is in the stage and ring netlists, and every ring bench releases it after the supply ramp. The ring measurement (benches/ring.tcl) takes the delay edge to edge between neighbouring stages and counts a run only when the period is eight delays within 10 %. Its tests in tests/ring.test cover a period just inside and just past both 10 % bounds, three fronts, unequal stage delays in both orders, a dead ring and broken ngspice output. The startup bench gave one front after three periods from the preset, a free power-up and the (1,0,0,1) pattern at tt, ss, ff, sf and fs on the extracted ring, before and after the stage was resized (datasheet, Start cases).
    * - DR4
      - A dead ring can pass a max row
      - high
      - model_error, supply_sensitivity and ring_current pass on a small figure, so a bench that prints 0 for a dead or invalid ring passes them.
      - On a max row the measure is left to fail, which voids the run and fails the row. Only tuning_ratio and yield.works print 0 for a dead ring, with the failing measures in may_fail.
-     - The current bench stops with an error, and prints no idd_ua, when any step of its search finds a dead or invalid ring. The test dead-current in tests/dead_ring.test runs the bench's deck and search on the schematic ring with ICTRL at zero and expects that error. The tuning bench prints 0 for a dead end (test dead-tuning). The model bench comes in step 3 and the supply bench in step 5, each with the same test.
+     - The current bench stops with an error, and prints no idd_ua, when any step of its search finds a dead or invalid ring. The test dead-current in tests/dead_ring.test runs the bench's deck and search on the schematic ring with ICTRL at zero and expects that error. The tuning bench prints 0 for a dead end (test dead-tuning). The supply bench also stops with an error, and prints no delay_change_pct, when the ring is dead or invalid at any supply. The test dead-supply in tests/dead_ring.test runs it on the schematic ring with ICTRL at zero, and tests/supply.test holds a dead ring at 1.2 V and an invalid ring at 0.9 V. The model bench comes in step 3 with the same test.
    * - DR5
      - Neither planted fault is sure to be caught
      - high
@@ -66,7 +66,7 @@ The design review found ten faults in the architecture before any design work, a
      - high
      - Yield with its fault re-run, the lock bench, about 50 other bench runs, and DRC, LVS, extraction, tests and installs put the critical path on two cores near 60 minutes.
      - Every bench length is a count of periods set from the measured CPU time per ring period on the extracted ring. Runs end early on a dead ring, the lock bench starts first, and the budget is 55 minutes on two cores.
-     - The cost of a period on the extracted ring at tt is 1.1 to 1.7 CPU seconds over the control range, and every ring bench sets its lengths as counts of expected periods (doc/budget.md). The full sign-off run took 79 s of wall time on 8 cores. The timed CI run on a two-core machine comes with the release candidate in step 7 and is recorded in the release notes. The early end of a run on a dead ring is not built yet.
+     - The cost of a period on the extracted ring at tt is 1.0 to 1.9 CPU seconds over the control range, and every ring bench sets its lengths as counts of expected periods (doc/budget.md). The full sign-off run, with the supply bench, took 137 s of wall time on 8 cores. The timed CI run on a two-core machine comes with the release candidate in step 7 and is recorded in the release notes. The early end of a run on a dead ring is not built yet.
    * - DR10
      - The locked open-items list blocks the planned release
      - medium
@@ -84,7 +84,7 @@ The design review found ten faults in the architecture before any design work, a
      - high
      - A bench mirror on the ring's supply adds its reference branch, ICTRL again. At fs, 0.9 V, -40 C and 1 uA the ring plus ICTRL was 3.13 uA, and 3.86 uA with a faster latch, so 4.13 and 4.86 uA with the branch, against 5 uA.
      - The yield current is the ring's VDD pin plus ICTRL, as current.idd_ua counts it, with the mirror's reference on its own source.
-     - Every ring bench already runs the mirror's reference branch from its own source (benches/ring.sp, benches/supply.sp). After the stage was resized for the supply row, the tuning bench at Ictrl,max gives a VDD pin plus ICTRL of DR12_SF at sf and DR12_FS at fs, at 0.9 V and -40 C on the extracted ring (datasheet, Tuning range). The yield bench that prints this current beside its verdict comes in step 4.
+     - Every ring bench already runs the mirror's reference branch from its own source (benches/ring.sp, benches/supply.sp). After the stage was resized for the supply row, the tuning bench at Ictrl,max gives a VDD pin plus ICTRL of 2.64 uA at sf and 3.89 uA at fs, at 0.9 V and -40 C on the extracted ring (datasheet, Tuning range). The yield bench that prints this current beside its verdict comes in step 4.
    * - DR13
      - The yield row does not fit in CI at a small time step
      - high
@@ -102,7 +102,7 @@ The design review found ten faults in the architecture before any design work, a
      - medium
      - A mirror on the swept supply moves its output by 0.7 to 2.5 % from 0.9 to 1.2 V. At ss and tt the delay falls with VDD already, so this adds about 2 points to a figure whose target is 7 %.
      - The mirror runs from its own 1.0 V source and only the ring's VDD is swept. The bench prints ICTRL at each supply, and the figure fails when ICTRL moves by more than 0.2 %.
-     - The supply bench (benches/supply.sp, run by benches/ring.tcl) does this. On the extracted ring ICTRL moved by DR15_MOVE at most over the four supplies. tests/supply.test holds moves just inside and just past 0.2 % in both directions, and a dead or invalid ring at any supply, which give no figure.
+     - The supply bench (benches/supply.sp, run by benches/ring.tcl) does this. On the extracted ring ICTRL moved by less than 0.0001 % at most over the four supplies. tests/supply.test holds moves just inside and just past 0.2 % in both directions, and a dead or invalid ring at any supply, which give no figure.
 
 Second review
 -------------

@@ -70,7 +70,16 @@ benches/parts.sp splits the delay of one extracted stage, driven by a second and
 
 | corner | current | VDD | stage delay | IN to Q | Q to OUTB | OUTB to OUT | Q to OUT, falling | OUT to OUTB, falling |
 |---|---|---|---|---|---|---|---|---|
-PARTS_TABLE
+| tt | 329.8 nA | 0.9 V | 125.7 | 115.7 | 9.2 | 2.1 | 8.6 | 1.8 |
+| tt | 329.8 nA | 1.2 V | 124.4 | 118.9 | 5.5 | 1.2 | 5.2 | 1.0 |
+| ss | 486.3 nA | 0.9 V | 129.0 | 117.6 | 9.1 | 3.6 | 8.5 | 2.9 |
+| ss | 486.3 nA | 1.2 V | 122.5 | 116.7 | 5.1 | 1.6 | 4.7 | 1.4 |
+| ff | 204.6 nA | 0.9 V | 125.0 | 114.3 | 11.3 | 1.1 | 10.7 | 0.8 |
+| ff | 204.6 nA | 1.2 V | 125.4 | 121.3 | 4.9 | 0.8 | 4.6 | 0.6 |
+| sf | 457.0 nA | 0.9 V | 130.6 | 120.9 | 7.0 | 4.1 | 6.5 | 3.1 |
+| sf | 457.0 nA | 1.2 V | 122.5 | 118.7 | 2.9 | 1.7 | 2.7 | 1.4 |
+| fs | 336.7 nA | 0.9 V | 127.1 | 114.3 | 12.4 | 1.8 | 11.6 | 1.6 |
+| fs | 336.7 nA | 1.2 V | 123.3 | 115.7 | 7.9 | 0.9 | 7.6 | 0.8 |
 
 With the first sizes the same deck gave 115.1 and 111.9 ns for IN to Q at ss, 13.1 and 5.5 ns for Q to OUTB and 8.6 and 3.1 ns for OUTB to OUT, at 0.9 and 1.2 V. We tried single changes and then combinations, each on a copy of the project with only the sizes changed, by `signoff sim signoff/thyristor_ring.toml parts --corner ss,tt,ff` on the extracted stage. Those runs used an expected delay of 20 ns + 40 fC / Ictrl in the deck, so their figures differ from the table above by a few tenths of a percent. The spread below is over the four supplies, taken from the stage deck and not from the ring.
 
@@ -90,7 +99,7 @@ Two more attempts stopped in the layout scripts. With M2 at 1/2 um the ring scri
 
 The sizes that changed, and why:
 
-- M2 goes from 1/4 to 2/4 um. It lifts Q from mid-rail to the latch threshold twice as fast. A shorter channel gives the same drive with less gate on QB, but at 1/2 um it leaks 0.91 nA into Q at ff, above the 10 % bound, while 2/4 um leaks 0.53 nA.
+- M2 goes from 1/4 to 2/4 um. It lifts Q from mid-rail to the latch threshold with twice the current. A shorter channel gives the same drive with less gate on QB, but at 1/2 um it leaks 0.91 nA into Q at ff, above the 10 % bound, while 2/4 um leaks 0.53 nA.
 - M1 goes from 1/1 to 0.5/0.5 um. It keeps its W/L, and so its pull on QB and its leakage, with a quarter of the gate area on Q.
 - The NOR PMOS go from 1/0.5 to 1.5/0.35 um, twice the drive for about the same gate area (0.53 against 0.50 um2), so the series stacks of both edges pull up faster without loading q_a, q_b and OUTB more.
 - The NOR NMOS go from 0.42/0.5 to 0.42/0.35 um, 1.4 times the drive with 70 % of the gate.
@@ -103,7 +112,13 @@ The reset is a ratioed fight at 0.9 V and -40 C. When a half's input falls, MRN 
 
 The reset bench (benches/reset.tcl on benches/reset.sp) runs one extracted stage with its sinks at Ictrl,max through the bench mirror and the 2/4 um bias diode. IN rises, half A fires and latches, and IN then falls. A trial passes when Q has fallen to 10 % of VDD and QB has risen to 90 % within half a ring period at Ictrl,max, taken as four stage delays of 80 ns (the ring's ss delay at 1 uA is 76.6 ns). The bench finds MRN, MRP, M1 and M2 of half A in the netlist by their terminals and lengthens one reset device at a time, keeping its W, by eight bisection steps on log L up to 40 um. A device longer than 20 um is written as a series stack of equal parts, because the kit's models end at 20 um. The boundary is the least W/L that passes, and the margin is the stage's own W/L over it. The figures are from `signoff sim signoff/thyristor_ring.toml reset --corner tt,ss,ff,sf,fs`.
 
-RESET_TABLE
+| corner | MRN boundary L | MRN W/L over M2 W/L at the boundary | MRN margin | MRP boundary L | MRP margin |
+|---|---|---|---|---|---|
+| ss, 0.9 V, -40 C | 12.23 um | 0.082 | 35.0 | 3.94 um | 1.97 |
+| sf, 0.9 V, -40 C | 21.32 um | 0.047 | 60.9 | 3.12 um | 1.56 |
+| fs, 0.9 V, -40 C | 6.40 um | 0.156 | 18.3 | 11.30 um | 5.65 |
+| tt, 1.0 V, 27 C | 5.94 um | 0.168 | 17.0 | 11.84 um | 5.92 |
+| ff, 1.2 V, 85 C | 4.42 um | 0.226 | 12.6 | 19.82 um | 9.91 |
 
 MRN has a wide margin at every corner, and the least is at fs, as expected. MRN is 0.5/0.35 um, so its boundary sits far below the published 0.6 ratio of MRN to M2 in W/L (Properties and Design of CMOS Thyristor Delay Elements, Section IV.D), which the bench prints beside it for comparison only. MRP has the smaller margin, least at sf, and there the failure is a slow recharge and not a hang. The reset map of step 4 sweeps the main size as well.
 
@@ -120,37 +135,37 @@ At 1 uA the diode leaves 0.29 V for the mirror output. The sink runs 4.8 % below
 
 ## Layout
 
-The stage is drawn in Magic by layout/thyristor_stage.tcl from the kit's device generators, with every W and L read from cells/thyristor_stage.spice, and `make views` writes build/gds/thyristor_stage.gds. Each half takes one column, with its n devices in the lower row and its p devices in the upper row, and the latch takes a third column on the right. The two MIM loads sit over the sink devices (MCS and MEN) of their half, and each QB reaches its MIM top plate by a met4 riser from its routing track. BN is high-impedance at low control current, so it runs on the lowest track of the routing channel, over the VSS guard rings, with a VSS track above it that is tied to the rail between the columns. No switching net then runs beside BN, and each of its couplings to a switching net stays below 0.2 fF in the extracted netlist. The cell is 37.05 x 10.51 um over the rails (the met1 extent in the GDS).
+The stage is drawn in Magic by layout/thyristor_stage.tcl from the kit's device generators, with every W and L read from cells/thyristor_stage.spice, and `make views` writes build/gds/thyristor_stage.gds. Each half takes one column, with its n devices in the lower row and its p devices in the upper row, and the latch takes a third column on the right. The two MIM loads sit over the sink devices (MCS and MEN) of their half, and each QB reaches its MIM top plate by a met4 riser from its routing track. BN is high-impedance at low control current, so it runs on the lowest track of the routing channel, over the VSS guard rings, with a VSS track above it that is tied to the rail between the columns. No switching net then runs beside BN, and each of its couplings to a switching net stays below 0.2 fF in the extracted netlist. The cell is 35.30 x 12.51 um over the rails (the met1 extent in the GDS).
 
-`signoff run signoff/thyristor_ring.toml --only drc,lvs,pex` on this layout gave the following.
+`signoff run signoff/thyristor_ring.toml` on this layout gave the following.
 
 | check or figure | result |
 |---|---|
 | drc | pass |
 | lvs | pass |
 | pex | pass |
-| thyristor_stage.area_um2 | 396.28 (limit 600) |
-| thyristor_stage.wiring_fF | 79.57 |
+| thyristor_stage.area_um2 | 449.49 (limit 600) |
+| thyristor_stage.wiring_fF | 86.02 |
 
-The area figure is the bounding box of the GDS, 37.58 x 10.545 um, which is larger than the rails because the n-well and the bottom-plate straps reach past them.
+The area figure is the bounding box of the GDS, 35.83 x 12.545 um, which is larger than the rails because the n-well and the bottom-plate straps reach past them.
 
 ## Stage delay
 
 The bench is benches/stage_delay.sp. X1 is driven by ideal complementary edges, X2 is measured and X3 loads it. ICTRL comes from an ideal reference through a pfet_01v8_lvt 16/8 um mirror into the bias diode (nfet_01v8_lvt 2/4 um), which is 1:1 with every MCS. The supply ramps with RST high, and RST is released after the ramp. The delay is taken from X1.OUT to X2.OUT at 50 % of VDD on the second input cycle, and every time in the bench is a count of an expected delay that scales with 1/Ictrl. The bench sets trtol=0.01, because with the default a single time step carried a half from rest into its latched state and X2 seemed to fire with X1.
 
-The delays below are the mean of rise and fall in ns, from `signoff sim signoff/thyristor_ring.toml stage_delay --corner tt,ss,ff,sf,fs --schematic`, on the netlist with M2 at 1/4 um.
+The delays below are the mean of rise and fall in ns, from `signoff sim signoff/thyristor_ring.toml stage_delay --corner tt,ss,ff,sf,fs --schematic`.
 
 | corner | 8 nA | 27 nA | 89 nA | 300 nA | 1 uA | 8 nA over 1 uA |
 |---|---|---|---|---|---|---|
-| tt, 1.0 V, 27 C | 1809.8 | 660.49 | 249.47 | 95.882 | 39.561 | 45.7 |
-| ss, 0.9 V, -40 C | 3393.9 | 1139.3 | 393.61 | 138.19 | 55.544 | 61.1 |
-| ff, 1.2 V, 85 C | 853.72 | 365.04 | 159.00 | 69.975 | 31.957 | 26.7 |
-| sf, 0.9 V, -40 C | 3174.9 | 1060.4 | 365.61 | 129.21 | 54.044 | 58.7 |
-| fs, 0.9 V, -40 C | 1944.0 | 692.97 | 256.63 | 97.927 | 41.251 | 47.1 |
+| tt, 1.0 V, 27 C | 1958 | 713.14 | 266.07 | 99.528 | 39.602 | 49.4 |
+| ss, 0.9 V, -40 C | 3760.5 | 1255.3 | 426.49 | 144.15 | 52.617 | 71.5 |
+| ff, 1.2 V, 85 C | 832.27 | 368.6 | 162.35 | 71.512 | 32.574 | 25.6 |
+| sf, 0.9 V, -40 C | 3590.3 | 1192.4 | 404.16 | 136.27 | 49.779 | 72.1 |
+| fs, 0.9 V, -40 C | 2144.2 | 758.92 | 274.88 | 101.07 | 41.03 | 52.3 |
 
-Rise and fall agree within 0.8 % up to 300 nA and within 2.3 % at 1 uA. The ratio in the last column is the stage bench's, not the ring's tuning row, and ff is the tightest corner. The bench also prints the current that its mirror delivers, which runs from 1.6 % low (ss, 1 uA) to 6.9 % high (ff, 8 nA). At ff and 8 nA the diode-connected pfet sits at only 0.11 V, about three thermal voltages, while the output pfet sees about 0.9 V.
+Rise and fall agree within 0.3 % up to 300 nA and within 0.8 % at 1 uA. The ratio in the last column is the stage bench's, not the ring's tuning row, and ff is the tightest corner. The bench also prints the current that its mirror delivers, which runs from 1.6 % low (ss, 1 uA) to 6.9 % high (ff, 8 nA). At ff and 8 nA the diode-connected pfet sits at only 0.11 V, about three thermal voltages, while the output pfet sees about 0.9 V.
 
-A hand calculation of eq. (1) of Properties and Design of CMOS Thyristor Delay Elements (Section II) checks the low end of the table. QB carries CL (29.6 fF), the gate of M2 (1 x 4 um, about 8.6 fF when off, taking the 2.16 fF per um2 of an off pfet_01v8_lvt gate from Cedryn architecture, Delay model) and about 1.5 fF of drains and overlaps, so about 40 fF. With |Vth,p| of 0.37 V near 10 nA (the same section), t_lin = 40 fF x 0.37 V / 8 nA = 1.85 us, against 1.81 us simulated at tt on the schematic. At 1 uA the same term is 14.8 ns of the 39.6 ns, and the rest is the feedback phase and the latch. Both capacitance terms are estimates, and `cedryn fit` replaces them with fitted values.
+A hand calculation of eq. (1) of Properties and Design of CMOS Thyristor Delay Elements (Section II) checks the low end of the table. QB carries CL (29.6 fF), the gate of M2 (2 x 4 um, about 17.3 fF when off, taking the 2.16 fF per um2 of an off pfet_01v8_lvt gate from Cedryn architecture, Delay model) and about 1.5 fF of drains and overlaps, so about 48 fF. With |Vth,p| of 0.37 V near 10 nA (the same section), t_lin = 48.4 fF x 0.37 V / 8 nA = 2.24 us, against 1.96 us simulated at tt on the schematic. With M2 at 1/4 um the same estimate gave 1.85 us against 1.81 us, so the off-gate figure overstates M2's share of QB, which has doubled. At 1 uA the term is 17.9 ns of the 39.6 ns, and the rest is the feedback phase and the latch. Both capacitance terms are estimates, and `cedryn fit` replaces them with fitted values.
 
 ### Extracted stage
 
@@ -158,27 +173,17 @@ The same bench on the extracted stage, from `signoff sim signoff/thyristor_ring.
 
 | corner | 8 nA | 27 nA | 89 nA | 300 nA | 1 uA | 8 nA over 1 uA |
 |---|---|---|---|---|---|---|
-| tt, 1.0 V, 27 C | 2421.1 | 887.63 | 338.81 | 132.25 | 55.893 | 43.3 |
-| ss, 0.9 V, -40 C | 4414.8 | 1493.5 | 525.28 | 191.93 | 86.124 | 51.3 |
-| ff, 1.2 V, 85 C | 1184.0 | 503.83 | 218.99 | 96.194 | 43.981 | 26.9 |
-| sf, 0.9 V, -40 C | 4210.0 | 1416.9 | 497.49 | 185.13 | 87.879 | 47.9 |
-| fs, 0.9 V, -40 C | 2625.0 | 942.49 | 353.78 | 137.16 | 59.401 | 44.2 |
+| tt, 1.0 V, 27 C | 2583.6 | 941.89 | 353.96 | 134.47 | 54.511 | 47.4 |
+| ss, 0.9 V, -40 C | 4823.7 | 1616.9 | 556.11 | 192.89 | 75.501 | 63.9 |
+| ff, 1.2 V, 85 C | 1165.2 | 505.98 | 220.54 | 96.466 | 43.689 | 26.7 |
+| sf, 0.9 V, -40 C | 4662.6 | 1555 | 532.82 | 184.88 | 74.136 | 62.9 |
+| fs, 0.9 V, -40 C | 2844.4 | 1010.3 | 370.91 | 139.38 | 57.577 | 49.4 |
 
-The extracted stage is 1.34 times slower than the schematic at tt and 8 nA. The ratio is 1.30 to 1.39 at 8 nA over the five corners and grows with the current, up to 1.63 at sf and 1 uA. Rise and fall agree within 2.3 % up to 300 nA and within 5.6 % at 1 uA.
+The extracted stage is 1.32 times slower than the schematic at tt and 8 nA. The ratio is 1.28 to 1.40 at 8 nA over the five corners and grows with the current, up to 1.49 at sf and 1 uA. Rise and fall agree within 2.2 % up to 300 nA at every corner but ff, where the rise is 4.8 % longer than the fall at 8 nA and 3.7 % at 27 nA, and within 3.9 % at 1 uA.
 
-Most of the difference is wiring on the two internal nodes of each half. The extracted netlist puts 8.3 fF on qb_a (3.6 fF to VSS, 1.8 fF to VDD, and the rest to IN, BN, RST and q_a) against the 29.6 fF of CL, and 8.0 fF on q_a (2.6 fF to VSS and 2.1 fF to BN). Half B is alike, with 8.3 fF on qb_b and 7.3 fF on q_b. The schematic gives no drain and source areas, so junction capacitance appears only in the extracted netlist, where every transistor carries ad, as, pd and ps (M2 has 0.29 um2 and 2.58 um on each side). We split the two in quick ngspice runs of the stage bench at tt on copies of the extracted netlist. Without any wiring capacitance the delay at 8 nA was 1795 ns, within 1 % of the schematic, and without ad, as, pd and ps it moved by less than 1 %. With only the wiring on qb_a and qb_b it was 2250 ns, and with the wiring on q_a and q_b added as well 2475 ns, so the QB wiring gives about 70 % of the difference and the Q wiring the rest.
+Most of the difference is wiring on the two internal nodes of each half. The extracted netlist puts 8.4 fF on qb_a (4.0 fF to VSS, 1.9 fF to VDD, and the rest to IN, RST and the Q nodes) against the 29.6 fF of CL, and 8.5 fF on q_a (2.7 fF to VSS and 1.0 fF to rn_a). Half B has 8.7 fF on qb_b and 6.9 fF on q_b. q_a runs on a longer track than q_b and carries 1.6 fF more, which is the likely cause of the rise running about 2 % longer than the fall. The schematic gives no drain and source areas, so junction capacitance appears only in the extracted netlist, where every transistor carries ad, as, pd and ps. With the first sizes we split the two in quick ngspice runs of the stage bench at tt on copies of the extracted netlist. Without any wiring capacitance the delay at 8 nA was within 1 % of the schematic, and without ad, as, pd and ps it moved by less than 1 %, so the wiring on QB and Q gives nearly the whole difference.
 
-### Supply spread
-
-The spread is (largest - smallest) over the delay at 1.0 V, across 0.9, 1.0, 1.1 and 1.2 V at the corner's own process and temperature, from `signoff sim signoff/thyristor_ring.toml stage_delay --corner tt,ss,ff --schematic --at vdd=0.9,1.0,1.1,1.2`.
-
-| corner | 8 nA | 27 nA | 89 nA | 300 nA | 1 uA |
-|---|---|---|---|---|---|
-| tt | 1.6 % | 1.3 % | 0.22 % | 0.47 % | 2.6 % |
-| ss | 5.7 % | 5.2 % | 4.1 % | 3.9 % | 11.7 % |
-| ff | 4.3 % | 2.7 % | 2.2 % | 2.1 % | 0.80 % |
-
-The supply row is taken at the current that gives 1 MHz, near 125 ns per stage. On the schematic that lies between the 89 nA and 300 nA columns at tt and ff, and just above 300 nA at ss. On the extracted stage it moves to about 330 nA at tt and about 570 nA at ss (interpolated on a log scale), nearer the supply-sensitive end at ss. That end is the top of the range, because at ss and 1 uA the delay at 0.9 V is 8.4 % above the 1.0 V value. Part of every spread comes from the bench mirror, whose output rises by 0.7 % to 2.5 % from 0.9 V to 1.2 V. The supply sweep was not run on the extracted stage.
+The first routing of the resized stage ran BN beside q_a over most of its length, with 2.0 fF between them and 0.35 fF to q_b. Each swing of q_a then kicked BN, which at 8 nA recovers over microseconds because the bias diode's conductance is tiny, so the sinks of the next firing ran fast or slow. The stage bench at tt gave a fall 10.5 % longer than the rise at 8 nA, and deleting that one capacitor from a copy of the extracted netlist turned it into a rise 3.9 % longer. BN now runs shielded (Layout above), with at most 0.19 fF to any switching net.
 
 # thyristor_ring
 
@@ -210,21 +215,21 @@ The worst net currents over each sweep are given below in pA, from `signoff sim 
 
 | corner | onto QB | share of 8 nA | onto QB, sink as drawn | MCS off | into Q | share of 8 nA |
 |---|---|---|---|---|---|---|
-| tt, 1.0 V, 27 C | 0.80 | 0.010 % | 0.48 | 0.36 | 1.54 | 0.019 % |
-| ss, 0.9 V, -40 C | -0.0009 | below 0.001 % | -0.0024 | 0.0025 | 0.0010 | below 0.001 % |
-| ff, 1.2 V, 85 C | 483.5 | 6.04 % | 470.2 | 14.3 | 381.8 | 4.77 % |
-| sf, 0.9 V, -40 C | -0.0055 | below 0.001 % | -0.011 | 0.0071 | 0.0009 | below 0.001 % |
-| fs, 0.9 V, -40 C | 0.69 | 0.0087 % | 0.69 | 0.0023 | 0.54 | 0.0067 % |
+| tt, 1.0 V, 27 C | 0.91 | 0.011 % | 0.59 | 0.36 | 2.04 | 0.025 % |
+| ss, 0.9 V, -40 C | -0.0006 | below 0.001 % | -0.0021 | 0.0025 | 0.0010 | below 0.001 % |
+| ff, 1.2 V, 85 C | 484.7 | 6.06 % | 471.4 | 14.3 | 528.5 | 6.61 % |
+| sf, 0.9 V, -40 C | -0.0063 | below 0.001 % | -0.012 | 0.0071 | 0.0009 | below 0.001 % |
+| fs, 0.9 V, -40 C | 0.69 | 0.0087 % | 0.69 | 0.0023 | 0.54 | 0.0068 % |
 
 At ff the net onto QB grows as QB falls, because MRP sees more voltage while M1 leaks less. Q leaks most at 0, where MRN has no voltage across it and M2 has all of it.
 
 | ff, 1.2 V, 85 C | QB at VDD | 150 mV below | 300 mV below | 450 mV below |
 |---|---|---|---|---|
-| net onto QB (pA) | -20.7 | 436.4 | 464.5 | 483.5 |
+| net onto QB (pA) | -18.8 | 438.1 | 465.9 | 484.7 |
 
-The net into Q is 381.8 pA with Q at 0 and 336.3 pA at mid-rail. The worst net onto QB at ff is thus 0.48 nA, 6.0 % of Ictrl,min, and the worst into Q is 0.38 nA, 4.8 %. Both stay below the 10 % bound, which would hold for an Ictrl,min down to 4.9 nA. At tt the leakage is 250 to 600 times lower. At the cold corners it is below 0.01 pA, at the floor that gmin leaves, and only shows that leakage plays no part there.
+The net into Q is 528.5 pA with Q at 0 and 478.9 pA at mid-rail. The worst net onto QB at ff is thus 0.48 nA, 6.1 % of Ictrl,min, and the worst into Q is 0.53 nA, 6.6 %. Both stay below the 10 % bound, which would hold for an Ictrl,min down to 5.3 nA. At tt the leakage is 250 to 530 times lower. At the cold corners it is below 0.01 pA, at the floor that gmin leaves, and only shows that leakage plays no part there.
 
-These figures agree with the quick single-device runs in Leakage onto QB and Q (DR1), which gave 0.50 nA through MRP at about 0.4 V less 0.02 nA through M1, and 0.39 nA through M2. The same bench on the schematic, `signoff sim signoff/thyristor_ring.toml leakage headroom --corner ss,ff,fs --schematic`, gives 484.3 pA onto QB and 381.7 pA into Q at ff. The extracted and schematic figures differ by less than 0.2 %.
+The figure onto QB agrees with the quick single-device runs in Leakage onto QB and Q (DR1), which gave 0.50 nA through MRP at about 0.4 V less 0.02 nA through M1. M2 at 2/4 um was not run as a single device. The same bench on the schematic, `signoff sim signoff/thyristor_ring.toml leakage --corner ff --schematic`, gives 485.3 pA onto QB and 528.4 pA into Q at ff. The extracted and schematic figures differ by less than 0.2 %.
 
 ### Headroom
 
@@ -267,7 +272,7 @@ At ff and 8 nA the net sink current falls by 6.4 % over the swing. This is the l
 
 | bound | value | set by | corner | figure | bound that the figure allows |
 |---|---|---|---|---|---|
-| Ictrl,min | 8 nA | net leakage onto QB | ff, 1.2 V, 85 C | 0.48 nA, 6.0 % of 8 nA | 4.9 nA |
+| Ictrl,min | 8 nA | net leakage into Q | ff, 1.2 V, 85 C | 0.53 nA, 6.6 % of 8 nA | 5.3 nA |
 | Ictrl,max | 1 uA | stack at VDSAT | fs, 0.9 V, -40 C | 85 mV margin at 1 uA | 2.47 uA |
 
 Both bounds are held with the present sizes. If the ring's tuning ratio needs more span at ff, the headroom allows Ictrl,max up to about 2.4 uA, which leaves the stack just inside saturation at fs and the sink within 1 % over the swing at ss and fs. The bench mirror has room up to 2.94 uA at fs, so it does not set this limit.
@@ -285,14 +290,14 @@ layout/thyristor_ring.tcl places four instances of the stage from build/mag in t
 | drc | pass (KLayout deck and Magic full rules) |
 | lvs | pass, 117 devices and 6 ports |
 | pex | pass |
-| thyristor_ring.area_um2 | 1907.8 |
-| thyristor_ring.wiring_fF | 329.42 |
+| thyristor_ring.area_um2 | 2182.5 |
+| thyristor_ring.wiring_fF | 356.83 |
 
 The extracted wiring capacitance on each stage output is below, summed over every capacitor of the extracted ring that touches the net (`signoff extract signoff/thyristor_ring.toml thyristor_ring`).
 
 | net | o1 | o1b | o2 | o2b | o3 | o3b | o4 | o4b | ICTRL |
 |---|---|---|---|---|---|---|---|---|---|
-| wiring (fF) | 13.18 | 16.26 | 13.58 | 17.65 | 13.18 | 16.26 | 19.20 | 16.47 | 57.13 |
+| wiring (fF) | 14.78 | 17.23 | 15.42 | 19.07 | 14.78 | 17.23 | 21.03 | 18.17 | 51.83 |
 
 o4 carries the most, because it feeds the INB wiring of stage 1, which is longer inside the stage than IN's, and the buffer's input.
 
@@ -300,46 +305,66 @@ o4 carries the most, because it feeds the INB wiring of stage 1, which is longer
 
 The ring benches are command benches of signoff, run by benches/ring.tcl on the deck benches/ring.sp. Each ngspice run ramps VDD with RST high, releases RST two expected stage delays after the ramp, and feeds ICTRL through a pfet_01v8_lvt 16/8 um mirror whose reference branch runs from its own source at the corner's supply. Each buffer output carries 5 fF for the divider's input. The measurement takes the mid-rail crossings of OUT of every stage, where a crossing counts only once the node has passed from 30 % to 70 % of VDD. The period is the mean over three periods of stage 1's rising edges, after three periods of settling. The stage delay runs from an edge of OUT of one stage to the next edge of OUT of the following stage, of the opposite sense across the crossing, and is averaged over the four stages and both edges in the same window. A run is a valid ring only when the period is eight delays within 10 %. The number of fronts is eight delays over the period, rounded.
 
-The runs are lengthened for a ring 1.3 times slower than an expected delay of 20 ns + 40 fC / Ictrl, which lies above the extracted stage's delay at every corner, and the time step is capped at a fiftieth of that delay and at 40 ns. Every ngspice run has one thread and trtol=0.01.
+The runs are lengthened for a ring 1.3 times slower than an expected delay of 45 ns + 40 fC / Ictrl, which lies above the extracted stage's delay at every corner, and the time step is capped at a fiftieth of that delay and at 40 ns. Every ngspice run has one thread and trtol=0.01. The slowest corner is ss, where the stage takes 4830 ns at 8 nA and 76.5 ns at 1 uA. The first expected delay, 20 ns + 40 fC / Ictrl, was below the ss delay above about 300 nA, and a supply run at ss and 0.9 V ended with no rising edge to spare.
 
 ### Tuning range
 
-The tuning bench runs the ring at Ictrl,min and Ictrl,max. The figures below are from `signoff sim signoff/thyristor_ring.toml tuning --corner tt,ss,ff` on the extracted ring, and `signoff run signoff/thyristor_ring.toml` gave the same ratios.
+The tuning bench runs the ring at Ictrl,min and Ictrl,max. The figures below are from `signoff sim signoff/thyristor_ring.toml supply tuning current --corner tt,ss,ff` and `signoff sim signoff/thyristor_ring.toml tuning startup --corner sf,fs` on the extracted ring.
 
 | corner | delivered at 8 nA | stage delay | delivered at 1 uA | stage delay | delay ratio |
 |---|---|---|---|---|---|
-| tt, 1.0 V, 27 C | 8.19 nA | 2432.7 ns | 996.0 nA | 56.685 ns | 42.9 |
-| ss, 0.9 V, -40 C | 7.96 nA | 4419.3 ns | 984.2 nA | 88.144 ns | 50.1 |
-| ff, 1.2 V, 85 C | 8.56 nA | 1204.4 ns | 1005.2 nA | 44.599 ns | 27.0 |
+| tt, 1.0 V, 27 C | 8.19 nA | 2608.3 ns | 996.0 nA | 55.252 ns | 47.2 |
+| ss, 0.9 V, -40 C | 7.96 nA | 4830.2 ns | 984.2 nA | 76.471 ns | 63.2 |
+| ff, 1.2 V, 85 C | 8.56 nA | 1210.3 ns | 1005.2 nA | 44.468 ns | 27.2 |
+| sf, 0.9 V, -40 C | 7.95 nA | 4670.2 ns | 985.4 nA | 75.031 ns | 62.2 |
+| fs, 0.9 V, -40 C | 8.10 nA | 2860.0 ns | 988.9 nA | 58.344 ns | 49.0 |
 
-Every run was a valid ring with one front. The tuning_ratio row (at least 20) is met with the least margin at ff. The bench mirror delivers 6.9 % more than Ictrl,min at ff, which lowers that ratio a little. At 1 uA the rise delay is 4.5 to 9.5 % longer than the fall delay (58.3 ns against 55.1 ns at tt), and at 8 nA they agree within 1.6 %. The VDD current at 1 uA is 2.61 uA at tt, 1.34 uA at ss and 4.91 uA at ff.
+Every run was a valid ring with one front. The tuning_ratio row (at least 20) holds at tt, ss and ff, with the least margin at ff, and sf and fs are given for the skew rows. The bench mirror delivers 6.9 % more than Ictrl,min at ff, which lowers that ratio a little. With the first sizes the ratios were 42.9, 50.1 and 27.0. The faster latch shortens the fixed part of the delay at 1 uA, so the ratio grew at every corner.
+
+The rise delay is longer than the fall delay, by 4.2 % (tt), 2.3 % (ss) and 7.5 % (ff) at 8 nA and by 4.6 %, 6.3 % and 4.5 % at 1 uA. The stage bench shows the same sense but less of it (Extracted stage above), so part of the difference comes from the ring's wiring. ICTRL couples 1.4 fF to o2b and about 0.45 fF to each other stage output in the extracted ring. With the first sizes and routing the gap was within 1.6 % at 8 nA and 4.5 to 9.5 % at 1 uA. The growth at 8 nA is not yet understood in full.
+
+The VDD current at Ictrl,max, with ICTRL added, is 4.52 uA at tt, 2.81 uA at ss, 8.53 uA at ff, 2.64 uA at sf and 3.89 uA at fs. The yield row counts this sum against 5 uA at ss, sf and fs, 0.9 V and -40 C, and DR12 put fs at 3.13 uA before a faster latch and 3.86 uA after one. The resized stage gives 3.89 uA at fs.
 
 ### Current at 1 MHz
 
-The current bench searches for the control current that gives a period of 1 us. It starts at 300 nA and steps on log current against log period, at most six steps, until the period lies within 0.5 % of 1 us. It then prints idd_ua, the mean current into the ring's VDD pin plus the control current over the measured periods. A dead or invalid ring at any step, a target outside the control range, or no point within 0.5 % after six steps stops the bench with an error, so the row then has no figure and fails. The figures are from `signoff sim signoff/thyristor_ring.toml current --corner tt,ss,ff` on the extracted ring, and `signoff run signoff/thyristor_ring.toml` gave the same.
+The current bench searches for the control current that gives a period of 1 us. It starts at 300 nA and steps on log current against log period, at most six steps, until the period lies within 0.5 % of 1 us. It then prints idd_ua, the mean current into the ring's VDD pin plus the control current over the measured periods. A dead or invalid ring at any step, a target outside the control range, or no point within 0.5 % after six steps stops the bench with an error, so the row then has no figure and fails. The figures are from `signoff sim signoff/thyristor_ring.toml supply tuning current --corner tt,ss,ff` on the extracted ring.
 
 | corner | steps | frequency | ICTRL | VDD pin | idd_ua |
 |---|---|---|---|---|---|
-| tt, 1.0 V, 27 C | 3 | 1.0000 MHz | 326.9 nA | 1.190 uA | 1.517 |
-| ss, 0.9 V, -40 C | 4 | 0.9998 MHz | 542.4 nA | 0.941 uA | 1.484 |
-| ff, 1.2 V, 85 C | 3 | 0.9994 MHz | 209.8 nA | 1.938 uA | 2.148 |
+| tt, 1.0 V, 27 C | 3 | 0.9999 MHz | 334.0 nA | 1.576 uA | 1.910 |
+| ss, 0.9 V, -40 C | 3 | 0.9975 MHz | 504.4 nA | 1.115 uA | 1.619 |
+| ff, 1.2 V, 85 C | 3 | 0.9996 MHz | 213.5 nA | 3.253 uA | 3.466 |
 
-The ring_current row (at most 5 uA) is met at every corner, with the least margin at ff.
+The ring_current row (at most 5 uA) is met at every corner, with the least margin at ff. With the first sizes the figures were 1.517, 1.484 and 2.148 uA. The latch PMOS at L = 0.35 um leak more at ff and 85 C, and at 8 nA the ring's VDD pin now draws 0.94 uA there.
+
+### Supply sensitivity
+
+The supply bench (benches/supply.sp, run by benches/ring.tcl) holds the supply row. It searches the control current for a 1 us period with the ring at 1.0 V, in the same steps as the current bench, and reuses the last step as the 1.0 V point. It then runs 0.9, 1.1 and 1.2 V at that current. Only the ring's VDD and RST follow the swept supply, and the mirror keeps its own 1.0 V source (DR15), so ICTRL stays put. The edges and the valid-ring test of each run use that run's own supply. The figure is (largest - smallest) over the delay at 1.0 V. It is not printed when ICTRL moves by more than 0.2 % or when any run is dead or invalid, so the max row then fails. The figures below are from `signoff sim signoff/thyristor_ring.toml supply tuning current --corner tt,ss,ff` on the extracted ring, stage delays in ns.
+
+| corner | steps | ICTRL | 0.9 V | 1.0 V | 1.1 V | 1.2 V | delay_change_pct |
+|---|---|---|---|---|---|---|---|
+| tt, 1.0 V, 27 C | 3 | 334.0 nA | 125.83 | 125.01 | 124.62 | 124.33 | 1.20 % |
+| ss, 0.9 V, -40 C | 3 | 484.8 nA | 129.31 | 125.12 | 123.40 | 122.32 | 5.59 % |
+| ff, 1.2 V, 85 C | 3 | 212.9 nA | 124.97 | 125.06 | 125.18 | 125.30 | 0.26 % |
+
+The row (at most 10 %) is met at every corner, and the design target of 7 % as well. The same bench on the first sizes gave 3.09 %, 12.85 % and 0.71 %. ICTRL moved by less than 0.0001 % over the four supplies at every corner. The ring's VDD current runs from 1.33 to 2.12 uA at tt, 1.08 to 1.84 uA at ss and 2.28 to 3.25 uA at ff over the sweep.
+
+At tt and ss the delay falls as VDD rises, because the latch and the feedback phase speed up. At ff it rises a little, because there the charge of the input edge wins (Supply sensitivity in the stage's sizing). The test fixture-ss in tests/supply.test works the ss figure out by hand from the four printed delays, (129.31 - 122.32) / 125.12 = 5.59 %.
 
 ### Start cases
 
-The startup bench runs the ring at 89.4 nA, the geometric mean of the range, from three starts and prints the number of fronts after three periods: the preset start of every other bench, a power-up with RST held low, and a start at full supply from the latch pattern (1,0,0,1) of stage outputs with RST low, set by .ic. The pattern holds three fronts when it is set. The figures are from `signoff sim signoff/thyristor_ring.toml startup --corner tt,ss,ff,sf,fs` on the extracted ring.
+The startup bench runs the ring at 89.4 nA, the geometric mean of the range, from three starts and prints the number of fronts after three periods: the preset start of every other bench, a power-up with RST held low, and a start at full supply from the latch pattern (1,0,0,1) of stage outputs with RST low, set by .ic. The pattern holds three fronts when it is set. The figures are from `signoff sim signoff/thyristor_ring.toml startup --corner tt,ss,ff` and `signoff sim signoff/thyristor_ring.toml tuning startup --corner sf,fs` on the extracted ring.
 
 | corner | preset | free power-up | pattern (1,0,0,1) | stage delay, preset |
 |---|---|---|---|---|
-| tt | 1 | 1 | 1 | 339.6 ns |
-| ss | 1 | 1 | 1 | 524.5 ns |
-| ff | 1 | 1 | 1 | 221.4 ns |
-| sf | 1 | 1 | 1 | 497.8 ns |
-| fs | 1 | 1 | 1 | 354.1 ns |
+| tt | 1 | 1 | 1 | 355.6 ns |
+| ss | 1 | 1 | 1 | 555.3 ns |
+| ff | 1 | 1 | 1 | 225.1 ns |
+| sf | 1 | 1 | 1 | 532.4 ns |
+| fs | 1 | 1 | 1 | 371.9 ns |
 
-Every start ended with one front, and the free and pattern starts gave the preset's period within 0.02 %. In the tt pattern run OUT of stage 1 fell 0.7 ns after the start and rose 319 ns later, and from its next edge on it switched at the one-front spacing, so the three fronts merged within the first period. The merging is not certain in general, because mismatch can hold fronts apart, so every other bench starts from the preset.
+Every start ended with one front, and the free and pattern starts gave the preset's period within 0.02 %. In the tt pattern run OUT of stage 1 fell 0.6 ns after the start and rose 316 ns later, and from its next edge on it switched at the one-front spacing, so the three fronts merged within the first period. The merging is not certain in general, because mismatch can hold fronts apart, so every other bench starts from the preset.
 
 ### Ring against the stage bench
 
-At tt and 89.4 nA the ring's period is 2716.8 ns. The stage bench (`signoff sim signoff/thyristor_ring.toml stage_delay --corner tt`) gives 338.81 ns at 89 nA for one extracted stage driven by another, so eight stage delays are 2710.5 ns, 0.23 % below the ring's period. A test (ring-against-stage in tests/ring.test) runs the ring's measurement on the edges of that ring run, kept in tests/fixtures, and holds the two within 5 %.
+At tt and 89.4 nA the ring's period is 2845.0 ns. The stage bench (`signoff sim signoff/thyristor_ring.toml stage_delay --corner tt,ss,ff,sf,fs`) gives 353.96 ns at 89 nA for one extracted stage driven by another, so eight stage delays are 2831.7 ns, 0.47 % below the ring's period. A test (ring-against-stage in tests/ring.test) runs the ring's measurement on the edges of that ring run, kept in tests/fixtures, and holds the two within 5 %.
