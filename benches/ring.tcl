@@ -12,6 +12,8 @@ namespace eval ring {
     variable search_tolerance 0.005
     variable supplies {0.9 1.0 1.1 1.2}   ;# ring supplies of the supply row, with 1.0 V as reference
     variable control_tolerance 0.002      ;# ICTRL may move this much over the sweep
+    variable model_points 5               ;# control currents of the model row, log spaced over the range
+    variable echo_tolerance 0.01          ;# a predicted row's current against its point's, which allows an echo to three digits
 }
 
 # EXPECTED DELAY
@@ -631,9 +633,208 @@ proc ring::supply {context} {
     ring::supply_bench [list ring::supply_run $context]
 }
 
+# MODEL ERROR
+# The prediction comes from bin/cedryn of the project that holds this script, so a
+# fault patched into a copy of the project moves the figure. It is made once, at the
+# currents the mirror delivered, after every run has given a valid ring.
+proc ring::model_currents {} {
+    variable range
+    variable model_points
+    lassign $range minimum maximum
+    set currents {}
+    for {set k 0} {$k < $model_points} {incr k} {
+        lappend currents [expr {$minimum * pow($maximum / $minimum, double($k) / ($model_points - 1))}]
+    }
+    return $currents
+}
+
+# cedryn predict runs from the project's root, and its error output is kept apart so
+# that a warning can't be read as a row
+proc ring::predict {entry corner currents} {
+    if {![file readable $entry]} {error "no cedryn entry at $entry"}
+    set root [file dirname [file dirname $entry]]
+    set arguments {}
+    foreach current $currents {lappend arguments [format %.6e $current]}
+    set errors [file tempfile error_path]
+    set previous [pwd]
+    cd $root
+    set status [catch {exec [info nameofexecutable] $entry predict $corner {*}$arguments 2>@ $errors} output options]
+    cd $previous
+    seek $errors 0
+    set complaint [string trim [read $errors]]
+    close $errors
+    file delete $error_path
+    if {$status} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            error "cedryn predict $corner exited with status [lindex $code 2]: $complaint"
+        }
+        error "cedryn predict $corner failed: $output $complaint"
+    }
+    if {$complaint ne ""} {
+        foreach line [split $complaint \n] {puts "# cedryn predict: $line"}
+    }
+    return $output
+}
+
+# Comment lines start with #, then come the header and one row a current
+proc ring::read_predictions {text} {
+    set columns {ictrl_a t_lin_s t_sat_s latch_s delay_s}
+    set header 0
+    set rows {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        set fields [regexp -all -inline {\S+} $line]
+        if {!$header} {
+            if {$fields ne $columns} {
+                error "cedryn predict line $number: '$line' where the header '[join $columns]' belongs"
+            }
+            set header 1
+            continue
+        }
+        if {[llength $fields] != [llength $columns]} {
+            error "cedryn predict line $number: [llength $fields] fields, the header has [llength $columns]"
+        }
+        foreach field $fields column $columns {
+            if {![ring::finite $field]} {
+                error "cedryn predict line $number: $column '$field' is not a number"
+            }
+        }
+        lassign $fields ictrl t_lin t_sat latch delay
+        if {$ictrl <= 0 || $delay <= 0} {
+            error "cedryn predict line $number: the current and the delay must be positive"
+        }
+        lappend rows [dict create ictrl $ictrl t_lin $t_lin t_sat $t_sat latch $latch delay $delay]
+    }
+    if {!$header} {error "cedryn predict printed no header"}
+    return $rows
+}
+
+# points holds the measured ictrl and delay of each run. Every row must repeat the
+# current of one point, and every point must have one row.
+proc ring::match_predictions {points rows} {
+    variable echo_tolerance
+    set k -1
+    foreach point $points {
+        incr k
+        set ictrl [dict get $point ictrl]
+        if {![ring::finite $ictrl] || $ictrl <= 0} {
+            error "the control current of point $k is not a positive number: '$ictrl'"
+        }
+    }
+
+    set owners [lrepeat [llength $points] {}]
+    foreach row $rows {
+        set ictrl [dict get $row ictrl]
+        set owner -1
+        for {set k 0} {$k < [llength $points]} {incr k} {
+            if {abs($ictrl / [dict get [lindex $points $k] ictrl] - 1) <= $echo_tolerance} {
+                set owner $k
+                break
+            }
+        }
+        if {$owner < 0} {
+            error "cedryn predict gave a row for [format %.6g $ictrl] A, which is the current of no point"
+        }
+        if {[lindex $owners $owner] ne ""} {
+            error "cedryn predict gave two rows for point $owner at [format %.6g $ictrl] A"
+        }
+        lset owners $owner $row
+    }
+
+    set matched {}
+    set k -1
+    foreach point $points row $owners {
+        incr k
+        set ictrl [dict get $point ictrl]
+        if {$row eq ""} {
+            error "cedryn predict gave no row for point $k at [format %.6g $ictrl] A"
+        }
+        set simulated [dict get $point delay]
+        if {![ring::finite $simulated] || $simulated <= 0} {
+            error "the simulated delay of point $k is not a positive number: '$simulated'"
+        }
+        set predicted [dict get $row delay]
+        lappend matched [dict create ictrl $ictrl simulated $simulated predicted $predicted \
+            error [expr {100.0 * ($predicted - $simulated) / $simulated}] \
+            t_lin [dict get $row t_lin] t_sat [dict get $row t_sat] latch [dict get $row latch]]
+    }
+    return $matched
+}
+
+# Largest size of the signed errors, in percent
+proc ring::worst_error {errors} {
+    if {[llength $errors] == 0} {error "no model errors to pick from"}
+    set worst 0.0
+    foreach value $errors {
+        if {![ring::finite $value]} {error "the model error '$value' is not a number"}
+        set worst [expr {max($worst, abs($value))}]
+    }
+    return $worst
+}
+
+# runner is called with a run name and a current and returns the run. predictor is
+# called with the measured currents and returns the text of cedryn predict.
+proc ring::model_bench {runner predictor} {
+    set points {}
+    set k -1
+    foreach ictrl [ring::model_currents] {
+        incr k
+        set result [{*}$runner point$k $ictrl]
+        if {[dict exists $result reason]} {
+            puts "# point$k: [dict get $result reason]"
+        }
+        ring::value point${k}_ictrl_set_na [expr {$ictrl * 1e9}]
+        ring::value point${k}_cpu_s [dict get $result cpu]
+        ring::value point${k}_valid [dict get $result valid]
+        ring::value point${k}_fronts [dict get $result fronts]
+        if {![dict get $result valid]} {
+            error "no valid ring at [format %.4g $ictrl] A: [dict get $result reason]"
+        }
+        ring::value point${k}_ictrl_na [expr {[dict get $result control] * 1e9}]
+        ring::value point${k}_simulated_ns [expr {[dict get $result delay] * 1e9}]
+        lappend points [dict create ictrl [dict get $result control] delay [dict get $result delay]]
+    }
+
+    set currents {}
+    foreach point $points {lappend currents [dict get $point ictrl]}
+    set matched [ring::match_predictions $points [ring::read_predictions [{*}$predictor $currents]]]
+
+    set errors {}
+    set k -1
+    foreach point $matched {
+        incr k
+        ring::value point${k}_predicted_ns [expr {[dict get $point predicted] * 1e9}]
+        ring::value point${k}_error_pct [dict get $point error]
+        ring::value point${k}_t_lin_ns [expr {[dict get $point t_lin] * 1e9}]
+        ring::value point${k}_t_sat_ns [expr {[dict get $point t_sat] * 1e9}]
+        ring::value point${k}_latch_ns [expr {[dict get $point latch] * 1e9}]
+        lappend errors [dict get $point error]
+    }
+    ring::value error_pct [ring::worst_error $errors]
+}
+
+# The prediction's text is kept in the bench's folder beside the runs
+proc ring::model_predict {context currents} {
+    variable here
+    set entry [file join [file dirname $here] bin cedryn]
+    set text [ring::predict $entry [dict get $context corner] $currents]
+    set handle [open [file join [dict get $context dir] predict.txt] w]
+    puts -nonewline $handle $text
+    close $handle
+    return $text
+}
+
+proc ring::model {context} {
+    ring::model_bench [list ring::run $context] [list ring::model_predict $context]
+}
+
 # ENTRY
 proc ring::main {arguments} {
-    set benches {tuning current startup supply}
+    set benches {tuning current startup supply model}
     set bench [lindex $arguments 0]
     if {[llength $arguments] != 1 || $bench ni $benches} {
         error "usage: tclsh benches/ring.tcl [join $benches |]"

@@ -65,4 +65,23 @@ test dead-supply {the supply bench gives no figure for a ring with ICTRL at zero
     removeDirectory dead_ring
 } -returnCodes error -match glob -result {no valid ring at 3e-07 A: dead: *}
 
+# The model bench stops at its first point, before predict is called
+proc dead_model_run {context name ictrl} {
+    set settings [dict replace [ring::settings 300e-9 reset] ictrl 0]
+    set data [ring::simulate $context $name $settings]
+    return [ring::analyse $data $settings [dict get $context vdd]]
+}
+
+proc no_predict {currents} {
+    error "cedryn predict was called"
+}
+
+test dead-model {the model bench gives no figure for a ring with ICTRL at zero} -setup {
+    set folder [makeDirectory dead_ring]
+} -body {
+    ring::model_bench [list dead_model_run [dead_context $folder]] no_predict
+} -cleanup {
+    removeDirectory dead_ring
+} -returnCodes error -match glob -output {*point0_valid = 0*} -result {no valid ring at 8e-09 A: dead: *}
+
 cleanupTests
