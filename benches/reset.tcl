@@ -12,112 +12,14 @@ namespace eval reset {
     variable model_length 20.0   ;# longest part of a trial device, um
     variable published 0.6       ;# MRN over M2 in W/L, Section IV.D
     variable vectors {v(in) v(xdut.q_a) v(xdut.qb_a)}
-
-    # Each role of half A is a device type, its gate and the two nets of its channel,
-    # in either order because extraction may swap drain and source.
-    variable roles {
-        mrn {nfet rn_a {q_a VSS} "reset NMOS"}
-        mrp {pfet IN {qb_a VDD} "reset PMOS"}
-        m2 {pfet qb_a {q_a VDD} "main PMOS M2"}
-        m1 {nfet q_a {qb_a VSS} "main NMOS M1"}
-    }
-}
-
-# DEVICES OF THE STAGE
-# Extracted and schematic netlists alike: kit MOS devices of the cell, by their
-# terminals and sizes. Capacitors and other elements are left alone.
-proc reset::devices {path {cell thyristor_stage}} {
-    if {![file readable $path]} {error "netlist $path can't be read"}
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-
-    set devices {}
-    set inside 0
-    set found 0
-    foreach entry [netlist::logical_lines $text] {
-        lassign $entry number line
-        set words [regexp -all -inline {\S+} $line]
-        set keyword [string tolower [lindex $words 0]]
-        if {$keyword eq ".subckt"} {
-            set inside [string equal -nocase [lindex $words 1] $cell]
-            if {$inside} {set found 1}
-            continue
-        }
-        if {$keyword eq ".ends"} {
-            set inside 0
-            continue
-        }
-        if {!$inside || ![string match x* $keyword]} continue
-
-        set name [lindex $words 0]
-        set positional {}
-        set params {}
-        foreach word [lrange $words 1 end] {
-            if {[regexp {^([^=]+)=(.*)$} $word -> key value]} {
-                lappend params [string tolower $key] $value
-            } elseif {[llength $params] > 0} {
-                error "line $number: garbled line for $name, '$word' after its parameters"
-            } else {
-                lappend positional $word
-            }
-        }
-        set model [lindex $positional end]
-        if {[string match -nocase *nfet* $model]} {
-            set type nfet
-        } elseif {[string match -nocase *pfet* $model]} {
-            set type pfet
-        } else {
-            continue
-        }
-        set nodes [lrange $positional 0 end-1]
-        if {[llength $nodes] != 4} {
-            error "line $number: $name has [llength $nodes] nodes, a MOS device has 4"
-        }
-        foreach key {w l} {
-            if {![dict exists $params $key]} {error "line $number: $name has no $key"}
-            set value [dict get $params $key]
-            if {![string is double -strict $value] || $value <= 0} {
-                error "line $number: $key of $name is not a plain number of microns: $value"
-            }
-        }
-        set width [expr {double([dict get $params w])}]
-        set length [expr {double([dict get $params l])}]
-        lappend devices [dict create name $name type $type nodes $nodes model $model \
-            params $params w $width l $length line $number]
-    }
-    if {!$found} {error "netlist $path holds no .subckt $cell"}
-    return $devices
-}
-
-proc reset::role {devices role} {
-    variable roles
-    lassign [dict get $roles $role] type gate ends what
-    set channel [lsort [string tolower $ends]]
-    set matches {}
-    foreach device $devices {
-        lassign [dict get $device nodes] drain device_gate source
-        if {[dict get $device type] ne $type || ![string equal -nocase $device_gate $gate]} continue
-        if {[lsort [string tolower [list $drain $source]]] eq $channel} {
-            lappend matches $device
-        }
-    }
-    set where "$type with gate $gate between [join $ends { and }]"
-    if {[llength $matches] == 0} {
-        error "no $what of half A in the netlist: no $where"
-    }
-    if {[llength $matches] > 1} {
-        set names {}
-        foreach device $matches {lappend names [dict get $device name]}
-        error "the $what of half A is ambiguous: [join $names {, }] are each a $where"
-    }
-    return [lindex $matches 0]
+    variable roles {mrn mrp m2 m1}   ;# half-A roles of the search, from cedryn::roles
+    namespace import ::cedryn::devices ::cedryn::role
 }
 
 proc reset::find_roles {devices} {
     variable roles
     set found [dict create]
-    foreach role [dict keys $roles] {
+    foreach role $roles {
         dict set found $role [reset::role $devices $role]
     }
     return $found

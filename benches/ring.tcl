@@ -1,4 +1,8 @@
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] cedryn]
+package require cedryn
+
 namespace eval ring {
+    namespace import ::cedryn::read_data ::cedryn::ngspice
     variable here [file dirname [file normalize [info script]]]
     variable range {8e-9 1e-6}    ;# Ictrl,min and Ictrl,max, the same at every corner
     variable settle 3             ;# periods after release before the window
@@ -32,55 +36,6 @@ proc ring::timing {ictrl} {
     set stop [expr {$release + ($settle + $window + 1) * 8 * $delay * $slack}]
     set step [expr {min(40e-9, $delay / 50)}]
     return [dict create ramp $ramp release $release stop $stop step $step]
-}
-
-# NGSPICE DATA
-# wrdata with wr_singlescale and wr_vecnames: one line of names, then one row of numbers a time point
-proc ring::read_data {path names} {
-    if {![file readable $path]} {
-        error "no ngspice data in $path"
-    }
-    set handle [open $path]
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
-    set header [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {[lindex $header 0] ne "time"} {
-        error "$path: first line is not a header of vector names"
-    }
-    set columns {}
-    foreach name $names {
-        set index [lsearch -exact $header $name]
-        if {$index < 0} {error "$path: no vector $name"}
-        lappend columns $index
-    }
-    set data [dict create time {}]
-    foreach name $names {dict set data $name {}}
-    set number 1
-    set last -1.0
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != [llength $header]} {
-            error "$path line $number: [llength $fields] fields, the header has [llength $header]"
-        }
-        foreach field $fields {
-            if {![string is double -strict $field] || [string match -nocase *nan* $field]
-                    || [string match -nocase *inf* $field]} {
-                error "$path line $number: '$field' is not a number"
-            }
-        }
-        set time [lindex $fields 0]
-        if {$time < $last} {error "$path line $number: time runs backwards"}
-        set last $time
-        dict lappend data time $time
-        foreach name $names index $columns {
-            dict lappend data $name [lindex $fields $index]
-        }
-    }
-    if {[llength [dict get $data time]] < 2} {
-        error "$path: fewer than two time points"
-    }
-    return $data
 }
 
 # EDGES
@@ -268,27 +223,9 @@ proc ring::write_deck {folder template context name settings lines} {
     close $handle
 }
 
-proc ring::ngspice {folder} {
-    set previous [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b deck.sp >& run.log}]
-    cd $previous
-    return $status
-}
-
 proc ring::finish {folder settings status {file ring.data}
         {vectors {v(xdut.o1) v(xdut.o2) v(xdut.o3) v(xdut.o4) i(vdd) i(vsense)}}} {
-    set log [file join $folder run.log]
-    if {![file readable $log]} {error "ngspice in $folder left no log"}
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error|\maborted\M|timestep too small|singular matrix} $line]} {
-            error "ngspice in $folder: [string trim $line]"
-        }
-    }
-    if {$status} {error "ngspice in $folder exited with an error; see its run.log"}
+    set text [cedryn::check_log $folder $status]
     set data [ring::read_data [file join $folder $file] $vectors]
     set stop [dict get $settings stop]
     if {[lindex [dict get $data time] end] < $stop * 0.999} {

@@ -1,0 +1,613 @@
+namespace eval cedryn {
+    variable stage_netlist cells/thyristor_stage.spice
+    variable fit_folder design/fit
+    variable run_folder build/cedryn/fit
+
+    variable lowest_current 1e-9     ;# threshold table, five points a decade
+    variable highest_current 1e-5
+    variable per_decade 5
+    variable gate_from -0.5          ;# |Vgs| sweep of the threshold and kp fits, V
+    variable gate_to 1.8             ;# the device's rating, since M2 passes VDD before 10 uA
+    variable gate_step 0.001
+    variable kp_step 0.1             ;# sqrt(Id) at |Vgs| = VDD and VDD - kp_step
+    variable qb_swing 0.5            ;# QB falls from VDD by this much in the firing phase
+    variable qb_leak_drop 0.45       ;# QB level of the leakage figure, below VDD
+    variable intervals 20            ;# intervals of each capacitance swing
+    variable probe 1e6               ;# AC frequency of the node capacitance, Hz
+    variable sink_current 100e-9     ;# sink level while QB swings, inside the control range
+    variable qin_supplies {0.9 1.2}
+    variable edge 100e-12            ;# input edge of the qin transient
+    variable settle 5e-9             ;# QB is read this long after the input edge
+    variable latch_ramp 1e-9         ;# latch inputs, 0 to VDD
+    variable latch_spacing 20e-9
+    variable time_step 10e-12
+}
+
+# STAGE ROLES
+# Sizes of every device as written, the half-A roles by their terminals, the load
+# capacitor on QB, and the latch as the MOS devices whose channels reach OUT or OUTB.
+proc cedryn::stage {path} {
+    variable roles
+    set cells [netlist::read $path]
+    if {![dict exists $cells thyristor_stage]} {error "netlist $path holds no .subckt thyristor_stage"}
+    set cell [dict get $cells thyristor_stage]
+    foreach port {IN INB OUT OUTB BN RST VDD VSS} {
+        if {$port ni [dict get $cell ports]} {error "thyristor_stage in $path has no port $port"}
+    }
+
+    set sizes [dict create]
+    set loads {}
+    foreach device [dict get $cell devices] {
+        dict set sizes [dict get $device name] \
+            [list w [format %.6g [dict get $device w]] l [format %.6g [dict get $device l]]]
+        if {[dict get $device kind] eq "cap" && [lsort [string tolower [dict get $device nodes]]] eq {qb_a vss}} {
+            lappend loads $device
+        }
+    }
+    if {[llength $loads] == 0} {
+        error "no load capacitor of half A in the netlist: no capacitor between qb_a and VSS"
+    }
+    if {[llength $loads] > 1} {
+        set names {}
+        foreach device $loads {lappend names [dict get $device name]}
+        error "the load capacitor of half A is ambiguous: [join $names {, }] are each a capacitor between qb_a and VSS"
+    }
+
+    set devices [cedryn::devices $path]
+    set found [dict create]
+    foreach role [dict keys $roles] {
+        dict set found $role [cedryn::role $devices $role]
+    }
+    set latch [cedryn::latch $devices]
+    return [dict create path $path ports [dict get $cell ports] sizes $sizes roles $found \
+        load [lindex $loads 0] {*}$latch]
+}
+
+proc cedryn::latch {devices} {
+    set nets {out outb}
+    set members {}
+    set grown 1
+    while {$grown} {
+        set grown 0
+        foreach device $devices {
+            lassign [string tolower [dict get $device nodes]] drain gate source
+            if {$drain ni $nets && $source ni $nets} continue
+            if {$device ni $members} {
+                lappend members $device
+                set grown 1
+            }
+            foreach net [list $drain $source] {
+                if {$net ni {vdd vss} && $net ni $nets} {
+                    lappend nets $net
+                    set grown 1
+                }
+            }
+        }
+    }
+    foreach port {out outb} {
+        set reached 0
+        foreach device $members {
+            if {$port in [string tolower [lrange [dict get $device nodes] 0 2]]} {set reached 1}
+        }
+        if {!$reached} {error "no latch in the netlist: no MOS channel reaches [string toupper $port]"}
+    }
+
+    set inputs {}
+    set nor_q {}
+    foreach device $members {
+        set gate [string tolower [lindex [dict get $device nodes] 1]]
+        if {$gate ni {out outb} && $gate ni $inputs} {lappend inputs $gate}
+        if {$gate eq "q_a"} {lappend nor_q $device}
+    }
+    set others {}
+    foreach input $inputs {
+        if {$input ni {q_a rst}} {lappend others $input}
+    }
+    if {"q_a" ni $inputs || "rst" ni $inputs || [llength $others] != 1} {
+        error "the latch takes its inputs from [join [lsort $inputs] {, }], where cedryn expects q_a, RST and Q of half B"
+    }
+    return [dict create latch $members q_b [lindex $others 0] nor_q $nor_q]
+}
+
+# A device of the netlist placed in a deck, its nets mapped onto the deck's nodes
+proc cedryn::place {device map {suffix ""}} {
+    set nodes {}
+    foreach net [dict get $device nodes] {
+        set key [string tolower $net]
+        if {![dict exists $map $key]} {error "no bias for net $net of [dict get $device name]"}
+        lappend nodes [dict get $map $key]
+    }
+    set params {}
+    if {[dict exists $device params]} {
+        dict for {key value} [dict get $device params] {lappend params $key=$value}
+    } else {
+        set params [list w=[format %.6g [dict get $device w]] l=[format %.6g [dict get $device l]]]
+    }
+    return [join [list [dict get $device name]$suffix {*}$nodes [dict get $device model] {*}$params]]
+}
+
+# THRESHOLD AND KP
+# Each |Id| target is met at the last point of the sweep where |Id| is still below it,
+# so a drain leakage that rises again at negative Vgs is passed over.
+proc cedryn::at_current {volts currents target what} {
+    set below -1
+    for {set index 0} {$index < [llength $currents]} {incr index} {
+        if {abs([lindex $currents $index]) < $target} {set below $index}
+    }
+    if {$below < 0} {
+        error [format "%s carries %.4g A already at |Vgs| = %.4g V, above %.4g A" $what \
+            [expr {abs([lindex $currents 0])}] [lindex $volts 0] $target]
+    }
+    if {$below == [llength $currents] - 1} {
+        error [format "%s carries only %.4g A at |Vgs| = %.4g V, short of %.4g A" $what \
+            [expr {abs([lindex $currents end])}] [lindex $volts end] $target]
+    }
+    set v1 [lindex $volts $below]
+    set v2 [lindex $volts $below+1]
+    set i1 [expr {max(abs([lindex $currents $below]), 1e-30)}]
+    set i2 [expr {abs([lindex $currents $below+1])}]
+    return [expr {$v1 + ($v2 - $v1) * log($target / $i1) / log($i2 / $i1)}]
+}
+
+proc cedryn::targets {} {
+    variable lowest_current
+    variable highest_current
+    variable per_decade
+    set count [expr {int(round($per_decade * log10($highest_current / $lowest_current)))}]
+    set currents {}
+    for {set k 0} {$k <= $count} {incr k} {
+        lappend currents [format %.6g [expr {$lowest_current * pow(10.0, double($k) / $per_decade)}]]
+    }
+    return $currents
+}
+
+proc cedryn::threshold_table {volts currents what} {
+    set vgs {}
+    set targets [cedryn::targets]
+    foreach target $targets {
+        lappend vgs [format %.6g [cedryn::at_current $volts $currents $target $what]]
+    }
+    return [dict create current $targets vgs $vgs]
+}
+
+proc cedryn::value_at {volts values volt} {
+    if {$volt < [lindex $volts 0] || $volt > [lindex $volts end]} {
+        error "$volt V lies outside the sweep"
+    }
+    set index 0
+    while {[lindex $volts $index+1] < $volt} {incr index}
+    set v1 [lindex $volts $index]
+    set v2 [lindex $volts $index+1]
+    set y1 [lindex $values $index]
+    set y2 [lindex $values $index+1]
+    return [expr {$y1 + ($y2 - $y1) * ($volt - $v1) / ($v2 - $v1)}]
+}
+
+# Id = k/2 (Vgs - Vt)^2 through two points of sqrt(Id)
+proc cedryn::square_law {volts currents vdd what} {
+    variable kp_step
+    set low [expr {$vdd - $kp_step}]
+    set root_low [expr {sqrt(abs([cedryn::value_at $volts $currents $low]))}]
+    set root_high [expr {sqrt(abs([cedryn::value_at $volts $currents $vdd]))}]
+    set slope [expr {($root_high - $root_low) / $kp_step}]
+    if {$slope <= 0} {error "$what: sqrt(Id) does not rise from |Vgs| = $low V to $vdd V"}
+    return [list [expr {2 * $slope * $slope}] [expr {$vdd - $root_high / $slope}]]
+}
+
+proc cedryn::mos_run {folder header stage vdd} {
+    variable gate_from
+    variable gate_to
+    variable gate_step
+    set half [expr {$vdd / 2.0}]
+    set circuit [list \
+        "* M1, DRAIN AT VDD/2, THEN VDD" \
+        [cedryn::place [dict get $stage roles m1] {qb_a dn q_a gn vss 0}] \
+        "VGN gn 0 0" "VDN dn 0 $half" \
+        "* M2, DRAIN AT VDD/2 BELOW ITS SOURCE, THEN AT 0" \
+        [cedryn::place [dict get $stage roles m2] {q_a dp qb_a gp vdd sp}] \
+        "VSP sp 0 $vdd" "VSGP sp gp 0" "VDP dp 0 [expr {$vdd - $half}]" \
+        ".options gmin=1e-15"]
+    set sweep "$gate_from $gate_to $gate_step"
+    set control [list "set wr_singlescale" "set wr_vecnames" \
+        "dc vgn $sweep" "wrdata n_half.txt i(vdn)" \
+        "alter vdn dc = $vdd" "dc vgn $sweep" "wrdata n_full.txt i(vdn)" \
+        "dc vsgp $sweep" "wrdata p_half.txt i(vdp)" \
+        "alter vdp dc = 0" "dc vsgp $sweep" "wrdata p_full.txt i(vdp)"]
+    cedryn::run $folder "threshold and kp of M1 and M2" $header $circuit $control {}
+
+    set result [dict create]
+    foreach type {n p} device {m1 m2} {
+        set name [dict get $stage roles $device name]
+        set vector i(vd$type)
+        set half_data [cedryn::read_data [file join $folder ${type}_half.txt] $vector v-sweep]
+        set full_data [cedryn::read_data [file join $folder ${type}_full.txt] $vector v-sweep]
+        dict set result vth_$type [cedryn::threshold_table [dict get $half_data v-sweep] \
+            [dict get $half_data $vector] "$name at |Vds| = VDD/2"]
+        lassign [cedryn::square_law [dict get $full_data v-sweep] [dict get $full_data $vector] \
+            $vdd "$name at |Vds| = VDD"] k vt
+        dict set result kp_$type $k
+        dict set result kvt_$type $vt
+    }
+    return $result
+}
+
+# OFF CURRENTS AND LEAKAGE
+# Each device on its own, gate at its source rail and VDD across it, with the drain
+# at the node it holds in the firing phase. The leakage figures hold QB or Q with a
+# source and read the net current of the node's devices. MEN's source sits on QB, so
+# the sink carries nothing and only leakage is read.
+proc cedryn::off_run {folder header stage vdd} {
+    variable qb_leak_drop
+    set drains {mrp qb_a m1 qb_a men qb_a mcs s_a m2 q_a mrn q_a}
+    set circuit [list "VDD vdd 0 $vdd" "* OFF DEVICES"]
+    set control {op}
+    set names {}
+    dict for {role drain} $drains {
+        set device [dict get $stage roles $role]
+        set rail [expr {[dict get $device type] eq "nfet" ? 0 : "vdd"}]
+        set map [dict create]
+        foreach net [dict get $device nodes] {dict set map [string tolower $net] $rail}
+        dict set map $drain d_$role
+        lappend circuit [cedryn::place $device $map _OFF] \
+            "VOFF_[string toupper $role] d_$role 0 [expr {$rail eq 0 ? $vdd : 0}]"
+        lappend control "let off_$role = abs(i(voff_$role))" [cedryn::figure off_$role off_$role]
+        lappend names off_$role
+    }
+
+    lappend circuit "* QB HELD BELOW VDD, Q LOW, IN HIGH"
+    set map {qb_a qbl q_a 0 in vdd s_a qbl vdd vdd vss 0}
+    foreach role {m1 mrp men m2} {
+        lappend circuit [cedryn::place [dict get $stage roles $role] $map _QBL]
+    }
+    lappend circuit "VQBL qbl 0 [expr {$vdd - $qb_leak_drop}]"
+    lappend circuit "* Q HELD AT 0, QB AND IN HIGH"
+    set map {q_a ql qb_a vdd rn_a 0 vdd vdd vss 0}
+    foreach role {m2 mrn m1} {
+        lappend circuit [cedryn::place [dict get $stage roles $role] $map _QL]
+    }
+    lappend circuit "VQL ql 0 0" ".options gmin=1e-15"
+    lappend control "let ileak_qb = i(vqbl)" [cedryn::figure ileak_qb ileak_qb] \
+        "let ileak_q = i(vql)" [cedryn::figure ileak_q ileak_q]
+    lappend names ileak_qb ileak_q
+    return [cedryn::run $folder "off currents and leakage of half A" $header $circuit $control $names]
+}
+
+# NODE CAPACITANCE
+# Each part of a node sits on its own copy of the node, so a source reads the part
+# alone. QB is biased as in the firing phase (IN high, Q low, the sink drawing
+# sink_current through MCS from a diode of its own size), and Q as in the feedback
+# phase (QB high, the reset NMOS off, OUT low and OUTB high). The sink node follows
+# QB through MEN, so its charge counts with MEN's drain.
+proc cedryn::qb_circuit {stage} {
+    variable sink_current
+    set roles [dict get $stage roles]
+    set base {q_a 0 in vdd vdd vdd vss 0 s_a s_a bn bn}
+    set circuit [list "* QB IN THE FIRING PHASE"]
+    foreach {part role} {gate_m2 m2 drain_m1 m1 drain_mrp mrp drain_men men} {
+        lappend circuit [cedryn::place [dict get $roles $role] [dict replace $base qb_a qb_$part] _QB]
+    }
+    lappend circuit [cedryn::place [dict get $roles mcs] $base _QB] \
+        [cedryn::place [dict get $roles mcs] {s_a bn bn bn vss 0} _BIAS] \
+        "IBIAS vdd bn $sink_current" \
+        [cedryn::place [dict get $stage load] {qb_a qb_load vss 0} _QB]
+    return $circuit
+}
+
+proc cedryn::q_circuit {stage} {
+    set roles [dict get $stage roles]
+    set base {qb_a vdd rn_a 0 vdd vdd vss 0}
+    set circuit [list "* Q IN THE FEEDBACK PHASE"]
+    foreach {part role} {gate_m1 m1 drain_m2 m2 drain_mrn mrn} {
+        lappend circuit [cedryn::place [dict get $roles $role] [dict replace $base q_a q_$part] _Q]
+    }
+    # Before half A fires OUT is low, so every series node of the latch sits at VDD
+    set map [dict create q_a q_gate_nor vdd vdd vss 0 out 0 outb vdd]
+    foreach device [dict get $stage nor_q] {
+        foreach net [dict get $device nodes] {
+            if {![dict exists $map [string tolower $net]]} {dict set map [string tolower $net] vdd}
+        }
+        lappend circuit [cedryn::place $device $map _Q]
+    }
+    return $circuit
+}
+
+proc cedryn::cap_parts {} {
+    return {
+        cg2 {qb {gate_m2 drain_m1 drain_mrp drain_men load}}
+        cg1 {q {gate_m1 drain_m2 drain_mrn gate_nor}}
+    }
+}
+
+proc cedryn::levels {from to} {
+    variable intervals
+    set levels {}
+    for {set k 0} {$k <= $intervals} {incr k} {
+        lappend levels [format %.6g [expr {$from + ($to - $from) * $k / double($intervals)}]]
+    }
+    return $levels
+}
+
+proc cedryn::cap_run {folder header stage vdd} {
+    variable qb_swing
+    variable probe
+    set qb_levels [cedryn::levels [expr {$vdd - $qb_swing}] $vdd]
+    set q_levels [cedryn::levels 0 [expr {$vdd / 2.0}]]
+    set circuit [list "VDD vdd 0 $vdd" {*}[cedryn::qb_circuit $stage] {*}[cedryn::q_circuit $stage]]
+    lappend circuit ".param qb_level=[lindex $qb_levels 0] q_level=[lindex $q_levels 0]"
+    dict for {fit spec} [cedryn::cap_parts] {
+        lassign $spec node parts
+        foreach part $parts {
+            lappend circuit "V[string toupper ${node}_$part] ${node}_$part 0 dc {${node}_level} ac 1"
+        }
+    }
+
+    set control {}
+    set names {}
+    for {set point 0} {$point < [llength $qb_levels]} {incr point} {
+        set qb_level [lindex $qb_levels $point]
+        set q_level [lindex $q_levels $point]
+        lappend control "alterparam qb_level = $qb_level" "alterparam q_level = $q_level" reset \
+            "ac lin 1 $probe $probe"
+        dict for {fit spec} [cedryn::cap_parts] {
+            lassign $spec node parts
+            foreach part $parts {
+                set name ${fit}_${part}_$point
+                lappend control "let $name = -imag(i(v${node}_$part))/(2*pi*$probe)" [cedryn::figure $name $name]
+                lappend names $name
+            }
+        }
+    }
+    set results [cedryn::run $folder "node capacitance of QB and Q over their swings" $header \
+        $circuit $control $names]
+
+    # Charge over voltage: the trapezoid integral of C over the swing, over the swing
+    set last [expr {[llength $qb_levels] - 1}]
+    set fits [dict create]
+    dict for {fit spec} [cedryn::cap_parts] {
+        lassign $spec node parts
+        set total 0.0
+        set split {}
+        foreach part $parts {
+            set sum 0.0
+            for {set point 0} {$point <= $last} {incr point} {
+                set weight [expr {$point == 0 || $point == $last ? 0.5 : 1.0}]
+                set sum [expr {$sum + $weight * [dict get $results ${fit}_${part}_$point]}]
+            }
+            set value [expr {$sum / $last}]
+            dict set split $part $value
+            set total [expr {$total + $value}]
+        }
+        dict set fits $fit [dict create total $total parts $split]
+    }
+    return $fits
+}
+
+# CHARGE FROM THE INPUT EDGE
+# Half A alone, IN rising with the sink off. The sink node starts at 0, where the sink
+# leaves it while IN is low, because with BN at 0 nothing but leakage would set it.
+# QB is read settle after the edge. By then the sink node has taken most of its share
+# of QB's charge through MEN, and the rest comes slowly (1.4 mV more in the next 30 ns
+# at tt and 0.9 V, against a step of 15 mV).
+proc cedryn::half_circuit {stage supply} {
+    set map {in in vdd vdd vss 0 bn 0 qb_a qb_a q_a q_a rn_a rn_a s_a s_a}
+    set circuit [list "* HALF A" "VDD vdd 0 $supply"]
+    dict for {role device} [dict get $stage roles] {
+        lappend circuit [cedryn::place $device $map]
+    }
+    lappend circuit [cedryn::place [dict get $stage load] $map] ".ic v(s_a)=0"
+    return $circuit
+}
+
+proc cedryn::qin_run {folder header stage supply} {
+    variable edge
+    variable settle
+    variable time_step
+    set start [expr {20 * $edge}]
+    set before [expr {$start - $edge}]
+    set after [expr {$start + $edge + $settle}]
+    set stop [expr {$after + $edge}]
+    set circuit [cedryn::half_circuit $stage $supply]
+    lappend circuit "VIN in 0 pwl(0 0 $start 0 [expr {$start + $edge}] $supply)"
+    set control [list "tran $time_step $stop 0 $time_step" \
+        "meas tran qb_before find v(qb_a) at=$before" "meas tran qb_after find v(qb_a) at=$after" \
+        [cedryn::figure qb_before qb_before] [cedryn::figure qb_after qb_after]]
+    return [cedryn::run $folder "input edge on half A at $supply V" $header $circuit $control \
+        {qb_before qb_after}]
+}
+
+# LATCH DELAY
+# The latch devices alone, with ramps on Q of each half and one next stage as load.
+# Q of half B falls first, so OUT starts low and the latch holds.
+proc cedryn::latch_run {folder header stage vdd} {
+    variable latch_ramp
+    variable latch_spacing
+    variable time_step
+    set q_b [dict get $stage q_b]
+    set map [dict create q_a qa $q_b qb rst 0 vdd vdd vss 0]
+    set circuit [list "* LATCH" "VDD vdd 0 $vdd"]
+    foreach device [dict get $stage latch] {
+        foreach net [dict get $device nodes] {
+            if {![dict exists $map [string tolower $net]]} {dict set map [string tolower $net] [string tolower $net]}
+        }
+        lappend circuit [cedryn::place $device $map]
+    }
+
+    set ports {in out inb outb out next_out outb next_outb bn 0 rst 0 vdd vdd vss 0}
+    set nodes {}
+    foreach port [dict get $stage ports] {lappend nodes [dict get $ports [string tolower $port]]}
+    lappend circuit "* NEXT STAGE AS LOAD" ".include [dict get $stage path]" "XNEXT $nodes thyristor_stage"
+
+    lassign [lmap k {1 2 3 4} {expr {$k * $latch_spacing}}] q_b_fall q_a_rise q_a_fall q_b_rise
+    set ramp $latch_ramp
+    lappend circuit \
+        "VQA qa 0 pwl(0 0 $q_a_rise 0 [expr {$q_a_rise + $ramp}] $vdd $q_a_fall $vdd [expr {$q_a_fall + $ramp}] 0)" \
+        "VQB qb 0 pwl(0 $vdd $q_b_fall $vdd [expr {$q_b_fall + $ramp}] 0 $q_b_rise 0 [expr {$q_b_rise + $ramp}] $vdd)"
+    set middle [expr {$vdd / 2.0}]
+    set stop [expr {$q_b_rise + $latch_spacing}]
+    set control [list "tran $time_step $stop 0 $time_step" \
+        "meas tran rise trig v(qa) val=$middle rise=1 targ v(out) val=$middle rise=1" \
+        "meas tran fall trig v(qb) val=$middle rise=1 targ v(out) val=$middle fall=1" \
+        [cedryn::figure rise rise] [cedryn::figure fall fall]]
+    return [cedryn::run $folder "latch alone at $vdd V" $header $circuit $control {rise fall}]
+}
+
+# FIT FILE
+proc cedryn::relative {path} {
+    variable root
+    set parts [file split [file normalize $path]]
+    set base [file split $root]
+    if {[lrange $parts 0 [llength $base]-1] eq $base} {
+        return [file join {*}[lrange $parts [llength $base] end]]
+    }
+    return $path
+}
+
+proc cedryn::number {value} {
+    return [format %.6g $value]
+}
+
+proc cedryn::numbers {pairs} {
+    set formatted {}
+    foreach {key value} $pairs {lappend formatted $key [cedryn::number $value]}
+    return $formatted
+}
+
+proc cedryn::write_fit {path corner netlist fit} {
+    set lines [list "# Written by cedryn fit [dict get $corner name] from [cedryn::relative $netlist];\
+        run it again after any resize." "set fit \{"]
+    foreach key {corner process vdd temp res cap} {
+        lappend lines "    $key [dict get $fit $key]"
+    }
+    lappend lines "    sizes \{"
+    dict for {name size} [dict get $fit sizes] {lappend lines "        $name [list $size]"}
+    lappend lines "    \}"
+    foreach key {vth_p vth_n} {
+        lappend lines "    $key \{" "        current [list [dict get $fit $key current]]" \
+            "        vgs [list [dict get $fit $key vgs]]" "    \}"
+    }
+    foreach key {kp_p kvt_p kp_n kvt_n} {
+        lappend lines "    $key [cedryn::number [dict get $fit $key]]"
+    }
+    foreach key {cg2 cg1} {
+        lappend lines "    $key \{" "        total [cedryn::number [dict get $fit $key total]]" \
+            "        parts [list [cedryn::numbers [dict get $fit $key parts]]]" "    \}"
+    }
+    lappend lines "    off [list [cedryn::numbers [dict get $fit off]]]"
+    foreach key {ileak_qb ileak_q} {
+        lappend lines "    $key [cedryn::number [dict get $fit $key]]"
+    }
+    lappend lines "    qin [list [cedryn::numbers [dict get $fit qin]]]" \
+        "    qin_vdd_slope [cedryn::number [dict get $fit qin_vdd_slope]]" \
+        "    latch [list [cedryn::numbers [dict get $fit latch]]]" \
+        "    runs [list [dict get $fit runs]]" "\}"
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
+# A fit file is sourced in an interpreter of its own and must set fit to a dict
+proc cedryn::read_fit {path} {
+    if {![file readable $path]} {error "fit $path can't be read"}
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set child [interp create -safe]
+    set failed [catch {
+        interp eval $child $text
+        interp eval $child {set fit}
+    } fit]
+    interp delete $child
+    if {$failed} {error "fit $path does not source cleanly: $fit"}
+    if {[catch {dict size $fit}]} {error "fit $path sets fit to something that is not a dict"}
+    return $fit
+}
+
+# Devices whose size in the fit differs from the netlist, or that only one of them holds
+proc cedryn::size_differences {fit_path netlist} {
+    set fit [cedryn::read_fit $fit_path]
+    if {![dict exists $fit sizes]} {error "fit $fit_path holds no sizes"}
+    set fitted [dict get $fit sizes]
+    set drawn [cedryn::stage_sizes $netlist]
+    set differences {}
+    dict for {name size} $drawn {
+        if {![dict exists $fitted $name]} {
+            lappend differences "$name is in the netlist but not in the fit"
+            continue
+        }
+        set other [dict get $fitted $name]
+        foreach key {w l} {
+            if {![dict exists $other $key] || ![string is double -strict [dict get $other $key]]
+                    || abs([dict get $other $key] - [dict get $size $key]) > 1e-9 * [dict get $size $key]} {
+                lappend differences "$name has $key [dict get $size $key] in the netlist and\
+                    [expr {[dict exists $other $key] ? [dict get $other $key] : "none"}] in the fit"
+            }
+        }
+    }
+    dict for {name size} $fitted {
+        if {![dict exists $drawn $name]} {lappend differences "$name is in the fit but not in the netlist"}
+    }
+    return $differences
+}
+
+proc cedryn::stage_sizes {path} {
+    set cells [netlist::read $path]
+    if {![dict exists $cells thyristor_stage]} {error "netlist $path holds no .subckt thyristor_stage"}
+    set sizes [dict create]
+    foreach device [dict get $cells thyristor_stage devices] {
+        dict set sizes [dict get $device name] [list w [dict get $device w] l [dict get $device l]]
+    }
+    return $sizes
+}
+
+# FIT
+# Options -netlist, -target and -runs replace the stage netlist, the fit file and
+# the folder of the ngspice runs.
+proc cedryn::fit {name args} {
+    variable root
+    variable stage_netlist
+    variable fit_folder
+    variable run_folder
+    variable qin_supplies
+    set options [dict create -netlist [file join $root $stage_netlist] \
+        -target [file join $root $fit_folder $name.tcl] -runs [file join $root $run_folder $name]]
+    foreach {option value} $args {
+        if {![dict exists $options $option]} {error "cedryn fit has no option $option"}
+        dict set options $option $value
+    }
+    set netlist [dict get $options -netlist]
+    set folder [dict get $options -runs]
+    set corner [cedryn::corner $name]
+    set stage [cedryn::stage $netlist]
+    set header [cedryn::header $corner]
+    set vdd [dict get $corner vdd]
+
+    set fit [dict create corner $name]
+    foreach key {process vdd temp res cap} {dict set fit $key [dict get $corner $key]}
+    dict set fit sizes [dict get $stage sizes]
+    set fit [dict merge $fit [cedryn::mos_run [file join $folder mos] $header $stage $vdd]]
+    set fit [dict merge $fit [cedryn::cap_run [file join $folder cap] $header $stage $vdd]]
+
+    set results [cedryn::off_run [file join $folder off] $header $stage $vdd]
+    foreach role {mrp m1 men mcs m2 mrn} {dict set fit off $role [dict get $results off_$role]}
+    dict set fit ileak_qb [dict get $results ileak_qb]
+    dict set fit ileak_q [dict get $results ileak_q]
+
+    set total [dict get $fit cg2 total]
+    foreach supply $qin_supplies {
+        set results [cedryn::qin_run [file join $folder qin_$supply] $header $stage $supply]
+        dict set fit qin $supply [expr {$total * ([dict get $results qb_after] - [dict get $results qb_before])}]
+    }
+    lassign $qin_supplies low high
+    dict set fit qin_vdd_slope [expr {([dict get $fit qin $high] - [dict get $fit qin $low]) / ($high - $low)}]
+
+    set results [cedryn::latch_run [file join $folder latch] $header $stage $vdd]
+    dict set fit latch [dict create rise [dict get $results rise] fall [dict get $results fall]]
+
+    set count [llength $qin_supplies]
+    dict set fit runs "[expr {$count + 4}] ngspice runs: four dc sweeps of M1 and M2 in one,\
+        one operating point of the off currents and leakage, [llength [cedryn::levels 0 1]]\
+        ac points of QB and Q in one, $count transients of half A and one of the latch"
+    cedryn::write_fit [dict get $options -target] $corner $netlist $fit
+    return [dict get $options -target]
+}

@@ -1,0 +1,12 @@
+package ifneeded cedryn 1.0 "
+    [list source [file join $dir spice.tcl]]
+    [list source [file join $dir fit.tcl]]
+    [list package provide cedryn 1.0]
+"
+
+# model.tcl is sourced only by the commands that use it
+package ifneeded cedryn::model 1.0 "
+    [list package require cedryn 1.0]
+    [list source [file join $dir model.tcl]]
+    [list package provide cedryn::model 1.0]
+"

@@ -1,0 +1,6 @@
+# CORNERS
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.0V
+temp = 27

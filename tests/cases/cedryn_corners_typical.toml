@@ -1,0 +1,8 @@
+# CORNERS
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.0
+temp = 27
+res = "typical"
+cap = "typical"

@@ -1,0 +1,419 @@
+package require tcltest 2
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root cedryn]
+package require cedryn
+set cases [file join $root tests cases]
+set stage_path [file join $root cells thyristor_stage.spice]
+
+proc near {value expected share} {
+    expr {abs($value - $expected) <= $share * abs($expected)}
+}
+
+proc read_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# CORNER TABLE
+test corner-table {the locked table gives five corners, res and cap nom where it names none} -body {
+    set rows {}
+    dict for {name corner} [cedryn::corners] {
+        lappend rows [list $name {*}[dict values [dict remove $corner name]]]
+    }
+    set rows
+} -result {{tt tt 1.0 27 nom nom} {ss ss 0.9 -40 high high} {ff ff 1.2 85 low low} {sf sf 0.9 -40 nom nom} {fs fs 0.9 -40 nom nom}}
+
+test corner-missing {a corner that the table does not hold fails} -body {
+    cedryn::fit xx
+} -returnCodes error -result {no corner xx in the corner table; it holds tt, ss, ff, sf, fs}
+
+test corner-missing-command {the command line fails on it too} -body {
+    list [catch {exec tclsh [file join $root bin cedryn] fit xx} problem] $problem
+} -match glob -result {1 {cedryn: no corner xx in the corner table*}}
+
+test corner-garbled {a supply that is not a plain number fails} -body {
+    cedryn::corners [file join $cases cedryn_corners_garbled.toml]
+} -returnCodes error -match glob -result {*line 5: vdd is not a number: 1.0V}
+
+test corner-no-temp {a corner without a temperature fails} -body {
+    cedryn::corners [file join $cases cedryn_corners_no_temp.toml]
+} -returnCodes error -match glob -result {*line 8: a corner without temp}
+
+test corner-typical {a res or cap level other than high or low fails} -body {
+    cedryn::corners [file join $cases cedryn_corners_typical.toml]
+} -returnCodes error -match glob -result {*corner tt has res typical, not high or low}
+
+# MODEL HEADER
+proc included {header} {
+    set files {}
+    foreach line [split $header \n] {
+        if {[string match ".include *" $line]} {
+            lappend files [file join {*}[lrange [file split [lindex $line 1]] end-1 end]]
+        }
+    }
+    return $files
+}
+
+test header-ss {the ss header takes the slow models, high res and cap, -40 C and 0.9 V} -body {
+    set header [cedryn::header [cedryn::corner ss]]
+    list [included $header] [lrange [split $header \n] end-2 end]
+} -result {{continuous/parameters_fet_ss.spice continuous/parameters_res_high.spice\
+    continuous/parameters_cap_high.spice continuous/models_global.spice continuous/models_fet.spice\
+    continuous/models_bjt.spice continuous/models_diodes.spice continuous/models_resistors.spice\
+    continuous/models_capacitors.spice corners/ss.spice ss/specialized_cells.spice\
+    rescap/res_high__cap_high.spice rescap/res_high__cap_high__lin.spice}\
+    {{.option seed=1} {.temp -40} {.param vdd=0.9}}}
+
+test header-tt {the tt header takes the typical res and cap files} -body {
+    lrange [included [cedryn::header [cedryn::corner tt]]] 1 2
+} -result {continuous/parameters_res_nom.spice continuous/parameters_cap_nom.spice}
+
+test header-tt-rescap {and the kit's typical rescap pair} -body {
+    lrange [included [cedryn::header [cedryn::corner tt]]] end-1 end
+} -result {rescap/res_typical__cap_typical.spice rescap/res_typical__cap_typical__lin.spice}
+
+test header-no-pdk {no PDK_ROOT fails} -setup {
+    set saved $env(PDK_ROOT)
+    unset env(PDK_ROOT)
+} -body {
+    cedryn::header [cedryn::corner tt]
+} -cleanup {
+    set env(PDK_ROOT) $saved
+} -returnCodes error -result {PDK_ROOT is not set; it must name the folder that holds sky130A}
+
+test header-nokit {a PDK_ROOT without sky130A fails} -setup {
+    set saved $env(PDK_ROOT)
+    set env(PDK_ROOT) [makeDirectory nokit]
+} -body {
+    cedryn::header [cedryn::corner tt]
+} -cleanup {
+    set env(PDK_ROOT) $saved
+    removeDirectory nokit
+} -returnCodes error -match glob -result {no sky130A kit under PDK_ROOT (*nokit)*}
+
+test header-missing-file {a kit without a corner's model file fails} -setup {
+    set saved $env(PDK_ROOT)
+    set env(PDK_ROOT) [makeDirectory empty_kit]
+    file mkdir [file join $env(PDK_ROOT) sky130A libs.tech combined]
+} -body {
+    cedryn::header [cedryn::corner ff]
+} -cleanup {
+    set env(PDK_ROOT) $saved
+    removeDirectory empty_kit
+} -returnCodes error -result {the sky130A kit has no continuous/parameters_fet_ff.spice for corner ff}
+
+# NGSPICE OUTPUT ON A STAND-IN NGSPICE
+# A script named ngspice, first on the path, writes the given log and results.txt
+# lines, copies a case to the data files of the threshold run, and exits with code.
+proc stand_in {folder log results {sweep ""} {code 0}} {
+    set script "#!/bin/sh\n"
+    append script "printf '%s\\n' '$log'\n"
+    if {$results ne ""} {append script "printf '%s\\n' [join [lmap line $results {string cat ' $line '}]] > results.txt\n"}
+    if {$sweep ne ""} {
+        foreach file {n_half n_full p_half p_full} {append script "cp '$sweep' $file.txt\n"}
+    }
+    append script "exit $code\n"
+    set path [makeFile $script ngspice $folder]
+    file attributes $path -permissions 0755
+}
+
+proc on_stand_in {name log results body {sweep ""} {code 0}} {
+    global env
+    set folder [makeDirectory $name]
+    stand_in $folder $log $results $sweep $code
+    set saved $env(PATH)
+    set env(PATH) $folder:$env(PATH)
+    set failed [catch {uplevel 1 [list apply [list {folder} $body] $folder]} result]
+    set env(PATH) $saved
+    removeDirectory $name
+    return -code [expr {$failed ? "error" : "ok"}] $result
+}
+
+proc stand_in_run {folder names} {
+    cedryn::run [file join $folder run] title "* header" {} {} $names
+}
+
+test run-good {a results file of name = number lines is read} -body {
+    on_stand_in stand_in_good "Note: done" {{a = 1.5E-09} {b = -2}} {stand_in_run $folder {a b}}
+} -result {a 1.5E-09 b -2}
+
+test run-garbled {a figure that is no number fails} -body {
+    on_stand_in stand_in_garbled "Note: done" {{a = 1.5x} {b = 2}} {stand_in_run $folder {a b}}
+} -returnCodes error -match glob -result {ngspice in *: results.txt line 1 is not 'name = number': a = 1.5x}
+
+test run-unparsed {a line that is not a figure fails} -body {
+    on_stand_in stand_in_unparsed "Note: done" {{a = 1} {meas failed}} {stand_in_run $folder {a}}
+} -returnCodes error -match glob -result {ngspice in *: results.txt line 2 is not 'name = number': meas failed}
+
+test run-nan {a nan figure fails} -body {
+    on_stand_in stand_in_nan "Note: done" {{a = nan}} {stand_in_run $folder {a}}
+} -returnCodes error -match glob -result {*line 1 is not 'name = number': a = nan}
+
+test run-missing-figure {a figure the deck never wrote fails} -body {
+    on_stand_in stand_in_missing "Note: done" {{a = 1}} {stand_in_run $folder {a b}}
+} -returnCodes error -match glob -result {ngspice in * gave no b}
+
+test run-no-results {a run that writes no results fails} -body {
+    on_stand_in stand_in_empty "Note: done" {} {stand_in_run $folder {a}}
+} -returnCodes error -match glob -result {ngspice in * wrote no results.txt}
+
+test run-log-error {an error in the log fails the run} -body {
+    on_stand_in stand_in_error "Error: no such vector qb_after" {{a = 1}} {stand_in_run $folder {a}}
+} -returnCodes error -match glob -result {ngspice in *: Error: no such vector qb_after}
+
+test run-exit {ngspice's own error exit fails the run} -body {
+    on_stand_in stand_in_exit "Note: done" {{a = 1}} {stand_in_run $folder {a}} "" 1
+} -returnCodes error -match glob -result {ngspice in * exited with an error*}
+
+test fit-garbled {a garbled sweep fails the whole fit, and no fit file is written} -body {
+    on_stand_in stand_in_sweep "Note: done" {} {
+        set target [file join $folder tt.tcl]
+        set code [catch {cedryn::fit tt -target $target -runs [file join $folder runs]} problem]
+        list $code $problem [file exists $target]
+    } [file join $cases cedryn_sweep_garbled.txt]
+} -match glob -result {1 {*n_half.txt line 3: '-1.0x000000e-12' is not a number} 0}
+
+test sweep-read {a dc sweep is read by its v-sweep scale} -body {
+    set path [makeFile " v-sweep i(vdn)\n 0 -1e-12\n 0.001 -2e-12" sweep.txt]
+    set data [cedryn::read_data $path i(vdn) v-sweep]
+    removeFile sweep.txt
+    set data
+} -result {v-sweep {0 0.001} i(vdn) {-1e-12 -2e-12}}
+
+# ROLES
+test roles-stage {roles, load, latch and its inputs of the stage netlist} -body {
+    set stage [cedryn::stage $stage_path]
+    set names {}
+    dict for {role device} [dict get $stage roles] {lappend names $role [dict get $device name]}
+    list $names [dict get $stage load name] [llength [dict get $stage latch]] [dict get $stage q_b] \
+        [lmap device [dict get $stage nor_q] {dict get $device name}]
+} -result {{mrn XMRNA mrp XMRPA m2 XM2A m1 XM1A men XMENA mcs XMCSA invn XINVNA invp XINVPA} XCLA 10 q_b {XNOR2N1 XNOR2P1}}
+
+test roles-no-men {a netlist without the sink enable NMOS fails before any run} -body {
+    cedryn::fit tt -netlist [file join $cases cedryn_no_men.spice] -target [file join $cases never.tcl]
+} -returnCodes error -result {no sink enable NMOS of half A in the netlist: no nfet with gate IN between qb_a and s_a}
+
+test roles-two-loads {a load split in two is ambiguous} -body {
+    cedryn::stage [file join $cases cedryn_two_loads.spice]
+} -returnCodes error -result {the load capacitor of half A is ambiguous: XCLA1, XCLA2 are each a capacitor between qb_a and VSS}
+
+test roles-latch-inputs {a latch that does not take Q of half A fails} -body {
+    cedryn::stage [file join $cases cedryn_latch_inputs.spice]
+} -returnCodes error -result {the latch takes its inputs from q_b, qb_a, rst, where cedryn expects q_a, RST and Q of half B}
+
+# CONSTANT-CURRENT THRESHOLD AND SQUARE LAW
+test current-targets {21 currents, five a decade from 1 nA to 10 uA} -body {
+    set targets [cedryn::targets]
+    list [llength $targets] [lindex $targets 0] [lindex $targets 5] [lindex $targets end]
+} -result {21 1e-09 1e-08 1e-05}
+
+test current-interpolated {the threshold is interpolated in log current} -body {
+    near [cedryn::at_current {0 0.1 0.2} {1e-9 1e-8 1e-7} [expr {sqrt(10) * 1e-9}] M2] 0.05 1e-9
+} -result 1
+
+test current-sign {a negative source current counts by its size} -body {
+    near [cedryn::at_current {0 0.1 0.2} {-1e-9 -1e-8 -1e-7} 1e-8 M1] 0.1 1e-9
+} -result 1
+
+test current-leak-first {a leakage peak at the low end before the rise is passed over} -body {
+    near [cedryn::at_current {-0.1 0 0.1 0.2} {5e-9 1e-9 1e-8 1e-7} 2e-9 M2] [expr {0.1 * log10(2)}] 1e-9
+} -result 1
+
+test current-dip-later {a dip after the first crossing moves the threshold to the last crossing} -body {
+    near [cedryn::at_current {0 0.1 0.2 0.3} {1e-9 3e-9 1e-9 1e-8} 2e-9 M2] [expr {0.2 + 0.1 * log10(2)}] 1e-9
+} -result 1
+
+test current-short {a current the sweep never reaches fails} -body {
+    cedryn::at_current {0 0.1 1.8} {1e-9 1e-8 9.99e-6} 1e-5 "XM2A at |Vds| = VDD/2"
+} -returnCodes error -result {XM2A at |Vds| = VDD/2 carries only 9.99e-06 A at |Vgs| = 1.8 V, short of 1e-05 A}
+
+test current-above {a current already passed at the low end fails} -body {
+    cedryn::at_current {-0.5 0 0.1} {1.01e-9 2e-9 1e-8} 1e-9 "XM1A at |Vds| = VDD/2"
+} -returnCodes error -result {XM1A at |Vds| = VDD/2 carries 1.01e-09 A already at |Vgs| = -0.5 V, above 1e-09 A}
+
+test square-law {k and Vt come back from a square-law device} -body {
+    set volts {}
+    set currents {}
+    for {set k 0} {$k <= 100} {incr k} {
+        set volt [expr {0.5 + 0.01 * $k}]
+        lappend volts $volt
+        lappend currents [expr {-1e-4 * ($volt - 0.4) ** 2}]
+    }
+    lassign [cedryn::square_law $volts $currents 1.0 M1] k vt
+    list [near $k 2e-4 1e-9] [near $vt 0.4 1e-9]
+} -result {1 1}
+
+# FITS AGAINST NGSPICE AT TT
+# The fitted |Vgs| at 100 nA, put back on the device in a direct operating point,
+# must give 100 nA within 1 %. ngspice's own vth at the same bias is printed beside
+# it, because the two thresholds differ by definition (at tt, M2 0.502 V against
+# 0.421 V and M1 0.459 V against 0.516 V when the fits were written).
+set tt_fit [cedryn::read_fit [file join $root design fit tt.tcl]]
+
+proc fitted_vgs {fit key current} {
+    set index [lsearch -real [dict get $fit $key current] $current]
+    if {$index < 0} {error "no $current A point in the $key table"}
+    return [lindex [dict get $fit $key vgs] $index]
+}
+
+proc direct_op {folder fit} {
+    set stage [cedryn::stage $::stage_path]
+    set vdd [dict get $fit vdd]
+    set half [expr {$vdd / 2.0}]
+    set circuit [list \
+        [cedryn::place [dict get $stage roles m1] {qb_a dn q_a gn vss 0}] \
+        "VGN gn 0 [fitted_vgs $fit vth_n 1e-07]" "VDN dn 0 $half" \
+        [cedryn::place [dict get $stage roles m2] {q_a dp qb_a gp vdd sp}] \
+        "VSP sp 0 $vdd" "VSGP sp gp [fitted_vgs $fit vth_p 1e-07]" "VDP dp 0 $half" \
+        ".options gmin=1e-15"]
+    set m1 [string tolower [dict get $stage roles m1 name]]
+    set m2 [string tolower [dict get $stage roles m2 name]]
+    set control [list op "let id_n = abs(i(vdn))" "let id_p = abs(i(vdp))" \
+        "let bsim_n = @m.$m1.msky130_fd_pr__nfet_01v8_lvt\[vth\]" \
+        "let bsim_p = @m.$m2.msky130_fd_pr__pfet_01v8_lvt\[vth\]"]
+    foreach name {id_n id_p bsim_n bsim_p} {lappend control [cedryn::figure $name $name]}
+    cedryn::run $folder "M1 and M2 at their fitted 100 nA thresholds" \
+        [cedryn::header [cedryn::corner tt]] $circuit $control {id_n id_p bsim_n bsim_p}
+}
+
+test vth-direct {the fitted thresholds at 100 nA give 100 nA in a direct operating point} -setup {
+    set folder [makeDirectory vth_direct]
+} -body {
+    set results [direct_op [file join $folder op] $tt_fit]
+    puts [format "# tt at 100 nA: M2 |Vgs| %.4g V (ngspice vth %.4g V), M1 Vgs %.4g V (ngspice vth %.4g V)" \
+        [fitted_vgs $tt_fit vth_p 1e-07] [expr {abs([dict get $results bsim_p])}] \
+        [fitted_vgs $tt_fit vth_n 1e-07] [dict get $results bsim_n]]
+    list [near [dict get $results id_p] 1e-7 0.01] [near [dict get $results id_n] 1e-7 0.01]
+} -cleanup {
+    removeDirectory vth_direct
+} -result {1 1}
+
+# The node is ramped over the swing by one source, with the other nodes as in the
+# fit, and the charge is the integral of the source current less the sink's DC
+# current. QB falls from VDD by 0.5 V and Q rises from 0 to VDD/2, in 1 ns each.
+proc ramped_capacitance {folder fit node} {
+    set stage [cedryn::stage $::stage_path]
+    set vdd [dict get $fit vdd]
+    if {$node eq "qb"} {
+        set circuit [cedryn::qb_circuit $stage]
+        set parts {gate_m2 drain_m1 drain_mrp drain_men load}
+        lassign [list $vdd [expr {$vdd - 0.5}]] from to
+    } else {
+        set circuit [cedryn::q_circuit $stage]
+        set parts {gate_m1 drain_m2 drain_mrn gate_nor}
+        lassign [list 0 [expr {$vdd / 2.0}]] from to
+    }
+    lappend circuit "VDD vdd 0 $vdd" "VRAMP ramp 0 pwl(0 $from 2e-9 $from 3e-9 $to)"
+    foreach part $parts {lappend circuit "V[string toupper ${node}_$part] ${node}_$part ramp 0"}
+    set control [list "tran 10e-12 23e-9 0 10e-12" \
+        "meas tran charge integ i(vramp) from=2e-9 to=23e-9" \
+        "meas tran start find i(vramp) at=2e-9" "meas tran end find i(vramp) at=23e-9" \
+        "let capacitance = (charge - (start + end) / 2 * 21e-9) / ($to - $from)"]
+    lappend control [cedryn::figure capacitance capacitance]
+    set results [cedryn::run $folder "ramped $node" [cedryn::header [cedryn::corner tt]] $circuit $control capacitance]
+    return [expr {-[dict get $results capacitance]}]
+}
+
+test cg2-ramped {the fitted QB capacitance within 10 % of a ramped charge measurement} -setup {
+    set folder [makeDirectory cg2_ramped]
+} -body {
+    set measured [ramped_capacitance [file join $folder qb] $tt_fit qb]
+    puts [format "# tt QB: fitted %.4g fF, ramped %.4g fF" [expr {[dict get $tt_fit cg2 total] * 1e15}] [expr {$measured * 1e15}]]
+    near [dict get $tt_fit cg2 total] $measured 0.1
+} -cleanup {
+    removeDirectory cg2_ramped
+} -result 1
+
+test cg1-ramped {and the fitted Q capacitance} -setup {
+    set folder [makeDirectory cg1_ramped]
+} -body {
+    set measured [ramped_capacitance [file join $folder q] $tt_fit q]
+    puts [format "# tt Q: fitted %.4g fF, ramped %.4g fF" [expr {[dict get $tt_fit cg1 total] * 1e15}] [expr {$measured * 1e15}]]
+    near [dict get $tt_fit cg1 total] $measured 0.1
+} -cleanup {
+    removeDirectory cg1_ramped
+} -result 1
+
+# SIZES IN THE FITS (DR14)
+test dr14-fits {every corner's fit holds the sizes of the stage netlist} -body {
+    set found {}
+    foreach path [lsort [glob -directory [file join $root design fit] *.tcl]] {
+        lappend found [file rootname [file tail $path]] [cedryn::size_differences $path $stage_path]
+    }
+    set found
+} -result {ff {} fs {} sf {} ss {} tt {}}
+
+test dr14-resized {a fit with one size changed is reported} -body {
+    cedryn::size_differences [file join $cases cedryn_fit_resized.tcl] $stage_path
+} -result {{XM2A has l 4.0 in the netlist and 5 in the fit}}
+
+test dr14-missing {a fit without a device of the netlist is reported} -body {
+    cedryn::size_differences [file join $cases cedryn_fit_no_xclb.tcl] $stage_path
+} -result {{XCLB is in the netlist but not in the fit}}
+
+test dr14-extra {a device only the fit holds is reported} -body {
+    cedryn::size_differences [file join $cases cedryn_fit_resized.tcl] [file join $cases cedryn_no_men.spice]
+} -result {{XM2A has l 4.0 in the netlist and 5 in the fit} {XMENA is in the fit but not in the netlist}}
+
+test dr14-close {a size off in the sixth digit is reported, and the same size written otherwise is not} -body {
+    set text [read_text [file join $cases cedryn_fit_resized.tcl]]
+    set off [makeFile [string map {"XM2A {w 2 l 5}" "XM2A {w 2 l 4.00001}"} $text] off.tcl]
+    set same [makeFile [string map {"XM2A {w 2 l 5}" "XM2A {w 2.000 l 4.0}"} $text] same.tcl]
+    set found [list [cedryn::size_differences $off $stage_path] [cedryn::size_differences $same $stage_path]]
+    removeFile off.tcl
+    removeFile same.tcl
+    set found
+} -result {{{XM2A has l 4.0 in the netlist and 4.00001 in the fit}} {}}
+
+test dr14-broken {a fit that does not source fails} -body {
+    cedryn::size_differences [file join $cases cedryn_fit_broken.tcl] $stage_path
+} -returnCodes error -match glob -result {fit * does not source cleanly: *}
+
+# FIT FILES
+test fit-first-line {each fit says which command wrote it} -body {
+    set lines {}
+    foreach corner {tt ss ff sf fs} {
+        lappend lines [lindex [split [read_text [file join $root design fit $corner.tcl]] \n] 0]
+    }
+    lsort -unique [lmap line $lines {regsub { fit (tt|ss|ff|sf|fs) } $line { fit CORNER }}]
+} -result {{# Written by cedryn fit CORNER from cells/thyristor_stage.spice; run it again after any resize.}}
+
+test fit-keys {each fit holds every key of the agreed format and its corner's conditions} -body {
+    set rows {}
+    foreach corner {tt ss ff sf fs} {
+        set fit [cedryn::read_fit [file join $root design fit $corner.tcl]]
+        set table [cedryn::corner $corner]
+        set same 1
+        foreach key {process vdd temp res cap} {
+            if {[dict get $fit $key] ne [dict get $table $key]} {set same 0}
+        }
+        lappend rows [list [dict keys $fit] [dict get $fit corner] $same [llength [dict get $fit vth_p vgs]] \
+            [llength [dict get $fit vth_n vgs]] [dict keys [dict get $fit cg2 parts]] \
+            [dict keys [dict get $fit cg1 parts]] [dict keys [dict get $fit off]] [dict keys [dict get $fit qin]]]
+    }
+    lsort -unique [lmap row $rows {lreplace $row 1 1}]
+} -result {{{corner process vdd temp res cap sizes vth_p vth_n kp_p kvt_p kp_n kvt_n cg2 cg1 off ileak_qb ileak_q qin qin_vdd_slope latch runs} 1 21 21 {gate_m2 drain_m1 drain_mrp drain_men load} {gate_m1 drain_m2 drain_mrn gate_nor} {mrp m1 men mcs m2 mrn} {0.9 1.2}}}
+
+# COMMAND LINE
+test cli-usage {no command fails with the usage} -body {
+    list [catch {exec tclsh [file join $root bin cedryn]} problem] $problem
+} -result {1 {cedryn: usage: cedryn fit CORNER | cedryn predict CORNER ICTRL...}}
+
+test cli-no-model {predict without cedryn/model.tcl fails clearly} -setup {
+    set copy [makeDirectory cli_copy]
+    file mkdir [file join $copy bin] [file join $copy cedryn]
+    file copy [file join $root bin cedryn] [file join $copy bin cedryn]
+    foreach file {pkgIndex.tcl spice.tcl fit.tcl} {
+        file copy [file join $root cedryn $file] [file join $copy cedryn $file]
+    }
+} -body {
+    list [catch {exec tclsh [file join $copy bin cedryn] predict tt 1e-7} problem] $problem
+} -cleanup {
+    removeDirectory cli_copy
+} -result {1 {cedryn: cedryn predict needs cedryn/model.tcl, which this tree does not hold}}
+
+cleanupTests

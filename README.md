@@ -9,12 +9,19 @@ Cedryn sizes CMOS thyristor delay stages on SKY130 and proves them on a four-sta
 
 Each step writes its output to build/logs/ and prints one line with ok or FAILED. `make` also prints the bench figures, and `make test` the whole output of the suite and of signoff. A failed layout step prints the last 40 lines of its log. Either command exits with an error when a step fails.
 
+    bin/cedryn fit tt    # device data at one corner of the locked table, into design/fit/tt.tcl
+
+The fits in design/fit are committed with the code that writes them. After any resize in cells/thyristor_stage.spice, run `bin/cedryn fit` again at all five corners, or the suite fails. The ngspice runs of a fit go to build/cedryn/fit/CORNER/.
+
 The project needs the SKY130A kit under PDK_ROOT, Magic, Netgen, KLayout, ngspice, Tcl 8.6 and `signoff`, the sign-off command installed on the machine. `signoff` judges every view and bench against the locked specification in signoff/thyristor_ring.limits.toml. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in signoff/pending, which lists every figure not met and every part of the specification not built yet.
 
 ## Layout
 
 | path | contents |
 |---|---|
+| bin/ | cedryn, the command-line entry of the sizing tool |
+| cedryn/ | the Tcl package behind it: spice.tcl (corner table, model header, ngspice runs, device roles) and one file per command |
+| design/ | results the commands write, such as design/fit/CORNER.tcl from `cedryn fit CORNER` |
 | cells/ | thyristor_stage.spice and thyristor_ring.spice, the hand-written netlists that hold every size |
 | layout/ | Magic Tcl scripts, which read the sizes from cells/ and write build/gds/ |
 | benches/ | ngspice decks that signoff runs on the extracted netlists, ring.tcl, which runs and measures the ring benches, and reset.tcl, which searches the reset boundary of the stage |
