@@ -211,8 +211,10 @@ test predict-root {the entry runs from the root of the project that holds it} -b
 # stand-in as its entry, must answer from the copy.
 test predict-copy {the bench calls the cedryn of the project it runs in} -setup {
     set copy [makeDirectory model_copy]
-    file mkdir [file join $copy benches] [file join $copy bin] [file join $copy run]
+    file mkdir [file join $copy benches] [file join $copy bin] [file join $copy run] [file join $copy layout]
     file copy [file join $root benches ring.tcl] [file join $copy benches ring.tcl]
+    file copy [file join $root cedryn] [file join $copy cedryn]
+    file copy [file join $root layout netlist.tcl] [file join $copy layout netlist.tcl]
     file copy $standin [file join $copy bin cedryn]
     set child [interp create]
 } -body {

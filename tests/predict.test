@@ -1,0 +1,155 @@
+package require tcltest 2
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root cedryn]
+package require cedryn::model
+
+proc within {value expected share} {
+    expr {abs($value - $expected) <= $share * abs($expected)}
+}
+
+# A FIT BY HAND
+# Thresholds rise from 0.3 V at 1 nA to 0.6 V at 1 uA, so 10 nA reads 0.4 V. Cg2 is
+# 40 fF and Cg1 6 fF before the 8 fF wiring estimate of each node, and Qin at 1.0 V
+# lies a third of the way from 1 fC (0.9 V) to 2 fC (1.2 V).
+proc hand_fit {} {
+    dict create corner tt vdd 1.0 \
+        vth_p {current {1e-9 1e-6} vgs {0.3 0.6}} \
+        vth_n {current {1e-9 1e-6} vgs {0.3 0.6}} \
+        kp_p 3e-5 cg2 {total 40e-15} cg1 {total 6e-15} ileak_qb 1e-9 \
+        qin {0.9 1e-15 1.2 2e-15} latch {rise 1e-9 fall 3e-9}
+}
+
+# At 10 nA, less 1 nA of leakage:
+#   t_lin = (48 fF x 0.4 V + 1.3333 fC) / 9 nA = 20.5333 fC / 9 nA = 2281.48 ns
+#   t_sat = (6 x (48 fF)^2 x 14 fF x 0.4 V / (30 uA/V2 x (10 nA)^2))^(1/3)
+#         = (7.74144e-41 / 3e-21)^(1/3) = (2.58048e-20)^(1/3) = 295.51 ns
+#   latch = (1 ns + 3 ns) / 2 = 2 ns, and the delay is 2578.99 ns
+test hand-t-lin {t_lin against the hand calculation} -body {
+    within [dict get [cedryn::model::terms [hand_fit] 1e-8] t_lin] 2281.48e-9 1e-4
+} -result 1
+
+test hand-t-sat {t_sat against the hand calculation} -body {
+    within [dict get [cedryn::model::terms [hand_fit] 1e-8] t_sat] 295.51e-9 1e-4
+} -result 1
+
+test hand-delay {the delay is the sum of the three terms} -body {
+    within [dict get [cedryn::model::terms [hand_fit] 1e-8] delay] 2578.99e-9 1e-4
+} -result 1
+
+test hand-leakage-sense {leakage against the sink lengthens t_lin} -body {
+    set fit [hand_fit]
+    set with [dict get [cedryn::model::terms $fit 1e-8] t_lin]
+    dict set fit ileak_qb 0
+    expr {$with > [dict get [cedryn::model::terms $fit 1e-8] t_lin]}
+} -result 1
+
+test hand-qin-sense {more input charge at a higher supply lengthens t_lin} -body {
+    set fit [hand_fit]
+    set low [dict get [cedryn::model::terms $fit 1e-8] t_lin]
+    dict set fit vdd 1.2
+    expr {[dict get [cedryn::model::terms $fit 1e-8] t_lin] > $low}
+} -result 1
+
+# THRESHOLD TABLE
+test threshold-log {the threshold is linear in log current between points} -body {
+    within [cedryn::model::threshold {current {1e-9 1e-6} vgs {0.3 0.6}} 1e-8] 0.4 1e-9
+} -result 1
+
+test threshold-ends {the table's own points come back} -body {
+    list [cedryn::model::threshold {current {1e-9 1e-6} vgs {0.3 0.6}} 1e-9] \
+        [cedryn::model::threshold {current {1e-9 1e-6} vgs {0.3 0.6}} 1e-6]
+} -result {0.3 0.6}
+
+test threshold-below {a current below the table fails} -body {
+    cedryn::model::threshold {current {1e-9 1e-6} vgs {0.3 0.6}} 0.9e-9
+} -returnCodes error -match glob -result {current 9e-10 A lies outside*}
+
+test threshold-above {a current above the table fails} -body {
+    cedryn::model::threshold {current {1e-9 1e-6} vgs {0.3 0.6}} 1.1e-6
+} -returnCodes error -match glob -result {current 1.1e-06 A lies outside*}
+
+test threshold-order {a table not in rising order fails} -body {
+    cedryn::model::threshold {current {1e-6 1e-9 1e-3} vgs {0.6 0.3 0.9}} 1e-7
+} -returnCodes error -result {threshold table is not in rising order of current}
+
+test threshold-short {a table of one point fails} -body {
+    cedryn::model::threshold {current {1e-9} vgs {0.3}} 1e-9
+} -returnCodes error -result {threshold table needs two or more points of current and voltage}
+
+# BAD INPUT
+test current-garbled {a control current that is no number fails} -body {
+    cedryn::model::terms [hand_fit] 8n
+} -returnCodes error -result {control current 8n is not a positive number}
+
+test current-zero {a control current of zero fails} -body {
+    cedryn::model::terms [hand_fit] 0
+} -returnCodes error -result {control current 0 is not a positive number}
+
+test leakage-wins {leakage above the control current fails} -body {
+    cedryn::model::terms [dict replace [hand_fit] ileak_qb 2e-8] 1e-8
+} -returnCodes error -match glob -result {leakage 2e-08 A onto QB outruns*}
+
+# FIT FILES
+proc fit_tree {text} {
+    set folder [makeDirectory predict_root]
+    file mkdir [file join $folder design fit]
+    set handle [open [file join $folder design fit tt.tcl] w]
+    puts $handle $text
+    close $handle
+    return $folder
+}
+
+proc load_from {folder corner} {
+    set saved $cedryn::root
+    set cedryn::root $folder
+    set failed [catch {cedryn::model::load $corner} result]
+    set cedryn::root $saved
+    if {$failed} {error $result}
+    return $result
+}
+
+test fit-missing-corner {a corner without a fit fails} -body {
+    cedryn::model::load nokit
+} -returnCodes error -match glob -result {no fit for corner nokit*}
+
+test fit-missing-key {a fit without Qin fails} -setup {
+    set folder [fit_tree "set fit {[dict remove [hand_fit] qin]}"]
+} -body {
+    load_from $folder tt
+} -cleanup {
+    removeDirectory predict_root
+} -returnCodes error -result {design/fit/tt.tcl has no qin}
+
+test fit-other-corner {a fit of another corner fails} -setup {
+    set folder [fit_tree "set fit {[dict replace [hand_fit] corner ss]}"]
+} -body {
+    load_from $folder tt
+} -cleanup {
+    removeDirectory predict_root
+} -returnCodes error -result {design/fit/tt.tcl holds the fit of corner ss, not tt}
+
+test fit-garbled {a fit that does not source fails} -setup {
+    set folder [fit_tree "set fit \{corner tt"]
+} -body {
+    load_from $folder tt
+} -cleanup {
+    removeDirectory predict_root
+} -returnCodes error -match glob -result {fit * does not source cleanly*}
+
+# COMMAND LINE
+test cli-table {predict prints a header and one row a current} -body {
+    set lines [split [string trim [exec tclsh [file join $root bin cedryn] predict tt 1e-8 1e-7]] \n]
+    set table {}
+    foreach line $lines {
+        if {[string index $line 0] ne "#"} {lappend table [regexp -all -inline {\S+} $line]}
+    }
+    list [lindex $table 0] [llength $table] [lindex $table 1 0] [lindex $table 2 0]
+} -result {{ictrl_a t_lin_s t_sat_s latch_s delay_s} 3 1e-08 1e-07}
+
+test cli-nokit {predict at a corner without a fit exits with an error} -body {
+    exec tclsh [file join $root bin cedryn] predict nokit 1e-8
+} -returnCodes error -match glob -result {*no fit for corner nokit*}
+
+cleanupTests
