@@ -9,7 +9,8 @@ Cedryn sizes CMOS thyristor delay stages on SKY130 and proves them on a four-sta
 
 Each step writes its output to build/logs/ and prints one line with ok or FAILED. `make` also prints the bench figures, and `make test` the whole output of the suite and of signoff. A failed layout step prints the last 40 lines of its log. Either command exits with an error when a step fails.
 
-    bin/cedryn fit tt    # device data at one corner of the locked table, into design/fit/tt.tcl
+    bin/cedryn fit tt                   # device data at one corner of the locked table, into design/fit/tt.tcl
+    bin/cedryn predict tt 8e-9 1e-6     # stage delay at those control currents, split into t_lin, t_sat and the latch
 
 The fits in design/fit are committed with the code that writes them. After any resize in cells/thyristor_stage.spice, run `bin/cedryn fit` again at all five corners, or the suite fails. The ngspice runs of a fit go to build/cedryn/fit/CORNER/.
 
@@ -26,6 +27,6 @@ The project needs the SKY130A kit under PDK_ROOT, Magic, Netgen, KLayout, ngspic
 | layout/ | Magic Tcl scripts, which read the sizes from cells/ and write build/gds/ |
 | benches/ | ngspice decks that signoff runs on the extracted netlists, ring.tcl, which runs and measures the ring benches, and reset.tcl, which searches the reset boundary of the stage |
 | signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | tcltest files; own inputs in tests/cases, output of earlier runs in tests/fixtures |
+| tests/ | tcltest files; own inputs in tests/cases, output of earlier runs in tests/fixtures, planted faults in tests/faults |
 | tools/ | step, which runs one make step with its output in build/logs/ |
 | doc/ | datasheet.md, design_review.rst and budget.md (the CPU cost of a ring period) |
