@@ -1,5 +1,6 @@
 namespace eval cedryn {
     variable stage_netlist cells/thyristor_stage.spice
+    variable ring_netlist cells/thyristor_ring.spice
     variable fit_folder design/fit
     variable run_folder build/cedryn/fit
 
@@ -10,9 +11,10 @@ namespace eval cedryn {
     variable gate_to 1.8             ;# the device's rating, since M2 passes VDD before 10 uA
     variable gate_step 0.001
     variable kp_step 0.1             ;# sqrt(Id) at |Vgs| = VDD and VDD - kp_step
-    variable qb_swing 0.5            ;# QB falls from VDD by this much in the firing phase
+    variable qb_swing 0.5            ;# swing of the fixed cg2 figure, below VDD
     variable qb_leak_drop 0.45       ;# QB level of the leakage figure, below VDD
     variable intervals 20            ;# intervals of each capacitance swing
+    variable charge_step 0.025       ;# QB charge table, V of drop from VDD
     variable probe 1e6               ;# AC frequency of the node capacitance, Hz
     variable sink_current 100e-9     ;# sink level while QB swings, inside the control range
     variable qin_supplies {0.9 1.2}
@@ -382,6 +384,128 @@ proc cedryn::cap_run {folder header stage vdd} {
     return $fits
 }
 
+# QB CHARGE OVER ITS DROP
+# The node capacitance of QB biased as for cg2, from VDD down to VSS, and its running
+# trapezoid integral from VDD, for the whole node and for each part.
+proc cedryn::charge_run {folder header stage vdd} {
+    variable charge_step
+    variable probe
+    set count [expr {max(1, int(round($vdd / $charge_step)))}]
+    set step [expr {$vdd / double($count)}]
+    set drops {}
+    for {set point 0} {$point <= $count} {incr point} {
+        lappend drops [format %.6g [expr {$step * $point}]]
+    }
+    set parts [lindex [dict get [cedryn::cap_parts] cg2] 1]
+    set circuit [list "VDD vdd 0 $vdd" {*}[cedryn::qb_circuit $stage] ".param qb_level=$vdd"]
+    foreach part $parts {
+        lappend circuit "VQB_[string toupper $part] qb_$part 0 dc {qb_level} ac 1"
+    }
+
+    set control {}
+    set names {}
+    for {set point 0} {$point <= $count} {incr point} {
+        set level [format %.6g [expr {$vdd - [lindex $drops $point]}]]
+        lappend control "alterparam qb_level = $level" reset "ac lin 1 $probe $probe"
+        foreach part $parts {
+            set name c_${part}_$point
+            lappend control "let $name = -imag(i(vqb_$part))/(2*pi*$probe)" [cedryn::figure $name $name]
+            lappend names $name
+        }
+    }
+    set results [cedryn::run $folder "charge of QB over its whole drop" $header $circuit $control $names]
+
+    set totals [lrepeat [llength $drops] 0.0]
+    set split [dict create]
+    foreach part $parts {
+        set charge 0.0
+        set charges [list 0]
+        for {set point 1} {$point <= $count} {incr point} {
+            set before [dict get $results c_${part}_[expr {$point - 1}]]
+            set here [dict get $results c_${part}_$point]
+            set charge [expr {$charge + ($before + $here) / 2.0 * $step}]
+            lappend charges [format %.6g $charge]
+            lset totals $point [expr {[lindex $totals $point] + $charge}]
+        }
+        dict set split $part $charges
+    }
+    return [dict create drop $drops charge [lmap total $totals {format %.6g $total}] parts $split]
+}
+
+# SINK COPY RATIO
+# The diode is the ring's own bias device, found by its terminals: an nfet with its
+# gate on the net that drives BN of the stages and its channel between that net and
+# VSS (in either order, as for the stage roles).
+proc cedryn::bias_diode {path stage_path} {
+    set stages [netlist::read $stage_path]
+    set cells [netlist::read $path $stages]
+    if {![dict exists $cells thyristor_ring]} {error "netlist $path holds no .subckt thyristor_ring"}
+    set index [lsearch -exact [string tolower [dict get $stages thyristor_stage ports]] bn]
+    set nets {}
+    foreach device [dict get $cells thyristor_ring devices] {
+        if {[dict get $device kind] ne "cell" || [dict get $device model] ne "thyristor_stage"} continue
+        set net [string tolower [lindex [dict get $device nodes] $index]]
+        if {$net ni $nets} {lappend nets $net}
+    }
+    if {[llength $nets] == 0} {error "thyristor_ring in $path places no thyristor_stage"}
+    if {[llength $nets] > 1} {
+        error "the stages of thyristor_ring take BN from [join $nets {, }], where cedryn expects one bias net"
+    }
+    set bias [lindex $nets 0]
+
+    set matches {}
+    foreach device [dict get $cells thyristor_ring devices] {
+        if {[dict get $device kind] ne "mos" || ![string match -nocase *nfet* [dict get $device model]]} continue
+        lassign [string tolower [dict get $device nodes]] drain gate source
+        if {$gate eq $bias && [lsort [list $drain $source]] eq [lsort [list $bias vss]]} {
+            lappend matches $device
+        }
+    }
+    set where "nfet with gate $bias between $bias and VSS"
+    if {[llength $matches] == 0} {
+        error "no bias diode in the ring netlist: no $where"
+    }
+    if {[llength $matches] > 1} {
+        set names [lmap device $matches {dict get $device name}]
+        error "the bias diode of the ring is ambiguous: [join $names {, }] are each a $where"
+    }
+    return [dict create device [lindex $matches 0] net $bias]
+}
+
+# One copy of the bias for each current of the threshold table. The diode carries
+# the current, and the sink (MEN over MCS, IN high) draws from QB held at the middle
+# of its firing swing, VDD - Vth,p/2, where the headroom of MCS is typical.
+proc cedryn::sink_run {folder header stage diode vdd vth_p} {
+    set circuit [list "VDD vdd 0 $vdd"]
+    set control {op}
+    set names {}
+    set k 0
+    foreach current [dict get $vth_p current] vgs [dict get $vth_p vgs] {
+        incr k
+        set level [format %.6g [expr {$vdd - $vgs / 2.0}]]
+        lappend circuit "* AT $current A" "IBIAS$k vdd bn$k $current" \
+            [cedryn::place [dict get $diode device] [dict create [dict get $diode net] bn$k vss 0] _$k] \
+            [cedryn::place [dict get $stage roles men] [dict create qb_a qb$k in vdd s_a s$k vss 0] _$k] \
+            [cedryn::place [dict get $stage roles mcs] [dict create s_a s$k bn bn$k vss 0] _$k] \
+            "VQB$k qb$k 0 $level"
+        lappend control "let sink_$k = -i(vqb$k)" [cedryn::figure sink_$k sink_$k]
+        lappend names sink_$k
+    }
+    lappend circuit ".options gmin=1e-15"
+    set results [cedryn::run $folder "sink against the bias diode at each current" $header \
+        $circuit $control $names]
+
+    set ratios {}
+    set k 0
+    foreach current [dict get $vth_p current] {
+        incr k
+        set sink [dict get $results sink_$k]
+        if {$sink <= 0} {error [format "the sink draws %.4g A at a diode current of %.4g A" $sink $current]}
+        lappend ratios [format %.6g [expr {$sink / $current}]]
+    }
+    return [dict create current [dict get $vth_p current] ratio $ratios]
+}
+
 # CHARGE FROM THE INPUT EDGE
 # Half A alone, IN rising with the sink off. The sink node starts at 0, where the sink
 # leaves it while IN is low, because with BN at 0 nothing but leakage would set it.
@@ -472,6 +596,11 @@ proc cedryn::numbers {pairs} {
     return $formatted
 }
 
+# Two keys go beyond the agreed format. sink holds, at each current of the threshold
+# tables, the ratio of the sink's current (MEN over MCS, IN high, QB at VDD - Vth,p/2)
+# to the current of the ring's bias diode. qb_charge holds the charge taken out of QB
+# (C) against its drop from VDD (V), the node capacitance of cg2 integrated from VDD
+# down to VSS, with each part's share under parts.
 proc cedryn::write_fit {path corner netlist fit} {
     set lines [list "# Written by cedryn fit [dict get $corner name] from [cedryn::relative $netlist];\
         run it again after any resize." "set fit \{"]
@@ -492,6 +621,14 @@ proc cedryn::write_fit {path corner netlist fit} {
         lappend lines "    $key \{" "        total [cedryn::number [dict get $fit $key total]]" \
             "        parts [list [cedryn::numbers [dict get $fit $key parts]]]" "    \}"
     }
+    lappend lines "    sink \{" "        current [list [dict get $fit sink current]]" \
+        "        ratio [list [dict get $fit sink ratio]]" "    \}"
+    lappend lines "    qb_charge \{" "        drop [list [dict get $fit qb_charge drop]]" \
+        "        charge [list [dict get $fit qb_charge charge]]" "        parts \{"
+    dict for {part charges} [dict get $fit qb_charge parts] {
+        lappend lines "            $part [list $charges]"
+    }
+    lappend lines "        \}" "    \}"
     lappend lines "    off [list [cedryn::numbers [dict get $fit off]]]"
     foreach key {ileak_qb ileak_q} {
         lappend lines "    $key [cedryn::number [dict get $fit $key]]"
@@ -561,15 +698,17 @@ proc cedryn::stage_sizes {path} {
 }
 
 # FIT
-# Options -netlist, -target and -runs replace the stage netlist, the fit file and
-# the folder of the ngspice runs.
+# Options -netlist, -ring, -target and -runs replace the stage netlist, the ring
+# netlist, the fit file and the folder of the ngspice runs.
 proc cedryn::fit {name args} {
     variable root
     variable stage_netlist
+    variable ring_netlist
     variable fit_folder
     variable run_folder
     variable qin_supplies
     set options [dict create -netlist [file join $root $stage_netlist] \
+        -ring [file join $root $ring_netlist] \
         -target [file join $root $fit_folder $name.tcl] -runs [file join $root $run_folder $name]]
     foreach {option value} $args {
         if {![dict exists $options $option]} {error "cedryn fit has no option $option"}
@@ -579,6 +718,7 @@ proc cedryn::fit {name args} {
     set folder [dict get $options -runs]
     set corner [cedryn::corner $name]
     set stage [cedryn::stage $netlist]
+    set diode [cedryn::bias_diode [dict get $options -ring] $netlist]
     set header [cedryn::header $corner]
     set vdd [dict get $corner vdd]
 
@@ -587,6 +727,9 @@ proc cedryn::fit {name args} {
     dict set fit sizes [dict get $stage sizes]
     set fit [dict merge $fit [cedryn::mos_run [file join $folder mos] $header $stage $vdd]]
     set fit [dict merge $fit [cedryn::cap_run [file join $folder cap] $header $stage $vdd]]
+    dict set fit sink [cedryn::sink_run [file join $folder sink] $header $stage $diode $vdd \
+        [dict get $fit vth_p]]
+    dict set fit qb_charge [cedryn::charge_run [file join $folder charge] $header $stage $vdd]
 
     set results [cedryn::off_run [file join $folder off] $header $stage $vdd]
     foreach role {mrp m1 men mcs m2 mrn} {dict set fit off $role [dict get $results off_$role]}
@@ -605,9 +748,11 @@ proc cedryn::fit {name args} {
     dict set fit latch [dict create rise [dict get $results rise] fall [dict get $results fall]]
 
     set count [llength $qin_supplies]
-    dict set fit runs "[expr {$count + 4}] ngspice runs: four dc sweeps of M1 and M2 in one,\
+    dict set fit runs "[expr {$count + 6}] ngspice runs: four dc sweeps of M1 and M2 in one,\
         one operating point of the off currents and leakage, [llength [cedryn::levels 0 1]]\
-        ac points of QB and Q in one, $count transients of half A and one of the latch"
+        ac points of QB and Q in one, one operating point of the sink at\
+        [llength [dict get $fit sink current]] currents, [llength [dict get $fit qb_charge drop]]\
+        ac points of QB over its whole drop in one, $count transients of half A and one of the latch"
     cedryn::write_fit [dict get $options -target] $corner $netlist $fit
     return [dict get $options -target]
 }

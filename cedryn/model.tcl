@@ -13,7 +13,7 @@ proc cedryn::model::load {corner} {
         error "no fit for corner $corner: design/fit/$corner.tcl is missing; run cedryn fit $corner"
     }
     set fit [cedryn::read_fit $path]
-    foreach key {corner vdd vth_p vth_n kp_p cg2 cg1 ileak_qb qin latch} {
+    foreach key {corner vdd vth_p vth_n kp_p cg2 cg1 sink qb_charge ileak_qb qin latch} {
         if {![dict exists $fit $key]} {error "design/fit/$corner.tcl has no $key"}
     }
     if {[dict get $fit corner] ne $corner} {
@@ -22,29 +22,49 @@ proc cedryn::model::load {corner} {
     return $fit
 }
 
-# THRESHOLD AT A CURRENT
-# The fit gives |Vgs| against drain current. Between its points the gate voltage is
-# taken linear in log current, which is exact in weak inversion.
-proc cedryn::model::threshold {table current} {
-    set currents [dict get $table current]
-    set voltages [dict get $table vgs]
-    if {[llength $currents] < 2 || [llength $currents] != [llength $voltages]} {
-        error "threshold table needs two or more points of current and voltage"
+# TABLES
+# Between its points a table is read linear in its own variable, or in its log with
+# scale log. The threshold and the sink ratio are read in log current, which is exact
+# for the threshold in weak inversion.
+proc cedryn::model::interpolate {what names unit scale xs ys x} {
+    lassign $names across along
+    if {[llength $xs] < 2 || [llength $xs] != [llength $ys]} {
+        error "$what table needs two or more points of $across and $along"
     }
-    foreach i1 [lrange $currents 0 end-1] i2 [lrange $currents 1 end] {
-        if {$i2 <= $i1} {error "threshold table is not in rising order of current"}
+    foreach value [concat $xs $ys] {
+        if {![string is double -strict $value]} {error "$what table holds '$value', which is not a number"}
     }
-    if {$current < [lindex $currents 0] || $current > [lindex $currents end]} {
-        error [format "current %.4g A lies outside the fitted %.4g to %.4g A" \
-            $current [lindex $currents 0] [lindex $currents end]]
+    foreach x1 [lrange $xs 0 end-1] x2 [lrange $xs 1 end] {
+        if {$x2 <= $x1} {error "$what table is not in rising order of $across"}
     }
-    foreach i1 [lrange $currents 0 end-1] i2 [lrange $currents 1 end] \
-            v1 [lrange $voltages 0 end-1] v2 [lrange $voltages 1 end] {
-        if {$current >= $i1 && $current <= $i2} {
-            set share [expr {log($current / $i1) / log($i2 / $i1)}]
-            return [expr {$v1 + $share * ($v2 - $v1)}]
+    if {$x < [lindex $xs 0] || $x > [lindex $xs end]} {
+        error [format "%s %.4g %s lies outside the fitted %.4g to %.4g %s" \
+            $across $x $unit [lindex $xs 0] [lindex $xs end] $unit]
+    }
+    foreach x1 [lrange $xs 0 end-1] x2 [lrange $xs 1 end] \
+            y1 [lrange $ys 0 end-1] y2 [lrange $ys 1 end] {
+        if {$x >= $x1 && $x <= $x2} {
+            if {$scale eq "log"} {
+                set share [expr {log($x / $x1) / log($x2 / $x1)}]
+            } else {
+                set share [expr {($x - $x1) / double($x2 - $x1)}]
+            }
+            return [expr {$y1 + $share * ($y2 - $y1)}]
         }
     }
+}
+
+proc cedryn::model::threshold {table current} {
+    cedryn::model::interpolate threshold {current voltage} A log \
+        [dict get $table current] [dict get $table vgs] $current
+}
+
+# SINK CURRENT
+# The sink of a firing half draws ratio times the bias diode's current, from a table
+# fitted per corner at the middle of QB's swing.
+proc cedryn::model::ratio {fit current} {
+    cedryn::model::interpolate "sink ratio" {current ratio} A log \
+        [dict get $fit sink current] [dict get $fit sink ratio] $current
 }
 
 # NODE CAPACITANCES
@@ -54,8 +74,12 @@ proc cedryn::model::wiring {node} {
     return [expr {$wire_per_terminal * [dict get $terminals $node]}]
 }
 
-proc cedryn::model::cg2 {fit} {
-    return [expr {[dict get $fit cg2 total] + [cedryn::model::wiring qb]}]
+# QB falls from VDD by the swing before the feedback takes over. Cg2 is the charge
+# over that swing divided by it, so every use of the QB charge passes through here.
+proc cedryn::model::cg2 {fit swing} {
+    set charge [cedryn::model::interpolate "QB charge" {drop charge} V linear \
+        [dict get $fit qb_charge drop] [dict get $fit qb_charge charge] $swing]
+    return [expr {$charge / $swing + [cedryn::model::wiring qb]}]
 }
 
 proc cedryn::model::cg1 {fit} {
@@ -72,27 +96,32 @@ proc cedryn::model::qin {fit vdd} {
 
 # DELAY TERMS
 # t_lin is eq. (1) of Properties and Design of CMOS Thyristor Delay Elements with the
-# input charge and the leakage against the sink added. t_sat is its eq. (2).
+# input charge and the leakage against the sink added, and the sink's own current in
+# place of Ictrl. t_sat is its eq. (2). QB can't fall below VSS, so where Vth,p passes
+# VDD (ss and sf near 1 uA) the swing stops at VDD.
 proc cedryn::model::terms {fit ictrl} {
     variable criterion
     if {![string is double -strict $ictrl] || $ictrl <= 0} {
         error "control current $ictrl is not a positive number"
     }
-    set cg2 [cedryn::model::cg2 $fit]
-    set cg1 [cedryn::model::cg1 $fit]
     set vth_p [cedryn::model::threshold [dict get $fit vth_p] [expr {$criterion * $ictrl}]]
     set vth_n [cedryn::model::threshold [dict get $fit vth_n] [expr {$criterion * $ictrl}]]
-    set net [expr {$ictrl - [dict get $fit ileak_qb]}]
+    set swing [expr {min($vth_p, [dict get $fit vdd])}]
+    set cg2 [cedryn::model::cg2 $fit $swing]
+    set cg1 [cedryn::model::cg1 $fit]
+    set ratio [cedryn::model::ratio $fit $ictrl]
+    set net [expr {$ratio * $ictrl - [dict get $fit ileak_qb]}]
     if {$net <= 0} {
-        error [format "leakage %.4g A onto QB outruns the control current %.4g A" \
-            [dict get $fit ileak_qb] $ictrl]
+        error [format "leakage %.4g A onto QB outruns the sink's %.4g A" \
+            [dict get $fit ileak_qb] [expr {$ratio * $ictrl}]]
     }
     set qin [cedryn::model::qin $fit [dict get $fit vdd]]
-    set t_lin [expr {($cg2 * $vth_p + $qin) / $net}]
+    set t_lin [expr {($cg2 * $swing + $qin) / $net}]
     set t_sat [expr {pow(6 * $cg2 * $cg2 * $cg1 * $vth_n / ([dict get $fit kp_p] * $ictrl * $ictrl), 1.0 / 3)}]
     set latch [expr {([dict get $fit latch rise] + [dict get $fit latch fall]) / 2.0}]
     return [dict create ictrl $ictrl t_lin $t_lin t_sat $t_sat latch $latch \
-        delay [expr {$t_lin + $t_sat + $latch}] cg2 $cg2 cg1 $cg1 vth_p $vth_p vth_n $vth_n qin $qin]
+        delay [expr {$t_lin + $t_sat + $latch}] cg2 $cg2 cg1 $cg1 vth_p $vth_p vth_n $vth_n qin $qin \
+        swing $swing ratio $ratio]
 }
 
 # PREDICT
@@ -104,8 +133,11 @@ proc cedryn::predict {corner args} {
     foreach ictrl $currents {lappend rows [cedryn::model::terms $fit $ictrl]}
     set first [lindex $rows 0]
     puts [format "# cedryn predict %s from design/fit/%s.tcl at %s V" $corner $corner [dict get $fit vdd]]
-    puts [format "# Cg2 %.4g fF and Cg1 %.4g fF with %.4g fF and %.4g fF of wiring estimate" \
-        [expr {[dict get $first cg2] * 1e15}] [expr {[dict get $first cg1] * 1e15}] \
+    puts [format "# Cg2 %.4g fF over the %.4g V swing at the first current, against %.4g fF over the fit's fixed %.4g V" \
+        [expr {[dict get $first cg2] * 1e15}] [dict get $first swing] \
+        [expr {([dict get $fit cg2 total] + [cedryn::model::wiring qb]) * 1e15}] $cedryn::qb_swing]
+    puts [format "# Cg1 %.4g fF, with %.4g fF on QB and %.4g fF on Q of wiring estimate" \
+        [expr {[dict get $first cg1] * 1e15}] \
         [expr {[cedryn::model::wiring qb] * 1e15}] [expr {[cedryn::model::wiring q] * 1e15}]]
     puts "ictrl_a t_lin_s t_sat_s latch_s delay_s"
     foreach row $rows {

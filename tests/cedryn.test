@@ -197,6 +197,39 @@ test roles-no-men {a netlist without the sink enable NMOS fails before any run} 
     cedryn::fit tt -netlist [file join $cases cedryn_no_men.spice] -target [file join $cases never.tcl]
 } -returnCodes error -result {no sink enable NMOS of half A in the netlist: no nfet with gate IN between qb_a and s_a}
 
+test bias-ring {the ring's bias diode and the net it drives} -body {
+    set diode [cedryn::bias_diode [file join $root cells thyristor_ring.spice] $stage_path]
+    list [dict get $diode device name] [dict get $diode net] [dict get $diode device w] [dict get $diode device l]
+} -result {XBIAS ictrl 2.0 4.0}
+
+test bias-missing {a ring netlist without the bias diode fails} -body {
+    cedryn::bias_diode [file join $cases cedryn_ring_no_bias.spice] $stage_path
+} -returnCodes error -result {no bias diode in the ring netlist: no nfet with gate ictrl between ictrl and VSS}
+
+test bias-missing-fit {and the fit fails on it before any run} -body {
+    cedryn::fit tt -ring [file join $cases cedryn_ring_no_bias.spice] -target [file join $cases never.tcl]
+} -returnCodes error -result {no bias diode in the ring netlist: no nfet with gate ictrl between ictrl and VSS}
+
+test bias-two {a bias diode split in two is ambiguous} -body {
+    cedryn::bias_diode [file join $cases cedryn_ring_two_bias.spice] $stage_path
+} -returnCodes error -result {the bias diode of the ring is ambiguous: XBIAS1, XBIAS2 are each a nfet with gate ictrl between ictrl and VSS}
+
+test sink-reversed {a sink that draws current backwards at one current fails} -body {
+    on_stand_in stand_in_sink "Note: done" {{sink_1 = 1.1e-9} {sink_2 = -1e-12}} {
+        set stage [cedryn::stage $::stage_path]
+        set diode [cedryn::bias_diode [file join $::root cells thyristor_ring.spice] $::stage_path]
+        cedryn::sink_run [file join $folder run] "* header" $stage $diode 1.0 {current {1e-9 2e-9} vgs {0.3 0.32}}
+    }
+} -returnCodes error -result {the sink draws -1e-12 A at a diode current of 2e-09 A}
+
+test sink-ratio {the ratio is the sink's current over the diode's} -body {
+    on_stand_in stand_in_sink "Note: done" {{sink_1 = 1.1e-9} {sink_2 = 1.9e-9}} {
+        set stage [cedryn::stage $::stage_path]
+        set diode [cedryn::bias_diode [file join $::root cells thyristor_ring.spice] $::stage_path]
+        cedryn::sink_run [file join $folder run] "* header" $stage $diode 1.0 {current {1e-9 2e-9} vgs {0.3 0.32}}
+    }
+} -result {current {1e-9 2e-9} ratio {1.1 0.95}}
+
 test roles-two-loads {a load split in two is ambiguous} -body {
     cedryn::stage [file join $cases cedryn_two_loads.spice]
 } -returnCodes error -result {the load capacitor of half A is ambiguous: XCLA1, XCLA2 are each a capacitor between qb_a and VSS}
@@ -294,14 +327,14 @@ test vth-direct {the fitted thresholds at 100 nA give 100 nA in a direct operati
 
 # The node is ramped over the swing by one source, with the other nodes as in the
 # fit, and the charge is the integral of the source current less the sink's DC
-# current. QB falls from VDD by 0.5 V and Q rises from 0 to VDD/2, in 1 ns each.
-proc ramped_capacitance {folder fit node} {
+# current. QB falls from VDD by the given drop and Q rises from 0 to VDD/2, in 1 ns each.
+proc ramped_capacitance {folder fit node {drop 0.5}} {
     set stage [cedryn::stage $::stage_path]
     set vdd [dict get $fit vdd]
     if {$node eq "qb"} {
         set circuit [cedryn::qb_circuit $stage]
         set parts {gate_m2 drain_m1 drain_mrp drain_men load}
-        lassign [list $vdd [expr {$vdd - 0.5}]] from to
+        lassign [list $vdd [expr {$vdd - $drop}]] from to
     } else {
         set circuit [cedryn::q_circuit $stage]
         set parts {gate_m1 drain_m2 drain_mrn gate_nor}
@@ -336,6 +369,47 @@ test cg1-ramped {and the fitted Q capacitance} -setup {
     near [dict get $tt_fit cg1 total] $measured 0.1
 } -cleanup {
     removeDirectory cg1_ramped
+} -result 1
+
+# The QB charge at a drop near Vth,p of M2 at 8 nA, against the same ramp
+test qb-charge-ramped {the fitted QB charge at a drop of 0.35 V within 10 % of a ramped charge measurement} -setup {
+    set folder [makeDirectory charge_ramped]
+} -body {
+    set index [lsearch -real [dict get $tt_fit qb_charge drop] 0.35]
+    if {$index < 0} {error "no 0.35 V point in the QB charge table"}
+    set fitted [lindex [dict get $tt_fit qb_charge charge] $index]
+    set measured [expr {0.35 * [ramped_capacitance [file join $folder qb] $tt_fit qb 0.35]}]
+    puts [format "# tt QB charge at 0.35 V: fitted %.4g fC, ramped %.4g fC" [expr {$fitted * 1e15}] [expr {$measured * 1e15}]]
+    near $fitted $measured 0.1
+} -cleanup {
+    removeDirectory charge_ramped
+} -result 1
+
+# The ring's diode carries 100 nA and the sink draws from QB held at VDD - Vth,p/2,
+# with the threshold of the fit at 100 nA
+test sink-direct {the fitted sink ratio at 100 nA within 1 % of a direct operating point} -setup {
+    set folder [makeDirectory sink_direct]
+} -body {
+    set stage [cedryn::stage $stage_path]
+    set diode [cedryn::bias_diode [file join $root cells thyristor_ring.spice] $stage_path]
+    set vdd [dict get $tt_fit vdd]
+    set level [expr {$vdd - [fitted_vgs $tt_fit vth_p 1e-07] / 2.0}]
+    set circuit [list "VDD vdd 0 $vdd" "IREF vdd ref 100n" \
+        [cedryn::place [dict get $diode device] {ictrl ref vss 0}] \
+        [cedryn::place [dict get $stage roles men] {qb_a qb in vdd s_a s vss 0}] \
+        [cedryn::place [dict get $stage roles mcs] {s_a s bn ref vss 0}] \
+        "VQB qb 0 $level"]
+    set control [list op "let sink = -i(vqb)" [cedryn::figure sink sink]]
+    set results [cedryn::run [file join $folder op] "sink at 100 nA" [cedryn::header [cedryn::corner tt]] \
+        $circuit $control sink]
+    set index [lsearch -real [dict get $tt_fit sink current] 1e-07]
+    if {$index < 0} {error "no 100 nA point in the sink table"}
+    set fitted [lindex [dict get $tt_fit sink ratio] $index]
+    set direct [expr {[dict get $results sink] / 100e-9}]
+    puts [format "# tt sink ratio at 100 nA: fitted %.5g, direct %.5g" $fitted $direct]
+    near $fitted $direct 0.01
+} -cleanup {
+    removeDirectory sink_direct
 } -result 1
 
 # SIZES IN THE FITS (DR14)
@@ -391,12 +465,18 @@ test fit-keys {each fit holds every key of the agreed format and its corner's co
         foreach key {process vdd temp res cap} {
             if {[dict get $fit $key] ne [dict get $table $key]} {set same 0}
         }
+        set drops [dict get $fit qb_charge drop]
+        set spans_vdd [expr {[lindex $drops 0] == 0 && abs([lindex $drops end] - [dict get $fit vdd]) < 1e-9
+            && [llength $drops] == round([dict get $fit vdd] / 0.025) + 1
+            && [llength [dict get $fit qb_charge charge]] == [llength $drops]}]
         lappend rows [list [dict keys $fit] [dict get $fit corner] $same [llength [dict get $fit vth_p vgs]] \
             [llength [dict get $fit vth_n vgs]] [dict keys [dict get $fit cg2 parts]] \
-            [dict keys [dict get $fit cg1 parts]] [dict keys [dict get $fit off]] [dict keys [dict get $fit qin]]]
+            [dict keys [dict get $fit cg1 parts]] [dict keys [dict get $fit off]] [dict keys [dict get $fit qin]] \
+            [expr {[dict get $fit sink current] eq [dict get $fit vth_p current]}] [llength [dict get $fit sink ratio]] \
+            $spans_vdd [dict keys [dict get $fit qb_charge parts]]]
     }
     lsort -unique [lmap row $rows {lreplace $row 1 1}]
-} -result {{{corner process vdd temp res cap sizes vth_p vth_n kp_p kvt_p kp_n kvt_n cg2 cg1 off ileak_qb ileak_q qin qin_vdd_slope latch runs} 1 21 21 {gate_m2 drain_m1 drain_mrp drain_men load} {gate_m1 drain_m2 drain_mrn gate_nor} {mrp m1 men mcs m2 mrn} {0.9 1.2}}}
+} -result {{{corner process vdd temp res cap sizes vth_p vth_n kp_p kvt_p kp_n kvt_n cg2 cg1 sink qb_charge off ileak_qb ileak_q qin qin_vdd_slope latch runs} 1 21 21 {gate_m2 drain_m1 drain_mrp drain_men load} {gate_m1 drain_m2 drain_mrn gate_nor} {mrp m1 men mcs m2 mrn} {0.9 1.2} 1 21 1 {gate_m2 drain_m1 drain_mrp drain_men load}}}
 
 # COMMAND LINE
 test cli-usage {no command fails with the usage} -body {

@@ -10,33 +10,74 @@ proc within {value expected share} {
 }
 
 # A FIT BY HAND
-# Thresholds rise from 0.3 V at 1 nA to 0.6 V at 1 uA, so 10 nA reads 0.4 V. Cg2 is
-# 40 fF and Cg1 6 fF before the 8 fF wiring estimate of each node, and Qin at 1.0 V
-# lies a third of the way from 1 fC (0.9 V) to 2 fC (1.2 V).
+# Thresholds rise from 0.3 V at 1 nA to 0.6 V at 1 uA, so 10 nA reads 0.4 V. The sink
+# ratio falls from 1.2 at 1 nA to 0.9 at 1 uA, so 10 nA reads 1.1. The QB charge is
+# 6 fC at a drop of 0.2 V and 20 fC at 0.6 V, so a 0.4 V swing takes 13 fC. Cg1 is
+# 6 fF before the 8 fF wiring estimate of each node, and Qin at 1.0 V lies a third of
+# the way from 1 fC (0.9 V) to 2 fC (1.2 V). The fixed-swing cg2 is only reported.
 proc hand_fit {} {
     dict create corner tt vdd 1.0 \
         vth_p {current {1e-9 1e-6} vgs {0.3 0.6}} \
         vth_n {current {1e-9 1e-6} vgs {0.3 0.6}} \
         kp_p 3e-5 cg2 {total 40e-15} cg1 {total 6e-15} ileak_qb 1e-9 \
+        sink {current {1e-9 1e-6} ratio {1.2 0.9}} \
+        qb_charge {drop {0 0.2 0.6 1.0} charge {0 6e-15 20e-15 40e-15}} \
         qin {0.9 1e-15 1.2 2e-15} latch {rise 1e-9 fall 3e-9}
 }
 
-# At 10 nA, less 1 nA of leakage:
-#   t_lin = (48 fF x 0.4 V + 1.3333 fC) / 9 nA = 20.5333 fC / 9 nA = 2281.48 ns
-#   t_sat = (6 x (48 fF)^2 x 14 fF x 0.4 V / (30 uA/V2 x (10 nA)^2))^(1/3)
-#         = (7.74144e-41 / 3e-21)^(1/3) = (2.58048e-20)^(1/3) = 295.51 ns
-#   latch = (1 ns + 3 ns) / 2 = 2 ns, and the delay is 2578.99 ns
+# At 10 nA the sink draws 1.1 x 10 nA = 11 nA, less 1 nA of leakage, and
+#   Cg2   = 13 fC / 0.4 V + 8 fF = 40.5 fF
+#   t_lin = (40.5 fF x 0.4 V + 1.3333 fC) / 10 nA = 17.5333 fC / 10 nA = 1753.33 ns
+#   t_sat = (6 x (40.5 fF)^2 x 14 fF x 0.4 V / (30 uA/V2 x (10 nA)^2))^(1/3)
+#         = (5.51124e-41 / 3e-21)^(1/3) = (1.83708e-20)^(1/3) = 263.86 ns
+#   latch = (1 ns + 3 ns) / 2 = 2 ns, and the delay is 2019.19 ns
+test hand-cg2 {Cg2 over the swing against the hand calculation} -body {
+    within [dict get [cedryn::model::terms [hand_fit] 1e-8] cg2] 40.5e-15 1e-6
+} -result 1
+
+test hand-ratio {the sink ratio is read in log current} -body {
+    within [dict get [cedryn::model::terms [hand_fit] 1e-8] ratio] 1.1 1e-6
+} -result 1
+
 test hand-t-lin {t_lin against the hand calculation} -body {
-    within [dict get [cedryn::model::terms [hand_fit] 1e-8] t_lin] 2281.48e-9 1e-4
+    within [dict get [cedryn::model::terms [hand_fit] 1e-8] t_lin] 1753.33e-9 1e-4
 } -result 1
 
 test hand-t-sat {t_sat against the hand calculation} -body {
-    within [dict get [cedryn::model::terms [hand_fit] 1e-8] t_sat] 295.51e-9 1e-4
+    within [dict get [cedryn::model::terms [hand_fit] 1e-8] t_sat] 263.86e-9 1e-4
 } -result 1
 
 test hand-delay {the delay is the sum of the three terms} -body {
-    within [dict get [cedryn::model::terms [hand_fit] 1e-8] delay] 2578.99e-9 1e-4
+    within [dict get [cedryn::model::terms [hand_fit] 1e-8] delay] 2019.19e-9 1e-4
 } -result 1
+
+# With VDD at 0.3 V, under the 0.4 V threshold, QB stops at VSS and
+#   Cg2 = (6 fC + 0.25 x 14 fC) / 0.3 V + 8 fF = 39.667 fF
+test hand-swing-vdd {a threshold above VDD limits the swing to VDD} -body {
+    set terms [cedryn::model::terms [dict replace [hand_fit] vdd 0.3] 1e-8]
+    list [dict get $terms swing] [within [dict get $terms cg2] 39.6667e-15 1e-5]
+} -result {0.3 1}
+
+test hand-ratio-sense {a sink that draws more shortens t_lin} -body {
+    set fit [hand_fit]
+    set low [dict get [cedryn::model::terms $fit 1e-8] t_lin]
+    dict set fit sink ratio {1.5 1.2}
+    expr {[dict get [cedryn::model::terms $fit 1e-8] t_lin] < $low}
+} -result 1
+
+# The fault model_cg2_halved halves what cedryn::model::cg2 returns. The QB part of
+# t_lin (16.2 fC of 17.5333 fC) must halve with it and t_sat scale by 0.5^(2/3).
+test hand-cg2-halved {every use of the QB charge goes through cedryn::model::cg2} -setup {
+    rename cedryn::model::cg2 cedryn::model::cg2_whole
+    proc cedryn::model::cg2 {args} {expr {[cedryn::model::cg2_whole {*}$args] / 2.0}}
+} -body {
+    set terms [cedryn::model::terms [hand_fit] 1e-8]
+    list [within [dict get $terms t_lin] [expr {(8.1e-15 + 1.33333e-15) / 10e-9}] 1e-4] \
+        [within [dict get $terms t_sat] [expr {263.86e-9 * pow(0.5, 2.0 / 3)}] 1e-4]
+} -cleanup {
+    rename cedryn::model::cg2 {}
+    rename cedryn::model::cg2_whole cedryn::model::cg2
+} -result {1 1}
 
 test hand-leakage-sense {leakage against the sink lengthens t_lin} -body {
     set fit [hand_fit]
@@ -78,6 +119,31 @@ test threshold-short {a table of one point fails} -body {
     cedryn::model::threshold {current {1e-9} vgs {0.3}} 1e-9
 } -returnCodes error -result {threshold table needs two or more points of current and voltage}
 
+# SINK RATIO AND QB CHARGE TABLES
+test ratio-above {a current above the sink table fails} -body {
+    cedryn::model::ratio [hand_fit] 2e-6
+} -returnCodes error -match glob -result {current 2e-06 A lies outside*}
+
+test ratio-short {a sink table whose lists differ in length fails} -body {
+    cedryn::model::ratio [dict replace [hand_fit] sink {current {1e-9 1e-6} ratio {1.2}}] 1e-8
+} -returnCodes error -result {sink ratio table needs two or more points of current and ratio}
+
+test charge-linear {the QB charge is linear in the drop between points} -body {
+    within [cedryn::model::cg2 [hand_fit] 0.3] [expr {9.5e-15 / 0.3 + 8e-15}] 1e-9
+} -result 1
+
+test charge-beyond {a swing beyond the charge table fails} -body {
+    cedryn::model::cg2 [hand_fit] 1.1
+} -returnCodes error -result {drop 1.1 V lies outside the fitted 0 to 1 V}
+
+test charge-order {a charge table not in rising order of drop fails} -body {
+    cedryn::model::cg2 [dict replace [hand_fit] qb_charge {drop {0 0.6 0.2} charge {0 20e-15 6e-15}}] 0.4
+} -returnCodes error -result {QB charge table is not in rising order of drop}
+
+test ratio-garbled {a sink table with a ratio that is no number fails} -body {
+    cedryn::model::terms [dict replace [hand_fit] sink {current {1e-9 1e-6} ratio {1.2 x}}] 1e-8
+} -returnCodes error -result {sink ratio table holds 'x', which is not a number}
+
 # BAD INPUT
 test current-garbled {a control current that is no number fails} -body {
     cedryn::model::terms [hand_fit] 8n
@@ -87,9 +153,9 @@ test current-zero {a control current of zero fails} -body {
     cedryn::model::terms [hand_fit] 0
 } -returnCodes error -result {control current 0 is not a positive number}
 
-test leakage-wins {leakage above the control current fails} -body {
+test leakage-wins {leakage above the sink's current fails} -body {
     cedryn::model::terms [dict replace [hand_fit] ileak_qb 2e-8] 1e-8
-} -returnCodes error -match glob -result {leakage 2e-08 A onto QB outruns*}
+} -returnCodes error -match glob -result {leakage 2e-08 A onto QB outruns the sink's 1.1e-08 A}
 
 # FIT FILES
 proc fit_tree {text} {
@@ -121,6 +187,22 @@ test fit-missing-key {a fit without Qin fails} -setup {
 } -cleanup {
     removeDirectory predict_root
 } -returnCodes error -result {design/fit/tt.tcl has no qin}
+
+test fit-missing-sink {a fit without the sink ratio fails} -setup {
+    set folder [fit_tree "set fit {[dict remove [hand_fit] sink]}"]
+} -body {
+    load_from $folder tt
+} -cleanup {
+    removeDirectory predict_root
+} -returnCodes error -result {design/fit/tt.tcl has no sink}
+
+test fit-missing-charge {a fit without the QB charge table fails} -setup {
+    set folder [fit_tree "set fit {[dict remove [hand_fit] qb_charge]}"]
+} -body {
+    load_from $folder tt
+} -cleanup {
+    removeDirectory predict_root
+} -returnCodes error -result {design/fit/tt.tcl has no qb_charge}
 
 test fit-other-corner {a fit of another corner fails} -setup {
     set folder [fit_tree "set fit {[dict replace [hand_fit] corner ss]}"]
