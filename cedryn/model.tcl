@@ -4,6 +4,9 @@ namespace eval cedryn::model {
     variable wire_per_terminal 1.6e-15
     variable terminals {qb 5 q 5}
     variable criterion 1.0        ;# Vth is read where the main device carries this many times Ictrl
+    # Past a 0.5 V drop M2 is inverted and Q is already rising, so its steep gate charge
+    # there belongs to the feedback phase. Cg2 is read over the swing up to that drop.
+    variable feedback_drop 0.5
 }
 
 # FIT FILE
@@ -101,13 +104,14 @@ proc cedryn::model::qin {fit vdd} {
 # VDD (ss and sf near 1 uA) the swing stops at VDD.
 proc cedryn::model::terms {fit ictrl} {
     variable criterion
+    variable feedback_drop
     if {![string is double -strict $ictrl] || $ictrl <= 0} {
         error "control current $ictrl is not a positive number"
     }
     set vth_p [cedryn::model::threshold [dict get $fit vth_p] [expr {$criterion * $ictrl}]]
     set vth_n [cedryn::model::threshold [dict get $fit vth_n] [expr {$criterion * $ictrl}]]
     set swing [expr {min($vth_p, [dict get $fit vdd])}]
-    set cg2 [cedryn::model::cg2 $fit $swing]
+    set cg2 [cedryn::model::cg2 $fit [expr {min($swing, $feedback_drop)}]]
     set cg1 [cedryn::model::cg1 $fit]
     set ratio [cedryn::model::ratio $fit $ictrl]
     set net [expr {$ratio * $ictrl - [dict get $fit ileak_qb]}]

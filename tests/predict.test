@@ -58,6 +58,15 @@ test hand-swing-vdd {a threshold above VDD limits the swing to VDD} -body {
     list [dict get $terms swing] [within [dict get $terms cg2] 39.6667e-15 1e-5]
 } -result {0.3 1}
 
+# At 1 uA the threshold is 0.6 V, past the 0.5 V drop where Cg2 stops, so
+#   Cg2   = (6 fC + 0.75 x 14 fC) / 0.5 V + 8 fF = 41 fF
+#   t_lin = (41 fF x 0.6 V + 1.3333 fC) / (0.9 x 1 uA - 1 nA) = 25.9333 fC / 899 nA = 28.847 ns
+test hand-feedback-drop {Cg2 is read no further than the feedback drop, and t_lin takes the whole swing} -body {
+    set terms [cedryn::model::terms [hand_fit] 1e-6]
+    list [dict get $terms swing] [within [dict get $terms cg2] 41e-15 1e-5] \
+        [within [dict get $terms t_lin] 28.847e-9 1e-4]
+} -result {0.6 1 1}
+
 test hand-ratio-sense {a sink that draws more shortens t_lin} -body {
     set fit [hand_fit]
     set low [dict get [cedryn::model::terms $fit 1e-8] t_lin]
