@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review found ten faults in the architecture before any design work, and a later round found five more. Their fixes are now part of the architecture. This table keeps the identifiers DR1 to DR15 and records, for each one, the failing case, the fix and what covers it today. Where the test or run does not exist yet, the table names the step of the architecture (Order of work) that brings it. The stage and ring netlists, the Magic scripts of both layouts, the stage delay bench (stage_delay, one stage measured into a second with a third as load, at five control currents), the stage's parts, leakage, headroom and reset benches, the ring's tuning, current, startup and supply benches, the signoff configuration and the CI entry exist now.
+The design review found ten faults in the architecture before any design work, and a later round found five more. Their fixes are now part of the architecture. This table keeps the identifiers DR1 to DR15 and records, for each one, the failing case, the fix and what covers it today. Where the test or run does not exist yet, the table names the step of the architecture (Order of work) that brings it. The stage and ring netlists, the Magic scripts of both layouts, the stage delay bench (stage_delay, one stage measured into a second with a third as load, at five control currents), the stage's parts, leakage, headroom and reset benches, the ring's tuning, current, startup, supply and model benches, ``cedryn fit`` and ``cedryn predict``, the signoff configuration and the CI entry exist now.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +24,7 @@ The design review found ten faults in the architecture before any design work, a
      - high
      - At tt and 30 nA the baseline period grows 11.7 % from 0.9 to 1.2 V. The extra charge per edge matches the charge that the input edge injects onto QB through the gates of MRP and MEN, and eq. (1) of Properties and Design of CMOS Thyristor Delay Elements (Section II) has no term for it.
      - An explicit load on QB, a small MRP, and an input-edge charge term Qin(VDD) in the delay model.
-     - The load and the small MRP are in the stage netlist. The supply bench on the extracted ring (benches/supply.sp, datasheet, Supply sensitivity) gave 3.09 %, 12.85 % and 0.71 % at tt, ss and ff with the first sizes. The stage deck benches/parts.sp put most of the ss spread after Q crosses mid-rail, in Q's rise through M2 and the series PMOS of the NOR latch, not in the input charge. With M2 at 2/4 um, M1 at 0.5/0.5 um and the latch devices at L = 0.35 um the bench gives 1.20 %, 5.59 % and 0.26 %, so the row is met. The Qin fit and its test against a two-supply transient of one half come in step 3.
+     - The load and the small MRP are in the stage netlist. The supply bench on the extracted ring (benches/supply.sp, datasheet, Supply sensitivity) gave 3.09 %, 12.85 % and 0.71 % at tt, ss and ff with the first sizes. The stage deck benches/parts.sp put most of the ss spread after Q crosses mid-rail, in Q's rise through M2 and the series PMOS of the NOR latch, not in the input charge. With M2 at 2/4 um, M1 at 0.5/0.5 um and the latch devices at L = 0.35 um the bench gives 1.20 %, 5.59 % and 0.26 %, so the row is met. ``cedryn fit`` fits Qin at every corner from a transient of one half at 0.9 V and at 1.2 V (0.71 and 1.47 fC at tt), and the model takes it linear in VDD. A test that compares the Qin term with a second, independent two-supply transient is not written yet.
    * - DR3
      - Several fronts can circulate, and period/8 hides it
      - medium
@@ -42,7 +42,7 @@ The design review found ten faults in the architecture before any design work, a
      - high
      - Under the reset_undersized layout patch only labelled top-cell nets can be probed, so a yield bench that probes Q and QB voids instead of failing. A model bench that reads a stored prediction never runs the patched model, and a clean model already 25 % off would hide the 0.56 scaling that halving Cg2 causes.
      - yield.works is decided from the ports and the supply current alone. The model bench calls ``cedryn predict`` at run time, and the clean model holds every point within 20 %.
-     - Neither fault entry exists yet. model_cg2_halved comes in step 3 and reset_undersized in step 4, each with a passing clean run beside it.
+     - The model bench calls ``bin/cedryn predict`` at run time from the code of the project it runs in, and the test predict-copy in tests/model.test holds that. The clean model gives 12.71 % at tt with every point within 20 %, and the model_cg2_halved fault, which halves ``cedryn::model::cg2``, gives 44.39 %, so ``signoff run`` reports it caught (datasheet, Delay model). reset_undersized comes in step 4 with the yield bench.
    * - DR6
      - Mismatch tail outruns a nominal-length yield run
      - medium
@@ -96,7 +96,7 @@ The design review found ten faults in the architecture before any design work, a
      - medium
      - The model stores its fits per corner. M2 at 2/4 um adds about 8.6 fF to the 48 fF on QB, so t_lin grows about 18 %, and a faster latch moves the Ictrl,max point by about 9 %. Fits that are not made again can push the clean model past 20 % and hide the Cg2 fault.
      - Fits record the sizes they were made from, and a test fails when design/fit disagrees with the netlist. Whoever resizes the stage fits it again at every corner.
-     - The stage was resized for the supply row (M2 2/4 um, M1 0.5/0.5 um, latch devices at L = 0.35 um) before any fit existed, so no fit is out of date. The fits, the test that compares their sizes with cells/thyristor_stage.spice and the model bench come in step 3.
+     - Every fit records the sizes it was made from, and the test dr14-fits in tests/cedryn.test fails when any design/fit file holds other sizes than cells/thyristor_stage.spice. Its cases cover a resized device, a missing device, an extra device and a size off in the sixth digit. The fits were made after the stage was resized for the supply row, and the model bench at tt gives 12.71 %.
    * - DR15
      - The supply bench does not hold the control current fixed
      - medium

@@ -19,13 +19,15 @@ A period costs 1.0 to 1.9 CPU seconds over the whole range. The step cap sets mo
 
 Each run ramps the supply over two expected stage delays, releases RST two delays later, and then runs seven expected periods (three to settle, three to measure and one to spare), lengthened by 1.3 for a slow ring. The expected delay, 45 ns + 40 fC / Ictrl, lies above the extracted stage's delay at every corner, so a run holds 9.0 to 38 real periods. The shortest runs are at ss: the supply run at 0.9 V holds 9.0 periods and ends with two rising edges to spare, and the tuning runs hold 9.5 periods at 8 nA and 10.1 at 1 uA. The longest are at ff and 8 nA, where the expected delay is 4.2 times the real one. The first expected delay, 20 ns + 40 fC / Ictrl, fell below the real delay at ss above about 300 nA, and a supply run at ss and 0.9 V then had no rising edge to spare.
 
-The CPU times below are the sums of the transient analysis times of every run of a corner. Tuning, current and supply are from `signoff run signoff/thyristor_ring.toml`, startup from `signoff sim signoff/thyristor_ring.toml startup --corner tt,ss,ff` and `signoff sim signoff/thyristor_ring.toml tuning startup --corner sf,fs`, and reset from `signoff sim signoff/thyristor_ring.toml parts reset leakage headroom --corner tt,ss,ff,sf,fs`.
+The CPU times below are the sums of the transient analysis times of every run of a corner. Tuning, current and supply are from `signoff run signoff/thyristor_ring.toml`, as are model and its fault run, from a later sign-off run, startup from `signoff sim signoff/thyristor_ring.toml startup --corner tt,ss,ff` and `signoff sim signoff/thyristor_ring.toml tuning startup --corner sf,fs`, and reset from `signoff sim signoff/thyristor_ring.toml parts reset leakage headroom --corner tt,ss,ff,sf,fs`.
 
 | bench | runs a corner | corners | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|---|
 | tuning | 2 | tt, ss, ff | 49.8 s | 34.7 s | 86.9 s | | |
 | current | 3 search steps | tt, ss, ff | 50.9 s | 36.7 s | 68.8 s | | |
 | supply | 3 search steps and 3 supplies | tt, ss, ff | 99.2 s | 80.5 s | 129.1 s | | |
+| model | 5 | tt | 121.2 s | | | | |
+| model under the model_cg2_halved fault | 5 | tt | 111.1 s | | | | |
 | startup | 3 | every corner, not in the sign-off run | 56.2 s | 39.7 s | 90.1 s | 41.6 s | 52.1 s |
 | reset, one stage | 20 trials | ss, sf and fs, not in the sign-off run | | 18.2 s | | 14.9 s | 14.8 s |
 
@@ -33,4 +35,4 @@ The supply bench runs its six runs one after another, so at ff it is the longest
 
 ## Sign-off run
 
-`signoff run signoff/thyristor_ring.toml` took 137 s of wall time and 663 s of user CPU time on this 8-core machine, and its spec group took 136 s. The tuning, current and supply runs add up to 10.6 CPU minutes, so the spec group takes about 5.5 minutes of wall time on the 2-core CI machine. The model and yield benches of the next steps are not in these figures.
+`signoff run signoff/thyristor_ring.toml` took 137 s of wall time and 663 s of user CPU time on this 8-core machine, and its spec group took 136 s. The tuning, current and supply runs add up to 10.6 CPU minutes, so the spec group takes about 5.5 minutes of wall time on the 2-core CI machine. That run had no model bench. With the model bench and its fault run the sign-off run took RUNWALL of wall time. The yield bench of the next step is not in these figures.

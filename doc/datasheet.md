@@ -368,3 +368,55 @@ Every start ended with one front, and the free and pattern starts gave the prese
 ### Ring against the stage bench
 
 At tt and 89.4 nA the ring's period is 2845.0 ns. The stage bench (`signoff sim signoff/thyristor_ring.toml stage_delay --corner tt,ss,ff,sf,fs`) gives 353.96 ns at 89 nA for one extracted stage driven by another, so eight stage delays are 2831.7 ns, 0.47 % below the ring's period. A test (ring-against-stage in tests/ring.test) runs the ring's measurement on the edges of that ring run, kept in tests/fixtures, and holds the two within 5 %.
+
+# Delay model
+
+Cedryn predicts the stage delay before layout from the sizes in cells/thyristor_stage.spice, device data fitted at each corner, and its own wiring estimate. It never reads an extracted netlist. The delay is the sum of three terms.
+
+- t_lin = (Q_QB + Qin) / (r Ictrl - Ileak) is eq. (1) of Properties and Design of CMOS Thyristor Delay Elements (Section II) with three additions. Q_QB is the charge that leaves QB while it falls by Vth,p, Qin is the charge that the input edge puts on QB, Ileak is the net leakage onto QB against the sink, and r is the sink's own current over the control current.
+- t_sat = (6 Cg2^2 Cg1 Vth,n / (kp Ictrl^2))^(1/3) is eq. (2) of the same section.
+- The latch delay is that of the NOR latch alone, from its input crossing mid-rail to its output crossing mid-rail.
+
+Vth,p and Vth,n are constant-current thresholds read where M2 and M1 carry Ictrl, so they fall with the current. Cg2 is the charge on QB over its swing divided by the swing, read up to a drop of 0.5 V, because past that M2 is inverted and Q is already rising. It holds the gate of M2, the drains of M1, MRP and MEN, the load capacitor, and a wiring estimate of 1.6 fF for each device terminal on the node (8 fF on QB and on Q). Cg1 is the same for Q over its swing from 0 to VDD/2. Qin is fitted at 0.9 V and 1.2 V and taken linear in VDD.
+
+## Fits
+
+`bin/cedryn fit CORNER` writes design/fit/CORNER.tcl from six ngspice runs on the devices at the netlist's sizes. The runs are DC sweeps of M1 and M2, an operating point of the off currents, small-signal capacitance of QB and Q at 21 or more bias points each, a transient of one half at 0.9 V and at 1.2 V, and a transient of the latch with the next stage as its load. The ring's bias diode, which sets r, is read from cells/thyristor_ring.spice. A test fails when a fit holds other sizes than the netlist (DR14), so every resize is fitted again. The figures below are from the committed fits. Thresholds are given at 10 nA, 100 nA and 1 uA.
+
+| corner | Vth,p (V) | Vth,n (V) | kp of M2 (uA/V2) | kp of M1 (uA/V2) | Cg2 over 0.5 V (M2 gate, load), fF | Cg1 (M1 gate, NOR gates), fF |
+|---|---|---|---|---|---|---|
+| tt | 0.362 / 0.502 / 0.746 | 0.366 / 0.459 / 0.576 | 28.4 | 162 | 47.69 (17.6, 29.6) | 5.89 (0.88, 4.46) |
+| ss | 0.589 / 0.707 / 0.907 | 0.469 / 0.550 / 0.655 | 27.8 | 224 | 51.84 (16.7, 34.7) | 4.31 (0.73, 3.00) |
+| ff | 0.161 / 0.316 / 0.593 | 0.270 / 0.377 / 0.505 | 31.0 | 117 | 50.38 (24.7, 25.1) | 6.41 (1.04, 4.88) |
+| sf | 0.644 / 0.761 / 0.954 | 0.386 / 0.466 / 0.568 | 25.6 | 243 | 47.23 (17.1, 29.6) | 4.06 (0.82, 2.68) |
+| fs | 0.357 / 0.482 / 0.710 | 0.485 / 0.565 / 0.667 | 31.2 | 261 | 47.51 (17.4, 29.6) | 5.75 (0.73, 4.48) |
+
+| corner | Ileak onto QB (pA) | leakage into Q (pA) | Qin at 0.9 / 1.2 V (fC) | r at 8 nA / 1 uA | latch rise / fall (ns) |
+|---|---|---|---|---|---|
+| tt | 0.889 | 2.05 | 0.705 / 1.469 | 1.050 / 0.982 | 1.15 / 0.58 |
+| ss | -0.021 | 0.011 | 0.156 / 0.818 | 0.983 / 0.950 | 1.70 / 0.75 |
+| ff | 486 | 528 | 1.326 / 2.256 | 1.115 / 1.007 | 0.83 / 0.48 |
+| sf | -0.027 | 0.011 | -0.019 / 0.618 | 1.023 / 0.969 | 1.52 / 0.52 |
+| fs | 0.673 | 0.552 | 1.078 / 1.840 | 0.975 / 0.946 | 1.50 / 0.86 |
+
+At ss and sf the off currents sit at a floor of about 0.01 pA that the kit's models give at -40 C, so the sign of Ileak there carries no meaning. At ff, where 0.49 nA of leakage opposes the sink, the leakage term lengthens t_lin at 8 nA by about 5 %.
+
+The tests in tests/cedryn.test hold the fits to second simulations at tt. Put back on the device in a direct operating point, the fitted Vgs at 100 nA gives 100 nA within 1 %. ngspice's own BSIM threshold at that bias is 0.421 V for M2 against the fitted 0.502 V, and 0.516 V for M1 against 0.459 V, because the two are defined differently. Cg2 over 0.5 V is 47.69 fF against 47.67 fF from a ramp of the node with its current integrated, and Cg1 is 5.889 fF against 5.891 fF. The QB charge at a 0.35 V drop is 16.25 fC against 16.24 fC. The sink ratio at 100 nA agrees with a direct operating point (1.0038 in both). tests/predict.test holds t_lin and t_sat against a hand calculation written out in the test.
+
+## Prediction against the extracted ring
+
+The model bench (`tclsh benches/ring.tcl model`) runs the extracted ring at five control currents spread logarithmically from 8 nA to 1 uA. It then calls `bin/cedryn predict` at run time with the currents that the mirror delivered, and prints model.error_pct, the worst |predicted - simulated| / simulated. A dead or invalid ring at any point gives no figure. The figures below are from `signoff run signoff/thyristor_ring.toml` at tt, in ns.
+
+| ICTRL | simulated | predicted | t_lin | t_sat | latch | error |
+|---|---|---|---|---|---|---|
+| 8.19 nA | 2608.3 | 2695.2 | 2335.2 | 359.2 | 0.86 | +3.3 % |
+| 27.13 nA | 957.69 | 1025.8 | 855.93 | 169.04 | 0.86 | +7.1 % |
+| 89.97 nA | 355.61 | 395.65 | 314.93 | 79.85 | 0.86 | +11.3 % |
+| 299.06 nA | 136.19 | 153.51 | 115.36 | 37.28 | 0.86 | +12.7 % |
+| 995.96 nA | 55.252 | 61.706 | 43.437 | 17.405 | 0.86 | +11.7 % |
+
+model.error_pct is 12.71 % against the row's 30 %, and every point lies within the 20 % that the clean model must hold. t_lin is 86.6 % of the prediction at 8 nA and 70.4 % at 1 uA, t_sat 13.3 % and 28.2 %, and the latch under 1.5 % at both ends. The model runs long at every point, most between 90 and 300 nA.
+
+The planted fault model_cg2_halved halves what `cedryn::model::cg2` returns, which halves the QB charge in t_lin and scales t_sat by 0.63. Under it the same run gave model.error_pct = 44.39 %, so the row fails, and `signoff run` reports the fault as caught.
+
+The same fits give these errors against the ring's delays from the tuning and current benches at the other corners (`tclsh` on cedryn::model::terms, not a bench): ss +0.6 % (7.96 nA), +6.8 % (504 nA) and +1.5 % (984 nA), sf 0.0 % and -6.4 %, fs +1.3 % and +6.4 % at 8 nA and 1 uA, and ff +15.5 %, +20.0 % and +21.5 % at 8.56, 213 and 1005 nA. ff is the weakest corner. The first model, with the sink's copy of ICTRL taken as exact and Cg2 fixed over a 0.5 V swing, was +10 to +12 % off at tt and up to +40.6 % at ff and 8 nA.
