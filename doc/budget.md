@@ -35,4 +35,4 @@ The supply bench runs its six runs one after another, so at ff it is the longest
 
 ## Sign-off run
 
-`signoff run signoff/thyristor_ring.toml` took 137 s of wall time and 663 s of user CPU time on this 8-core machine, and its spec group took 136 s. The tuning, current and supply runs add up to 10.6 CPU minutes, so the spec group takes about 5.5 minutes of wall time on the 2-core CI machine. That run had no model bench. With the model bench and its fault run the sign-off run took RUNWALL of wall time. The yield bench of the next step is not in these figures.
+`signoff run signoff/thyristor_ring.toml` took 137 s of wall time and 663 s of user CPU time on this 8-core machine, and its spec group took 136 s. The tuning, current and supply runs add up to 10.6 CPU minutes, so the spec group takes about 5.5 minutes of wall time on the 2-core CI machine. That run had no model bench. With the model bench and its fault run, the whole .ci/run on a clean clone took 4 min 47 s of wall time on this machine, with 144 s in the spec group and 113 s in the fault run. The yield bench of the next step is not in these figures.
