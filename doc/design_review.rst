@@ -24,7 +24,7 @@ The design review found ten faults in the architecture before any design work, a
      - high
      - At tt and 30 nA the baseline period grows 11.7 % from 0.9 to 1.2 V. The extra charge per edge matches the charge that the input edge injects onto QB through the gates of MRP and MEN, and eq. (1) of Properties and Design of CMOS Thyristor Delay Elements (Section II) has no term for it.
      - An explicit load on QB, a small MRP, and an input-edge charge term Qin(VDD) in the delay model.
-     - The load and the small MRP are in the stage netlist. The supply bench on the extracted ring (benches/supply.sp, datasheet, Supply sensitivity) gave 3.09 %, 12.85 % and 0.71 % at tt, ss and ff with the first sizes. The stage deck benches/parts.sp put most of the ss spread after Q crosses mid-rail, in Q's rise through M2 and the series PMOS of the NOR latch, not in the input charge. With M2 at 2/4 um, M1 at 0.5/0.5 um and the latch devices at L = 0.35 um the bench gives 1.20 %, 5.59 % and 0.26 %, so the row is met. ``cedryn fit`` fits Qin at every corner from a transient of one half at 0.9 V and at 1.2 V (0.71 and 1.47 fC at tt), and the model takes it linear in VDD. A test that compares the Qin term with a second, independent two-supply transient is not written yet.
+     - The load and the small MRP are in the stage netlist. The supply bench on the extracted ring (benches/supply.sp, datasheet, Supply sensitivity) gave 3.09 %, 12.85 % and 0.71 % at tt, ss and ff with the first sizes. The stage deck benches/parts.sp put most of the ss spread after Q crosses mid-rail, in Q's rise through M2 and the series PMOS of the NOR latch, not in the input charge. With M2 at 2/4 um, M1 at 0.5/0.5 um and the latch devices at L = 0.35 um the bench gives 1.20 %, 5.59 % and 0.26 %, so the row is met. ``cedryn fit`` fits Qin at every corner from a transient of one half at 0.9 V and at 1.2 V (0.71 and 1.47 fC at tt), and the model takes it linear in VDD. The test qin-held in tests/cedryn.test holds QB at VDD with a source instead and integrates the charge that the edge pushes into it, at both supplies: 0.693 and 1.448 fC at tt, within 2 % of the fit.
    * - DR3
      - Several fronts can circulate, and period/8 hides it
      - medium

@@ -496,4 +496,36 @@ test cli-no-model {predict without cedryn/model.tcl fails clearly} -setup {
     removeDirectory cli_copy
 } -result {1 {cedryn: cedryn predict needs cedryn/model.tcl, which this tree does not hold}}
 
+# INPUT CHARGE, A SECOND MEASUREMENT (DR2)
+# The fit reads Qin as the step of a floating QB times the node's capacitance. Here
+# QB is held at VDD by a source instead, and the charge that the input edge pushes
+# into the source is integrated over the same window, at 0.9 V and 1.2 V.
+proc held_qin {folder supply} {
+    set stage [cedryn::stage $::stage_path]
+    set start 2e-9
+    set circuit [cedryn::half_circuit $stage $supply]
+    lappend circuit "VQB qb_a 0 $supply" "VIN in 0 pwl(0 0 $start 0 [expr {$start + 100e-12}] $supply)"
+    set control [list "tran 10p 8n 0 10p" \
+        "meas tran held integ i(vqb) from=[expr {$start - 100e-12}] to=[expr {$start + 5.1e-9}]" \
+        [cedryn::figure held held]]
+    dict get [cedryn::run $folder "input edge on half A, QB held, $supply V" \
+        [cedryn::header [dict replace [cedryn::corner tt] vdd $supply]] $circuit $control {held}] held
+}
+
+test qin-held {the fitted Qin within 20 % of the charge into a held QB, at 0.9 V and 1.2 V} -setup {
+    set folder [makeDirectory qin_held]
+} -body {
+    set fit [cedryn::read_fit [file join $root design fit tt.tcl]]
+    set result {}
+    foreach supply {0.9 1.2} {
+        set held [held_qin [file join $folder $supply] $supply]
+        puts [format "# tt at %s V: fitted Qin %.4g fC, held QB %.4g fC" $supply \
+            [expr {[dict get $fit qin $supply] * 1e15}] [expr {$held * 1e15}]]
+        lappend result [near $held [dict get $fit qin $supply] 0.2]
+    }
+    set result
+} -cleanup {
+    removeDirectory qin_held
+} -result {1 1}
+
 cleanupTests

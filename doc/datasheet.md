@@ -401,7 +401,7 @@ Vth,p and Vth,n are constant-current thresholds read where M2 and M1 carry Ictrl
 
 At ss and sf the off currents sit at a floor of about 0.01 pA that the kit's models give at -40 C, so the sign of Ileak there carries no meaning. At ff, where 0.49 nA of leakage opposes the sink, the leakage term lengthens t_lin at 8 nA by about 5 %.
 
-The tests in tests/cedryn.test hold the fits to second simulations at tt. Put back on the device in a direct operating point, the fitted Vgs at 100 nA gives 100 nA within 1 %. ngspice's own BSIM threshold at that bias is 0.421 V for M2 against the fitted 0.502 V, and 0.516 V for M1 against 0.459 V, because the two are defined differently. Cg2 over 0.5 V is 47.69 fF against 47.67 fF from a ramp of the node with its current integrated, and Cg1 is 5.889 fF against 5.891 fF. The QB charge at a 0.35 V drop is 16.25 fC against 16.24 fC. The sink ratio at 100 nA agrees with a direct operating point (1.0038 in both). tests/predict.test holds t_lin and t_sat against a hand calculation written out in the test.
+The tests in tests/cedryn.test hold the fits to second simulations at tt. Put back on the device in a direct operating point, the fitted Vgs at 100 nA gives 100 nA within 1 %. ngspice's own BSIM threshold at that bias is 0.421 V for M2 against the fitted 0.502 V, and 0.516 V for M1 against 0.459 V, because the two are defined differently. Cg2 over 0.5 V is 47.69 fF against 47.67 fF from a ramp of the node with its current integrated, and Cg1 is 5.889 fF against 5.891 fF. The QB charge at a 0.35 V drop is 16.25 fC against 16.24 fC. The sink ratio at 100 nA agrees with a direct operating point (1.0038 in both). Qin at 0.9 V and 1.2 V is 0.705 and 1.469 fC against 0.693 and 1.448 fC integrated into a source that holds QB at VDD through the same edge (test qin-held). tests/predict.test holds t_lin and t_sat against a hand calculation written out in the test.
 
 ## Prediction against the extracted ring
 
