@@ -10,3 +10,9 @@ package ifneeded cedryn::model 1.0 "
     [list source [file join $dir model.tcl]]
     [list package provide cedryn::model 1.0]
 "
+
+package ifneeded cedryn::resetmap 1.0 "
+    [list package require cedryn 1.0]
+    [list source [file join $dir resetmap.tcl]]
+    [list package provide cedryn::resetmap 1.0]
+"

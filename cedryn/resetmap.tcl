@@ -1,0 +1,982 @@
+if {[info commands ::ring::analyse] eq ""} {
+    source [file join $cedryn::root benches ring.tcl]
+}
+
+namespace eval cedryn::reset {
+    variable deck [file join $cedryn::root benches reset.sp]
+    variable delay 80e-9         ;# stage delay at Ictrl,max, just above the ss figure of the tuning bench (76.6 ns)
+    variable ictrl 1e-6          ;# Ictrl,max
+    variable low 0.1             ;# Q must fall to 10 % of VDD
+    variable high 0.9            ;# and QB rise to 90 %, within the budget
+    variable longest 40.0        ;# top of the search in L, um
+    variable steps 8             ;# bisection steps on log L
+    variable model_length 20.0   ;# longest part of a trial device, um
+    variable published 0.6       ;# MRN over M2 in W/L, Section IV.D
+    variable vectors {v(in) v(xdut.q_a) v(xdut.qb_a)}
+
+    # Map settings
+    variable corners {ss sf fs}
+    variable main_widths {1 2 3 4}   ;# M2 W, um, at the netlist's L
+    variable map_longest 80.0        ;# top of the map's search in L, um
+    variable reference {m2_w 1 m2_l 2 mrn_w 0.42}   ;# the sizes of runs R2-1a and R2-1e
+    variable inside 0.8              ;# ring check, boundary L times these
+    variable outside 1.25
+    variable nominal_band 0.05       ;# an MRP just inside keeps the period this close to nominal
+    variable workers 3
+    variable map_file design/reset_map.tcl
+    variable check_file design/reset_check.tcl
+    variable note_file doc/reset_map.md
+    variable run_folder build/cedryn/resetmap
+}
+
+# TRIAL NETLIST
+# The copy differs from the netlist only in the device's L, and in its W when width
+# is given. The kit's lvt models end at L = 20.2 um, so a longer device is written
+# as a series stack of equal parts no longer than model_length. At ss and -40 C a
+# stack of two 10 um parts carried 1 to 2 % less current than one 20 um nfet, and
+# 2 to 4 % more than one 20 um pfet.
+proc cedryn::reset::resize {source target device length {width ""}} {
+    variable model_length
+    set handle [open $source]
+    set lines [split [read $handle] \n]
+    close $handle
+
+    set first [expr {[dict get $device line] - 1}]
+    set last $first
+    for {set index [expr {$first + 1}]} {$index < [llength $lines]} {incr index} {
+        set text [string trim [lindex $lines $index]]
+        if {[string index $text 0] eq "+"} {
+            set last $index
+        } elseif {$text ne "" && [string index $text 0] ne "*"} {
+            break
+        }
+    }
+    set kept {}
+    foreach text [lrange $lines [expr {$first + 1}] $last] {
+        if {[string index [string trim $text] 0] ne "+"} {lappend kept $text}
+    }
+
+    set parts [expr {int(ceil($length / $model_length - 1e-9))}]
+    set part_length [format %.6g [expr {$length / $parts}]]
+    set params {}
+    dict for {key value} [dict get $device params] {
+        if {$key eq "l"} {set value $part_length}
+        if {$key eq "w" && $width ne ""} {set value [format %.6g $width]}
+        lappend params $key=$value
+    }
+    lassign [dict get $device nodes] drain gate source_node bulk
+    set name [dict get $device name]
+    set written {}
+    for {set part 1} {$part <= $parts} {incr part} {
+        set top [expr {$part == 1 ? $drain : "${name}_stack[expr {$part - 1}]"}]
+        set bottom [expr {$part == $parts ? $source_node : "${name}_stack$part"}]
+        set part_name [expr {$parts == 1 ? $name : "${name}_$part"}]
+        lappend written [join [list $part_name $top $gate $bottom $bulk [dict get $device model] {*}$params]]
+    }
+    set lines [lreplace $lines $first $last {*}$kept {*}$written]
+    set handle [open $target w]
+    puts -nonewline $handle [join $lines \n]
+    close $handle
+    return $parts
+}
+
+# POINT DECISION
+proc cedryn::reset::value_at {times values time} {
+    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+        error "time $time s lies outside the run"
+    }
+    set index 0
+    while {[lindex $times [expr {$index + 1}]] < $time} {incr index}
+    set t1 [lindex $times $index]
+    set t2 [lindex $times [expr {$index + 1}]]
+    set v1 [lindex $values $index]
+    set v2 [lindex $values [expr {$index + 1}]]
+    if {$t2 == $t1} {return $v2}
+    return [expr {$v1 + ($v2 - $v1) * ($time - $t1) / ($t2 - $t1)}]
+}
+
+proc cedryn::reset::peak {times values from to} {
+    set peak [expr {max([value_at $times $values $from], [value_at $times $values $to])}]
+    foreach time $times value $values {
+        if {$time > $from && $time < $to} {set peak [expr {max($peak, $value)}]}
+    }
+    return $peak
+}
+
+# The time at which a node last entered its band (below or above level) before to,
+# or "" when it is outside the band at to.
+proc cedryn::reset::settled {times values level sense from to} {
+    set points [list [list $from [value_at $times $values $from]]]
+    foreach time $times value $values {
+        if {$time > $from && $time < $to} {lappend points [list $time $value]}
+    }
+    lappend points [list $to [value_at $times $values $to]]
+
+    set entered ""
+    set previous ""
+    foreach point $points {
+        lassign $point time value
+        set inside [expr {$sense eq "below" ? $value <= $level : $value >= $level}]
+        if {$previous eq ""} {
+            if {$inside} {set entered $time}
+        } elseif {$inside && !$was_inside} {
+            lassign $previous t1 v1
+            set entered [expr {$t1 + ($level - $v1) * ($time - $t1) / ($value - $v1)}]
+        } elseif {!$inside} {
+            set entered ""
+        }
+        set previous $point
+        set was_inside $inside
+    }
+    return $entered
+}
+
+# Half A must have latched (Q high) while IN was high, or the trial is an error. It
+# passes when Q is below 10 % and QB above 90 % of VDD at the end of the budget.
+proc cedryn::reset::decide {times q qb vdd rise fall budget} {
+    variable low
+    variable high
+    set end [expr {$fall + $budget}]
+    if {[lindex $times end] < $end} {
+        error "the run ends at [lindex $times end] s, before the end of the budget at $end s"
+    }
+    set peak [peak $times $q $rise $fall]
+    if {$peak < $high * $vdd} {
+        error [format "half A never latched: Q rose only to %.3g V while IN was high" $peak]
+    }
+    set q_time [settled $times $q [expr {$low * $vdd}] below $fall $end]
+    set qb_time [settled $times $qb [expr {$high * $vdd}] above $fall $end]
+    set result [dict create pass [expr {$q_time ne "" && $qb_time ne ""}] \
+        q_end [value_at $times $q $end] qb_end [value_at $times $qb $end]]
+    dict set result q_delay [expr {$q_time eq "" ? "" : $q_time - $fall}]
+    dict set result qb_delay [expr {$qb_time eq "" ? "" : $qb_time - $fall}]
+    return $result
+}
+
+# ONE TRIAL
+# IN rises after the preset, stays high for the budget as in a ring at Ictrl,max,
+# then falls, and the run goes on for two budgets more.
+proc cedryn::reset::budget {} {
+    variable delay
+    return [expr {4 * $delay}]
+}
+
+proc cedryn::reset::settings {} {
+    variable delay
+    variable ictrl
+    set budget [budget]
+    set rise [expr {6 * $delay}]
+    set fall [expr {$rise + $budget}]
+    return [dict create ictrl $ictrl ramp [expr {2 * $delay}] release [expr {4 * $delay}] \
+        rise $rise fall $fall stop [expr {$fall + 2 * $budget}] step [expr {$delay / 100}]]
+}
+
+proc cedryn::reset::outcome {folder settings status vdd} {
+    variable vectors
+    set data [ring::finish $folder $settings $status reset.data $vectors]
+    set result [decide [dict get $data time] [dict get $data v(xdut.q_a)] \
+        [dict get $data v(xdut.qb_a)] $vdd [dict get $settings rise] [dict get $settings fall] [budget]]
+    dict set result cpu [dict get $data cpu]
+    return $result
+}
+
+# The folder, the stage copy with the device at length, and the deck
+proc cedryn::reset::prepare {context device name length} {
+    variable deck
+    set folder [file join [dict get $context dir] $name]
+    file delete -force $folder
+    file mkdir $folder
+    set copy [file join $folder stage.spice]
+    set parts [resize [dict get $context netlist] $copy $device $length]
+    set settings [settings]
+    ring::write_deck $folder $deck [dict replace $context netlist $copy] $name $settings {}
+    return [list $folder $settings $parts]
+}
+
+proc cedryn::reset::trial {context device name length} {
+    lassign [prepare $context $device $name $length] folder settings parts
+    set result [outcome $folder $settings [ring::ngspice $folder] [dict get $context vdd]]
+    dict set result parts $parts
+    return $result
+}
+
+# BOUNDARY SEARCH
+# runner is called with a length and returns 1 for a pass and 0 for a fail. The
+# search brackets the boundary between the stage's own L and the top of the search,
+# or between the kit's shortest L and the own L when the own size fails, and halves
+# the bracket in log L a fixed number of times.
+proc cedryn::reset::boundary {runner own {top ""}} {
+    variable longest
+    variable steps
+    if {$top eq ""} {set top $longest}
+    set shortest $netlist::min_length
+    set trials {}
+    set own_pass [{*}$runner $own]
+    lappend trials [list $own $own_pass]
+    if {$own_pass} {
+        set top_pass [{*}$runner $top]
+        lappend trials [list $top $top_pass]
+        if {$top_pass} {return [dict create kind beyond length $top trials $trials]}
+        set pass $own
+        set fail $top
+    } else {
+        if {$own <= $shortest} {return [dict create kind none length $own trials $trials]}
+        set bottom [{*}$runner $shortest]
+        lappend trials [list $shortest $bottom]
+        if {!$bottom} {return [dict create kind none length $shortest trials $trials]}
+        set pass $shortest
+        set fail $own
+    }
+    for {set step 0} {$step < $steps} {incr step} {
+        set middle [expr {sqrt($pass * $fail)}]
+        set result [{*}$runner $middle]
+        lappend trials [list $middle $result]
+        if {$result} {set pass $middle} else {set fail $middle}
+    }
+    return [dict create kind found length [least_passing $trials] trials $trials]
+}
+
+# The least passing W/L is the longest passing L. A fail at a shorter L than a pass
+# leaves the boundary undecided.
+proc cedryn::reset::least_passing {trials} {
+    set passing ""
+    foreach trial $trials {
+        lassign $trial length pass
+        if {$pass && ($passing eq "" || $length > $passing)} {set passing $length}
+    }
+    if {$passing eq ""} {error "no trial passed"}
+    foreach trial $trials {
+        lassign $trial length pass
+        if {!$pass && $length < $passing} {
+            error [format "the boundary is undecided: a fail at L = %.4g um, shorter than a pass at %.4g um" \
+                $length $passing]
+        }
+    }
+    return $passing
+}
+
+# PARALLEL RUNS
+# Each search runs as a coroutine, and a trial yields while its ngspice runs. A slot
+# freed by a finished run passes straight to the first waiting trial, so at most
+# workers runs are ever alive.
+proc cedryn::reset::pool_start {count} {
+    variable pool [dict create workers $count busy 0 waiting {} running {} failure "" remaining 0 finished 0 planned 0 cpu 0.0]
+}
+
+proc cedryn::reset::pool_set {key value} {
+    variable pool
+    dict set pool $key $value
+}
+
+proc cedryn::reset::pool_get {key} {
+    variable pool
+    return [dict get $pool $key]
+}
+
+proc cedryn::reset::acquire {} {
+    variable pool
+    if {[dict get $pool busy] < [dict get $pool workers]} {
+        dict incr pool busy
+        return
+    }
+    dict lappend pool waiting [info coroutine]
+    yield
+}
+
+proc cedryn::reset::release {} {
+    variable pool
+    set waiting [dict get $pool waiting]
+    if {[llength $waiting] == 0} {
+        dict incr pool busy -1
+        return
+    }
+    dict set pool waiting [lrange $waiting 1 end]
+    after 0 [list [lindex $waiting 0]]
+}
+
+# ngspice in the folder, as cedryn::ngspice runs it, returning its exit status
+proc cedryn::reset::launch {folder} {
+    variable pool
+    acquire
+    set channel [open |[list sh -c {cd "$1" && exec ngspice -b deck.sp > run.log 2>&1} sh $folder] r]
+    fconfigure $channel -blocking 0
+    dict set pool running $channel [info coroutine]
+    fileevent $channel readable [list cedryn::reset::ended $channel]
+    set status [yield]
+    release
+    return $status
+}
+
+proc cedryn::reset::ended {channel} {
+    variable pool
+    read $channel
+    if {![eof $channel]} return
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel}]
+    set waiter [dict get $pool running $channel]
+    dict unset pool running $channel
+    after 0 [list $waiter $status]
+}
+
+# Ends every run still alive, by the process ids of its own channels
+proc cedryn::reset::stop_all {} {
+    variable pool
+    dict for {channel waiter} [dict get $pool running] {
+        catch {exec kill {*}[pid $channel]}
+        catch {close $channel}
+        catch {rename $waiter ""}
+    }
+    dict set pool running {}
+    foreach waiter [dict get $pool waiting] {catch {rename $waiter ""}}
+    dict set pool waiting {}
+}
+
+proc cedryn::reset::fail {problem} {
+    variable pool
+    if {[dict get $pool failure] eq ""} {dict set pool failure $problem}
+    set [namespace current]::wake 1
+}
+
+# One job of the pool: script runs in a coroutine, and its result lands in results
+proc cedryn::reset::job {key script} {
+    variable pool
+    variable results
+    if {[catch {uplevel #0 $script} result]} {
+        fail "$key: $result"
+    } else {
+        dict set results $key $result
+    }
+    dict incr pool remaining -1
+    set [namespace current]::wake 1
+}
+
+# jobs is a list of key and script, and planned the number of trials expected.
+# Returns the dict of key and result, or stops every run and fails with the first
+# problem.
+proc cedryn::reset::run_jobs {jobs workers {planned 0}} {
+    variable pool
+    variable results [dict create]
+    variable counter
+    pool_start $workers
+    dict set pool planned $planned
+    dict set pool remaining [expr {[llength $jobs] / 2}]
+    foreach {key script} $jobs {
+        incr counter
+        coroutine [namespace current]::job$counter [namespace current]::job $key $script
+        if {[dict get $pool failure] ne ""} break
+    }
+    while {[dict get $pool remaining] > 0 && [dict get $pool failure] eq ""} {
+        vwait [namespace current]::wake
+    }
+    if {[dict get $pool failure] ne ""} {
+        stop_all
+        error [dict get $pool failure]
+    }
+    return $results
+}
+
+# MAP
+# A search is a dict of corner, label, role, context (header, netlist of the base
+# copy, dir, vdd), the device, and the top of the search.
+proc cedryn::reset::search {search} {
+    variable steps
+    set top [dict get $search top]
+    set result [boundary [list cedryn::reset::map_trial $search] [dict get $search device l] $top]
+    set used [llength [dict get $result trials]]
+    dict incr [namespace current]::pool planned [expr {$used - (2 + $steps)}]
+    return $result
+}
+
+proc cedryn::reset::map_trial {search length} {
+    variable pool
+    variable trial_counts
+    set id [dict get $search id]
+    set number [incr trial_counts($id)]
+    set name [format %s_%02d $id $number]
+    set context [dict get $search context]
+    lassign [prepare $context [dict get $search device] $name $length] folder settings parts
+    set status [launch $folder]
+    set result [outcome $folder $settings $status [dict get $context vdd]]
+    dict set pool cpu [expr {[dict get $pool cpu] + [dict get $result cpu]}]
+    dict incr pool finished
+    puts [format "# %d/%d %s %s %s L %.4g %s" [dict get $pool finished] [dict get $pool planned] \
+        [dict get $search corner] [dict get $search label] [string toupper [dict get $search role]] \
+        $length [expr {[dict get $result pass] ? "pass" : "fail"}]]
+    flush stdout
+    return [dict get $result pass]
+}
+
+# A copy of source with each named device at a new W and L, read back for its devices
+proc cedryn::reset::base_copy {source target changes} {
+    file mkdir [file dirname $target]
+    file copy -force $source $target
+    foreach {role width length} $changes {
+        set device [cedryn::role [cedryn::devices $target] $role]
+        resize $target $target $device $length $width
+    }
+    return [cedryn::devices $target]
+}
+
+proc cedryn::reset::label {m2 {mrn ""}} {
+    set text "M2 [cedryn::number [dict get $m2 w]]/[cedryn::number [dict get $m2 l]]"
+    if {$mrn ne ""} {append text " MRN W [cedryn::number [dict get $mrn w]]"}
+    return $text
+}
+
+# The searches of the map. headers holds the model header file of each corner,
+# and corners the corner dicts.
+proc cedryn::reset::plan {netlist headers corners dir {widths ""} {roles {mrn mrp}} {with_reference 1}} {
+    variable main_widths
+    variable map_longest
+    variable reference
+    if {$widths eq ""} {set widths $main_widths}
+    set devices [cedryn::devices $netlist]
+    set m2 [cedryn::role $devices m2]
+    set searches {}
+    foreach name [dict keys $corners] {
+        set corner [dict get $corners $name]
+        set points {}
+        foreach width $widths {
+            set key main_[string map {. p} [cedryn::number $width]]
+            set copy [file join $dir $name $key stage.spice]
+            set copied [base_copy $netlist $copy [list m2 $width [dict get $m2 l]]]
+            lappend points $key $copied [label [cedryn::role $copied m2]] $roles
+        }
+        if {$with_reference} {
+            set copy [file join $dir $name reference stage.spice]
+            set mrn [cedryn::role $devices mrn]
+            set copied [base_copy $netlist $copy [list m2 [dict get $reference m2_w] [dict get $reference m2_l] \
+                mrn [dict get $reference mrn_w] [dict get $mrn l]]]
+            lappend points reference $copied \
+                [label [cedryn::role $copied m2] [cedryn::role $copied mrn]] {mrn}
+        }
+        foreach {key copied label point_roles} $points {
+            set folder [file join $dir $name $key]
+            set context [dict create header [dict get $headers $name] netlist [file join $folder stage.spice] \
+                dir $folder vdd [dict get $corner vdd]]
+            foreach role $point_roles {
+                lappend searches [dict create id ${name}_${key}_$role corner $name point $key label $label \
+                    role $role context $context device [cedryn::role $copied $role] \
+                    m2 [cedryn::role $copied m2] top $map_longest]
+            }
+        }
+    }
+    return $searches
+}
+
+# Runs every search over the pool and returns the map's points, keyed by corner,
+# point and role
+proc cedryn::reset::map_searches {searches workers} {
+    variable steps
+    variable trial_counts
+    array unset trial_counts
+    set jobs {}
+    foreach search $searches {
+        lappend jobs [dict get $search id] [list cedryn::reset::search $search]
+    }
+    set started [clock milliseconds]
+    set outcome [catch {
+        set results [run_jobs $jobs $workers [expr {[llength $searches] * (2 + $steps)}]]
+    } problem]
+    if {$outcome} {error "the reset map stopped: $problem"}
+    set points [dict create]
+    foreach search $searches {
+        set result [dict get $results [dict get $search id]]
+        dict set points [dict get $search corner] [dict get $search point] [dict get $search role] \
+            [point_entry $search $result]
+    }
+    return [dict create points $points wall_s [expr {([clock milliseconds] - $started) / 1000.0}] \
+        cpu_s [pool_get cpu] trials [pool_get finished] workers $workers]
+}
+
+# The boundary as L, W/L, ratio to M2 where the role is MRN, and its kind
+proc cedryn::reset::point_entry {search result} {
+    set device [dict get $search device]
+    set m2 [dict get $search m2]
+    set length [dict get $result length]
+    set width [dict get $device w]
+    set entry [dict create kind [dict get $result kind] l $length w $width \
+        w_over_l [expr {$width / $length}] m2_w [dict get $m2 w] m2_l [dict get $m2 l] \
+        trials [dict get $result trials]]
+    if {[dict get $search role] eq "mrn"} {
+        dict set entry ratio [expr {($width / $length) / ([dict get $m2 w] / [dict get $m2 l])}]
+    }
+    return $entry
+}
+
+# MAP FILE
+proc cedryn::reset::write_map {path map} {
+    set lines [list "# Written by cedryn resetmap from [dict get $map netlist] on the schematic stage;\
+        run it again after any resize." "set reset_map \{"]
+    foreach key {netlist budget_ns ictrl_a steps longest_um published_ratio today wall_s cpu_s trials workers} {
+        lappend lines "    $key [list [dict get $map $key]]"
+    }
+    foreach key {stage corners margins} {
+        lappend lines "    $key \{"
+        dict for {name value} [dict get $map $key] {lappend lines "        $name [list $value]"}
+        lappend lines "    \}"
+    }
+    lappend lines "    points \{"
+    dict for {corner points} [dict get $map points] {
+        lappend lines "        $corner \{"
+        dict for {point roles} $points {
+            lappend lines "            $point \{"
+            dict for {role entry} $roles {lappend lines "                $role [list $entry]"}
+            lappend lines "            \}"
+        }
+        lappend lines "        \}"
+    }
+    lappend lines "    \}" "\}"
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
+# A generated file is sourced in a safe interpreter of its own and must set name to a dict
+proc cedryn::reset::read_generated {path name command} {
+    if {![file readable $path]} {error "$path can't be read; $command writes it"}
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {![string match "# Written by $command *" [lindex [split $text \n] 0]]} {
+        error "$path was not written by $command"
+    }
+    set child [interp create -safe]
+    set failed [catch {
+        interp eval $child $text
+        interp eval $child [list set $name]
+    } value]
+    interp delete $child
+    if {$failed} {error "$path does not source cleanly: $value"}
+    if {[catch {dict size $value}]} {error "$path sets $name to something that is not a dict"}
+    return $value
+}
+
+proc cedryn::reset::read_map {path} {
+    set map [read_generated $path reset_map "cedryn resetmap"]
+    foreach key {netlist stage corners points margins today published_ratio} {
+        if {![dict exists $map $key]} {error "$path holds no $key"}
+    }
+    return $map
+}
+
+# MARGINS OF THE STAGE
+# The margin is the own W/L over the boundary W/L at the same W, so the boundary L
+# over the own L. A boundary past the end of the search bounds it, and kind says so.
+proc cedryn::reset::margin {entry own} {
+    set margin [expr {[dict get $entry l] / [dict get $own l]}]
+    set bound [dict get {found exact beyond at_least none at_most} [dict get $entry kind]]
+    return [dict create margin $margin bound $bound]
+}
+
+proc cedryn::reset::stage_sizes {netlist} {
+    set devices [cedryn::devices $netlist]
+    set sizes [dict create]
+    foreach role {m1 m2 mrn mrp} {
+        set device [cedryn::role $devices $role]
+        dict set sizes $role [dict create w [dict get $device w] l [dict get $device l]]
+    }
+    return $sizes
+}
+
+# MODEL HEADERS
+proc cedryn::reset::headers {names dir} {
+    set headers [dict create]
+    set corners [dict create]
+    foreach name $names {
+        set corner [cedryn::corner $name]
+        dict set corners $name $corner
+        set path [file join $dir $name header.spice]
+        file mkdir [file dirname $path]
+        set handle [open $path w]
+        puts $handle [cedryn::header $corner]
+        close $handle
+        dict set headers $name $path
+    }
+    return [list $headers $corners]
+}
+
+# THE MAP
+proc cedryn::reset::make_map {netlist dir workers} {
+    variable corners
+    variable main_widths
+    variable map_longest
+    variable steps
+    variable published
+    variable ictrl
+    lassign [headers $corners $dir] headers corner_dicts
+    set stage [stage_sizes $netlist]
+    set own_width [dict get $stage m2 w]
+    set widths [lsort -real -unique [concat $main_widths $own_width]]
+    set searches [plan $netlist $headers $corner_dicts $dir $widths]
+    puts [format "# %d searches of %d trials at most, %d workers" [llength $searches] [expr {2 + $steps}] $workers]
+    set made [map_searches $searches $workers]
+
+    set today main_[string map {. p} [cedryn::number $own_width]]
+    set margins [dict create]
+    dict for {name point} [dict get $made points] {
+        foreach role {mrn mrp} {
+            dict set margins $name $role [margin [dict get $point $today $role] [dict get $stage $role]]
+        }
+    }
+    set corner_table [dict create]
+    dict for {name corner} $corner_dicts {
+        dict set corner_table $name [dict create process [dict get $corner process] \
+            vdd [dict get $corner vdd] temp [dict get $corner temp]]
+    }
+    return [dict create netlist [cedryn::relative $netlist] budget_ns [expr {[budget] * 1e9}] \
+        ictrl_a $ictrl steps $steps longest_um $map_longest published_ratio $published today $today \
+        wall_s [dict get $made wall_s] cpu_s [format %.1f [dict get $made cpu_s]] \
+        trials [dict get $made trials] workers $workers \
+        stage $stage corners $corner_table margins $margins points [dict get $made points]]
+}
+
+# RING CHECK
+# The whole ring at Ictrl,max with the reset device of half A resized in every stage,
+# just inside and just outside its boundary at today's main size.
+proc cedryn::reset::ring_netlist {stage ring target} {
+    set text ""
+    foreach path [list $stage $ring] {
+        set handle [open $path]
+        append text [read $handle] \n
+        close $handle
+    }
+    set handle [open $target w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+proc cedryn::reset::ring_run {context device length name} {
+    variable ictrl
+    set folder [file join [dict get $context dir] $name]
+    file delete -force $folder
+    file mkdir $folder
+    set stage [file join $folder stage.spice]
+    if {$device eq ""} {
+        file copy -force [dict get $context stage] $stage
+        set parts 1
+    } else {
+        set parts [resize [dict get $context stage] $stage $device $length]
+    }
+    set netlist [file join $folder netlist.spice]
+    ring_netlist $stage [dict get $context ring] $netlist
+    set settings [ring::settings $ictrl reset]
+    ring::write_deck $folder [file join $ring::here ring.sp] [dict replace $context netlist $netlist] \
+        $name $settings {}
+    set status [launch $folder]
+    set data [ring::finish $folder $settings $status]
+    set result [ring::analyse $data $settings [dict get $context vdd]]
+    ring::write_edges [file join $folder edges.txt] $result
+    return $result
+}
+
+proc cedryn::reset::check_job {context corner case role device length} {
+    variable pool
+    set result [ring_run $context $device $length ${corner}_$case]
+    set entry [dict create role $role l $length valid [dict get $result valid] \
+        fronts [dict get $result fronts] rising [dict get $result rising] cpu [dict get $result cpu]]
+    foreach key {period delay current} {
+        if {[dict exists $result $key]} {dict set entry $key [dict get $result $key]}
+    }
+    dict set entry reason [expr {[dict exists $result reason] ? [dict get $result reason] : ""}]
+    dict set pool cpu [expr {[dict get $pool cpu] + [dict get $result cpu]}]
+    dict incr pool finished
+    set what [expr {[dict get $result valid] ? [format "period %.4g ns" [expr {[dict get $result period] * 1e9}]] \
+        : [dict get $entry reason]}]
+    puts [format "# %d/%d %s %s %s" [dict get $pool finished] [dict get $pool planned] $corner $case $what]
+    flush stdout
+    return $entry
+}
+
+proc cedryn::reset::make_check {map netlist ring dir workers} {
+    variable inside
+    variable outside
+    set names [dict keys [dict get $map points]]
+    lassign [headers $names $dir] headers corner_dicts
+    set today [dict get $map today]
+    set devices [cedryn::devices $netlist]
+    set stage [stage_sizes $netlist]
+    if {$stage ne [dict get $map stage]} {
+        error "the map was made for other sizes than the netlist's; run cedryn resetmap again"
+    }
+    set jobs {}
+    set boundaries [dict create]
+    foreach name $names {
+        set context [dict create header [dict get $headers $name] stage $netlist ring $ring \
+            dir [file join $dir $name] vdd [dict get $corner_dicts $name vdd]]
+        lappend jobs $name/nominal [list cedryn::reset::check_job $context $name nominal "" "" ""]
+        foreach role {mrn mrp} {
+            set entry [dict get $map points $name $today $role]
+            if {[dict get $entry kind] ne "found"} {
+                error "the $role boundary at $name lies outside the map's search, so the ring check has no point there"
+            }
+            set length [dict get $entry l]
+            dict set boundaries $name $role $length
+            set device [cedryn::role $devices $role]
+            foreach case {inside outside} factor [list $inside $outside] {
+                set trial [expr {$length * $factor}]
+                lappend jobs $name/${role}_$case \
+                    [list cedryn::reset::check_job $context $name ${role}_$case $role $device $trial]
+            }
+        }
+    }
+    set started [clock milliseconds]
+    if {[catch {run_jobs $jobs $workers [expr {[llength $jobs] / 2}]} results]} {
+        error "the ring check stopped: $results"
+    }
+    set runs [dict create]
+    dict for {key entry} $results {
+        lassign [split $key /] name case
+        dict set runs $name $case $entry
+    }
+    set ordered [dict create]
+    foreach name $names {
+        foreach case {nominal mrn_inside mrn_outside mrp_inside mrp_outside} {
+            dict set ordered $name $case [dict get $runs $name $case]
+        }
+    }
+    return [dict create map_boundaries $boundaries inside $inside outside $outside ictrl_a [dict get $map ictrl_a] \
+        wall_s [expr {([clock milliseconds] - $started) / 1000.0}] cpu_s [format %.1f [pool_get cpu]] \
+        workers $workers runs $ordered]
+}
+
+proc cedryn::reset::write_check {path check} {
+    set lines [list "# Written by cedryn resetmap --check from design/reset_map.tcl;\
+        run it again after the map." "set reset_check \{"]
+    foreach key {map_boundaries inside outside ictrl_a wall_s cpu_s workers} {
+        lappend lines "    $key [list [dict get $check $key]]"
+    }
+    lappend lines "    runs \{"
+    dict for {corner runs} [dict get $check runs] {
+        lappend lines "        $corner \{"
+        dict for {case entry} $runs {lappend lines "            $case [list $entry]"}
+        lappend lines "        \}"
+    }
+    lappend lines "    \}" "\}"
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
+proc cedryn::reset::read_check {path} {
+    set check [read_generated $path reset_check "cedryn resetmap --check"]
+    foreach key {map_boundaries runs} {
+        if {![dict exists $check $key]} {error "$path holds no $key"}
+    }
+    return $check
+}
+
+# The check belongs to the map when it was made from the map's boundaries
+proc cedryn::reset::check_matches {map check} {
+    set today [dict get $map today]
+    dict for {name roles} [dict get $check map_boundaries] {
+        dict for {role length} $roles {
+            if {![dict exists $map points $name $today $role l]
+                    || [dict get $map points $name $today $role l] != $length} {
+                return 0
+            }
+        }
+    }
+    return [expr {[dict size [dict get $check map_boundaries]] == [dict size [dict get $map points]]}]
+}
+
+# NOTE
+proc cedryn::reset::length_text {entry} {
+    set length [cedryn::number [format %.3g [dict get $entry l]]]
+    switch -- [dict get $entry kind] {
+        found {return $length}
+        beyond {return "above $length"}
+        none {return "below $length"}
+    }
+}
+
+proc cedryn::reset::bounded {entry value} {
+    set text [format %.3g $value]
+    switch -- [dict get $entry kind] {
+        found {return $text}
+        beyond {return "< $text"}
+        none {return "> $text"}
+    }
+}
+
+proc cedryn::reset::size_text {w l} {
+    return "[cedryn::number $w]/[cedryn::number $l]"
+}
+
+# How the check's run compares with what the two failure modes predict
+proc cedryn::reset::check_verdict {case entry nominal} {
+    variable nominal_band
+    set valid [dict get $entry valid]
+    switch -- $case {
+        nominal - mrn_inside {return [expr {$valid ? "valid ring, as expected" : "not a valid ring, against expectation"}]}
+        mrn_outside {return [expr {$valid ? "still a valid ring, against expectation" : "ring stopped, as expected"}]}
+        mrp_inside - mrp_outside {
+            if {!$valid} {return "not a valid ring, against expectation"}
+            if {![dict get $nominal valid]} {return "no nominal period to compare"}
+            set change [expr {[dict get $entry period] / [dict get $nominal period] - 1}]
+            set text [format "%+.1f %% against nominal" [expr {100 * $change}]]
+            if {$case eq "mrp_outside"} {
+                return "$text, [expr {$change < 0 ? "shorter, as expected" : "not shorter, against expectation"}]"
+            }
+            return "$text, [expr {abs($change) <= $nominal_band ? "about nominal, as expected" : "off nominal"}]"
+        }
+    }
+}
+
+proc cedryn::reset::note {map check} {
+    variable nominal_band
+    set stage [dict get $map stage]
+    set today [dict get $map today]
+    set published [dict get $map published_ratio]
+    set own_ratio [expr {([dict get $stage mrn w] / [dict get $stage mrn l]) \
+        / ([dict get $stage m2 w] / [dict get $stage m2 l])}]
+    set command "`cedryn resetmap --workers [dict get $map workers]`"
+    set lines {}
+    lappend lines "# Reset map" ""
+    lappend lines "The reset map gives, for a range of main-device sizes, the smallest reset devices of the stage that still reset a half at 0.9 V and -40 C in the ss, sf and fs corners. It is a pre-layout tool. Every point runs on a copy of the schematic stage ([dict get $map netlist]) in which only the named devices are resized, so wiring is left out and the extracted stage may differ. The sign-off figures of the reset are those of the reset bench in the datasheet (Reset margin)." ""
+    lappend lines "## How the map is made" ""
+    lappend lines [format "A point runs one stage with its sinks at Ictrl,max (%s A) through the bench mirror and the 2/4 um bias diode, as the reset bench does (benches/reset.sp). IN rises, half A fires and latches, and IN then falls. The point passes when Q has fallen to 10 %% and QB has risen to 90 %% of VDD within %s ns of the falling edge, which is half a ring period at Ictrl,max taken as four stage delays of 80 ns (the ring's ss delay at 1 uA is 76.6 ns)." [cedryn::number [dict get $map ictrl_a]] [cedryn::number [dict get $map budget_ns]]] ""
+    lappend lines [format "The main PMOS M2 takes each width of the table at the netlist's L, and M1 keeps its netlist size (%s um). For each main size one reset device at a time is lengthened at its netlist W (MRN %s um, MRP %s um) by %d bisection steps on log L, between the device's own L and %s um, or down to the kit's shortest L when the own size fails. A device longer than 20 um is a series stack of equal parts, because the kit's models end there. The boundary is the longest passing L, so the least passing W/L." \
+        [size_text [dict get $stage m1 w] [dict get $stage m1 l]] [cedryn::number [dict get $stage mrn w]] \
+        [cedryn::number [dict get $stage mrp w]] [dict get $map steps] [cedryn::number [dict get $map longest_um]]] ""
+    lappend lines "The two devices fail in different ways (DR11). Below the MRN boundary the half hangs with Q between the rails and the ring stops, so that boundary is given as the ratio of MRN W/L to M2 W/L. The published ratio of $published (Properties and Design of CMOS Thyristor Delay Elements, Section IV.D) stands beside it for comparison and is never a pass mark. MRP only recharges QB once MRN has broken the loop. Below its boundary QB is short of 90 % at the end of the half period, and the ring runs fast instead of stopping, so that boundary is a least MRP W/L." ""
+    lappend lines [format "The map made %d trials in %.0f s of wall time and %s s of ngspice CPU time, on %d workers with one thread each. The searches run in parallel, and each search runs its steps in turn." \
+        [dict get $map trials] [dict get $map wall_s] [dict get $map cpu_s] [dict get $map workers]] ""
+
+    lappend lines "## Boundaries" ""
+    lappend lines "The row of today's stage is marked. Its own MRN ratio is [format %.3g $own_ratio] (MRN [size_text [dict get $stage mrn w] [dict get $stage mrn l]] um against M2 [size_text [dict get $stage m2 w] [dict get $stage m2 l]] um). Lengths are in um. The tables are from $command." ""
+    dict for {name points} [dict get $map points] {
+        set corner [dict get $map corners $name]
+        lappend lines "### $name, [cedryn::number [dict get $corner vdd]] V, [cedryn::number [dict get $corner temp]] C" ""
+        lappend lines "| M2 W/L | MRN boundary L | MRN W/L over M2 W/L | published | MRP boundary L | MRP W/L |" \
+            "|---|---|---|---|---|---|"
+        dict for {point roles} $points {
+            if {$point eq "reference"} continue
+            set mrn [dict get $roles mrn]
+            set mrp [dict get $roles mrp]
+            set size [size_text [dict get $mrn m2_w] [dict get $mrn m2_l]]
+            if {$point eq $today} {append size " (today's stage)"}
+            lappend lines [format "| %s | %s | %s | %s | %s | %s |" $size [length_text $mrn] \
+                [bounded $mrn [dict get $mrn ratio]] $published [length_text $mrp] [bounded $mrp [dict get $mrp w_over_l]]]
+        }
+        lappend lines ""
+    }
+
+    lappend lines "## Today's stage" ""
+    lappend lines "The margin is the stage's own W/L over the boundary W/L at the same W. From $command:" ""
+    lappend lines "| corner | MRN boundary ratio | MRN margin | own ratio over 0.6 | MRP boundary W/L | MRP margin |" \
+        "|---|---|---|---|---|---|"
+    set least_mrn ""
+    set least_mrp ""
+    dict for {name margins} [dict get $map margins] {
+        set mrn [dict get $map points $name $today mrn]
+        set mrp [dict get $map points $name $today mrp]
+        set mrn_margin [dict get $margins mrn margin]
+        set mrp_margin [dict get $margins mrp margin]
+        lappend lines [format "| %s | %s | %s | %.3g | %s | %s |" $name [bounded $mrn [dict get $mrn ratio]] \
+            [bounded $mrn $mrn_margin] [expr {$own_ratio / $published}] [bounded $mrp [dict get $mrp w_over_l]] \
+            [bounded $mrp $mrp_margin]]
+        if {$least_mrn eq "" || $mrn_margin < [lindex $least_mrn 1]} {set least_mrn [list $name $mrn_margin]}
+        if {$least_mrp eq "" || $mrp_margin < [lindex $least_mrp 1]} {set least_mrp [list $name $mrp_margin]}
+    }
+    lappend lines "" [format "The least MRN margin is %.3g, at %s, and the least MRP margin is %.3g, at %s." \
+        [lindex $least_mrn 1] [lindex $least_mrn 0] [lindex $least_mrp 1] [lindex $least_mrp 0]] ""
+    lappend lines "![MRN boundary ratio and MRP boundary W/L against the main size](reset_map.png)" ""
+    lappend lines "The plot (doc/reset_map.png) is drawn from design/reset_map.tcl by `python3 tools/plot_reset_map.py`." ""
+
+    lappend lines "## Against runs R2-1a and R2-1e" ""
+    lappend lines "Runs R2-1a and R2-1e of the design review (doc/design_review.rst) shrank a reset NMOS of W = 0.42 um with M2 at 1/2 um. At ss it cleared at L = 8.5 um and hung from 9 um, at fs it hung at 9 um and cleared at 4 um, and at sf it cleared at 9 um and hung only at 20 um. The map runs the same sizes as an extra point, with MRN at W = 0.42 um and M2 at 1/2 um. From $command:" ""
+    lappend lines "| corner | MRN boundary L | MRN W/L over M2 W/L | R2-1 |" "|---|---|---|---|"
+    set quoted {ss "clears at 8.5, hangs from 9" sf "clears at 9, hangs at 20" fs "clears at 4, hangs at 9"}
+    dict for {name points} [dict get $map points] {
+        if {![dict exists $points reference]} continue
+        set mrn [dict get $points reference mrn]
+        set run [expr {[dict exists $quoted $name] ? [dict get $quoted $name] : "no run"}]
+        lappend lines [format "| %s | %s | %s | %s |" $name [length_text $mrn] [bounded $mrn [dict get $mrn ratio]] $run]
+    }
+    lappend lines ""
+
+    lappend lines "## Ring check" ""
+    if {$check eq "" || ![check_matches $map $check]} {
+        lappend lines "The ring check has not been run on this map. `cedryn resetmap --check` runs it." ""
+    } else {
+        lappend lines [format "The second simulation runs the whole schematic ring (cells/thyristor_ring.spice) at Ictrl,max through the bench mirror of benches/ring.sp, with today's main size. A private copy of the stage has the reset device of half A at %s and %s times its boundary L, in every stage, and the other devices at their netlist sizes. The period and validity are those of the ring benches. The run of MRP is expected about nominal (within %s %%) just inside its boundary and shorter just outside it. The table is from `cedryn resetmap --check --workers %d`, %.0f s of wall time and %s s of ngspice CPU time." \
+            [cedryn::number [dict get $check inside]] [cedryn::number [dict get $check outside]] \
+            [cedryn::number [expr {100 * $nominal_band}]] [dict get $check workers] [dict get $check wall_s] [dict get $check cpu_s]] ""
+        lappend lines "| corner | case | reset device | period (ns) | fronts | result |" "|---|---|---|---|---|---|"
+        dict for {name runs} [dict get $check runs] {
+            set nominal [dict get $runs nominal]
+            dict for {case entry} $runs {
+                set device [expr {$case eq "nominal" ? "netlist sizes" : \
+                    "[string toupper [dict get $entry role]] L [format %.3g [dict get $entry l]] um"}]
+                set period [expr {[dict exists $entry period] ? [format %.4g [expr {[dict get $entry period] * 1e9}]] : "none"}]
+                set result [check_verdict $case $entry $nominal]
+                if {![dict get $entry valid]} {append result " ([dict get $entry reason])"}
+                lappend lines [format "| %s | %s | %s | %s | %s | %s |" $name [string map {_ " "} $case] \
+                    $device $period [dict get $entry fronts] $result]
+            }
+        }
+        lappend lines ""
+    }
+    return [join $lines \n]
+}
+
+proc cedryn::reset::write_note {path map check} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle [note $map $check]
+    close $handle
+}
+
+# ENTRY
+# Options --workers N, --check to run the ring check on the map, and --note to write
+# doc/reset_map.md again from the map and the check alone.
+proc cedryn::resetmap {args} {
+    variable root
+    variable stage_netlist
+    variable ring_netlist
+    set workers $cedryn::reset::workers
+    set mode map
+    for {set k 0} {$k < [llength $args]} {incr k} {
+        set option [lindex $args $k]
+        switch -- $option {
+            --workers {
+                set workers [lindex $args [incr k]]
+                if {![string is integer -strict $workers] || $workers < 1} {
+                    error "--workers takes a count of at least 1, not '$workers'"
+                }
+            }
+            --check {set mode check}
+            --note {set mode note}
+            default {error "cedryn resetmap has no option $option"}
+        }
+    }
+    set map_path [file join $root $cedryn::reset::map_file]
+    set check_path [file join $root $cedryn::reset::check_file]
+    set note_path [file join $root $cedryn::reset::note_file]
+    set dir [file join $root $cedryn::reset::run_folder]
+    set netlist [file join $root $stage_netlist]
+    set written {}
+    switch -- $mode {
+        map {
+            set map [cedryn::reset::make_map $netlist [file join $dir map] $workers]
+            cedryn::reset::write_map $map_path $map
+            lappend written $map_path
+        }
+        check {
+            set map [cedryn::reset::read_map $map_path]
+            set check [cedryn::reset::make_check $map $netlist [file join $root $ring_netlist] \
+                [file join $dir check] $workers]
+            cedryn::reset::write_check $check_path $check
+            lappend written $check_path
+        }
+        note {}
+    }
+    set map [cedryn::reset::read_map $map_path]
+    set check [expr {[file exists $check_path] ? [cedryn::reset::read_check $check_path] : ""}]
+    cedryn::reset::write_note $note_path $map $check
+    lappend written $note_path
+    return [lmap path $written {cedryn::relative $path}]
+}
