@@ -18,7 +18,12 @@ namespace eval cedryn::reset {
     variable corners {ss sf fs}
     variable main_widths {1 2 3 4}   ;# M2 W, um, at the netlist's L
     variable map_longest 80.0        ;# top of the map's search in L, um
-    variable reference {m2_w 1 m2_l 2 mrn_w 0.42}   ;# the sizes of runs R2-1a and R2-1e
+    # Extra MRN points at the sizes of runs R2-1a and R2-1e, whose stage had M1 at 1/1 um,
+    # and at those sizes with today's M1
+    variable references {
+        reference {m1 {1 1} m2 {1 2} mrn_w 0.42}
+        reference_m1 {m2 {1 2} mrn_w 0.42}
+    }
     variable inside 0.8              ;# ring check, boundary L times these
     variable outside 1.25
     variable nominal_band 0.05       ;# an MRP just inside keeps the period this close to nominal
@@ -329,6 +334,9 @@ proc cedryn::reset::stop_all {} {
     dict set pool running {}
     foreach waiter [dict get $pool waiting] {catch {rename $waiter ""}}
     dict set pool waiting {}
+    foreach event [after info] {
+        if {[string match "*::cedryn::reset::job*" [lindex [after info $event] 0]]} {after cancel $event}
+    }
 }
 
 proc cedryn::reset::fail {problem} {
@@ -417,8 +425,9 @@ proc cedryn::reset::base_copy {source target changes} {
     return [cedryn::devices $target]
 }
 
-proc cedryn::reset::label {m2 {mrn ""}} {
+proc cedryn::reset::label {m2 {mrn ""} {m1 ""}} {
     set text "M2 [cedryn::number [dict get $m2 w]]/[cedryn::number [dict get $m2 l]]"
+    if {$m1 ne ""} {append text " M1 [cedryn::number [dict get $m1 w]]/[cedryn::number [dict get $m1 l]]"}
     if {$mrn ne ""} {append text " MRN W [cedryn::number [dict get $mrn w]]"}
     return $text
 }
@@ -428,7 +437,7 @@ proc cedryn::reset::label {m2 {mrn ""}} {
 proc cedryn::reset::plan {netlist headers corners dir {widths ""} {roles {mrn mrp}} {with_reference 1}} {
     variable main_widths
     variable map_longest
-    variable reference
+    variable references
     if {$widths eq ""} {set widths $main_widths}
     set devices [cedryn::devices $netlist]
     set m2 [cedryn::role $devices m2]
@@ -443,12 +452,15 @@ proc cedryn::reset::plan {netlist headers corners dir {widths ""} {roles {mrn mr
             lappend points $key $copied [label [cedryn::role $copied m2]] $roles
         }
         if {$with_reference} {
-            set copy [file join $dir $name reference stage.spice]
             set mrn [cedryn::role $devices mrn]
-            set copied [base_copy $netlist $copy [list m2 [dict get $reference m2_w] [dict get $reference m2_l] \
-                mrn [dict get $reference mrn_w] [dict get $mrn l]]]
-            lappend points reference $copied \
-                [label [cedryn::role $copied m2] [cedryn::role $copied mrn]] {mrn}
+            foreach {key sizes} $references {
+                set changes {}
+                if {[dict exists $sizes m1]} {lappend changes m1 {*}[dict get $sizes m1]}
+                lappend changes m2 {*}[dict get $sizes m2] mrn [dict get $sizes mrn_w] [dict get $mrn l]
+                set copied [base_copy $netlist [file join $dir $name $key stage.spice] $changes]
+                lappend points $key $copied [label [cedryn::role $copied m2] [cedryn::role $copied mrn] \
+                    [cedryn::role $copied m1]] {mrn}
+            }
         }
         foreach {key copied label point_roles} $points {
             set folder [file join $dir $name $key]
@@ -457,7 +469,7 @@ proc cedryn::reset::plan {netlist headers corners dir {widths ""} {roles {mrn mr
             foreach role $point_roles {
                 lappend searches [dict create id ${name}_${key}_$role corner $name point $key label $label \
                     role $role context $context device [cedryn::role $copied $role] \
-                    m2 [cedryn::role $copied m2] top $map_longest]
+                    m2 [cedryn::role $copied m2] m1 [cedryn::role $copied m1] top $map_longest]
             }
         }
     }
@@ -493,11 +505,13 @@ proc cedryn::reset::map_searches {searches workers} {
 proc cedryn::reset::point_entry {search result} {
     set device [dict get $search device]
     set m2 [dict get $search m2]
+    set m1 [expr {[dict exists $search m1] ? [dict get $search m1] : ""}]
     set length [dict get $result length]
     set width [dict get $device w]
     set entry [dict create kind [dict get $result kind] l $length w $width \
         w_over_l [expr {$width / $length}] m2_w [dict get $m2 w] m2_l [dict get $m2 l] \
         trials [dict get $result trials]]
+    if {$m1 ne ""} {set entry [dict merge $entry [dict create m1_w [dict get $m1 w] m1_l [dict get $m1 l]]]}
     if {[dict get $search role] eq "mrn"} {
         dict set entry ratio [expr {($width / $length) / ([dict get $m2 w] / [dict get $m2 l])}]
     }
@@ -697,8 +711,12 @@ proc cedryn::reset::make_check {map netlist ring dir workers} {
     set today [dict get $map today]
     set devices [cedryn::devices $netlist]
     set stage [stage_sizes $netlist]
-    if {$stage ne [dict get $map stage]} {
-        error "the map was made for other sizes than the netlist's; run cedryn resetmap again"
+    dict for {role size} $stage {
+        foreach key {w l} {
+            if {![dict exists $map stage $role $key] || [dict get $map stage $role $key] != [dict get $size $key]} {
+                error "the map was made for other sizes than the netlist's; run cedryn resetmap again"
+            }
+        }
     }
     set jobs {}
     set boundaries [dict create]
@@ -837,12 +855,12 @@ proc cedryn::reset::note {map check} {
     lappend lines "# Reset map" ""
     lappend lines "The reset map gives, for a range of main-device sizes, the smallest reset devices of the stage that still reset a half at 0.9 V and -40 C in the ss, sf and fs corners. It is a pre-layout tool. Every point runs on a copy of the schematic stage ([dict get $map netlist]) in which only the named devices are resized, so wiring is left out and the extracted stage may differ. The sign-off figures of the reset are those of the reset bench in the datasheet (Reset margin)." ""
     lappend lines "## How the map is made" ""
-    lappend lines [format "A point runs one stage with its sinks at Ictrl,max (%s A) through the bench mirror and the 2/4 um bias diode, as the reset bench does (benches/reset.sp). IN rises, half A fires and latches, and IN then falls. The point passes when Q has fallen to 10 %% and QB has risen to 90 %% of VDD within %s ns of the falling edge, which is half a ring period at Ictrl,max taken as four stage delays of 80 ns (the ring's ss delay at 1 uA is 76.6 ns)." [cedryn::number [dict get $map ictrl_a]] [cedryn::number [dict get $map budget_ns]]] ""
+    lappend lines [format "A point runs one stage with its sinks at Ictrl,max (%s uA) through the bench mirror and the 2/4 um bias diode, as the reset bench does (benches/reset.sp). IN rises, half A fires and latches, and IN then falls. The point passes when Q has fallen to 10 %% and QB has risen to 90 %% of VDD within %s ns of the falling edge, which is half a ring period at Ictrl,max taken as four stage delays of 80 ns (the ring's ss delay at 1 uA is 76.6 ns)." [cedryn::number [expr {[dict get $map ictrl_a] * 1e6}]] [cedryn::number [dict get $map budget_ns]]] ""
     lappend lines [format "The main PMOS M2 takes each width of the table at the netlist's L, and M1 keeps its netlist size (%s um). For each main size one reset device at a time is lengthened at its netlist W (MRN %s um, MRP %s um) by %d bisection steps on log L, between the device's own L and %s um, or down to the kit's shortest L when the own size fails. A device longer than 20 um is a series stack of equal parts, because the kit's models end there. The boundary is the longest passing L, so the least passing W/L." \
         [size_text [dict get $stage m1 w] [dict get $stage m1 l]] [cedryn::number [dict get $stage mrn w]] \
         [cedryn::number [dict get $stage mrp w]] [dict get $map steps] [cedryn::number [dict get $map longest_um]]] ""
     lappend lines "The two devices fail in different ways (DR11). Below the MRN boundary the half hangs with Q between the rails and the ring stops, so that boundary is given as the ratio of MRN W/L to M2 W/L. The published ratio of $published (Properties and Design of CMOS Thyristor Delay Elements, Section IV.D) stands beside it for comparison and is never a pass mark. MRP only recharges QB once MRN has broken the loop. Below its boundary QB is short of 90 % at the end of the half period, and the ring runs fast instead of stopping, so that boundary is a least MRP W/L." ""
-    lappend lines [format "The map made %d trials in %.0f s of wall time and %s s of ngspice CPU time, on %d workers with one thread each. The searches run in parallel, and each search runs its steps in turn." \
+    lappend lines [format "The map made %d trials in %.0f s of wall time and %s s of ngspice transient analysis time, on %d workers with one thread each. The searches run in parallel, and each search runs its steps in turn." \
         [dict get $map trials] [dict get $map wall_s] [dict get $map cpu_s] [dict get $map workers]] ""
 
     lappend lines "## Boundaries" ""
@@ -853,7 +871,7 @@ proc cedryn::reset::note {map check} {
         lappend lines "| M2 W/L | MRN boundary L | MRN W/L over M2 W/L | published | MRP boundary L | MRP W/L |" \
             "|---|---|---|---|---|---|"
         dict for {point roles} $points {
-            if {$point eq "reference"} continue
+            if {[string match reference* $point]} continue
             set mrn [dict get $roles mrn]
             set mrp [dict get $roles mrp]
             set size [size_text [dict get $mrn m2_w] [dict get $mrn m2_l]]
@@ -883,18 +901,34 @@ proc cedryn::reset::note {map check} {
     }
     lappend lines "" [format "The least MRN margin is %.3g, at %s, and the least MRP margin is %.3g, at %s." \
         [lindex $least_mrn 1] [lindex $least_mrn 0] [lindex $least_mrp 1] [lindex $least_mrp 0]] ""
-    lappend lines "![MRN boundary ratio and MRP boundary W/L against the main size](reset_map.png)" ""
+    lappend lines {![MRN boundary ratio and MRP boundary W/L against the main size](reset_map.png)} ""
     lappend lines "The plot (doc/reset_map.png) is drawn from design/reset_map.tcl by `python3 tools/plot_reset_map.py`." ""
 
     lappend lines "## Against runs R2-1a and R2-1e" ""
-    lappend lines "Runs R2-1a and R2-1e of the design review (doc/design_review.rst) shrank a reset NMOS of W = 0.42 um with M2 at 1/2 um. At ss it cleared at L = 8.5 um and hung from 9 um, at fs it hung at 9 um and cleared at 4 um, and at sf it cleared at 9 um and hung only at 20 um. The map runs the same sizes as an extra point, with MRN at W = 0.42 um and M2 at 1/2 um. From $command:" ""
-    lappend lines "| corner | MRN boundary L | MRN W/L over M2 W/L | R2-1 |" "|---|---|---|---|"
-    set quoted {ss "clears at 8.5, hangs from 9" sf "clears at 9, hangs at 20" fs "clears at 4, hangs at 9"}
+    lappend lines "Runs R2-1a and R2-1e of the design review (doc/design_review.rst) shrank a reset NMOS of W = 0.42 um with M2 at 1/2 um, in the stage of that time, whose M1 was 1/1 um. At ss it cleared at L = 8.5 um and hung from 9 um, at fs it hung at 9 um and cleared at 4 um, and at sf it cleared at 9 um and hung only at 20 um. The map runs those sizes as two extra points, one with M1 at 1/1 um as in R2-1 and one with today's M1. The boundary is the longest passing L, and the shortest failing L of the search stands beside it. A point agrees with R2-1 when its boundary is at or above R2-1's clearing L and its shortest failing L is at or below R2-1's hanging L. From $command:" ""
+    lappend lines "| corner | M1 W/L | MRN boundary L | shortest failing L | MRN W/L over M2 W/L | R2-1 | agrees |" "|---|---|---|---|---|---|---|"
+    set quoted {ss {8.5 9} sf {9 20} fs {4 9}}
     dict for {name points} [dict get $map points] {
-        if {![dict exists $points reference]} continue
-        set mrn [dict get $points reference mrn]
-        set run [expr {[dict exists $quoted $name] ? [dict get $quoted $name] : "no run"}]
-        lappend lines [format "| %s | %s | %s | %s |" $name [length_text $mrn] [bounded $mrn [dict get $mrn ratio]] $run]
+        foreach key {reference reference_m1} {
+            if {![dict exists $points $key]} continue
+            set mrn [dict get $points $key mrn]
+            set m1 [expr {[dict exists $mrn m1_w] ? [size_text [dict get $mrn m1_w] [dict get $mrn m1_l]] : "not recorded"}]
+            set failing [lmap trial [dict get $mrn trials] {
+                expr {[lindex $trial 1] ? [continue] : [lindex $trial 0]}
+            }]
+            set shortest [expr {[llength $failing] ? [tcl::mathfunc::min {*}$failing] : ""}]
+            set run "no run"
+            set agrees "no run"
+            if {[dict exists $quoted $name]} {
+                lassign [dict get $quoted $name] clears hangs
+                set run "clears at [cedryn::number $clears], hangs at [cedryn::number $hangs]"
+                set agrees [expr {[dict get $mrn kind] eq "found" && [dict get $mrn l] >= $clears
+                    && $shortest ne "" && $shortest <= $hangs ? "yes" : "no"}]
+            }
+            lappend lines [format "| %s | %s | %s | %s | %s | %s | %s |" $name $m1 [length_text $mrn] \
+                [expr {$shortest eq "" ? "none" : [format %.3g $shortest]}] \
+                [bounded $mrn [dict get $mrn ratio]] $run $agrees]
+        }
     }
     lappend lines ""
 
@@ -902,7 +936,7 @@ proc cedryn::reset::note {map check} {
     if {$check eq "" || ![check_matches $map $check]} {
         lappend lines "The ring check has not been run on this map. `cedryn resetmap --check` runs it." ""
     } else {
-        lappend lines [format "The second simulation runs the whole schematic ring (cells/thyristor_ring.spice) at Ictrl,max through the bench mirror of benches/ring.sp, with today's main size. A private copy of the stage has the reset device of half A at %s and %s times its boundary L, in every stage, and the other devices at their netlist sizes. The period and validity are those of the ring benches. The run of MRP is expected about nominal (within %s %%) just inside its boundary and shorter just outside it. The table is from `cedryn resetmap --check --workers %d`, %.0f s of wall time and %s s of ngspice CPU time." \
+        lappend lines [format "The second simulation runs the whole schematic ring (cells/thyristor_ring.spice) at Ictrl,max through the bench mirror of benches/ring.sp, with today's main size. A private copy of the stage has the reset device of half A at %s and %s times its boundary L, in every stage, and the other devices at their netlist sizes. The period and validity are those of the ring benches. The run of MRP is expected about nominal (within %s %%) just inside its boundary and shorter just outside it. The table is from `cedryn resetmap --check --workers %d`, %.0f s of wall time and %s s of ngspice transient analysis time." \
             [cedryn::number [dict get $check inside]] [cedryn::number [dict get $check outside]] \
             [cedryn::number [expr {100 * $nominal_band}]] [dict get $check workers] [dict get $check wall_s] [dict get $check cpu_s]] ""
         lappend lines "| corner | case | reset device | period (ns) | fronts | result |" "|---|---|---|---|---|---|"
@@ -919,6 +953,22 @@ proc cedryn::reset::note {map check} {
             }
         }
         lappend lines ""
+        set off {}
+        set halves {}
+        dict for {name runs} [dict get $check runs] {
+            if {[dict get $runs nominal valid]} {
+                lappend halves [expr {[dict get $runs nominal period] / 2 * 1e9}]
+            }
+            if {[string match "*against expectation*" [check_verdict mrp_inside [dict get $runs mrp_inside] [dict get $runs nominal]]]
+                    || [string match "*off nominal*" [check_verdict mrp_inside [dict get $runs mrp_inside] [dict get $runs nominal]]]} {
+                lappend off $name
+            }
+        }
+        if {[llength $off] > 0 && [llength $halves] > 0} {
+            lappend lines [format "MRP just inside its boundary already shortened the period at %s. The map's budget is %s ns, half a period of the extracted ring at ss, while the schematic ring's half period at Ictrl,max is %.0f to %.0f ns here, and the delay follows how far QB has recovered at the next edge, not only whether it passed 90 %%. The MRP boundary is therefore no bound on the period of the schematic ring." \
+                [join $off {, }] [cedryn::number [dict get $map budget_ns]] \
+                [tcl::mathfunc::min {*}$halves] [tcl::mathfunc::max {*}$halves]] ""
+        }
     }
     return [join $lines \n]
 }

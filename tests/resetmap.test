@@ -187,3 +187,194 @@ test outcome-log-error {an error in the ngspice log fails the trial} -setup {
     removeDirectory reset_error
 } -returnCodes error -match glob -result {ngspice in *: Error: no such vector*}
 
+
+# MAP ON A STAND-IN NGSPICE
+# A script named ngspice, first on the path, notes its start and end in a shared
+# file, writes a log, copies a case to reset.data and exits with code.
+proc stand_in {folder data code {log "Transient analysis time = 0.1"}} {
+    set script "#!/bin/sh\n"
+    append script "echo start >> '[file join $folder runs.txt]'\n"
+    append script "sleep 0.2\n"
+    append script "printf '%s\\n' '$log'\n"
+    if {$data ne ""} {append script "cp '$data' reset.data\n"}
+    append script "echo end >> '[file join $folder runs.txt]'\n"
+    append script "exit $code\n"
+    set path [makeFile $script ngspice $folder]
+    file attributes $path -permissions 0755
+}
+
+# The map's searches of one corner with a placeholder header, on the stage netlist
+proc stand_in_map {folder widths roles workers} {
+    set header [makeFile "* placeholder" header.spice $folder]
+    set searches [cedryn::reset::plan [file join $::root cells thyristor_stage.spice] [list ss $header] \
+        {ss {vdd 0.9}} [file join $folder runs] $widths $roles 0]
+    cedryn::reset::map_searches $searches $workers
+}
+
+proc on_stand_in {name data code body} {
+    global env
+    set folder [makeDirectory $name]
+    stand_in $folder $data $code
+    set saved $env(PATH)
+    set env(PATH) $folder:$env(PATH)
+    set failed [catch {uplevel 1 [list apply [list {folder} $body] $folder]} result]
+    set env(PATH) $saved
+    removeDirectory $name
+    return -code [expr {$failed ? "error" : "ok"}] $result
+}
+
+# Most runs alive at once, from the start and end lines of the stand-in
+proc most_alive {folder} {
+    set handle [open [file join $folder runs.txt]]
+    set alive 0
+    set most 0
+    foreach line [split [string trim [read $handle]] \n] {
+        incr alive [expr {$line eq "start" ? 1 : -1}]
+        set most [expr {max($most, $alive)}]
+    }
+    close $handle
+    return $most
+}
+
+test map-passing {every trial passes, so each search ends at the top as a bound} -body {
+    on_stand_in map_pass [file join $cases resetmap_pass.data] 0 {
+        set made [stand_in_map $folder {1 2} {mrn mrp} 2]
+        set kinds {}
+        dict for {point roles} [dict get $made points ss] {
+            dict for {role entry} $roles {lappend kinds $point $role [dict get $entry kind] [dict get $entry l]}
+        }
+        list $kinds [dict get $made trials] [most_alive $folder]
+    }
+} -output {*} -match glob -result {{main_1 mrn beyond 80.0 main_1 mrp beyond 80.0 main_2 mrn beyond 80.0 main_2 mrp beyond 80.0} 8 2}
+
+test map-run-fails {a run that exits with an error stops the map} -body {
+    on_stand_in map_fail [file join $cases resetmap_pass.data] 1 {
+        stand_in_map $folder {1 2} {mrn mrp} 2
+    }
+} -returnCodes error -match glob -result {the reset map stopped: ss_main_*: ngspice in * exited with an error; see its run.log}
+
+test map-garbled {a garbled data file stops the map} -body {
+    on_stand_in map_garbled [file join $cases reset_garbled.data] 0 {
+        stand_in_map $folder {2} {mrn} 1
+    }
+} -returnCodes error -match glob -result {the reset map stopped: ss_main_2_mrn: *line 3: 3 fields, the header has 4}
+
+test map-no-data {a run that leaves no data stops the map} -body {
+    on_stand_in map_no_data "" 0 {
+        stand_in_map $folder {2} {mrp} 1
+    }
+} -returnCodes error -match glob -result {the reset map stopped: ss_main_2_mrp: no ngspice data in *reset.data}
+
+test map-stops-others {a failing run leaves no other run alive} -body {
+    on_stand_in map_others [file join $cases resetmap_pass.data] 1 {
+        catch {stand_in_map $folder {1 2 3} {mrn mrp} 3}
+        after 500
+        set handle [open [file join $folder runs.txt]]
+        set lines [split [string trim [read $handle]] \n]
+        close $handle
+        expr {[llength $lines] <= 6}
+    }
+} -result 1
+
+# BOUNDARY ENTRIES AND MARGINS
+test entry-ratio {the MRN boundary is given as MRN W/L over M2 W/L} -body {
+    set search {role mrn device {w 0.5 l 0.35} m2 {w 2.0 l 4.0}}
+    set entry [cedryn::reset::point_entry $search {kind found length 10.0 trials {}}]
+    list [dict get $entry w_over_l] [dict get $entry ratio]
+} -result {0.05 0.1}
+
+test entry-mrp {the MRP boundary has a W/L and no ratio} -body {
+    set search {role mrp device {w 0.42 l 2.0} m2 {w 2.0 l 4.0}}
+    set entry [cedryn::reset::point_entry $search {kind found length 4.2 trials {}}]
+    list [format %.4g [dict get $entry w_over_l]] [dict exists $entry ratio]
+} -result {0.1 0}
+
+test margin-exact {the margin is the boundary L over the own L} -body {
+    cedryn::reset::margin {kind found l 7.0} {w 0.5 l 0.35}
+} -result {margin 20.0 bound exact}
+
+test margin-beyond {a boundary past the top bounds the margin from below} -body {
+    cedryn::reset::margin {kind beyond l 80.0} {w 0.42 l 2.0}
+} -result {margin 40.0 bound at_least}
+
+test margin-none {an own size that fails even at the shortest L bounds it from above} -body {
+    cedryn::reset::margin {kind none l 0.35} {w 0.5 l 0.35}
+} -result {margin 1.0 bound at_most}
+
+# MAP FILE
+proc small_map {} {
+    dict create netlist cells/thyristor_stage.spice budget_ns 320.0 ictrl_a 1e-06 steps 8 longest_um 80.0 \
+        published_ratio 0.6 today main_2 wall_s 12.5 cpu_s 30.1 trials 4 workers 3 \
+        stage {m1 {w 0.5 l 0.5} m2 {w 2.0 l 4.0} mrn {w 0.5 l 0.35} mrp {w 0.42 l 2.0}} \
+        corners {ss {process ss vdd 0.9 temp -40}} \
+        margins {ss {mrn {margin 30.0 bound exact} mrp {margin 2.0 bound exact}}} \
+        points {ss {main_2 {mrn {kind found l 10.5 w 0.5 w_over_l 0.0476 m2_w 2.0 m2_l 4.0 ratio 0.0952 trials {{0.35 1} {80.0 0}}}\
+            mrp {kind found l 4.0 w 0.42 w_over_l 0.105 m2_w 2.0 m2_l 4.0 trials {{2.0 1} {80.0 0}}}}}}
+}
+
+# Nested lists in one spacing, so a dict written over several lines compares equal
+proc canonical {value} {
+    if {[catch {llength $value} count] || $count < 2 || $count % 2} {return $value}
+    set result {}
+    foreach {key item} $value {lappend result $key [canonical $item]}
+    return $result
+}
+
+test map-file-round-trip {the map reads back as written, and its first line names the command} -setup {
+    set folder [makeDirectory map_file]
+} -body {
+    set path [file join $folder reset_map.tcl]
+    cedryn::reset::write_map $path [small_map]
+    set handle [open $path]
+    set first [gets $handle]
+    close $handle
+    set back [cedryn::reset::read_map $path]
+    set same 1
+    dict for {key value} [small_map] {
+        if {[canonical [dict get $back $key]] ne [canonical $value]} {set same 0}
+    }
+    list [string match "# Written by cedryn resetmap *" $first] $same [dict size $back]
+} -cleanup {
+    removeDirectory map_file
+} -result {1 1 15}
+
+test map-file-garbled {a map file that does not source fails} -setup {
+    set folder [makeDirectory map_file]
+} -body {
+    cedryn::reset::read_map [makeFile "# Written by cedryn resetmap from a test\nset reset_map \{points" reset_map.tcl $folder]
+} -cleanup {
+    removeDirectory map_file
+} -returnCodes error -match glob -result {* does not source cleanly: *}
+
+test map-file-other-command {a map file written by another command fails} -setup {
+    set folder [makeDirectory map_file]
+} -body {
+    cedryn::reset::read_map [makeFile "# Written by hand\nset reset_map {}" reset_map.tcl $folder]
+} -cleanup {
+    removeDirectory map_file
+} -returnCodes error -match glob -result {* was not written by cedryn resetmap}
+
+test map-file-missing {a missing map file fails} -body {
+    cedryn::reset::read_map [file join $root tests cases no_reset_map.tcl]
+} -returnCodes error -match glob -result {* can't be read; cedryn resetmap writes it}
+
+# RING CHECK AGAINST THE MAP
+test check-matches {a check made from the map's boundaries belongs to it} -body {
+    cedryn::reset::check_matches [small_map] {map_boundaries {ss {mrn 10.5 mrp 4.0}}}
+} -result 1
+
+test check-stale {a check made from other boundaries does not} -body {
+    cedryn::reset::check_matches [small_map] {map_boundaries {ss {mrn 10.5 mrp 4.1}}}
+} -result 0
+
+test check-verdict-dead {an MRN just outside that leaves a valid ring is against expectation} -body {
+    list [cedryn::reset::check_verdict mrn_outside {valid 0} {valid 1 period 3e-7}] \
+        [cedryn::reset::check_verdict mrn_outside {valid 1 period 3e-7} {valid 1 period 3e-7}]
+} -result {{ring stopped, as expected} {still a valid ring, against expectation}}
+
+test check-verdict-fast {an MRP just outside must shorten the period} -body {
+    list [cedryn::reset::check_verdict mrp_outside {valid 1 period 2.9e-7} {valid 1 period 3e-7}] \
+        [cedryn::reset::check_verdict mrp_outside {valid 1 period 3.1e-7} {valid 1 period 3e-7}]
+} -result {{-3.3 % against nominal, shorter, as expected} {+3.3 % against nominal, not shorter, against expectation}}
+
+cleanupTests

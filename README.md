@@ -11,8 +11,11 @@ Each step writes its output to build/logs/ and prints one line with ok or FAILED
 
     bin/cedryn fit tt                   # device data at one corner of the locked table, into design/fit/tt.tcl
     bin/cedryn predict tt 8e-9 1e-6     # stage delay at those control currents, split into t_lin, t_sat and the latch
+    bin/cedryn resetmap                 # least reset devices at ss, sf and fs against the main size, into design/reset_map.tcl and doc/reset_map.md
+    bin/cedryn resetmap --check         # the whole ring just inside and just outside each boundary, into design/reset_check.tcl
+    python3 tools/plot_reset_map.py     # doc/reset_map.png from design/reset_map.tcl
 
-The fits in design/fit are committed with the code that writes them. After any resize in cells/thyristor_stage.spice, run `bin/cedryn fit` again at all five corners, or the suite fails. The ngspice runs of a fit go to build/cedryn/fit/CORNER/.
+The fits in design/fit are committed with the code that writes them. After any resize in cells/thyristor_stage.spice, run `bin/cedryn fit` again at all five corners, or the suite fails. The ngspice runs of a fit go to build/cedryn/fit/CORNER/, and those of the reset map to build/cedryn/resetmap/. The map runs on three workers unless `--workers N` says otherwise, one ngspice thread each, and it needs python3-matplotlib only for the plot.
 
 The project needs the SKY130A kit under PDK_ROOT, Magic, Netgen, KLayout, ngspice, Tcl 8.6 and `signoff`, the sign-off command installed on the machine. `signoff` judges every view and bench against the locked specification in signoff/thyristor_ring.limits.toml. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in signoff/pending, which lists every figure not met and every part of the specification not built yet.
 
@@ -28,5 +31,5 @@ The project needs the SKY130A kit under PDK_ROOT, Magic, Netgen, KLayout, ngspic
 | benches/ | ngspice decks that signoff runs on the extracted netlists, ring.tcl, which runs and measures the ring benches, and reset.tcl, which searches the reset boundary of the stage |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | tcltest files; own inputs in tests/cases, output of earlier runs in tests/fixtures, planted faults in tests/faults |
-| tools/ | step, which runs one make step with its output in build/logs/ |
-| doc/ | datasheet.md, design_review.rst and budget.md (the CPU cost of a ring period) |
+| tools/ | step, which runs one make step with its output in build/logs/, and plot_reset_map.py, which draws doc/reset_map.png |
+| doc/ | datasheet.md, design_review.rst, budget.md (the CPU cost of a ring period) and reset_map.md |
