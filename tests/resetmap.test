@@ -320,6 +320,13 @@ proc canonical {value} {
     return $result
 }
 
+proc same_as_small_map {back} {
+    dict for {key value} [small_map] {
+        if {[canonical [dict get $back $key]] ne [canonical $value]} {return 0}
+    }
+    return 1
+}
+
 test map-file-round-trip {the map reads back as written, and its first line names the command} -setup {
     set folder [makeDirectory map_file]
 } -body {
@@ -329,11 +336,7 @@ test map-file-round-trip {the map reads back as written, and its first line name
     set first [gets $handle]
     close $handle
     set back [cedryn::reset::read_map $path]
-    set same 1
-    dict for {key value} [small_map] {
-        if {[canonical [dict get $back $key]] ne [canonical $value]} {set same 0}
-    }
-    list [string match "# Written by cedryn resetmap *" $first] $same [dict size $back]
+    list [string match "# Written by cedryn resetmap *" $first] [same_as_small_map $back] [dict size $back]
 } -cleanup {
     removeDirectory map_file
 } -result {1 1 15}
