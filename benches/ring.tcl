@@ -18,6 +18,15 @@ namespace eval ring {
     variable control_tolerance 0.002      ;# ICTRL may move this much over the sweep
     variable model_points 5               ;# control currents of the model row, log spaced over the range
     variable echo_tolerance 0.01          ;# a predicted row's current against its point's, which allows an echo to three digits
+    variable caps {40e-9 10e-9 2e-9}      ;# time-step caps of the time-step check
+    variable step_tolerance 0.005         ;# delay of a cap against the smallest cap's
+    variable yield_cap 40e-9              ;# time-step cap of the yield runs, from the time-step check
+    variable yield_settle 1               ;# whole periods after release before the window
+    variable yield_window 3               ;# whole periods that must agree
+    variable yield_spread 0.10            ;# each period of the window against their mean
+    variable yield_slow 1.6               ;# run length for a ring this much slower than expected
+    variable yield_quiet 2                ;# expected periods without an OUT edge that end a run
+    variable yield_current 5e-6           ;# mean of the VDD pin and ICTRL over the window stays below this
 }
 
 # EXPECTED DELAY
@@ -769,9 +778,276 @@ proc ring::model {context} {
     ring::model_bench [list ring::run $context] [list ring::model_predict $context]
 }
 
+# YIELD
+# yield.works is decided from OUT, OUTB and the currents of VDD and VSENSE alone,
+# because under a layout fault only nets labelled in the ring's top cell can be probed.
+proc ring::yield_timing {ictrl} {
+    variable yield_cap
+    variable yield_settle
+    variable yield_window
+    variable yield_slow
+    variable yield_quiet
+    set delay [ring::expected_delay $ictrl]
+    set period [expr {8 * $delay}]
+    set needed [expr {$yield_settle + $yield_window + 1}]
+    set ramp [expr {2 * $delay}]
+    set release [expr {$ramp + 2 * $delay}]
+    # The first rising edge of OUT may come a whole period after release
+    set stop [expr {$release + ($needed + 0.5) * $yield_slow * $period}]
+    return [dict create ictrl $ictrl ramp $ramp release $release stop $stop \
+        step [expr {min($yield_cap, $delay / 50)}] check [expr {$period / 2}] \
+        quiet [expr {$yield_quiet * $period}] needed $needed settle $delay]
+}
+
+# A run ends at its stop time, or earlier where the deck says why
+proc ring::yield_finish {folder settings status} {
+    set text [cedryn::check_log $folder $status]
+    set data [ring::read_data [file join $folder yield.data] {v(out) v(outb) i(vdd) i(vsense)}]
+    set last [lindex [dict get $data time] end]
+    if {[regexp {yield early end: (done|dead) at (\S+)} $text -> ending when]} {
+        if {![string is double -strict $when] || abs($last - $when) > 1e-3 * $when} {
+            error "ngspice in $folder ended early at '$when' s, but its data ends at $last s"
+        }
+    } elseif {$last < [dict get $settings stop] * 0.999} {
+        error "ngspice in $folder stopped at $last s of [dict get $settings stop] s"
+    } else {
+        set ending full
+    }
+    if {![regexp {Transient analysis time = (\S+)} $text -> seconds] || ![string is double -strict $seconds]} {
+        error "ngspice in $folder gave no transient analysis time"
+    }
+    dict set data cpu $seconds
+    dict set data ending $ending
+    return $data
+}
+
+# The nearest edge of edges to time, or "" when there is none
+proc ring::nearest {edges time} {
+    set found ""
+    foreach edge $edges {
+        if {$found eq "" || abs([lindex $edge 0] - $time) < abs([lindex $found 0] - $time)} {
+            set found $edge
+        }
+    }
+    return $found
+}
+
+# Whole periods of OUT after release, from its rising edges. The window follows the
+# settling periods. Every OUT edge in the window needs an OUTB edge of the other
+# sense within a quarter period.
+proc ring::yield_periods {out outb release} {
+    variable yield_settle
+    variable yield_window
+    variable yield_spread
+    set out [ring::after $out $release]
+    set outb [ring::after $outb $release]
+    set rising {}
+    foreach edge $out {
+        if {[lindex $edge 1] == 1} {lappend rising [lindex $edge 0]}
+    }
+    set needed [expr {$yield_settle + $yield_window + 1}]
+    set result [dict create valid 0 rising [llength $rising]]
+    if {[llength $rising] < $needed} {
+        dict set result reason "dead: [llength $rising] rising edges of OUT after release, $needed needed"
+        return $result
+    }
+    set window [lrange $rising $yield_settle [expr {$yield_settle + $yield_window}]]
+    set periods {}
+    foreach first [lrange $window 0 end-1] second [lrange $window 1 end] {
+        lappend periods [expr {$second - $first}]
+    }
+    set period [ring::average $periods]
+    set worst 0.0
+    foreach value $periods {
+        set worst [expr {max($worst, abs($value / $period - 1))}]
+    }
+    set start [lindex $window 0]
+    set end [lindex $window end]
+    dict set result period $period
+    dict set result periods $periods
+    dict set result spread $worst
+    dict set result start $start
+    dict set result end $end
+    if {$worst > $yield_spread} {
+        dict set result reason [format "invalid: the periods %s s differ from their mean by up to %.4g %%" \
+            [join [lmap value $periods {format %.4g $value}] {, }] [expr {100 * $worst}]]
+        return $result
+    }
+    foreach edge $out {
+        lassign $edge time sense
+        if {$time < $start || $time > $end} continue
+        set partner [ring::nearest $outb $time]
+        if {$partner eq "" || [lindex $partner 1] != -$sense || abs([lindex $partner 0] - $time) > $period / 4} {
+            dict set result reason [format "invalid: OUTB has no opposite edge within a quarter period of the OUT edge at %.6g s" $time]
+            return $result
+        }
+    }
+    dict set result valid 1
+    return $result
+}
+
+# An end works when its periods are valid and the current stays below the limit
+proc ring::yield_end {periods current} {
+    variable yield_current
+    if {![dict get $periods valid]} {return 0}
+    if {![ring::finite $current]} {error "the ring's current is not a number: '$current'"}
+    return [expr {$current < $yield_current ? 1 : 0}]
+}
+
+# The least of the ends' verdicts
+proc ring::yield_works {verdicts} {
+    if {[llength $verdicts] == 0} {error "no end of the range to judge"}
+    foreach verdict $verdicts {
+        if {$verdict ni {0 1}} {error "a verdict is 0 or 1, not '$verdict'"}
+    }
+    return [tcl::mathfunc::min {*}$verdicts]
+}
+
+# The current is taken over the window, or over the run after release when there is
+# no window, which then shows the static current of a ring that hangs.
+proc ring::yield_judge {data settings vdd} {
+    set times [dict get $data time]
+    set release [dict get $settings release]
+    set result [ring::yield_periods [ring::edges $times [dict get $data v(out)] $vdd] \
+        [ring::edges $times [dict get $data v(outb)] $vdd] $release]
+    if {[dict exists $result start]} {
+        set from [dict get $result start]
+        set to [dict get $result end]
+    } else {
+        set from $release
+        set to [lindex $times end]
+    }
+    # A source's current is negative where it delivers, and VSENSE carries ICTRL into the port
+    set supply [expr {-[ring::mean $times [dict get $data i(vdd)] $from $to]}]
+    set control [ring::mean $times [dict get $data i(vsense)] $from $to]
+    set current [expr {$supply + $control}]
+    dict set result supply $supply
+    dict set result control $control
+    dict set result current $current
+    dict set result works [ring::yield_end $result $current]
+    dict set result cpu [dict get $data cpu]
+    dict set result ending [dict get $data ending]
+    dict set result length [lindex $times end]
+    return $result
+}
+
+proc ring::yield_run {context name ictrl} {
+    variable here
+    set settings [ring::yield_timing $ictrl]
+    set folder [file join [dict get $context dir] $name]
+    file delete -force $folder
+    file mkdir $folder
+    ring::write_deck $folder [file join $here yield.sp] $context $name $settings {}
+    set data [ring::yield_finish $folder $settings [ring::ngspice $folder]]
+    return [ring::yield_judge $data $settings [dict get $context vdd]]
+}
+
+proc ring::yield_report {prefix result} {
+    if {[dict exists $result reason]} {
+        puts "# $prefix: [dict get $result reason]"
+    }
+    if {![dict exists $result start]} {
+        puts "# $prefix: current over the run after release"
+    }
+    puts "# $prefix: the run ended [dict get {done {early, with its periods seen} dead {early, with no OUT edge for two expected periods} full {at its stop time}} [dict get $result ending]]"
+    ring::value ${prefix}_cpu_s [dict get $result cpu]
+    ring::value ${prefix}_length_us [expr {[dict get $result length] * 1e6}]
+    ring::value ${prefix}_rising_edges [dict get $result rising]
+    ring::value ${prefix}_valid [dict get $result valid]
+    if {[dict exists $result period]} {
+        ring::value ${prefix}_period_ns [expr {[dict get $result period] * 1e9}]
+        ring::value ${prefix}_spread_pct [expr {100 * [dict get $result spread]}]
+    }
+    ring::value ${prefix}_ictrl_na [expr {[dict get $result control] * 1e9}]
+    ring::value ${prefix}_vdd_ua [expr {[dict get $result supply] * 1e6}]
+    ring::value ${prefix}_current_ua [expr {[dict get $result current] * 1e6}]
+    ring::value ${prefix}_works [dict get $result works]
+}
+
+proc ring::yield {context} {
+    variable range
+    set verdicts {}
+    foreach prefix {min max} ictrl $range {
+        set result [ring::yield_run $context $prefix $ictrl]
+        ring::yield_report $prefix $result
+        lappend verdicts [dict get $result works]
+    }
+    ring::value works [ring::yield_works $verdicts]
+}
+
+# TIME STEP
+# runs holds cap -> {delay D edges N}. The smallest cap is the reference. The kept cap
+# is the largest that agrees with it in delay and edge count, with every smaller cap
+# agreeing too.
+proc ring::step_choice {runs} {
+    variable step_tolerance
+    if {[dict size $runs] < 2} {error "the time-step check needs at least two caps"}
+    foreach cap [dict keys $runs] {
+        if {![ring::finite $cap] || $cap <= 0} {error "the cap '$cap' is not a positive number"}
+        set delay [dict get $runs $cap delay]
+        set edges [dict get $runs $cap edges]
+        if {![ring::finite $delay] || $delay <= 0} {
+            error "the delay at a cap of $cap s is not a positive number: '$delay'"
+        }
+        if {![string is entier -strict $edges] || $edges <= 0} {
+            error "the edge count at a cap of $cap s is not a positive whole number: '$edges'"
+        }
+    }
+    set caps [lsort -real [dict keys $runs]]
+    set reference [dict get $runs [lindex $caps 0]]
+    set kept [lindex $caps 0]
+    set deviations [dict create]
+    set agreeing 1
+    foreach cap $caps {
+        set run [dict get $runs $cap]
+        set deviation [expr {[dict get $run delay] / [dict get $reference delay] - 1}]
+        dict set deviations $cap $deviation
+        set agrees [expr {abs($deviation) <= $step_tolerance
+            && [dict get $run edges] == [dict get $reference edges]}]
+        if {!$agrees} {set agreeing 0}
+        if {$agreeing} {set kept $cap}
+    }
+    return [dict create cap $kept deviations $deviations]
+}
+
+proc ring::step_run {context cap} {
+    variable range
+    set settings [ring::settings [lindex $range 0] reset]
+    dict set settings step $cap
+    set name cap[format %g [expr {$cap * 1e9}]]ns
+    set data [ring::simulate $context $name $settings]
+    set result [ring::analyse $data $settings [dict get $context vdd]]
+    ring::write_edges [file join [dict get $context dir] $name edges.txt] $result
+    set edges 0
+    foreach stage [dict get $result stages] {incr edges [llength $stage]}
+    dict set result edges $edges
+    return $result
+}
+
+# A dead or invalid ring at any cap is an error, since no cap can be judged on it
+proc ring::timestep {context} {
+    variable caps
+    set runs [dict create]
+    foreach cap $caps {
+        set prefix cap[format %g [expr {$cap * 1e9}]]
+        set result [ring::step_run $context $cap]
+        ring::report $prefix $result
+        ring::value ${prefix}_edges [dict get $result edges]
+        if {![dict get $result valid]} {
+            error "no valid ring at a cap of [format %g $cap] s: [dict get $result reason]"
+        }
+        dict set runs $cap [dict create delay [dict get $result delay] edges [dict get $result edges]]
+    }
+    set choice [ring::step_choice $runs]
+    dict for {cap deviation} [dict get $choice deviations] {
+        ring::value cap[format %g [expr {$cap * 1e9}]]_deviation_pct [expr {100 * $deviation}]
+    }
+    ring::value cap_ns [expr {[dict get $choice cap] * 1e9}]
+}
+
 # ENTRY
 proc ring::main {arguments} {
-    set benches {tuning current startup supply model}
+    set benches {tuning current startup supply model timestep yield}
     set bench [lindex $arguments 0]
     if {[llength $arguments] != 1 || $bench ni $benches} {
         error "usage: tclsh benches/ring.tcl [join $benches |]"
