@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review found ten faults in the architecture before any design work, and a later round found five more. Their fixes are now part of the architecture. This table keeps the identifiers DR1 to DR15 and records, for each one, the failing case, the fix and what covers it today. Where the test or run does not exist yet, the table names the step of the architecture (Order of work) that brings it. The stage and ring netlists, the Magic scripts of both layouts, the stage delay bench (stage_delay, one stage measured into a second with a third as load, at five control currents), the stage's parts, leakage, headroom and reset benches, the ring's tuning, current, startup, supply and model benches, ``cedryn fit`` and ``cedryn predict``, the signoff configuration and the CI entry exist now.
+The design review found ten faults in the architecture before any design work, and a later round found five more. Their fixes are now part of the architecture. This table keeps the identifiers DR1 to DR15 and records, for each one, the failing case, the fix and what covers it today. Where the test or run does not exist yet, the table names the step of the architecture (Order of work) that brings it. The stage and ring netlists, the Magic scripts of both layouts, the stage delay bench (stage_delay, one stage measured into a second with a third as load, at five control currents), the stage's parts, leakage, headroom and reset benches, the ring's tuning, current, startup, supply, model, yield and timestep benches, ``cedryn resetmap``, ``cedryn fit`` and ``cedryn predict``, the signoff configuration and the CI entry exist now.
 
 .. list-table::
    :header-rows: 1
@@ -42,13 +42,13 @@ The design review found ten faults in the architecture before any design work, a
      - high
      - Under the reset_undersized layout patch only labelled top-cell nets can be probed, so a yield bench that probes Q and QB voids instead of failing. A model bench that reads a stored prediction never runs the patched model, and a clean model already 25 % off would hide the 0.56 scaling that halving Cg2 causes.
      - yield.works is decided from the ports and the supply current alone. The model bench calls ``cedryn predict`` at run time, and the clean model holds every point within 20 %.
-     - The model bench calls ``bin/cedryn predict`` at run time from the code of the project it runs in, and the test predict-copy in tests/model.test holds that. The clean model gives 12.71 % at tt with every point within 20 %, and the model_cg2_halved fault, which halves ``cedryn::model::cg2``, gives 44.39 %, so ``signoff run`` reports it caught (datasheet, Delay model). reset_undersized comes in step 4 with the yield bench.
+     - The model bench calls ``bin/cedryn predict`` at run time from the code of the project it runs in, and the test predict-copy in tests/model.test holds that. The clean model gives 12.71 % at tt with every point within 20 %, and the model_cg2_halved fault, which halves ``cedryn::model::cg2``, gives 44.39 %, so ``signoff run`` reports it caught (datasheet, Delay model). The yield bench decides yield.works from OUT, OUTB and the supply currents alone. Under the reset_undersized fault, which shrinks the reset NMOS to 0.42/20 um in a copy, reset_yield reads 0 over its 50 samples against 1.0 for the clean stage, so ``signoff run`` reports that fault caught too (datasheet, Reset yield and skew).
    * - DR6
      - Mismatch tail outruns a nominal-length yield run
      - medium
      - At Ictrl,min and -40 C the weak-inversion mirror spreads the period by about 16 % (one sigma), so the slowest of 50 samples runs about 1.43 times nominal. A run sized for three nominal periods scores that sample dead, and the row can read 0.94 on a good design.
      - The Ictrl,min run is long enough for a ring 1.6 times slower than nominal, and it ends early once no edge has come for two expected periods.
-     - Not built. The yield bench and its test case with a ring slowed by 1.5 come in step 4.
+     - The yield bench runs the Ictrl,min case long enough for a ring 1.6 times slower than the expected delay, and its deck ends a run early once OUT has not crossed mid-rail for two expected periods. tests/yield.test scores a ring slowed by 1.5 (tests/cases/yield_slow.data) as working and a dead ring as 0. Run by hand at ss with ICTRL cut by 1.5 and 1.6, the extracted ring scored 1. Over the 50 samples of reset_yield at ss the period at 8 nA spread by 6.4 % (one sigma), from 33.0 to 43.9 us.
    * - DR7
      - The loop at a twentieth of the reference misses lock time and budget
      - high
@@ -78,19 +78,19 @@ The design review found ten faults in the architecture before any design work, a
      - high
      - At ss, 0.9 V, -40 C and 1 uA, MRP at 0.42/5, 0.42/10 and 0.42/20 um gave periods of 646, 419 and 398 ns against 695 ns, every one a valid ring. The halves fire early because QB has not recovered, so a map that expects a hang past the MRP boundary, or a fault that shrinks MRP, would both fail.
      - The reset map has two parts. MRN against M2 is a hang boundary, as a ratio, and MRP is a recharge-time boundary at Ictrl,max. The reset_undersized fault takes the reset NMOS well past its hang point.
-     - The reset bench (benches/reset.tcl) already finds the two boundaries apart for today's stage at every corner: a hang for MRN and a slow recharge of QB for MRP (datasheet, Reset margin). Its tests in tests/reset.test cover the decision just inside and just past 10 % and 90 %, the least passing size from unequal results in both orders, a missing role and broken ngspice output. The map over main sizes, its ring runs just inside and outside each boundary, and the fault come in step 4.
+     - The reset bench (benches/reset.tcl) already finds the two boundaries apart for today's stage at every corner: a hang for MRN and a slow recharge of QB for MRP (datasheet, Reset margin). Its tests in tests/reset.test cover the decision just inside and just past 10 % and 90 %, the least passing size from unequal results in both orders, a missing role and broken ngspice output. ``cedryn resetmap`` maps both boundaries over M2 from 1/4 to 4/4 um at ss, sf and fs (doc/reset_map.md). In its ring check every MRN 1.25 times past its boundary stopped the ring, and every MRP 1.25 times past its boundary shortened the period, by 39 to 70 %, as the case says. MRP just inside its boundary also shortened the period, by 15 to 37 %, so the recharge boundary does not bound the period of the schematic ring. The reset_undersized fault shrinks MRN, not MRP.
    * - DR12
      - The yield current counts ICTRL twice, and a healthy skew corner fails
      - high
      - A bench mirror on the ring's supply adds its reference branch, ICTRL again. At fs, 0.9 V, -40 C and 1 uA the ring plus ICTRL was 3.13 uA, and 3.86 uA with a faster latch, so 4.13 and 4.86 uA with the branch, against 5 uA.
      - The yield current is the ring's VDD pin plus ICTRL, as current.idd_ua counts it, with the mirror's reference on its own source.
-     - Every ring bench already runs the mirror's reference branch from its own source (benches/ring.sp, benches/supply.sp). After the stage was resized for the supply row, the tuning bench at Ictrl,max gives a VDD pin plus ICTRL of 2.64 uA at sf and 3.89 uA at fs, at 0.9 V and -40 C on the extracted ring (datasheet, Tuning range). The yield bench that prints this current beside its verdict comes in step 4.
+     - Every ring bench already runs the mirror's reference branch from its own source (benches/ring.sp, benches/supply.sp). After the stage was resized for the supply row, the tuning bench at Ictrl,max gives a VDD pin plus ICTRL of 2.64 uA at sf and 3.89 uA at fs, at 0.9 V and -40 C on the extracted ring (datasheet, Tuning range). The yield bench prints the current beside its verdict, and gives works = 1 at sf and fs with 2.63 and 3.89 uA at 1 uA (datasheet, Reset yield and skew).
    * - DR13
      - The yield row does not fit in CI at a small time step
      - high
      - One Ictrl,min sample needs about 200 us of simulated time at ss. It costs 13 CPU s at a 42 ns cap, 86 s at 2 ns and about 170 s at 1 ns, so 50 samples and the fault's re-run at 2 ns take about 53 minutes on two cores.
      - A long bench keeps the largest time-step cap at which 40, 10 and 2 ns agree within 0.5 % and give the same edge count at Ictrl,min at ss, sf and fs, and doc/budget.md is measured at that cap before the yield row lands.
-     - Not built. The time-step check and the budget entry come with the yield bench in step 4. The ring benches cap the step at a fiftieth of the expected delay and at 40 ns today.
+     - The timestep bench compared caps of 40, 10 and 2 ns on the extracted ring at 8 nA at ss, sf and fs. The 40 ns cap gave delays within 0.023 % of the 2 ns cap with the same edge counts, so every ring bench keeps it. A yield sample costs 17.7 CPU s on average at that cap (doc/budget.md).
    * - DR14
      - A resized stage leaves the fits out of date
      - medium
@@ -139,6 +139,8 @@ The NOR latch reads that Q as high, though. The stage then leaves both outputs l
 The same sweep at the skewed corners (run R2-1e) hung at fs with L = 9 um, but at sf the half still cleared at 9 um and hung only at 20 um, because there the fast reset PMOS breaks the loop from the QB side. With the present MRP an undersized reset NMOS therefore fails first at fs, and the reset map in step 4 should show that.
 
 The R2-1 runs do not record the size of M2. The reset bench's trial, run on a private copy of the schematic with MRN at W = 0.42 um, reproduces R2-1a and R2-1e with M2 at 1/2 um: ss cleared at 8.5 um and hung from 9 um, sf cleared at 12 um and hung at 20 um, and fs hung from 8.5 um, with hung Q at 0.70 V (ss, 9 um), 0.84 V (ss, 20 um), 0.71 V (sf) and 0.83 V (fs). With M2 at 1/4 um the same trial still cleared at 12 um at ss. The R2-1 runs were therefore most likely made with M2 at 1/2 um, the size the stage had before the leakage bound moved it to 1/4 um. Today's stage has M2 at 2/4 um, and its boundaries at W = 0.5 um are in the datasheet (Reset margin).
+
+``cedryn resetmap`` runs the R2-1 sizes as two extra points (doc/reset_map.md). With M2 at 1/2 um and M1 at 1/1 um, as the stage had then, it agrees with R2-1a and R2-1e at all three corners: the boundary lies between 8.81 and 8.99 um at ss, 18.9 and 19.3 um at sf and 4.1 and 4.19 um at fs. With today's M1 (0.5/0.5 um) the ss boundary moves to 9.19 um, just past R2-1's hang at 9 um. For today's stage the least MRN margin is 18.3, at fs, as this section expected.
 
 Runs
 ~~~~

@@ -120,7 +120,7 @@ The reset bench (benches/reset.tcl on benches/reset.sp) runs one extracted stage
 | tt, 1.0 V, 27 C | 5.94 um | 0.168 | 17.0 | 11.84 um | 5.92 |
 | ff, 1.2 V, 85 C | 4.42 um | 0.226 | 12.6 | 19.82 um | 9.91 |
 
-MRN has a wide margin at every corner, and the least is at fs, as expected. MRN is 0.5/0.35 um, so its boundary sits far below the published 0.6 ratio of MRN to M2 in W/L (Properties and Design of CMOS Thyristor Delay Elements, Section IV.D), which the bench prints beside it for comparison only. MRP has the smaller margin, least at sf, and there the failure is a slow recharge and not a hang. The reset map of step 4 sweeps the main size as well.
+`cedryn resetmap` maps the same two boundaries over main sizes from M2 1/4 to 4/4 um on the schematic stage, and checks them with whole-ring runs just inside and outside each boundary (doc/reset_map.md). Its schematic figures for today's stage lie close to the table above. MRN has a wide margin at every corner, and the least is at fs, as expected. MRN is 0.5/0.35 um, so its boundary sits far below the published 0.6 ratio of MRN to M2 in W/L (Properties and Design of CMOS Thyristor Delay Elements, Section IV.D), which the bench prints beside it for comparison only. MRP has the smaller margin, least at sf, and there the failure is a slow recharge and not a hang. The reset map of step 4 sweeps the main size as well.
 
 ### Sink headroom at ss, 0.9 V, -40 C
 
@@ -364,6 +364,43 @@ The startup bench runs the ring at 89.4 nA, the geometric mean of the range, fro
 | fs | 1 | 1 | 1 | 371.9 ns |
 
 Every start ended with one front, and the free and pattern starts gave the preset's period within 0.02 %. In the tt pattern run OUT of stage 1 fell 0.6 ns after the start and rose 316 ns later, and from its next edge on it switched at the one-front spacing, so the three fronts merged within the first period. The merging is not certain in general, because mismatch can hold fronts apart, so every other bench starts from the preset.
+
+### Reset yield and skew
+
+The yield bench (benches/yield.sp, run by benches/ring.tcl) decides yield.works from the ring's ports and supply alone, because under a layout fault only the nets labelled in the ring's top cell (ICTRL, RST, OUT, OUTB, VDD and VSS) can be probed (DR5). It runs the ring at Ictrl,min and at Ictrl,max. A sample works when OUT shows three whole periods after one settling period following the release of RST, the periods agree within 10 % of their mean, OUTB is complementary, and the mean of the ring's VDD pin plus ICTRL over those periods stays below 5 uA at both ends. The mirror's reference branch runs from its own source and is not counted (DR12). A dead ring scores 0 and never voids the run, while an ngspice error or unreadable data fails it.
+
+The Ictrl,min run is long enough for a ring 1.6 times slower than the expected delay (DR6). The deck stops the transient every half expected period and ends the run early when OUT has not crossed mid-rail for two expected periods (dead), or once the periods it needs are in (done). Run by hand at ss with ICTRL cut by 1.5 and by 1.6, the ring's periods were 1.44 and 1.52 times nominal and both scored 1 inside the run length.
+
+At nominal, from `signoff sim signoff/thyristor_ring.toml yield --corner sf,fs,ss --samples 0` on the extracted ring:
+
+| corner | period at 8 nA | period at 1 uA | VDD pin plus ICTRL at 8 nA | at 1 uA | works |
+|---|---|---|---|---|---|
+| ss, 0.9 V, -40 C | 38.64 us | 611.6 ns | 0.037 uA | 2.81 uA | 1 |
+| sf, 0.9 V, -40 C | 37.36 us | 600.3 ns | 0.034 uA | 2.63 uA | 1 |
+| fs, 0.9 V, -40 C | 22.88 us | 466.8 ns | 0.075 uA | 3.89 uA | 1 |
+
+skew_reset (at least 1 at sf and fs) is met. DR12 put fs at 3.86 uA for a faster latch, and the resized stage gives 3.89 uA, 1.1 uA below the 5 uA bound.
+
+reset_yield runs 50 mismatch samples with fixed seeds at ss. From `signoff run signoff/thyristor_ring.toml`, clean and under the planted fault reset_undersized, which shrinks the reset NMOS of both halves from 0.5/0.35 um to 0.42/20 um, about half the least W/L that resets at ss (Reset margin):
+
+| | clean stage | reset_undersized |
+|---|---|---|
+| yield.works, mean of 50 samples | 1.0 | 0 |
+| period at 8 nA | 33.0 to 43.9 us, sigma 6.4 % of the mean | no period, every run ended as dead |
+| VDD pin plus ICTRL at 1 uA | 2.70 to 2.95 uA | 7.3 uA at nominal |
+| CPU a sample | 17.7 s on average | 2.8 s on average |
+
+The row (at least 0.95) is met, and the fault is caught. The mismatch spread of the period at 8 nA is 6.4 % (one sigma) over the 50 samples, well below the 16 % that DR6 estimated, so the 1.6 times run length has a wide margin.
+
+The time-step cap was checked before the yield row by a bench without a row (`signoff sim signoff/thyristor_ring.toml timestep --corner ss,sf,fs`), on the extracted ring at 8 nA (DR13).
+
+| corner | delay at a 40 / 10 / 2 ns cap | 40 ns against 2 ns | edges at every cap |
+|---|---|---|---|
+| ss | 4830.2 / 4829.6 / 4829.1 ns | +0.023 % | 77 |
+| sf | 4670.2 / 4669.5 / 4669.2 ns | +0.022 % | 79 |
+| fs | 2860.0 / 2859.7 / 2859.9 ns | +0.0015 % | 129 |
+
+The caps agree within 0.5 % with the same edge count at all three corners, so every ring bench keeps the 40 ns cap.
 
 ### Ring against the stage bench
 
