@@ -66,7 +66,7 @@ The design review found ten faults in the architecture before any design work, a
      - high
      - Yield with its fault re-run, the lock bench, about 50 other bench runs, and DRC, LVS, extraction, tests and installs put the critical path on two cores near 60 minutes.
      - Every bench length is a count of periods set from the measured CPU time per ring period on the extracted ring. Runs end early on a dead ring, the lock bench starts first, and the budget is 55 minutes on two cores.
-     - The cost of a period on the extracted ring at tt is 1.0 to 1.9 CPU seconds over the control range, and every ring bench sets its lengths as counts of expected periods (doc/budget.md). The full sign-off run, with the supply bench, took 137 s of wall time on 8 cores. The timed CI run on a two-core machine comes with the release candidate in step 7 and is recorded in the release notes. The early end of a run on a dead ring is not built yet.
+     - The cost of a period on the extracted ring at tt is 1.0 to 1.9 CPU seconds over the control range, and every ring bench sets its lengths as counts of expected periods (doc/budget.md). The whole .ci/run with every row's bench, the 50 yield samples and both fault runs took 7 min 14 s of wall time and 2201 CPU s on 8 cores, about 18 minutes on two cores at best. The yield deck ends a run early when OUT has been still for two expected periods, which the other ring benches do not. The timed CI run on a two-core machine comes with the release candidate in step 7 and is recorded in the release notes.
    * - DR10
      - The locked open-items list blocks the planned release
      - medium

@@ -28,11 +28,14 @@ The CPU times below are the sums of the transient analysis times of every run of
 | supply | 3 search steps and 3 supplies | tt, ss, ff | 99.2 s | 80.5 s | 129.1 s | | |
 | model | 5 | tt | 121.2 s | | | | |
 | model under the model_cg2_halved fault | 5 | tt | 111.1 s | | | | |
+| yield, 50 mismatch samples | 2 a sample | ss | | 908.1 s (18.2 s a sample) | | | |
+| yield, nominal | 2 | sf, fs | | | | 16.5 s | 19.5 s |
+| yield under the reset_undersized fault, 50 samples | 2 a sample, ended early as dead | ss | | 162.0 s | | | |
 | startup | 3 | every corner, not in the sign-off run | 56.2 s | 39.7 s | 90.1 s | 41.6 s | 52.1 s |
 | reset, one stage | 20 trials | ss, sf and fs, not in the sign-off run | | 18.2 s | | 14.9 s | 14.8 s |
 
-The supply bench runs its six runs one after another, so at ff it is the longest chain of the sign-off run. Its search repeats the current bench's at tt, where both run at 1.0 V.
+The yield figures are from the .ci/run below. The timestep bench, not in the sign-off run, found a period at 8 nA to cost 2.41, 3.52 and 11.4 CPU s at caps of 40, 10 and 2 ns at ss (2.58, 3.47 and 11.3 s at sf, 1.89, 2.46 and 7.07 s at fs), so the 40 ns cap it kept saves a factor of about 4.7 against 2 ns. The supply bench runs its six runs one after another, so at ff it is the longest chain of the sign-off run. Its search repeats the current bench's at tt, where both run at 1.0 V.
 
 ## Sign-off run
 
-`signoff run signoff/thyristor_ring.toml` took 137 s of wall time and 663 s of user CPU time on this 8-core machine, and its spec group took 136 s. The tuning, current and supply runs add up to 10.6 CPU minutes, so the spec group takes about 5.5 minutes of wall time on the 2-core CI machine. That run had no model bench. With the model bench and its fault run, the whole .ci/run on a clean clone took 4 min 47 s of wall time on this machine, with 144 s in the spec group and 113 s in the fault run. The yield bench of the next step is not in these figures.
+The first `signoff run signoff/thyristor_ring.toml` with the resized stage, before the model and yield benches existed, took 137 s of wall time and 663 s of user CPU time on this 8-core machine. With every bench of the rows and both fault runs, the whole .ci/run on a clean clone of main took 7 min 14 s of wall time and 2201 s of user CPU time on this machine (8 cores). The spec group took 283 s and the fault runs 117 s, because every run under reset_undersized ends early as dead. On the 2-core CI machine the same CPU time comes to about 18 minutes at best, inside the 55 minutes of the budget. The yield runs at ss are most of it, at 18.2 CPU s a sample with the 40 ns cap that the timestep bench kept. A timed run on a 2-core machine has not been made.
