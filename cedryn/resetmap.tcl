@@ -970,6 +970,7 @@ proc cedryn::reset::note {map check} {
                 [tcl::mathfunc::min {*}$halves] [tcl::mathfunc::max {*}$halves]] ""
         }
     }
+    lappend lines "This note is written by `cedryn resetmap --note` from design/reset_map.tcl and design/reset_check.tcl, so it changes only with them." ""
     return [join $lines \n]
 }
 

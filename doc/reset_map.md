@@ -95,3 +95,5 @@ The second simulation runs the whole schematic ring (cells/thyristor_ring.spice)
 | fs | mrp outside | MRP L 15.6 um | 204 | 1 | -38.7 % against nominal, shorter, as expected |
 
 MRP just inside its boundary already shortened the period at ss, sf, fs. The map's budget is 320 ns, half a period of the extracted ring at ss, while the schematic ring's half period at Ictrl,max is 166 to 212 ns here, and the delay follows how far QB has recovered at the next edge, not only whether it passed 90 %. The MRP boundary is therefore no bound on the period of the schematic ring.
+
+This note is written by `cedryn resetmap --note` from design/reset_map.tcl and design/reset_check.tcl, so it changes only with them.
