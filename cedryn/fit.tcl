@@ -596,20 +596,24 @@ proc cedryn::numbers {pairs} {
     return $formatted
 }
 
-# Two keys go beyond the agreed format. sink holds, at each current of the threshold
+# Three keys go beyond the agreed format. sink holds, at each current of the threshold
 # tables, the ratio of the sink's current (MEN over MCS, IN high, QB at VDD - Vth,p/2)
-# to the current of the ring's bias diode. qb_charge holds the charge taken out of QB
-# (C) against its drop from VDD (V), the node capacitance of cg2 integrated from VDD
-# down to VSS, with each part's share under parts.
-proc cedryn::write_fit {path corner netlist fit} {
-    set lines [list "# Written by cedryn fit [dict get $corner name] from [cedryn::relative $netlist];\
-        run it again after any resize." "set fit \{"]
+# to the current of the ring's bias diode, and bias names that diode, its net and its
+# size. qb_charge holds the charge taken out of QB (C) against its drop from VDD (V),
+# the node capacitance of cg2 integrated from VDD down to VSS, with each part's share
+# under parts.
+proc cedryn::write_fit {path corner netlist ring fit} {
+    set lines [list "# Written by cedryn fit [dict get $corner name] from [cedryn::relative $netlist]\
+        and the bias diode of [cedryn::relative $ring]; run it again after any resize." "set fit \{"]
     foreach key {corner process vdd temp res cap} {
         lappend lines "    $key [dict get $fit $key]"
     }
     lappend lines "    sizes \{"
     dict for {name size} [dict get $fit sizes] {lappend lines "        $name [list $size]"}
     lappend lines "    \}"
+    set bias [dict get $fit bias]
+    lappend lines "    bias \{" "        device [dict get $bias device]" "        net [dict get $bias net]" \
+        "        w [dict get $bias w]" "        l [dict get $bias l]" "    \}"
     foreach key {vth_p vth_n} {
         lappend lines "    $key \{" "        current [list [dict get $fit $key current]]" \
             "        vgs [list [dict get $fit $key vgs]]" "    \}"
@@ -660,8 +664,9 @@ proc cedryn::read_fit {path} {
     return $fit
 }
 
-# Devices whose size in the fit differs from the netlist, or that only one of them holds
-proc cedryn::size_differences {fit_path netlist} {
+# Devices whose size in the fit differs from the netlists, or that only one of them
+# holds: every device of the stage, and the ring's bias diode
+proc cedryn::size_differences {fit_path netlist ring} {
     set fit [cedryn::read_fit $fit_path]
     if {![dict exists $fit sizes]} {error "fit $fit_path holds no sizes"}
     set fitted [dict get $fit sizes]
@@ -672,17 +677,45 @@ proc cedryn::size_differences {fit_path netlist} {
             lappend differences "$name is in the netlist but not in the fit"
             continue
         }
-        set other [dict get $fitted $name]
-        foreach key {w l} {
-            if {![dict exists $other $key] || ![string is double -strict [dict get $other $key]]
-                    || abs([dict get $other $key] - [dict get $size $key]) > 1e-9 * [dict get $size $key]} {
-                lappend differences "$name has $key [dict get $size $key] in the netlist and\
-                    [expr {[dict exists $other $key] ? [dict get $other $key] : "none"}] in the fit"
-            }
-        }
+        lappend differences {*}[cedryn::size_mismatch $name $size [dict get $fitted $name] netlist]
     }
     dict for {name size} $fitted {
         if {![dict exists $drawn $name]} {lappend differences "$name is in the fit but not in the netlist"}
+    }
+
+    set diode [cedryn::bias_diode $ring $netlist]
+    set device [dict get $diode device]
+    set name [dict get $device name]
+    if {![dict exists $fit bias]} {
+        lappend differences "the fit records no bias diode, where the ring netlist has $name"
+        return $differences
+    }
+    set recorded [dict get $fit bias]
+    if {[catch {dict size $recorded}] || ![dict exists $recorded device]} {
+        lappend differences "the fit's bias record names no device"
+        return $differences
+    }
+    if {[dict get $recorded device] ne $name} {
+        lappend differences "the bias diode is $name in the ring netlist and [dict get $recorded device] in the fit"
+        return $differences
+    }
+    if {![dict exists $recorded net] || ![string equal -nocase [dict get $recorded net] [dict get $diode net]]} {
+        lappend differences "bias diode $name serves [dict get $diode net] in the ring netlist and\
+            [expr {[dict exists $recorded net] ? [dict get $recorded net] : "no net"}] in the fit"
+    }
+    lappend differences {*}[cedryn::size_mismatch "bias diode $name" \
+        [dict create w [dict get $device w] l [dict get $device l]] $recorded "ring netlist"]
+    return $differences
+}
+
+proc cedryn::size_mismatch {name size other where} {
+    set differences {}
+    foreach key {w l} {
+        if {![dict exists $other $key] || ![string is double -strict [dict get $other $key]]
+                || abs([dict get $other $key] - [dict get $size $key]) > 1e-9 * [dict get $size $key]} {
+            lappend differences "$name has $key [dict get $size $key] in the $where and\
+                [expr {[dict exists $other $key] ? [dict get $other $key] : "none"}] in the fit"
+        }
     }
     return $differences
 }
@@ -725,6 +758,9 @@ proc cedryn::fit {name args} {
     set fit [dict create corner $name]
     foreach key {process vdd temp res cap} {dict set fit $key [dict get $corner $key]}
     dict set fit sizes [dict get $stage sizes]
+    set bias_device [dict get $diode device]
+    dict set fit bias [dict create device [dict get $bias_device name] net [dict get $diode net] \
+        w [cedryn::number [dict get $bias_device w]] l [cedryn::number [dict get $bias_device l]]]
     set fit [dict merge $fit [cedryn::mos_run [file join $folder mos] $header $stage $vdd]]
     set fit [dict merge $fit [cedryn::cap_run [file join $folder cap] $header $stage $vdd]]
     dict set fit sink [cedryn::sink_run [file join $folder sink] $header $stage $diode $vdd \
@@ -753,6 +789,6 @@ proc cedryn::fit {name args} {
         ac points of QB and Q in one, one operating point of the sink at\
         [llength [dict get $fit sink current]] currents, [llength [dict get $fit qb_charge drop]]\
         ac points of QB over its whole drop in one, $count transients of half A and one of the latch"
-    cedryn::write_fit [dict get $options -target] $corner $netlist $fit
+    cedryn::write_fit [dict get $options -target] $corner $netlist [dict get $options -ring] $fit
     return [dict get $options -target]
 }

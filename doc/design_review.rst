@@ -96,7 +96,7 @@ The design review found ten faults in the architecture before any design work, a
      - medium
      - The model stores its fits per corner. M2 at 2/4 um adds about 8.6 fF to the 48 fF on QB, so t_lin grows about 18 %, and a faster latch moves the Ictrl,max point by about 9 %. Fits that are not made again can push the clean model past 20 % and hide the Cg2 fault.
      - Fits record the sizes they were made from, and a test fails when design/fit disagrees with the netlist. Whoever resizes the stage fits it again at every corner.
-     - Every fit records the sizes it was made from, and the test dr14-fits in tests/cedryn.test fails when any design/fit file holds other sizes than cells/thyristor_stage.spice. Its cases cover a resized device, a missing device, an extra device and a size off in the sixth digit. The fits were made after the stage was resized for the supply row, and the model bench at tt gives 12.71 %.
+     - Every fit records the sizes it was made from, and the size of the ring's bias diode that its sink ratio was measured against. The test dr14-fits in tests/cedryn.test fails when any design/fit file holds other sizes than cells/thyristor_stage.spice, or another bias diode than cells/thyristor_ring.spice. Its cases cover a resized device, a missing device, an extra device and a size off in the sixth digit, and for the bias diode a resized diode in the fit or in the ring netlist, a fit with no bias record, a fit made against another device or net, and the same size written otherwise (dr14-bias-resized, dr14-bias-ring-resized, dr14-bias-missing, dr14-bias-other, dr14-bias-same). The fits were made after the stage was resized for the supply row, and the model bench at tt gives 12.71 %.
    * - DR15
      - The supply bench does not hold the control current fixed
      - medium

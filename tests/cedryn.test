@@ -6,6 +6,7 @@ lappend auto_path [file join $root cedryn]
 package require cedryn
 set cases [file join $root tests cases]
 set stage_path [file join $root cells thyristor_stage.spice]
+set ring_path [file join $root cells thyristor_ring.spice]
 
 proc near {value expected share} {
     expr {abs($value - $expected) <= $share * abs($expected)}
@@ -416,35 +417,88 @@ test sink-direct {the fitted sink ratio at 100 nA within 1 % of a direct operati
 test dr14-fits {every corner's fit holds the sizes of the stage netlist} -body {
     set found {}
     foreach path [lsort [glob -directory [file join $root design fit] *.tcl]] {
-        lappend found [file rootname [file tail $path]] [cedryn::size_differences $path $stage_path]
+        lappend found [file rootname [file tail $path]] [cedryn::size_differences $path $stage_path $ring_path]
     }
     set found
 } -result {ff {} fs {} sf {} ss {} tt {}}
 
 test dr14-resized {a fit with one size changed is reported} -body {
-    cedryn::size_differences [file join $cases cedryn_fit_resized.tcl] $stage_path
+    cedryn::size_differences [file join $cases cedryn_fit_resized.tcl] $stage_path $ring_path
 } -result {{XM2A has l 4.0 in the netlist and 5 in the fit}}
 
 test dr14-missing {a fit without a device of the netlist is reported} -body {
-    cedryn::size_differences [file join $cases cedryn_fit_no_xclb.tcl] $stage_path
+    cedryn::size_differences [file join $cases cedryn_fit_no_xclb.tcl] $stage_path $ring_path
 } -result {{XCLB is in the netlist but not in the fit}}
 
 test dr14-extra {a device only the fit holds is reported} -body {
-    cedryn::size_differences [file join $cases cedryn_fit_resized.tcl] [file join $cases cedryn_no_men.spice]
+    cedryn::size_differences [file join $cases cedryn_fit_resized.tcl] [file join $cases cedryn_no_men.spice] \
+        $ring_path
 } -result {{XM2A has l 4.0 in the netlist and 5 in the fit} {XMENA is in the fit but not in the netlist}}
 
 test dr14-close {a size off in the sixth digit is reported, and the same size written otherwise is not} -body {
     set text [read_text [file join $cases cedryn_fit_resized.tcl]]
     set off [makeFile [string map {"XM2A {w 2 l 5}" "XM2A {w 2 l 4.00001}"} $text] off.tcl]
     set same [makeFile [string map {"XM2A {w 2 l 5}" "XM2A {w 2.000 l 4.0}"} $text] same.tcl]
-    set found [list [cedryn::size_differences $off $stage_path] [cedryn::size_differences $same $stage_path]]
+    set found [list [cedryn::size_differences $off $stage_path $ring_path] \
+        [cedryn::size_differences $same $stage_path $ring_path]]
     removeFile off.tcl
     removeFile same.tcl
     set found
 } -result {{{XM2A has l 4.0 in the netlist and 4.00001 in the fit}} {}}
 
+# The ring's bias diode sets the sink ratio, so its size is part of the fit too
+proc bias_case {{from ""} {to ""}} {
+    set text [read_text [file join $::cases cedryn_fit_resized.tcl]]
+    set text [string map {"XM2A {w 2 l 5}" "XM2A {w 2 l 4}"} $text]
+    if {$from ne ""} {
+        set changed [string map [list $from $to] $text]
+        if {$changed eq $text} {error "the case holds no '$from'"}
+        set text $changed
+    }
+    return [makeFile $text bias_case.tcl]
+}
+
+test dr14-bias-resized {a fit whose bias diode differs from the ring netlist is reported, with the device and both sizes} -body {
+    set path [bias_case "        l 4\n    \}\n    vth_p" "        l 2\n    \}\n    vth_p"]
+    cedryn::size_differences $path $stage_path $ring_path
+} -cleanup {
+    removeFile bias_case.tcl
+} -result {{bias diode XBIAS has l 4.0 in the ring netlist and 2 in the fit}}
+
+test dr14-bias-ring-resized {and so is a ring netlist whose bias diode was resized after the fit} -body {
+    set ring [makeFile [string map {"w=2 l=4" "w=2 l=2"} [read_text $ring_path]] ring_resized.spice]
+    cedryn::size_differences [bias_case] $stage_path $ring
+} -cleanup {
+    removeFile bias_case.tcl
+    removeFile ring_resized.spice
+} -result {{bias diode XBIAS has l 2.0 in the ring netlist and 4 in the fit}}
+
+test dr14-bias-missing {a fit without a recorded bias diode is reported} -body {
+    set path [bias_case "    bias \{\n        device XBIAS\n        net ictrl\n        w 2\n        l 4\n    \}\n" ""]
+    cedryn::size_differences $path $stage_path $ring_path
+} -cleanup {
+    removeFile bias_case.tcl
+} -result {{the fit records no bias diode, where the ring netlist has XBIAS}}
+
+test dr14-bias-other {a fit made against another device or net is reported} -body {
+    set found {}
+    foreach {from to} {"device XBIAS" "device XBIAS2" "net ictrl" "net bn"} {
+        lappend found [cedryn::size_differences [bias_case $from $to] $stage_path $ring_path]
+    }
+    set found
+} -cleanup {
+    removeFile bias_case.tcl
+} -result {{{the bias diode is XBIAS in the ring netlist and XBIAS2 in the fit}} {{bias diode XBIAS serves ictrl in the ring netlist and bn in the fit}}}
+
+test dr14-bias-same {the same bias size written otherwise is not reported} -body {
+    set path [bias_case "        w 2\n        l 4\n    \}\n    vth_p" "        w 2.000\n        l 4.0e0\n    \}\n    vth_p"]
+    cedryn::size_differences $path $stage_path $ring_path
+} -cleanup {
+    removeFile bias_case.tcl
+} -result {}
+
 test dr14-broken {a fit that does not source fails} -body {
-    cedryn::size_differences [file join $cases cedryn_fit_broken.tcl] $stage_path
+    cedryn::size_differences [file join $cases cedryn_fit_broken.tcl] $stage_path $ring_path
 } -returnCodes error -match glob -result {fit * does not source cleanly: *}
 
 # FIT FILES
@@ -454,7 +508,7 @@ test fit-first-line {each fit says which command wrote it} -body {
         lappend lines [lindex [split [read_text [file join $root design fit $corner.tcl]] \n] 0]
     }
     lsort -unique [lmap line $lines {regsub { fit (tt|ss|ff|sf|fs) } $line { fit CORNER }}]
-} -result {{# Written by cedryn fit CORNER from cells/thyristor_stage.spice; run it again after any resize.}}
+} -result {{# Written by cedryn fit CORNER from cells/thyristor_stage.spice and the bias diode of cells/thyristor_ring.spice; run it again after any resize.}}
 
 test fit-keys {each fit holds every key of the agreed format and its corner's conditions} -body {
     set rows {}
@@ -476,7 +530,7 @@ test fit-keys {each fit holds every key of the agreed format and its corner's co
             $spans_vdd [dict keys [dict get $fit qb_charge parts]]]
     }
     lsort -unique [lmap row $rows {lreplace $row 1 1}]
-} -result {{{corner process vdd temp res cap sizes vth_p vth_n kp_p kvt_p kp_n kvt_n cg2 cg1 sink qb_charge off ileak_qb ileak_q qin qin_vdd_slope latch runs} 1 21 21 {gate_m2 drain_m1 drain_mrp drain_men load} {gate_m1 drain_m2 drain_mrn gate_nor} {mrp m1 men mcs m2 mrn} {0.9 1.2} 1 21 1 {gate_m2 drain_m1 drain_mrp drain_men load}}}
+} -result {{{corner process vdd temp res cap sizes bias vth_p vth_n kp_p kvt_p kp_n kvt_n cg2 cg1 sink qb_charge off ileak_qb ileak_q qin qin_vdd_slope latch runs} 1 21 21 {gate_m2 drain_m1 drain_mrp drain_men load} {gate_m1 drain_m2 drain_mrn gate_nor} {mrp m1 men mcs m2 mrn} {0.9 1.2} 1 21 1 {gate_m2 drain_m1 drain_mrp drain_men load}}}
 
 # COMMAND LINE
 test cli-usage {no command fails with the usage} -body {

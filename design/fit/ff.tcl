@@ -1,4 +1,4 @@
-# Written by cedryn fit ff from cells/thyristor_stage.spice; run it again after any resize.
+# Written by cedryn fit ff from cells/thyristor_stage.spice and the bias diode of cells/thyristor_ring.spice; run it again after any resize.
 set fit {
     corner ff
     process ff
@@ -35,6 +35,12 @@ set fit {
         XNOR2P2 {w 1.5 l 0.35}
         XNOR2N1 {w 0.42 l 0.35}
         XNOR2N2 {w 0.42 l 0.35}
+    }
+    bias {
+        device XBIAS
+        net ictrl
+        w 2
+        l 4
     }
     vth_p {
         current {1e-09 1.58489e-09 2.51189e-09 3.98107e-09 6.30957e-09 1e-08 1.58489e-08 2.51189e-08 3.98107e-08 6.30957e-08 1e-07 1.58489e-07 2.51189e-07 3.98107e-07 6.30957e-07 1e-06 1.58489e-06 2.51189e-06 3.98107e-06 6.30957e-06 1e-05}

@@ -15,7 +15,7 @@ Each step writes its output to build/logs/ and prints one line with ok or FAILED
     bin/cedryn resetmap --check         # the whole ring just inside and just outside each boundary, into design/reset_check.tcl
     python3 tools/plot_reset_map.py     # doc/reset_map.png from design/reset_map.tcl
 
-The fits in design/fit are committed with the code that writes them. After any resize in cells/thyristor_stage.spice, run `bin/cedryn fit` again at all five corners, or the suite fails. The ngspice runs of a fit go to build/cedryn/fit/CORNER/, and those of the reset map to build/cedryn/resetmap/. The map runs on three workers unless `--workers N` says otherwise, one ngspice thread each, and it needs python3-matplotlib only for the plot.
+The fits in design/fit are committed with the code that writes them. After any resize in cells/thyristor_stage.spice, or of the bias diode in cells/thyristor_ring.spice, run `bin/cedryn fit` again at all five corners, or the suite fails. The ngspice runs of a fit go to build/cedryn/fit/CORNER/, and those of the reset map to build/cedryn/resetmap/. The map runs on three workers unless `--workers N` says otherwise, one ngspice thread each, and it needs python3-matplotlib only for the plot.
 
 The project needs the SKY130A kit under PDK_ROOT, Magic, Netgen, KLayout, ngspice, Tcl 8.6 and `signoff`, the sign-off command installed on the machine. `signoff` judges every view and bench against the locked specification in signoff/thyristor_ring.limits.toml. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in signoff/pending, which lists every figure not met and every part of the specification not built yet.
 

@@ -418,7 +418,7 @@ Vth,p and Vth,n are constant-current thresholds read where M2 and M1 carry Ictrl
 
 ## Fits
 
-`bin/cedryn fit CORNER` writes design/fit/CORNER.tcl from six ngspice runs on the devices at the netlist's sizes. The runs are DC sweeps of M1 and M2, an operating point of the off currents, small-signal capacitance of QB and Q at 21 or more bias points each, a transient of one half at 0.9 V and at 1.2 V, and a transient of the latch with the next stage as its load. The ring's bias diode, which sets r, is read from cells/thyristor_ring.spice. A test fails when a fit holds other sizes than the netlist (DR14), so every resize is fitted again. The figures below are from the committed fits. Thresholds are given at 10 nA, 100 nA and 1 uA.
+`bin/cedryn fit CORNER` writes design/fit/CORNER.tcl from six ngspice runs on the devices at the netlist's sizes. The runs are DC sweeps of M1 and M2, an operating point of the off currents, small-signal capacitance of QB and Q at 21 or more bias points each, a transient of one half at 0.9 V and at 1.2 V, and a transient of the latch with the next stage as its load. The ring's bias diode, which sets r, is read from cells/thyristor_ring.spice. Each fit records the stage's sizes and the bias diode's, and a test fails when either differs from the netlists (DR14), so every resize is fitted again. The figures below are from the committed fits. Thresholds are given at 10 nA, 100 nA and 1 uA.
 
 | corner | Vth,p (V) | Vth,n (V) | kp of M2 (uA/V2) | kp of M1 (uA/V2) | Cg2 over 0.5 V (M2 gate, load), fF | Cg1 (M1 gate, NOR gates), fF |
 |---|---|---|---|---|---|---|
