@@ -15,7 +15,9 @@ namespace eval ring {
     variable search_steps 6
     variable search_tolerance 0.005
     variable supplies {0.9 1.0 1.1 1.2}   ;# ring supplies of the supply row, with 1.0 V as reference
-    variable control_tolerance 0.002      ;# ICTRL may move this much over the sweep
+    variable control_tolerance 0.002      ;# ICTRL may move this much over the sweep or the temperatures
+    variable tempco_steps 4               ;# search steps of the mirror's reference at each temperature
+    variable tempco_aim 0.0002            ;# the search stops this close to the 27 C current
     variable model_points 5               ;# control currents of the model row, log spaced over the range
     variable echo_tolerance 0.01          ;# a predicted row's current against its point's, which allows an echo to three digits
     variable caps {40e-9 10e-9 2e-9}      ;# time-step caps of the time-step check
@@ -524,15 +526,19 @@ proc ring::finite {value} {
 # Points of supply -> value, one at each supply of the row and each a positive number
 proc ring::supply_points {points what} {
     variable supplies
-    foreach supply $supplies {
-        if {![dict exists $points $supply]} {error "no $what at $supply V"}
-        set value [dict get $points $supply]
+    ring::points $points $supplies V $what
+}
+
+proc ring::points {points keys unit what} {
+    foreach key $keys {
+        if {![dict exists $points $key]} {error "no $what at $key $unit"}
+        set value [dict get $points $key]
         if {![ring::finite $value] || $value <= 0} {
-            error "the $what at $supply V is not a positive number: '$value'"
+            error "the $what at $key $unit is not a positive number: '$value'"
         }
     }
-    if {[dict size $points] != [llength $supplies]} {
-        error "$what at [join [dict keys $points] {, }] V, where the row takes [join $supplies {, }] V"
+    if {[dict size $points] != [llength $keys]} {
+        error "$what at [join [dict keys $points] {, }] $unit, where the row takes [join $keys {, }] $unit"
     }
 }
 
@@ -547,21 +553,25 @@ proc ring::spread {delays} {
 
 # Largest movement of ICTRL from its value at 1.0 V, in percent
 proc ring::control_move {controls} {
-    variable control_tolerance
     ring::supply_points $controls ICTRL
-    set reference [dict get $controls 1.0]
+    ring::current_move $controls 1.0 V
+}
+
+proc ring::current_move {controls reference unit} {
+    variable control_tolerance
+    set held [dict get $controls $reference]
     set worst 0.0
-    set where 1.0
-    dict for {supply control} $controls {
-        set move [expr {abs($control / $reference - 1)}]
+    set where $reference
+    dict for {key control} $controls {
+        set move [expr {abs($control / $held - 1)}]
         if {$move > $worst} {
             set worst $move
-            set where $supply
+            set where $key
         }
     }
     if {$worst > $control_tolerance} {
-        error [format "ICTRL moves by %.4g %% at %s V against 1.0 V, more than %.4g %%" \
-            [expr {100 * $worst}] $where [expr {100 * $control_tolerance}]]
+        error [format "ICTRL moves by %.4g %% at %s %s against %s %s, more than %.4g %%" \
+            [expr {100 * $worst}] $where $unit $reference $unit [expr {100 * $control_tolerance}]]
     }
     return [expr {100 * $worst}]
 }
@@ -577,6 +587,143 @@ proc ring::supply_run {context supply ictrl name} {
 
 proc ring::supply {context} {
     ring::supply_bench [list ring::supply_run $context]
+}
+
+# TEMPERATURE
+# The control current that gives 1 MHz is searched at 27 C. At every other temperature
+# the mirror's reference is searched, with the ring held in preset, until the current
+# into the bias diode is its 27 C value again, and Ictrl,min and Ictrl,max are held the
+# same way. The ring runs then give the delays. A dead or invalid ring, or ICTRL that
+# moved past its tolerance in any ring run, is an error, so the max row never sees a figure.
+proc ring::tempco_bench {searcher operator runner} {
+    variable range
+    variable spent 0.0
+    set temperatures $cedryn::temperatures
+    set reference $cedryn::reference_temperature
+    set search [{*}$searcher]
+    set spent [expr {$spent + [dict get $search spent]}]
+    lassign $range minimum maximum
+    set currents [dict create point [dict get $search ictrl] min $minimum max $maximum]
+    ring::value ictrl_set_na [expr {[dict get $search ictrl] * 1e9}]
+    ring::value steps [dict get $search steps]
+
+    set figures [dict create]
+    dict for {prefix ictrl} $currents {
+        set target [{*}$operator $reference $ictrl ${prefix}_held]
+        ring::value ${prefix}_held_na [expr {$target * 1e9}]
+        set delays [dict create]
+        set controls [dict create]
+        foreach temperature $temperatures {
+            set label ${prefix}_t[string map {- m} $temperature]
+            if {$temperature == $reference} {
+                set setting $ictrl
+            } else {
+                set setting [ring::reference_search [list {*}$operator $temperature] $target $ictrl $label]
+            }
+            if {$prefix eq "point" && $temperature == $reference} {
+                set result [dict get $search result]
+            } else {
+                set result [{*}$runner $temperature $setting $label]
+                set spent [expr {$spent + [dict get $result cpu]}]
+            }
+            ring::value ${label}_reference_na [expr {$setting * 1e9}]
+            ring::report $label $result
+            if {![dict get $result valid]} {
+                error "no valid ring at $temperature C and [format %.4g $setting] A: [dict get $result reason]"
+            }
+            dict set delays $temperature [dict get $result delay]
+            dict set controls $temperature [dict get $result control]
+        }
+        ring::points $controls $temperatures C ICTRL
+        ring::value ${prefix}_ictrl_move_pct [ring::current_move $controls $reference C]
+        set tempco [cedryn::tempco $delays]
+        foreach slope [dict get $tempco slopes] {
+            lassign $slope from to ppm
+            ring::value ${prefix}_slope_t[string map {- m} $from]_t[string map {- m} $to]_ppm_per_c $ppm
+        }
+        dict set figures $prefix [dict get $tempco ppm_per_c]
+    }
+    ring::value cpu_s $spent
+    ring::value min_ppm_per_c [dict get $figures min]
+    ring::value max_ppm_per_c [dict get $figures max]
+    ring::value ppm_per_c [dict get $figures point]
+}
+
+# The reference is scaled by the share the current missed by, a step at a time, as
+# the mirror's output is close to proportional to its reference
+proc ring::reference_search {operator target start label} {
+    variable tempco_steps
+    variable tempco_aim
+    set setting $start
+    for {set step 1} {$step <= $tempco_steps} {incr step} {
+        set control [{*}$operator $setting ${label}_step$step]
+        if {![ring::finite $control] || $control <= 0} {
+            error "the mirror gives no current at a reference of [format %.4g $setting] A: '$control'"
+        }
+        if {abs($control / $target - 1) <= $tempco_aim} {return $setting}
+        set setting [expr {$setting * $target / $control}]
+    }
+    error [format "the mirror's reference found no current within %.4g %% of %.4g A after %d steps" \
+        [expr {100 * $tempco_aim}] $target $tempco_steps]
+}
+
+# The header of a run at another temperature is the corner's own with its one .temp line changed
+proc ring::temperature_context {context temperature} {
+    set handle [open [dict get $context header]]
+    set lines [split [read $handle] \n]
+    close $handle
+    set found [lsearch -all -regexp $lines {^\s*\.temp\s}]
+    if {[llength $found] != 1} {
+        error "the corner's header holds [llength $found] .temp lines, where one was expected"
+    }
+    lset lines [lindex $found 0] ".temp $temperature"
+    set path [file join [dict get $context dir] header_t[string map {- m} $temperature].spice]
+    set handle [open $path w]
+    puts -nonewline $handle [join $lines \n]
+    close $handle
+    return [dict replace $context header $path]
+}
+
+proc ring::control_run {context name ictrl} {
+    set folder [file join [dict get $context dir] $name]
+    file delete -force $folder
+    file mkdir $folder
+    variable here
+    ring::write_deck $folder [file join $here control.sp] $context $name [dict create ictrl $ictrl] {}
+    cedryn::check_log $folder [ring::ngspice $folder]
+    return [dict get [cedryn::read_results $folder control] control]
+}
+
+proc ring::tempco {context} {
+    set contexts [dict create]
+    foreach temperature $cedryn::temperatures {
+        dict set contexts $temperature [ring::temperature_context $context $temperature]
+    }
+    set reference [dict get $contexts $cedryn::reference_temperature]
+    ring::tempco_bench [list ring::tempco_search $reference] \
+        [list ring::tempco_operate $contexts] [list ring::tempco_run $contexts]
+}
+
+proc ring::tempco_search {context} {
+    variable search_spent 0.0
+    set result [ring::search [list ring::tempco_step $context] 300e-9]
+    return [dict create ictrl [dict get $result ictrl] steps [dict get $result steps] \
+        result $result spent $search_spent]
+}
+
+proc ring::tempco_step {context ictrl step} {
+    variable search_spent
+    set result [ring::run $context search$step $ictrl]
+    set search_spent [expr {$search_spent + [dict get $result cpu]}]
+    return $result
+}
+
+proc ring::tempco_operate {contexts temperature ictrl name} {
+    return [ring::control_run [dict get $contexts $temperature] $name $ictrl]
+}
+
+proc ring::tempco_run {contexts temperature ictrl name} {
+    return [ring::run [dict get $contexts $temperature] $name $ictrl]
 }
 
 # MODEL ERROR
@@ -1047,7 +1194,7 @@ proc ring::timestep {context} {
 
 # ENTRY
 proc ring::main {arguments} {
-    set benches {tuning current startup supply model timestep yield}
+    set benches {tuning current startup supply model timestep yield tempco}
     set bench [lindex $arguments 0]
     if {[llength $arguments] != 1 || $bench ni $benches} {
         error "usage: tclsh benches/ring.tcl [join $benches |]"
