@@ -96,12 +96,32 @@ proc cedryn::corners {{path ""}} {
     return $corners
 }
 
+# NAME@T is corner NAME with its temperature moved to T C. T must be written as a
+# plain decimal and differ from the corner's own temperature, so that each fit file
+# has one name.
 proc cedryn::corner {name {path ""}} {
     set corners [cedryn::corners $path]
-    if {![dict exists $corners $name]} {
-        error "no corner $name in the corner table; it holds [join [dict keys $corners] {, }]"
+    set base $name
+    set moved [regexp {^([^@]*)@(.*)$} $name -> base temperature]
+    if {![dict exists $corners $base]} {
+        error "no corner $base in the corner table; it holds [join [dict keys $corners] {, }]"
     }
-    return [dict get $corners $name]
+    set corner [dict get $corners $base]
+    if {!$moved} {return $corner}
+
+    if {![string is double -strict $temperature] || [string match -nocase *nan* $temperature]
+            || [string match -nocase *inf* $temperature]} {
+        error "temperature '$temperature' of corner $name is not a number"
+    }
+    set own [dict get $corner temp]
+    if {$temperature == $own} {
+        error "corner $base is at $own C already; use $base, not $name"
+    }
+    set plain [format %.10g $temperature]
+    if {$plain ne $temperature} {
+        error "temperature '$temperature' of corner $name must be written $plain; use $base@$plain"
+    }
+    return [dict replace $corner name $name temp $temperature]
 }
 
 # MODEL HEADER

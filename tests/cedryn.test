@@ -48,6 +48,47 @@ test corner-typical {a res or cap level other than high or low fails} -body {
     cedryn::corners [file join $cases cedryn_corners_typical.toml]
 } -returnCodes error -match glob -result {*corner tt has res typical, not high or low}
 
+# MOVED TEMPERATURE
+test corner-moved {NAME@T is the corner with only its name and temperature changed} -body {
+    list [cedryn::corner tt@-40] [cedryn::corner ss@12.5]
+} -result {{name tt@-40 process tt vdd 1.0 temp -40 res nom cap nom} {name ss@12.5 process ss vdd 0.9 temp 12.5 res high cap high}}
+
+test corner-moved-garbled {a temperature that is not a number fails} -body {
+    lmap name {tt@hot tt@85C tt@ tt@-40@0 tt@nan} {
+        catch {cedryn::corner $name} problem
+        set problem
+    }
+} -result {{temperature 'hot' of corner tt@hot is not a number} {temperature '85C' of corner tt@85C is not a number}\
+    {temperature '' of corner tt@ is not a number} {temperature '-40@0' of corner tt@-40@0 is not a number}\
+    {temperature 'nan' of corner tt@nan is not a number}}
+
+test corner-moved-own {the corner's own temperature fails and names the plain corner, however it is written} -body {
+    lmap name {tt@27 tt@27.0 ss@-40 ff@85} {
+        catch {cedryn::corner $name} problem
+        set problem
+    }
+} -result {{corner tt is at 27 C already; use tt, not tt@27} {corner tt is at 27 C already; use tt, not tt@27.0}\
+    {corner ss is at -40 C already; use ss, not ss@-40} {corner ff is at 85 C already; use ff, not ff@85}}
+
+test corner-moved-written {a temperature written otherwise than plainly fails, so a fit has one name} -body {
+    lmap name {tt@85.0 tt@+85 tt@8.5e1 tt@-0} {
+        catch {cedryn::corner $name} problem
+        set problem
+    }
+} -result {{temperature '85.0' of corner tt@85.0 must be written 85; use tt@85}\
+    {temperature '+85' of corner tt@+85 must be written 85; use tt@85}\
+    {temperature '8.5e1' of corner tt@8.5e1 must be written 85; use tt@85}\
+    {temperature '-0' of corner tt@-0 must be written 0; use tt@0}}
+
+test corner-moved-unknown {a moved corner that the table does not hold fails} -body {
+    cedryn::corner xx@85
+} -returnCodes error -result {no corner xx in the corner table; it holds tt, ss, ff, sf, fs}
+
+test corner-moved-fit {the command line refuses tt@27 before any run and writes no fit} -body {
+    list [catch {exec tclsh [file join $root bin cedryn] fit tt@27} problem] $problem \
+        [file exists [file join $root design fit tt@27.tcl]] [file exists [file join $root build cedryn fit tt@27]]
+} -result {1 {cedryn: corner tt is at 27 C already; use tt, not tt@27} 0 0}
+
 # MODEL HEADER
 proc included {header} {
     set files {}
@@ -68,6 +109,12 @@ test header-ss {the ss header takes the slow models, high res and cap, -40 C and
     continuous/models_capacitors.spice corners/ss.spice ss/specialized_cells.spice\
     rescap/res_high__cap_high.spice rescap/res_high__cap_high__lin.spice}\
     {{.option seed=1} {.temp -40} {.param vdd=0.9}}}
+
+test header-moved {a moved corner takes its corner's files at its own temperature} -body {
+    set header [cedryn::header [cedryn::corner tt@-40]]
+    list [lindex [split $header \n] 0] [expr {[included $header] eq [included [cedryn::header [cedryn::corner tt]]]}] \
+        [lrange [split $header \n] end-2 end]
+} -result {{* tt@-40} 1 {{.option seed=1} {.temp -40} {.param vdd=1.0}}}
 
 test header-tt {the tt header takes the typical res and cap files} -body {
     lrange [included [cedryn::header [cedryn::corner tt]]] 1 2
