@@ -467,7 +467,7 @@ test dr14-fits {every corner's fit holds the sizes of the stage netlist} -body {
         lappend found [file rootname [file tail $path]] [cedryn::size_differences $path $stage_path $ring_path]
     }
     set found
-} -result {ff {} fs {} sf {} ss {} tt {}}
+} -result {ff {} fs {} sf {} ss {} tt {} tt@-40 {} tt@0 {} tt@60 {} tt@85 {}}
 
 test dr14-resized {a fit with one size changed is reported} -body {
     cedryn::size_differences [file join $cases cedryn_fit_resized.tcl] $stage_path $ring_path
@@ -549,17 +549,20 @@ test dr14-broken {a fit that does not source fails} -body {
 } -returnCodes error -match glob -result {fit * does not source cleanly: *}
 
 # FIT FILES
+# The five corners of the table and tt at the other points of the tempco row
+set fit_names {tt ss ff sf fs tt@-40 tt@0 tt@60 tt@85}
+
 test fit-first-line {each fit says which command wrote it} -body {
     set lines {}
-    foreach corner {tt ss ff sf fs} {
+    foreach corner $fit_names {
         lappend lines [lindex [split [read_text [file join $root design fit $corner.tcl]] \n] 0]
     }
-    lsort -unique [lmap line $lines {regsub { fit (tt|ss|ff|sf|fs) } $line { fit CORNER }}]
+    lsort -unique [lmap line $lines {regsub { fit (tt|ss|ff|sf|fs)(@-?[0-9]+)? } $line { fit CORNER }}]
 } -result {{# Written by cedryn fit CORNER from cells/thyristor_stage.spice and the bias diode of cells/thyristor_ring.spice; run it again after any resize.}}
 
-test fit-keys {each fit holds every key of the agreed format and its corner's conditions} -body {
+test fit-keys {each fit holds every key of the agreed format, its own name and its corner's conditions} -body {
     set rows {}
-    foreach corner {tt ss ff sf fs} {
+    foreach corner $fit_names {
         set fit [cedryn::read_fit [file join $root design fit $corner.tcl]]
         set table [cedryn::corner $corner]
         set same 1
@@ -570,14 +573,14 @@ test fit-keys {each fit holds every key of the agreed format and its corner's co
         set spans_vdd [expr {[lindex $drops 0] == 0 && abs([lindex $drops end] - [dict get $fit vdd]) < 1e-9
             && [llength $drops] == round([dict get $fit vdd] / 0.025) + 1
             && [llength [dict get $fit qb_charge charge]] == [llength $drops]}]
-        lappend rows [list [dict keys $fit] [dict get $fit corner] $same [llength [dict get $fit vth_p vgs]] \
+        lappend rows [list [dict keys $fit] [expr {[dict get $fit corner] eq $corner}] $same [llength [dict get $fit vth_p vgs]] \
             [llength [dict get $fit vth_n vgs]] [dict keys [dict get $fit cg2 parts]] \
             [dict keys [dict get $fit cg1 parts]] [dict keys [dict get $fit off]] [dict keys [dict get $fit qin]] \
             [expr {[dict get $fit sink current] eq [dict get $fit vth_p current]}] [llength [dict get $fit sink ratio]] \
             $spans_vdd [dict keys [dict get $fit qb_charge parts]]]
     }
-    lsort -unique [lmap row $rows {lreplace $row 1 1}]
-} -result {{{corner process vdd temp res cap sizes bias vth_p vth_n kp_p kvt_p kp_n kvt_n cg2 cg1 sink qb_charge off ileak_qb ileak_q qin qin_vdd_slope latch runs} 1 21 21 {gate_m2 drain_m1 drain_mrp drain_men load} {gate_m1 drain_m2 drain_mrn gate_nor} {mrp m1 men mcs m2 mrn} {0.9 1.2} 1 21 1 {gate_m2 drain_m1 drain_mrp drain_men load}}}
+    lsort -unique $rows
+} -result {{{corner process vdd temp res cap sizes bias vth_p vth_n kp_p kvt_p kp_n kvt_n cg2 cg1 sink qb_charge off ileak_qb ileak_q qin qin_vdd_slope latch runs} 1 1 21 21 {gate_m2 drain_m1 drain_mrp drain_men load} {gate_m1 drain_m2 drain_mrn gate_nor} {mrp m1 men mcs m2 mrn} {0.9 1.2} 1 21 1 {gate_m2 drain_m1 drain_mrp drain_men load}}}
 
 # COMMAND LINE
 test cli-usage {no command fails with the usage} -body {
