@@ -10,17 +10,20 @@ namespace eval cedryn::model {
 }
 
 # FIT FILE
-proc cedryn::model::load {corner} {
-    set path [file join $cedryn::root design fit $corner.tcl]
+# folder holds the fit files, design/fit unless a test names another
+proc cedryn::model::load {corner {folder ""}} {
+    if {$folder eq ""} {set folder [file join $cedryn::root design fit]}
+    set path [file join $folder $corner.tcl]
+    set name [cedryn::relative $path]
     if {![file readable $path]} {
-        error "no fit for corner $corner: design/fit/$corner.tcl is missing; run cedryn fit $corner"
+        error "no fit for corner $corner: $name is missing; run cedryn fit $corner"
     }
     set fit [cedryn::read_fit $path]
     foreach key {corner vdd vth_p vth_n kp_p cg2 cg1 sink qb_charge ileak_qb qin latch} {
-        if {![dict exists $fit $key]} {error "design/fit/$corner.tcl has no $key"}
+        if {![dict exists $fit $key]} {error "$name has no $key"}
     }
     if {[dict get $fit corner] ne $corner} {
-        error "design/fit/$corner.tcl holds the fit of corner [dict get $fit corner], not $corner"
+        error "$name holds the fit of corner [dict get $fit corner], not $corner"
     }
     return $fit
 }
@@ -132,6 +135,8 @@ proc cedryn::model::terms {fit ictrl} {
 proc cedryn::predict {corner args} {
     set currents $args
     if {[llength $currents] == 0} {error "usage: cedryn predict CORNER ICTRL..."}
+    # A moved corner is checked against the table first, so tt@27 says to use tt
+    if {[string first @ $corner] >= 0} {cedryn::corner $corner}
     set fit [cedryn::model::load $corner]
     set rows {}
     foreach ictrl $currents {lappend rows [cedryn::model::terms $fit $ictrl]}
@@ -147,5 +152,88 @@ proc cedryn::predict {corner args} {
     foreach row $rows {
         puts [format "%.6g %.6g %.6g %.6g %.6g" [dict get $row ictrl] [dict get $row t_lin] \
             [dict get $row t_sat] [dict get $row latch] [dict get $row delay]]
+    }
+}
+
+# OVER TEMPERATURE
+# The fit of each point of the tempco row: the corner's own fit at its own
+# temperature and CORNER@T at the others
+proc cedryn::model::temperature_fits {corner} {
+    set name [dict get $corner name]
+    set own [dict get $corner temp]
+    if {[string first @ $name] >= 0} {
+        error "the tempco takes a corner of the table, not $name, whose temperature is moved already"
+    }
+    set fits {}
+    set found 0
+    foreach temperature $cedryn::temperatures {
+        if {$temperature == $own} {
+            lappend fits $temperature $name
+            set found 1
+        } else {
+            lappend fits $temperature $name@$temperature
+        }
+    }
+    if {!$found} {
+        error "corner $name is at $own C, and the tempco takes its points at\
+            [join $cedryn::temperatures {, }] C, so it needs a corner at one of them"
+    }
+    return $fits
+}
+
+# Every fit is loaded before any current is taken, so a missing one fails first
+proc cedryn::model::over_temperature {name currents {folder ""}} {
+    if {[llength $currents] == 0} {error "usage: cedryn predict --tempco CORNER ICTRL..."}
+    set corner [cedryn::corner $name]
+    set fits [cedryn::model::temperature_fits $corner]
+    set loaded [dict create]
+    dict for {temperature fit_name} $fits {
+        dict set loaded $temperature [cedryn::model::load $fit_name $folder]
+    }
+
+    set rows {}
+    foreach ictrl $currents {
+        set terms [dict create]
+        set delays [dict create]
+        dict for {temperature fit} $loaded {
+            set row [cedryn::model::terms $fit $ictrl]
+            dict set terms $temperature $row
+            dict set delays $temperature [dict get $row delay]
+        }
+        lappend rows [dict create ictrl $ictrl terms $terms tempco [cedryn::tempco $delays]]
+    }
+    return [dict create corner $name vdd [dict get $corner vdd] own [dict get $corner temp] \
+        fits $fits rows $rows]
+}
+
+# The slope is printed with its sign beside the row's figure, its magnitude
+proc cedryn::predict_tempco {name currents {folder ""}} {
+    set result [cedryn::model::over_temperature $name $currents $folder]
+    if {$folder eq ""} {set folder [file join $cedryn::root design fit]}
+    set where [cedryn::relative $folder]
+    set own [dict get $result own]
+    set others [lmap temperature $cedryn::temperatures {
+        if {$temperature == $own} continue
+        set temperature
+    }]
+    puts [format "# cedryn predict --tempco %s from %s/%s.tcl at %s C and %s/%s@T.tcl at %s C, at %s V" \
+        $name $where $name $own $where $name [join $others {, }] [dict get $result vdd]]
+    puts "ictrl_a temp_c t_lin_s t_sat_s latch_s delay_s"
+    foreach row [dict get $result rows] {
+        dict for {temperature terms} [dict get $row terms] {
+            puts [format "%.6g %s %.6g %.6g %.6g %.6g" [dict get $row ictrl] $temperature \
+                [dict get $terms t_lin] [dict get $terms t_sat] [dict get $terms latch] [dict get $terms delay]]
+        }
+    }
+    puts [format "# largest slope of the delay between neighbouring temperatures, over the delay at %s C" \
+        $cedryn::reference_temperature]
+    puts "ictrl_a tempco_ppm_per_c slope_ppm_per_c from_c to_c"
+    foreach row [dict get $result rows] {
+        set tempco [dict get $row tempco]
+        lassign [dict get $tempco between] from to
+        foreach slope [dict get $tempco slopes] {
+            if {[lrange $slope 0 1] eq [list $from $to]} {set signed [lindex $slope 2]}
+        }
+        puts [format "%.6g %.6g %.6g %s %s" [dict get $row ictrl] [dict get $tempco ppm_per_c] $signed $from $to]
     }
 }
