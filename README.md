@@ -10,12 +10,14 @@ Cedryn sizes CMOS thyristor delay stages on SKY130 and proves them on a four-sta
 Each step writes its output to build/logs/ and prints one line with ok or FAILED. `make` also prints the bench figures, and `make test` the whole output of the suite and of signoff. A failed layout step prints the last 40 lines of its log. Either command exits with an error when a step fails.
 
     bin/cedryn fit tt                   # device data at one corner of the locked table, into design/fit/tt.tcl
+    bin/cedryn fit tt@85                # the same with the corner's temperature moved to 85 C, into design/fit/tt@85.tcl
     bin/cedryn predict tt 8e-9 1e-6     # stage delay at those control currents, split into t_lin, t_sat and the latch
+    bin/cedryn predict --tempco tt 3e-7 # the same at -40, 0, 27, 60 and 85 C from the tt fits, and the largest slope in ppm/C
     bin/cedryn resetmap                 # least reset devices at ss, sf and fs against the main size, into design/reset_map.tcl and doc/reset_map.md
     bin/cedryn resetmap --check         # the whole ring just inside and just outside each boundary, into design/reset_check.tcl
     python3 tools/plot_reset_map.py     # doc/reset_map.png from design/reset_map.tcl
 
-The fits in design/fit are committed with the code that writes them. After any resize in cells/thyristor_stage.spice, or of the bias diode in cells/thyristor_ring.spice, run `bin/cedryn fit` again at all five corners, or the suite fails. The ngspice runs of a fit go to build/cedryn/fit/CORNER/, and those of the reset map to build/cedryn/resetmap/. The map runs on three workers unless `--workers N` says otherwise, one ngspice thread each, and it needs python3-matplotlib only for the plot.
+The fits in design/fit are committed with the code that writes them. After any resize in cells/thyristor_stage.spice, or of the bias diode in cells/thyristor_ring.spice, run `bin/cedryn fit` again at all five corners and at tt@-40, tt@0, tt@60 and tt@85, or the suite fails. A corner can be moved to any temperature other than its own (tt@27 is refused in favour of tt), and `cedryn predict` reads the moved fit by the same name. The ngspice runs of a fit go to build/cedryn/fit/CORNER/, and those of the reset map to build/cedryn/resetmap/. The map runs on three workers unless `--workers N` says otherwise, one ngspice thread each, and it needs python3-matplotlib only for the plot.
 
 The project needs the SKY130A kit under PDK_ROOT, Magic, Netgen, KLayout, ngspice, Tcl 8.6 and `signoff`, the sign-off command installed on the machine. `signoff` judges every view and bench against the locked specification in signoff/thyristor_ring.limits.toml. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in signoff/pending, which lists every figure not met and every part of the specification not built yet.
 
