@@ -48,6 +48,47 @@ test corner-typical {a res or cap level other than high or low fails} -body {
     cedryn::corners [file join $cases cedryn_corners_typical.toml]
 } -returnCodes error -match glob -result {*corner tt has res typical, not high or low}
 
+# MOVED TEMPERATURE
+test corner-moved {NAME@T is the corner with only its name and temperature changed} -body {
+    list [cedryn::corner tt@-40] [cedryn::corner ss@12.5]
+} -result {{name tt@-40 process tt vdd 1.0 temp -40 res nom cap nom} {name ss@12.5 process ss vdd 0.9 temp 12.5 res high cap high}}
+
+test corner-moved-garbled {a temperature that is not a number fails} -body {
+    lmap name {tt@hot tt@85C tt@ tt@-40@0 tt@nan} {
+        catch {cedryn::corner $name} problem
+        set problem
+    }
+} -result {{temperature 'hot' of corner tt@hot is not a number} {temperature '85C' of corner tt@85C is not a number}\
+    {temperature '' of corner tt@ is not a number} {temperature '-40@0' of corner tt@-40@0 is not a number}\
+    {temperature 'nan' of corner tt@nan is not a number}}
+
+test corner-moved-own {the corner's own temperature fails and names the plain corner, however it is written} -body {
+    lmap name {tt@27 tt@27.0 ss@-40 ff@85} {
+        catch {cedryn::corner $name} problem
+        set problem
+    }
+} -result {{corner tt is at 27 C already; use tt, not tt@27} {corner tt is at 27 C already; use tt, not tt@27.0}\
+    {corner ss is at -40 C already; use ss, not ss@-40} {corner ff is at 85 C already; use ff, not ff@85}}
+
+test corner-moved-written {a temperature written otherwise than plainly fails, so a fit has one name} -body {
+    lmap name {tt@85.0 tt@+85 tt@8.5e1 tt@-0} {
+        catch {cedryn::corner $name} problem
+        set problem
+    }
+} -result {{temperature '85.0' of corner tt@85.0 must be written 85; use tt@85}\
+    {temperature '+85' of corner tt@+85 must be written 85; use tt@85}\
+    {temperature '8.5e1' of corner tt@8.5e1 must be written 85; use tt@85}\
+    {temperature '-0' of corner tt@-0 must be written 0; use tt@0}}
+
+test corner-moved-unknown {a moved corner that the table does not hold fails} -body {
+    cedryn::corner xx@85
+} -returnCodes error -result {no corner xx in the corner table; it holds tt, ss, ff, sf, fs}
+
+test corner-moved-fit {the command line refuses tt@27 before any run and writes no fit} -body {
+    list [catch {exec tclsh [file join $root bin cedryn] fit tt@27} problem] $problem \
+        [file exists [file join $root design fit tt@27.tcl]] [file exists [file join $root build cedryn fit tt@27]]
+} -result {1 {cedryn: corner tt is at 27 C already; use tt, not tt@27} 0 0}
+
 # MODEL HEADER
 proc included {header} {
     set files {}
@@ -68,6 +109,12 @@ test header-ss {the ss header takes the slow models, high res and cap, -40 C and
     continuous/models_capacitors.spice corners/ss.spice ss/specialized_cells.spice\
     rescap/res_high__cap_high.spice rescap/res_high__cap_high__lin.spice}\
     {{.option seed=1} {.temp -40} {.param vdd=0.9}}}
+
+test header-moved {a moved corner takes its corner's files at its own temperature} -body {
+    set header [cedryn::header [cedryn::corner tt@-40]]
+    list [lindex [split $header \n] 0] [expr {[included $header] eq [included [cedryn::header [cedryn::corner tt]]]}] \
+        [lrange [split $header \n] end-2 end]
+} -result {{* tt@-40} 1 {{.option seed=1} {.temp -40} {.param vdd=1.0}}}
 
 test header-tt {the tt header takes the typical res and cap files} -body {
     lrange [included [cedryn::header [cedryn::corner tt]]] 1 2
@@ -420,7 +467,7 @@ test dr14-fits {every corner's fit holds the sizes of the stage netlist} -body {
         lappend found [file rootname [file tail $path]] [cedryn::size_differences $path $stage_path $ring_path]
     }
     set found
-} -result {ff {} fs {} sf {} ss {} tt {}}
+} -result {ff {} fs {} sf {} ss {} tt {} tt@-40 {} tt@0 {} tt@60 {} tt@85 {}}
 
 test dr14-resized {a fit with one size changed is reported} -body {
     cedryn::size_differences [file join $cases cedryn_fit_resized.tcl] $stage_path $ring_path
@@ -502,17 +549,20 @@ test dr14-broken {a fit that does not source fails} -body {
 } -returnCodes error -match glob -result {fit * does not source cleanly: *}
 
 # FIT FILES
+# The five corners of the table and tt at the other points of the tempco row
+set fit_names {tt ss ff sf fs tt@-40 tt@0 tt@60 tt@85}
+
 test fit-first-line {each fit says which command wrote it} -body {
     set lines {}
-    foreach corner {tt ss ff sf fs} {
+    foreach corner $fit_names {
         lappend lines [lindex [split [read_text [file join $root design fit $corner.tcl]] \n] 0]
     }
-    lsort -unique [lmap line $lines {regsub { fit (tt|ss|ff|sf|fs) } $line { fit CORNER }}]
+    lsort -unique [lmap line $lines {regsub { fit (tt|ss|ff|sf|fs)(@-?[0-9]+)? } $line { fit CORNER }}]
 } -result {{# Written by cedryn fit CORNER from cells/thyristor_stage.spice and the bias diode of cells/thyristor_ring.spice; run it again after any resize.}}
 
-test fit-keys {each fit holds every key of the agreed format and its corner's conditions} -body {
+test fit-keys {each fit holds every key of the agreed format, its own name and its corner's conditions} -body {
     set rows {}
-    foreach corner {tt ss ff sf fs} {
+    foreach corner $fit_names {
         set fit [cedryn::read_fit [file join $root design fit $corner.tcl]]
         set table [cedryn::corner $corner]
         set same 1
@@ -523,19 +573,19 @@ test fit-keys {each fit holds every key of the agreed format and its corner's co
         set spans_vdd [expr {[lindex $drops 0] == 0 && abs([lindex $drops end] - [dict get $fit vdd]) < 1e-9
             && [llength $drops] == round([dict get $fit vdd] / 0.025) + 1
             && [llength [dict get $fit qb_charge charge]] == [llength $drops]}]
-        lappend rows [list [dict keys $fit] [dict get $fit corner] $same [llength [dict get $fit vth_p vgs]] \
+        lappend rows [list [dict keys $fit] [expr {[dict get $fit corner] eq $corner}] $same [llength [dict get $fit vth_p vgs]] \
             [llength [dict get $fit vth_n vgs]] [dict keys [dict get $fit cg2 parts]] \
             [dict keys [dict get $fit cg1 parts]] [dict keys [dict get $fit off]] [dict keys [dict get $fit qin]] \
             [expr {[dict get $fit sink current] eq [dict get $fit vth_p current]}] [llength [dict get $fit sink ratio]] \
             $spans_vdd [dict keys [dict get $fit qb_charge parts]]]
     }
-    lsort -unique [lmap row $rows {lreplace $row 1 1}]
-} -result {{{corner process vdd temp res cap sizes bias vth_p vth_n kp_p kvt_p kp_n kvt_n cg2 cg1 sink qb_charge off ileak_qb ileak_q qin qin_vdd_slope latch runs} 1 21 21 {gate_m2 drain_m1 drain_mrp drain_men load} {gate_m1 drain_m2 drain_mrn gate_nor} {mrp m1 men mcs m2 mrn} {0.9 1.2} 1 21 1 {gate_m2 drain_m1 drain_mrp drain_men load}}}
+    lsort -unique $rows
+} -result {{{corner process vdd temp res cap sizes bias vth_p vth_n kp_p kvt_p kp_n kvt_n cg2 cg1 sink qb_charge off ileak_qb ileak_q qin qin_vdd_slope latch runs} 1 1 21 21 {gate_m2 drain_m1 drain_mrp drain_men load} {gate_m1 drain_m2 drain_mrn gate_nor} {mrp m1 men mcs m2 mrn} {0.9 1.2} 1 21 1 {gate_m2 drain_m1 drain_mrp drain_men load}}}
 
 # COMMAND LINE
 test cli-usage {no command fails with the usage} -body {
     list [catch {exec tclsh [file join $root bin cedryn]} problem] $problem
-} -result {1 {cedryn: usage: cedryn fit CORNER | cedryn predict CORNER ICTRL... | cedryn resetmap [--workers N] [--check | --note]}}
+} -result {1 {cedryn: usage: cedryn fit CORNER[@T] | cedryn predict CORNER[@T] ICTRL... | cedryn predict --tempco CORNER ICTRL... | cedryn resetmap [--workers N] [--check | --note]}}
 
 test cli-no-model {predict without cedryn/model.tcl fails clearly} -setup {
     set copy [makeDirectory cli_copy]
