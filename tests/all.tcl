@@ -1,22 +1,24 @@
 package require tcltest 2
 
-# Every test file runs in this interpreter, so the counts are exact
-set here [file dirname [file normalize [info script]]]
-tcltest::configure -testdir $here -singleproc 1 -verbose {body error}
-set passed 0
-set failed 0
+# Every test file runs in this interpreter, so the counts are exact. Test bodies run
+# at the global level, so the counts live in a namespace of their own.
+namespace eval suite {
+    variable here [file dirname [file normalize [info script]]]
+    variable passed 0
+    variable failed 0
+}
+tcltest::configure -testdir $suite::here -singleproc 1 -verbose {body error}
 proc tcltest::cleanupTestsHook {} {
-    upvar #0 passed passed failed failed
-    incr passed $tcltest::numTests(Passed)
-    incr failed $tcltest::numTests(Failed)
+    incr ::suite::passed $tcltest::numTests(Passed)
+    incr ::suite::failed $tcltest::numTests(Failed)
 }
 
 # A test file that can't be read counts as one failure
-foreach file [lsort [glob -directory $here *.test]] {
-    if {[catch {source $file} problem]} {
-        puts "[file tail $file] could not run: $problem"
-        incr failed
+foreach suite::file [lsort [glob -directory $suite::here *.test]] {
+    if {[catch {source $suite::file} suite::problem]} {
+        puts "[file tail $suite::file] could not run: $suite::problem"
+        incr suite::failed
     }
 }
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+puts "$suite::passed passed, $suite::failed failed"
+exit [expr {$suite::failed > 0}]

@@ -224,4 +224,39 @@ test tempco-no-current {a tempco without a current fails with the usage} -body {
     list [catch {exec tclsh $entry predict --tempco tt} problem] $problem
 } -match glob -result {1 {cedryn: usage: cedryn fit CORNER*}}
 
+# THE BENCH AGAINST A HAND CALCULATION AND THE MODEL
+# The fixture is what the tempco bench printed on the extracted ring at tt, run by
+# tclsh benches/ring.tcl tempco with the header and netlist of a sign-off run. Its
+# delays carry six digits, hence the tolerance of the hand calculation.
+proc fixture {} {
+    set figures [dict create]
+    foreach line [split [string trim [read_text [file join $::root tests fixtures tempco_tt.txt]]] \n] {
+        if {![regexp {^(\S+) = (\S+)$} $line -> name value]} {error "fixture line is not 'name = number': $line"}
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+test bench-hand {the bench's figure is the -40 to 0 C step of its printed delays, over the delay at 27 C} -body {
+    set figures [fixture]
+    set cold [dict get $figures point_tm40_delay_ns]
+    set zero [dict get $figures point_t0_delay_ns]
+    set room [dict get $figures point_t27_delay_ns]
+    set hand [expr {1e6 * ($zero - $cold) / 40.0 / $room}]
+    list [expr {abs(abs($hand) / [dict get $figures ppm_per_c] - 1) < 1e-4}] [expr {$hand < 0}]
+} -result {1 1}
+
+# The model must give the bench's step and sign, and a slope within a factor of 1.5
+# either way, so a slope off by 2 or of the wrong sign fails. It runs short by about
+# 29 % here (see the datasheet, Temperature).
+test bench-model {the predicted slope at the bench's 1 MHz current against the bench's} -body {
+    set figures [fixture]
+    set ictrl [expr {[dict get $figures point_t27_ictrl_na] * 1e-9}]
+    set row [lindex [lindex [predict --tempco tt $ictrl] 1] 1 0]
+    set ratio [expr {[dict get $row slope_ppm_per_c] / -[dict get $figures ppm_per_c]}]
+    puts [format "# tt at %.4g nA: predicted %.1f ppm/C, bench %.1f ppm/C, ratio %.3f" [expr {$ictrl * 1e9}] \
+        [dict get $row slope_ppm_per_c] -[dict get $figures ppm_per_c] $ratio]
+    list [dict get $row from_c] [dict get $row to_c] [expr {$ratio > 1 / 1.5 && $ratio < 1.5}]
+} -result {-40 0 1}
+
 cleanupTests

@@ -216,17 +216,17 @@ test header-temperature {the header's one .temp line is replaced} -body {
 test header-no-temperature {a header without a .temp line fails} -body {
     set folder [makeDirectory header_case]
     set header [makeFile "* tt\n.param vdd=1.0" header.spice $folder]
-    set failed [catch {ring::temperature_context [dict create header $header dir $folder] 85} problem]
+    set code [catch {ring::temperature_context [dict create header $header dir $folder] 85} problem]
     removeDirectory header_case
-    list $failed $problem
+    list $code $problem
 } -result {1 {the corner's header holds 0 .temp lines, where one was expected}}
 
 test header-two-temperatures {a header with two .temp lines fails} -body {
     set folder [makeDirectory header_case]
     set header [makeFile "* tt\n.temp 27\n.temp 30" header.spice $folder]
-    set failed [catch {ring::temperature_context [dict create header $header dir $folder] 85} problem]
+    set code [catch {ring::temperature_context [dict create header $header dir $folder] 85} problem]
     removeDirectory header_case
-    list $failed $problem
+    list $code $problem
 } -result {1 {the corner's header holds 2 .temp lines, where one was expected}}
 
 # THE HELD-CURRENT RUN ON A STAND-IN NGSPICE
