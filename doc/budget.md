@@ -31,6 +31,7 @@ The CPU times below are the sums of the transient analysis times of every run of
 | yield, 50 mismatch samples | 2 a sample | ss | | 908.1 s (18.2 s a sample) | | | |
 | yield, nominal | 2 | sf, fs | | | | 16.5 s | 19.5 s |
 | yield under the reset_undersized fault, 50 samples | 2 a sample, ended early as dead | ss | | 162.0 s | | | |
+| tempco | 3 search steps and 14 runs over five temperatures, with 27 operating points of the mirror search | tt | 240.2 s | | | | |
 | startup | 3 | every corner, not in the sign-off run | 56.2 s | 39.7 s | 90.1 s | 41.6 s | 52.1 s |
 | reset, one stage | 20 trials | ss, sf and fs, not in the sign-off run | | 18.2 s | | 14.9 s | 14.8 s |
 
@@ -38,4 +39,4 @@ The yield figures are from the .ci/run below. The timestep bench, not in the sig
 
 ## Sign-off run
 
-The first `signoff run signoff/thyristor_ring.toml` with the resized stage, before the model and yield benches existed, took 137 s of wall time and 663 s of user CPU time on this 8-core machine. With every bench of the rows and both fault runs, the whole .ci/run on a clean clone of main took 7 min 14 s of wall time and 2201 s of user CPU time on this machine (8 cores). The spec group took 283 s and the fault runs 117 s, because every run under reset_undersized ends early as dead. On the 2-core CI machine the same CPU time comes to about 18 minutes at best, inside the 55 minutes of the budget. The yield runs at ss are most of it, at 18.2 CPU s a sample with the 40 ns cap that the timestep bench kept. A timed run on a 2-core machine has not been made.
+The first `signoff run signoff/thyristor_ring.toml` with the resized stage, before the model and yield benches existed, took 137 s of wall time and 663 s of user CPU time on this 8-core machine. With every bench of the rows and both fault runs, the whole .ci/run on a clean clone of main took 7 min 14 s of wall time and 2201 s of user CPU time on this machine (8 cores). The spec group took 283 s and the fault runs 117 s, because every run under reset_undersized ends early as dead. On the 2-core CI machine the same CPU time comes to about 18 minutes at best, inside the 55 minutes of the budget. The yield runs at ss are most of it, at 18.2 CPU s a sample with the 40 ns cap that the timestep bench kept. With the tempco bench added, .ci/run on a clean clone took 8 min 51 s of wall time and 1839 s of user CPU time on the same machine, and the spec group 427 s. The tempco bench runs its 17 ring runs one after another, so it is now the longest chain of the spec group, at about four and a half minutes. A timed run on a 2-core machine has not been made.

@@ -406,6 +406,53 @@ The caps agree within 0.5 % with the same edge count at all three corners, so ev
 
 At tt and 89.4 nA the ring's period is 2845.0 ns. The stage bench (`signoff sim signoff/thyristor_ring.toml stage_delay --corner tt,ss,ff,sf,fs`) gives 353.96 ns at 89 nA for one extracted stage driven by another, so eight stage delays are 2831.7 ns, 0.47 % below the ring's period. A test (ring-against-stage in tests/ring.test) runs the ring's measurement on the edges of that ring run, kept in tests/fixtures, and holds the two within 5 %.
 
+## Temperature
+
+The tempco bench (`tclsh benches/ring.tcl tempco`, a command bench of signoff at tt) runs the extracted ring at 1.0 V at -40, 0, 27, 60 and 85 C, each at the same header with its .temp line changed. It first searches the control current for a 1 us period at 27 C, in the same steps as the current bench. The current into the bias diode is then held at its 27 C value at every temperature, because the mirror's copy ratio moves with temperature. For each temperature the bench searches the mirror's reference, with the ring held in preset by RST, in an operating point of benches/control.sp, scaling the reference by the share it missed until the current is within 0.02 % of the 27 C value (four steps at most). The ring run at that reference must then deliver ICTRL within 0.2 % of its 27 C value over the measured periods, or the bench stops with an error. Ictrl,min and Ictrl,max are held the same way. A dead or invalid ring at any point also stops the bench, so the max row never sees a figure (DR4). tempco.ppm_per_c is the largest magnitude of the slopes between neighbouring temperatures at the 1 MHz current, each over the delay at 27 C, and the same figure at Ictrl,min and Ictrl,max is printed beside it.
+
+The figures below are from the tempco bench of `signoff run signoff/thyristor_ring.toml` on a clean clone of the branch that added it. Stage delays are in ns.
+
+| ICTRL at 27 C | -40 C | 0 C | 27 C | 60 C | 85 C | largest slope | mirror reference, -40 / 85 C |
+|---|---|---|---|---|---|---|---|
+| 8.19 nA (Ictrl,min) | 3611.65 | 2994.90 | 2608.32 | 2157.90 | 1828.97 | -5911 ppm/C, -40 to 0 C | 8.100 / 7.916 nA |
+| 333.95 nA (1 MHz) | 143.020 | 132.073 | 125.007 | 116.683 | 110.531 | -2189 ppm/C, -40 to 0 C | 336.10 / 332.76 nA |
+| 995.96 nA (Ictrl,max) | 59.848 | 57.074 | 55.252 | 53.081 | 51.473 | -1255 ppm/C, -40 to 0 C | 1004.05 / 997.21 nA |
+
+The delay falls as the temperature rises at every current, and the slope is steepest in the cold, from -40 to 0 C. ICTRL of the ring runs stayed within 0.012 % of its 27 C value at every point. delay_tempco (at most 1000 ppm/C, a stretch row) is not met at the 1 MHz current, and the row stays in signoff/pending with its figure. The bench's 14 ring runs and its three search steps took 240 CPU s of transient analysis (doc/budget.md).
+
+### Where the slope comes from
+
+`bin/cedryn predict --tempco tt 333.974e-9` splits the predicted delay into its terms from the fits at the five temperatures (design/fit/tt@-40.tcl to tt@85.tcl and tt.tcl).
+
+| term at 334 nA | -40 C | 27 C | 85 C |
+|---|---|---|---|
+| t_lin | 121.1 ns (78.5 %) | 105.3 ns (74.7 %) | 95.3 ns (71.4 %) |
+| t_sat | 32.3 ns (21.0 %) | 34.8 ns (24.7 %) | 37.3 ns (28.0 %) |
+| latch | 0.83 ns (0.54 %) | 0.86 ns (0.61 %) | 0.90 ns (0.67 %) |
+| predicted delay | 154.3 ns | 140.9 ns | 133.5 ns |
+
+t_lin carries the slope. Vth,p at the control current falls from 0.712 V at -40 C to 0.517 V at 85 C (1.56 mV a degree), so the charge that the sink must take from QB before M2 turns on falls with it, and t_lin falls by 21 %. The sink's copy ratio against the bias diode rises by 2.4 % over the same span, which shortens t_lin a little more. t_sat grows by 15 %, because kp of M2 falls by 31 % while Vth,n falls by 15 %, and it takes back part of the fall. The latch is under 1 % of the delay. At Ictrl,min t_lin is 90 % of the delay at -40 C, so the slope is steepest there, and at Ictrl,max t_sat is a quarter of it and the slope is flattest.
+
+The model gives the bench's sign and its steepest step at all three currents, but a smaller slope:
+
+| current | predicted largest slope | bench | predicted over bench |
+|---|---|---|---|
+| 8.19 nA | -5336 ppm/C | -5911 ppm/C | 0.90 |
+| 333.97 nA | -1549 ppm/C | -2189 ppm/C | 0.71 |
+| 995.96 nA | -733 ppm/C | -1255 ppm/C | 0.58 |
+
+The shortfall grows with the share of t_sat. From -40 to 85 C the bench's delay at Ictrl,max falls by 14 %, the predicted one by only 4.8 %, because t_sat's growth (2.7 ns, 4.3 % of the delay at -40 C) takes back nearly half of t_lin's 5.9 ns fall. t_sat uses kp fitted in strong inversion at |Vgs| = VDD, which falls with temperature, while in the feedback phase M2 and M1 start near threshold, where their current rises with temperature. We take this to be the main cause, but it is an inference from the terms, not a measured split of the ring's delay. The tail from Q's mid-rail crossing to OUT, which the model does not yet hold (Delay model), is a second candidate. The test bench-model in tests/predict_tempco.test holds the predicted slope at the 1 MHz current to within a factor of 1.5 of the bench's, with the same sign and step, against the bench's output kept in tests/fixtures/tempco_tt.txt. The same bound would fail at Ictrl,max, where the ratio is 0.58. A second test (bench-hand) works the bench's figure out by hand from its printed delays, (132.073 - 143.020) / 40 / 125.007 = -2189 ppm/C.
+
+### Levers for the sizing step
+
+The slope follows the share of the delay that tracks Vth,p. The levers that `cedryn size --objective tempco` will try are:
+
+- the share of the delay outside t_lin, since t_sat and the tail grow with temperature and offset part of t_lin's fall;
+- the current density of M2 at the criterion current, closer to the point where its current does not move with temperature, which lowers the slope of Vth,p;
+- the copy ratio of the sink against the bias diode over temperature, which the sizes of MCS and the bias diode set.
+
+At the 1 MHz point the slope must come down by a factor of 2.2 to meet 1000 ppm/C, so none of these alone is likely to be enough. A row that three recorded attempts cannot bring under 1000 ppm/C stays printed as unmet with its best figure.
+
 # Delay model
 
 Cedryn predicts the stage delay before layout from the sizes in cells/thyristor_stage.spice, device data fitted at each corner, and its own wiring estimate. It never reads an extracted netlist. The delay is the sum of three terms.
@@ -418,7 +465,7 @@ Vth,p and Vth,n are constant-current thresholds read where M2 and M1 carry Ictrl
 
 ## Fits
 
-`bin/cedryn fit CORNER` writes design/fit/CORNER.tcl from six ngspice runs on the devices at the netlist's sizes. The runs are DC sweeps of M1 and M2, an operating point of the off currents, small-signal capacitance of QB and Q at 21 or more bias points each, a transient of one half at 0.9 V and at 1.2 V, and a transient of the latch with the next stage as its load. The ring's bias diode, which sets r, is read from cells/thyristor_ring.spice. Each fit records the stage's sizes and the bias diode's, and a test fails when either differs from the netlists (DR14), so every resize is fitted again. The figures below are from the committed fits. Thresholds are given at 10 nA, 100 nA and 1 uA.
+`bin/cedryn fit CORNER` writes design/fit/CORNER.tcl from six ngspice runs on the devices at the netlist's sizes. The runs are DC sweeps of M1 and M2, an operating point of the off currents, small-signal capacitance of QB and Q at 21 or more bias points each, a transient of one half at 0.9 V and at 1.2 V, and a transient of the latch with the next stage as its load. The ring's bias diode, which sets r, is read from cells/thyristor_ring.spice. Each fit records the stage's sizes and the bias diode's, and a test fails when either differs from the netlists (DR14), so every resize is fitted again. tt is also fitted at -40, 0, 60 and 85 C (`bin/cedryn fit tt@T`, into design/fit/tt@T.tcl) for the Temperature section. The figures below are from the committed fits of the five corners. Thresholds are given at 10 nA, 100 nA and 1 uA.
 
 | corner | Vth,p (V) | Vth,n (V) | kp of M2 (uA/V2) | kp of M1 (uA/V2) | Cg2 over 0.5 V (M2 gate, load), fF | Cg1 (M1 gate, NOR gates), fF |
 |---|---|---|---|---|---|---|
