@@ -208,12 +208,18 @@ proc ring::environment {} {
 # One run in its own folder. settings holds the deck's parameters, lines any more deck
 # lines, and template the deck in benches/ that the run starts from.
 proc ring::simulate {context name settings {lines {}} {template ring.sp}} {
+    set folder [ring::prepare $context $name $settings $lines $template]
+    return [ring::finish $folder $settings [ring::ngspice $folder]]
+}
+
+# A fresh folder holding the deck of one run
+proc ring::prepare {context name settings lines template} {
     variable here
     set folder [file join [dict get $context dir] $name]
     file delete -force $folder
     file mkdir $folder
     ring::write_deck $folder [file join $here $template] $context $name $settings $lines
-    return [ring::finish $folder $settings [ring::ngspice $folder]]
+    return $folder
 }
 
 # The deck is the template with the header and the netlist of context put in after its title
@@ -685,11 +691,7 @@ proc ring::temperature_context {context temperature} {
 }
 
 proc ring::control_run {context name ictrl} {
-    set folder [file join [dict get $context dir] $name]
-    file delete -force $folder
-    file mkdir $folder
-    variable here
-    ring::write_deck $folder [file join $here control.sp] $context $name [dict create ictrl $ictrl] {}
+    set folder [ring::prepare $context $name [dict create ictrl $ictrl] {} control.sp]
     cedryn::check_log $folder [ring::ngspice $folder]
     return [dict get [cedryn::read_results $folder control] control]
 }
