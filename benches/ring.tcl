@@ -774,7 +774,7 @@ proc ring::predict {entry corner currents} {
 
 # Comment lines start with #, then come the header and one row a current
 proc ring::read_predictions {text} {
-    set columns {ictrl_a t_lin_s t_sat_s latch_s delay_s}
+    set columns {ictrl_a t_lin_s t_sat_s tail_s delay_s}
     set header 0
     set rows {}
     set number 0
@@ -798,11 +798,11 @@ proc ring::read_predictions {text} {
                 error "cedryn predict line $number: $column '$field' is not a number"
             }
         }
-        lassign $fields ictrl t_lin t_sat latch delay
+        lassign $fields ictrl t_lin t_sat tail delay
         if {$ictrl <= 0 || $delay <= 0} {
             error "cedryn predict line $number: the current and the delay must be positive"
         }
-        lappend rows [dict create ictrl $ictrl t_lin $t_lin t_sat $t_sat latch $latch delay $delay]
+        lappend rows [dict create ictrl $ictrl t_lin $t_lin t_sat $t_sat tail $tail delay $delay]
     }
     if {!$header} {error "cedryn predict printed no header"}
     return $rows
@@ -855,7 +855,7 @@ proc ring::match_predictions {points rows} {
         set predicted [dict get $row delay]
         lappend matched [dict create ictrl $ictrl simulated $simulated predicted $predicted \
             error [expr {100.0 * ($predicted - $simulated) / $simulated}] \
-            t_lin [dict get $row t_lin] t_sat [dict get $row t_sat] latch [dict get $row latch]]
+            t_lin [dict get $row t_lin] t_sat [dict get $row t_sat] tail [dict get $row tail]]
     }
     return $matched
 }
@@ -906,7 +906,7 @@ proc ring::model_bench {runner predictor} {
         ring::value point${k}_error_pct [dict get $point error]
         ring::value point${k}_t_lin_ns [expr {[dict get $point t_lin] * 1e9}]
         ring::value point${k}_t_sat_ns [expr {[dict get $point t_sat] * 1e9}]
-        ring::value point${k}_latch_ns [expr {[dict get $point latch] * 1e9}]
+        ring::value point${k}_tail_ns [expr {[dict get $point tail] * 1e9}]
         lappend errors [dict get $point error]
     }
     ring::value error_pct [ring::worst_error $errors]

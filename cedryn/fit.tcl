@@ -23,6 +23,9 @@ namespace eval cedryn {
     variable latch_ramp 1e-9         ;# latch inputs, 0 to VDD
     variable latch_spacing 20e-9
     variable time_step 10e-12
+    variable tail_supplies {0.9 1.0 1.1 1.2}
+    variable tail_currents {5e-9 1.5e-8 5e-8 1.5e-7 5e-7 1.5e-6}
+    variable diffusion 0.29          ;# the generator's source and drain stripe, um
 }
 
 # STAGE ROLES
@@ -575,6 +578,91 @@ proc cedryn::latch_run {folder header stage vdd} {
     return [cedryn::run $folder "latch alone at $vdd V" $header $circuit $control {rise fall}]
 }
 
+# THE STAGE AS DRAWN
+# The layout gives every device its own diffusion stripes, so each carries
+# ad = as = diffusion W and pd = ps = 2 (W + diffusion). Cedryn's wiring estimate
+# goes on QB, Q, OUT and OUTB, the last two counting the next stage's inputs.
+proc cedryn::drawn_stage {stage name} {
+    variable diffusion
+    set cells [netlist::read [dict get $stage path]]
+    set cell [dict get $cells thyristor_stage]
+    set lines [list ".subckt $name [join [dict get $cell ports]]"]
+    foreach device [dict get $cell devices] {
+        set w [dict get $device w]
+        set line [list [dict get $device name] {*}[dict get $device nodes] [dict get $device model] \
+            w=[cedryn::number $w] l=[cedryn::number [dict get $device l]]]
+        if {[dict get $device kind] eq "mos"} {
+            set area [cedryn::number [expr {$diffusion * $w}]]
+            set perimeter [cedryn::number [expr {2 * ($w + $diffusion)}]]
+            lappend line ad=$area as=$area pd=$perimeter ps=$perimeter
+        }
+        lappend lines [join $line]
+    }
+    foreach {node nets} {qb {qb_a qb_b} q {q_a q_b} out OUT outb OUTB} {
+        foreach net $nets {
+            lappend lines "CWIRE_$net $net VSS [cedryn::number [cedryn::wiring $node]]"
+        }
+    }
+    lappend lines ".ends $name"
+    return $lines
+}
+
+# TAIL AFTER Q CROSSES MID-RAIL
+# The drawn stage with ideal complementary edges on its inputs and a second drawn
+# stage as its load, the sinks fed through the ring's bias diode. Times are counts of
+# the benches' expected delay, and the second input cycle is measured, as in the stage
+# bench. Rise runs from q_a to OUT through the NOR2 and the NOR3, fall from q_b to OUT
+# through the NOR3, and to_q from each input edge to its half's Q.
+proc cedryn::tail_run {folder header stage diode supply} {
+    variable tail_currents
+    set map [dict create [dict get $diode net] bn vss 0]
+    set circuit [list {*}[cedryn::drawn_stage $stage thyristor_stage_drawn] \
+        ".param ictrl=[lindex $tail_currents 0]" \
+        ".param expected={45n + 40f/ictrl}" ".param edge=100p" ".param ramp={3*expected}" \
+        ".param release={4*expected}" ".param start={5*expected}" ".param half={4*expected}" \
+        ".param window={start + 2*half}" ".csparam window_start={window}" ".csparam half_period={half}" \
+        ".csparam stop_time={window + 2*half}" ".csparam max_step={expected/50}" \
+        "VDD vdd 0 pwl(0 0 {ramp} $supply)" \
+        "VRST rst 0 pwl(0 0 {ramp} $supply {release} $supply {release + edge} 0)" \
+        "IREF vdd bn {ictrl}" [cedryn::place [dict get $diode device] $map _BIAS] \
+        "VIN in 0 pulse(0 $supply {start} {edge} {edge} {half - edge} {2*half})" \
+        "EINB inb 0 vdd in 1" \
+        "XDUT in inb out outb bn rst vdd 0 thyristor_stage_drawn" \
+        "XLOAD out outb next nextb bn rst vdd 0 thyristor_stage_drawn" \
+        ".options trtol=0.01"]
+    set middle [expr {$supply / 2.0}]
+    set control {}
+    set names {}
+    set k 0
+    foreach current $tail_currents {
+        incr k
+        set after "td=\$&window_start"
+        set fall_after "td=\$&fall_start"
+        lappend control "alterparam ictrl = $current" reset \
+            "tran \$&max_step \$&stop_time 0 \$&max_step" \
+            "let fall_start = window_start + half_period" \
+            "meas tran rise_$k trig v(xdut.q_a) val=$middle rise=1 $after targ v(out) val=$middle rise=1 $after" \
+            "meas tran fall_$k trig v(xdut.q_b) val=$middle rise=1 $fall_after targ v(out) val=$middle fall=1 $fall_after" \
+            "meas tran to_q_rise_$k trig v(in) val=$middle rise=1 $after targ v(xdut.q_a) val=$middle rise=1 $after" \
+            "meas tran to_q_fall_$k trig v(inb) val=$middle rise=1 $fall_after targ v(xdut.q_b) val=$middle rise=1 $fall_after"
+        foreach name [list rise_$k fall_$k to_q_rise_$k to_q_fall_$k] {
+            lappend control [cedryn::figure $name $name]
+            lappend names $name
+        }
+    }
+    set results [cedryn::run $folder "tail of the drawn stage at $supply V" $header $circuit $control $names]
+    set tail [dict create rise {} fall {} to_q {}]
+    for {set k 1} {$k <= [llength $tail_currents]} {incr k} {
+        foreach key {rise fall} {
+            set value [dict get $results ${key}_$k]
+            if {$value <= 0} {error "the $key tail at $supply V and current [lindex $tail_currents $k-1] A is not positive: $value"}
+            dict lappend tail $key [cedryn::number $value]
+        }
+        dict lappend tail to_q [cedryn::number [expr {([dict get $results to_q_rise_$k] + [dict get $results to_q_fall_$k]) / 2.0}]]
+    }
+    return $tail
+}
+
 # FIT FILE
 proc cedryn::relative {path} {
     variable root
@@ -639,7 +727,14 @@ proc cedryn::write_fit {path corner netlist ring fit} {
     }
     lappend lines "    qin [list [cedryn::numbers [dict get $fit qin]]]" \
         "    qin_vdd_slope [cedryn::number [dict get $fit qin_vdd_slope]]" \
-        "    latch [list [cedryn::numbers [dict get $fit latch]]]" \
+        "    latch [list [cedryn::numbers [dict get $fit latch]]]" "    tail \{"
+    foreach key {supply current} {lappend lines "        $key [list [dict get $fit tail $key]]"}
+    foreach key {rise fall to_q} {
+        lappend lines "        $key \{"
+        foreach row [dict get $fit tail $key] {lappend lines "            [list $row]"}
+        lappend lines "        \}"
+    }
+    lappend lines "    \}" \
         "    runs [list [dict get $fit runs]]" "\}"
     file mkdir [file dirname $path]
     set handle [open $path w]
@@ -783,12 +878,22 @@ proc cedryn::fit {name args} {
     set results [cedryn::latch_run [file join $folder latch] $header $stage $vdd]
     dict set fit latch [dict create rise [dict get $results rise] fall [dict get $results fall]]
 
+    variable tail_supplies
+    variable tail_currents
+    set tail [dict create supply $tail_supplies current $tail_currents rise {} fall {} to_q {}]
+    foreach supply $tail_supplies {
+        set rows [cedryn::tail_run [file join $folder tail_$supply] $header $stage $diode $supply]
+        foreach key {rise fall to_q} {dict lappend tail $key [dict get $rows $key]}
+    }
+    dict set fit tail $tail
+
     set count [llength $qin_supplies]
-    dict set fit runs "[expr {$count + 6}] ngspice runs: four dc sweeps of M1 and M2 in one,\
+    dict set fit runs "[expr {$count + 6 + [llength $tail_supplies]}] ngspice runs: four dc sweeps of M1 and M2 in one,\
         one operating point of the off currents and leakage, [llength [cedryn::levels 0 1]]\
         ac points of QB and Q in one, one operating point of the sink at\
         [llength [dict get $fit sink current]] currents, [llength [dict get $fit qb_charge drop]]\
-        ac points of QB over its whole drop in one, $count transients of half A and one of the latch"
+        ac points of QB over its whole drop in one, $count transients of half A, one of the latch,\
+        and [llength $tail_supplies] of the drawn stage at [llength $tail_currents] currents each"
     cedryn::write_fit [dict get $options -target] $corner $netlist [dict get $options -ring] $fit
     return [dict get $options -target]
 }

@@ -1,8 +1,4 @@
 namespace eval cedryn::model {
-    # Cedryn's own wiring estimate, a wire load per device terminal on the node. The
-    # first extraction of the stage put 8.3 fF on QB over its five terminals.
-    variable wire_per_terminal 1.6e-15
-    variable terminals {qb 5 q 5}
     variable criterion 1.0        ;# Vth is read where the main device carries this many times Ictrl
     # Past a 0.5 V drop M2 is inverted and Q is already rising, so its steep gate charge
     # there belongs to the feedback phase. Cg2 is read over the swing up to that drop.
@@ -19,7 +15,7 @@ proc cedryn::model::load {corner {folder ""}} {
         error "no fit for corner $corner: $name is missing; run cedryn fit $corner"
     }
     set fit [cedryn::read_fit $path]
-    foreach key {corner vdd vth_p vth_n kp_p cg2 cg1 sink qb_charge ileak_qb qin latch} {
+    foreach key {corner vdd vth_p vth_n kp_p cg2 cg1 sink qb_charge ileak_qb qin tail} {
         if {![dict exists $fit $key]} {error "$name has no $key"}
     }
     if {[dict get $fit corner] ne $corner} {
@@ -75,9 +71,7 @@ proc cedryn::model::ratio {fit current} {
 
 # NODE CAPACITANCES
 proc cedryn::model::wiring {node} {
-    variable wire_per_terminal
-    variable terminals
-    return [expr {$wire_per_terminal * [dict get $terminals $node]}]
+    return [cedryn::wiring $node]
 }
 
 # QB falls from VDD by the swing before the feedback takes over. Cg2 is the charge
@@ -100,20 +94,51 @@ proc cedryn::model::qin {fit vdd} {
     return [expr {$low + ($high - $low) * ($vdd - 0.9) / 0.3}]
 }
 
+# TAIL
+# From Q's mid-rail crossing to OUT, the mean of both edges, fitted on the drawn stage
+# at four supplies. Read in log current along each supply, then linear in the supply.
+proc cedryn::model::tail {fit supply ictrl} {
+    set table [dict get $fit tail]
+    set supplies [dict get $table supply]
+    set currents [dict get $table current]
+    set means {}
+    foreach rise [dict get $table rise] fall [dict get $table fall] {
+        if {[llength $rise] != [llength $currents] || [llength $fall] != [llength $currents]} {
+            error "tail table holds a row of [llength $rise] or [llength $fall] points for [llength $currents] currents"
+        }
+        foreach value [concat $rise $fall] {
+            if {![string is double -strict $value] || $value <= 0} {
+                error "tail table holds '$value', which is not a positive number"
+            }
+        }
+        lappend means [cedryn::model::interpolate tail {current tail} A log $currents \
+            [lmap up $rise down $fall {expr {($up + $down) / 2.0}}] $ictrl]
+    }
+    return [cedryn::model::interpolate tail {supply tail} V linear $supplies $means $supply]
+}
+
 # DELAY TERMS
 # t_lin is eq. (1) of Properties and Design of CMOS Thyristor Delay Elements with the
 # input charge and the leakage against the sink added, and the sink's own current in
-# place of Ictrl. t_sat is its eq. (2). QB can't fall below VSS, so where Vth,p passes
-# VDD (ss and sf near 1 uA) the swing stops at VDD.
-proc cedryn::model::terms {fit ictrl} {
+# place of Ictrl. QB can't fall below VSS, so where Vth,p passes VDD (ss and sf near
+# 1 uA) the swing stops at VDD.
+# t_sat is its eq. (2) started where t_lin ends. There M2 already carries the criterion
+# current, so its overdrive is v0 = sqrt(2 I / kp) and not zero. With QB falling at
+# a = I / Cg2, M2 charges Cg1 with kp/2 (v0 + a t)^2, and Q reaches Vth,n when
+# (v0 + a t)^3 = v0^3 + 6 a Cg1 Vth,n / kp. With v0 = 0 this is eq. (2) itself, which
+# counted the rise of M2's current from zero a second time and ran 2 to 5 times long
+# against the drawn stage's own time to Q.
+# The tail replaces a fixed latch delay. supply defaults to the fit's own.
+proc cedryn::model::terms {fit ictrl {supply ""}} {
     variable criterion
     variable feedback_drop
     if {![string is double -strict $ictrl] || $ictrl <= 0} {
         error "control current $ictrl is not a positive number"
     }
+    if {$supply eq ""} {set supply [dict get $fit vdd]}
     set vth_p [cedryn::model::threshold [dict get $fit vth_p] [expr {$criterion * $ictrl}]]
     set vth_n [cedryn::model::threshold [dict get $fit vth_n] [expr {$criterion * $ictrl}]]
-    set swing [expr {min($vth_p, [dict get $fit vdd])}]
+    set swing [expr {min($vth_p, $supply)}]
     set cg2 [cedryn::model::cg2 $fit [expr {min($swing, $feedback_drop)}]]
     set cg1 [cedryn::model::cg1 $fit]
     set ratio [cedryn::model::ratio $fit $ictrl]
@@ -122,13 +147,18 @@ proc cedryn::model::terms {fit ictrl} {
         error [format "leakage %.4g A onto QB outruns the sink's %.4g A" \
             [dict get $fit ileak_qb] [expr {$ratio * $ictrl}]]
     }
-    set qin [cedryn::model::qin $fit [dict get $fit vdd]]
+    set qin [cedryn::model::qin $fit $supply]
     set t_lin [expr {($cg2 * $swing + $qin) / $net}]
-    set t_sat [expr {pow(6 * $cg2 * $cg2 * $cg1 * $vth_n / ([dict get $fit kp_p] * $ictrl * $ictrl), 1.0 / 3)}]
-    set latch [expr {([dict get $fit latch rise] + [dict get $fit latch fall]) / 2.0}]
-    return [dict create ictrl $ictrl t_lin $t_lin t_sat $t_sat latch $latch \
-        delay [expr {$t_lin + $t_sat + $latch}] cg2 $cg2 cg1 $cg1 vth_p $vth_p vth_n $vth_n qin $qin \
-        swing $swing ratio $ratio]
+
+    set kp [dict get $fit kp_p]
+    set overdrive [expr {sqrt(2.0 * $criterion * $ictrl / $kp)}]
+    set slope [expr {$net / $cg2}]
+    set reach [expr {pow(pow($overdrive, 3) + 6.0 * $slope * $cg1 * $vth_n / $kp, 1.0 / 3)}]
+    set t_sat [expr {($reach - $overdrive) / $slope}]
+    set tail [cedryn::model::tail $fit $supply $ictrl]
+    return [dict create ictrl $ictrl supply $supply t_lin $t_lin t_sat $t_sat tail $tail \
+        delay [expr {$t_lin + $t_sat + $tail}] cg2 $cg2 cg1 $cg1 vth_p $vth_p vth_n $vth_n qin $qin \
+        swing $swing ratio $ratio overdrive $overdrive]
 }
 
 # PREDICT
@@ -148,10 +178,10 @@ proc cedryn::predict {corner args} {
     puts [format "# Cg1 %.4g fF, with %.4g fF on QB and %.4g fF on Q of wiring estimate" \
         [expr {[dict get $first cg1] * 1e15}] \
         [expr {[cedryn::model::wiring qb] * 1e15}] [expr {[cedryn::model::wiring q] * 1e15}]]
-    puts "ictrl_a t_lin_s t_sat_s latch_s delay_s"
+    puts "ictrl_a t_lin_s t_sat_s tail_s delay_s"
     foreach row $rows {
         puts [format "%.6g %.6g %.6g %.6g %.6g" [dict get $row ictrl] [dict get $row t_lin] \
-            [dict get $row t_sat] [dict get $row latch] [dict get $row delay]]
+            [dict get $row t_sat] [dict get $row tail] [dict get $row delay]]
     }
 }
 
@@ -218,11 +248,11 @@ proc cedryn::predict_tempco {name currents {folder ""}} {
     }]
     puts [format "# cedryn predict --tempco %s from %s/%s.tcl at %s C and %s/%s@T.tcl at %s C, at %s V" \
         $name $where $name $own $where $name [join $others {, }] [dict get $result vdd]]
-    puts "ictrl_a temp_c t_lin_s t_sat_s latch_s delay_s"
+    puts "ictrl_a temp_c t_lin_s t_sat_s tail_s delay_s"
     foreach row [dict get $result rows] {
         dict for {temperature terms} [dict get $row terms] {
             puts [format "%.6g %s %.6g %.6g %.6g %.6g" [dict get $row ictrl] $temperature \
-                [dict get $terms t_lin] [dict get $terms t_sat] [dict get $terms latch] [dict get $terms delay]]
+                [dict get $terms t_lin] [dict get $terms t_sat] [dict get $terms tail] [dict get $terms delay]]
         }
     }
     puts [format "# largest slope of the delay between neighbouring temperatures, over the delay at %s C" \

@@ -7,6 +7,12 @@ namespace eval cedryn {
     variable levels {high low}
     namespace export read_data ngspice devices role
 
+    # Cedryn's own wiring estimate, a wire load per device terminal on the node. The
+    # first extraction of the stage put 8.3 fF on QB over its five terminals. OUT and
+    # OUTB count the inputs of the next stage too.
+    variable wire_per_terminal 1.6e-15
+    variable terminals {qb 5 q 5 out 10 outb 9}
+
     # Each role of half A is a device type, its gate and the two nets of its channel,
     # in either order because extraction may swap drain and source.
     variable roles {
@@ -22,6 +28,12 @@ namespace eval cedryn {
 }
 
 source [file join $cedryn::root layout netlist.tcl]
+
+proc cedryn::wiring {node} {
+    variable wire_per_terminal
+    variable terminals
+    return [expr {$wire_per_terminal * [dict get $terminals $node]}]
+}
 
 # CORNER TABLE
 # The [[corner]] blocks of the locked TOML table. Other tables are passed over, and

@@ -577,10 +577,13 @@ test fit-keys {each fit holds every key of the agreed format, its own name and i
             [llength [dict get $fit vth_n vgs]] [dict keys [dict get $fit cg2 parts]] \
             [dict keys [dict get $fit cg1 parts]] [dict keys [dict get $fit off]] [dict keys [dict get $fit qin]] \
             [expr {[dict get $fit sink current] eq [dict get $fit vth_p current]}] [llength [dict get $fit sink ratio]] \
-            $spans_vdd [dict keys [dict get $fit qb_charge parts]]]
+            $spans_vdd [dict keys [dict get $fit qb_charge parts]] [dict get $fit tail supply] \
+            [llength [dict get $fit tail current]] \
+            [lsort -unique [lmap key {rise fall to_q} {llength [dict get $fit tail $key]}]] \
+            [lsort -unique [lmap row [concat [dict get $fit tail rise] [dict get $fit tail fall]] {llength $row}]]]
     }
     lsort -unique $rows
-} -result {{{corner process vdd temp res cap sizes bias vth_p vth_n kp_p kvt_p kp_n kvt_n cg2 cg1 sink qb_charge off ileak_qb ileak_q qin qin_vdd_slope latch runs} 1 1 21 21 {gate_m2 drain_m1 drain_mrp drain_men load} {gate_m1 drain_m2 drain_mrn gate_nor} {mrp m1 men mcs m2 mrn} {0.9 1.2} 1 21 1 {gate_m2 drain_m1 drain_mrp drain_men load}}}
+} -result {{{corner process vdd temp res cap sizes bias vth_p vth_n kp_p kvt_p kp_n kvt_n cg2 cg1 sink qb_charge off ileak_qb ileak_q qin qin_vdd_slope latch tail runs} 1 1 21 21 {gate_m2 drain_m1 drain_mrp drain_men load} {gate_m1 drain_m2 drain_mrn gate_nor} {mrp m1 men mcs m2 mrn} {0.9 1.2} 1 21 1 {gate_m2 drain_m1 drain_mrp drain_men load} {0.9 1.0 1.1 1.2} 6 4 6}}
 
 # COMMAND LINE
 test cli-usage {no command fails with the usage} -body {

@@ -24,7 +24,7 @@ proc rows_for {delays {points {}}} {
     if {$points eq ""} {set points [flat_points]}
     set rows {}
     foreach point $points delay $delays {
-        lappend rows [dict create ictrl [dict get $point ictrl] t_lin 0 t_sat 0 latch 0 delay [expr {$delay * 1e-9}]]
+        lappend rows [dict create ictrl [dict get $point ictrl] t_lin 0 t_sat 0 tail 0 delay [expr {$delay * 1e-9}]]
     }
     return $rows
 }
@@ -36,7 +36,7 @@ proc errors_of {matched} {
 }
 
 proc table {lines} {
-    return [join [list "# a comment" "ictrl_a t_lin_s t_sat_s latch_s delay_s" {*}$lines] \n]
+    return [join [list "# a comment" "ictrl_a t_lin_s t_sat_s tail_s delay_s" {*}$lines] \n]
 }
 
 # CURRENTS OF THE ROW
@@ -98,7 +98,7 @@ test worst-garbled {an error that is no number fails} -body {
 # PREDICT OUTPUT
 test read-table {comments, then the header and one row a current} -body {
     ring::read_predictions [table {"8.19e-09 2.31e-06 2.1e-07 6.0e-09 2.53e-06" "" "# between rows" "1e-6 2.8e-08 1e-08 6e-09 4.4e-08"}]
-} -result {{ictrl 8.19e-09 t_lin 2.31e-06 t_sat 2.1e-07 latch 6.0e-09 delay 2.53e-06} {ictrl 1e-6 t_lin 2.8e-08 t_sat 1e-08 latch 6e-09 delay 4.4e-08}}
+} -result {{ictrl 8.19e-09 t_lin 2.31e-06 t_sat 2.1e-07 tail 6.0e-09 delay 2.53e-06} {ictrl 1e-6 t_lin 2.8e-08 t_sat 1e-08 tail 6e-09 delay 4.4e-08}}
 
 test read-garbled {a field that is no number fails} -body {
     ring::read_predictions [table {"8.19e-09 2.31e-06 2.1x-07 6.0e-09 2.53e-06"}]
@@ -114,10 +114,10 @@ test read-short {a row with a field missing fails} -body {
 
 test read-no-header {a table without its header fails} -body {
     ring::read_predictions "# a comment\n8.19e-09 2.31e-06 2.1e-07 6.0e-09 2.53e-06"
-} -returnCodes error -result {cedryn predict line 2: '8.19e-09 2.31e-06 2.1e-07 6.0e-09 2.53e-06' where the header 'ictrl_a t_lin_s t_sat_s latch_s delay_s' belongs}
+} -returnCodes error -result {cedryn predict line 2: '8.19e-09 2.31e-06 2.1e-07 6.0e-09 2.53e-06' where the header 'ictrl_a t_lin_s t_sat_s tail_s delay_s' belongs}
 
 test read-other-header {a header with the columns in another order fails} -body {
-    ring::read_predictions "ictrl_a delay_s t_lin_s t_sat_s latch_s\n8.19e-09 2.53e-06 2.31e-06 2.1e-07 6.0e-09"
+    ring::read_predictions "ictrl_a delay_s t_lin_s t_sat_s tail_s\n8.19e-09 2.53e-06 2.31e-06 2.1e-07 6.0e-09"
 } -returnCodes error -match glob -result {cedryn predict line 1: 'ictrl_a delay_s *' where the header * belongs}
 
 test read-empty {an output with comments alone fails} -body {
@@ -158,7 +158,7 @@ test match-twice {two rows for one point fail} -body {
 
 test match-extra {a sixth row fails} -body {
     set rows [rows_for {101 102 103 104 105}]
-    lappend rows [dict create ictrl 3e-6 t_lin 0 t_sat 0 latch 0 delay 30e-9]
+    lappend rows [dict create ictrl 3e-6 t_lin 0 t_sat 0 tail 0 delay 30e-9]
     ring::match_predictions [flat_points] $rows
 } -returnCodes error -result {cedryn predict gave a row for 3e-06 A, which is the current of no point}
 
@@ -292,7 +292,7 @@ test bench-end-to-end {the bench prints every point and the worst error, from on
             point${k}_ictrl_na point${k}_simulated_ns
     }
     foreach k {0 1 2 3 4} {
-        lappend expected_names point${k}_predicted_ns point${k}_error_pct point${k}_t_lin_ns point${k}_t_sat_ns point${k}_latch_ns
+        lappend expected_names point${k}_predicted_ns point${k}_error_pct point${k}_t_lin_ns point${k}_t_sat_ns point${k}_tail_ns
     }
     lappend expected_names error_pct
 
@@ -312,7 +312,7 @@ test bench-end-to-end {the bench prints every point and the worst error, from on
             [near [printed_value $lines point${k}_predicted_ns] [expr {$predicted * 1e9}] 1e-5] \
             [expr {abs([printed_value $lines point${k}_error_pct] - $error) < 1e-3}] \
             [near [printed_value $lines point${k}_t_sat_ns] [expr {$t_sat * 1e9}] 1e-5] \
-            [near [printed_value $lines point${k}_latch_ns] 6 1e-5]
+            [near [printed_value $lines point${k}_tail_ns] 6 1e-5]
     }
     list $code $calls [expr {$names eq $expected_names}] [lsort -unique $checks] \
         [expr {abs([printed_value $lines error_pct] - $worst) < 1e-3}] [expr {$worst > 1}]

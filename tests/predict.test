@@ -14,7 +14,9 @@ proc within {value expected share} {
 # ratio falls from 1.2 at 1 nA to 0.9 at 1 uA, so 10 nA reads 1.1. The QB charge is
 # 6 fC at a drop of 0.2 V and 20 fC at 0.6 V, so a 0.4 V swing takes 13 fC. Cg1 is
 # 6 fF before the 8 fF wiring estimate of each node, and Qin at 1.0 V lies a third of
-# the way from 1 fC (0.9 V) to 2 fC (1.2 V). The fixed-swing cg2 is only reported.
+# the way from 1 fC (0.9 V) to 2 fC (1.2 V). The tail is the mean of rise and fall,
+# 3 ns at 1 nA and 1 ns at 1 uA at 0.9 V, and half that at 1.2 V. The fixed-swing cg2
+# and the latch alone are only reported.
 proc hand_fit {} {
     dict create corner tt vdd 1.0 \
         vth_p {current {1e-9 1e-6} vgs {0.3 0.6}} \
@@ -22,15 +24,22 @@ proc hand_fit {} {
         kp_p 3e-5 cg2 {total 40e-15} cg1 {total 6e-15} ileak_qb 1e-9 \
         sink {current {1e-9 1e-6} ratio {1.2 0.9}} \
         qb_charge {drop {0 0.2 0.6 1.0} charge {0 6e-15 20e-15 40e-15}} \
-        qin {0.9 1e-15 1.2 2e-15} latch {rise 1e-9 fall 3e-9}
+        qin {0.9 1e-15 1.2 2e-15} latch {rise 1e-9 fall 3e-9} \
+        tail {supply {0.9 1.2} current {1e-9 1e-6} rise {{4e-9 1e-9} {2e-9 0.5e-9}}
+            fall {{2e-9 1e-9} {1e-9 0.5e-9}} to_q {{1e-6 1e-8} {1e-6 1e-8}}}
 }
 
 # At 10 nA the sink draws 1.1 x 10 nA = 11 nA, less 1 nA of leakage, and
 #   Cg2   = 13 fC / 0.4 V + 8 fF = 40.5 fF
 #   t_lin = (40.5 fF x 0.4 V + 1.3333 fC) / 10 nA = 17.5333 fC / 10 nA = 1753.33 ns
-#   t_sat = (6 x (40.5 fF)^2 x 14 fF x 0.4 V / (30 uA/V2 x (10 nA)^2))^(1/3)
-#         = (5.51124e-41 / 3e-21)^(1/3) = (1.83708e-20)^(1/3) = 263.86 ns
-#   latch = (1 ns + 3 ns) / 2 = 2 ns, and the delay is 2019.19 ns
+# t_sat starts where M2 carries 10 nA, with QB falling at 10 nA / 40.5 fF:
+#   v0    = sqrt(2 x 10 nA / 30 uA/V2) = 25.8199 mV
+#   a     = 10 nA / 40.5 fF = 246913.6 V/s
+#   6 a Cg1 Vth,n / kp = 6 x 246913.6 x 14 fF x 0.4 V / 30 uA/V2 = 2.76543e-4 V3
+#   t_sat = ((1.72133e-5 + 2.76543e-4)^(1/3) - 25.8199 mV) / a
+#         = (66.4756 mV - 25.8199 mV) / 246913.6 V/s = 164.656 ns
+# The tail at 10 nA lies a third of the way along log current: 2.3333 ns at 0.9 V and
+# 1.16667 ns at 1.2 V, so 1.94444 ns at 1.0 V, and the delay is 1919.93 ns
 test hand-cg2 {Cg2 over the swing against the hand calculation} -body {
     within [dict get [cedryn::model::terms [hand_fit] 1e-8] cg2] 40.5e-15 1e-6
 } -result 1
@@ -44,17 +53,73 @@ test hand-t-lin {t_lin against the hand calculation} -body {
 } -result 1
 
 test hand-t-sat {t_sat against the hand calculation} -body {
-    within [dict get [cedryn::model::terms [hand_fit] 1e-8] t_sat] 263.86e-9 1e-4
+    within [dict get [cedryn::model::terms [hand_fit] 1e-8] t_sat] 164.656e-9 1e-4
+} -result 1
+
+# With v0 at zero, as at a vanishing criterion, t_sat is eq. (2) itself:
+#   (6 x (40.5 fF)^2 x 14 fF x 0.4 V / (30 uA/V2 x (10 nA)^2))^(1/3) = 263.86 ns
+test hand-t-sat-eq2 {with no current in M2 at the criterion t_sat is eq. (2)} -setup {
+    set saved $cedryn::model::criterion
+    set cedryn::model::criterion 1e-12
+} -body {
+    set fit [hand_fit]
+    dict set fit vth_p {current {1e-21 1e-6} vgs {0.4 0.4}}
+    dict set fit vth_n {current {1e-21 1e-6} vgs {0.4 0.4}}
+    within [dict get [cedryn::model::terms $fit 1e-8] t_sat] 263.86e-9 1e-4
+} -cleanup {
+    set cedryn::model::criterion $saved
+} -result 1
+
+test hand-tail {the tail against the hand calculation} -body {
+    within [dict get [cedryn::model::terms [hand_fit] 1e-8] tail] 1.94444e-9 1e-4
 } -result 1
 
 test hand-delay {the delay is the sum of the three terms} -body {
-    within [dict get [cedryn::model::terms [hand_fit] 1e-8] delay] 2019.19e-9 1e-4
+    within [dict get [cedryn::model::terms [hand_fit] 1e-8] delay] 1919.93e-9 1e-4
 } -result 1
+
+# At 1.2 V the input charge is 2 fC and the tail 1.16667 ns, so
+#   t_lin = (16.2 fC + 2 fC) / 10 nA = 1820 ns
+test hand-supply {a supply other than the fit's takes Qin and the tail at that supply} -body {
+    set terms [cedryn::model::terms [hand_fit] 1e-8 1.2]
+    list [within [dict get $terms t_lin] 1820e-9 1e-4] [within [dict get $terms tail] 1.16667e-9 1e-4] \
+        [within [dict get $terms t_sat] 164.656e-9 1e-4]
+} -result {1 1 1}
+
+test tail-rise-fall {the tail is the mean of rise and fall, in both orders} -body {
+    set fit [hand_fit]
+    set first [dict get [cedryn::model::terms $fit 1e-8] tail]
+    dict set fit tail rise {{2e-9 1e-9} {1e-9 0.5e-9}}
+    dict set fit tail fall {{4e-9 1e-9} {2e-9 0.5e-9}}
+    within [dict get [cedryn::model::terms $fit 1e-8] tail] $first 1e-9
+} -result 1
+
+test tail-supply-outside {a supply outside the tail table fails} -body {
+    cedryn::model::terms [hand_fit] 1e-8 1.3
+} -returnCodes error -result {supply 1.3 V lies outside the fitted 0.9 to 1.2 V}
+
+test tail-current-outside {a current outside the tail table fails} -body {
+    cedryn::model::tail [hand_fit] 1.0 2e-6
+} -returnCodes error -match glob -result {current 2e-06 A lies outside*}
+
+test tail-short-row {a tail row with a point missing fails} -body {
+    set fit [hand_fit]
+    dict set fit tail rise {{4e-9} {2e-9 0.5e-9}}
+    cedryn::model::terms $fit 1e-8
+} -returnCodes error -result {tail table holds a row of 1 or 2 points for 2 currents}
+
+test tail-garbled {a tail that is no number fails} -body {
+    set fit [hand_fit]
+    dict set fit tail fall {{2e-9 x} {1e-9 0.5e-9}}
+    cedryn::model::terms $fit 1e-8
+} -returnCodes error -result {tail table holds 'x', which is not a positive number}
 
 # With VDD at 0.3 V, under the 0.4 V threshold, QB stops at VSS and
 #   Cg2 = (6 fC + 0.25 x 14 fC) / 0.3 V + 8 fF = 39.667 fF
 test hand-swing-vdd {a threshold above VDD limits the swing to VDD} -body {
-    set terms [cedryn::model::terms [dict replace [hand_fit] vdd 0.3] 1e-8]
+    set fit [dict replace [hand_fit] vdd 0.3]
+    dict set fit tail supply {0.3 1.2}
+    set terms [cedryn::model::terms $fit 1e-8]
     list [dict get $terms swing] [within [dict get $terms cg2] 39.6667e-15 1e-5]
 } -result {0.3 1}
 
@@ -75,14 +140,16 @@ test hand-ratio-sense {a sink that draws more shortens t_lin} -body {
 } -result 1
 
 # The fault model_cg2_halved halves what cedryn::model::cg2 returns. The QB part of
-# t_lin (16.2 fC of 17.5333 fC) must halve with it and t_sat scale by 0.5^(2/3).
+# t_lin (16.2 fC of 17.5333 fC) must halve with it, and t_sat follows QB's doubled slope:
+#   a     = 10 nA / 20.25 fF = 493827.2 V/s
+#   t_sat = ((1.72133e-5 + 5.53086e-4)^(1/3) - 25.8199 mV) / a = 115.644 ns
 test hand-cg2-halved {every use of the QB charge goes through cedryn::model::cg2} -setup {
     rename cedryn::model::cg2 cedryn::model::cg2_whole
     proc cedryn::model::cg2 {args} {expr {[cedryn::model::cg2_whole {*}$args] / 2.0}}
 } -body {
     set terms [cedryn::model::terms [hand_fit] 1e-8]
     list [within [dict get $terms t_lin] [expr {(8.1e-15 + 1.33333e-15) / 10e-9}] 1e-4] \
-        [within [dict get $terms t_sat] [expr {263.86e-9 * pow(0.5, 2.0 / 3)}] 1e-4]
+        [within [dict get $terms t_sat] 115.644e-9 1e-4]
 } -cleanup {
     rename cedryn::model::cg2 {}
     rename cedryn::model::cg2_whole cedryn::model::cg2
@@ -205,6 +272,14 @@ test fit-missing-sink {a fit without the sink ratio fails} -setup {
     removeDirectory predict_root
 } -returnCodes error -result {design/fit/tt.tcl has no sink}
 
+test fit-missing-tail {a fit without the tail fails} -setup {
+    set folder [fit_tree "set fit {[dict remove [hand_fit] tail]}"]
+} -body {
+    load_from $folder tt
+} -cleanup {
+    removeDirectory predict_root
+} -returnCodes error -result {design/fit/tt.tcl has no tail}
+
 test fit-missing-charge {a fit without the QB charge table fails} -setup {
     set folder [fit_tree "set fit {[dict remove [hand_fit] qb_charge]}"]
 } -body {
@@ -237,7 +312,7 @@ test cli-table {predict prints a header and one row a current} -body {
         if {[string index $line 0] ne "#"} {lappend table [regexp -all -inline {\S+} $line]}
     }
     list [lindex $table 0] [llength $table] [lindex $table 1 0] [lindex $table 2 0]
-} -result {{ictrl_a t_lin_s t_sat_s latch_s delay_s} 3 1e-08 1e-07}
+} -result {{ictrl_a t_lin_s t_sat_s tail_s delay_s} 3 1e-08 1e-07}
 
 test cli-nokit {predict at a corner without a fit exits with an error} -body {
     exec tclsh [file join $root bin cedryn] predict nokit 1e-8

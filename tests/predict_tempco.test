@@ -77,7 +77,7 @@ test tempco-unknown {a corner that the table does not hold fails} -body {
 test moved-predict {predict at tt@-40 reads its own fit and prints the usual table} -body {
     set text [exec tclsh $entry predict tt@-40 1e-7]
     list [lindex [split $text \n] 0] [lindex [predict tt@-40 1e-7] 0 0]
-} -result {{# cedryn predict tt@-40 from design/fit/tt@-40.tcl at 1.0 V} {ictrl_a t_lin_s t_sat_s latch_s delay_s}}
+} -result {{# cedryn predict tt@-40 from design/fit/tt@-40.tcl at 1.0 V} {ictrl_a t_lin_s t_sat_s tail_s delay_s}}
 
 test moved-predict-own {predict at tt@27 fails and names tt} -body {
     list [catch {exec tclsh $entry predict tt@27 1e-7} problem] $problem
@@ -105,7 +105,7 @@ test tempco-header {the tempco names its fits, then gives a row a current and te
         [lmap row [lindex $found 0 1] {list [dict get $row ictrl_a] [dict get $row temp_c]}] \
         [lmap row [lindex $found 1 1] {dict get $row ictrl_a}]
 } -result [list {# cedryn predict --tempco tt from design/fit/tt.tcl at 27 C and design/fit/tt@T.tcl at -40, 0, 60, 85 C, at 1.0 V} \
-    {{ictrl_a temp_c t_lin_s t_sat_s latch_s delay_s} {ictrl_a tempco_ppm_per_c slope_ppm_per_c from_c to_c}} \
+    {{ictrl_a temp_c t_lin_s t_sat_s tail_s delay_s} {ictrl_a tempco_ppm_per_c slope_ppm_per_c from_c to_c}} \
     [concat {*}[lmap current $currents {lmap temperature {-40 0 27 60 85} {list $current $temperature}}]] $currents]
 
 test tempco-same-as-predict {each delay and its terms are those of cedryn predict at the same point} -body {
@@ -123,7 +123,7 @@ test tempco-same-as-predict {each delay and its terms are those of cedryn predic
                 lappend differences "[llength $match] rows at $temperature C and [dict get $single ictrl_a] A"
                 continue
             }
-            foreach column {t_lin_s t_sat_s latch_s delay_s} {
+            foreach column {t_lin_s t_sat_s tail_s delay_s} {
                 if {[dict get [lindex $match 0] $column] ne [dict get $single $column]} {
                     lappend differences "$column at $temperature C and [dict get $single ictrl_a] A"
                 }
@@ -167,7 +167,7 @@ test tempco-hand {the figure and its step from the printed delays by hand} -body
 } -result {}
 
 # t_lin follows Vth,p of M2, which falls by about 1.5 mV per degree, and t_sat and
-# the latch grow only a little, so every step must fall near 300 nA
+# the tail grow only a little, so every step must fall near 300 nA
 test tempco-falls {at tt and 300 nA the delay falls at every step as the temperature rises} -body {
     lassign [lmap table [predict --tempco tt 3e-7] {lindex $table 1}] delays figures
     set falls {}

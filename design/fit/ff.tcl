@@ -83,5 +83,27 @@ set fit {
     qin {0.9 1.32569e-15 1.2 2.25601e-15}
     qin_vdd_slope 3.10104e-15
     latch {rise 8.31167e-10 fall 4.76162e-10}
-    runs {8 ngspice runs: four dc sweeps of M1 and M2 in one, one operating point of the off currents and leakage, 21 ac points of QB and Q in one, one operating point of the sink at 21 currents, 49 ac points of QB over its whole drop in one, 2 transients of half A and one of the latch}
+    tail {
+        supply {0.9 1.0 1.1 1.2}
+        current {5e-9 1.5e-8 5e-8 1.5e-7 5e-7 1.5e-6}
+        rise {
+            {2.0376e-08 1.94522e-08 1.69168e-08 1.30086e-08 8.52328e-09 5.67986e-09}
+            {1.2661e-08 1.24549e-08 1.17529e-08 1.01355e-08 7.29427e-09 4.89803e-09}
+            {8.39356e-09 8.32329e-09 8.1252e-09 7.57616e-09 6.11121e-09 4.31407e-09}
+            {5.87986e-09 5.85324e-09 5.78953e-09 5.60346e-09 4.96814e-09 3.8004e-09}
+        }
+        fall {
+            {1.92228e-08 1.8292e-08 1.57707e-08 1.18834e-08 7.42949e-09 4.61154e-09}
+            {1.15689e-08 1.13539e-08 1.06566e-08 9.06426e-09 6.26775e-09 3.92531e-09}
+            {7.37071e-09 7.30245e-09 7.10684e-09 6.57593e-09 5.14968e-09 3.41849e-09}
+            {4.94028e-09 4.91733e-09 4.85328e-09 4.67409e-09 4.06917e-09 2.96415e-09}
+        }
+        to_q {
+            {1.46274e-06 6.86588e-07 2.86493e-07 1.28136e-07 5.43567e-08 2.6037e-08}
+            {1.48177e-06 6.95422e-07 2.91872e-07 1.31239e-07 5.56987e-08 2.6445e-08}
+            {1.49659e-06 7.01353e-07 2.95677e-07 1.33976e-07 5.70773e-08 2.69748e-08}
+            {1.51005e-06 7.05388e-07 2.97942e-07 1.35991e-07 5.84118e-08 2.75494e-08}
+        }
+    }
+    runs {12 ngspice runs: four dc sweeps of M1 and M2 in one, one operating point of the off currents and leakage, 21 ac points of QB and Q in one, one operating point of the sink at 21 currents, 49 ac points of QB over its whole drop in one, 2 transients of half A, one of the latch, and 4 of the drawn stage at 6 currents each}
 }

@@ -83,5 +83,27 @@ set fit {
     qin {0.9 1.07843e-15 1.2 1.8396e-15}
     qin_vdd_slope 2.5372e-15
     latch {rise 1.50426e-09 fall 8.61059e-10}
-    runs {8 ngspice runs: four dc sweeps of M1 and M2 in one, one operating point of the off currents and leakage, 21 ac points of QB and Q in one, one operating point of the sink at 21 currents, 37 ac points of QB over its whole drop in one, 2 transients of half A and one of the latch}
+    tail {
+        supply {0.9 1.0 1.1 1.2}
+        current {5e-9 1.5e-8 5e-8 1.5e-7 5e-7 1.5e-6}
+        rise {
+            {1.26924e-07 6.68103e-08 3.43446e-08 1.97655e-08 1.1595e-08 7.84587e-09}
+            {7.85103e-08 4.8513e-08 2.76823e-08 1.65367e-08 9.50533e-09 6.07573e-09}
+            {4.26745e-08 3.26798e-08 2.17587e-08 1.40175e-08 8.20292e-09 5.08517e-09}
+            {2.25004e-08 2.03851e-08 1.62191e-08 1.16419e-08 7.20343e-09 4.44909e-09}
+        }
+        fall {
+            {1.25631e-07 6.53569e-08 3.29004e-08 1.82761e-08 1.01126e-08 6.40033e-09}
+            {7.72833e-08 4.7347e-08 2.6497e-08 1.53547e-08 8.33249e-09 4.93431e-09}
+            {4.16746e-08 3.17209e-08 2.07909e-08 1.30436e-08 7.24226e-09 4.15191e-09}
+            {2.16608e-08 1.95611e-08 1.53936e-08 1.08157e-08 6.38804e-09 3.66115e-09}
+        }
+        to_q {
+            {3.8258e-06 1.47333e-06 5.16056e-07 2.00708e-07 7.43656e-08 3.25527e-08}
+            {3.80855e-06 1.46722e-06 5.15289e-07 2.01269e-07 7.47032e-08 3.19991e-08}
+            {3.77844e-06 1.45881e-06 5.14391e-07 2.01935e-07 7.53202e-08 3.21888e-08}
+            {3.73421e-06 1.44708e-06 5.13059e-07 2.02557e-07 7.59675e-08 3.25065e-08}
+        }
+    }
+    runs {12 ngspice runs: four dc sweeps of M1 and M2 in one, one operating point of the off currents and leakage, 21 ac points of QB and Q in one, one operating point of the sink at 21 currents, 37 ac points of QB over its whole drop in one, 2 transients of half A, one of the latch, and 4 of the drawn stage at 6 currents each}
 }

@@ -83,5 +83,27 @@ set fit {
     qin {0.9 -1.92211e-17 1.2 6.18192e-16}
     qin_vdd_slope 2.12471e-15
     latch {rise 1.52056e-09 fall 5.21259e-10}
-    runs {8 ngspice runs: four dc sweeps of M1 and M2 in one, one operating point of the off currents and leakage, 21 ac points of QB and Q in one, one operating point of the sink at 21 currents, 37 ac points of QB over its whole drop in one, 2 transients of half A and one of the latch}
+    tail {
+        supply {0.9 1.0 1.1 1.2}
+        current {5e-9 1.5e-8 5e-8 1.5e-7 5e-7 1.5e-6}
+        rise {
+            {4.261e-08 3.17829e-08 2.09043e-08 1.42596e-08 1.03398e-08 9.26988e-09}
+            {1.85383e-08 1.67984e-08 1.33904e-08 9.92958e-09 6.96859e-09 5.50873e-09}
+            {9.12414e-09 8.97023e-09 8.36237e-09 7.10742e-09 5.32325e-09 4.01102e-09}
+            {5.22855e-09 5.22578e-09 5.18049e-09 4.92625e-09 4.14824e-09 3.21245e-09}
+        }
+        fall {
+            {3.62388e-08 2.6655e-08 1.65922e-08 1.03935e-08 6.73796e-09 5.73536e-09}
+            {1.4549e-08 1.3254e-08 1.03657e-08 7.29591e-09 4.62096e-09 3.28466e-09}
+            {6.424e-09 6.40828e-09 6.04568e-09 5.07016e-09 3.55645e-09 2.39383e-09}
+            {3.29611e-09 3.32708e-09 3.37231e-09 3.27333e-09 2.7104e-09 1.92821e-09}
+        }
+        to_q {
+            {6.6357e-06 2.42437e-06 8.02631e-07 2.94913e-07 1.02615e-07 4.41898e-08}
+            {6.51647e-06 2.38707e-06 7.93387e-07 2.91839e-07 1.00061e-07 4.03263e-08}
+            {6.39728e-06 2.35017e-06 7.85327e-07 2.90571e-07 9.98512e-08 3.94572e-08}
+            {6.27925e-06 2.31147e-06 7.76552e-07 2.8949e-07 1.00172e-07 3.94622e-08}
+        }
+    }
+    runs {12 ngspice runs: four dc sweeps of M1 and M2 in one, one operating point of the off currents and leakage, 21 ac points of QB and Q in one, one operating point of the sink at 21 currents, 37 ac points of QB over its whole drop in one, 2 transients of half A, one of the latch, and 4 of the drawn stage at 6 currents each}
 }

@@ -83,5 +83,27 @@ set fit {
     qin {0.9 1.55632e-16 1.2 8.18077e-16}
     qin_vdd_slope 2.20815e-15
     latch {rise 1.70096e-09 fall 7.46729e-10}
-    runs {8 ngspice runs: four dc sweeps of M1 and M2 in one, one operating point of the off currents and leakage, 21 ac points of QB and Q in one, one operating point of the sink at 21 currents, 37 ac points of QB over its whole drop in one, 2 transients of half A and one of the latch}
+    tail {
+        supply {0.9 1.0 1.1 1.2}
+        current {5e-9 1.5e-8 5e-8 1.5e-7 5e-7 1.5e-6}
+        rise {
+            {1.22212e-07 6.48604e-08 3.31184e-08 1.93055e-08 1.2137e-08 9.81132e-09}
+            {6.80691e-08 4.27113e-08 2.44916e-08 1.49698e-08 9.13341e-09 6.52741e-09}
+            {3.36749e-08 2.62652e-08 1.77886e-08 1.18496e-08 7.45615e-09 5.05986e-09}
+            {1.6752e-08 1.53364e-08 1.24638e-08 9.29441e-09 6.23229e-09 4.22653e-09}
+        }
+        fall {
+            {1.17219e-07 6.06924e-08 2.94901e-08 1.59875e-08 9.03811e-09 6.78312e-09}
+            {6.46653e-08 3.96561e-08 2.18086e-08 1.25784e-08 6.96265e-09 4.45905e-09}
+            {3.12455e-08 2.39411e-08 1.56683e-08 9.95313e-09 5.77457e-09 3.49375e-09}
+            {1.49365e-08 1.35476e-08 1.07685e-08 7.73184e-09 4.84917e-09 2.96401e-09}
+        }
+        to_q {
+            {6.77876e-06 2.48616e-06 8.25768e-07 3.03136e-07 1.04478e-07 4.37155e-08}
+            {6.68901e-06 2.45638e-06 8.18012e-07 3.01427e-07 1.03434e-07 4.13635e-08}
+            {6.59126e-06 2.42588e-06 8.10931e-07 3.00413e-07 1.03553e-07 4.09597e-08}
+            {6.48039e-06 2.39201e-06 8.0369e-07 2.99428e-07 1.03869e-07 4.11021e-08}
+        }
+    }
+    runs {12 ngspice runs: four dc sweeps of M1 and M2 in one, one operating point of the off currents and leakage, 21 ac points of QB and Q in one, one operating point of the sink at 21 currents, 37 ac points of QB over its whole drop in one, 2 transients of half A, one of the latch, and 4 of the drawn stage at 6 currents each}
 }

@@ -83,5 +83,27 @@ set fit {
     qin {0.9 7.04541e-16 1.2 1.46926e-15}
     qin_vdd_slope 2.54908e-15
     latch {rise 1.15119e-09 fall 5.7772e-10}
-    runs {8 ngspice runs: four dc sweeps of M1 and M2 in one, one operating point of the off currents and leakage, 21 ac points of QB and Q in one, one operating point of the sink at 21 currents, 41 ac points of QB over its whole drop in one, 2 transients of half A and one of the latch}
+    tail {
+        supply {0.9 1.0 1.1 1.2}
+        current {5e-9 1.5e-8 5e-8 1.5e-7 5e-7 1.5e-6}
+        rise {
+            {4.46608e-08 3.49886e-08 2.32112e-08 1.48767e-08 9.08866e-09 6.35091e-09}
+            {2.38141e-08 2.1585e-08 1.70594e-08 1.21229e-08 7.67996e-09 5.14522e-09}
+            {1.37078e-08 1.32741e-08 1.19716e-08 9.66455e-09 6.60221e-09 4.41406e-09}
+            {8.59591e-09 8.50235e-09 8.18496e-09 7.3615e-09 5.61759e-09 3.89184e-09}
+        }
+        fall {
+            {4.26831e-08 3.30043e-08 2.128e-08 1.30173e-08 7.33579e-09 4.66513e-09}
+            {2.22177e-08 1.99948e-08 1.54934e-08 1.06109e-08 6.2547e-09 3.78712e-09}
+            {1.23763e-08 1.19453e-08 1.06658e-08 8.38724e-09 5.39712e-09 3.27752e-09}
+            {7.45741e-09 7.36663e-09 7.04773e-09 6.25419e-09 4.56658e-09 2.91043e-09}
+        }
+        to_q {
+            {3.54228e-06 1.39761e-06 5.01235e-07 1.98608e-07 7.4512e-08 3.25528e-08}
+            {3.52808e-06 1.39772e-06 5.03547e-07 2.00427e-07 7.53791e-08 3.24982e-08}
+            {3.50267e-06 1.39185e-06 5.04911e-07 2.02128e-07 7.63365e-08 3.28301e-08}
+            {3.47193e-06 1.38269e-06 5.04498e-07 2.0358e-07 7.73178e-08 3.32647e-08}
+        }
+    }
+    runs {12 ngspice runs: four dc sweeps of M1 and M2 in one, one operating point of the off currents and leakage, 21 ac points of QB and Q in one, one operating point of the sink at 21 currents, 41 ac points of QB over its whole drop in one, 2 transients of half A, one of the latch, and 4 of the drawn stage at 6 currents each}
 }

@@ -83,5 +83,27 @@ set fit {
     qin {0.9 4.4762e-16 1.2 1.16841e-15}
     qin_vdd_slope 2.40263e-15
     latch {rise 1.10809e-09 fall 5.48222e-10}
-    runs {8 ngspice runs: four dc sweeps of M1 and M2 in one, one operating point of the off currents and leakage, 21 ac points of QB and Q in one, one operating point of the sink at 21 currents, 41 ac points of QB over its whole drop in one, 2 transients of half A and one of the latch}
+    tail {
+        supply {0.9 1.0 1.1 1.2}
+        current {5e-9 1.5e-8 5e-8 1.5e-7 5e-7 1.5e-6}
+        rise {
+            {7.8567e-08 4.6703e-08 2.58454e-08 1.54894e-08 9.34772e-09 6.75789e-09}
+            {4.03661e-08 2.97726e-08 1.91703e-08 1.23472e-08 7.54595e-09 5.07253e-09}
+            {2.00217e-08 1.77956e-08 1.38149e-08 9.85717e-09 6.32891e-09 4.17371e-09}
+            {1.08817e-08 1.05265e-08 9.48233e-09 7.69664e-09 5.34903e-09 3.59173e-09}
+        }
+        fall {
+            {7.55834e-08 4.3934e-08 2.33553e-08 1.32509e-08 7.30505e-09 4.80355e-09}
+            {3.82616e-08 2.77158e-08 1.7248e-08 1.05945e-08 5.97508e-09 3.60206e-09}
+            {1.84155e-08 1.62382e-08 1.23021e-08 8.43683e-09 5.05163e-09 2.9957e-09}
+            {9.63204e-09 9.28796e-09 8.26423e-09 6.52595e-09 4.2743e-09 2.61e-09}
+        }
+        to_q {
+            {5.21229e-06 1.93828e-06 6.54366e-07 2.44898e-07 8.62245e-08 3.59246e-08}
+            {5.15685e-06 1.92144e-06 6.50984e-07 2.44862e-07 8.64647e-08 3.52949e-08}
+            {5.08517e-06 1.90092e-06 6.4732e-07 2.44881e-07 8.69783e-08 3.5403e-08}
+            {5.00319e-06 1.87557e-06 6.42622e-07 2.44845e-07 8.75211e-08 3.57003e-08}
+        }
+    }
+    runs {12 ngspice runs: four dc sweeps of M1 and M2 in one, one operating point of the off currents and leakage, 21 ac points of QB and Q in one, one operating point of the sink at 21 currents, 41 ac points of QB over its whole drop in one, 2 transients of half A, one of the latch, and 4 of the drawn stage at 6 currents each}
 }

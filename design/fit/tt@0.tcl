@@ -83,5 +83,27 @@ set fit {
     qin {0.9 6.05856e-16 1.2 1.34759e-15}
     qin_vdd_slope 2.47246e-15
     latch {rise 1.13529e-09 fall 5.63744e-10}
-    runs {8 ngspice runs: four dc sweeps of M1 and M2 in one, one operating point of the off currents and leakage, 21 ac points of QB and Q in one, one operating point of the sink at 21 currents, 41 ac points of QB over its whole drop in one, 2 transients of half A and one of the latch}
+    tail {
+        supply {0.9 1.0 1.1 1.2}
+        current {5e-9 1.5e-8 5e-8 1.5e-7 5e-7 1.5e-6}
+        rise {
+            {5.58759e-08 3.95133e-08 2.42049e-08 1.50557e-08 9.13274e-09 6.44407e-09}
+            {2.87098e-08 2.45174e-08 1.79189e-08 1.21843e-08 7.59627e-09 5.09239e-09}
+            {1.5545e-08 1.47575e-08 1.27153e-08 9.76815e-09 6.47899e-09 4.30542e-09}
+            {9.27354e-09 9.13239e-09 8.64622e-09 7.51779e-09 5.51426e-09 3.76501e-09}
+        }
+        fall {
+            {5.36192e-08 3.72085e-08 2.20391e-08 1.30258e-08 7.25287e-09 4.65333e-09}
+            {2.69509e-08 2.27681e-08 1.62242e-08 1.05686e-08 6.10481e-09 3.68382e-09}
+            {1.41345e-08 1.33523e-08 1.13348e-08 8.43741e-09 5.24115e-09 3.14736e-09}
+            {8.10275e-09 7.96566e-09 7.48794e-09 6.38739e-09 4.45411e-09 2.77995e-09}
+        }
+        to_q {
+            {4.18059e-06 1.60407e-06 5.59887e-07 2.1651e-07 7.90692e-08 3.38323e-08}
+            {4.15366e-06 1.59887e-06 5.60476e-07 2.17722e-07 7.97461e-08 3.36107e-08}
+            {4.11222e-06 1.58863e-06 5.60192e-07 2.18833e-07 8.05509e-08 3.38707e-08}
+            {4.06359e-06 1.57352e-06 5.58529e-07 2.19794e-07 8.13773e-08 3.42538e-08}
+        }
+    }
+    runs {12 ngspice runs: four dc sweeps of M1 and M2 in one, one operating point of the off currents and leakage, 21 ac points of QB and Q in one, one operating point of the sink at 21 currents, 41 ac points of QB over its whole drop in one, 2 transients of half A, one of the latch, and 4 of the drawn stage at 6 currents each}
 }

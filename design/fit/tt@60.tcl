@@ -83,5 +83,27 @@ set fit {
     qin {0.9 8.13141e-16 1.2 1.61451e-15}
     qin_vdd_slope 2.67123e-15
     latch {rise 1.16951e-09 fall 5.99142e-10}
-    runs {8 ngspice runs: four dc sweeps of M1 and M2 in one, one operating point of the off currents and leakage, 21 ac points of QB and Q in one, one operating point of the sink at 21 currents, 41 ac points of QB over its whole drop in one, 2 transients of half A and one of the latch}
+    tail {
+        supply {0.9 1.0 1.1 1.2}
+        current {5e-9 1.5e-8 5e-8 1.5e-7 5e-7 1.5e-6}
+        rise {
+            {3.50136e-08 3.0101e-08 2.19952e-08 1.47647e-08 9.14208e-09 6.33197e-09}
+            {1.98199e-08 1.87356e-08 1.59416e-08 1.20233e-08 7.83176e-09 5.25492e-09}
+            {1.21624e-08 1.19225e-08 1.11524e-08 9.48028e-09 6.75855e-09 4.57331e-09}
+            {8.03687e-09 7.97056e-09 7.76143e-09 7.17901e-09 5.72987e-09 4.06093e-09}
+        }
+        fall {
+            {3.32988e-08 2.83669e-08 2.03038e-08 1.31096e-08 7.54368e-09 4.77915e-09}
+            {1.83532e-08 1.72819e-08 1.45068e-08 1.06206e-08 6.48974e-09 3.96669e-09}
+            {1.08968e-08 1.06604e-08 9.89738e-09 8.25439e-09 5.59132e-09 3.46821e-09}
+            {6.9209e-09 6.86155e-09 6.64932e-09 6.09437e-09 4.68812e-09 3.08549e-09}
+        }
+        to_q {
+            {2.81221e-06 1.1624e-06 4.34295e-07 1.77978e-07 6.91722e-08 3.10724e-08}
+            {2.81187e-06 1.16644e-06 4.38335e-07 1.80375e-07 7.02126e-08 3.11626e-08}
+            {2.80334e-06 1.16551e-06 4.40856e-07 1.82591e-07 7.1331e-08 3.15589e-08}
+            {2.79133e-06 1.16166e-06 4.41701e-07 1.8446e-07 7.24659e-08 3.20397e-08}
+        }
+    }
+    runs {12 ngspice runs: four dc sweeps of M1 and M2 in one, one operating point of the off currents and leakage, 21 ac points of QB and Q in one, one operating point of the sink at 21 currents, 41 ac points of QB over its whole drop in one, 2 transients of half A, one of the latch, and 4 of the drawn stage at 6 currents each}
 }

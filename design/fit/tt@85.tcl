@@ -83,5 +83,27 @@ set fit {
     qin {0.9 8.81481e-16 1.2 1.71533e-15}
     qin_vdd_slope 2.77949e-15
     latch {rise 1.18338e-09 fall 6.18496e-10}
-    runs {8 ngspice runs: four dc sweeps of M1 and M2 in one, one operating point of the off currents and leakage, 21 ac points of QB and Q in one, one operating point of the sink at 21 currents, 41 ac points of QB over its whole drop in one, 2 transients of half A and one of the latch}
+    tail {
+        supply {0.9 1.0 1.1 1.2}
+        current {5e-9 1.5e-8 5e-8 1.5e-7 5e-7 1.5e-6}
+        rise {
+            {2.99065e-08 2.69601e-08 2.1028e-08 1.47064e-08 9.25435e-09 6.38553e-09}
+            {1.77273e-08 1.70472e-08 1.51224e-08 1.19091e-08 7.97491e-09 5.37587e-09}
+            {1.13296e-08 1.11681e-08 1.06263e-08 9.31909e-09 6.87604e-09 4.71529e-09}
+            {7.75116e-09 7.69707e-09 7.5261e-09 7.07109e-09 5.81163e-09 4.20033e-09}
+        }
+        fall {
+            {2.83361e-08 2.53934e-08 1.9484e-08 1.31877e-08 7.77372e-09 4.93723e-09}
+            {1.63479e-08 1.56787e-08 1.3753e-08 1.05752e-08 6.69344e-09 4.14297e-09}
+            {1.01013e-08 9.93928e-09 9.4098e-09 8.1253e-09 5.73503e-09 3.63494e-09}
+            {6.65587e-09 6.59495e-09 6.43607e-09 5.99153e-09 4.77547e-09 3.23072e-09}
+        }
+        to_q {
+            {2.29592e-06 9.95305e-07 3.86786e-07 1.63232e-07 6.52778e-08 2.99958e-08}
+            {2.30473e-06 1.00177e-06 3.91469e-07 1.6592e-07 6.6427e-08 3.016e-08}
+            {2.30682e-06 1.00385e-06 3.94759e-07 1.68424e-07 6.76455e-08 3.05957e-08}
+            {2.30652e-06 1.00333e-06 3.96206e-07 1.70468e-07 6.88652e-08 3.11091e-08}
+        }
+    }
+    runs {12 ngspice runs: four dc sweeps of M1 and M2 in one, one operating point of the off currents and leakage, 21 ac points of QB and Q in one, one operating point of the sink at 21 currents, 41 ac points of QB over its whole drop in one, 2 transients of half A, one of the latch, and 4 of the drawn stage at 6 currents each}
 }
