@@ -94,27 +94,41 @@ proc cedryn::model::qin {fit vdd} {
     return [expr {$low + ($high - $low) * ($vdd - 0.9) / 0.3}]
 }
 
-# TAIL
-# From Q's mid-rail crossing to OUT, the mean of both edges, fitted on the drawn stage
-# at four supplies. Read in log current along each supply, then linear in the supply.
-proc cedryn::model::tail {fit supply ictrl} {
+# TAIL AND TIME TO Q
+# Both fitted on the drawn stage at four supplies. The tail runs from Q's mid-rail
+# crossing to OUT, the mean of both edges, and to_q from the input edge to Q's
+# mid-rail crossing. Each is read in log current along each supply, then linear in
+# the supply.
+proc cedryn::model::drawn {fit key supply ictrl} {
     set table [dict get $fit tail]
     set supplies [dict get $table supply]
     set currents [dict get $table current]
-    set means {}
-    foreach rise [dict get $table rise] fall [dict get $table fall] {
-        if {[llength $rise] != [llength $currents] || [llength $fall] != [llength $currents]} {
-            error "tail table holds a row of [llength $rise] or [llength $fall] points for [llength $currents] currents"
-        }
-        foreach value [concat $rise $fall] {
-            if {![string is double -strict $value] || $value <= 0} {
-                error "tail table holds '$value', which is not a positive number"
+    if {$key eq "tail"} {
+        set rows {}
+        foreach rise [dict get $table rise] fall [dict get $table fall] {
+            if {[llength $rise] != [llength $currents] || [llength $fall] != [llength $currents]} {
+                error "tail table holds a row of [llength $rise] or [llength $fall] points for [llength $currents] currents"
             }
+            lappend rows [lmap up $rise down $fall {
+                foreach value [list $up $down] {
+                    if {![string is double -strict $value] || $value <= 0} {
+                        error "tail table holds '$value', which is not a positive number"
+                    }
+                }
+                expr {($up + $down) / 2.0}
+            }]
         }
-        lappend means [cedryn::model::interpolate tail {current tail} A log $currents \
-            [lmap up $rise down $fall {expr {($up + $down) / 2.0}}] $ictrl]
+    } else {
+        set rows [dict get $table $key]
     }
-    return [cedryn::model::interpolate tail {supply tail} V linear $supplies $means $supply]
+    set readings [lmap row $rows {
+        cedryn::model::interpolate $key [list current $key] A log $currents $row $ictrl
+    }]
+    return [cedryn::model::interpolate $key [list supply $key] V linear $supplies $readings $supply]
+}
+
+proc cedryn::model::tail {fit supply ictrl} {
+    return [cedryn::model::drawn $fit tail $supply $ictrl]
 }
 
 # DELAY TERMS
@@ -128,17 +142,21 @@ proc cedryn::model::tail {fit supply ictrl} {
 # (v0 + a t)^3 = v0^3 + 6 a Cg1 Vth,n / kp. With v0 = 0 this is eq. (2) itself, which
 # counted the rise of M2's current from zero a second time and ran 2 to 5 times long
 # against the drawn stage's own time to Q.
-# The tail replaces a fixed latch delay. supply defaults to the fit's own.
+# The tail replaces a fixed latch delay. At a supply other than the fit's own, t_lin
+# and t_sat are scaled as the drawn stage's time to Q moves between the two supplies,
+# and the tail is read at that supply. Qin alone gave the wrong sense at ss, where the
+# sink's headroom shortens the time to Q from 0.9 to 1.0 V while Qin lengthens it.
 proc cedryn::model::terms {fit ictrl {supply ""}} {
     variable criterion
     variable feedback_drop
     if {![string is double -strict $ictrl] || $ictrl <= 0} {
         error "control current $ictrl is not a positive number"
     }
-    if {$supply eq ""} {set supply [dict get $fit vdd]}
+    set own [dict get $fit vdd]
+    if {$supply eq ""} {set supply $own}
     set vth_p [cedryn::model::threshold [dict get $fit vth_p] [expr {$criterion * $ictrl}]]
     set vth_n [cedryn::model::threshold [dict get $fit vth_n] [expr {$criterion * $ictrl}]]
-    set swing [expr {min($vth_p, $supply)}]
+    set swing [expr {min($vth_p, $own)}]
     set cg2 [cedryn::model::cg2 $fit [expr {min($swing, $feedback_drop)}]]
     set cg1 [cedryn::model::cg1 $fit]
     set ratio [cedryn::model::ratio $fit $ictrl]
@@ -147,7 +165,7 @@ proc cedryn::model::terms {fit ictrl {supply ""}} {
         error [format "leakage %.4g A onto QB outruns the sink's %.4g A" \
             [dict get $fit ileak_qb] [expr {$ratio * $ictrl}]]
     }
-    set qin [cedryn::model::qin $fit $supply]
+    set qin [cedryn::model::qin $fit $own]
     set t_lin [expr {($cg2 * $swing + $qin) / $net}]
 
     set kp [dict get $fit kp_p]
@@ -155,10 +173,16 @@ proc cedryn::model::terms {fit ictrl {supply ""}} {
     set slope [expr {$net / $cg2}]
     set reach [expr {pow(pow($overdrive, 3) + 6.0 * $slope * $cg1 * $vth_n / $kp, 1.0 / 3)}]
     set t_sat [expr {($reach - $overdrive) / $slope}]
+    set shift 1.0
+    if {$supply != $own} {
+        set shift [expr {[cedryn::model::drawn $fit to_q $supply $ictrl] / [cedryn::model::drawn $fit to_q $own $ictrl]}]
+        set t_lin [expr {$t_lin * $shift}]
+        set t_sat [expr {$t_sat * $shift}]
+    }
     set tail [cedryn::model::tail $fit $supply $ictrl]
     return [dict create ictrl $ictrl supply $supply t_lin $t_lin t_sat $t_sat tail $tail \
         delay [expr {$t_lin + $t_sat + $tail}] cg2 $cg2 cg1 $cg1 vth_p $vth_p vth_n $vth_n qin $qin \
-        swing $swing ratio $ratio overdrive $overdrive]
+        swing $swing ratio $ratio overdrive $overdrive shift $shift]
 }
 
 # PREDICT

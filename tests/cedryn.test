@@ -588,7 +588,22 @@ test fit-keys {each fit holds every key of the agreed format, its own name and i
 # COMMAND LINE
 test cli-usage {no command fails with the usage} -body {
     list [catch {exec tclsh [file join $root bin cedryn]} problem] $problem
-} -result {1 {cedryn: usage: cedryn fit CORNER[@T] | cedryn predict CORNER[@T] ICTRL... | cedryn predict --tempco CORNER ICTRL... | cedryn resetmap [--workers N] [--check | --note]}}
+} -result {1 {cedryn: usage: cedryn fit CORNER[@T] | cedryn predict CORNER[@T] ICTRL... | cedryn predict --tempco CORNER ICTRL... | cedryn rows [--sizes FILE] | cedryn resetmap [--workers N] [--check | --note]}}
+
+# Two hundred rows are more than the pipe holds once head has gone, so the write fails
+test cli-broken-pipe {a reader that goes away ends cedryn quietly, with status 0} -setup {
+    set errors [makeFile {} cli_errors.txt]
+} -body {
+    set currents [lmap k [lrepeat 200 0] {format %.4g [expr {1e-8 * pow(1.02, [incr count])}]}]
+    set status [exec bash -c "tclsh [file join $root bin cedryn] predict tt $currents 2>$errors | head -1 >/dev/null; echo \${PIPESTATUS\[0\]}"]
+    set handle [open $errors]
+    set complaint [read $handle]
+    close $handle
+    list $status $complaint
+} -cleanup {
+    removeFile cli_errors.txt
+    unset -nocomplain count
+} -result {0 {}}
 
 test cli-no-model {predict without cedryn/model.tcl fails clearly} -setup {
     set copy [makeDirectory cli_copy]

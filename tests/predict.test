@@ -15,8 +15,9 @@ proc within {value expected share} {
 # 6 fC at a drop of 0.2 V and 20 fC at 0.6 V, so a 0.4 V swing takes 13 fC. Cg1 is
 # 6 fF before the 8 fF wiring estimate of each node, and Qin at 1.0 V lies a third of
 # the way from 1 fC (0.9 V) to 2 fC (1.2 V). The tail is the mean of rise and fall,
-# 3 ns at 1 nA and 1 ns at 1 uA at 0.9 V, and half that at 1.2 V. The fixed-swing cg2
-# and the latch alone are only reported.
+# 3 ns at 1 nA and 1 ns at 1 uA at 0.9 V, and half that at 1.2 V. The drawn stage's
+# time to Q is 1.2 us at 0.9 V and 0.9 us at 1.2 V, so 1.1 us at 1.0 V. The
+# fixed-swing cg2 and the latch alone are only reported.
 proc hand_fit {} {
     dict create corner tt vdd 1.0 \
         vth_p {current {1e-9 1e-6} vgs {0.3 0.6}} \
@@ -26,7 +27,7 @@ proc hand_fit {} {
         qb_charge {drop {0 0.2 0.6 1.0} charge {0 6e-15 20e-15 40e-15}} \
         qin {0.9 1e-15 1.2 2e-15} latch {rise 1e-9 fall 3e-9} \
         tail {supply {0.9 1.2} current {1e-9 1e-6} rise {{4e-9 1e-9} {2e-9 0.5e-9}}
-            fall {{2e-9 1e-9} {1e-9 0.5e-9}} to_q {{1e-6 1e-8} {1e-6 1e-8}}}
+            fall {{2e-9 1e-9} {1e-9 0.5e-9}} to_q {{1.2e-6 1.2e-6} {0.9e-6 0.9e-6}}}
 }
 
 # At 10 nA the sink draws 1.1 x 10 nA = 11 nA, less 1 nA of leakage, and
@@ -78,13 +79,23 @@ test hand-delay {the delay is the sum of the three terms} -body {
     within [dict get [cedryn::model::terms [hand_fit] 1e-8] delay] 1919.93e-9 1e-4
 } -result 1
 
-# At 1.2 V the input charge is 2 fC and the tail 1.16667 ns, so
-#   t_lin = (16.2 fC + 2 fC) / 10 nA = 1820 ns
-test hand-supply {a supply other than the fit's takes Qin and the tail at that supply} -body {
+# At 1.2 V t_lin and t_sat move as the time to Q does, by 0.9 / 1.1, and the tail
+# is 1.16667 ns, so
+#   t_lin = 1753.33 ns x 0.818182 = 1434.54 ns
+#   t_sat = 164.656 ns x 0.818182 = 134.718 ns
+# Qin stays at the fit's own supply. At 0.9 V the shift is 1.2 / 1.1.
+test hand-supply {a supply other than the fit's shifts t_lin and t_sat as the time to Q, and reads the tail there} -body {
     set terms [cedryn::model::terms [hand_fit] 1e-8 1.2]
-    list [within [dict get $terms t_lin] 1820e-9 1e-4] [within [dict get $terms tail] 1.16667e-9 1e-4] \
-        [within [dict get $terms t_sat] 164.656e-9 1e-4]
-} -result {1 1 1}
+    set low [cedryn::model::terms [hand_fit] 1e-8 0.9]
+    list [within [dict get $terms t_lin] 1434.54e-9 1e-4] [within [dict get $terms tail] 1.16667e-9 1e-4] \
+        [within [dict get $terms t_sat] 134.718e-9 1e-4] [within [dict get $terms qin] 1.33333e-15 1e-4] \
+        [within [dict get $low t_lin] [expr {1753.33e-9 * 1.2 / 1.1}] 1e-4] \
+        [within [dict get $low tail] 2.33333e-9 1e-4]
+} -result {1 1 1 1 1 1}
+
+test hand-supply-own {the fit's own supply given by name changes nothing} -body {
+    expr {[cedryn::model::terms [hand_fit] 1e-8 1.0] eq [cedryn::model::terms [hand_fit] 1e-8]}
+} -result 1
 
 test tail-rise-fall {the tail is the mean of rise and fall, in both orders} -body {
     set fit [hand_fit]
@@ -94,7 +105,7 @@ test tail-rise-fall {the tail is the mean of rise and fall, in both orders} -bod
     within [dict get [cedryn::model::terms $fit 1e-8] tail] $first 1e-9
 } -result 1
 
-test tail-supply-outside {a supply outside the tail table fails} -body {
+test tail-supply-outside {a supply outside the drawn stage's table fails} -body {
     cedryn::model::terms [hand_fit] 1e-8 1.3
 } -returnCodes error -result {supply 1.3 V lies outside the fitted 0.9 to 1.2 V}
 
@@ -162,7 +173,7 @@ test hand-leakage-sense {leakage against the sink lengthens t_lin} -body {
     expr {$with > [dict get [cedryn::model::terms $fit 1e-8] t_lin]}
 } -result 1
 
-test hand-qin-sense {more input charge at a higher supply lengthens t_lin} -body {
+test hand-qin-sense {more input charge at a fit's higher supply lengthens t_lin} -body {
     set fit [hand_fit]
     set low [dict get [cedryn::model::terms $fit 1e-8] t_lin]
     dict set fit vdd 1.2
