@@ -4,6 +4,19 @@ namespace eval draw {
     variable pitch 0.50       ;# track pitch, also the least distance between stubs of two nets
     variable reach 0.16       ;# metal past a via centre, covers the one-direction enclosure
     variable pins {}          ;# net -> list of {x y side}
+    variable dry 0            ;# record shapes only, with no Magic
+    variable shapes {}        ;# {what x1 y1 x2 y2} in grid units, paint and cell extents
+}
+
+# A plan starts with no pins and no shapes, and either draws in Magic or only records
+proc draw::start {mode} {
+    variable dry
+    variable shapes
+    variable pins
+    if {$mode ni {magic dry}} {error "draw mode $mode is neither magic nor dry"}
+    set dry [expr {$mode eq "dry"}]
+    set shapes {}
+    set pins {}
 }
 
 # GEOMETRY
@@ -13,9 +26,66 @@ proc draw::i {value} {
 }
 
 proc draw::rect {layer x1 y1 x2 y2} {
-    box [draw::i [expr {min($x1, $x2)}]] [draw::i [expr {min($y1, $y2)}]] \
-        [draw::i [expr {max($x1, $x2)}]] [draw::i [expr {max($y1, $y2)}]]
+    variable dry
+    set corners [draw::record $layer $x1 $y1 $x2 $y2]
+    if {$dry} return
+    box {*}[lmap corner $corners {string cat $corner i}]
     paint $layer
+}
+
+# SHAPES
+# Every painted box and every cell's extent, on the grid as Magic draws them
+proc draw::record {what x1 y1 x2 y2} {
+    variable grid
+    variable shapes
+    set corners [list [expr {round(min($x1, $x2) / $grid)}] [expr {round(min($y1, $y2) / $grid)}] \
+        [expr {round(max($x1, $x2) / $grid)}] [expr {round(max($y1, $y2) / $grid)}]]
+    lappend shapes [list $what {*}$corners]
+    return $corners
+}
+
+# Magic's selection cuts paint at the box edge, so a shape across it fails
+proc draw::move_down {x1 y1 x2 y2 distance} {
+    variable dry
+    variable grid
+    variable shapes
+    if {!$dry} {
+        select clear
+        box [draw::i $x1] [draw::i $y1] [draw::i $x2] [draw::i $y2]
+        select area
+        move s [draw::i $distance]
+        select clear
+    }
+    lassign [list [expr {round($x1 / $grid)}] [expr {round($y1 / $grid)}] \
+        [expr {round($x2 / $grid)}] [expr {round($y2 / $grid)}]] low_x low_y high_x high_y
+    set step [expr {round($distance / $grid)}]
+    set moved {}
+    foreach shape $shapes {
+        lassign $shape what sx1 sy1 sx2 sy2
+        if {$sx1 >= $low_x && $sx2 <= $high_x && $sy1 >= $low_y && $sy2 <= $high_y} {
+            set shape [list $what $sx1 [expr {$sy1 - $step}] $sx2 [expr {$sy2 - $step}]]
+        } elseif {$sx1 < $high_x && $sx2 > $low_x && $sy1 < $high_y && $sy2 > $low_y} {
+            error "$what crosses the edge of the moved box"
+        }
+        lappend moved $shape
+    }
+    set shapes $moved
+}
+
+# Bounding box of every shape so far, in um
+proc draw::bounds {} {
+    variable grid
+    variable shapes
+    if {[llength $shapes] == 0} {error "no shapes drawn"}
+    lassign [lindex $shapes 0] what low_x low_y high_x high_y
+    foreach shape $shapes {
+        lassign $shape what x1 y1 x2 y2
+        set low_x [expr {min($low_x, $x1)}]
+        set low_y [expr {min($low_y, $y1)}]
+        set high_x [expr {max($high_x, $x2)}]
+        set high_y [expr {max($high_y, $y2)}]
+    }
+    lmap value [list $low_x $low_y $high_x $high_y] {expr {$value * $grid}}
 }
 
 proc draw::square {layer x y size} {
@@ -51,7 +121,17 @@ proc draw::footprint {device row} {
     return [list $width $height]
 }
 
+# The drawn cell reaches past its footprint by the guard ring's p+ implant (nfet, 0.21 um)
+# or by its n-well (pfet, 0.265 um) on every side. The GDS of the generator's cells at
+# several W and L under Magic gave these, whatever the contacts on the ring.
+proc draw::extent {device row} {
+    lassign [draw::footprint $device $row] width height
+    set margin [expr {[string match *pfet* [dict get $device model]] ? 0.265 : 0.21}]
+    return [list [expr {-$margin}] [expr {-$margin}] [expr {$width + $margin}] [expr {$height + $margin}]]
+}
+
 proc draw::device {device x y row left_contacts right_contacts} {
+    variable dry
     set model [dict get $device model]
     set w [dict get $device w]
     set l [dict get $device l]
@@ -61,10 +141,14 @@ proc draw::device {device x y row left_contacts right_contacts} {
     } else {
         lappend options topc 0 botc 1
     }
-    set cell [magic::gencell_makecell sky130::$model w $w l $l nf 1 m 1 guard 1 {*}$options]
-    box [draw::i $x] [draw::i $y] [draw::i $x] [draw::i $y]
-    getcell $cell
-    identify [dict get $device name]
+    if {!$dry} {
+        set cell [magic::gencell_makecell sky130::$model w $w l $l nf 1 m 1 guard 1 {*}$options]
+        box [draw::i $x] [draw::i $y] [draw::i $x] [draw::i $y]
+        getcell $cell
+        identify [dict get $device name]
+    }
+    lassign [draw::extent $device $row] x1 y1 x2 y2
+    draw::record [dict get $device name] [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]
     lassign [draw::footprint $device $row] width height
     if {$row eq "n"} {
         set diff_low [expr {$y + 0.475}]
@@ -425,21 +509,33 @@ proc draw::link {x_from y_from x_riser y_to x_to} {
 
 # MIM CAPACITORS
 # The generator puts the bottom plate on met3, with a met4 strip beside it, and the
-# top plate on met4 over capm.
+# top plate on met4 over capm. The cell's GDS spans w + 1.86 by l + 0.4 um from the
+# corner where it is placed, as measured under Magic at several sizes.
+proc draw::mim_extent {device} {
+    list 0 0 [expr {[dict get $device w] + 1.86}] [expr {[dict get $device l] + 0.4}]
+}
+
 proc draw::mim {device x y} {
+    variable dry
     set w [dict get $device w]
     set l [dict get $device l]
-    set cell [magic::gencell_makecell sky130::[dict get $device model] w $w l $l nx 1 ny 1]
-    box [draw::i $x] [draw::i $y] [draw::i $x] [draw::i $y]
-    getcell $cell
-    identify [dict get $device name]
-    return [dict create x $x y $y width [expr {$w + 1.86}] \
+    if {!$dry} {
+        set cell [magic::gencell_makecell sky130::[dict get $device model] w $w l $l nx 1 ny 1]
+        box [draw::i $x] [draw::i $y] [draw::i $x] [draw::i $y]
+        getcell $cell
+        identify [dict get $device name]
+    }
+    lassign [draw::mim_extent $device] x1 y1 x2 y2
+    draw::record [dict get $device name] [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]
+    return [dict create x $x y $y width $x2 \
         top_low [expr {$x + 0.395}] top_middle [expr {$y + 0.2 + $l / 2.0}]]
 }
 
 # PORTS
 proc draw::port_label {name x1 y1 x2 y2 index} {
+    variable dry
     draw::rect met1 $x1 $y1 $x2 $y2
+    if {$dry} return
     box [draw::i $x1] [draw::i $y1] [draw::i $x2] [draw::i $y2]
     label $name c met1
     port make $index

@@ -1,10 +1,10 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root layout netlist.tcl]
 source [file join $root layout draw.tcl]
+source [file join $root layout stage_plan.tcl]
 
 set cells [netlist::read [file join $root cells thyristor_stage.spice]]
 set cell thyristor_stage
-set supplies {VDD VSS}
 
 # A stale view in the output folder would be loaded and drawn over
 set out [file join $root build]
@@ -15,174 +15,16 @@ cd [file join $out mag]
 drc off
 load $cell -force
 box 0 0 0 0
-
-# PLACEMENT
-# Each half keeps its devices in one column, so the latch sits to the right
-set groups {
-    {
-        {{XMCSA VSS s_a} {XMENA s_a qb_a} {XM1A qb_a VSS} {XMRNA VSS q_a} {XINVNA VSS rn_a}}
-        {{XMRPA VDD qb_a} {XM2A VDD q_a} {XINVPA VDD rn_a}}
-    }
-    {
-        {{XMCSB VSS s_b} {XMENB s_b qb_b} {XM1B qb_b VSS} {XMRNB VSS q_b} {XINVNB VSS rn_b}}
-        {{XMRPB VDD qb_b} {XM2B VDD q_b} {XINVPB VDD rn_b}}
-    }
-    {
-        {{XNOR2N1 VSS OUTB} {XNOR2N2 OUTB VSS} {XNOR3N1 VSS OUT} {XNOR3N2 OUT VSS} {XNOR3N3 VSS OUT}}
-        {{XNOR2P1 VDD n2a} {XNOR2P2 n2a OUTB} {XNOR3P1 VDD n3a} {XNOR3P2 n3a n3b} {XNOR3P3 n3b OUT}}
-    }
-}
-set group_gap 0.5     ;# guard rings of two groups stay apart by diff/tap.3
-set mim_names {XCLA XCLB}
-
-# Every device of the netlist is drawn exactly once
-set drawn $mim_names
-foreach group $groups {
-    foreach entries $group {
-        foreach entry $entries {lappend drawn [lindex $entry 0]}
-    }
-}
-set listed {}
-foreach device [dict get $cells $cell devices] {lappend listed [dict get $device name]}
-if {[lsort $drawn] ne [lsort -unique $drawn] || [lsort $drawn] ne [lsort $listed]} {
-    error "placement and netlist differ: drawn [lsort $drawn], netlist [lsort $listed]"
-}
-
-# Group origins and the p row's height come from the sizes, before anything is drawn
-proc row_width {cells cell entries row} {
-    set width 0
-    foreach entry $entries {
-        set device [netlist::device $cells $cell [lindex $entry 0]]
-        set width [expr {$width + [lindex [draw::footprint $device $row] 0]}]
-    }
-    return $width
-}
-set origins {}
-set x 0
-set p_height 0
-foreach group $groups {
-    lassign $group n_entries p_entries
-    lappend origins $x
-    set x [expr {$x + max([row_width $cells $cell $n_entries n], [row_width $cells $cell $p_entries p]) + $group_gap}]
-    foreach entry $p_entries {
-        set device [netlist::device $cells $cell [lindex $entry 0]]
-        set p_height [expr {max($p_height, [lindex [draw::footprint $device p] 1])}]
-    }
-}
-set right_edge [expr {$x - $group_gap}]
-
-set n_height 0
-foreach group $groups origin $origins {
-    foreach geometry [draw::row $cells $cell n $origin 0 [lindex $group 0] $supplies] {
-        set n_height [expr {max($n_height, [dict get $geometry height])}]
-    }
-}
-
-# LOAD CAPACITORS, OVER THE SINKS OF EACH HALF
-set mim_offset 2.3
-set mim_base 0.6
-foreach name $mim_names group {0 1} {
-    set device [netlist::device $cells $cell $name]
-    set x [expr {[lindex $origins $group] + $mim_offset}]
-    set mims($name) [draw::mim $device $x $mim_base]
-    # capm.11 keeps other met3 1.34 um from the capacitor
-    set riser($name) [expr {$x - 1.55}]
-    draw::add_pin [lindex [dict get $device nodes] 0] $riser($name) "" n
-}
-
-# P ROW, DRAWN HIGH AND MOVED DOWN ONCE THE CHANNEL IS SIZED
-set parking 200.0
-foreach group $groups origin $origins {
-    draw::row $cells $cell p $origin $parking [lindex $group 1] $supplies
-}
-
-# CHANNEL
-# BN is a high-impedance node at low control current, and a net switching beside it kicks
-# the sinks for the next firing. So BN takes the lowest track, over the VSS guard rings,
-# and a VSS track above it, tied to the rail in each gap between groups, keeps the others off.
-foreach origin [lrange $origins 1 end] {
-    set x [expr {$origin - $group_gap / 2.0}]
-    draw::via1 $x 0
-    draw::add_pin VSS $x 0 n
-}
-set extend [dict create IN [list 0 {}] INB [list 0 {}] OUT [list {} $right_edge] \
-    OUTB [list {} $right_edge] BN [list 0 $right_edge] RST [list 0 $right_edge] \
-    VSS [list 0 $right_edge]]
-draw::check_stubs
-set spans [draw::spans $extend]
-lassign [draw::assign_tracks $spans {VSS BN}] track_count track_of
-
-set clearance 0.35
-set channel_low [expr {$n_height + $clearance}]
-set top_track [expr {$channel_low + $draw::stub / 2.0 + ($track_count - 1) * $draw::pitch}]
-set p_top [expr {$top_track + $draw::stub / 2.0 + $clearance + $p_height}]
-set drop [expr {$parking - $p_top}]
-
-select clear
-box [draw::i -2] [draw::i [expr {$parking - $p_height - 2}]] \
-    [draw::i [expr {$right_edge + 2}]] [draw::i [expr {$parking + 2}]]
-select area
-move s [draw::i $drop]
-select clear
-
-set moved {}
-dict for {net list} $draw::pins {
-    set shifted {}
-    foreach pin $list {
-        lassign $pin x y side
-        if {$side eq "p"} {set y [expr {$y - $drop}]}
-        lappend shifted [list $x $y $side]
-    }
-    dict set moved $net $shifted
-}
-set draw::pins $moved
-set levels [draw::route $spans $track_of $top_track]
-
-# CAPACITOR TERMINALS
-foreach name $mim_names {
-    set geometry $mims($name)
-    set x $riser($name)
-    set net [lindex [dict get [netlist::device $cells $cell $name] nodes] 0]
-    set y_track [dict get $levels $net]
-    set y_plate [dict get $geometry top_middle]
-    draw::rect met4 [expr {$x - 0.25}] [expr {$y_plate - 0.25}] \
-        [expr {[dict get $geometry top_low] + 0.3}] [expr {$y_plate + 0.25}]
-    draw::rect met4 [expr {$x - 0.25}] [expr {$y_plate - 0.25}] \
-        [expr {$x + 0.25}] [expr {$y_track + 0.25}]
-    draw::via3 $x $y_track
-    draw::via2 $x $y_track
-    draw::via1 $x $y_track
-
-    # Bottom plate down to the ground rail, beside the top plate
-    set x_ground [expr {[dict get $geometry x] + [dict get $geometry width] - 0.9}]
-    draw::rect met3 [expr {$x_ground - 0.25}] -0.25 [expr {$x_ground + 0.25}] [expr {[dict get $geometry y] + 0.5}]
-    draw::via2 $x_ground 0
-    draw::via1 $x_ground 0
-}
-
-# RAILS
-set rail 0.24
-draw::rect met1 0 [expr {-$rail}] $right_edge $rail
-draw::rect met1 0 [expr {$p_top - $rail}] $right_edge [expr {$p_top + $rail}]
-
-# PORTS
-set half [expr {$draw::stub / 2.0}]
-set index 1
-foreach {name at} [list IN 0 INB 0 OUT $right_edge OUTB $right_edge BN 0 RST 0] {
-    set y [dict get $levels $name]
-    set x1 [expr {$at == 0 ? 0 : $at - 0.3}]
-    draw::port_label $name $x1 [expr {$y - $half}] [expr {$x1 + 0.3}] [expr {$y + $half}] $index
-    incr index
-}
-draw::port_label VDD 0 [expr {$p_top - $rail}] 0.5 [expr {$p_top + $rail}] $index
-incr index
-draw::port_label VSS 0 [expr {-$rail}] 0.5 $rail $index
+set plan [stage::plan $cells $cell magic]
 
 # OUTPUT
+# Magic's box counts its own layers past the GDS, so the recorded shapes give the GDS's box
 select top cell
 lassign [box values] x1 y1 x2 y2
 puts [format "thyristor_stage: %.2f x %.2f um over all layers, %d tracks" \
-    [expr {($x2 - $x1) * $draw::grid}] [expr {($y2 - $y1) * $draw::grid}] $track_count]
+    [expr {($x2 - $x1) * $draw::grid}] [expr {($y2 - $y1) * $draw::grid}] [dict get $plan tracks]]
+lassign [dict get $plan bounds] x1 y1 x2 y2
+puts [format "thyristor_stage: %.3f x %.3f um over the GDS layers drawn" [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
 writeall force
 gds write [file join $out gds $cell.gds]
 quit -noprompt
