@@ -2,7 +2,7 @@ PDK ?= sky130A
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIG = signoff/thyristor_ring.toml
 STAGE_LAYOUT = layout/thyristor_stage.tcl layout/stage_plan.tcl layout/draw.tcl layout/netlist.tcl cells/thyristor_stage.spice
-RING_LAYOUT = layout/thyristor_ring.tcl layout/stage_plan.tcl layout/draw.tcl layout/netlist.tcl cells/thyristor_ring.spice cells/thyristor_stage.spice
+RING_LAYOUT = layout/thyristor_ring.tcl layout/ring_plan.tcl layout/stage_plan.tcl layout/draw.tcl layout/netlist.tcl cells/thyristor_ring.spice cells/thyristor_stage.spice
 
 # Each step writes build/logs/NAME.log and prints one line. A failed step prints the last 40 lines of its log, and -show prints the whole log.
 STEP = sh tools/step

@@ -6,16 +6,19 @@ namespace eval draw {
     variable pins {}          ;# net -> list of {x y side}
     variable dry 0            ;# record shapes only, with no Magic
     variable shapes {}        ;# {what x1 y1 x2 y2} in grid units, paint and cell extents
+    variable labels {}        ;# port -> {x1 y1 x2 y2} in um
 }
 
 # A plan starts with no pins and no shapes, and either draws in Magic or only records
 proc draw::start {mode} {
     variable dry
     variable shapes
+    variable labels
     variable pins
     if {$mode ni {magic dry}} {error "draw mode $mode is neither magic nor dry"}
     set dry [expr {$mode eq "dry"}]
     set shapes {}
+    set labels {}
     set pins {}
 }
 
@@ -28,18 +31,22 @@ proc draw::i {value} {
 proc draw::rect {layer x1 y1 x2 y2} {
     variable dry
     set corners [draw::record $layer $x1 $y1 $x2 $y2]
-    if {$dry} return
+    if {$dry} {return $corners}
     box {*}[lmap corner $corners {string cat $corner i}]
     paint $layer
+    return $corners
 }
 
 # SHAPES
-# Every painted box and every cell's extent, on the grid as Magic draws them
+# Every painted box and every cell's extent, on the grid as Magic draws them.
+# Comparisons stand in for min() and max(), which cost ten times as much in a dry run.
 proc draw::record {what x1 y1 x2 y2} {
     variable grid
     variable shapes
-    set corners [list [expr {round(min($x1, $x2) / $grid)}] [expr {round(min($y1, $y2) / $grid)}] \
-        [expr {round(max($x1, $x2) / $grid)}] [expr {round(max($y1, $y2) / $grid)}]]
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    set corners [list [expr {round($x1 / $grid)}] [expr {round($y1 / $grid)}] \
+        [expr {round($x2 / $grid)}] [expr {round($y2 / $grid)}]]
     lappend shapes [list $what {*}$corners]
     return $corners
 }
@@ -80,10 +87,10 @@ proc draw::bounds {} {
     lassign [lindex $shapes 0] what low_x low_y high_x high_y
     foreach shape $shapes {
         lassign $shape what x1 y1 x2 y2
-        set low_x [expr {min($low_x, $x1)}]
-        set low_y [expr {min($low_y, $y1)}]
-        set high_x [expr {max($high_x, $x2)}]
-        set high_y [expr {max($high_y, $y2)}]
+        if {$x1 < $low_x} {set low_x $x1}
+        if {$y1 < $low_y} {set low_y $y1}
+        if {$x2 > $high_x} {set high_x $x2}
+        if {$y2 > $high_y} {set high_y $y2}
     }
     lmap value [list $low_x $low_y $high_x $high_y] {expr {$value * $grid}}
 }
@@ -531,10 +538,32 @@ proc draw::mim {device x y} {
         top_low [expr {$x + 0.395}] top_middle [expr {$y + 0.2 + $l / 2.0}]]
 }
 
+# CELLS OF OUR OWN
+# Placed by their origin, turned by 180 degrees about it when orientation is 180.
+# Bounds is the cell's bounding box in um, recorded in place.
+proc draw::instance {cell name orientation x y bounds} {
+    variable dry
+    if {!$dry} {
+        getcell $cell {*}$orientation child 0 0 parent [draw::i $x] [draw::i $y]
+        identify $name
+    }
+    lassign $bounds x1 y1 x2 y2
+    if {$orientation eq ""} {
+        draw::record $name [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]
+    } elseif {$orientation eq "180"} {
+        draw::record $name [expr {$x - $x2}] [expr {$y - $y2}] [expr {$x - $x1}] [expr {$y - $y1}]
+    } else {
+        error "$name: orientation $orientation is neither none nor 180"
+    }
+}
+
 # PORTS
 proc draw::port_label {name x1 y1 x2 y2 index} {
     variable dry
-    draw::rect met1 $x1 $y1 $x2 $y2
+    variable grid
+    variable labels
+    set corners [draw::rect met1 $x1 $y1 $x2 $y2]
+    dict set labels $name [lmap corner $corners {expr {$corner * $grid}}]
     if {$dry} return
     box [draw::i $x1] [draw::i $y1] [draw::i $x2] [draw::i $y2]
     label $name c met1

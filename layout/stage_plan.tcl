@@ -30,7 +30,7 @@ proc stage::row_width {cells cell entries row} {
 }
 
 # The stage's placement, channel and ports, drawn in Magic or only recorded (mode dry).
-# Returns the track count and the bounding box over every shape in um.
+# Returns the track count, the bounding box over every shape and the port labels, in um.
 proc stage::plan {cells cell mode} {
     variable supplies
     variable group_gap
@@ -169,5 +169,5 @@ proc stage::plan {cells cell mode} {
     incr index
     draw::port_label VSS 0 [expr {-$rail}] 0.5 $rail $index
 
-    return [dict create tracks $track_count bounds [draw::bounds]]
+    return [dict create tracks $track_count bounds [draw::bounds] ports $draw::labels]
 }
