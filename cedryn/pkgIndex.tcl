@@ -17,3 +17,9 @@ package ifneeded cedryn::resetmap 1.0 "
     [list source [file join $dir resetmap.tcl]]
     [list package provide cedryn::resetmap 1.0]
 "
+
+package ifneeded cedryn::area 1.0 "
+    [list package require cedryn 1.0]
+    [list source [file join $dir area.tcl]]
+    [list package provide cedryn::area 1.0]
+"

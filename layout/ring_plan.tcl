@@ -1,9 +1,9 @@
-namespace eval ring {
+namespace eval floorplan {
     variable supplies {VDD VSS}
-    variable stages {XS1 XS2 XS3 XS4}
+    variable ring_stages {XS1 XS2 XS3 XS4}
 
     # The buffer sits next to stage 1, so the tracks of o4 and o4b stay short
-    variable entries {
+    variable ring_entries {
         n {{XBIAS ICTRL VSS} {XBUFNN VSS OUT} {XBUFBN OUTB VSS}}
         p {{XBUFNP VDD OUT} {XBUFBP OUTB VDD}}
     }
@@ -11,10 +11,10 @@ namespace eval ring {
 
 # The ring's floorplan, channel, links and ports, drawn in Magic or only recorded (mode dry).
 # Stage is the stage's view: its port labels as {x1 y1 x2 y2} and its bounding box, in um.
-proc ring::plan {cells cell stage_cell stage mode} {
+proc floorplan::ring {cells cell stage_cell stage mode} {
     variable supplies
-    variable stages
-    variable entries
+    variable ring_stages
+    variable ring_entries
     draw::start $mode
 
     # STAGE PORTS
@@ -39,9 +39,9 @@ proc ring::plan {cells cell stage_cell stage mode} {
     foreach name [array names level] {set up($name) [expr {$flip - $level($name)}]}
 
     # Every device of the netlist is drawn exactly once
-    set drawn $stages
+    set drawn $ring_stages
     foreach row {n p} {
-        foreach entry [dict get $entries $row] {lappend drawn [lindex $entry 0]}
+        foreach entry [dict get $ring_entries $row] {lappend drawn [lindex $entry 0]}
     }
     if {![dict exists $cells $cell devices]} {error "no cell $cell in the netlist"}
     set listed {}
@@ -51,17 +51,17 @@ proc ring::plan {cells cell stage_cell stage mode} {
     }
 
     # BIAS DIODE AND OUTPUT BUFFER
-    set placed [draw::row $cells $cell n 0 $level(VSS) [dict get $entries n] $supplies]
+    set placed [draw::row $cells $cell n 0 $level(VSS) [dict get $ring_entries n] $supplies]
     set buffer_left [dict get [lindex $placed 1] x]
     set last [lindex $placed end]
     set group_right [expr {[dict get $last x] + [dict get $last width]}]
-    draw::row $cells $cell p $buffer_left $level(VDD) [dict get $entries p] $supplies
+    draw::row $cells $cell p $buffer_left $level(VDD) [dict get $ring_entries p] $supplies
 
     # STAGES
     set x1 [expr {$group_right + $turn}]
     set x2 [expr {$x1 + $stage_width + $gap}]
     set x_right [expr {$x2 + $stage_width}]
-    foreach name $stages orientation {{} {} 180 180} x [list $x1 $x2 $x_right [expr {$x1 + $stage_width}]] \
+    foreach name $ring_stages orientation {{} {} 180 180} x [list $x1 $x2 $x_right [expr {$x1 + $stage_width}]] \
             y [list 0 0 $flip $flip] {
         draw::instance $stage_cell $name $orientation $x $y [dict get $stage bounds]
     }

@@ -1,10 +1,10 @@
-namespace eval stage {
+namespace eval floorplan {
     variable supplies {VDD VSS}
     variable group_gap 0.5    ;# guard rings of two groups stay apart by diff/tap.3
     variable mim_names {XCLA XCLB}
 
     # Each half keeps its devices in one column, so the latch sits to the right
-    variable groups {
+    variable stage_groups {
         {
             {{XMCSA VSS s_a} {XMENA s_a qb_a} {XM1A qb_a VSS} {XMRNA VSS q_a} {XINVNA VSS rn_a}}
             {{XMRPA VDD qb_a} {XM2A VDD q_a} {XINVPA VDD rn_a}}
@@ -20,7 +20,7 @@ namespace eval stage {
     }
 }
 
-proc stage::row_width {cells cell entries row} {
+proc floorplan::row_width {cells cell entries row} {
     set width 0
     foreach entry $entries {
         set device [netlist::device $cells $cell [lindex $entry 0]]
@@ -31,16 +31,16 @@ proc stage::row_width {cells cell entries row} {
 
 # The stage's placement, channel and ports, drawn in Magic or only recorded (mode dry).
 # Returns the track count, the bounding box over every shape and the port labels, in um.
-proc stage::plan {cells cell mode} {
+proc floorplan::stage {cells cell mode} {
     variable supplies
     variable group_gap
     variable mim_names
-    variable groups
+    variable stage_groups
     draw::start $mode
 
     # Every device of the netlist is drawn exactly once
     set drawn $mim_names
-    foreach group $groups {
+    foreach group $stage_groups {
         foreach entries $group {
             foreach entry $entries {lappend drawn [lindex $entry 0]}
         }
@@ -56,11 +56,11 @@ proc stage::plan {cells cell mode} {
     set origins {}
     set x 0
     set p_height 0
-    foreach group $groups {
+    foreach group $stage_groups {
         lassign $group n_entries p_entries
         lappend origins $x
-        set x [expr {$x + max([stage::row_width $cells $cell $n_entries n], \
-            [stage::row_width $cells $cell $p_entries p]) + $group_gap}]
+        set x [expr {$x + max([floorplan::row_width $cells $cell $n_entries n], \
+            [floorplan::row_width $cells $cell $p_entries p]) + $group_gap}]
         foreach entry $p_entries {
             set device [netlist::device $cells $cell [lindex $entry 0]]
             set p_height [expr {max($p_height, [lindex [draw::footprint $device p] 1])}]
@@ -69,7 +69,7 @@ proc stage::plan {cells cell mode} {
     set right_edge [expr {$x - $group_gap}]
 
     set n_height 0
-    foreach group $groups origin $origins {
+    foreach group $stage_groups origin $origins {
         foreach geometry [draw::row $cells $cell n $origin 0 [lindex $group 0] $supplies] {
             set n_height [expr {max($n_height, [dict get $geometry height])}]
         }
@@ -89,7 +89,7 @@ proc stage::plan {cells cell mode} {
 
     # P ROW, DRAWN HIGH AND MOVED DOWN ONCE THE CHANNEL IS SIZED
     set parking 200.0
-    foreach group $groups origin $origins {
+    foreach group $stage_groups origin $origins {
         draw::row $cells $cell p $origin $parking [lindex $group 1] $supplies
     }
 

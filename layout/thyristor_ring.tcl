@@ -31,7 +31,7 @@ set view [dict create ports $ports bounds [lmap value [box values] {expr {$value
 
 load $cell -force
 box 0 0 0 0
-ring::plan $cells $cell $stage $view magic
+floorplan::ring $cells $cell $stage $view magic
 
 # OUTPUT
 select top cell

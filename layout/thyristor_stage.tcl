@@ -15,7 +15,7 @@ cd [file join $out mag]
 drc off
 load $cell -force
 box 0 0 0 0
-set plan [stage::plan $cells $cell magic]
+set plan [floorplan::stage $cells $cell magic]
 
 # OUTPUT
 # Magic's box counts its own layers past the GDS, so the recorded shapes give the GDS's box

@@ -19,6 +19,8 @@ Each step writes its output to build/logs/ and prints one line with ok or FAILED
 
 The fits in design/fit are committed with the code that writes them. After any resize in cells/thyristor_stage.spice, or of the bias diode in cells/thyristor_ring.spice, run `bin/cedryn fit` again at all five corners and at tt@-40, tt@0, tt@60 and tt@85, or the suite fails. A corner can be moved to any temperature other than its own (tt@27 is refused in favour of tt), and `cedryn predict` reads the moved fit by the same name. The ngspice runs of a fit go to build/cedryn/fit/CORNER/, and those of the reset map to build/cedryn/resetmap/. The map runs on three workers unless `--workers N` says otherwise, one ngspice thread each, and it needs python3-matplotlib only for the plot.
 
+The package cedryn::area gives the stage's area for any sizes without Magic. `cedryn::area::stage CELLS` takes the dictionary that `netlist::read` returns, with any w and l changed (`cedryn::area::resize CELLS {XM2A {3 8}}` does that), and `cedryn::area::stage_file PATH` reads a netlist. Both run the placement of layout/stage_plan.tcl and layout/ring_plan.tcl in plain tclsh and return the stage's width, height and area over all GDS layers. Sizes that the layout scripts can't draw, in the stage or in the ring, fail with the scripts' own error and the sizes of every device.
+
 The project needs the SKY130A kit under PDK_ROOT, Magic, Netgen, KLayout, ngspice, Tcl 8.6 and `signoff`, the sign-off command installed on the machine. `signoff` judges every view and bench against the locked specification in signoff/thyristor_ring.limits.toml. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in signoff/pending, which lists every figure not met and every part of the specification not built yet.
 
 ## Layout
@@ -26,10 +28,10 @@ The project needs the SKY130A kit under PDK_ROOT, Magic, Netgen, KLayout, ngspic
 | path | contents |
 |---|---|
 | bin/ | cedryn, the command-line entry of the sizing tool |
-| cedryn/ | the Tcl package behind it: spice.tcl (corner table, model header, ngspice runs, device roles) and one file per command |
+| cedryn/ | the Tcl package behind it: spice.tcl (corner table, model header, ngspice runs, device roles), one file per command, and area.tcl (the stage's area without Magic) |
 | design/ | results the commands write, such as design/fit/CORNER.tcl from `cedryn fit CORNER` |
 | cells/ | thyristor_stage.spice and thyristor_ring.spice, the hand-written netlists that hold every size |
-| layout/ | Magic Tcl scripts, which read the sizes from cells/ and write build/gds/ |
+| layout/ | Magic Tcl scripts, which read the sizes from cells/ and write build/gds/; the placement of the stage and the ring is in stage_plan.tcl and ring_plan.tcl, which also run in plain tclsh and then only record shapes |
 | benches/ | ngspice decks that signoff runs on the extracted netlists, ring.tcl, which runs and measures the ring benches, and reset.tcl, which searches the reset boundary of the stage |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | tcltest files; own inputs in tests/cases, output of earlier runs in tests/fixtures, planted faults in tests/faults |
