@@ -1,6 +1,7 @@
 package ifneeded cedryn 1.0 "
     [list source [file join $dir spice.tcl]]
     [list source [file join $dir fit.tcl]]
+    [list source [file join $dir devices.tcl]]
     [list source [file join $dir tempco.tcl]]
     [list package provide cedryn 1.0]
 "

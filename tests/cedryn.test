@@ -585,7 +585,7 @@ test fit-keys {each fit holds every key of the agreed format, its own name and i
 # COMMAND LINE
 test cli-usage {no command fails with the usage} -body {
     list [catch {exec tclsh [file join $root bin cedryn]} problem] $problem
-} -result {1 {cedryn: usage: cedryn fit CORNER[@T] | cedryn predict CORNER[@T] ICTRL... | cedryn predict --tempco CORNER ICTRL... | cedryn resetmap [--workers N] [--check | --note]}}
+} -result {1 {cedryn: usage: cedryn fit CORNER[@T] | cedryn fit --devices CORNER[@T] | cedryn predict CORNER[@T] ICTRL... | cedryn predict --tempco CORNER ICTRL... | cedryn resetmap [--workers N] [--check | --note]}}
 
 test cli-no-model {predict without cedryn/model.tcl fails clearly} -setup {
     set copy [makeDirectory cli_copy]
