@@ -40,3 +40,11 @@ The yield figures are from the .ci/run below. The timestep bench, not in the sig
 ## Sign-off run
 
 The first `signoff run signoff/thyristor_ring.toml` with the resized stage, before the model and yield benches existed, took 137 s of wall time and 663 s of user CPU time on this 8-core machine. With every bench of the rows and both fault runs, the whole .ci/run on a clean clone of main took 7 min 14 s of wall time and 2201 s of user CPU time on this machine (8 cores). The spec group took 283 s and the fault runs 117 s, because every run under reset_undersized ends early as dead. On the 2-core CI machine the same CPU time comes to about 18 minutes at best, inside the 55 minutes of the budget. The yield runs at ss are most of it, at 18.2 CPU s a sample with the 40 ns cap that the timestep bench kept. With the tempco bench added, .ci/run on a clean clone took 8 min 51 s of wall time and 1839 s of user CPU time on the same machine, and the spec group 427 s. The tempco bench runs its 17 ring runs one after another, so it is now the longest chain of the spec group, at about four and a half minutes. A timed run on a 2-core machine has not been made.
+
+## Device tables
+
+`cedryn fit --devices CORNER` runs four ngspice decks over the 24 devices of the grid, one thread each. The times below are the user CPU time of the whole command, from `/usr/bin/time`, with two corners running at once on this 8-core machine while other work shared it. The deck of the gate and drain charge takes nearly all of it (36 of 38 s at tt), since it solves an operating point and an AC point of every part at each of the 37 to 49 levels of the swing.
+
+| corner | tt | ss | ff | sf | fs | tt@-40 | tt@0 | tt@60 | tt@85 |
+|---|---|---|---|---|---|---|---|---|---|
+| CPU time | 38.6 s | 32.9 s | 49.1 s | 31.6 s | 37.6 s | 36.6 s | 39.0 s | 36.9 s | 38.4 s |
