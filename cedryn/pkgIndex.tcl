@@ -24,3 +24,11 @@ package ifneeded cedryn::area 1.0 "
     [list source [file join $dir area.tcl]]
     [list package provide cedryn::area 1.0]
 "
+
+package ifneeded cedryn::rows 1.0 "
+    [list package require cedryn::model 1.0]
+    [list package require cedryn::resetmap 1.0]
+    [list package require cedryn::area 1.0]
+    [list source [file join $dir rows.tcl]]
+    [list package provide cedryn::rows 1.0]
+"

@@ -1,0 +1,284 @@
+package require tcltest 2
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root cedryn]
+package require cedryn::rows
+set cases [file join $root tests cases]
+
+proc within {value expected share} {
+    expr {abs($value - $expected) <= $share * abs($expected)}
+}
+
+proc printed {path} {
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    set values [dict create]
+    foreach line $lines {
+        if {[string index $line 0] eq "#"} continue
+        if {![regexp {^(\S+) = (\S+)$} $line -> name value] || ![string is double -strict $value]} {
+            error "$path: '$line' is not 'name = number'"
+        }
+        dict set values $name $value
+    }
+    return $values
+}
+
+set reference [cedryn::stage [file join $root cells thyristor_stage.spice]]
+set signed [printed [file join $root tests fixtures signoff_figures.txt]]
+
+proc candidate {name} {
+    global reference cases
+    cedryn::rows::resize $reference [cedryn::rows::read_sizes [file join $cases $name] $reference]
+}
+
+# LIMITS OF THE SPECIFICATION
+test limits-locked {the bounds of the locked table, by row} -body {
+    set limits [cedryn::rows::limits]
+    lmap row {tuning_ratio supply_sensitivity ring_current stage_area delay_tempco model_error} {
+        dict get $limits $row
+    }
+} -result {{min 20} {max 10} {max 5} {max 600} {max 1000} {max 30}}
+
+test limits-garbled {a bound that is no number fails} -body {
+    cedryn::rows::limits [file join $cases rows_limits_garbled.toml]
+} -returnCodes error -match glob -result {*line 4: max is not a number: ten}
+
+test limits-missing {a missing table fails} -body {
+    cedryn::rows::limits [file join $cases nokit.toml]
+} -returnCodes error -match glob -result {specification table * can't be read}
+
+# SIZES FILES
+test sizes-today {the netlist's sizes written as a sizes file come back} -body {
+    set sizes [cedryn::rows::read_sizes [file join $cases rows_sizes_today.tcl] $reference]
+    list [dict size $sizes] [dict get $sizes XM2A] [dict get $sizes XCLB]
+} -result {28 {w 2 l 4} {w 3.7 l 3.7}}
+
+test sizes-missing {a sizes file without a device of the netlist fails} -body {
+    cedryn::rows::read_sizes [file join $cases rows_sizes_missing.tcl] $reference
+} -returnCodes error -match glob -result {sizes file * has no size for XM2B}
+
+test sizes-extra {a sizes file with a device the netlist does not hold fails} -body {
+    cedryn::rows::read_sizes [file join $cases rows_sizes_extra.tcl] $reference
+} -returnCodes error -match glob -result {sizes file * sizes XM9A, which the stage netlist does not hold}
+
+test sizes-garbled {a width that is no number fails} -body {
+    cedryn::rows::read_sizes [file join $cases rows_sizes_garbled.tcl] $reference
+} -returnCodes error -match glob -result {sizes file *: w of XMRPA is not a positive number of microns: 0.42x}
+
+test sizes-short {a length below 0.35 um fails} -body {
+    cedryn::rows::read_sizes [file join $cases rows_sizes_short_l.tcl] $reference
+} -returnCodes error -match glob -result {sizes file *: XM1A has l = 0.3 um, below 0.35 um}
+
+test sizes-halves {halves of different sizes fail} -body {
+    cedryn::rows::read_sizes [file join $cases rows_sizes_halves.tcl] $reference
+} -returnCodes error -match glob -result {sizes file *: XM2A and XM2B differ in w; the halves must stay equal}
+
+test sizes-unreadable {a sizes file that is not there fails} -body {
+    cedryn::rows::read_sizes [file join $cases nokit.tcl] $reference
+} -returnCodes error -match glob -result {sizes file * can't be read}
+
+test sizes-resize {a resized stage carries the new sizes in its roles, latch and load} -body {
+    set stage [candidate rows_sizes_m2_wide.tcl]
+    list [dict get $stage roles m2 w] [dict get $stage roles m2 params w] [dict get $stage roles m1 w] \
+        [dict get $stage load w] [llength [dict get $stage latch]]
+} -result {3.0 3 0.5 3.7 10}
+
+# MARGINS
+test margin-min-past {a figure just under a min bound has a negative margin} -body {
+    list [expr {[cedryn::rows::margin 19.99 {min 20}] < 0}] [expr {[cedryn::rows::margin 20.01 {min 20}] > 0}]
+} -result {1 1}
+
+test margin-max-past {a figure just over a max bound has a negative margin} -body {
+    list [expr {[cedryn::rows::margin 10.01 {max 10}] < 0}] [expr {[cedryn::rows::margin 9.99 {max 10}] > 0}]
+} -result {1 1}
+
+test margin-none {a row without a bound has no margin} -body {
+    cedryn::rows::margin 2189 {}
+} -result {}
+
+test least-first-order {the least of unequal margins, least in the middle} -body {
+    cedryn::rows::least {tt 3.5 ss 1.25 ff 2}
+} -result {ss 1.25}
+
+test least-other-order {the least of unequal margins, least first and last} -body {
+    list [cedryn::rows::least {ss 1.25 tt 3.5 ff 2}] [cedryn::rows::least {tt 3.5 ff 2 ss -1.25}]
+} -result {{ss 1.25} {ss -1.25}}
+
+test least-garbled {a margin that is no number fails} -body {
+    cedryn::rows::least {tt 3.5 ss x}
+} -returnCodes error -result {margin 'x' at ss is not a number}
+
+test least-empty {no margins fail} -body {
+    cedryn::rows::least {}
+} -returnCodes error -result {no margins to pick from}
+
+# MRN MARGIN FROM THE RESET MAP
+set map [cedryn::reset::read_map [file join $root design reset_map.tcl]]
+
+test mrn-today {today's stage reads the reset map's own margins} -body {
+    lmap corner {ss sf fs} {
+        within [cedryn::rows::mrn_margin $map $reference $corner] [dict get $map margins $corner mrn margin] 1e-9
+    }
+} -result {1 1 1}
+
+# M2 at 3/4 um is the map's third main size, whose MRN boundary at ss is W/L = 0.059246,
+# so MRN at 0.5/0.35 um has 1.42857 / 0.059246 = 24.112
+test mrn-main-point {a main size of the map reads that point's boundary} -body {
+    within [cedryn::rows::mrn_margin $map [candidate rows_sizes_m2_wide.tcl] ss] 24.112 1e-4
+} -result 1
+
+test mrn-outside-length {an M2 length the map does not cover is refused} -body {
+    cedryn::rows::mrn_margin $map [candidate rows_sizes_m2_long.tcl] ss
+} -returnCodes error -match glob -result {the reset map covers main sizes with M2 L = 4.0 um *map this main size first}
+
+test mrn-outside-width {an M2 wider than the map's widest main size is refused} -body {
+    set stage [candidate rows_sizes_m2_wide.tcl]
+    dict set stage roles m2 w 5.0
+    cedryn::rows::mrn_margin $map $stage ss
+} -returnCodes error -result {M2 W = 5.0 um lies outside the reset map's main sizes at ss (1.0 to 4.0 um); map this main size first}
+
+# CANDIDATE FITS
+test fit-today {the netlist's own sizes give the netlist's own fit back} -body {
+    set misses {}
+    foreach corner {tt ss ff} {
+        set own [cedryn::model::load $corner]
+        set fit [cedryn::rows::candidate_fit $corner $reference $reference]
+        foreach key {vth_p vth_n kp_p cg1 cg2 qb_charge ileak_qb ileak_q qin sink tail latch} {
+            if {$key in {vth_p vth_n}} {
+                set pairs [lmap a [dict get $own $key vgs] b [dict get $fit $key vgs] {list $a $b}]
+            } elseif {$key in {cg1 cg2}} {
+                set pairs [list [list [dict get $own $key total] [dict get $fit $key total]]]
+            } elseif {$key eq "qb_charge"} {
+                set pairs [lmap a [dict get $own $key charge] b [dict get $fit $key charge] {list $a $b}]
+            } elseif {$key eq "sink"} {
+                set pairs [lmap a [dict get $own $key ratio] b [dict get $fit $key ratio] {list $a $b}]
+            } elseif {$key eq "tail"} {
+                set pairs [lmap a [concat {*}[dict get $own $key rise]] b [concat {*}[dict get $fit $key rise]] {list $a $b}]
+            } elseif {$key in {qin latch}} {
+                set pairs [lmap a [dict values [dict get $own $key]] b [dict values [dict get $fit $key]] {list $a $b}]
+            } else {
+                set pairs [list [list [dict get $own $key] [dict get $fit $key]]]
+            }
+            foreach pair $pairs {
+                lassign $pair a b
+                if {abs($a - $b) > 1e-9 * abs($a) + 1e-24} {lappend misses "$corner $key"; break}
+            }
+        }
+    }
+    set misses
+} -result {}
+
+# A wider M2 puts more gate on QB and more drive on Q: t_lin grows and the threshold at
+# a given current falls
+test fit-wide-m2-sense {M2 at 3/4 um against 2/4 um} -body {
+    set wide [cedryn::rows::candidate_fit tt $reference [candidate rows_sizes_m2_wide.tcl]]
+    set own [cedryn::model::load tt]
+    set before [cedryn::model::terms $own 3e-7]
+    set after [cedryn::model::terms $wide 3e-7]
+    list [expr {[dict get $after t_lin] > [dict get $before t_lin]}] \
+        [expr {[dict get $after vth_p] < [dict get $before vth_p]}] \
+        [expr {[dict get $wide kp_p] > 1.4 * [dict get $own kp_p]}] \
+        [expr {[dict get $wide ileak_q] > [dict get $own ileak_q]}]
+} -result {1 1 1 1}
+
+test fit-missing-table {a corner without device tables fails with a message naming it} -setup {
+    set folder [makeDirectory rows_root]
+    file mkdir [file join $folder design fit]
+    file copy [file join $root design fit tt.tcl] [file join $folder design fit tt.tcl]
+    set saved $cedryn::root
+    set cedryn::root $folder
+} -body {
+    cedryn::rows::candidate_fit tt $reference $reference
+} -cleanup {
+    set cedryn::root $saved
+    removeDirectory rows_root
+} -returnCodes error -result {no device tables for corner tt: design/fit/devices/tt.tcl is missing; run cedryn fit --devices tt}
+
+# FIGURES AGAINST THE SIGN-OFF BENCHES
+# Each predicted figure of today's stage against the bench that signs it off, tight
+# enough to catch a factor of 2 or a swapped sense. The accuracy table of
+# doc/sizing.md holds the errors themselves.
+test supply-ss-bench {the supply change at ss against the supply bench, and its sense} -body {
+    set fit [cedryn::rows::candidate_fit ss $reference $reference]
+    set supply [cedryn::rows::supply $fit]
+    set delays [dict get $supply delays]
+    list [expr {abs([dict get $supply figure] - [dict get $signed supply_ss_delay_change_pct]) < 2.5}] \
+        [expr {[lindex $delays 0] > [lindex $delays end]}]
+} -result {1 1}
+
+# The bench's own figure by hand: (129.309 - 122.316) / 125.125 = 5.5888 %
+test supply-ss-hand {the supply bench's figure from its four delays} -body {
+    set delays [lmap label {v0p9 v1p0 v1p1 v1p2} {dict get $signed supply_ss_${label}_delay_ns}]
+    within [expr {100 * ([tcl::mathfunc::max {*}$delays] - [tcl::mathfunc::min {*}$delays]) / [lindex $delays 1]}] \
+        [dict get $signed supply_ss_delay_change_pct] 1e-4
+} -result 1
+
+test one-megahertz-tt {the predicted 1 MHz current at tt against the current bench's, within 10 %} -body {
+    set fit [cedryn::rows::candidate_fit tt $reference $reference]
+    within [cedryn::rows::one_megahertz $fit 1.0] [expr {[dict get $signed current_tt_point_ictrl_na] * 1e-9}] 0.1
+} -result 1
+
+test tuning-ff-bench {the tuning ratio at ff against the tuning bench, within 25 %} -body {
+    set fit [cedryn::rows::candidate_fit ff $reference $reference]
+    within [dict get [cedryn::rows::tuning $fit] figure] [dict get $signed tuning_ff_delay_ratio] 0.25
+} -result 1
+
+# DR16 of the design review: MRP at 1/2 um leaks 0.77 nA at ff, 9.6 % of Ictrl,min
+test leakage-wide-mrp {the leakage onto QB with MRP at 1/2 um against the review's run} -body {
+    set stage $reference
+    dict set stage roles mrp w 1.0
+    set table [cedryn::devices::load ff]
+    within [cedryn::rows::leakage $table $stage ileak_qb] 0.77e-9 0.2
+} -result 1
+
+test leakage-ff-fit {the leakage from the device tables against the stage fit's own runs at ff} -body {
+    set table [cedryn::devices::load ff]
+    set fit [cedryn::model::load ff]
+    list [within [cedryn::rows::leakage $table $reference ileak_qb] [dict get $fit ileak_qb] 0.2] \
+        [within [cedryn::rows::leakage $table $reference ileak_q] [dict get $fit ileak_q] 0.2]
+} -result {1 1}
+
+test tempco-tt-bench {the predicted tempco at tt against the tempco bench, within a factor of 1.5} -body {
+    set predicted [cedryn::rows::tempco $reference $reference tt]
+    set bench [dict get $signed tempco_tt_ppm_per_c]
+    expr {$predicted > $bench / 1.5 && $predicted < $bench * 1.5}
+} -result 1
+
+# COMMAND LINE
+proc rows_output {args} {
+    global root
+    set lines [split [string trim [exec tclsh [file join $root bin cedryn] rows {*}$args]] \n]
+    return [lmap line $lines {if {[string index $line 0] eq "#"} continue; set line}]
+}
+
+test cli-not-predicted {ring current and MRP margin print as not predicted yet, never as a number} -body {
+    set rows {}
+    foreach line [rows_output] {
+        if {[lindex $line 0] in {ring_current mrp_margin}} {lappend rows [lrange $line 2 end]}
+    }
+    lsort -unique $rows
+} -result {{- uA <=5 not predicted yet} {- x >=1 not predicted yet} {not predicted yet}}
+
+test cli-every-row {every row of the prediction at its corners} -body {
+    set seen {}
+    foreach line [rows_output] {
+        if {[llength $line] >= 4 && [lindex $line 0] ne "row"} {lappend seen "[lindex $line 0] [lindex $line 1]"}
+    }
+    lsort -unique $seen
+} -result {{delay_tempco tt} {leakage_q ff} {leakage_qb ff} {mrn_margin fs} {mrn_margin sf} {mrn_margin ss} {mrp_margin -} {mrp_margin fs} {mrp_margin sf} {mrp_margin ss} {ring_current -} {ring_current ff} {ring_current ss} {ring_current tt} {stage_area -} {supply_sensitivity ff} {supply_sensitivity ss} {supply_sensitivity tt} {tuning_ratio ff} {tuning_ratio ss} {tuning_ratio tt}}
+
+test cli-sizes-today {a sizes file of the netlist's sizes prints the netlist's rows} -body {
+    expr {[rows_output] eq [rows_output --sizes [file join $cases rows_sizes_today.tcl]]}
+} -result 1
+
+test cli-outside-map {a candidate the reset map does not cover is refused with a message} -body {
+    exec tclsh [file join $root bin cedryn] rows --sizes [file join $cases rows_sizes_m2_long.tcl]
+} -returnCodes error -match glob -result {*map this main size first*}
+
+test cli-usage {rows with a stray argument fails with its usage} -body {
+    exec tclsh [file join $root bin cedryn] rows --size x
+} -returnCodes error -match glob -result {*usage: cedryn rows \[--sizes FILE\]*}
+
+cleanupTests
