@@ -24,7 +24,7 @@ The design review found ten faults in the architecture before any design work, a
      - high
      - At tt and 30 nA the baseline period grows 11.7 % from 0.9 to 1.2 V. The extra charge per edge matches the charge that the input edge injects onto QB through the gates of MRP and MEN, and eq. (1) of Properties and Design of CMOS Thyristor Delay Elements (Section II) has no term for it.
      - An explicit load on QB, a small MRP, and an input-edge charge term Qin(VDD) in the delay model.
-     - The load and the small MRP are in the stage netlist. The supply bench on the extracted ring (benches/supply.sp, datasheet, Supply sensitivity) gave 3.09 %, 12.85 % and 0.71 % at tt, ss and ff with the first sizes. The stage deck benches/parts.sp put most of the ss spread after Q crosses mid-rail, in Q's rise through M2 and the series PMOS of the NOR latch, not in the input charge. With M2 at 2/4 um, M1 at 0.5/0.5 um and the latch devices at L = 0.35 um the bench gives 1.20 %, 5.59 % and 0.26 %, so the row is met. ``cedryn fit`` fits Qin at every corner from a transient of one half at 0.9 V and at 1.2 V (0.71 and 1.47 fC at tt), and the model takes it linear in VDD. The test qin-held in tests/cedryn.test holds QB at VDD with a source instead and integrates the charge that the edge pushes into it, at both supplies: 0.693 and 1.448 fC at tt, within 2 % of the fit.
+     - The load and the small MRP are in the stage netlist. The supply bench on the extracted ring (benches/supply.sp, datasheet, Supply sensitivity) gave 3.09 %, 12.85 % and 0.71 % at tt, ss and ff with the first sizes. The stage deck benches/parts.sp put most of the ss spread after Q crosses mid-rail, in Q's rise through M2 and the series PMOS of the NOR latch, not in the input charge. With M2 at 2/4 um, M1 at 0.5/0.5 um and the latch devices at L = 0.35 um the bench gives 1.20 %, 5.59 % and 0.26 %, so the row is met. ``cedryn fit`` fits Qin at every corner from a transient of one half at 0.9 V and at 1.2 V (0.71 and 1.47 fC at tt), and the model takes it linear in VDD at the corner's own supply. For the supply row ``cedryn rows`` moves t_lin and t_sat as the drawn stage's time to Q moves between supplies and reads the fitted tail at each supply, because Qin alone gave the wrong sense at ss. It predicts 0.69 %, 4.70 % and 0.91 % at tt, ss and ff against the bench's 1.20 %, 5.59 % and 0.26 % (doc/sizing.md, and test supply-ss-bench in tests/rows.test). The test qin-held in tests/cedryn.test holds QB at VDD with a source instead and integrates the charge that the edge pushes into it, at both supplies: 0.693 and 1.448 fC at tt, within 2 % of the fit.
    * - DR3
      - Several fronts can circulate, and period/8 hides it
      - medium
@@ -42,7 +42,7 @@ The design review found ten faults in the architecture before any design work, a
      - high
      - Under the reset_undersized layout patch only labelled top-cell nets can be probed, so a yield bench that probes Q and QB voids instead of failing. A model bench that reads a stored prediction never runs the patched model, and a clean model already 25 % off would hide the 0.56 scaling that halving Cg2 causes.
      - yield.works is decided from the ports and the supply current alone. The model bench calls ``cedryn predict`` at run time, and the clean model holds every point within 20 %.
-     - The model bench calls ``bin/cedryn predict`` at run time from the code of the project it runs in, and the test predict-copy in tests/model.test holds that. The clean model gives 12.71 % at tt with every point within 20 %, and the model_cg2_halved fault, which halves ``cedryn::model::cg2``, gives 44.39 %, so ``signoff run`` reports it caught (datasheet, Delay model). The yield bench decides yield.works from OUT, OUTB and the supply currents alone. Under the reset_undersized fault, which shrinks the reset NMOS to 0.42/20 um in a copy, reset_yield reads 0 over its 50 samples against 1.0 for the clean stage, so ``signoff run`` reports that fault caught too (datasheet, Reset yield and skew).
+     - The model bench calls ``bin/cedryn predict`` at run time from the code of the project it runs in, and the test predict-copy in tests/model.test holds that. The clean model gives 2.63 % at tt with every point within 20 %, and the model_cg2_halved fault, which halves ``cedryn::model::cg2``, gives 46.65 %, so ``signoff run`` reports it caught (datasheet, Delay model; .ci/run at 25e3c9a). The first model gave 12.71 % and 44.39 %. The yield bench decides yield.works from OUT, OUTB and the supply currents alone. Under the reset_undersized fault, which shrinks the reset NMOS to 0.42/20 um in a copy, reset_yield reads 0 over its 50 samples against 1.0 for the clean stage, so ``signoff run`` reports that fault caught too (datasheet, Reset yield and skew).
    * - DR6
      - Mismatch tail outruns a nominal-length yield run
      - medium
@@ -96,7 +96,7 @@ The design review found ten faults in the architecture before any design work, a
      - medium
      - The model stores its fits per corner. M2 at 2/4 um adds about 8.6 fF to the 48 fF on QB, so t_lin grows about 18 %, and a faster latch moves the Ictrl,max point by about 9 %. Fits that are not made again can push the clean model past 20 % and hide the Cg2 fault.
      - Fits record the sizes they were made from, and a test fails when design/fit disagrees with the netlist. Whoever resizes the stage fits it again at every corner.
-     - Every fit records the sizes it was made from, and the size of the ring's bias diode that its sink ratio was measured against. The test dr14-fits in tests/cedryn.test fails when any design/fit file holds other sizes than cells/thyristor_stage.spice, or another bias diode than cells/thyristor_ring.spice. Its cases cover a resized device, a missing device, an extra device and a size off in the sixth digit, and for the bias diode a resized diode in the fit or in the ring netlist, a fit with no bias record, a fit made against another device or net, and the same size written otherwise (dr14-bias-resized, dr14-bias-ring-resized, dr14-bias-missing, dr14-bias-other, dr14-bias-same). The fits were made after the stage was resized for the supply row, and the model bench at tt gives 12.71 %.
+     - Every fit records the sizes it was made from, and the size of the ring's bias diode that its sink ratio was measured against. The test dr14-fits in tests/cedryn.test fails when any design/fit file holds other sizes than cells/thyristor_stage.spice, or another bias diode than cells/thyristor_ring.spice. Its cases cover a resized device, a missing device, an extra device and a size off in the sixth digit, and for the bias diode a resized diode in the fit or in the ring netlist, a fit with no bias record, a fit made against another device or net, and the same size written otherwise (dr14-bias-resized, dr14-bias-ring-resized, dr14-bias-missing, dr14-bias-other, dr14-bias-same). The fits were made after the stage was resized for the supply row, and made again at all nine corners when the tail table joined them, and the model bench at tt gives 2.63 %. ``cedryn rows`` judges other sizes as these fits moved by the device tables, and the test fit-today in tests/rows.test holds that the netlist's own sizes give the fits back unchanged.
    * - DR15
      - The supply bench does not hold the control current fixed
      - medium

@@ -240,6 +240,13 @@ test leakage-ff-fit {the leakage from the device tables against the stage fit's 
         [within [cedryn::rows::leakage $table $reference ileak_q] [dict get $fit ileak_q] 0.2]
 } -result {1 1}
 
+test leakage-ff-bench {the leakage shares at ff against the leakage bench on the extracted stage, within 20 %} -body {
+    set bench [printed [file join $root tests fixtures leakage_ff.txt]]
+    set fit [cedryn::rows::candidate_fit ff $reference $reference]
+    list [within [expr {100 * [dict get $fit ileak_qb] / 8e-9}] [dict get $bench qb_leak_pct_a] 0.2] \
+        [within [expr {100 * [dict get $fit ileak_q] / 8e-9}] [dict get $bench q_leak_pct_a] 0.2]
+} -result {1 1}
+
 test tempco-tt-bench {the predicted tempco at tt against the tempco bench, within a factor of 1.5} -body {
     set predicted [cedryn::rows::tempco $reference $reference tt]
     set bench [dict get $signed tempco_tt_ppm_per_c]

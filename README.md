@@ -12,8 +12,10 @@ Each step writes its output to build/logs/ and prints one line with ok or FAILED
     bin/cedryn fit tt                   # device data at one corner of the locked table, into design/fit/tt.tcl
     bin/cedryn fit tt@85                # the same with the corner's temperature moved to 85 C, into design/fit/tt@85.tcl
     bin/cedryn fit --devices tt         # unit-device tables of the lvt nfet and pfet over a grid of W and L, into design/fit/devices/tt.tcl
-    bin/cedryn predict tt 8e-9 1e-6     # stage delay at those control currents, split into t_lin, t_sat and the latch
+    bin/cedryn predict tt 8e-9 1e-6     # stage delay at those control currents, split into t_lin, t_sat and the tail after Q crosses mid-rail
     bin/cedryn predict --tempco tt 3e-7 # the same at -40, 0, 27, 60 and 85 C from the tt fits, and the largest slope in ppm/C
+    bin/cedryn rows                     # every row predicted at every corner for the netlist's sizes, with its margins to the limit and the design target
+    bin/cedryn rows --sizes FILE        # the same for a sizes file, a Tcl dict sizes of every instance to {w W l L}
     bin/cedryn resetmap                 # least reset devices at ss, sf and fs against the main size, into design/reset_map.tcl and doc/reset_map.md
     bin/cedryn resetmap --check         # the whole ring just inside and just outside each boundary, into design/reset_check.tcl
     python3 tools/plot_reset_map.py     # doc/reset_map.png from design/reset_map.tcl
@@ -21,6 +23,8 @@ Each step writes its output to build/logs/ and prints one line with ok or FAILED
 The fits in design/fit are committed with the code that writes them. After any resize in cells/thyristor_stage.spice, or of the bias diode in cells/thyristor_ring.spice, run `bin/cedryn fit` again at all five corners and at tt@-40, tt@0, tt@60 and tt@85, or the suite fails. A corner can be moved to any temperature other than its own (tt@27 is refused in favour of tt), and `cedryn predict` reads the moved fit by the same name. The device tables in design/fit/devices hold the kit's lvt devices alone at W of 0.42 and 2 um and L from 0.35 to 8 um, so they depend on no size of the stage and are written again only after a change of kit or of the grid, at the same nine corners. `cedryn::devices::nodes` assembles the node capacitances of any set of sizes from them. The ngspice runs of a fit go to build/cedryn/fit/CORNER/, those of the device tables to build/cedryn/devices/CORNER/, and those of the reset map to build/cedryn/resetmap/. The map runs on three workers unless `--workers N` says otherwise, one ngspice thread each, and it needs python3-matplotlib only for the plot.
 
 The package cedryn::area gives the stage's area for any sizes without Magic. `cedryn::area::stage CELLS` takes the dictionary that `netlist::read` returns, with any w and l changed (`cedryn::area::resize CELLS {XM2A {3 8}}` does that), and `cedryn::area::stage_file PATH` reads a netlist. Both run the placement of layout/stage_plan.tcl and layout/ring_plan.tcl in plain tclsh and return the stage's width, height and area over all GDS layers. Sizes that the layout scripts can't draw, in the stage or in the ring, fail with the scripts' own error and the sizes of every device.
+
+`cedryn rows` judges a set of sizes as the netlist's fits moved by the differences that the device tables give, and reads the MRN margin from design/reset_map.tcl, so a main size that the map does not cover is refused. The ring current and the MRP margin are printed as not predicted yet. doc/sizing.md holds its accuracy against the signed-off figures of today's stage.
 
 The project needs the SKY130A kit under PDK_ROOT, Magic, Netgen, KLayout, ngspice, Tcl 8.6 and `signoff`, the sign-off command installed on the machine. `signoff` judges every view and bench against the locked specification in signoff/thyristor_ring.limits.toml. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in signoff/pending, which lists every figure not met and every part of the specification not built yet.
 
@@ -37,4 +41,4 @@ The project needs the SKY130A kit under PDK_ROOT, Magic, Netgen, KLayout, ngspic
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | tcltest files; own inputs in tests/cases, output of earlier runs in tests/fixtures, planted faults in tests/faults |
 | tools/ | step, which runs one make step with its output in build/logs/, and plot_reset_map.py, which draws doc/reset_map.png |
-| doc/ | datasheet.md, design_review.rst, budget.md (the CPU cost of a ring period) and reset_map.md |
+| doc/ | sizing.md (the accuracy of `cedryn rows`), datasheet.md, design_review.rst, budget.md (the CPU cost of a ring period) and reset_map.md |

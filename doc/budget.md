@@ -48,3 +48,9 @@ The first `signoff run signoff/thyristor_ring.toml` with the resized stage, befo
 | corner | tt | ss | ff | sf | fs | tt@-40 | tt@0 | tt@60 | tt@85 |
 |---|---|---|---|---|---|---|---|---|---|
 | CPU time | 38.6 s | 32.9 s | 49.1 s | 31.6 s | 37.6 s | 36.6 s | 39.0 s | 36.9 s | 38.4 s |
+
+## Stage fits and the prediction of every row
+
+`cedryn fit CORNER` now adds four transients of the drawn stage for the tail, one a supply, each over six control currents. `time bin/cedryn fit tt` took 31 s of wall time and 30.2 CPU s for the whole fit, with about 6 s in each of the four tail transients (timed alone at tt and ss before the fit held them). The nine fits ran three at a time on this machine.
+
+One `cedryn rows` of today's stage, every row at every corner with the ten candidate fits it needs (tt, ss and ff, ff for the leakage, and tt at the five temperatures), took 0.31 s in `cedryn::rows::predict`, timed with `clock clicks`. It makes no ngspice run. The area's dry run of the stage and the ring is about 5 ms of it.

@@ -426,22 +426,22 @@ The delay falls as the temperature rises at every current, and the slope is stee
 
 | term at 334 nA | -40 C | 27 C | 85 C |
 |---|---|---|---|
-| t_lin | 121.1 ns (78.5 %) | 105.3 ns (74.7 %) | 95.3 ns (71.4 %) |
-| t_sat | 32.3 ns (21.0 %) | 34.8 ns (24.7 %) | 37.3 ns (28.0 %) |
-| latch | 0.83 ns (0.54 %) | 0.86 ns (0.61 %) | 0.90 ns (0.67 %) |
-| predicted delay | 154.3 ns | 140.9 ns | 133.5 ns |
+| t_lin | 121.1 ns (84.8 %) | 105.3 ns (82.9 %) | 95.3 ns (81.3 %) |
+| t_sat | 13.4 ns (9.4 %) | 13.3 ns (10.5 %) | 13.3 ns (11.3 %) |
+| tail | 8.34 ns (5.8 %) | 8.44 ns (6.6 %) | 8.64 ns (7.4 %) |
+| predicted delay | 142.8 ns | 127.1 ns | 117.2 ns |
 
-t_lin carries the slope. Vth,p at the control current falls from 0.712 V at -40 C to 0.517 V at 85 C (1.56 mV a degree), so the charge that the sink must take from QB before M2 turns on falls with it, and t_lin falls by 21 %. The sink's copy ratio against the bias diode rises by 2.4 % over the same span, which shortens t_lin a little more. t_sat grows by 15 %, because kp of M2 falls by 31 % while Vth,n falls by 15 %, and it takes back part of the fall. The latch is under 1 % of the delay. At Ictrl,min t_lin is 90 % of the delay at -40 C, so the slope is steepest there, and at Ictrl,max t_sat is a quarter of it and the slope is flattest.
+t_lin carries the slope. Vth,p at the control current falls from 0.712 V at -40 C to 0.517 V at 85 C (1.56 mV a degree), so the charge that the sink must take from QB before M2 turns on falls with it, and t_lin falls by 21 %. The sink's copy ratio against the bias diode rises by 2.4 % over the same span, which shortens t_lin a little more. t_sat stays within 1 % over the span. In its formula the overdrive at the criterion current grows as kp falls, which offsets the slower rise of M2's current. The tail grows by 3.6 % and takes back a little of the fall. At Ictrl,min t_lin is 93 % of the delay at -40 C, so the slope is steepest there, and at Ictrl,max t_sat and the tail together are a fifth of it and the slope is flattest.
 
-The model gives the bench's sign and its steepest step at all three currents, but a smaller slope:
+The model gives the bench's sign and its steepest step at all three currents, with a slope a little smaller than the bench's:
 
 | current | predicted largest slope | bench | predicted over bench |
 |---|---|---|---|
-| 8.19 nA | -5336 ppm/C | -5911 ppm/C | 0.90 |
-| 333.97 nA | -1549 ppm/C | -2189 ppm/C | 0.71 |
-| 995.96 nA | -733 ppm/C | -1255 ppm/C | 0.58 |
+| 8.19 nA | -5800 ppm/C | -5911 ppm/C | 0.98 |
+| 333.97 nA | -1994 ppm/C | -2189 ppm/C | 0.91 |
+| 995.96 nA | -1153 ppm/C | -1255 ppm/C | 0.92 |
 
-The shortfall grows with the share of t_sat. From -40 to 85 C the bench's delay at Ictrl,max falls by 14 %, the predicted one by only 4.8 %, because t_sat's growth (2.7 ns, 4.3 % of the delay at -40 C) takes back nearly half of t_lin's 5.9 ns fall. t_sat uses kp fitted in strong inversion at |Vgs| = VDD, which falls with temperature, while in the feedback phase M2 and M1 start near threshold, where their current rises with temperature. We take this to be the main cause, but it is an inference from the terms, not a measured split of the ring's delay. The tail from Q's mid-rail crossing to OUT, which the model does not yet hold (Delay model), is a second candidate. The test bench-model in tests/predict_tempco.test holds the predicted slope at the 1 MHz current to within a factor of 1.5 of the bench's, with the same sign and step, against the bench's output kept in tests/fixtures/tempco_tt.txt. The same bound would fail at Ictrl,max, where the ratio is 0.58. A second test (bench-hand) works the bench's figure out by hand from its printed delays, (132.073 - 143.020) / 40 / 125.007 = -2189 ppm/C.
+With the first model (eq. (2) from zero current and a fixed latch delay) the ratios were 0.90, 0.71 and 0.58. Its t_sat, a quarter of the delay at Ictrl,max and fitted with kp in strong inversion, grew by 15 % from -40 to 85 C and took back nearly half of t_lin's fall, while in the extracted ring the delay at Ictrl,max falls by 14 %. The present model predicts 9.3 % there. The test bench-model in tests/predict_tempco.test holds the predicted slope at the 1 MHz current to within a factor of 1.5 of the bench's, with the same sign and step, against the bench's output kept in tests/fixtures/tempco_tt.txt. A second test (bench-hand) works the bench's figure out by hand from its printed delays, (132.073 - 143.020) / 40 / 125.007 = -2189 ppm/C.
 
 ### Levers for the sizing step
 
@@ -458,14 +458,16 @@ At the 1 MHz point the slope must come down by a factor of 2.2 to meet 1000 ppm/
 Cedryn predicts the stage delay before layout from the sizes in cells/thyristor_stage.spice, device data fitted at each corner, and its own wiring estimate. It never reads an extracted netlist. The delay is the sum of three terms.
 
 - t_lin = (Q_QB + Qin) / (r Ictrl - Ileak) is eq. (1) of Properties and Design of CMOS Thyristor Delay Elements (Section II) with three additions. Q_QB is the charge that leaves QB while it falls by Vth,p, Qin is the charge that the input edge puts on QB, Ileak is the net leakage onto QB against the sink, and r is the sink's own current over the control current.
-- t_sat = (6 Cg2^2 Cg1 Vth,n / (kp Ictrl^2))^(1/3) is eq. (2) of the same section.
-- The latch delay is that of the NOR latch alone, from its input crossing mid-rail to its output crossing mid-rail.
+- t_sat is eq. (2) of the same section, (6 Cg2^2 Cg1 Vth,n / (kp Ictrl^2))^(1/3), started where t_lin ends. There M2 already carries the criterion current, so its overdrive is v0 = sqrt(2 Ictrl / kp) and not zero. With QB falling at a = r Ictrl / Cg2, Q reaches Vth,n when (v0 + a t_sat)^3 = v0^3 + 6 a Cg1 Vth,n / kp, which is eq. (2) when v0 is zero.
+- The tail runs from Q's mid-rail crossing to OUT's, as the mean of both edges. It holds Q's last rise through the feedback and the NOR latch, and it is read from a table fitted against VDD and control current, not from the latch alone.
 
-Vth,p and Vth,n are constant-current thresholds read where M2 and M1 carry Ictrl, so they fall with the current. Cg2 is the charge on QB over its swing divided by the swing, read up to a drop of 0.5 V, because past that M2 is inverted and Q is already rising. It holds the gate of M2, the drains of M1, MRP and MEN, the load capacitor, and a wiring estimate of 1.6 fF for each device terminal on the node (8 fF on QB and on Q). Cg1 is the same for Q over its swing from 0 to VDD/2. Qin is fitted at 0.9 V and 1.2 V and taken linear in VDD.
+Vth,p and Vth,n are constant-current thresholds read where M2 and M1 carry Ictrl, so they fall with the current. Cg2 is the charge on QB over its swing divided by the swing, read up to a drop of 0.5 V, because past that M2 is inverted and Q is already rising. It holds the gate of M2, the drains of M1, MRP and MEN, the load capacitor, and a wiring estimate of 1.6 fF for each device terminal on the node (8 fF on QB and on Q). Cg1 is the same for Q over its swing from 0 to VDD/2. Qin is fitted at 0.9 V and 1.2 V and taken linear in VDD at the corner's own supply. At another supply t_lin and t_sat move as the drawn stage's time to Q does (Fits below), because Qin alone gave the wrong sense at ss.
+
+The first model used eq. (2) from zero current in M2 and a fixed latch delay of the NOR latch alone. Eq. (2) then counted the rise of M2's current up to the criterion a second time, after t_lin had already counted it, and ran 1.6 to 5.9 times the time that the extracted stage took from the end of t_lin to Q's mid-rail crossing, in a quick run of the stage bench's circuit with an ideal control current at tt, ss and ff (5 currents from 8 nA to 1 uA, not kept). That is what made the model 3 to 13 % long at tt and 16 to 22 % long at ff. The latch alone took under 1 ns, while the tail on the extracted stage takes 4 to 95 ns.
 
 ## Fits
 
-`bin/cedryn fit CORNER` writes design/fit/CORNER.tcl from six ngspice runs on the devices at the netlist's sizes. The runs are DC sweeps of M1 and M2, an operating point of the off currents, small-signal capacitance of QB and Q at 21 or more bias points each, a transient of one half at 0.9 V and at 1.2 V, and a transient of the latch with the next stage as its load. The ring's bias diode, which sets r, is read from cells/thyristor_ring.spice. Each fit records the stage's sizes and the bias diode's, and a test fails when either differs from the netlists (DR14), so every resize is fitted again. tt is also fitted at -40, 0, 60 and 85 C (`bin/cedryn fit tt@T`, into design/fit/tt@T.tcl) for the Temperature section. The figures below are from the committed fits of the five corners. Thresholds are given at 10 nA, 100 nA and 1 uA.
+`bin/cedryn fit CORNER` writes design/fit/CORNER.tcl from twelve ngspice runs on the devices at the netlist's sizes. The runs are DC sweeps of M1 and M2, an operating point of the off currents, small-signal capacitance of QB and Q at 21 or more bias points each, a transient of one half at 0.9 V and at 1.2 V, a transient of the latch with the next stage as its load, and four transients of the drawn stage for the tail. The drawn stage is the netlist with the diffusion areas that the layout gives every device (ad = as = 0.29 W um2, pd = ps = 2 (W + 0.29) um) and Cedryn's wiring estimate on QB and Q (8 fF), OUT (16 fF) and OUTB (14.4 fF), the last two counting the next stage's inputs. Ideal complementary edges drive it, a second drawn stage loads it, and its sinks take 5 nA to 1.5 uA through the ring's bias diode, at 0.9, 1.0, 1.1 and 1.2 V. Each run also times the input edge to Q's mid-rail crossing (to_q), a second simulation of t_lin + t_sat. The ring's bias diode, which sets r, is read from cells/thyristor_ring.spice. Each fit records the stage's sizes and the bias diode's, and a test fails when either differs from the netlists (DR14), so every resize is fitted again. tt is also fitted at -40, 0, 60 and 85 C (`bin/cedryn fit tt@T`, into design/fit/tt@T.tcl) for the Temperature section. The figures below are from the committed fits of the five corners. Thresholds are given at 10 nA, 100 nA and 1 uA.
 
 | corner | Vth,p (V) | Vth,n (V) | kp of M2 (uA/V2) | kp of M1 (uA/V2) | Cg2 over 0.5 V (M2 gate, load), fF | Cg1 (M1 gate, NOR gates), fF |
 |---|---|---|---|---|---|---|
@@ -483,24 +485,34 @@ Vth,p and Vth,n are constant-current thresholds read where M2 and M1 carry Ictrl
 | sf | -0.027 | 0.011 | -0.019 / 0.618 | 1.023 / 0.969 | 1.52 / 0.52 |
 | fs | 0.673 | 0.552 | 1.078 / 1.840 | 0.975 / 0.946 | 1.50 / 0.86 |
 
+| corner | tail at 8 nA, own VDD (0.9 / 1.2 V), ns | tail at 1 uA, own VDD (0.9 / 1.2 V), ns | t_lin + t_sat against to_q, 15 nA to 500 nA |
+|---|---|---|---|
+| tt | 22.06 (39.53 / 7.99) | 5.39 (6.51 / 4.03) | +10.3 to +14.6 % |
+| ss | 95.36 (95.36 / 15.24) | 9.14 (9.14 / 4.31) | +7.0 to +10.6 % |
+| ff | 5.40 (19.40 / 5.40) | 3.80 (6.19 / 3.80) | +16.5 to +19.3 % |
+| sf | 35.06 (35.06 / 4.27) | 7.89 (7.89 / 2.89) | +5.0 to +8.1 % |
+| fs | 100.53 (100.53 / 21.18) | 8.50 (8.50 / 5.07) | +11.2 to +17.2 % |
+
+The tail grows at low current and at low supply, most at ss and fs, where Q rises slowly through M2 near threshold. At ss and 481 nA it is 10.81 ns at 0.9 V and 5.64 ns at 1.2 V, against 10.61 and 5.70 ns from the parts deck on the extracted stage (test tail-parts-ss in tests/tail.test). t_lin + t_sat runs 5 to 19 % longer than the drawn stage's to_q at every corner (test to-q-second holds it within 25 %), while the whole delay comes within 5 % of the extracted ring (below). The extracted stage is 4 to 7 % slower than the drawn stage before its tail, which we take to be the coupling of IN onto QB in the layout (it adds to Qin) and the rest of the extracted wiring. This is an inference from the two runs, not a measured split.
+
 At ss and sf the off currents sit at a floor of about 0.01 pA that the kit's models give at -40 C, so the sign of Ileak there carries no meaning. At ff, where 0.49 nA of leakage opposes the sink, the leakage term lengthens t_lin at 8 nA by about 5 %.
 
-The tests in tests/cedryn.test hold the fits to second simulations at tt. Put back on the device in a direct operating point, the fitted Vgs at 100 nA gives 100 nA within 1 %. ngspice's own BSIM threshold at that bias is 0.421 V for M2 against the fitted 0.502 V, and 0.516 V for M1 against 0.459 V, because the two are defined differently. Cg2 over 0.5 V is 47.69 fF against 47.67 fF from a ramp of the node with its current integrated, and Cg1 is 5.889 fF against 5.891 fF. The QB charge at a 0.35 V drop is 16.25 fC against 16.24 fC. The sink ratio at 100 nA agrees with a direct operating point (1.0038 in both). Qin at 0.9 V and 1.2 V is 0.705 and 1.469 fC against 0.693 and 1.448 fC integrated into a source that holds QB at VDD through the same edge (test qin-held). tests/predict.test holds t_lin and t_sat against a hand calculation written out in the test.
+The tests in tests/cedryn.test hold the fits to second simulations at tt. Put back on the device in a direct operating point, the fitted Vgs at 100 nA gives 100 nA within 1 %. ngspice's own BSIM threshold at that bias is 0.421 V for M2 against the fitted 0.502 V, and 0.516 V for M1 against 0.459 V, because the two are defined differently. Cg2 over 0.5 V is 47.69 fF against 47.67 fF from a ramp of the node with its current integrated, and Cg1 is 5.889 fF against 5.891 fF. The QB charge at a 0.35 V drop is 16.25 fC against 16.24 fC. The sink ratio at 100 nA agrees with a direct operating point (1.0038 in both). Qin at 0.9 V and 1.2 V is 0.705 and 1.469 fC against 0.693 and 1.448 fC integrated into a source that holds QB at VDD through the same edge (test qin-held). tests/predict.test holds t_lin, t_sat and the tail against a hand calculation written out in the test.
 
 ## Prediction against the extracted ring
 
-The model bench (`tclsh benches/ring.tcl model`) runs the extracted ring at five control currents spread logarithmically from 8 nA to 1 uA. It then calls `bin/cedryn predict` at run time with the currents that the mirror delivered, and prints model.error_pct, the worst |predicted - simulated| / simulated. A dead or invalid ring at any point gives no figure. The figures below are from `signoff run signoff/thyristor_ring.toml` at tt, in ns.
+The model bench (`tclsh benches/ring.tcl model`) runs the extracted ring at five control currents spread logarithmically from 8 nA to 1 uA. It then calls `bin/cedryn predict` at run time with the currents that the mirror delivered, and prints model.error_pct, the worst |predicted - simulated| / simulated. A dead or invalid ring at any point gives no figure. The figures below are from `signoff sim signoff/thyristor_ring.toml model --corner tt` on the extracted ring, with the model of this section, in ns, and the sign-off run of .ci/run at 25e3c9a gave the same 2.63 %.
 
-| ICTRL | simulated | predicted | t_lin | t_sat | latch | error |
+| ICTRL | simulated | predicted | t_lin | t_sat | tail | error |
 |---|---|---|---|---|---|---|
-| 8.19 nA | 2608.3 | 2695.2 | 2335.2 | 359.2 | 0.86 | +3.3 % |
-| 27.13 nA | 957.69 | 1025.8 | 855.93 | 169.04 | 0.86 | +7.1 % |
-| 89.97 nA | 355.61 | 395.65 | 314.93 | 79.85 | 0.86 | +11.3 % |
-| 299.06 nA | 136.19 | 153.51 | 115.36 | 37.28 | 0.86 | +12.7 % |
-| 995.96 nA | 55.252 | 61.706 | 43.437 | 17.405 | 0.86 | +11.7 % |
+| 8.19 nA | 2608.3 | 2562.4 | 2335.2 | 205.22 | 22.02 | -1.8 % |
+| 27.13 nA | 957.69 | 962.04 | 855.93 | 87.54 | 18.57 | +0.5 % |
+| 89.97 nA | 355.61 | 364.97 | 314.93 | 36.39 | 13.65 | +2.6 % |
+| 299.06 nA | 136.19 | 138.75 | 115.36 | 14.54 | 8.85 | +1.9 % |
+| 995.96 nA | 55.252 | 54.481 | 43.437 | 5.646 | 5.398 | -1.4 % |
 
-model.error_pct is 12.71 % against the row's 30 %, and every point lies within the 20 % that the clean model must hold. t_lin is 86.6 % of the prediction at 8 nA and 70.4 % at 1 uA, t_sat 13.3 % and 28.2 %, and the latch under 1.5 % at both ends. The model runs long at every point, most between 90 and 300 nA.
+model.error_pct is 2.63 % against the row's 30 %, and every point lies within the 20 % that the clean model must hold. With the first model (eq. (2) from zero current and the latch alone) the same ring gave 12.71 %, with every point long. t_lin is 91.1 % of the prediction at 8 nA and 79.7 % at 1 uA, t_sat 8.0 % and 10.4 %, and the tail 0.9 % and 9.9 %.
 
-The planted fault model_cg2_halved halves what `cedryn::model::cg2` returns, which halves the QB charge in t_lin and scales t_sat by 0.63. Under it the same run gave model.error_pct = 44.39 %, so the row fails, and `signoff run` reports the fault as caught.
+The planted fault model_cg2_halved halves what `cedryn::model::cg2` returns, which halves the QB charge in t_lin and makes QB fall twice as fast in t_sat. Under it the fault run of `signoff run signoff/thyristor_ring.toml` (.ci/run on a clean clone at 25e3c9a) gave -46.7 to -41.6 % at the five points and model.error_pct = 46.65 %, so the row fails and the fault is caught. With the first model the same run gave 44.39 %.
 
-The same fits give these errors against the ring's delays from the tuning and current benches at the other corners (`tclsh` on cedryn::model::terms, not a bench): ss +0.6 % (7.96 nA), +6.8 % (504 nA) and +1.5 % (984 nA), sf 0.0 % and -6.4 %, fs +1.3 % and +6.4 % at 8 nA and 1 uA, and ff +15.5 %, +20.0 % and +21.5 % at 8.56, 213 and 1005 nA. ff is the weakest corner. The first model, with the sink's copy of ICTRL taken as exact and Cg2 fixed over a 0.5 V swing, was +10 to +12 % off at tt and up to +40.6 % at ff and 8 nA.
+The same fits give these errors against the ring's delays from the tuning and current benches at the other corners (`tclsh` on cedryn::model::terms, not a bench): ss -0.9 % (7.96 nA), -0.4 % (504 nA) and -4.7 % (984 nA), ff +4.9 %, +2.8 % and +2.4 % (8.56, 213 and 1005 nA), sf -2.7 % and -13.3 %, and fs -0.2 % and -0.6 % at 8 nA and 1 uA. With the first model ff was +15.5 %, +20.0 % and +21.5 %. sf at 1 uA is now the weakest point, short by 13.3 %. There Vth,p reaches 0.95 V against a 0.9 V supply, so QB's swing stops at VDD and the feedback starts from a hard-on M2, which the square law of t_sat does not hold well. We take this to be the cause, but it was not measured. sf holds only the skew_reset row, so no prediction of the sizing step rests on it.
