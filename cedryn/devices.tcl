@@ -480,17 +480,7 @@ proc cedryn::devices::load {corner {folder ""}} {
     if {![file readable $path]} {
         error "no device tables for corner $corner: $name is missing; run cedryn fit --devices $corner"
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set child [interp create -safe]
-    set failed [catch {
-        interp eval $child $text
-        interp eval $child {set devices}
-    } table]
-    interp delete $child
-    if {$failed} {error "$name does not source cleanly: $table"}
-    if {[catch {dict size $table}]} {error "$name sets devices to something that is not a dict"}
+    set table [cedryn::source_dict $path devices $name]
 
     foreach key {corner process vdd temp res cap widths lengths vds swing nfet pfet mim} {
         if {![dict exists $table $key]} {error "$name has no $key"}

@@ -742,21 +742,26 @@ proc cedryn::write_fit {path corner netlist ring fit} {
     close $handle
 }
 
-# A fit file is sourced in an interpreter of its own and must set fit to a dict
-proc cedryn::read_fit {path} {
-    if {![file readable $path]} {error "fit $path can't be read"}
+# A Tcl file of results is sourced in an interpreter of its own and must set name to
+# a dict. what names the file in the errors.
+proc cedryn::source_dict {path name what} {
     set handle [open $path]
     set text [read $handle]
     close $handle
     set child [interp create -safe]
     set failed [catch {
         interp eval $child $text
-        interp eval $child {set fit}
-    } fit]
+        interp eval $child [list set $name]
+    } value]
     interp delete $child
-    if {$failed} {error "fit $path does not source cleanly: $fit"}
-    if {[catch {dict size $fit}]} {error "fit $path sets fit to something that is not a dict"}
-    return $fit
+    if {$failed} {error "$what does not source cleanly: $value"}
+    if {[catch {dict size $value}]} {error "$what sets $name to something that is not a dict"}
+    return $value
+}
+
+proc cedryn::read_fit {path} {
+    if {![file readable $path]} {error "fit $path can't be read"}
+    return [cedryn::source_dict $path fit "fit $path"]
 }
 
 # Devices whose size in the fit differs from the netlists, or that only one of them
