@@ -85,17 +85,7 @@ proc cedryn::rows::limits {{path ""}} {
 # device of the stage netlist. The halves must stay equal, device by device.
 proc cedryn::rows::read_sizes {path stage} {
     if {![file readable $path]} {error "sizes file $path can't be read"}
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set child [interp create -safe]
-    set failed [catch {
-        interp eval $child $text
-        interp eval $child {set sizes}
-    } sizes]
-    interp delete $child
-    if {$failed} {error "sizes file $path does not source cleanly: $sizes"}
-    if {[catch {dict size $sizes}]} {error "sizes file $path sets sizes to something that is not a dict"}
+    set sizes [cedryn::source_dict $path sizes "sizes file $path"]
 
     set netlist [dict get $stage sizes]
     dict for {name size} $netlist {
@@ -300,14 +290,29 @@ proc cedryn::rows::scale_tail {corner fit reference candidate} {
     set vdd [dict get $own vdd]
     set latch [expr {([dict get $own latch rise] + [dict get $own latch fall]) / 2.0}]
     set gates [cedryn::rows::latch_scale $reference $candidate]
+    # Below Ictrl,min a leaky candidate may have no t_sat, and takes the scale of the
+    # nearest current that has one
     set scales {}
     foreach current [dict get $tail current] {
-        set before [dict get [cedryn::model::terms $own $current] t_sat]
-        set after [dict get [cedryn::model::terms [dict replace $fit tail $tail] $current] t_sat]
+        if {[catch {
+            set before [dict get [cedryn::model::terms $own $current] t_sat]
+            set after [dict get [cedryn::model::terms [dict replace $fit tail $tail] $current] t_sat]
+        } problem]} {
+            lappend scales ""
+            continue
+        }
         set whole [cedryn::model::tail $own $vdd $current]
         set feedback [expr {max(0.0, ($whole - $latch) / $whole)}]
         lappend scales [expr {$feedback * $after / $before + (1.0 - $feedback) * $gates}]
     }
+    set known [lsearch -all -not -exact $scales ""]
+    if {[llength $known] == 0} {error "no t_sat of the candidate at any current of the tail at $corner: $problem"}
+    set scales [lmap scale $scales index [lsearch -all $scales *] {
+        if {$scale ne ""} {set scale}
+        set nearest [lindex $known 0]
+        foreach other $known {if {abs($other - $index) < abs($nearest - $index)} {set nearest $other}}
+        lindex $scales $nearest
+    }]
     foreach key {rise fall} {
         dict set tail $key [lmap row [dict get $tail $key] {
             lmap value $row scale $scales {expr {$value * $scale}}

@@ -183,6 +183,20 @@ test fit-wide-m2-sense {M2 at 3/4 um against 2/4 um} -body {
         [expr {[dict get $wide ileak_q] > [dict get $own ileak_q]}]
 } -result {1 1 1 1}
 
+# MRP at 0.42/0.5 um leaks 11.3 nA onto QB at ff, past the sink at 5 nA, the tail's
+# lowest current, so that current takes the scale of 15 nA
+test tail-leaky-candidate {a candidate with no t_sat at the tail's lowest current takes the nearest scale} -body {
+    set stage $reference
+    dict set stage roles mrp l 0.5
+    dict set stage roles mrp params l 0.5
+    set fit [cedryn::rows::candidate_fit ff $reference $stage]
+    set rise [lindex [dict get $fit tail rise] 0]
+    set own [lindex [dict get [cedryn::model::load ff] tail rise] 0]
+    set scales [lmap a $rise b $own {format %.6f [expr {$a / $b}]}]
+    list [expr {[lindex $scales 0] eq [lindex $scales 1] && [lindex $scales 1] ne [lindex $scales 2]}] \
+        [expr {[dict get $fit ileak_qb] > 6e-9 && [dict get $fit ileak_qb] < 15e-9}]
+} -result {1 1}
+
 test fit-missing-table {a corner without device tables fails with a message naming it} -setup {
     set folder [makeDirectory rows_root]
     file mkdir [file join $folder design fit]
