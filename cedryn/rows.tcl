@@ -41,22 +41,12 @@ namespace eval cedryn::rows {
 proc cedryn::rows::limits {{path ""}} {
     if {$path eq ""} {set path [file join $cedryn::root $cedryn::limits]}
     if {![file readable $path]} {error "specification table $path can't be read"}
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
     set blocks {}
-    set inside 0
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        if {[string index $line 0] eq "\["} {
-            set inside [expr {$line eq "\[\[spec\]\]"}]
-            if {$inside} {lappend blocks [dict create line $number]}
+    foreach {number line} [cedryn::table_lines $path spec] {
+        if {$line eq ""} {
+            lappend blocks [dict create line $number]
             continue
         }
-        if {!$inside} continue
         if {![regexp {^([A-Za-z_]+)\s*=\s*(.*?)\s*$} $line -> key value]} {
             error "$path line $number: not a key of a spec block: $line"
         }

@@ -35,6 +35,31 @@ proc cedryn::wiring {node} {
     return [expr {$wire_per_terminal * [dict get $terminals $node]}]
 }
 
+# TOML TABLES
+# Line numbers and trimmed lines inside the [[table]] blocks of a TOML file, with an
+# empty line where each block starts. Comments, blank lines and other tables are
+# passed over.
+proc cedryn::table_lines {path table} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set lines {}
+    set inside 0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {[string index $line 0] eq "\["} {
+            set inside [expr {$line eq "\[\[$table\]\]"}]
+            if {$inside} {lappend lines $number ""}
+            continue
+        }
+        if {$inside} {lappend lines $number $line}
+    }
+    return $lines
+}
+
 # CORNER TABLE
 # The [[corner]] blocks of the locked TOML table. Other tables are passed over, and
 # a line inside a corner block that is not a known key with a plain value fails.
@@ -45,23 +70,12 @@ proc cedryn::corners {{path ""}} {
     variable levels
     if {$path eq ""} {set path [file join $root $limits]}
     if {![file readable $path]} {error "corner table $path can't be read"}
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-
     set blocks {}
-    set inside 0
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        if {[string index $line 0] eq "\["} {
-            set inside [expr {$line eq "\[\[corner\]\]"}]
-            if {$inside} {lappend blocks [dict create line $number]}
+    foreach {number line} [cedryn::table_lines $path corner] {
+        if {$line eq ""} {
+            lappend blocks [dict create line $number]
             continue
         }
-        if {!$inside} continue
         if {![regexp {^([A-Za-z_]+)\s*=\s*("[^"]*"|[^\s#"]+)\s*(#.*)?$} $line -> key value]} {
             error "$path line $number: not a corner key with a plain value: $line"
         }
