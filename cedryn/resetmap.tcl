@@ -26,7 +26,15 @@ namespace eval cedryn::reset {
     }
     variable inside 0.8              ;# ring check, boundary L times these
     variable outside 1.25
-    variable nominal_band 0.05       ;# an MRP just inside keeps the period this close to nominal
+
+    # MRP period rule
+    variable period_band 0.02        ;# the ring's period against the reference ring's
+    variable mrp_width 0.42          ;# least W of the grid, and W of the search in L, um
+    variable mrp_length 2.0          ;# L of the search in W, um
+    variable mrp_widest 4.0          ;# top of the search in W, um
+    variable mrp_longest 16.0        ;# top of the search in L, um
+    variable mrp_steps 6             ;# bisection steps on log W or log L
+    variable switch_level 0.15       ;# the reference's switch is closed while IN is below this share of VDD
     variable workers 3
     variable map_file design/reset_map.tcl
     variable check_file design/reset_check.tcl
@@ -299,13 +307,17 @@ proc cedryn::reset::release {} {
     after 0 [list [lindex $waiting 0]]
 }
 
-# ngspice in the folder, as cedryn::ngspice runs it, returning its exit status
+# ngspice in the folder, as cedryn::ngspice runs it, returning its exit status. Its
+# output comes back through the pipe and goes to run.log from here, so the pipe ends
+# only when ngspice does. With the log written by the shell, the pipe ended at once,
+# and the close that waited for ngspice held up every other run.
 proc cedryn::reset::launch {folder} {
     variable pool
     acquire
-    set channel [open |[list sh -c {cd "$1" && exec ngspice -b deck.sp > run.log 2>&1} sh $folder] r]
+    set log [open [file join $folder run.log] w]
+    set channel [open |[list sh -c {cd "$1" && exec ngspice -b deck.sp 2>&1} sh $folder] r]
     fconfigure $channel -blocking 0
-    dict set pool running $channel [info coroutine]
+    dict set pool running $channel [list [info coroutine] $log]
     fileevent $channel readable [list cedryn::reset::ended $channel]
     set status [yield]
     release
@@ -314,11 +326,12 @@ proc cedryn::reset::launch {folder} {
 
 proc cedryn::reset::ended {channel} {
     variable pool
-    read $channel
+    lassign [dict get $pool running $channel] waiter log
+    puts -nonewline $log [read $channel]
     if {![eof $channel]} return
+    close $log
     fconfigure $channel -blocking 1
     set status [catch {close $channel}]
-    set waiter [dict get $pool running $channel]
     dict unset pool running $channel
     after 0 [list $waiter $status]
 }
@@ -326,9 +339,11 @@ proc cedryn::reset::ended {channel} {
 # Ends every run still alive, by the process ids of its own channels
 proc cedryn::reset::stop_all {} {
     variable pool
-    dict for {channel waiter} [dict get $pool running] {
+    dict for {channel run} [dict get $pool running] {
+        lassign $run waiter log
         catch {exec kill {*}[pid $channel]}
         catch {close $channel}
+        catch {close $log}
         catch {rename $waiter ""}
     }
     dict set pool running {}
@@ -450,6 +465,9 @@ proc cedryn::reset::plan {netlist headers corners dir {widths ""} {roles {mrn mr
             set copy [file join $dir $name $key stage.spice]
             set copied [base_copy $netlist $copy [list m2 $width [dict get $m2 l]]]
             lappend points $key $copied [label [cedryn::role $copied m2]] $roles
+            if {"mrp" in $roles} {
+                both_halves $netlist [file join $dir $name $key ring_stage.spice] [list m2 $width [dict get $m2 l]]
+            }
         }
         if {$with_reference} {
             set mrn [cedryn::role $devices mrn]
@@ -467,8 +485,13 @@ proc cedryn::reset::plan {netlist headers corners dir {widths ""} {roles {mrn mr
             set context [dict create header [dict get $headers $name] netlist [file join $folder stage.spice] \
                 dir $folder vdd [dict get $corner vdd]]
             foreach role $point_roles {
+                set search_context $context
+                if {$role eq "mrp"} {
+                    set search_context [dict replace $context netlist [file join $folder ring_stage.spice] \
+                        ring [file join $cedryn::root $cedryn::ring_netlist]]
+                }
                 lappend searches [dict create id ${name}_${key}_$role corner $name point $key label $label \
-                    role $role context $context device [cedryn::role $copied $role] \
+                    role $role context $search_context device [cedryn::role $copied $role] \
                     m2 [cedryn::role $copied m2] m1 [cedryn::role $copied m1] top $map_longest]
             }
         }
@@ -480,22 +503,31 @@ proc cedryn::reset::plan {netlist headers corners dir {widths ""} {roles {mrn mr
 # point and role
 proc cedryn::reset::map_searches {searches workers} {
     variable steps
+    variable mrp_steps
     variable trial_counts
     array unset trial_counts
     set jobs {}
+    set planned 0
     foreach search $searches {
-        lappend jobs [dict get $search id] [list cedryn::reset::search $search]
+        if {[dict get $search role] eq "mrp"} {
+            lappend jobs [dict get $search id] [list cedryn::reset::period_job $search]
+            incr planned [expr {2 * (2 + $mrp_steps)}]
+        } else {
+            lappend jobs [dict get $search id] [list cedryn::reset::search $search]
+            incr planned [expr {2 + $steps}]
+        }
     }
     set started [clock milliseconds]
     set outcome [catch {
-        set results [run_jobs $jobs $workers [expr {[llength $searches] * (2 + $steps)}]]
+        set results [run_jobs $jobs $workers $planned]
     } problem]
     if {$outcome} {error "the reset map stopped: $problem"}
     set points [dict create]
     foreach search $searches {
         set result [dict get $results [dict get $search id]]
-        dict set points [dict get $search corner] [dict get $search point] [dict get $search role] \
-            [point_entry $search $result]
+        set entry [expr {[dict get $search role] eq "mrp" ? [period_entry $search $result]
+            : [point_entry $search $result]}]
+        dict set points [dict get $search corner] [dict get $search point] [dict get $search role] $entry
     }
     return [dict create points $points wall_s [expr {([clock milliseconds] - $started) / 1000.0}] \
         cpu_s [pool_get cpu] trials [pool_get finished] workers $workers]
@@ -518,11 +550,236 @@ proc cedryn::reset::point_entry {search result} {
     return $entry
 }
 
+# MRP PERIOD RULE
+# An MRP too weak to recharge QB within the half period leaves the next firing short
+# of its threshold swing, so the ring runs fast instead of stopping (DR11). The rule
+# compares the ring's period at Ictrl,max with that of the same ring whose QB nodes
+# are also tied to VDD by an ideal switch while the input is low. The switch adds no
+# capacitance, where a wider reference MRP slowed the ring by its own load (DR16).
+# Both rings are built of the stage as drawn, with Cedryn's junction and wiring
+# estimate, because the schematic ring's shorter half period flags an MRP that is
+# fine after extraction.
+
+# The device of half B that plays role, found by mapping half A's nets onto half B's
+proc cedryn::reset::twin {devices device} {
+    set map {qb_a qb_b q_a q_b rn_a rn_b s_a s_b in inb}
+    set wanted [lmap net [dict get $device nodes] {
+        set key [string tolower $net]
+        expr {[dict exists $map $key] ? [dict get $map $key] : $key}
+    }]
+    set matches {}
+    foreach other $devices {
+        if {[dict get $other type] ne [dict get $device type]} continue
+        lassign [string tolower [dict get $other nodes]] drain gate source
+        lassign $wanted want_drain want_gate want_source
+        if {$gate eq $want_gate && [lsort [list $drain $source]] eq [lsort [list $want_drain $want_source]]} {
+            lappend matches $other
+        }
+    }
+    if {[llength $matches] != 1} {
+        error "half B holds [llength $matches] devices that match [dict get $device name] of half A, not one"
+    }
+    return [lindex $matches 0]
+}
+
+# A copy of source with each role at a new W and L in both halves
+proc cedryn::reset::both_halves {source target changes} {
+    file mkdir [file dirname $target]
+    file copy -force $source $target
+    foreach {role width length} $changes {
+        set device [cedryn::role [cedryn::devices $target] $role]
+        resize $target $target $device $length $width
+        set devices [cedryn::devices $target]
+        resize $target $target [twin $devices [cedryn::role $devices $role]] $length $width
+    }
+    return $target
+}
+
+# The ring netlist of a trial: the drawn stage, with the switches in the reference
+proc cedryn::reset::period_netlist {stage ring vdd reference target} {
+    variable switch_level
+    set lines [cedryn::drawn_stage [cedryn::stage $stage] thyristor_stage]
+    if {$reference} {
+        set lines [linsert $lines end-1 "SREFA qb_a VDD VDD IN recharge" "SREFB qb_b VDD VDD INB recharge"]
+        lappend lines [format ".model recharge sw vt=%.6g vh=%.6g ron=1k roff=1e12" \
+            [expr {(1 - $switch_level) * $vdd}] [expr {0.02 * $vdd}]]
+    }
+    set handle [open $ring]
+    lappend lines "" [read $handle]
+    close $handle
+    set handle [open $target w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
+# The trial passes when its period lies within the band of the reference's. A trial
+# that is no valid ring fails. A reference that is no valid ring leaves nothing to
+# compare with, so it is an error.
+proc cedryn::reset::period_decide {trial reference} {
+    variable period_band
+    if {![dict get $reference valid]} {
+        error "the reference ring is no valid ring: [dict get $reference reason]"
+    }
+    set result [dict create reference [dict get $reference period]]
+    if {![dict get $trial valid]} {
+        return [dict merge $result [dict create pass 0 reason [dict get $trial reason]]]
+    }
+    set change [expr {[dict get $trial period] / [dict get $reference period] - 1}]
+    return [dict merge $result [dict create pass [expr {abs($change) <= $period_band}] \
+        period [dict get $trial period] change $change]]
+}
+
+# One ring run of a trial, with the netlist written into the run's folder
+proc cedryn::reset::period_run {context name reference} {
+    variable ictrl
+    set settings [ring::settings $ictrl reset]
+    set folder [file join [dict get $context dir] $name]
+    set netlist [file join $folder netlist.spice]
+    ring::prepare [dict replace $context netlist $netlist] $name $settings {} ring.sp
+    period_netlist [dict get $context stage] [dict get $context ring] [dict get $context vdd] $reference $netlist
+    set data [ring::finish $folder $settings [launch $folder]]
+    set result [ring::analyse $data $settings [dict get $context vdd]]
+    dict incr [namespace current]::pool finished
+    dict set [namespace current]::pool cpu [expr {[pool_get cpu] + [dict get $result cpu]}]
+    return $result
+}
+
+# The trial ring and its reference at one MRP size, each resized in both halves
+proc cedryn::reset::period_trial {search width length} {
+    variable trial_counts
+    set id [dict get $search id]
+    set name [format %s_%02d $id [incr trial_counts($id)]]
+    set context [dict get $search context]
+    set stage [both_halves [dict get $context netlist] \
+        [file join [dict get $context dir] $name.spice] [list mrp $width $length]]
+    set context [dict replace $context stage $stage]
+    set trial [period_run $context $name 0]
+    set reference [period_run $context ${name}_reference 1]
+    set result [dict merge [dict create w $width l $length] [period_decide $trial $reference]]
+    puts [format "# %d/%d %s %s MRP %s/%s %s" [pool_get finished] [pool_get planned] \
+        [dict get $search corner] [dict get $search label] [cedryn::number [format %.4g $width]] \
+        [cedryn::number [format %.4g $length]] [period_text $result]]
+    flush stdout
+    return $result
+}
+
+proc cedryn::reset::period_text {result} {
+    if {![dict exists $result change]} {return "fail, [dict get $result reason]"}
+    return [format "%s, %+.2f %% against the reference" [expr {[dict get $result pass] ? "pass" : "fail"}] \
+        [expr {100 * [dict get $result change]}]]
+}
+
+# The search starts at the least MRP of the grid. Where it passes, MRP is lengthened
+# at that W to the longest passing L. Where it fails, MRP is widened at L = 2 um to
+# the least passing W, because a shorter MRP leaks past the bound at ff.
+proc cedryn::reset::period_search {search} {
+    variable mrp_width
+    variable mrp_length
+    variable mrp_widest
+    variable mrp_longest
+    variable mrp_steps
+    set start [period_trial $search $mrp_width $mrp_length]
+    set mode [expr {[dict get $start pass] ? "l" : "w"}]
+    set size [dict create w $mrp_width l $mrp_length]
+    dict set size $mode [expr {$mode eq "l" ? $mrp_longest : $mrp_widest}]
+    set top [period_trial $search [dict get $size w] [dict get $size l]]
+    set trials [list $start $top]
+    if {$mode eq "l"} {
+        if {[dict get $top pass]} {
+            return [dict create mode l kind beyond w $mrp_width l $mrp_longest trials $trials]
+        }
+        set pass $mrp_length
+        set fail $mrp_longest
+    } else {
+        if {![dict get $top pass]} {
+            return [dict create mode w kind none w $mrp_widest l $mrp_length trials $trials]
+        }
+        set pass $mrp_widest
+        set fail $mrp_width
+    }
+    for {set step 0} {$step < $mrp_steps} {incr step} {
+        set middle [expr {sqrt($pass * $fail)}]
+        dict set size $mode $middle
+        set result [period_trial $search [dict get $size w] [dict get $size l]]
+        lappend trials $result
+        if {[dict get $result pass]} {set pass $middle} else {set fail $middle}
+    }
+    set found [least_passing_mrp $trials $mode]
+    return [dict create mode $mode kind found w [dict get $found w] l [dict get $found l] trials $trials]
+}
+
+proc cedryn::reset::period_job {search} {
+    variable mrp_steps
+    set result [period_search $search]
+    dict incr [namespace current]::pool planned [expr {2 * ([llength [dict get $result trials]] - (2 + $mrp_steps))}]
+    return $result
+}
+
+# The least passing W/L: the longest passing L in a search in L, the narrowest
+# passing W in a search in W. A fail beyond it leaves the boundary undecided.
+proc cedryn::reset::least_passing_mrp {trials mode} {
+    set sense [expr {$mode eq "l" ? 1 : -1}]
+    set passing ""
+    foreach trial $trials {
+        set value [dict get $trial $mode]
+        if {[dict get $trial pass] && ($passing eq "" || $sense * $value > $sense * [dict get $passing $mode])} {
+            set passing $trial
+        }
+    }
+    if {$passing eq ""} {error "no MRP trial passed"}
+    foreach trial $trials {
+        set value [dict get $trial $mode]
+        if {![dict get $trial pass] && $sense * $value < $sense * [dict get $passing $mode]} {
+            error [format "the MRP boundary is undecided: a fail at %s = %.4g um inside a pass at %.4g um" \
+                [string toupper $mode] $value [dict get $passing $mode]]
+        }
+    }
+    return $passing
+}
+
+# The boundary as W, L and W/L, with the search's mode and kind
+proc cedryn::reset::period_entry {search result} {
+    set m2 [dict get $search m2]
+    set m1 [dict get $search m1]
+    set trials [lmap trial [dict get $result trials] {
+        set kept [list [cedryn::number [dict get $trial w]] [cedryn::number [dict get $trial l]] [dict get $trial pass]]
+        if {[dict exists $trial change]} {
+            lappend kept [format %.5f [dict get $trial change]]
+        } else {
+            lappend kept invalid
+        }
+    }]
+    return [dict create mode [dict get $result mode] kind [dict get $result kind] \
+        w [dict get $result w] l [dict get $result l] \
+        w_over_l [expr {[dict get $result w] / [dict get $result l]}] \
+        m2_w [dict get $m2 w] m2_l [dict get $m2 l] m1_w [dict get $m1 w] m1_l [dict get $m1 l] trials $trials]
+}
+
+# The stage's MRP W/L over the boundary W/L. A search in L that passes at its top
+# bounds the margin from below, and a search in W that fails at its top from above.
+proc cedryn::reset::period_margin {entry own} {
+    set margin [expr {([dict get $own w] / [dict get $own l]) / [dict get $entry w_over_l]}]
+    set bound [dict get {found exact beyond at_least none at_most} [dict get $entry kind]]
+    return [dict create margin $margin bound $bound]
+}
+
+proc cedryn::reset::mrp_rule {} {
+    variable period_band
+    variable mrp_width
+    variable mrp_length
+    variable mrp_widest
+    variable mrp_longest
+    variable mrp_steps
+    variable switch_level
+    return [dict create band $period_band width $mrp_width length $mrp_length widest $mrp_widest \
+        longest $mrp_longest steps $mrp_steps switch_level $switch_level]
+}
+
 # MAP FILE
 proc cedryn::reset::write_map {path map} {
     set lines [list "# Written by cedryn resetmap from [dict get $map netlist] on the schematic stage;\
         run it again after any resize." "set reset_map \{"]
-    foreach key {netlist budget_ns ictrl_a steps longest_um published_ratio today wall_s cpu_s trials workers} {
+    foreach key {netlist budget_ns ictrl_a steps longest_um published_ratio mrp_rule today wall_s cpu_s trials workers} {
         lappend lines "    $key [list [dict get $map $key]]"
     }
     foreach key {stage corners margins} {
@@ -569,7 +826,7 @@ proc cedryn::reset::read_generated {path name command} {
 
 proc cedryn::reset::read_map {path} {
     set map [read_generated $path reset_map "cedryn resetmap"]
-    foreach key {netlist stage corners points margins today published_ratio} {
+    foreach key {netlist stage corners points margins today published_ratio mrp_rule} {
         if {![dict exists $map $key]} {error "$path holds no $key"}
     }
     return $map
@@ -619,20 +876,25 @@ proc cedryn::reset::make_map {netlist dir workers} {
     variable steps
     variable published
     variable ictrl
+    variable mrp_steps
     lassign [headers $corners $dir] headers corner_dicts
     set stage [stage_sizes $netlist]
     set own_width [dict get $stage m2 w]
     set widths [lsort -real -unique [concat $main_widths $own_width]]
     set searches [plan $netlist $headers $corner_dicts $dir $widths]
-    puts [format "# %d searches of %d trials at most, %d workers" [llength $searches] [expr {2 + $steps}] $workers]
+    set periods 0
+    foreach search $searches {
+        if {[dict get $search role] eq "mrp"} {incr periods}
+    }
+    puts [format "# %d MRN searches of %d runs at most and %d MRP searches of %d ring runs at most, %d workers" \
+        [expr {[llength $searches] - $periods}] [expr {2 + $steps}] $periods [expr {2 * (2 + $mrp_steps)}] $workers]
     set made [map_searches $searches $workers]
 
     set today main_[string map {. p} [cedryn::number $own_width]]
     set margins [dict create]
     dict for {name point} [dict get $made points] {
-        foreach role {mrn mrp} {
-            dict set margins $name $role [margin [dict get $point $today $role] [dict get $stage $role]]
-        }
+        dict set margins $name mrn [margin [dict get $point $today mrn] [dict get $stage mrn]]
+        dict set margins $name mrp [period_margin [dict get $point $today mrp] [dict get $stage mrp]]
     }
     set corner_table [dict create]
     dict for {name corner} $corner_dicts {
@@ -640,7 +902,8 @@ proc cedryn::reset::make_map {netlist dir workers} {
             vdd [dict get $corner vdd] temp [dict get $corner temp]]
     }
     return [dict create netlist [cedryn::relative $netlist] budget_ns [expr {[budget] * 1e9}] \
-        ictrl_a $ictrl steps $steps longest_um $map_longest published_ratio $published today $today \
+        ictrl_a $ictrl steps $steps longest_um $map_longest published_ratio $published \
+        mrp_rule [mrp_rule] today $today \
         wall_s [dict get $made wall_s] cpu_s [format %.1f [dict get $made cpu_s]] \
         trials [dict get $made trials] workers $workers \
         stage $stage corners $corner_table margins $margins points [dict get $made points]]
@@ -703,6 +966,15 @@ proc cedryn::reset::check_job {context corner case role device length} {
     return $entry
 }
 
+proc cedryn::reset::check_period_job {search width length} {
+    set result [period_trial $search $width $length]
+    set entry [dict create role mrp w $width l $length pass [dict get $result pass] reference [dict get $result reference]]
+    foreach key {period change reason} {
+        if {[dict exists $result $key]} {dict set entry $key [dict get $result $key]}
+    }
+    return $entry
+}
+
 proc cedryn::reset::make_check {map netlist ring dir workers} {
     variable inside
     variable outside
@@ -729,18 +1001,32 @@ proc cedryn::reset::make_check {map netlist ring dir workers} {
             if {[dict get $entry kind] ne "found"} {
                 error "the $role boundary at $name lies outside the map's search, so the ring check has no point there"
             }
-            set length [dict get $entry l]
-            dict set boundaries $name $role $length
-            set device [cedryn::role $devices $role]
-            foreach case {inside outside} factor [list $inside $outside] {
-                set trial [expr {$length * $factor}]
-                lappend jobs $name/${role}_$case \
-                    [list cedryn::reset::check_job $context $name ${role}_$case $role $device $trial]
+            dict set boundaries $name $role [dict get $entry [expr {$role eq "mrn" ? "l" : "w_over_l"}]]
+        }
+        set entry [dict get $map points $name $today mrn]
+        set device [cedryn::role $devices mrn]
+        foreach case {inside outside} factor [list $inside $outside] {
+            lappend jobs $name/mrn_$case [list cedryn::reset::check_job $context $name mrn_$case mrn $device \
+                [expr {[dict get $entry l] * $factor}]]
+        }
+
+        # MRP's W/L divided by the same factors, in the map's own mode
+        set entry [dict get $map points $name $today mrp]
+        set search [dict create id ${name}_mrp corner $name label check \
+            context [dict replace $context netlist $netlist dir [file join $dir $name]]]
+        foreach case {inside outside} factor [list $inside $outside] {
+            set size [dict create w [dict get $entry w] l [dict get $entry l]]
+            if {[dict get $entry mode] eq "l"} {
+                dict set size l [expr {[dict get $entry l] * $factor}]
+            } else {
+                dict set size w [expr {[dict get $entry w] / $factor}]
             }
+            lappend jobs $name/mrp_$case [list cedryn::reset::check_period_job \
+                [dict set search id ${name}_mrp_$case] [dict get $size w] [dict get $size l]]
         }
     }
     set started [clock milliseconds]
-    if {[catch {run_jobs $jobs $workers [expr {[llength $jobs] / 2}]} results]} {
+    if {[catch {run_jobs $jobs $workers [expr {[llength $jobs] / 2 + 2 * [llength $names]}]} results]} {
         error "the ring check stopped: $results"
     }
     set runs [dict create]
@@ -790,9 +1076,10 @@ proc cedryn::reset::read_check {path} {
 proc cedryn::reset::check_matches {map check} {
     set today [dict get $map today]
     dict for {name roles} [dict get $check map_boundaries] {
-        dict for {role length} $roles {
-            if {![dict exists $map points $name $today $role l]
-                    || [dict get $map points $name $today $role l] != $length} {
+        dict for {role value} $roles {
+            set key [expr {$role eq "mrn" ? "l" : "w_over_l"}]
+            if {![dict exists $map points $name $today $role $key]
+                    || [dict get $map points $name $today $role $key] != $value} {
                 return 0
             }
         }
@@ -824,66 +1111,76 @@ proc cedryn::reset::size_text {w l} {
 }
 
 # How the check's run compares with what the two failure modes predict
-proc cedryn::reset::check_verdict {case entry nominal} {
-    variable nominal_band
-    set valid [dict get $entry valid]
+proc cedryn::reset::check_verdict {case entry} {
     switch -- $case {
-        nominal - mrn_inside {return [expr {$valid ? "valid ring, as expected" : "not a valid ring, against expectation"}]}
-        mrn_outside {return [expr {$valid ? "still a valid ring, against expectation" : "ring stopped, as expected"}]}
+        nominal - mrn_inside {
+            return [expr {[dict get $entry valid] ? "valid ring, as expected" : "not a valid ring, against expectation"}]
+        }
+        mrn_outside {
+            return [expr {[dict get $entry valid] ? "still a valid ring, against expectation" : "ring stopped, as expected"}]
+        }
         mrp_inside - mrp_outside {
-            if {!$valid} {return "not a valid ring, against expectation"}
-            if {![dict get $nominal valid]} {return "no nominal period to compare"}
-            set change [expr {[dict get $entry period] / [dict get $nominal period] - 1}]
-            set text [format "%+.1f %% against nominal" [expr {100 * $change}]]
-            if {$case eq "mrp_outside"} {
-                return "$text, [expr {$change < 0 ? "shorter, as expected" : "not shorter, against expectation"}]"
-            }
-            return "$text, [expr {abs($change) <= $nominal_band ? "about nominal, as expected" : "off nominal"}]"
+            set text [expr {[dict exists $entry change]
+                ? [format "%+.2f %% against the reference" [expr {100 * [dict get $entry change]}]]
+                : "not a valid ring"}]
+            set expected [expr {$case eq "mrp_inside"}]
+            set within [expr {[dict get $entry pass] ? "within the band" : "outside the band"}]
+            set verdict [expr {[dict get $entry pass] == $expected ? "as expected" : "against expectation"}]
+            return "$text, $within, $verdict"
         }
     }
+    error "no check case $case"
 }
 
 proc cedryn::reset::note {map check} {
-    variable nominal_band
     set stage [dict get $map stage]
     set today [dict get $map today]
     set published [dict get $map published_ratio]
+    set rule [dict get $map mrp_rule]
+    set band [cedryn::number [expr {100 * [dict get $rule band]}]]
     set own_ratio [expr {([dict get $stage mrn w] / [dict get $stage mrn l]) \
         / ([dict get $stage m2 w] / [dict get $stage m2 l])}]
     set command "`cedryn resetmap --workers [dict get $map workers]`"
     set lines {}
     lappend lines "# Reset map" ""
-    lappend lines "The reset map gives, for a range of main-device sizes, the smallest reset devices of the stage that still reset a half at 0.9 V and -40 C in the ss, sf and fs corners. It is a pre-layout tool. Every point runs on a copy of the schematic stage ([dict get $map netlist]) in which only the named devices are resized, so wiring is left out and the extracted stage may differ. The sign-off figures of the reset are those of the reset bench in the datasheet (Reset margin)." ""
+    lappend lines "The reset map gives, for a range of main-device sizes, the smallest reset devices of the stage that still reset a half at 0.9 V and -40 C in the ss, sf and fs corners. It is a pre-layout tool. Every point runs on a copy of the stage ([dict get $map netlist]) in which only the named devices are resized, so the extracted stage may differ. The sign-off figures of the reset are those of the reset bench in the datasheet (Reset margin)." ""
     lappend lines "## How the map is made" ""
-    lappend lines [format "A point runs one stage with its sinks at Ictrl,max (%s uA) through the bench mirror and the 2/4 um bias diode, as the reset bench does (benches/reset.sp). IN rises, half A fires and latches, and IN then falls. The point passes when Q has fallen to 10 %% and QB has risen to 90 %% of VDD within %s ns of the falling edge, which is half a ring period at Ictrl,max taken as four stage delays of 80 ns (the ring's ss delay at 1 uA is 76.6 ns)." [cedryn::number [expr {[dict get $map ictrl_a] * 1e6}]] [cedryn::number [dict get $map budget_ns]]] ""
-    lappend lines [format "The main PMOS M2 takes each width of the table at the netlist's L, and M1 keeps its netlist size (%s um). For each main size one reset device at a time is lengthened at its netlist W (MRN %s um, MRP %s um) by %d bisection steps on log L, between the device's own L and %s um, or down to the kit's shortest L when the own size fails. A device longer than 20 um is a series stack of equal parts, because the kit's models end there. The boundary is the longest passing L, so the least passing W/L." \
+    lappend lines "The two devices fail in different ways (DR11). Below the MRN boundary the half hangs with Q between the rails and the ring stops, so that boundary is given as the ratio of MRN W/L to M2 W/L. The published ratio of $published (Properties and Design of CMOS Thyristor Delay Elements, Section IV.D) stands beside it for comparison and is never a pass mark. MRP only recharges QB once MRN has broken the loop. An MRP too weak leaves QB short of VDD at the next rising input, and the ring then runs fast instead of stopping, so its boundary is a bound on the period and a least MRP W/L." ""
+    lappend lines [format "An MRN point runs one schematic stage with its sinks at Ictrl,max (%s uA) through the bench mirror and the 2/4 um bias diode, as the reset bench does (benches/reset.sp). IN rises, half A fires and latches, and IN then falls. The point passes when Q has fallen to 10 %% of VDD (and QB risen to 90 %%) within %s ns of the falling edge, half a ring period at Ictrl,max taken as four stage delays of 80 ns. M2 takes each width of the table at the netlist's L, and M1 keeps its netlist size (%s um). MRN is lengthened at its netlist W (%s um) by %d bisection steps on log L, between its own L and %s um, or down to the kit's shortest L when the own size fails. A device longer than 20 um is a series stack of equal parts, because the kit's models end there. The boundary is the longest passing L." \
+        [cedryn::number [expr {[dict get $map ictrl_a] * 1e6}]] [cedryn::number [dict get $map budget_ns]] \
         [size_text [dict get $stage m1 w] [dict get $stage m1 l]] [cedryn::number [dict get $stage mrn w]] \
-        [cedryn::number [dict get $stage mrp w]] [dict get $map steps] [cedryn::number [dict get $map longest_um]]] ""
-    lappend lines "The two devices fail in different ways (DR11). Below the MRN boundary the half hangs with Q between the rails and the ring stops, so that boundary is given as the ratio of MRN W/L to M2 W/L. The published ratio of $published (Properties and Design of CMOS Thyristor Delay Elements, Section IV.D) stands beside it for comparison and is never a pass mark. MRP only recharges QB once MRN has broken the loop. Below its boundary QB is short of 90 % at the end of the half period, and the ring runs fast instead of stopping, so that boundary is a least MRP W/L." ""
-    lappend lines [format "The map made %d trials in %.0f s of wall time and %s s of ngspice transient analysis time, on %d workers with one thread each. The searches run in parallel, and each search runs its steps in turn." \
+        [dict get $map steps] [cedryn::number [dict get $map longest_um]]] ""
+    lappend lines [format "An MRP point runs the whole ring (cells/thyristor_ring.spice) at Ictrl,max through the bench mirror of benches/ring.sp, built of the stage as drawn: every device with its own diffusion stripes and Cedryn's wiring estimate on QB, Q, OUT and OUTB. MRP and M2 are resized in both halves of every stage. The trial passes when its period lies within %s %% of the period of the same ring whose QB nodes are also tied to VDD by an ideal switch while the input is low (DR16). The switch adds no capacitance to QB. It is closed while IN is below %s %% of VDD, with a hysteresis of 2 %% of VDD either side, so it does not hold QB through the input's rising edge. A trial that is no valid ring fails, and a reference that is no valid ring stops the map. The search starts at MRP %s/%s um, the least of the sizing grid. Where that passes, MRP is lengthened at W = %s um up to %s um, and where it fails, it is widened at L = %s um up to %s um, because a shorter MRP leaks past the 10 %% bound at ff. Each search takes %d bisection steps on log L or log W, and the boundary is the least passing W/L." \
+        $band [cedryn::number [expr {100 * [dict get $rule switch_level]}]] \
+        [cedryn::number [dict get $rule width]] [cedryn::number [dict get $rule length]] \
+        [cedryn::number [dict get $rule width]] [cedryn::number [dict get $rule longest]] \
+        [cedryn::number [dict get $rule length]] [cedryn::number [dict get $rule widest]] [dict get $rule steps]] ""
+    lappend lines [format "The map made %d runs in %.0f s of wall time and %s s of ngspice transient analysis time, on %d workers with one thread each. The searches run in parallel, and each search runs its steps in turn." \
         [dict get $map trials] [dict get $map wall_s] [dict get $map cpu_s] [dict get $map workers]] ""
 
     lappend lines "## Boundaries" ""
-    lappend lines "The row of today's stage is marked. Its own MRN ratio is [format %.3g $own_ratio] (MRN [size_text [dict get $stage mrn w] [dict get $stage mrn l]] um against M2 [size_text [dict get $stage m2 w] [dict get $stage m2 l]] um). Lengths are in um. The tables are from $command." ""
+    lappend lines "The row of today's stage is marked. Its own MRN ratio is [format %.3g $own_ratio] (MRN [size_text [dict get $stage mrn w] [dict get $stage mrn l]] um against M2 [size_text [dict get $stage m2 w] [dict get $stage m2 l]] um). Lengths and widths are in um. The tables are from $command." ""
     dict for {name points} [dict get $map points] {
         set corner [dict get $map corners $name]
         lappend lines "### $name, [cedryn::number [dict get $corner vdd]] V, [cedryn::number [dict get $corner temp]] C" ""
-        lappend lines "| M2 W/L | MRN boundary L | MRN W/L over M2 W/L | published | MRP boundary L | MRP W/L |" \
-            "|---|---|---|---|---|---|"
+        lappend lines "| M2 W/L | MRN boundary L | MRN W/L over M2 W/L | published | MRP boundary W/L | MRP boundary size | search |" \
+            "|---|---|---|---|---|---|---|"
         dict for {point roles} $points {
             if {[string match reference* $point]} continue
             set mrn [dict get $roles mrn]
             set mrp [dict get $roles mrp]
             set size [size_text [dict get $mrn m2_w] [dict get $mrn m2_l]]
             if {$point eq $today} {append size " (today's stage)"}
-            lappend lines [format "| %s | %s | %s | %s | %s | %s |" $size [length_text $mrn] \
-                [bounded $mrn [dict get $mrn ratio]] $published [length_text $mrp] [bounded $mrp [dict get $mrp w_over_l]]]
+            lappend lines [format "| %s | %s | %s | %s | %s | %s | %s |" $size [length_text $mrn] \
+                [bounded $mrn [dict get $mrn ratio]] $published [period_bounded $mrp [dict get $mrp w_over_l]] \
+                [size_text [format %.3g [dict get $mrp w]] [format %.3g [dict get $mrp l]]] \
+                [dict get {l "in L" w "in W"} [dict get $mrp mode]]]
         }
         lappend lines ""
     }
 
     lappend lines "## Today's stage" ""
-    lappend lines "The margin is the stage's own W/L over the boundary W/L at the same W. From $command:" ""
+    lappend lines "The MRN margin is the stage's own W/L over the boundary W/L at the same W, and the MRP margin the stage's own W/L over the boundary W/L under the period rule. From $command:" ""
     lappend lines "| corner | MRN boundary ratio | MRN margin | own ratio over 0.6 | MRP boundary W/L | MRP margin |" \
         "|---|---|---|---|---|---|"
     set least_mrn ""
@@ -894,8 +1191,8 @@ proc cedryn::reset::note {map check} {
         set mrn_margin [dict get $margins mrn margin]
         set mrp_margin [dict get $margins mrp margin]
         lappend lines [format "| %s | %s | %s | %.3g | %s | %s |" $name [bounded $mrn [dict get $mrn ratio]] \
-            [bounded $mrn $mrn_margin] [expr {$own_ratio / $published}] [bounded $mrp [dict get $mrp w_over_l]] \
-            [bounded $mrp $mrp_margin]]
+            [bounded $mrn $mrn_margin] [expr {$own_ratio / $published}] [period_bounded $mrp [dict get $mrp w_over_l]] \
+            [margin_text [dict get $margins mrp]]]
         if {$least_mrn eq "" || $mrn_margin < [lindex $least_mrn 1]} {set least_mrn [list $name $mrn_margin]}
         if {$least_mrp eq "" || $mrp_margin < [lindex $least_mrp 1]} {set least_mrp [list $name $mrp_margin]}
     }
@@ -936,42 +1233,50 @@ proc cedryn::reset::note {map check} {
     if {$check eq "" || ![check_matches $map $check]} {
         lappend lines "The ring check has not been run on this map. `cedryn resetmap --check` runs it." ""
     } else {
-        lappend lines [format "The second simulation runs the whole schematic ring (cells/thyristor_ring.spice) at Ictrl,max through the bench mirror of benches/ring.sp, with today's main size. A private copy of the stage has the reset device of half A at %s and %s times its boundary L, in every stage, and the other devices at their netlist sizes. The period and validity are those of the ring benches. The run of MRP is expected about nominal (within %s %%) just inside its boundary and shorter just outside it. The table is from `cedryn resetmap --check --workers %d`, %.0f s of wall time and %s s of ngspice transient analysis time." \
+        lappend lines [format "The check runs whole rings at Ictrl,max with today's main size, just inside and just outside each boundary. For MRN, the schematic ring (cells/thyristor_ring.spice) through the bench mirror of benches/ring.sp has MRN of half A at %s and %s times its boundary L, in every stage, and is expected to run inside and to stop outside. For MRP, the drawn ring of the map has MRP's W/L at the boundary's over %s and over %s, in the map's own mode, in both halves of every stage, and is expected within %s %% of its reference inside and outside the band outside. The table is from `cedryn resetmap --check --workers %d`, %.0f s of wall time and %s s of ngspice transient analysis time." \
             [cedryn::number [dict get $check inside]] [cedryn::number [dict get $check outside]] \
-            [cedryn::number [expr {100 * $nominal_band}]] [dict get $check workers] [dict get $check wall_s] [dict get $check cpu_s]] ""
-        lappend lines "| corner | case | reset device | period (ns) | fronts | result |" "|---|---|---|---|---|---|"
+            [cedryn::number [dict get $check inside]] [cedryn::number [dict get $check outside]] \
+            $band [dict get $check workers] [dict get $check wall_s] [dict get $check cpu_s]] ""
+        lappend lines "| corner | case | reset device | period (ns) | reference (ns) | result |" "|---|---|---|---|---|---|"
         dict for {name runs} [dict get $check runs] {
-            set nominal [dict get $runs nominal]
             dict for {case entry} $runs {
-                set device [expr {$case eq "nominal" ? "netlist sizes" : \
-                    "[string toupper [dict get $entry role]] L [format %.3g [dict get $entry l]] um"}]
+                if {$case eq "nominal"} {
+                    set device "netlist sizes"
+                } elseif {[dict get $entry role] eq "mrn"} {
+                    set device "MRN L [format %.3g [dict get $entry l]] um"
+                } else {
+                    set device "MRP [size_text [format %.3g [dict get $entry w]] [format %.3g [dict get $entry l]]] um"
+                }
                 set period [expr {[dict exists $entry period] ? [format %.4g [expr {[dict get $entry period] * 1e9}]] : "none"}]
-                set result [check_verdict $case $entry $nominal]
-                if {![dict get $entry valid]} {append result " ([dict get $entry reason])"}
+                set reference [expr {[dict exists $entry reference] ? [format %.4g [expr {[dict get $entry reference] * 1e9}]] : "-"}]
+                set result [check_verdict $case $entry]
+                if {[dict exists $entry reason] && [dict get $entry reason] ne ""} {append result " ([dict get $entry reason])"}
                 lappend lines [format "| %s | %s | %s | %s | %s | %s |" $name [string map {_ " "} $case] \
-                    $device $period [dict get $entry fronts] $result]
+                    $device $period $reference $result]
             }
         }
         lappend lines ""
-        set off {}
-        set halves {}
-        dict for {name runs} [dict get $check runs] {
-            if {[dict get $runs nominal valid]} {
-                lappend halves [expr {[dict get $runs nominal period] / 2 * 1e9}]
-            }
-            if {[string match "*against expectation*" [check_verdict mrp_inside [dict get $runs mrp_inside] [dict get $runs nominal]]]
-                    || [string match "*off nominal*" [check_verdict mrp_inside [dict get $runs mrp_inside] [dict get $runs nominal]]]} {
-                lappend off $name
-            }
-        }
-        if {[llength $off] > 0 && [llength $halves] > 0} {
-            lappend lines [format "MRP just inside its boundary already shortened the period at %s. The map's budget is %s ns, half a period of the extracted ring at ss, while the schematic ring's half period at Ictrl,max is %.0f to %.0f ns here, and the delay follows how far QB has recovered at the next edge, not only whether it passed 90 %%. The MRP boundary is therefore no bound on the period of the schematic ring." \
-                [join $off {, }] [cedryn::number [dict get $map budget_ns]] \
-                [tcl::mathfunc::min {*}$halves] [tcl::mathfunc::max {*}$halves]] ""
-        }
     }
     lappend lines "This note is written by `cedryn resetmap --note` from design/reset_map.tcl and design/reset_check.tcl, so it changes only with them." ""
     return [join $lines \n]
+}
+
+proc cedryn::reset::period_bounded {entry value} {
+    set text [format %.3g $value]
+    switch -- [dict get $entry kind] {
+        found {return $text}
+        beyond {return "< $text"}
+        none {return "> $text"}
+    }
+}
+
+proc cedryn::reset::margin_text {margin} {
+    set text [format %.3g [dict get $margin margin]]
+    switch -- [dict get $margin bound] {
+        exact {return $text}
+        at_least {return "> $text"}
+        at_most {return "< $text"}
+    }
 }
 
 proc cedryn::reset::write_note {path map check} {

@@ -33,7 +33,7 @@ namespace eval cedryn::rows {
         tuning_ratio x supply_sensitivity % ring_current uA leakage_qb % leakage_q %
         mrn_margin x mrp_margin x stage_area um2 delay_tempco ppm/C
     }
-    variable not_predicted {ring_current mrp_margin}
+    variable not_predicted {ring_current}
 }
 
 # SPECIFICATION LIMITS
@@ -357,23 +357,25 @@ proc cedryn::rows::supply {fit} {
     return [dict create figure [expr {100.0 * $spread / $reference}] current $current delays $delays]
 }
 
-# MRN over its hang boundary, read from the reset map at the candidate's main size
-proc cedryn::rows::mrn_margin {map stage corner} {
+# RESET MARGINS
+# A boundary of the reset map, interpolated in M2 W between the map's main sizes, for
+# a candidate whose other main sizes are the map's own
+proc cedryn::rows::boundary {map stage corner role} {
     set roles [dict get $stage roles]
     set drawn [dict get $map stage]
-    foreach {role key} {m2 l m1 w m1 l} {
-        if {abs([dict get $roles $role $key] - [dict get $drawn $role $key]) > 1e-9} {
+    foreach {device key} {m2 l m1 w m1 l} {
+        if {abs([dict get $roles $device $key] - [dict get $drawn $device $key]) > 1e-9} {
             error "the reset map covers main sizes with M2 L = [dict get $drawn m2 l] um and M1\
-                [dict get $drawn m1 w]/[dict get $drawn m1 l] um, not [string toupper $role] $key =\
-                [dict get $roles $role $key] um; map this main size first"
+                [dict get $drawn m1 w]/[dict get $drawn m1 l] um, not [string toupper $device] $key =\
+                [dict get $roles $device $key] um; map this main size first"
         }
     }
     set points {}
     dict for {name point} [dict get $map points $corner] {
         if {![string match main_* $name]} continue
-        set entry [dict get $point mrn]
+        set entry [dict get $point $role]
         if {[dict get $entry kind] ne "found"} {
-            error "the reset map's MRN boundary at $corner, $name is [dict get $entry kind], not found"
+            error "the reset map's [string toupper $role] boundary at $corner, $name is [dict get $entry kind], not found"
         }
         lappend points [list [dict get $entry m2_w] [dict get $entry w_over_l]]
     }
@@ -385,9 +387,22 @@ proc cedryn::rows::mrn_margin {map stage corner} {
         error "M2 W = $width um lies outside the reset map's main sizes at $corner\
             ([lindex $widths 0] to [lindex $widths end] um); map this main size first"
     }
-    set bound [cedryn::model::interpolate "MRN boundary" {width bound} um linear $widths $bounds \
+    return [cedryn::model::interpolate "[string toupper $role] boundary" {width bound} um linear $widths $bounds \
         [expr {min(max($width, [lindex $widths 0]), [lindex $widths end])}]]
-    return [expr {[dict get $roles mrn w] / [dict get $roles mrn l] / $bound}]
+}
+
+# MRN over its hang boundary
+proc cedryn::rows::mrn_margin {map stage corner} {
+    set roles [dict get $stage roles]
+    return [expr {[dict get $roles mrn w] / [dict get $roles mrn l] / [cedryn::rows::boundary $map $stage $corner mrn]}]
+}
+
+# MRP over the least W/L that keeps the ring's period within the band of the reference
+# ring's. The map searches in L at the grid's least W and in W at L = 2 um, and an MRP
+# of another W or L is judged by its W/L alone.
+proc cedryn::rows::mrp_margin {map stage corner} {
+    set roles [dict get $stage roles]
+    return [expr {[dict get $roles mrp w] / [dict get $roles mrp l] / [cedryn::rows::boundary $map $stage $corner mrp]}]
 }
 
 # MARGINS
@@ -428,6 +443,7 @@ proc cedryn::rows::predict {reference candidate} {
     set map [cedryn::reset::read_map [file join $cedryn::root $reset_map]]
     foreach corner $reset_corners {
         dict set figures mrn_margin $corner [cedryn::rows::mrn_margin $map $candidate $corner]
+        dict set figures mrp_margin $corner [cedryn::rows::mrp_margin $map $candidate $corner]
     }
 
     foreach corner $binding {

@@ -196,14 +196,15 @@ proc stand_in {folder data code {log "Transient analysis time = 0.1"}} {
     append script "echo start >> '[file join $folder runs.txt]'\n"
     append script "sleep 0.2\n"
     append script "printf '%s\\n' '$log'\n"
-    if {$data ne ""} {append script "cp '$data' reset.data\n"}
+    if {$data ne ""} {append script "cp '$data' reset.data\ncp '$data' ring.data\n"}
     append script "echo end >> '[file join $folder runs.txt]'\n"
     append script "exit $code\n"
     set path [makeFile $script ngspice $folder]
     file attributes $path -permissions 0755
 }
 
-# The map's searches of one corner with a placeholder header, on the stage netlist
+# The map's searches of one corner with a placeholder header, on the stage netlist.
+# A ring run reads the same case as ring.data.
 proc stand_in_map {folder widths roles workers} {
     set header [makeFile "* placeholder" header.spice $folder]
     set searches [cedryn::reset::plan [file join $::root cells thyristor_stage.spice] [list ss $header] \
@@ -238,14 +239,35 @@ proc most_alive {folder} {
 
 test map-passing {every trial passes, so each search ends at the top as a bound} -body {
     on_stand_in map_pass [file join $cases resetmap_pass.data] 0 {
-        set made [stand_in_map $folder {1 2} {mrn mrp} 2]
+        set made [stand_in_map $folder {1 2} {mrn} 2]
         set kinds {}
         dict for {point roles} [dict get $made points ss] {
             dict for {role entry} $roles {lappend kinds $point $role [dict get $entry kind] [dict get $entry l]}
         }
         list $kinds [dict get $made trials] [most_alive $folder]
     }
-} -output {*} -match glob -result {{main_1 mrn beyond 80.0 main_1 mrp beyond 80.0 main_2 mrn beyond 80.0 main_2 mrp beyond 80.0} 8 2}
+} -output {*} -match glob -result {{main_1 mrn beyond 80.0 main_2 mrn beyond 80.0} 4 2}
+
+test map-mrp-passing {a ring as fast as its reference at every MRP ends the search in L at its top} -body {
+    on_stand_in map_mrp_pass [file join $cases period_running.data] 0 {
+        set made [stand_in_map $folder {2} {mrp} 2]
+        set entry [dict get $made points ss main_2 mrp]
+        list [dict get $entry mode] [dict get $entry kind] [dict get $entry w] [dict get $entry l] \
+            [llength [dict get $entry trials]] [dict get $made trials] [most_alive $folder]
+    }
+} -output {*} -match glob -result {l beyond 0.42 16.0 2 4 1}
+
+test map-mrp-dead-reference {a reference ring that is dead stops the map} -body {
+    on_stand_in map_mrp_dead [file join $cases period_dead.data] 0 {
+        stand_in_map $folder {2} {mrp} 1
+    }
+} -output {*} -returnCodes error -match glob -result {the reset map stopped: ss_main_2_mrp: the reference ring is no valid ring: dead: 0 rising edges*}
+
+test map-mrp-garbled {garbled ngspice output of a ring run stops the map} -body {
+    on_stand_in map_mrp_garbled [file join $cases ring_garbled.data] 0 {
+        stand_in_map $folder {2} {mrp} 1
+    }
+} -returnCodes error -match glob -result {the reset map stopped: ss_main_2_mrp: *}
 
 test map-run-fails {a run that exits with an error stops the map} -body {
     on_stand_in map_fail [file join $cases resetmap_pass.data] 1 {
@@ -263,7 +285,7 @@ test map-no-data {a run that leaves no data stops the map} -body {
     on_stand_in map_no_data "" 0 {
         stand_in_map $folder {2} {mrp} 1
     }
-} -returnCodes error -match glob -result {the reset map stopped: ss_main_2_mrp: no ngspice data in *reset.data}
+} -returnCodes error -match glob -result {the reset map stopped: ss_main_2_mrp: no ngspice data in *ring.data}
 
 test map-stops-others {a failing run leaves no other run alive} -body {
     on_stand_in map_others [file join $cases resetmap_pass.data] 1 {
@@ -283,11 +305,12 @@ test entry-ratio {the MRN boundary is given as MRN W/L over M2 W/L} -body {
     list [dict get $entry w_over_l] [dict get $entry ratio]
 } -result {0.05 0.1}
 
-test entry-mrp {the MRP boundary has a W/L and no ratio} -body {
-    set search {role mrp device {w 0.42 l 2.0} m2 {w 2.0 l 4.0}}
-    set entry [cedryn::reset::point_entry $search {kind found length 4.2 trials {}}]
-    list [format %.4g [dict get $entry w_over_l]] [dict exists $entry ratio]
-} -result {0.1 0}
+test entry-mrp {the MRP boundary has a W/L, its mode and its trials, and no ratio} -body {
+    set search {role mrp m2 {w 2.0 l 4.0} m1 {w 0.5 l 0.5}}
+    set result {mode w kind found w 0.84 l 2.0 trials {{w 0.42 l 2.0 pass 0 change -0.05} {w 0.84 l 2.0 pass 1 change -0.01}}}
+    set entry [cedryn::reset::period_entry $search $result]
+    list [format %.4g [dict get $entry w_over_l]] [dict get $entry mode] [dict exists $entry ratio] [dict get $entry trials]
+} -result {0.42 w 0 {{0.42 2 0 -0.05000} {0.84 2 1 -0.01000}}}
 
 test margin-exact {the margin is the boundary L over the own L} -body {
     cedryn::reset::margin {kind found l 7.0} {w 0.5 l 0.35}
@@ -301,15 +324,123 @@ test margin-none {an own size that fails even at the shortest L bounds it from a
     cedryn::reset::margin {kind none l 0.35} {w 0.5 l 0.35}
 } -result {margin 1.0 bound at_most}
 
+test period-margin-exact {the MRP margin is the own W/L over the boundary W/L} -body {
+    dict get [cedryn::reset::period_margin {kind found w_over_l 0.175} {w 0.42 l 2.0}] margin
+} -result 1.2
+
+test period-margin-bounds {a search in L that passes at its top bounds the margin from below, and one in W that fails at its top from above} -body {
+    list [dict get [cedryn::reset::period_margin {kind beyond w_over_l 0.02625} {w 0.42 l 2.0}] bound] \
+        [dict get [cedryn::reset::period_margin {kind none w_over_l 2.0} {w 0.42 l 2.0}] bound]
+} -result {at_least at_most}
+
+# MRP PERIOD RULE
+proc ring_result {period} {
+    if {$period eq ""} {return {valid 0 reason {dead: 1 rising edges of stage 1 after release, 7 needed}}}
+    return [dict create valid 1 period $period]
+}
+
+proc period_pass {trial reference} {
+    dict get [cedryn::reset::period_decide [ring_result $trial] [ring_result $reference]] pass
+}
+
+test period-decide-short {a period just past 2 % short of the reference fails, and one just inside passes} -body {
+    list [period_pass 5.8794e-7 6e-7] [period_pass 5.8806e-7 6e-7]
+} -result {0 1}
+
+test period-decide-long {a period just past 2 % long of the reference fails, and one just inside passes} -body {
+    list [period_pass 6.1206e-7 6e-7] [period_pass 6.1194e-7 6e-7]
+} -result {0 1}
+
+test period-decide-change {the change is the trial's period over the reference's, less one} -body {
+    format %.4f [dict get [cedryn::reset::period_decide [ring_result 5.7e-7] [ring_result 6e-7]] change]
+} -result -0.0500
+
+test period-decide-dead-trial {a trial that is no valid ring fails with its reason} -body {
+    set result [cedryn::reset::period_decide [ring_result ""] [ring_result 6e-7]]
+    list [dict get $result pass] [dict get $result reason]
+} -result {0 {dead: 1 rising edges of stage 1 after release, 7 needed}}
+
+test period-decide-dead-reference {a reference that is no valid ring is an error} -body {
+    cedryn::reset::period_decide [ring_result 6e-7] [ring_result ""]
+} -returnCodes error -result {the reference ring is no valid ring: dead: 1 rising edges of stage 1 after release, 7 needed}
+
+proc trial {w l pass} {dict create w $w l $l pass $pass}
+
+test period-least-length-rising {in L the least passing W/L is the longest passing L, trials in rising order} -body {
+    dict get [cedryn::reset::least_passing_mrp [list [trial 0.42 2.0 1] [trial 0.42 2.2 1] [trial 0.42 2.5 0] [trial 0.42 16 0]] l] l
+} -result 2.2
+
+test period-least-length-falling {in L, trials in falling order} -body {
+    dict get [cedryn::reset::least_passing_mrp [list [trial 0.42 16 0] [trial 0.42 2.5 0] [trial 0.42 2.2 1] [trial 0.42 2.0 1]] l] l
+} -result 2.2
+
+test period-least-width-rising {in W the least passing W/L is the narrowest passing W, trials in rising order} -body {
+    dict get [cedryn::reset::least_passing_mrp [list [trial 0.42 2.0 0] [trial 0.6 2.0 0] [trial 0.7 2.0 1] [trial 4.0 2.0 1]] w] w
+} -result 0.7
+
+test period-least-width-falling {in W, trials in falling order} -body {
+    dict get [cedryn::reset::least_passing_mrp [list [trial 4.0 2.0 1] [trial 0.7 2.0 1] [trial 0.6 2.0 0] [trial 0.42 2.0 0]] w] w
+} -result 0.7
+
+test period-least-undecided {a fail wider than a pass leaves the boundary undecided} -body {
+    cedryn::reset::least_passing_mrp [list [trial 0.42 2.0 0] [trial 0.6 2.0 1] [trial 0.8 2.0 0] [trial 4.0 2.0 1]] w
+} -returnCodes error -match glob -result {the MRP boundary is undecided: a fail at W = 0.8 um inside a pass at 0.6 um}
+
+test period-least-none {no passing trial is an error} -body {
+    cedryn::reset::least_passing_mrp [list [trial 0.42 2.0 0] [trial 4.0 2.0 0]] w
+} -returnCodes error -result {no MRP trial passed}
+
+test both-halves {the copy has MRP resized in both halves and nothing else changed} -setup {
+    set folder [makeDirectory both_halves]
+} -body {
+    set copy [cedryn::reset::both_halves [file join $root cells thyristor_stage.spice] \
+        [file join $folder stage.spice] {mrp 0.63 3}]
+    set changed {}
+    foreach before [cedryn::devices [file join $root cells thyristor_stage.spice]] after [cedryn::devices $copy] {
+        if {[dict get $before w] != [dict get $after w] || [dict get $before l] != [dict get $after l]} {
+            lappend changed [dict get $after name] [dict get $after w] [dict get $after l]
+        }
+    }
+    set changed
+} -cleanup {
+    removeDirectory both_halves
+} -result {XMRPA 0.63 3.0 XMRPB 0.63 3.0}
+
+test twin-missing {a half B without the role's twin is an error} -body {
+    set devices [cedryn::devices [file join $root cells thyristor_stage.spice]]
+    set mrp [cedryn::role $devices mrp]
+    cedryn::reset::twin [lmap device $devices {expr {[dict get $device name] eq "XMRPB" ? [continue] : $device}}] $mrp
+} -returnCodes error -result {half B holds 0 devices that match XMRPA of half A, not one}
+
+test period-netlist-reference {the reference ring differs from the trial ring only by the switches on QB and their model} -setup {
+    set folder [makeDirectory period_netlist]
+} -body {
+    set stage [file join $root cells thyristor_stage.spice]
+    set ring [file join $root cells thyristor_ring.spice]
+    cedryn::reset::period_netlist $stage $ring 0.9 0 [file join $folder trial.spice]
+    cedryn::reset::period_netlist $stage $ring 0.9 1 [file join $folder reference.spice]
+    set texts [lmap name {trial reference} {
+        set handle [open [file join $folder $name.spice]]
+        set lines [split [read $handle] \n]
+        close $handle
+        set lines
+    }]
+    lassign $texts trial reference
+    lmap line $reference {expr {$line in $trial ? [continue] : $line}}
+} -cleanup {
+    removeDirectory period_netlist
+} -result {{SREFA qb_a VDD VDD IN recharge} {SREFB qb_b VDD VDD INB recharge} {.model recharge sw vt=0.765 vh=0.018 ron=1k roff=1e12}}
+
 # MAP FILE
 proc small_map {} {
     dict create netlist cells/thyristor_stage.spice budget_ns 320.0 ictrl_a 1e-06 steps 8 longest_um 80.0 \
-        published_ratio 0.6 today main_2 wall_s 12.5 cpu_s 30.1 trials 4 workers 3 \
+        published_ratio 0.6 mrp_rule {band 0.02 width 0.42 length 2.0 widest 4.0 longest 16.0 steps 6 switch_level 0.15} \
+        today main_2 wall_s 12.5 cpu_s 30.1 trials 4 workers 3 \
         stage {m1 {w 0.5 l 0.5} m2 {w 2.0 l 4.0} mrn {w 0.5 l 0.35} mrp {w 0.42 l 2.0}} \
         corners {ss {process ss vdd 0.9 temp -40}} \
         margins {ss {mrn {margin 30.0 bound exact} mrp {margin 2.0 bound exact}}} \
         points {ss {main_2 {mrn {kind found l 10.5 w 0.5 w_over_l 0.0476 m2_w 2.0 m2_l 4.0 ratio 0.0952 trials {{0.35 1} {80.0 0}}}\
-            mrp {kind found l 4.0 w 0.42 w_over_l 0.105 m2_w 2.0 m2_l 4.0 trials {{2.0 1} {80.0 0}}}}}}
+            mrp {mode l kind found w 0.42 l 4.0 w_over_l 0.105 m2_w 2.0 m2_l 4.0 m1_w 0.5 m1_l 0.5 trials {{0.42 2 1 0.001} {0.42 16 0 -0.5}}}}}}
 }
 
 # Nested lists in one spacing, so a dict written over several lines compares equal
@@ -339,7 +470,7 @@ test map-file-round-trip {the map reads back as written, and its first line name
     list [string match "# Written by cedryn resetmap *" $first] [same_as_small_map $back] [dict size $back]
 } -cleanup {
     removeDirectory map_file
-} -result {1 1 15}
+} -result {1 1 16}
 
 test map-file-garbled {a map file that does not source fails} -setup {
     set folder [makeDirectory map_file]
@@ -363,21 +494,22 @@ test map-file-missing {a missing map file fails} -body {
 
 # RING CHECK AGAINST THE MAP
 test check-matches {a check made from the map's boundaries belongs to it} -body {
-    cedryn::reset::check_matches [small_map] {map_boundaries {ss {mrn 10.5 mrp 4.0}}}
+    cedryn::reset::check_matches [small_map] {map_boundaries {ss {mrn 10.5 mrp 0.105}}}
 } -result 1
 
 test check-stale {a check made from other boundaries does not} -body {
-    cedryn::reset::check_matches [small_map] {map_boundaries {ss {mrn 10.5 mrp 4.1}}}
+    cedryn::reset::check_matches [small_map] {map_boundaries {ss {mrn 10.5 mrp 0.11}}}
 } -result 0
 
 test check-verdict-dead {an MRN just outside that leaves a valid ring is against expectation} -body {
-    list [cedryn::reset::check_verdict mrn_outside {valid 0} {valid 1 period 3e-7}] \
-        [cedryn::reset::check_verdict mrn_outside {valid 1 period 3e-7} {valid 1 period 3e-7}]
+    list [cedryn::reset::check_verdict mrn_outside {valid 0}] [cedryn::reset::check_verdict mrn_outside {valid 1 period 3e-7}]
 } -result {{ring stopped, as expected} {still a valid ring, against expectation}}
 
-test check-verdict-fast {an MRP just outside must shorten the period} -body {
-    list [cedryn::reset::check_verdict mrp_outside {valid 1 period 2.9e-7} {valid 1 period 3e-7}] \
-        [cedryn::reset::check_verdict mrp_outside {valid 1 period 3.1e-7} {valid 1 period 3e-7}]
-} -result {{-3.3 % against nominal, shorter, as expected} {+3.3 % against nominal, not shorter, against expectation}}
+test check-verdict-mrp {an MRP just outside must leave the band and one just inside must stay in it} -body {
+    list [cedryn::reset::check_verdict mrp_outside {pass 0 change -0.05}] \
+        [cedryn::reset::check_verdict mrp_outside {pass 1 change -0.01}] \
+        [cedryn::reset::check_verdict mrp_inside {pass 1 change -0.01}] \
+        [cedryn::reset::check_verdict mrp_inside {pass 0 reason {dead: no edges}}]
+} -result {{-5.00 % against the reference, outside the band, as expected} {-1.00 % against the reference, within the band, against expectation} {-1.00 % against the reference, within the band, as expected} {not a valid ring, outside the band, against expectation}}
 
 cleanupTests
