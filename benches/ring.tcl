@@ -1,20 +1,10 @@
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] cedryn]
-package require cedryn
+package require cedryn::ring
 
 namespace eval ring {
-    namespace import ::cedryn::read_data ::cedryn::ngspice
     variable here [file dirname [file normalize [info script]]]
-    variable range {8e-9 1e-6}    ;# Ictrl,min and Ictrl,max, the same at every corner
-    variable settle 3             ;# periods after release before the window
-    variable window 3             ;# periods measured
-    variable tolerance 0.10       ;# period against eight stage delays
-    variable slack 1.3            ;# run length for a ring this much slower than expected
-    variable low 0.3              ;# an edge must pass from 30 % to 70 % of VDD
-    variable high 0.7
-    variable target 1e-6          ;# the 1 MHz period of the current row
     variable search_steps 6
     variable search_tolerance 0.005
-    variable supplies {0.9 1.0 1.1 1.2}   ;# ring supplies of the supply row, with 1.0 V as reference
     variable control_tolerance 0.002      ;# ICTRL may move this much over the sweep or the temperatures
     variable tempco_steps 4               ;# search steps of the mirror's reference at each temperature
     variable tempco_aim 0.0002            ;# the search stops this close to the 27 C current
@@ -22,177 +12,9 @@ namespace eval ring {
     variable echo_tolerance 0.01          ;# a predicted row's current against its point's, which allows an echo to three digits
     variable caps {40e-9 10e-9 2e-9}      ;# time-step caps of the time-step check
     variable step_tolerance 0.005         ;# delay of a cap against the smallest cap's
-    variable yield_cap 40e-9              ;# time-step cap of the yield runs, from the time-step check
-    variable yield_settle 1               ;# whole periods after release before the window
-    variable yield_window 3               ;# whole periods that must agree
-    variable yield_spread 0.10            ;# each period of the window against their mean
-    variable yield_slow 1.6               ;# run length for a ring this much slower than expected
-    variable yield_quiet 2                ;# expected periods without an OUT edge that end a run
-    variable yield_current 5e-6           ;# mean of the VDD pin and ICTRL over the window stays below this
 }
 
-# EXPECTED DELAY
-# A bound above the extracted stage's delay at every corner, which sets every length
-# and the time-step cap of a run. It is not a figure. ss is the slowest corner, at
-# 4863 ns at 8 nA and 76.6 ns at 1 uA, so the bound clears it by 4 % and 11 %.
-proc ring::expected_delay {ictrl} {
-    return [expr {45e-9 + 40e-15 / $ictrl}]
-}
-
-proc ring::timing {ictrl} {
-    variable settle
-    variable window
-    variable slack
-    set delay [ring::expected_delay $ictrl]
-    set ramp [expr {2 * $delay}]
-    set release [expr {$ramp + 2 * $delay}]
-    set stop [expr {$release + ($settle + $window + 1) * 8 * $delay * $slack}]
-    set step [expr {min(40e-9, $delay / 50)}]
-    return [dict create ramp $ramp release $release stop $stop step $step]
-}
-
-# EDGES
-# Each edge is {time sense}, with the time of the last mid-rail crossing before the
-# node left the band, so a glitch inside the band is no edge.
-proc ring::edges {times values vdd} {
-    variable low
-    variable high
-    set below [expr {$low * $vdd}]
-    set above [expr {$high * $vdd}]
-    set middle [expr {$vdd / 2.0}]
-    set edges {}
-    set state unknown
-    set crossing ""
-    set previous_time ""
-    foreach time $times value $values {
-        if {$previous_time ne "" && ($previous_value < $middle) != ($value < $middle)} {
-            set crossing [expr {$previous_time + ($middle - $previous_value) \
-                * ($time - $previous_time) / ($value - $previous_value)}]
-        }
-        if {$value >= $above} {
-            if {$state eq "low" && $crossing ne ""} {lappend edges [list $crossing 1]}
-            set state high
-        } elseif {$value <= $below} {
-            if {$state eq "high" && $crossing ne ""} {lappend edges [list $crossing -1]}
-            set state low
-        }
-        set previous_time $time
-        set previous_value $value
-    }
-    return $edges
-}
-
-proc ring::after {edges time} {
-    set kept {}
-    foreach edge $edges {
-        if {[lindex $edge 0] > $time} {lappend kept $edge}
-    }
-    return $kept
-}
-
-# PERIOD, DELAY AND VALIDITY
-# stages holds the edges of OUT of stages 1 to 4. A delay runs from an edge of one
-# stage to the next edge of the stage after it, of the same sense, and of the
-# opposite sense from stage 4 to stage 1 across the crossing. The period is taken
-# over whole periods of stage 1's rising edges after the settling periods.
-proc ring::measure {stages release} {
-    variable settle
-    variable window
-    if {[llength $stages] != 4} {
-        error "the ring has four stages, not [llength $stages]"
-    }
-    set first [ring::after [lindex $stages 0] $release]
-    set rising {}
-    foreach edge $first {
-        if {[lindex $edge 1] == 1} {lappend rising [lindex $edge 0]}
-    }
-    set result [dict create valid 0 fronts 0 rising [llength $rising]]
-    set needed [expr {$settle + $window + 1}]
-    if {[llength $rising] < $needed} {
-        dict set result reason "dead: [llength $rising] rising edges of stage 1 after release, $needed needed"
-        return $result
-    }
-    set start [lindex $rising $settle]
-    set end [lindex $rising [expr {$settle + $window}]]
-    set period [expr {($end - $start) / $window}]
-
-    set delays {}
-    set rises {}
-    set falls {}
-    for {set stage 0} {$stage < 4} {incr stage} {
-        set next [expr {($stage + 1) % 4}]
-        set flip [expr {$next == 0 ? -1 : 1}]
-        foreach edge [lindex $stages $stage] {
-            lassign $edge time sense
-            if {$time < $start || $time >= $end} continue
-            set found ""
-            foreach later [lindex $stages $next] {
-                if {[lindex $later 0] > $time && [lindex $later 1] == $sense * $flip} {
-                    set found [lindex $later 0]
-                    break
-                }
-            }
-            if {$found eq ""} {
-                dict set result reason "dead: stage [expr {$next + 1}] has no edge after [format %.4g $time] s"
-                return $result
-            }
-            set delay [expr {$found - $time}]
-            lappend delays $delay
-            if {$sense * $flip == 1} {lappend rises $delay} else {lappend falls $delay}
-        }
-    }
-    if {[llength $rises] == 0 || [llength $falls] == 0} {
-        dict set result reason "dead: no complete edge pair in the window"
-        return $result
-    }
-    set delay [ring::average $delays]
-    set fronts [expr {round(8 * $delay / $period)}]
-    set valid [ring::valid $period $delay]
-    dict set result valid $valid
-    dict set result fronts $fronts
-    dict set result period $period
-    dict set result delay $delay
-    dict set result rise [ring::average $rises]
-    dict set result fall [ring::average $falls]
-    dict set result start $start
-    dict set result end $end
-    if {!$valid} {
-        dict set result reason [format "invalid: period %.4g s against eight delays %.4g s" $period [expr {8 * $delay}]]
-    }
-    return $result
-}
-
-# One front gives a period of exactly eight delays, and three fronts give a third of that
-proc ring::valid {period delay} {
-    variable tolerance
-    return [expr {abs($period - 8 * $delay) <= $tolerance * 8 * $delay}]
-}
-
-proc ring::average {values} {
-    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
-}
-
-# Mean of a waveform over a window, by the trapezoid rule
-proc ring::mean {times values from to} {
-    if {$to <= $from} {error "empty window from $from to $to"}
-    if {$from < [lindex $times 0] || $to > [lindex $times end]} {
-        error "window $from to $to lies outside the run"
-    }
-    set area 0.0
-    foreach t1 [lrange $times 0 end-1] t2 [lrange $times 1 end] \
-            v1 [lrange $values 0 end-1] v2 [lrange $values 1 end] {
-        if {$t2 <= $from || $t1 >= $to || $t2 == $t1} continue
-        set a [expr {max($t1, $from)}]
-        set b [expr {min($t2, $to)}]
-        set slope [expr {($v2 - $v1) / ($t2 - $t1)}]
-        set va [expr {$v1 + $slope * ($a - $t1)}]
-        set vb [expr {$v1 + $slope * ($b - $t1)}]
-        set area [expr {$area + ($va + $vb) / 2.0 * ($b - $a)}]
-    }
-    return [expr {$area / ($to - $from)}]
-}
-
-# NGSPICE RUNS
+# SIGNOFF CONTEXT
 proc ring::environment {} {
     global env
     set settings [dict create]
@@ -203,150 +25,6 @@ proc ring::environment {} {
         dict set settings $key $env($name)
     }
     return $settings
-}
-
-# One run in its own folder. settings holds the deck's parameters, lines any more deck
-# lines, and template the deck in benches/ that the run starts from.
-proc ring::simulate {context name settings {lines {}} {template ring.sp}} {
-    set folder [ring::prepare $context $name $settings $lines $template]
-    return [ring::finish $folder $settings [ring::ngspice $folder]]
-}
-
-# A fresh folder holding the deck of one run
-proc ring::prepare {context name settings lines template} {
-    variable here
-    set folder [file join [dict get $context dir] $name]
-    file delete -force $folder
-    file mkdir $folder
-    ring::write_deck $folder [file join $here $template] $context $name $settings $lines
-    return $folder
-}
-
-# The deck is the template with the header and the netlist of context put in after its title
-proc ring::write_deck {folder template context name settings lines} {
-    set handle [open $template]
-    set body [split [read $handle] \n]
-    close $handle
-
-    set deck [list "[lindex $body 0] ($name)" \
-        ".include \"[dict get $context header]\"" \
-        ".include \"[dict get $context netlist]\""]
-    foreach line [lrange $body 1 end] {
-        if {[string trim $line] eq ".end"} continue
-        lappend deck $line
-    }
-    dict for {key value} $settings {lappend deck ".param $key=$value"}
-    lappend deck {*}$lines .end
-    set handle [open [file join $folder deck.sp] w]
-    puts $handle [join $deck \n]
-    close $handle
-}
-
-proc ring::finish {folder settings status {file ring.data}
-        {vectors {v(xdut.o1) v(xdut.o2) v(xdut.o3) v(xdut.o4) i(vdd) i(vsense)}}} {
-    set text [cedryn::check_log $folder $status]
-    set data [ring::read_data [file join $folder $file] $vectors]
-    set stop [dict get $settings stop]
-    if {[lindex [dict get $data time] end] < $stop * 0.999} {
-        error "ngspice in $folder stopped at [lindex [dict get $data time] end] s of $stop s"
-    }
-    if {![regexp {Transient analysis time = (\S+)} $text -> seconds] || ![string is double -strict $seconds]} {
-        error "ngspice in $folder gave no transient analysis time"
-    }
-    dict set data cpu $seconds
-    return $data
-}
-
-# ONE RING RUN
-# case reset releases RST after the ramp, free leaves RST low over a power-up, and
-# pattern starts at full supply from the latch pattern (1,0,0,1) with RST low.
-proc ring::settings {ictrl case} {
-    set settings [dict create ictrl $ictrl {*}[ring::timing $ictrl]]
-    switch -- $case {
-        reset {dict set settings preset 1}
-        free {dict set settings preset 0}
-        pattern {
-            dict set settings preset 0
-            dict set settings start_level 1
-        }
-        default {error "no ring start case $case"}
-    }
-    return $settings
-}
-
-proc ring::pattern_lines {vdd} {
-    set lines {}
-    foreach stage {1 2 3 4} level {1 0 0 1} {
-        set high [expr {$level * $vdd}]
-        set low [expr {(1 - $level) * $vdd}]
-        lappend lines ".ic v(xdut.o$stage)=$high v(xdut.o${stage}b)=$low"
-    }
-    return $lines
-}
-
-proc ring::analyse {data settings vdd} {
-    set times [dict get $data time]
-    set stages {}
-    foreach stage {1 2 3 4} {
-        lappend stages [ring::edges $times [dict get $data v(xdut.o$stage)] $vdd]
-    }
-    set release [dict get $settings release]
-    if {[dict exists $settings start_level] && [dict get $settings start_level] == 1} {set release 0}
-    set result [ring::measure $stages $release]
-    dict set result cpu [dict get $data cpu]
-    dict set result length [lindex $times end]
-    dict set result stages $stages
-    dict set result release $release
-    if {[dict exists $result start]} {
-        set from [dict get $result start]
-        set to [dict get $result end]
-        # A source's current is negative where it delivers, and VSENSE carries ICTRL into the port
-        set supply [expr {-[ring::mean $times [dict get $data i(vdd)] $from $to]}]
-        set control [ring::mean $times [dict get $data i(vsense)] $from $to]
-        dict set result supply $supply
-        dict set result control $control
-        dict set result current [expr {$supply + $control}]
-    }
-    return $result
-}
-
-proc ring::run {context name ictrl {case reset}} {
-    set settings [ring::settings $ictrl $case]
-    set lines [expr {$case eq "pattern" ? [ring::pattern_lines [dict get $context vdd]] : {}}]
-    set data [ring::simulate $context $name $settings $lines]
-    set result [ring::analyse $data $settings [dict get $context vdd]]
-    ring::write_edges [file join [dict get $context dir] $name edges.txt] $result
-    return $result
-}
-
-# Edge lists are short, so a run's edges can be kept where its waveforms can't
-proc ring::write_edges {path result} {
-    set handle [open $path w]
-    puts $handle "release [dict get $result release]"
-    foreach edges [dict get $result stages] stage {1 2 3 4} {
-        foreach edge $edges {puts $handle "$stage [join $edge]"}
-    }
-    close $handle
-}
-
-proc ring::read_edges {path} {
-    if {![file readable $path]} {error "no edge list in $path"}
-    set handle [open $path]
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
-    if {![regexp {^release (\S+)$} [lindex $lines 0] -> release] || ![string is double -strict $release]} {
-        error "$path: the first line does not give the release time"
-    }
-    set stages {{} {} {} {}}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        if {![regexp {^([1-4]) (\S+) (-?1)$} $line -> stage time sense] || ![string is double -strict $time]} {
-            error "$path line $number: not an edge: $line"
-        }
-        lset stages [expr {$stage - 1}] [concat [lindex $stages [expr {$stage - 1}]] [list [list $time $sense]]]
-    }
-    return [list $release $stages]
 }
 
 # REPORT
@@ -381,10 +59,10 @@ proc ring::ratio {low high} {
 }
 
 proc ring::tuning {context} {
-    variable range
+    namespace upvar ::cedryn::ring range range
     lassign $range minimum maximum
-    set low [ring::run $context min $minimum]
-    set high [ring::run $context max $maximum]
+    set low [cedryn::ring::run $context min $minimum]
+    set high [cedryn::ring::run $context max $maximum]
     ring::report min $low
     ring::report max $high
     ring::value delay_ratio [ring::ratio $low $high]
@@ -395,8 +73,7 @@ proc ring::tuning {context} {
 # and returns the run's result. A dead or invalid ring, or no point within the
 # tolerance after the last step, is an error, so a max row never sees a figure.
 proc ring::search {runner start} {
-    variable range
-    variable target
+    namespace upvar ::cedryn::ring range range target target
     variable search_steps
     variable search_tolerance
     lassign $range minimum maximum
@@ -443,18 +120,18 @@ proc ring::current {context} {
 }
 
 proc ring::search_run {context ictrl step} {
-    return [ring::run $context step$step $ictrl]
+    return [cedryn::ring::run $context step$step $ictrl]
 }
 
 # START CASES
 # Reported figures only: how many fronts run after each start.
 proc ring::startup {context} {
-    variable range
+    namespace upvar ::cedryn::ring range range
     lassign $range minimum maximum
     set ictrl [expr {sqrt($minimum * $maximum)}]
     ring::value ictrl_set_na [expr {$ictrl * 1e9}]
     foreach case {reset free pattern} {
-        ring::report $case [ring::run $context $case $ictrl $case]
+        ring::report $case [cedryn::ring::run $context $case $ictrl $case]
     }
 }
 
@@ -462,9 +139,7 @@ proc ring::startup {context} {
 # The control current is searched at 1.0 V, and the last search run is the 1.0 V
 # point. runner is called with a supply, a current and a run name and returns the run.
 proc ring::supply_bench {runner} {
-    variable supplies
-    variable settle
-    variable window
+    namespace upvar ::cedryn::ring supplies supplies settle settle window window
     variable spent 0.0
     set search [ring::search [list ring::supply_step $runner] 300e-9]
     set ictrl [dict get $search ictrl]
@@ -509,7 +184,7 @@ proc ring::supply_step {runner ictrl step} {
 # A dead or invalid ring at any supply, or ICTRL moving past its tolerance, is an
 # error, so the max row never sees a figure.
 proc ring::supply_figures {results} {
-    variable supplies
+    namespace upvar ::cedryn::ring supplies supplies
     set delays [dict create]
     set controls [dict create]
     foreach supply $supplies {
@@ -524,14 +199,9 @@ proc ring::supply_figures {results} {
     return [dict create move $move change [ring::spread $delays]]
 }
 
-proc ring::finite {value} {
-    return [expr {[string is double -strict $value] && ![string match -nocase *nan* $value]
-        && ![string match -nocase *inf* $value]}]
-}
-
 # Points of supply -> value, one at each supply of the row and each a positive number
 proc ring::supply_points {points what} {
-    variable supplies
+    namespace upvar ::cedryn::ring supplies supplies
     ring::points $points $supplies V $what
 }
 
@@ -539,7 +209,7 @@ proc ring::points {points keys unit what} {
     foreach key $keys {
         if {![dict exists $points $key]} {error "no $what at $key $unit"}
         set value [dict get $points $key]
-        if {![ring::finite $value] || $value <= 0} {
+        if {![cedryn::ring::finite $value] || $value <= 0} {
             error "the $what at $key $unit is not a positive number: '$value'"
         }
     }
@@ -583,11 +253,11 @@ proc ring::current_move {controls reference unit} {
 }
 
 proc ring::supply_run {context supply ictrl name} {
-    set settings [ring::settings $ictrl reset]
+    set settings [cedryn::ring::settings $ictrl reset]
     dict set settings supply $supply
-    set data [ring::simulate $context $name $settings {} supply.sp]
-    set result [ring::analyse $data $settings $supply]
-    ring::write_edges [file join [dict get $context dir] $name edges.txt] $result
+    set data [cedryn::ring::simulate $context $name $settings {} supply.sp]
+    set result [cedryn::ring::analyse $data $settings $supply]
+    cedryn::ring::write_edges [file join [dict get $context dir] $name edges.txt] $result
     return $result
 }
 
@@ -602,7 +272,7 @@ proc ring::supply {context} {
 # same way. The ring runs then give the delays. A dead or invalid ring, or ICTRL that
 # moved past its tolerance in any ring run, is an error, so the max row never sees a figure.
 proc ring::tempco_bench {searcher operator runner} {
-    variable range
+    namespace upvar ::cedryn::ring range range
     variable spent 0.0
     set temperatures $cedryn::temperatures
     set reference $cedryn::reference_temperature
@@ -663,7 +333,7 @@ proc ring::reference_search {operator target start label} {
     set setting $start
     for {set step 1} {$step <= $tempco_steps} {incr step} {
         set control [{*}$operator $setting ${label}_step$step]
-        if {![ring::finite $control] || $control <= 0} {
+        if {![cedryn::ring::finite $control] || $control <= 0} {
             error "the mirror gives no current at a reference of [format %.4g $setting] A: '$control'"
         }
         if {abs($control / $target - 1) <= $tempco_aim} {return $setting}
@@ -691,8 +361,8 @@ proc ring::temperature_context {context temperature} {
 }
 
 proc ring::control_run {context name ictrl} {
-    set folder [ring::prepare $context $name [dict create ictrl $ictrl] {} control.sp]
-    cedryn::check_log $folder [ring::ngspice $folder]
+    set folder [cedryn::ring::prepare $context $name [dict create ictrl $ictrl] {} control.sp]
+    cedryn::check_log $folder [cedryn::ngspice $folder]
     return [dict get [cedryn::read_results $folder control] control]
 }
 
@@ -715,7 +385,7 @@ proc ring::tempco_search {context} {
 
 proc ring::tempco_step {context ictrl step} {
     variable search_spent
-    set result [ring::run $context search$step $ictrl]
+    set result [cedryn::ring::run $context search$step $ictrl]
     set search_spent [expr {$search_spent + [dict get $result cpu]}]
     return $result
 }
@@ -725,7 +395,7 @@ proc ring::tempco_operate {contexts temperature ictrl name} {
 }
 
 proc ring::tempco_run {contexts temperature ictrl name} {
-    return [ring::run [dict get $contexts $temperature] $name $ictrl]
+    return [cedryn::ring::run [dict get $contexts $temperature] $name $ictrl]
 }
 
 # MODEL ERROR
@@ -733,7 +403,7 @@ proc ring::tempco_run {contexts temperature ictrl name} {
 # fault patched into a copy of the project moves the figure. It is made once, at the
 # currents the mirror delivered, after every run has given a valid ring.
 proc ring::model_currents {} {
-    variable range
+    namespace upvar ::cedryn::ring range range
     variable model_points
     lassign $range minimum maximum
     set currents {}
@@ -794,7 +464,7 @@ proc ring::read_predictions {text} {
             error "cedryn predict line $number: [llength $fields] fields, the header has [llength $columns]"
         }
         foreach field $fields column $columns {
-            if {![ring::finite $field]} {
+            if {![cedryn::ring::finite $field]} {
                 error "cedryn predict line $number: $column '$field' is not a number"
             }
         }
@@ -816,7 +486,7 @@ proc ring::match_predictions {points rows} {
     foreach point $points {
         incr k
         set ictrl [dict get $point ictrl]
-        if {![ring::finite $ictrl] || $ictrl <= 0} {
+        if {![cedryn::ring::finite $ictrl] || $ictrl <= 0} {
             error "the control current of point $k is not a positive number: '$ictrl'"
         }
     }
@@ -849,7 +519,7 @@ proc ring::match_predictions {points rows} {
             error "cedryn predict gave no row for point $k at [format %.6g $ictrl] A"
         }
         set simulated [dict get $point delay]
-        if {![ring::finite $simulated] || $simulated <= 0} {
+        if {![cedryn::ring::finite $simulated] || $simulated <= 0} {
             error "the simulated delay of point $k is not a positive number: '$simulated'"
         }
         set predicted [dict get $row delay]
@@ -865,7 +535,7 @@ proc ring::worst_error {errors} {
     if {[llength $errors] == 0} {error "no model errors to pick from"}
     set worst 0.0
     foreach value $errors {
-        if {![ring::finite $value]} {error "the model error '$value' is not a number"}
+        if {![cedryn::ring::finite $value]} {error "the model error '$value' is not a number"}
         set worst [expr {max($worst, abs($value))}]
     }
     return $worst
@@ -924,173 +594,10 @@ proc ring::model_predict {context currents} {
 }
 
 proc ring::model {context} {
-    ring::model_bench [list ring::run $context] [list ring::model_predict $context]
+    ring::model_bench [list cedryn::ring::run $context] [list ring::model_predict $context]
 }
 
 # YIELD
-# yield.works is decided from OUT, OUTB and the currents of VDD and VSENSE alone,
-# because under a layout fault only nets labelled in the ring's top cell can be probed.
-proc ring::yield_timing {ictrl} {
-    variable yield_cap
-    variable yield_settle
-    variable yield_window
-    variable yield_slow
-    variable yield_quiet
-    set delay [ring::expected_delay $ictrl]
-    set period [expr {8 * $delay}]
-    set needed [expr {$yield_settle + $yield_window + 1}]
-    set ramp [expr {2 * $delay}]
-    set release [expr {$ramp + 2 * $delay}]
-    # The first rising edge of OUT may come a whole period after release
-    set stop [expr {$release + ($needed + 0.5) * $yield_slow * $period}]
-    return [dict create ictrl $ictrl ramp $ramp release $release stop $stop \
-        step [expr {min($yield_cap, $delay / 50)}] check [expr {$period / 2}] \
-        quiet [expr {$yield_quiet * $period}] needed $needed settle $delay]
-}
-
-# A run ends at its stop time, or earlier where the deck says why
-proc ring::yield_finish {folder settings status} {
-    set text [cedryn::check_log $folder $status]
-    set data [ring::read_data [file join $folder yield.data] {v(out) v(outb) i(vdd) i(vsense)}]
-    set last [lindex [dict get $data time] end]
-    if {[regexp {yield early end: (done|dead) at (\S+)} $text -> ending when]} {
-        if {![string is double -strict $when] || abs($last - $when) > 1e-3 * $when} {
-            error "ngspice in $folder ended early at '$when' s, but its data ends at $last s"
-        }
-    } elseif {$last < [dict get $settings stop] * 0.999} {
-        error "ngspice in $folder stopped at $last s of [dict get $settings stop] s"
-    } else {
-        set ending full
-    }
-    if {![regexp {Transient analysis time = (\S+)} $text -> seconds] || ![string is double -strict $seconds]} {
-        error "ngspice in $folder gave no transient analysis time"
-    }
-    dict set data cpu $seconds
-    dict set data ending $ending
-    return $data
-}
-
-# The nearest edge of edges to time, or "" when there is none
-proc ring::nearest {edges time} {
-    set found ""
-    foreach edge $edges {
-        if {$found eq "" || abs([lindex $edge 0] - $time) < abs([lindex $found 0] - $time)} {
-            set found $edge
-        }
-    }
-    return $found
-}
-
-# Whole periods of OUT after release, from its rising edges. The window follows the
-# settling periods. Every OUT edge in the window needs an OUTB edge of the other
-# sense within a quarter period.
-proc ring::yield_periods {out outb release} {
-    variable yield_settle
-    variable yield_window
-    variable yield_spread
-    set out [ring::after $out $release]
-    set outb [ring::after $outb $release]
-    set rising {}
-    foreach edge $out {
-        if {[lindex $edge 1] == 1} {lappend rising [lindex $edge 0]}
-    }
-    set needed [expr {$yield_settle + $yield_window + 1}]
-    set result [dict create valid 0 rising [llength $rising]]
-    if {[llength $rising] < $needed} {
-        dict set result reason "dead: [llength $rising] rising edges of OUT after release, $needed needed"
-        return $result
-    }
-    set window [lrange $rising $yield_settle [expr {$yield_settle + $yield_window}]]
-    set periods {}
-    foreach first [lrange $window 0 end-1] second [lrange $window 1 end] {
-        lappend periods [expr {$second - $first}]
-    }
-    set period [ring::average $periods]
-    set worst 0.0
-    foreach value $periods {
-        set worst [expr {max($worst, abs($value / $period - 1))}]
-    }
-    set start [lindex $window 0]
-    set end [lindex $window end]
-    dict set result period $period
-    dict set result periods $periods
-    dict set result spread $worst
-    dict set result start $start
-    dict set result end $end
-    if {$worst > $yield_spread} {
-        dict set result reason [format "invalid: the periods %s s differ from their mean by up to %.4g %%" \
-            [join [lmap value $periods {format %.4g $value}] {, }] [expr {100 * $worst}]]
-        return $result
-    }
-    foreach edge $out {
-        lassign $edge time sense
-        if {$time < $start || $time > $end} continue
-        set partner [ring::nearest $outb $time]
-        if {$partner eq "" || [lindex $partner 1] != -$sense || abs([lindex $partner 0] - $time) > $period / 4} {
-            dict set result reason [format "invalid: OUTB has no opposite edge within a quarter period of the OUT edge at %.6g s" $time]
-            return $result
-        }
-    }
-    dict set result valid 1
-    return $result
-}
-
-# An end works when its periods are valid and the current stays below the limit
-proc ring::yield_end {periods current} {
-    variable yield_current
-    if {![dict get $periods valid]} {return 0}
-    if {![ring::finite $current]} {error "the ring's current is not a number: '$current'"}
-    return [expr {$current < $yield_current ? 1 : 0}]
-}
-
-# The least of the ends' verdicts
-proc ring::yield_works {verdicts} {
-    if {[llength $verdicts] == 0} {error "no end of the range to judge"}
-    foreach verdict $verdicts {
-        if {$verdict ni {0 1}} {error "a verdict is 0 or 1, not '$verdict'"}
-    }
-    return [tcl::mathfunc::min {*}$verdicts]
-}
-
-# The current is taken over the window, or over the run after release when there is
-# no window, which then shows the static current of a ring that hangs.
-proc ring::yield_judge {data settings vdd} {
-    set times [dict get $data time]
-    set release [dict get $settings release]
-    set result [ring::yield_periods [ring::edges $times [dict get $data v(out)] $vdd] \
-        [ring::edges $times [dict get $data v(outb)] $vdd] $release]
-    if {[dict exists $result start]} {
-        set from [dict get $result start]
-        set to [dict get $result end]
-    } else {
-        set from $release
-        set to [lindex $times end]
-    }
-    # A source's current is negative where it delivers, and VSENSE carries ICTRL into the port
-    set supply [expr {-[ring::mean $times [dict get $data i(vdd)] $from $to]}]
-    set control [ring::mean $times [dict get $data i(vsense)] $from $to]
-    set current [expr {$supply + $control}]
-    dict set result supply $supply
-    dict set result control $control
-    dict set result current $current
-    dict set result works [ring::yield_end $result $current]
-    dict set result cpu [dict get $data cpu]
-    dict set result ending [dict get $data ending]
-    dict set result length [lindex $times end]
-    return $result
-}
-
-proc ring::yield_run {context name ictrl} {
-    variable here
-    set settings [ring::yield_timing $ictrl]
-    set folder [file join [dict get $context dir] $name]
-    file delete -force $folder
-    file mkdir $folder
-    ring::write_deck $folder [file join $here yield.sp] $context $name $settings {}
-    set data [ring::yield_finish $folder $settings [ring::ngspice $folder]]
-    return [ring::yield_judge $data $settings [dict get $context vdd]]
-}
-
 proc ring::yield_report {prefix result} {
     if {[dict exists $result reason]} {
         puts "# $prefix: [dict get $result reason]"
@@ -1114,14 +621,14 @@ proc ring::yield_report {prefix result} {
 }
 
 proc ring::yield {context} {
-    variable range
+    namespace upvar ::cedryn::ring range range
     set verdicts {}
     foreach prefix {min max} ictrl $range {
-        set result [ring::yield_run $context $prefix $ictrl]
+        set result [cedryn::ring::yield_run $context $prefix $ictrl]
         ring::yield_report $prefix $result
         lappend verdicts [dict get $result works]
     }
-    ring::value works [ring::yield_works $verdicts]
+    ring::value works [cedryn::ring::yield_works $verdicts]
 }
 
 # TIME STEP
@@ -1132,10 +639,10 @@ proc ring::step_choice {runs} {
     variable step_tolerance
     if {[dict size $runs] < 2} {error "the time-step check needs at least two caps"}
     foreach cap [dict keys $runs] {
-        if {![ring::finite $cap] || $cap <= 0} {error "the cap '$cap' is not a positive number"}
+        if {![cedryn::ring::finite $cap] || $cap <= 0} {error "the cap '$cap' is not a positive number"}
         set delay [dict get $runs $cap delay]
         set edges [dict get $runs $cap edges]
-        if {![ring::finite $delay] || $delay <= 0} {
+        if {![cedryn::ring::finite $delay] || $delay <= 0} {
             error "the delay at a cap of $cap s is not a positive number: '$delay'"
         }
         if {![string is entier -strict $edges] || $edges <= 0} {
@@ -1160,13 +667,13 @@ proc ring::step_choice {runs} {
 }
 
 proc ring::step_run {context cap} {
-    variable range
-    set settings [ring::settings [lindex $range 0] reset]
+    namespace upvar ::cedryn::ring range range
+    set settings [cedryn::ring::settings [lindex $range 0] reset]
     dict set settings step $cap
     set name cap[format %g [expr {$cap * 1e9}]]ns
-    set data [ring::simulate $context $name $settings]
-    set result [ring::analyse $data $settings [dict get $context vdd]]
-    ring::write_edges [file join [dict get $context dir] $name edges.txt] $result
+    set data [cedryn::ring::simulate $context $name $settings]
+    set result [cedryn::ring::analyse $data $settings [dict get $context vdd]]
+    cedryn::ring::write_edges [file join [dict get $context dir] $name edges.txt] $result
     set edges 0
     foreach stage [dict get $result stages] {incr edges [llength $stage]}
     dict set result edges $edges

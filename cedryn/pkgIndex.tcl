@@ -13,8 +13,14 @@ package ifneeded cedryn::model 1.0 "
     [list package provide cedryn::model 1.0]
 "
 
-package ifneeded cedryn::resetmap 1.0 "
+package ifneeded cedryn::ring 1.0 "
     [list package require cedryn 1.0]
+    [list source [file join $dir ring.tcl]]
+    [list package provide cedryn::ring 1.0]
+"
+
+package ifneeded cedryn::resetmap 1.0 "
+    [list package require cedryn::ring 1.0]
     [list source [file join $dir resetmap.tcl]]
     [list package provide cedryn::resetmap 1.0]
 "
@@ -27,6 +33,7 @@ package ifneeded cedryn::area 1.0 "
 
 package ifneeded cedryn::rows 1.0 "
     [list package require cedryn::model 1.0]
+    [list package require cedryn::ring 1.0]
     [list package require cedryn::resetmap 1.0]
     [list package require cedryn::area 1.0]
     [list source [file join $dir rows.tcl]]

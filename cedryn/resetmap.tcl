@@ -1,7 +1,3 @@
-if {[info commands ::ring::analyse] eq ""} {
-    source [file join $cedryn::root benches ring.tcl]
-}
-
 namespace eval cedryn::reset {
     variable deck [file join $cedryn::root benches reset.sp]
     variable delay 80e-9         ;# stage delay at Ictrl,max, just above the ss figure of the tuning bench (76.6 ns)
@@ -178,7 +174,7 @@ proc cedryn::reset::settings {} {
 
 proc cedryn::reset::outcome {folder settings status vdd} {
     variable vectors
-    set data [ring::finish $folder $settings $status reset.data $vectors]
+    set data [cedryn::ring::finish $folder $settings $status reset.data $vectors]
     set result [decide [dict get $data time] [dict get $data v(xdut.q_a)] \
         [dict get $data v(xdut.qb_a)] $vdd [dict get $settings rise] [dict get $settings fall] [budget]]
     dict set result cpu [dict get $data cpu]
@@ -188,19 +184,17 @@ proc cedryn::reset::outcome {folder settings status vdd} {
 # The folder, the stage copy with the device at length, and the deck
 proc cedryn::reset::prepare {context device name length} {
     variable deck
-    set folder [file join [dict get $context dir] $name]
-    file delete -force $folder
-    file mkdir $folder
+    set folder [cedryn::ring::folder $context $name]
     set copy [file join $folder stage.spice]
     set parts [resize [dict get $context netlist] $copy $device $length]
     set settings [settings]
-    ring::write_deck $folder $deck [dict replace $context netlist $copy] $name $settings {}
+    cedryn::ring::write_deck $folder $deck [dict replace $context netlist $copy] $name $settings {}
     return [list $folder $settings $parts]
 }
 
 proc cedryn::reset::trial {context device name length} {
     lassign [prepare $context $device $name $length] folder settings parts
-    set result [outcome $folder $settings [ring::ngspice $folder] [dict get $context vdd]]
+    set result [outcome $folder $settings [cedryn::ngspice $folder] [dict get $context vdd]]
     dict set result parts $parts
     return $result
 }
@@ -663,9 +657,7 @@ proc cedryn::reset::ring_netlist {stage ring target} {
 
 proc cedryn::reset::ring_run {context device length name} {
     variable ictrl
-    set folder [file join [dict get $context dir] $name]
-    file delete -force $folder
-    file mkdir $folder
+    set folder [cedryn::ring::folder $context $name]
     set stage [file join $folder stage.spice]
     if {$device eq ""} {
         file copy -force [dict get $context stage] $stage
@@ -675,13 +667,13 @@ proc cedryn::reset::ring_run {context device length name} {
     }
     set netlist [file join $folder netlist.spice]
     ring_netlist $stage [dict get $context ring] $netlist
-    set settings [ring::settings $ictrl reset]
-    ring::write_deck $folder [file join $ring::here ring.sp] [dict replace $context netlist $netlist] \
-        $name $settings {}
+    set settings [cedryn::ring::settings $ictrl reset]
+    cedryn::ring::write_deck $folder [file join $cedryn::ring::benches ring.sp] \
+        [dict replace $context netlist $netlist] $name $settings {}
     set status [launch $folder]
-    set data [ring::finish $folder $settings $status]
-    set result [ring::analyse $data $settings [dict get $context vdd]]
-    ring::write_edges [file join $folder edges.txt] $result
+    set data [cedryn::ring::finish $folder $settings $status]
+    set result [cedryn::ring::analyse $data $settings [dict get $context vdd]]
+    cedryn::ring::write_edges [file join $folder edges.txt] $result
     return $result
 }
 

@@ -1,7 +1,3 @@
-if {[info commands ::ring::analyse] eq ""} {
-    source [file join $cedryn::root benches ring.tcl]
-}
-
 namespace eval cedryn::rows {
     variable reset_map design/reset_map.tcl
     variable binding {tt ss ff}
@@ -319,8 +315,8 @@ proc cedryn::rows::delay {fit current {supply ""}} {
 # The control current whose stage delay gives the 1 MHz period, at a supply
 proc cedryn::rows::one_megahertz {fit supply} {
     variable search_steps
-    set target [expr {$ring::target / 8.0}]
-    lassign $ring::range low high
+    set target [expr {$cedryn::ring::target / 8.0}]
+    lassign $cedryn::ring::range low high
     set fast [cedryn::rows::delay $fit $high $supply]
     set slow [cedryn::rows::delay $fit $low $supply]
     if {$target < $fast || $target > $slow} {
@@ -341,7 +337,7 @@ proc cedryn::rows::one_megahertz {fit supply} {
 }
 
 proc cedryn::rows::tuning {fit} {
-    lassign $ring::range low high
+    lassign $cedryn::ring::range low high
     set slow [cedryn::rows::delay $fit $low]
     set fast [cedryn::rows::delay $fit $high]
     return [dict create figure [expr {$slow / $fast}] slow $slow fast $fast]
@@ -349,7 +345,7 @@ proc cedryn::rows::tuning {fit} {
 
 # At the current of 1 MHz at 1.0 V, as the supply bench holds it
 proc cedryn::rows::supply {fit} {
-    set supplies $ring::supplies
+    set supplies $cedryn::ring::supplies
     set current [cedryn::rows::one_megahertz $fit 1.0]
     set delays [lmap supply $supplies {cedryn::rows::delay $fit $current $supply}]
     set reference [lindex $delays [lsearch -real $supplies 1.0]]
@@ -437,7 +433,7 @@ proc cedryn::rows::predict {reference candidate} {
     }
 
     set fit [cedryn::rows::candidate_fit $leakage_corner $reference $candidate]
-    lassign $ring::range lowest
+    lassign $cedryn::ring::range lowest
     foreach key {qb q} {
         dict set figures leakage_$key $leakage_corner [expr {100.0 * max(0.0, [dict get $fit ileak_$key]) / $lowest}]
     }

@@ -28,9 +28,9 @@ proc dead_context {folder} {
 }
 
 proc dead_run {context ictrl step} {
-    set settings [dict replace [ring::settings 300e-9 reset] ictrl 0]
-    set data [ring::simulate $context dead$step $settings]
-    return [ring::analyse $data $settings [dict get $context vdd]]
+    set settings [dict replace [cedryn::ring::settings 300e-9 reset] ictrl 0]
+    set data [cedryn::ring::simulate $context dead$step $settings]
+    return [cedryn::ring::analyse $data $settings [dict get $context vdd]]
 }
 
 test dead-current {the current bench gives no figure for a ring with ICTRL at zero} -setup {
@@ -52,9 +52,9 @@ test dead-tuning {the tuning ratio of a ring with ICTRL at zero is 0} -setup {
 
 # The supply bench runs its own deck, with the mirror on its own 1.0 V source
 proc dead_supply_run {context supply ictrl name} {
-    set settings [dict replace [ring::settings 300e-9 reset] ictrl 0 supply $supply]
-    set data [ring::simulate $context $name $settings {} supply.sp]
-    return [ring::analyse $data $settings $supply]
+    set settings [dict replace [cedryn::ring::settings 300e-9 reset] ictrl 0 supply $supply]
+    set data [cedryn::ring::simulate $context $name $settings {} supply.sp]
+    return [cedryn::ring::analyse $data $settings $supply]
 }
 
 test dead-supply {the supply bench gives no figure for a ring with ICTRL at zero} -setup {
@@ -67,9 +67,9 @@ test dead-supply {the supply bench gives no figure for a ring with ICTRL at zero
 
 # The model bench stops at its first point, before predict is called
 proc dead_model_run {context name ictrl} {
-    set settings [dict replace [ring::settings 300e-9 reset] ictrl 0]
-    set data [ring::simulate $context $name $settings]
-    return [ring::analyse $data $settings [dict get $context vdd]]
+    set settings [dict replace [cedryn::ring::settings 300e-9 reset] ictrl 0]
+    set data [cedryn::ring::simulate $context $name $settings]
+    return [cedryn::ring::analyse $data $settings [dict get $context vdd]]
 }
 
 proc no_predict {currents} {

@@ -33,45 +33,45 @@ proc close_to {value expected {share 1e-9}} {
 
 # EDGES
 test edges-interpolated {an edge takes the mid-rail crossing, found between samples} -body {
-    ring::edges {0 1 2 3 4 5} {0 0 0.4 1.0 1.0 0.0} 1.0
+    cedryn::ring::edges {0 1 2 3 4 5} {0 0 0.4 1.0 1.0 0.0} 1.0
 } -result {{2.1666666666666665 1} {4.5 -1}}
 
 test edges-glitch {a pulse that stays inside the band is no edge} -body {
-    ring::edges {0 1 2 3 4} {0 0.45 0.65 0.45 0} 1.0
+    cedryn::ring::edges {0 1 2 3 4} {0 0.45 0.65 0.45 0} 1.0
 } -result {}
 
 test edges-start-high {a node that starts high gives no edge until it has been low} -body {
-    ring::edges {0 1 2 3} {1.0 1.0 0.0 1.0} 1.0
+    cedryn::ring::edges {0 1 2 3} {1.0 1.0 0.0 1.0} 1.0
 } -result {{1.5 -1} {2.5 1}}
 
 # PERIOD AND DELAY
 test measure-equal {equal delays give the period and the delay} -body {
-    set result [ring::measure [one_front [lrepeat 8 100e-9] 8] 0]
+    set result [cedryn::ring::measure [one_front [lrepeat 8 100e-9] 8] 0]
     list [dict get $result valid] [dict get $result fronts] \
         [close_to [dict get $result period] 800e-9] [close_to [dict get $result delay] 100e-9]
 } -result {1 1 1 1}
 
 test measure-stages-one-order {unequal stage delays, the slow stage first} -body {
     set delays {200e-9 100e-9 100e-9 100e-9 200e-9 100e-9 100e-9 100e-9}
-    set result [ring::measure [one_front $delays 8] 0]
+    set result [cedryn::ring::measure [one_front $delays 8] 0]
     list [close_to [dict get $result period] 1000e-9] [close_to [dict get $result delay] 125e-9]
 } -result {1 1}
 
 test measure-stages-other-order {unequal stage delays, the slow stage last} -body {
     set delays {100e-9 100e-9 100e-9 200e-9 100e-9 100e-9 100e-9 200e-9}
-    set result [ring::measure [one_front $delays 8] 0]
+    set result [cedryn::ring::measure [one_front $delays 8] 0]
     list [close_to [dict get $result period] 1000e-9] [close_to [dict get $result delay] 125e-9]
 } -result {1 1}
 
 test measure-rise-slower {rise and fall are told apart when the rise is slower} -body {
     set delays {140e-9 140e-9 140e-9 100e-9 100e-9 100e-9 100e-9 140e-9}
-    set result [ring::measure [one_front $delays 8] 0]
+    set result [cedryn::ring::measure [one_front $delays 8] 0]
     list [close_to [dict get $result rise] 140e-9] [close_to [dict get $result fall] 100e-9]
 } -result {1 1}
 
 test measure-fall-slower {and when the fall is slower} -body {
     set delays {100e-9 100e-9 100e-9 140e-9 140e-9 140e-9 140e-9 100e-9}
-    set result [ring::measure [one_front $delays 8] 0]
+    set result [cedryn::ring::measure [one_front $delays 8] 0]
     list [close_to [dict get $result rise] 100e-9] [close_to [dict get $result fall] 140e-9]
 } -result {1 1}
 
@@ -95,12 +95,12 @@ test measure-three-fronts {three fronts give a third of the period and are no va
         }
         lset stages $k $rebuilt
     }
-    set result [ring::measure $stages 0]
+    set result [cedryn::ring::measure $stages 0]
     list [dict get $result valid] [dict get $result fronts]
 } -result {0 3}
 
 test measure-dead {a ring that never starts gives no figure} -body {
-    set result [ring::measure {{} {} {} {}} 0]
+    set result [cedryn::ring::measure {{} {} {} {}} 0]
     list [dict get $result valid] [dict get $result fronts] [dict exists $result period] \
         [string match dead:* [dict get $result reason]]
 } -result {0 0 0 1}
@@ -108,34 +108,34 @@ test measure-dead {a ring that never starts gives no figure} -body {
 test measure-stops {a ring that stops inside the window gives no figure} -body {
     set stages [one_front [lrepeat 8 100e-9] 8]
     lset stages 2 [lrange [lindex $stages 2] 0 8]
-    set result [ring::measure $stages 0]
+    set result [cedryn::ring::measure $stages 0]
     list [dict get $result valid] [dict exists $result period] [string match dead:* [dict get $result reason]]
 } -result {0 0 1}
 
 test measure-release {edges before release are not counted} -body {
-    set result [ring::measure [one_front [lrepeat 8 100e-9] 8] 1e-6]
+    set result [cedryn::ring::measure [one_front [lrepeat 8 100e-9] 8] 1e-6]
     dict get $result reason
 } -result {dead: 6 rising edges of stage 1 after release, 7 needed}
 
 test measure-stages {a list of other than four stages fails} -body {
-    ring::measure {{} {} {}} 0
+    cedryn::ring::measure {{} {} {}} 0
 } -returnCodes error -result {the ring has four stages, not 3}
 
 # VALIDITY LIMIT
 test valid-inside-high {a period just inside 8 delays plus 10 %} -body {
-    ring::valid [expr {880e-9 * 0.9999}] 100e-9
+    cedryn::ring::valid [expr {880e-9 * 0.9999}] 100e-9
 } -result 1
 
 test valid-past-high {a period just past 8 delays plus 10 %} -body {
-    ring::valid [expr {880e-9 * 1.0001}] 100e-9
+    cedryn::ring::valid [expr {880e-9 * 1.0001}] 100e-9
 } -result 0
 
 test valid-inside-low {a period just inside 8 delays less 10 %} -body {
-    ring::valid [expr {720e-9 * 1.0001}] 100e-9
+    cedryn::ring::valid [expr {720e-9 * 1.0001}] 100e-9
 } -result 1
 
 test valid-past-low {a period just past 8 delays less 10 %} -body {
-    ring::valid [expr {720e-9 * 0.9999}] 100e-9
+    cedryn::ring::valid [expr {720e-9 * 0.9999}] 100e-9
 } -result 0
 
 # TUNING RATIO
@@ -153,47 +153,68 @@ test ratio-dead-high {a dead ring at Ictrl,max gives 0} -body {
 
 # MEAN CURRENT
 test mean-ramp {the mean of a ramp over part of the run} -body {
-    close_to [ring::mean {0 1 2} {0 1 2} 0.5 1.5] 1.0
+    close_to [cedryn::ring::mean {0 1 2} {0 1 2} 0.5 1.5] 1.0
 } -result 1
 
 test mean-step {a window that starts between samples} -body {
-    close_to [ring::mean {0 1 1 3} {1 1 3 3} 0.5 3] [expr {(0.5 * 1 + 2 * 3) / 2.5}]
+    close_to [cedryn::ring::mean {0 1 1 3} {1 1 3 3} 0.5 3] [expr {(0.5 * 1 + 2 * 3) / 2.5}]
 } -result 1
 
 test mean-outside {a window past the run fails} -body {
-    ring::mean {0 1 2} {0 1 2} 1 3
+    cedryn::ring::mean {0 1 2} {0 1 2} 1 3
 } -returnCodes error -result {window 1 to 3 lies outside the run}
+
+# RUN FOLDER
+test folder-fresh {a run's folder comes back empty where an earlier run left files} -setup {
+    set parent [makeDirectory ring_folder]
+    file mkdir [file join $parent step1 inner]
+    makeFile "earlier run" run.log [file join $parent step1]
+} -body {
+    set folder [cedryn::ring::folder [dict create dir $parent] step1]
+    list [expr {$folder eq [file join $parent step1]}] [file isdirectory $folder] \
+        [glob -nocomplain -directory $folder *]
+} -cleanup {
+    removeDirectory ring_folder
+} -result {1 1 {}}
+
+test folder-bad-parent {a folder under a plain file fails} -setup {
+    set parent [makeFile "not a folder" ring_parent]
+} -body {
+    cedryn::ring::folder [dict create dir $parent] step1
+} -cleanup {
+    removeFile ring_parent
+} -returnCodes error -match glob -result {*not a directory*}
 
 # NGSPICE OUTPUT
 set vectors {v(xdut.o1) v(xdut.o2) v(xdut.o3) v(xdut.o4) i(vdd) i(vsense)}
 
 test data-read {a wrdata file is read by vector name} -body {
-    set data [ring::read_data [file join $cases ring_good.data] $vectors]
+    set data [cedryn::read_data [file join $cases ring_good.data] $vectors]
     list [dict get $data time] [dict get $data i(vsense)]
 } -result {{0.0 1e-9 2e-9} {1e-7 1e-7 1.01e-7}}
 
 test data-missing {a missing data file fails} -body {
-    ring::read_data [file join $cases no_such.data] $vectors
+    cedryn::read_data [file join $cases no_such.data] $vectors
 } -returnCodes error -match glob -result {no ngspice data in *no_such.data}
 
 test data-garbled {a field that is no number fails} -body {
-    ring::read_data [file join $cases ring_garbled.data] $vectors
+    cedryn::read_data [file join $cases ring_garbled.data] $vectors
 } -returnCodes error -match glob -result {*line 3: '0.5x' is not a number}
 
 test data-short {a row with a field missing fails} -body {
-    ring::read_data [file join $cases ring_short.data] $vectors
+    cedryn::read_data [file join $cases ring_short.data] $vectors
 } -returnCodes error -match glob -result {*line 3: 6 fields, the header has 7}
 
 test data-no-vector {a file without a probed node fails} -body {
-    ring::read_data [file join $cases ring_good.data] {v(xdut.o5)}
+    cedryn::read_data [file join $cases ring_good.data] {v(xdut.o5)}
 } -returnCodes error -match glob -result {*no vector v(xdut.o5)}
 
 test data-nan {a nan from ngspice fails} -body {
-    ring::read_data [file join $cases ring_nan.data] $vectors
+    cedryn::read_data [file join $cases ring_nan.data] $vectors
 } -returnCodes error -match glob -result {*line 2: 'nan' is not a number}
 
 test data-no-header {a file with no header fails} -body {
-    ring::read_data [file join $cases ring_no_header.data] $vectors
+    cedryn::read_data [file join $cases ring_no_header.data] $vectors
 } -returnCodes error -match glob -result {*first line is not a header of vector names}
 
 test log-error {an error in the ngspice log fails the run} -setup {
@@ -201,7 +222,7 @@ test log-error {an error in the ngspice log fails the run} -setup {
     file copy -force [file join $cases ring_error_log.txt] [file join $folder run.log]
     file copy -force [file join $cases ring_good.data] [file join $folder ring.data]
 } -body {
-    ring::finish $folder {stop 2e-9} 0
+    cedryn::ring::finish $folder {stop 2e-9} 0
 } -cleanup {
     removeDirectory ring_error
 } -returnCodes error -match glob -result {ngspice in *: Error: no such vector v(xdut.o1)}
@@ -211,7 +232,7 @@ test log-cut {a run that ends before its stop time fails} -setup {
     makeFile "Transient analysis time = 1.5" run.log $folder
     file copy -force [file join $cases ring_good.data] [file join $folder ring.data]
 } -body {
-    ring::finish $folder {stop 3e-9} 0
+    cedryn::ring::finish $folder {stop 3e-9} 0
 } -cleanup {
     removeDirectory ring_cut
 } -returnCodes error -match glob -result {ngspice in * stopped at 2e-9 s of 3e-9 s}
@@ -221,7 +242,7 @@ test log-exit {ngspice's own error exit fails the run} -setup {
     makeFile "Transient analysis time = 1.5" run.log $folder
     file copy -force [file join $cases ring_good.data] [file join $folder ring.data]
 } -body {
-    ring::finish $folder {stop 2e-9} 1
+    cedryn::ring::finish $folder {stop 2e-9} 1
 } -cleanup {
     removeDirectory ring_exit
 } -returnCodes error -match glob -result {ngspice in * exited with an error*}
@@ -231,7 +252,7 @@ test log-no-time {a log without the transient analysis time fails} -setup {
     makeFile "Note: Simulation executed from .control section" run.log $folder
     file copy -force [file join $cases ring_good.data] [file join $folder ring.data]
 } -body {
-    ring::finish $folder {stop 2e-9} 0
+    cedryn::ring::finish $folder {stop 2e-9} 0
 } -cleanup {
     removeDirectory ring_time
 } -returnCodes error -match glob -result {ngspice in * gave no transient analysis time}
@@ -246,7 +267,7 @@ test environment-missing {a bench run outside signoff fails} -setup {
 } -returnCodes error -result {SIGNOFF_HEADER is not set; the bench runs under signoff}
 
 test edges-garbled {an edge list with a broken line fails} -body {
-    ring::read_edges [file join $cases ring_garbled.edges]
+    cedryn::ring::read_edges [file join $cases ring_garbled.edges]
 } -returnCodes error -match glob -result {*line 3: not an edge: 2 1.5e-7 0}
 
 # SEARCH FOR 1 MHZ
@@ -290,8 +311,8 @@ test search-out-of-range {a ring slower than 1 MHz at Ictrl,max fails} -body {
 # reset case) and the figures of the stage bench on the extracted stage at tt. One
 # front passes eight stage delays a period.
 test ring-against-stage {the ring's period is eight delays of the stage bench} -body {
-    lassign [ring::read_edges [file join $root tests fixtures ring_tt_89n.edges]] release stages
-    set result [ring::measure $stages $release]
+    lassign [cedryn::ring::read_edges [file join $root tests fixtures ring_tt_89n.edges]] release stages
+    set result [cedryn::ring::measure $stages $release]
     set handle [open [file join $root tests fixtures stage_delay_tt.txt]]
     set text [read $handle]
     close $handle
