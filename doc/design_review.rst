@@ -30,7 +30,7 @@ The design review found ten faults in the architecture before any design work, a
      - medium
      - After a supply ramp every latch leaves (0,0) at once and the ring can hold three fronts. The period is then 8d/3, so period/8 reads a third of the stage delay and the 1 MHz search lands far off.
      - RST on the OUT-side NOR of every stage launches exactly one front. The delay is measured edge to edge between neighbouring stages, and a ring run counts only when the period is within 10 % of 8d. The free power-up and the (1,0,0,1) pattern stay as reported start cases.
-     - RST is in the stage and ring netlists, and every ring bench releases it after the supply ramp. The ring measurement (benches/ring.tcl) takes the delay edge to edge between neighbouring stages and counts a run only when the period is eight delays within 10 %. Its tests in tests/ring.test cover a period just inside and just past both 10 % bounds, three fronts, unequal stage delays in both orders, a dead ring and broken ngspice output. The startup bench gave one front after three periods from the preset, a free power-up and the (1,0,0,1) pattern at tt, ss, ff, sf and fs on the extracted ring, before and after the stage was resized (datasheet, Start cases).
+     - RST is in the stage and ring netlists, and every ring bench releases it after the supply ramp. The ring measurement (cedryn/ring.tcl) takes the delay edge to edge between neighbouring stages and counts a run only when the period is eight delays within 10 %. Its tests in tests/ring.test cover a period just inside and just past both 10 % bounds, three fronts, unequal stage delays in both orders, a dead ring and broken ngspice output. The startup bench gave one front after three periods from the preset, a free power-up and the (1,0,0,1) pattern at tt, ss, ff, sf and fs on the extracted ring, before and after the stage was resized (datasheet, Start cases).
    * - DR4
      - A dead ring can pass a max row
      - high

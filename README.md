@@ -26,6 +26,8 @@ The package cedryn::area gives the stage's area for any sizes without Magic. `ce
 
 `cedryn rows` judges a set of sizes as the netlist's fits moved by the differences that the device tables give, and reads the MRN margin from design/reset_map.tcl, so a main size that the map does not cover is refused. The ring current and the MRP margin are printed as not predicted yet. doc/sizing.md holds its accuracy against the signed-off figures of today's stage.
 
+The package cedryn::ring holds the ring's runs and their measurement. It sets the run lengths, writes each run's deck from a template in benches/, and finds the edges, period, delay and validity of a run and the verdict of a yield run. The ring benches and the ring check of the reset map run and judge a ring through it, and `cedryn rows` reads the control range, the 1 MHz period and the supplies of the supply row from it.
+
 The project needs the SKY130A kit under PDK_ROOT, Magic, Netgen, KLayout, ngspice, Tcl 8.6 and `signoff`, the sign-off command installed on the machine. `signoff` judges every view and bench against the locked specification in signoff/thyristor_ring.limits.toml. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in signoff/pending, which lists every figure not met and every part of the specification not built yet.
 
 ## Layout
@@ -33,11 +35,11 @@ The project needs the SKY130A kit under PDK_ROOT, Magic, Netgen, KLayout, ngspic
 | path | contents |
 |---|---|
 | bin/ | cedryn, the command-line entry of the sizing tool |
-| cedryn/ | the Tcl package behind it: spice.tcl (corner table, model header, ngspice runs, device roles), one file per command, and area.tcl (the stage's area without Magic) |
+| cedryn/ | the Tcl package behind it: spice.tcl (corner table, model header, ngspice runs, device roles), one file per command, ring.tcl (the ring's runs and their measurement) and area.tcl (the stage's area without Magic) |
 | design/ | results the commands write, such as design/fit/CORNER.tcl from `cedryn fit CORNER` |
 | cells/ | thyristor_stage.spice and thyristor_ring.spice, the hand-written netlists that hold every size |
 | layout/ | Magic Tcl scripts, which read the sizes from cells/ and write build/gds/; the placement of the stage and the ring is in stage_plan.tcl and ring_plan.tcl, which also run in plain tclsh and then only record shapes |
-| benches/ | ngspice decks that signoff runs on the extracted netlists, ring.tcl, which runs and measures the ring benches, and reset.tcl, which searches the reset boundary of the stage |
+| benches/ | ngspice decks that signoff runs on the extracted netlists, ring.tcl, which drives the ring benches and prints their figures, and reset.tcl, which searches the reset boundary of the stage |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | tcltest files; own inputs in tests/cases, output of earlier runs in tests/fixtures, planted faults in tests/faults |
 | tools/ | step, which runs one make step with its output in build/logs/, and plot_reset_map.py, which draws doc/reset_map.png |

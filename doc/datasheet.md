@@ -303,7 +303,7 @@ o4 carries the most, because it feeds the INB wiring of stage 1, which is longer
 
 ## Ring benches
 
-The ring benches are command benches of signoff, run by benches/ring.tcl on the deck benches/ring.sp. Each ngspice run ramps VDD with RST high, releases RST two expected stage delays after the ramp, and feeds ICTRL through a pfet_01v8_lvt 16/8 um mirror whose reference branch runs from its own source at the corner's supply. Each buffer output carries 5 fF for the divider's input. The measurement takes the mid-rail crossings of OUT of every stage, where a crossing counts only once the node has passed from 30 % to 70 % of VDD. The period is the mean over three periods of stage 1's rising edges, after three periods of settling. The stage delay runs from an edge of OUT of one stage to the next edge of OUT of the following stage, of the opposite sense across the crossing, and is averaged over the four stages and both edges in the same window. A run is a valid ring only when the period is eight delays within 10 %. The number of fronts is eight delays over the period, rounded.
+The ring benches are command benches of signoff, run by benches/ring.tcl on the deck benches/ring.sp, with the runs and the measurement of cedryn/ring.tcl. Each ngspice run ramps VDD with RST high, releases RST two expected stage delays after the ramp, and feeds ICTRL through a pfet_01v8_lvt 16/8 um mirror whose reference branch runs from its own source at the corner's supply. Each buffer output carries 5 fF for the divider's input. The measurement takes the mid-rail crossings of OUT of every stage, where a crossing counts only once the node has passed from 30 % to 70 % of VDD. The period is the mean over three periods of stage 1's rising edges, after three periods of settling. The stage delay runs from an edge of OUT of one stage to the next edge of OUT of the following stage, of the opposite sense across the crossing, and is averaged over the four stages and both edges in the same window. A run is a valid ring only when the period is eight delays within 10 %. The number of fronts is eight delays over the period, rounded.
 
 The runs are lengthened for a ring 1.3 times slower than an expected delay of 45 ns + 40 fC / Ictrl, which lies above the extracted stage's delay at every corner, and the time step is capped at a fiftieth of that delay and at 40 ns. Every ngspice run has one thread and trtol=0.01. The slowest corner is ss, where the stage takes 4830 ns at 8 nA and 76.5 ns at 1 uA. The first expected delay, 20 ns + 40 fC / Ictrl, was below the ss delay above about 300 nA, and a supply run at ss and 0.9 V ended with no rising edge to spare.
 
