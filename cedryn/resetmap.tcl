@@ -626,13 +626,12 @@ proc cedryn::reset::period_decide {trial reference} {
 # One ring run of a trial, with the netlist written into the run's folder
 proc cedryn::reset::period_run {context name reference} {
     variable ictrl
-    set settings [ring::settings $ictrl reset]
-    set folder [file join [dict get $context dir] $name]
-    set netlist [file join $folder netlist.spice]
-    ring::prepare [dict replace $context netlist $netlist] $name $settings {} ring.sp
+    set settings [cedryn::ring::settings $ictrl reset]
+    set netlist [file join [dict get $context dir] $name netlist.spice]
+    set folder [cedryn::ring::prepare [dict replace $context netlist $netlist] $name $settings {} ring.sp]
     period_netlist [dict get $context stage] [dict get $context ring] [dict get $context vdd] $reference $netlist
-    set data [ring::finish $folder $settings [launch $folder]]
-    set result [ring::analyse $data $settings [dict get $context vdd]]
+    set data [cedryn::ring::finish $folder $settings [launch $folder]]
+    set result [cedryn::ring::analyse $data $settings [dict get $context vdd]]
     dict incr [namespace current]::pool finished
     dict set [namespace current]::pool cpu [expr {[pool_get cpu] + [dict get $result cpu]}]
     return $result
@@ -771,8 +770,8 @@ proc cedryn::reset::mrp_rule {} {
 
 # MAP FILE
 proc cedryn::reset::write_map {path map} {
-    set lines [list "# Written by cedryn resetmap from [dict get $map netlist] on the schematic stage;\
-        run it again after any resize." "set reset_map \{"]
+    set lines [list "# Written by cedryn resetmap from [dict get $map netlist], MRN on the schematic stage and MRP\
+        on the drawn ring; run it again after any resize." "set reset_map \{"]
     foreach key {netlist budget_ns ictrl_a steps longest_um published_ratio mrp_rule today wall_s cpu_s trials workers} {
         lappend lines "    $key [list [dict get $map $key]]"
     }
@@ -1225,7 +1224,7 @@ proc cedryn::reset::note {map check} {
     if {$check eq "" || ![check_matches $map $check]} {
         lappend lines "The ring check has not been run on this map. `cedryn resetmap --check` runs it." ""
     } else {
-        lappend lines [format "The check runs whole rings at Ictrl,max with today's main size, just inside and just outside each boundary. For MRN, the schematic ring (cells/thyristor_ring.spice) through the bench mirror of benches/ring.sp has MRN of half A at %s and %s times its boundary L, in every stage, and is expected to run inside and to stop outside. For MRP, the drawn ring of the map has MRP's W/L at the boundary's over %s and over %s, in the map's own mode, in both halves of every stage, and is expected within %s %% of its reference inside and outside the band outside. The table is from `cedryn resetmap --check --workers %d`, %.0f s of wall time and %s s of ngspice transient analysis time." \
+        lappend lines [format "The check runs whole rings at Ictrl,max with today's main size, just inside and just outside each boundary. For MRN, the schematic ring (cells/thyristor_ring.spice) through the bench mirror of benches/ring.sp has MRN of half A at %s and %s times its boundary L, in every stage, and is expected to run inside and to stop outside. For MRP, the drawn ring of the map has MRP's W/L at the boundary's divided by %s (inside) and by %s (outside), in the map's own mode and in both halves of every stage. It is expected to stay within %s %% of its reference inside and to leave that band outside. The table is from `cedryn resetmap --check --workers %d`, %.0f s of wall time and %s s of ngspice transient analysis time." \
             [cedryn::number [dict get $check inside]] [cedryn::number [dict get $check outside]] \
             [cedryn::number [dict get $check inside]] [cedryn::number [dict get $check outside]] \
             $band [dict get $check workers] [dict get $check wall_s] [dict get $check cpu_s]] ""

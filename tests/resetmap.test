@@ -390,6 +390,41 @@ test period-least-none {no passing trial is an error} -body {
     cedryn::reset::least_passing_mrp [list [trial 0.42 2.0 0] [trial 4.0 2.0 0]] w
 } -returnCodes error -result {no MRP trial passed}
 
+# The search on a stand-in trial that passes from a W/L upward
+proc search_from {least} {
+    rename cedryn::reset::period_trial saved_period_trial
+    proc cedryn::reset::period_trial {search width length} [format {
+        set pass [expr {$width / $length >= %s}]
+        dict create w $width l $length pass $pass change [expr {$pass ? -0.01 : -0.05}] reference 6e-7
+    } $least]
+    set failed [catch {cedryn::reset::period_search {}} result]
+    rename cedryn::reset::period_trial ""
+    rename saved_period_trial cedryn::reset::period_trial
+    return -code [expr {$failed ? "error" : "ok"}] $result
+}
+
+test search-in-l {an MRP whose least size passes is lengthened at W = 0.42 um to the longest passing L} -body {
+    set result [search_from 0.15]
+    list [dict get $result mode] [dict get $result kind] [dict get $result w] \
+        [expr {[dict get $result l] <= 2.8 && [dict get $result l] > 2.8 / 1.05}] [llength [dict get $result trials]]
+} -result {l found 0.42 1 8}
+
+test search-in-w {an MRP whose least size fails is widened at L = 2 um to the narrowest passing W} -body {
+    set result [search_from 0.3]
+    list [dict get $result mode] [dict get $result kind] [dict get $result l] \
+        [expr {[dict get $result w] >= 0.6 && [dict get $result w] < 0.6 * 1.05}] [llength [dict get $result trials]]
+} -result {w found 2.0 1 8}
+
+test search-beyond {an MRP that passes at the longest L of the search bounds the boundary} -body {
+    set result [search_from 0.01]
+    list [dict get $result mode] [dict get $result kind] [dict get $result l] [llength [dict get $result trials]]
+} -result {l beyond 16.0 2}
+
+test search-none {an MRP that fails at the widest W of the search bounds the boundary} -body {
+    set result [search_from 3]
+    list [dict get $result mode] [dict get $result kind] [dict get $result w] [llength [dict get $result trials]]
+} -result {w none 4.0 2}
+
 test both-halves {the copy has MRP resized in both halves and nothing else changed} -setup {
     set folder [makeDirectory both_halves]
 } -body {

@@ -139,6 +139,39 @@ test mrn-outside-width {an M2 wider than the map's widest main size is refused} 
     cedryn::rows::mrn_margin $map $stage ss
 } -returnCodes error -result {M2 W = 5.0 um lies outside the reset map's main sizes at ss (1.0 to 4.0 um); map this main size first}
 
+# MRP MARGIN FROM THE RESET MAP
+test mrp-today {today's stage reads the reset map's own MRP margins} -body {
+    lmap corner {ss sf fs} {
+        within [cedryn::rows::mrp_margin $map $reference $corner] [dict get $map margins $corner mrp margin] 1e-9
+    }
+} -result {1 1 1}
+
+# At sf the map's MRP boundaries are W/L = 0.172804 at M2 2/4 um and 0.196788 at 3/4 um,
+# so MRP at 0.42/2 um has 0.21 / 0.196788 = 1.06714 at 3/4 um and, halfway between,
+# 0.21 / 0.184796 = 1.13639 at 2.5/4 um
+test mrp-main-point {a main size of the map reads that point's MRP boundary} -body {
+    within [cedryn::rows::mrp_margin $map [candidate rows_sizes_m2_wide.tcl] sf] 1.06714 1e-4
+} -result 1
+
+test mrp-between {a main size between two of the map's reads the boundary between them} -body {
+    set stage [candidate rows_sizes_m2_wide.tcl]
+    dict set stage roles m2 w 2.5
+    within [cedryn::rows::mrp_margin $map $stage sf] 1.13639 1e-4
+} -result 1
+
+test mrp-wide {a wider MRP at L = 2 um is judged by its W/L} -body {
+    set stage $reference
+    dict set stage roles mrp w 1.0
+    within [cedryn::rows::mrp_margin $map $stage sf] [expr {0.5 / 0.172804}] 1e-4
+} -result 1
+
+test mrp-not-found {a boundary past the end of the map's search is refused} -body {
+    set changed [dict replace $map points [dict replace [dict get $map points] sf \
+        [dict replace [dict get $map points sf] main_3 [dict replace [dict get $map points sf main_3] mrp \
+            [dict replace [dict get $map points sf main_3 mrp] kind beyond]]]]]
+    cedryn::rows::mrp_margin $changed $reference sf
+} -returnCodes error -result {the reset map's MRP boundary at sf, main_3 is beyond, not found}
+
 # CANDIDATE FITS
 test fit-today {the netlist's own sizes give the netlist's own fit back} -body {
     set misses {}
@@ -274,13 +307,23 @@ proc rows_output {args} {
     return [lmap line $lines {if {[string index $line 0] eq "#"} continue; set line}]
 }
 
-test cli-not-predicted {ring current and MRP margin print as not predicted yet, never as a number} -body {
+test cli-not-predicted {the ring current prints as not predicted yet, never as a number} -body {
     set rows {}
     foreach line [rows_output] {
-        if {[lindex $line 0] in {ring_current mrp_margin}} {lappend rows [lrange $line 2 end]}
+        if {[lindex $line 0] in {ring_current}} {lappend rows [lrange $line 2 end]}
     }
     lsort -unique $rows
-} -result {{- uA <=5 not predicted yet} {- x >=1 not predicted yet} {not predicted yet}}
+} -result {{- uA <=5 not predicted yet} {not predicted yet}}
+
+test cli-mrp {the MRP margin prints a figure at ss, sf and fs} -body {
+    set rows {}
+    foreach line [rows_output] {
+        if {[lindex $line 0] eq "mrp_margin" && [lindex $line 3] eq "x"} {
+            lappend rows [lindex $line 1] [format %.3g [lindex $line 2]]
+        }
+    }
+    set rows
+} -result {ss 1.53 sf 1.22 fs 3.55}
 
 test cli-every-row {every row of the prediction at its corners} -body {
     set seen {}
@@ -288,7 +331,7 @@ test cli-every-row {every row of the prediction at its corners} -body {
         if {[llength $line] >= 4 && [lindex $line 0] ne "row"} {lappend seen "[lindex $line 0] [lindex $line 1]"}
     }
     lsort -unique $seen
-} -result {{delay_tempco tt} {leakage_q ff} {leakage_qb ff} {mrn_margin fs} {mrn_margin sf} {mrn_margin ss} {mrp_margin -} {mrp_margin fs} {mrp_margin sf} {mrp_margin ss} {ring_current -} {ring_current ff} {ring_current ss} {ring_current tt} {stage_area -} {supply_sensitivity ff} {supply_sensitivity ss} {supply_sensitivity tt} {tuning_ratio ff} {tuning_ratio ss} {tuning_ratio tt}}
+} -result {{delay_tempco tt} {leakage_q ff} {leakage_qb ff} {mrn_margin fs} {mrn_margin sf} {mrn_margin ss} {mrp_margin fs} {mrp_margin sf} {mrp_margin ss} {ring_current -} {ring_current ff} {ring_current ss} {ring_current tt} {stage_area -} {supply_sensitivity ff} {supply_sensitivity ss} {supply_sensitivity tt} {tuning_ratio ff} {tuning_ratio ss} {tuning_ratio tt}}
 
 test cli-sizes-today {a sizes file of the netlist's sizes prints the netlist's rows} -body {
     expr {[rows_output] eq [rows_output --sizes [file join $cases rows_sizes_today.tcl]]}

@@ -67,7 +67,7 @@ def main():
     right.axhline(mrp_own, color="black", linestyle=":", label=f"today's stage, {mrp_own:.3g}")
     right.set_xlabel(f"M2 W (um), L = {m2_length} um")
     right.set_ylabel("least MRP W/L")
-    right.set_title("MRP recharge boundary, 0.9 V, -40 C")
+    right.set_title("MRP period boundary at Ictrl,max, 0.9 V, -40 C")
     right.legend(fontsize=8)
 
     figure.text(0.01, 0.01, "python3 tools/plot_reset_map.py, from design/reset_map.tcl (cedryn resetmap); "
