@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review found ten faults in the architecture before any design work, and a later round found five more. Their fixes are now part of the architecture. This table keeps the identifiers DR1 to DR15 and records, for each one, the failing case, the fix and what covers it today. Where the test or run does not exist yet, the table names the step of the architecture (Order of work) that brings it. The stage and ring netlists, the Magic scripts of both layouts, the stage delay bench (stage_delay, one stage measured into a second with a third as load, at five control currents), the stage's parts, leakage, headroom and reset benches, the ring's tuning, current, startup, supply, model, yield and timestep benches, ``cedryn resetmap``, ``cedryn fit`` and ``cedryn predict``, the signoff configuration and the CI entry exist now.
+The design review found ten faults in the architecture before any design work, a later round found five more, and a third round found DR16 to DR19. Their fixes are now part of the architecture. This table keeps the identifiers DR1 to DR16 and DR18 and records, for each one, the failing case, the fix and what covers it today. Where the test or run does not exist yet, the table names the step of the architecture (Order of work) that brings it. The stage and ring netlists, the Magic scripts of both layouts, the stage delay bench (stage_delay, one stage measured into a second with a third as load, at five control currents), the stage's parts, leakage, headroom and reset benches, the ring's tuning, current, startup, supply, model, yield and timestep benches, ``cedryn resetmap``, ``cedryn fit`` and ``cedryn predict``, the signoff configuration and the CI entry exist now. DR17 and DR19 concern the lock bench and the loop filter, and they join the table with the work that covers them.
 
 .. list-table::
    :header-rows: 1
@@ -78,7 +78,7 @@ The design review found ten faults in the architecture before any design work, a
      - high
      - At ss, 0.9 V, -40 C and 1 uA, MRP at 0.42/5, 0.42/10 and 0.42/20 um gave periods of 646, 419 and 398 ns against 695 ns, every one a valid ring. The halves fire early because QB has not recovered, so a map that expects a hang past the MRP boundary, or a fault that shrinks MRP, would both fail.
      - The reset map has two parts. MRN against M2 is a hang boundary, as a ratio, and MRP is a recharge-time boundary at Ictrl,max. The reset_undersized fault takes the reset NMOS well past its hang point.
-     - The reset bench (benches/reset.tcl) already finds the two boundaries apart for today's stage at every corner: a hang for MRN and a slow recharge of QB for MRP (datasheet, Reset margin). Its tests in tests/reset.test cover the decision just inside and just past 10 % and 90 %, the least passing size from unequal results in both orders, a missing role and broken ngspice output. ``cedryn resetmap`` maps both boundaries over M2 from 1/4 to 4/4 um at ss, sf and fs (doc/reset_map.md). In its ring check every MRN 1.25 times past its boundary stopped the ring, and every MRP 1.25 times past its boundary shortened the period, by 39 to 70 %, as the case says. MRP just inside its boundary also shortened the period, by 15 to 37 %, so the recharge boundary does not bound the period of the schematic ring. The reset_undersized fault shrinks MRN, not MRP.
+     - The reset bench (benches/reset.tcl) already finds the two boundaries apart for today's stage at every corner: a hang for MRN and a slow recharge of QB for MRP (datasheet, Reset margin). Its tests in tests/reset.test cover the decision just inside and just past 10 % and 90 %, the least passing size from unequal results in both orders, a missing role and broken ngspice output. ``cedryn resetmap`` maps both boundaries over M2 from 1/4 to 4/4 um at ss, sf and fs (doc/reset_map.md). With the first map, which took MRP's boundary from the same 90 % recharge as the bench, every MRN 1.25 times past its boundary stopped the ring, and every MRP 1.25 times past its boundary shortened the period, by 39 to 70 %, as the case says. MRP just inside that boundary also shortened the period, by 15 to 37 %, so the recharge boundary did not bound the period, and the map now takes MRP's boundary from the period itself (DR16). The reset_undersized fault shrinks MRN, not MRP.
    * - DR12
      - The yield current counts ICTRL twice, and a healthy skew corner fails
      - high
@@ -103,6 +103,12 @@ The design review found ten faults in the architecture before any design work, a
      - A mirror on the swept supply moves its output by 0.7 to 2.5 % from 0.9 to 1.2 V. At ss and tt the delay falls with VDD already, so this adds about 2 points to a figure whose target is 7 %.
      - The mirror runs from its own 1.0 V source and only the ring's VDD is swept. The bench prints ICTRL at each supply, and the figure fails when ICTRL moves by more than 0.2 %.
      - The supply bench (benches/supply.sp, run by benches/ring.tcl) does this. On the extracted ring ICTRL moved by less than 0.0001 % at most over the four supplies. tests/supply.test holds moves just inside and just past 0.2 % in both directions, and a dead or invalid ring at any supply, which give no figure.
+   * - DR16
+     - The MRP period rule fails every MRP, against a reference that loads QB
+     - high
+     - On the schematic ring at sf, 0.9 V, -40 C and 1 uA, today's MRP gave 388.5 ns, a ten times wider reference MRP 447.4 ns by its own load, and one of ten times the W/L at the same area 400.0 ns. Against the last, today's MRP read 2.9 % short on the schematic and 0.0 % on the extracted ring.
+     - The reference ring ties QB to VDD through an ideal switch while the input is low, which adds no capacitance. The rule runs on a ring with Cedryn's wiring estimate, and MRP is widened at L = 2 um rather than shortened.
+     - ``cedryn resetmap`` maps MRP by the rule on the ring built of the stage as drawn (junctions and the wiring estimate on QB, Q, OUT and OUTB), in L at W = 0.42 um and, where 0.42/2 um fails, in W at L = 2 um, with a reference of the same MRP for every trial (doc/reset_map.md). On that ring today's MRP is within 0.8 % of its reference at ss, sf and fs, and the boundaries at M2 2/4 um are 0.42/3.05 um at ss, 0.42/2.43 um at sf and 0.42/7.10 um at fs, so today's margins are 1.53, 1.22 and 3.55. The map's ring check puts MRP at 0.8 times its boundary L within the band (+0.18 to +1.34 %) and at 1.25 times outside it (29 to 61 % short) at each corner. A one-off run of the extracted ring of the sign-off run at d44c59c, with the same switch across each of its MRPs, put today's MRP within 0.22 % of its reference at every corner (doc/sizing.md). tests/resetmap.test holds periods just past and just inside 2 % on either side, the least passing MRP from unequal trials in both orders in L and in W, the search in L and in W on a stand-in trial, a dead reference ring and garbled ngspice output, which stop the map, and the reference netlist differing from the trial's only by the two switches. ``cedryn rows`` prints the MRP margin from the map (tests/rows.test). No main size of the map needed the search in W, so it has run only on the stand-in.
 
 Second review
 -------------

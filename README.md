@@ -16,17 +16,17 @@ Each step writes its output to build/logs/ and prints one line with ok or FAILED
     bin/cedryn predict --tempco tt 3e-7 # the same at -40, 0, 27, 60 and 85 C from the tt fits, and the largest slope in ppm/C
     bin/cedryn rows                     # every row predicted at every corner for the netlist's sizes, with its margins to the limit and the design target
     bin/cedryn rows --sizes FILE        # the same for a sizes file, a Tcl dict sizes of every instance to {w W l L}
-    bin/cedryn resetmap                 # least reset devices at ss, sf and fs against the main size, into design/reset_map.tcl and doc/reset_map.md
+    bin/cedryn resetmap                 # least reset devices at ss, sf and fs against the main size (MRP by the ring's period), into design/reset_map.tcl and doc/reset_map.md
     bin/cedryn resetmap --check         # the whole ring just inside and just outside each boundary, into design/reset_check.tcl
     python3 tools/plot_reset_map.py     # doc/reset_map.png from design/reset_map.tcl
 
-The fits in design/fit are committed with the code that writes them. After any resize in cells/thyristor_stage.spice, or of the bias diode in cells/thyristor_ring.spice, run `bin/cedryn fit` again at all five corners and at tt@-40, tt@0, tt@60 and tt@85, or the suite fails. A corner can be moved to any temperature other than its own (tt@27 is refused in favour of tt), and `cedryn predict` reads the moved fit by the same name. The device tables in design/fit/devices hold the kit's lvt devices alone at W of 0.42 and 2 um and L from 0.35 to 8 um, so they depend on no size of the stage and are written again only after a change of kit or of the grid, at the same nine corners. `cedryn::devices::nodes` assembles the node capacitances of any set of sizes from them. The ngspice runs of a fit go to build/cedryn/fit/CORNER/, those of the device tables to build/cedryn/devices/CORNER/, and those of the reset map to build/cedryn/resetmap/. The map runs on three workers unless `--workers N` says otherwise, one ngspice thread each, and it needs python3-matplotlib only for the plot.
+The fits in design/fit are committed with the code that writes them. After any resize in cells/thyristor_stage.spice, or of the bias diode in cells/thyristor_ring.spice, run `bin/cedryn fit` again at all five corners and at tt@-40, tt@0, tt@60 and tt@85, or the suite fails. A corner can be moved to any temperature other than its own (tt@27 is refused in favour of tt), and `cedryn predict` reads the moved fit by the same name. The device tables in design/fit/devices hold the kit's lvt devices alone at W of 0.42 and 2 um and L from 0.35 to 8 um, so they depend on no size of the stage and are written again only after a change of kit or of the grid, at the same nine corners. `cedryn::devices::nodes` assembles the node capacitances of any set of sizes from them. The ngspice runs of a fit go to build/cedryn/fit/CORNER/, those of the device tables to build/cedryn/devices/CORNER/, and those of the reset map to build/cedryn/resetmap/. The map runs on three workers unless `--workers N` says otherwise, one ngspice thread each. Its MRP searches run the whole ring, so the map takes about 3700 s of ngspice time and the check about 360 s. The plot needs python3-matplotlib and python3-tk (`apt-get install python3-matplotlib python3-tk`) and the system's python3.
 
 The package cedryn::area gives the stage's area for any sizes without Magic. `cedryn::area::stage CELLS` takes the dictionary that `netlist::read` returns, with any w and l changed (`cedryn::area::resize CELLS {XM2A {3 8}}` does that), and `cedryn::area::stage_file PATH` reads a netlist. Both run the placement of layout/stage_plan.tcl and layout/ring_plan.tcl in plain tclsh and return the stage's width, height and area over all GDS layers. Sizes that the layout scripts can't draw, in the stage or in the ring, fail with the scripts' own error and the sizes of every device.
 
-`cedryn rows` judges a set of sizes as the netlist's fits moved by the differences that the device tables give, and reads the MRN margin from design/reset_map.tcl, so a main size that the map does not cover is refused. The ring current and the MRP margin are printed as not predicted yet. doc/sizing.md holds its accuracy against the signed-off figures of today's stage.
+`cedryn rows` judges a set of sizes as the netlist's fits moved by the differences that the device tables give, and reads the MRN and MRP margins from design/reset_map.tcl, so a main size that the map does not cover is refused. The ring current is printed as not predicted yet. doc/sizing.md holds its accuracy against the signed-off figures of today's stage.
 
-The package cedryn::ring holds the ring's runs and their measurement. It sets the run lengths, writes each run's deck from a template in benches/, and finds the edges, period, delay and validity of a run and the verdict of a yield run. The ring benches and the ring check of the reset map run and judge a ring through it, and `cedryn rows` reads the control range, the 1 MHz period and the supplies of the supply row from it.
+The package cedryn::ring holds the ring's runs and their measurement. It sets the run lengths, writes each run's deck from a template in benches/, and finds the edges, period, delay and validity of a run and the verdict of a yield run. The ring benches, the MRP searches of the reset map and its ring check run and judge a ring through it, and `cedryn rows` reads the control range, the 1 MHz period and the supplies of the supply row from it.
 
 The project needs the SKY130A kit under PDK_ROOT, Magic, Netgen, KLayout, ngspice, Tcl 8.6 and `signoff`, the sign-off command installed on the machine. `signoff` judges every view and bench against the locked specification in signoff/thyristor_ring.limits.toml. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in signoff/pending, which lists every figure not met and every part of the specification not built yet.
 

@@ -28,11 +28,25 @@
 | MRN margin | ss | 35.3 | 35.0 | +0.9 % | |
 | MRN margin | sf | 69.7 | 60.9 | +14.4 % | |
 | MRN margin | fs | 18.3 | 18.3 | 0.0 % | |
-| MRP margin | ss, sf, fs | not predicted yet | | | |
+| MRP margin under the 2 % period rule | ss | 1.53 | no sign-off figure | | |
+| MRP margin under the 2 % period rule | sf | 1.22 | no sign-off figure | | |
+| MRP margin under the 2 % period rule | fs | 3.55 | no sign-off figure | | |
 | stage_area | | 449.49 um2 | 449.49 um2 | 0.0 % | 2 % |
 | delay_tempco | tt | 1977 ppm/C | 2189 ppm/C | -9.7 % | |
 
-The delay stays within 5 % at every point, so the 10 % target is met at tt, ss and ff, and the supply change stays within 0.9 points, inside the 2-point target. The area is the signoff figure to the last digit. The ring current and the MRP margin under the 2 % period rule come with the second part of the prediction (DR16, DR18), and `cedryn rows` prints them as not predicted yet. The delay's errors are with the delivered currents of each bench run, while the tuning ratio is predicted at the nominal 8 nA and 1 uA. The bench mirror delivers 8.56 nA at ff, and at the delivered currents the predicted ratio is 27.88 (+2.4 %), so most of the ff error on that row is the bench mirror's copy error, which Cedryn does not model. The MRN margin comes from the reset map, which runs on the schematic stage, and the reset bench on the extracted one, so sf, whose boundary lies at L = 21 to 24 um, reads 14 % high. The model_error row gives 2.63 % at tt with today's model (`signoff sim signoff/thyristor_ring.toml model --corner tt`, and the sign-off run of .ci/run at 25e3c9a), against 12.71 % before. The model_cg2_halved fault still turns it into 46.65 %.
+The delay stays within 5 % at every point, so the 10 % target is met at tt, ss and ff, and the supply change stays within 0.9 points, inside the 2-point target. The area is the signoff figure to the last digit. The ring current comes with the fight term of DR18, and `cedryn rows` prints it as not predicted yet. The MRP margin has no signed-off counterpart, and the next section compares it with the extracted ring. The delay's errors are with the delivered currents of each bench run, while the tuning ratio is predicted at the nominal 8 nA and 1 uA. The bench mirror delivers 8.56 nA at ff, and at the delivered currents the predicted ratio is 27.88 (+2.4 %), so most of the ff error on that row is the bench mirror's copy error, which Cedryn does not model. The MRN margin comes from the reset map, which runs on the schematic stage, and the reset bench on the extracted one, so sf, whose boundary lies at L = 21 to 24 um, reads 14 % high. The model_error row gives 2.63 % at tt with today's model (`signoff sim signoff/thyristor_ring.toml model --corner tt`, and the sign-off run of .ci/run at 25e3c9a), against 12.71 % before. The model_cg2_halved fault still turns it into 46.65 %.
+
+## MRP under the period rule
+
+MRP's boundary is the least W/L for which the ring's period at Ictrl,max stays within 2 % of the period of the same ring whose QB nodes are also tied to VDD by an ideal switch while the input is low (DR16). `cedryn resetmap` maps it on the ring built of the stage as drawn, with Cedryn's junction and wiring estimate, at M2 from 1/4 to 4/4 um (doc/reset_map.md, design/reset_map.tcl at a828e6e). Today's MRP of 0.42/2 um passes at every main size and corner, so every boundary was found by lengthening MRP at W = 0.42 um, and the search in W at L = 2 um was not needed.
+
+| corner | boundary at M2 2/4 um | MRP margin | design target | today's drawn ring against its reference | today's extracted ring against its reference |
+|---|---|---|---|---|---|
+| ss | 0.42/3.05 um, W/L 0.138 | 1.53 | 1.5 | +0.41 % | +0.14 % (611.9 against 611.0 ns) |
+| sf | 0.42/2.43 um, W/L 0.173 | 1.22 | 1.5 | +0.13 % | -0.13 % (600.3 against 601.1 ns) |
+| fs | 0.42/7.10 um, W/L 0.059 | 3.55 | 1.5 | +0.76 % | +0.22 % (466.8 against 465.8 ns) |
+
+The last column is a one-off second simulation made outside the suite, by a script not kept in the repository: the extracted ring of the sign-off run at d44c59c at 1 uA through the bench mirror, once as extracted and once with an ideal switch added across each of its eight MRPs, closed while the MRP's gate is below 15 % of VDD. Both rings of today's stage stay well inside the 2 % band at every corner, as the drawn ring predicts, and the extracted ring's period is 5 to 6 % longer than the drawn ring's at ss and sf. The map's ring check puts MRP just inside each boundary within the band and just outside it 29 to 61 % short. The sizing target of 1.5 is missed at sf (1.22), where the slow PMOS recharges QB slowest, and the own limit of 1 holds at every corner. `cedryn size` widens MRP at L = 2 um to reach the target.
 
 ## What moved the delay
 
@@ -52,7 +66,7 @@ A candidate is the netlist's stage fit at each corner, moved by what the device 
 - The sink's copy of the diode current moves by the ratio of MCS's current to the diode's at the diode's gate voltage.
 - The tail's share that follows Q's rise scales as t_sat does, and the share of the latch alone (fitted per corner) scales as the latch devices' L over W.
 - The area is the bounding box from layout/stage_plan.tcl and layout/ring_plan.tcl, run without Magic (`cedryn::area`). A size that the scripts can't place is an error, never a number.
-- The MRN margin is read from design/reset_map.tcl at the candidate's M2 width, between the map's main sizes (M2 1/4 to 4/4 um with M1 at 0.5/0.5 um). Any other main size is refused until the map covers it.
+- The MRN and MRP margins are read from design/reset_map.tcl at the candidate's M2 width, between the map's main sizes (M2 1/4 to 4/4 um with M1 at 0.5/0.5 um). Any other main size is refused until the map covers it. The map finds MRP's boundary in L at W = 0.42 um, or in W at L = 2 um where 0.42/2 um fails, and a candidate's MRP of another W or L is judged by its W/L alone, which no run has checked yet.
 - The supply change is taken at the current that gives 1 MHz at 1.0 V, as the supply bench takes it. At a supply other than the corner's own, t_lin and t_sat move as the drawn stage's time to Q does between the two supplies, and the tail is read at that supply. Qin alone gave the wrong sense at ss (2.94 % against 5.59 %), because from 0.9 to 1.0 V the sink's headroom shortens the time to Q by more than Qin lengthens it.
 - The tempco is taken at tt at the 1 MHz current, from the candidate fits at -40, 0, 27, 60 and 85 C.
 
