@@ -26,6 +26,13 @@ namespace eval cedryn {
     variable tail_supplies {0.9 1.0 1.1 1.2}
     variable tail_currents {5e-9 1.5e-8 5e-8 1.5e-7 5e-7 1.5e-6}
     variable diffusion 0.29          ;# the generator's source and drain stripe, um
+    variable cycle_period 1e-6       ;# input period of the charge run, the ring's at 1 MHz
+    variable cycle_lowest 1e-7       ;# control currents of the charge run, log spaced
+    variable cycle_highest 1.5e-6
+    variable cycle_points 7
+    variable cycle_share 0.7         ;# currents at which the tail runs' stage fires within this share of a half period
+    variable fire_share 0.9          ;# and the chain's middle stage must fire within this share
+    variable reset_level 0.1         ;# Q has reset once it falls below this share of VDD
 }
 
 # STAGE ROLES
@@ -663,6 +670,196 @@ proc cedryn::tail_run {folder header stage diode supply} {
     return $tail
 }
 
+# CHARGE OF A STAGE OVER A RING PERIOD
+# Three drawn stages in a chain: the first driven by ideal complementary edges at the
+# ring's 1 MHz period, the second on a supply of its own and measured, the third its
+# load. Over one whole input cycle after settling, the run takes the charge that the
+# middle stage draws from its supply, and the parts of it that flow while two devices
+# fight in each half: M2 while MRN pulls Q down to reset_level of VDD, M2 from then
+# until the next rising input while MRP recharges QB, and M1 while MRP pulls QB up and
+# Q is still above mid-rail.
+# M2 and M1 are read by their channel current, the model's id. A 0-V source on M2's
+# source also carries the share of its channel charge that leaves by the source as QB
+# turns it off, 13 fC a reset at tt against a fight of 43 fC, which only cancels over
+# a whole cycle.
+# The quiet current is taken from operating points of one drawn stage held in each of
+# its two states, averaged. In the chain's quiet stretches the supply current carries
+# the bias node's kicks from the other stages' edges and the trapezoid rule's ringing,
+# some nA at tt against a static current of tens of pA.
+proc cedryn::cycle_currents {tail supply} {
+    variable cycle_lowest
+    variable cycle_highest
+    variable cycle_points
+    variable cycle_period
+    variable cycle_share
+    set row [lsearch -real [dict get $tail supply] $supply]
+    if {$row < 0} {error "the tail runs hold no supply of $supply V for the charge run"}
+    set currents [dict get $tail current]
+    set delays [lmap to_q [lindex [dict get $tail to_q] $row] rise [lindex [dict get $tail rise] $row] \
+        fall [lindex [dict get $tail fall] $row] {expr {$to_q + ($rise + $fall) / 2.0}}]
+    set bound [expr {$cycle_share * $cycle_period / 2.0}]
+    set kept {}
+    for {set k 0} {$k < $cycle_points} {incr k} {
+        set current [expr {$cycle_lowest * pow($cycle_highest / $cycle_lowest, double($k) / ($cycle_points - 1))}]
+        set current [format %.3g $current]
+        if {$current < [lindex $currents 0] || $current > [lindex $currents end]} {
+            error "control current $current A of the charge run lies outside the tail runs' currents"
+        }
+        for {set index 0} {[lindex $currents $index+1] < $current} {incr index} {}
+        set share [expr {log($current / [lindex $currents $index]) / log([lindex $currents $index+1] / [lindex $currents $index])}]
+        set delay [expr {[lindex $delays $index] + $share * ([lindex $delays $index+1] - [lindex $delays $index])}]
+        if {$delay <= $bound} {lappend kept $current}
+    }
+    if {[llength $kept] < 2} {
+        error [format "the drawn stage fires within %.4g ns at fewer than two currents of the charge run" \
+            [expr {$bound * 1e9}]]
+    }
+    return $kept
+}
+
+proc cedryn::device_current {instance device} {
+    return "@m.$instance.[string tolower [dict get $device name]].m[string tolower [dict get $device model]]\[id\]"
+}
+
+proc cedryn::cycle_run {folder header stage diode supply currents} {
+    variable cycle_period
+    variable reset_level
+    set map [dict create [dict get $diode net] bn vss 0]
+    set circuit [list {*}[cedryn::drawn_stage $stage thyristor_stage_drawn] \
+        ".param ictrl=[lindex $currents 0]" \
+        ".param expected={45n + 40f/ictrl}" ".param edge=100p" ".param ramp={3*expected}" \
+        ".param release={4*expected}" ".param start={5*expected}" ".param half=[expr {$cycle_period / 2.0}]" \
+        ".csparam window_start={start + 4*half}" ".csparam half_period={half}" \
+        ".csparam stop_time={start + 8*half}" ".csparam max_step={expected/50}" \
+        "VDD vdd 0 pwl(0 0 {ramp} $supply)" \
+        "VMID vmid 0 pwl(0 0 {ramp} $supply)" \
+        "VRST rst 0 pwl(0 0 {ramp} $supply {release} $supply {release + edge} 0)" \
+        "IREF vdd bn {ictrl}" [cedryn::place [dict get $diode device] $map _BIAS] \
+        "VIN in 0 pulse(0 $supply {start} {edge} {edge} {half - edge} {2*half})" \
+        "EINB inb 0 vdd in 1" \
+        "XDRIVE in inb a ab bn rst vdd 0 thyristor_stage_drawn" \
+        "XDUT a ab b bb bn rst vmid 0 thyristor_stage_drawn" \
+        "XLOAD b bb c cb bn rst vdd 0 thyristor_stage_drawn" \
+        ".options trtol=0.01"]
+
+    # Half B's devices carry the same roles with B for A in their names
+    set vectors {}
+    foreach role {m2 m1} {
+        set device [dict get $stage roles $role]
+        set other [dict replace $device name [regsub {A$} [dict get $device name] B]]
+        if {[dict get $other name] eq [dict get $device name]} {
+            error "[dict get $device name] does not end in A, so its half-B twin can't be named"
+        }
+        lappend vectors ${role}_a [cedryn::device_current xdut $device] ${role}_b [cedryn::device_current xdut $other]
+    }
+    set middle [expr {$supply / 2.0}]
+    set low [expr {$reset_level * $supply}]
+    set control {}
+    set names {}
+    set first 0
+    set k 0
+    foreach current $currents {
+        incr k
+        # A device's id that is not saved reads as one value, its last, so the save
+        # follows every reset
+        lappend control "alterparam ictrl = $current" reset "save all [join [dict values $vectors]]" \
+            "tran \$&max_step \$&stop_time 0 \$&max_step"
+        dict for {name vector} $vectors {lappend control "let $name = $vector"}
+        lappend control \
+            "meas tran in_rise when v(a)=$middle rise=1 td=\$&window_start" \
+            "meas tran in_fall when v(a)=$middle fall=1 td=\$&in_rise" \
+            "meas tran in_next when v(a)=$middle rise=1 td=\$&in_fall" \
+            "let early = in_rise - half_period / 2" \
+            "meas tran inb_fall when v(ab)=$middle fall=1 td=\$&early" \
+            "meas tran inb_rise when v(ab)=$middle rise=1 td=\$&inb_fall" \
+            "meas tran fire_$k when v(b)=$middle rise=1 td=\$&in_rise" \
+            "meas tran fire_back_$k when v(b)=$middle fall=1 td=\$&in_fall" \
+            "let start_$k = in_rise" "let turn_$k = in_fall" "let end_$k = in_next"
+        foreach half {a b} from {in_fall inb_fall} to {in_next inb_rise} {
+            lappend control \
+                "meas tran reset_time_$half when v(xdut.q_$half)=$low fall=1 td=\$&$from" \
+                "meas tran middle_time_$half when v(xdut.q_$half)=$middle fall=1 td=\$&$from" \
+                "meas tran reset_${half}_$k integ m2_$half from=\$&$from to=\$&reset_time_$half" \
+                "meas tran recharge_${half}_$k integ m2_$half from=\$&reset_time_$half to=\$&$to" \
+                "meas tran pull_up_${half}_$k integ m1_$half from=\$&$from to=\$&middle_time_$half"
+            lappend names reset_${half}_$k recharge_${half}_$k pull_up_${half}_$k
+        }
+        lappend control "meas tran stage_$k integ i(vmid) from=\$&in_rise to=\$&in_next"
+        lappend names stage_$k fire_$k fire_back_$k start_$k turn_$k end_$k
+        foreach name [lrange $names $first end] {lappend control [cedryn::figure $name $name]}
+        set first [llength $names]
+    }
+    set results [cedryn::run [file join $folder chain] "charge of the drawn stage over a ring period at $supply V" \
+        $header $circuit $control $names]
+    set held [cedryn::held_run [file join $folder held] $header $stage $diode $supply $currents]
+    return [cedryn::cycle_table [dict merge $results $held] $currents]
+}
+
+proc cedryn::held_run {folder header stage diode supply currents} {
+    set circuit [list {*}[cedryn::drawn_stage $stage thyristor_stage_drawn] ".param ictrl=[lindex $currents 0]"]
+    foreach state {1 2} in {hold1 0} inb {0 hold2} {
+        set map [dict create [dict get $diode net] bn$state vss 0]
+        lappend circuit "* STATE $state" "VHOLD$state hold$state 0 $supply" "VREF$state ref$state 0 $supply" \
+            "IREF$state ref$state bn$state {ictrl}" \
+            [cedryn::place [dict get $diode device] $map _$state] \
+            "XHOLD$state $in $inb out$state outb$state bn$state 0 hold$state 0 thyristor_stage_drawn"
+    }
+    lappend circuit ".options gmin=1e-15"
+    set control {}
+    set names {}
+    set k 0
+    foreach current $currents {
+        incr k
+        lappend control "alterparam ictrl = $current" reset op
+        foreach state {1 2} {
+            lappend control "let held_${state}_$k = -i(vhold$state)" [cedryn::figure held_${state}_$k held_${state}_$k]
+            lappend names held_${state}_$k
+        }
+    }
+    return [cedryn::run $folder "drawn stage held in each state at $supply V" $header $circuit $control $names]
+}
+
+# A source's current is negative where it delivers. Every part must be a charge taken
+# from VDD, and the stage must have fired on both edges within fire_share of a half
+# period.
+proc cedryn::cycle_table {results currents} {
+    variable cycle_period
+    variable fire_share
+    set half [expr {$cycle_period / 2.0}]
+    set table [dict create period $cycle_period current $currents stage {} reset {} recharge {} pull_up {} quiet {}]
+    set k 0
+    foreach current $currents {
+        incr k
+        set where [format "at %.4g A" $current]
+        foreach {fire edge} [list fire_$k start_$k fire_back_$k turn_$k] {
+            set delay [expr {[dict get $results $fire] - [dict get $results $edge]}]
+            if {$delay > $fire_share * $half} {
+                error [format "the middle stage of the charge run %s fires %.4g ns after its input edge, past %.4g ns" \
+                    $where [expr {$delay * 1e9}] [expr {$fire_share * $half * 1e9}]]
+            }
+        }
+        set length [expr {[dict get $results end_$k] - [dict get $results start_$k]}]
+        if {abs($length - $cycle_period) > 0.01 * $cycle_period} {
+            error [format "the measured cycle of the charge run %s lasts %.4g ns, not one period" $where [expr {$length * 1e9}]]
+        }
+        set stage [expr {-[dict get $results stage_$k]}]
+        set quiet [expr {([dict get $results held_1_$k] + [dict get $results held_2_$k]) / 2.0}]
+        if {$stage <= 0} {error "the middle stage of the charge run $where takes no charge from its supply: $stage C"}
+        if {$quiet < 0} {error "the held stage $where gives current back to its supply: $quiet A"}
+        dict lappend table stage [cedryn::number $stage]
+        dict lappend table quiet [cedryn::number $quiet]
+        # A meas whose window ngspice can't place reads 0 without an error, so a part must be positive
+        foreach part {reset recharge pull_up} {
+            set charge [expr {[dict get $results ${part}_a_$k] + [dict get $results ${part}_b_$k]}]
+            if {$charge <= 0 || $charge > $stage} {
+                error "the $part charge of the charge run $where is $charge C, outside 0 to the stage's $stage C"
+            }
+            dict lappend table $part [cedryn::number $charge]
+        }
+    }
+    return $table
+}
+
 # FIT FILE
 proc cedryn::relative {path} {
     variable root
@@ -684,12 +881,14 @@ proc cedryn::numbers {pairs} {
     return $formatted
 }
 
-# Three keys go beyond the agreed format. sink holds, at each current of the threshold
+# Four keys go beyond the agreed format. sink holds, at each current of the threshold
 # tables, the ratio of the sink's current (MEN over MCS, IN high, QB at VDD - Vth,p/2)
 # to the current of the ring's bias diode, and bias names that diode, its net and its
 # size. qb_charge holds the charge taken out of QB (C) against its drop from VDD (V),
 # the node capacitance of cg2 integrated from VDD down to VSS, with each part's share
-# under parts.
+# under parts. cycle holds, at each control current of the charge run, the charge (C)
+# that the middle stage takes from VDD over one period, the parts of it that M2 and M1
+# carry while two devices fight, and its quiet current (A).
 proc cedryn::write_fit {path corner netlist ring fit} {
     set lines [list "# Written by cedryn fit [dict get $corner name] from [cedryn::relative $netlist]\
         and the bias diode of [cedryn::relative $ring]; run it again after any resize." "set fit \{"]
@@ -733,6 +932,10 @@ proc cedryn::write_fit {path corner netlist ring fit} {
         lappend lines "        $key \{"
         foreach row [dict get $fit tail $key] {lappend lines "            [list $row]"}
         lappend lines "        \}"
+    }
+    lappend lines "    \}" "    cycle \{"
+    foreach key {period current stage reset recharge pull_up quiet} {
+        lappend lines "        $key [list [dict get $fit cycle $key]]"
     }
     lappend lines "    \}" \
         "    runs [list [dict get $fit runs]]" "\}"
@@ -891,14 +1094,18 @@ proc cedryn::fit {name args} {
         foreach key {rise fall to_q} {dict lappend tail $key [dict get $rows $key]}
     }
     dict set fit tail $tail
+    dict set fit cycle [cedryn::cycle_run [file join $folder cycle] $header $stage $diode $vdd \
+        [cedryn::cycle_currents $tail $vdd]]
 
     set count [llength $qin_supplies]
-    dict set fit runs "[expr {$count + 6 + [llength $tail_supplies]}] ngspice runs: four dc sweeps of M1 and M2 in one,\
+    dict set fit runs "[expr {$count + 8 + [llength $tail_supplies]}] ngspice runs: four dc sweeps of M1 and M2 in one,\
         one operating point of the off currents and leakage, [llength [cedryn::levels 0 1]]\
         ac points of QB and Q in one, one operating point of the sink at\
         [llength [dict get $fit sink current]] currents, [llength [dict get $fit qb_charge drop]]\
         ac points of QB over its whole drop in one, $count transients of half A, one of the latch,\
-        and [llength $tail_supplies] of the drawn stage at [llength $tail_currents] currents each"
+        [llength $tail_supplies] of the drawn stage at [llength $tail_currents] currents each,\
+        one of three drawn stages at [llength [dict get $fit cycle current]] currents, and operating points of\
+        the drawn stage held in each state at the same currents"
     cedryn::write_fit [dict get $options -target] $corner $netlist [dict get $options -ring] $fit
     return [dict get $options -target]
 }
