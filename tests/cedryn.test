@@ -580,10 +580,14 @@ test fit-keys {each fit holds every key of the agreed format, its own name and i
             $spans_vdd [dict keys [dict get $fit qb_charge parts]] [dict get $fit tail supply] \
             [llength [dict get $fit tail current]] \
             [lsort -unique [lmap key {rise fall to_q} {llength [dict get $fit tail $key]}]] \
-            [lsort -unique [lmap row [concat [dict get $fit tail rise] [dict get $fit tail fall]] {llength $row}]]]
+            [lsort -unique [lmap row [concat [dict get $fit tail rise] [dict get $fit tail fall]] {llength $row}]] \
+            [dict keys [dict get $fit cycle]] [dict get $fit cycle period] \
+            [lsort -unique [lmap key {stage reset recharge pull_up quiet} {
+                expr {[llength [dict get $fit cycle $key]] == [llength [dict get $fit cycle current]]}
+            }]]]
     }
     lsort -unique $rows
-} -result {{{corner process vdd temp res cap sizes bias vth_p vth_n kp_p kvt_p kp_n kvt_n cg2 cg1 sink qb_charge off ileak_qb ileak_q qin qin_vdd_slope latch tail runs} 1 1 21 21 {gate_m2 drain_m1 drain_mrp drain_men load} {gate_m1 drain_m2 drain_mrn gate_nor} {mrp m1 men mcs m2 mrn} {0.9 1.2} 1 21 1 {gate_m2 drain_m1 drain_mrp drain_men load} {0.9 1.0 1.1 1.2} 6 4 6}}
+} -result {{{corner process vdd temp res cap sizes bias vth_p vth_n kp_p kvt_p kp_n kvt_n cg2 cg1 sink qb_charge off ileak_qb ileak_q qin qin_vdd_slope latch tail cycle runs} 1 1 21 21 {gate_m2 drain_m1 drain_mrp drain_men load} {gate_m1 drain_m2 drain_mrn gate_nor} {mrp m1 men mcs m2 mrn} {0.9 1.2} 1 21 1 {gate_m2 drain_m1 drain_mrp drain_men load} {0.9 1.0 1.1 1.2} 6 4 6 {period current stage reset recharge pull_up quiet} 1e-6 1}}
 
 # COMMAND LINE
 test cli-usage {no command fails with the usage} -body {

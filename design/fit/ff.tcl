@@ -105,5 +105,14 @@ set fit {
             {1.51005e-06 7.05388e-07 2.97942e-07 1.35991e-07 5.84118e-08 2.75494e-08}
         }
     }
-    runs {12 ngspice runs: four dc sweeps of M1 and M2 in one, one operating point of the off currents and leakage, 21 ac points of QB and Q in one, one operating point of the sink at 21 currents, 49 ac points of QB over its whole drop in one, 2 transients of half A, one of the latch, and 4 of the drawn stage at 6 currents each}
+    cycle {
+        period 1e-6
+        current {1e-07 1.57e-07 2.47e-07 3.87e-07 6.08e-07 9.55e-07 1.5e-06}
+        stage {8.22302e-13 7.7745e-13 7.47296e-13 7.22097e-13 6.98415e-13 6.77747e-13 6.58846e-13}
+        reset {1.22539e-14 1.2233e-14 1.21928e-14 1.21967e-14 1.21992e-14 1.21534e-14 1.21816e-14}
+        recharge {1.23697e-13 1.23712e-13 1.23738e-13 1.23723e-13 1.23697e-13 1.23716e-13 1.23639e-13}
+        pull_up {4.66917e-15 4.66472e-15 4.68906e-15 4.69605e-15 4.71236e-15 4.69097e-15 4.74359e-15}
+        quiet {8.12403e-08 8.12404e-08 8.12404e-08 8.12402e-08 8.12404e-08 8.12403e-08 8.12404e-08}
+    }
+    runs {14 ngspice runs: four dc sweeps of M1 and M2 in one, one operating point of the off currents and leakage, 21 ac points of QB and Q in one, one operating point of the sink at 21 currents, 49 ac points of QB over its whole drop in one, 2 transients of half A, one of the latch, 4 of the drawn stage at 6 currents each, one of three drawn stages at 7 currents, and operating points of the drawn stage held in each state at the same currents}
 }

@@ -105,5 +105,14 @@ set fit {
             {3.73421e-06 1.44708e-06 5.13059e-07 2.02557e-07 7.59675e-08 3.25065e-08}
         }
     }
-    runs {12 ngspice runs: four dc sweeps of M1 and M2 in one, one operating point of the off currents and leakage, 21 ac points of QB and Q in one, one operating point of the sink at 21 currents, 37 ac points of QB over its whole drop in one, 2 transients of half A, one of the latch, and 4 of the drawn stage at 6 currents each}
+    cycle {
+        period 1e-6
+        current {1e-07 1.57e-07 2.47e-07 3.87e-07 6.08e-07 9.55e-07 1.5e-06}
+        stage {3.11986e-13 3.09601e-13 3.08202e-13 3.08046e-13 3.07369e-13 3.06983e-13 3.06926e-13}
+        reset {9.1125e-15 9.05627e-15 8.91983e-15 8.79867e-15 8.61542e-15 8.48946e-15 8.41822e-15}
+        recharge {6.0676e-14 6.06044e-14 6.04818e-14 6.0356e-14 6.02896e-14 6.01694e-14 6.00464e-14}
+        pull_up {1.9867e-15 1.96742e-15 1.92853e-15 1.8891e-15 1.84702e-15 1.80499e-15 1.77065e-15}
+        quiet {6.19227e-10 6.19225e-10 6.19227e-10 6.19227e-10 6.19227e-10 6.19227e-10 6.19226e-10}
+    }
+    runs {14 ngspice runs: four dc sweeps of M1 and M2 in one, one operating point of the off currents and leakage, 21 ac points of QB and Q in one, one operating point of the sink at 21 currents, 37 ac points of QB over its whole drop in one, 2 transients of half A, one of the latch, 4 of the drawn stage at 6 currents each, one of three drawn stages at 7 currents, and operating points of the drawn stage held in each state at the same currents}
 }

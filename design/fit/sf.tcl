@@ -105,5 +105,14 @@ set fit {
             {6.27925e-06 2.31147e-06 7.76552e-07 2.8949e-07 1.00172e-07 3.94622e-08}
         }
     }
-    runs {12 ngspice runs: four dc sweeps of M1 and M2 in one, one operating point of the off currents and leakage, 21 ac points of QB and Q in one, one operating point of the sink at 21 currents, 37 ac points of QB over its whole drop in one, 2 transients of half A, one of the latch, and 4 of the drawn stage at 6 currents each}
+    cycle {
+        period 1e-6
+        current {1.57e-07 2.47e-07 3.87e-07 6.08e-07 9.55e-07 1.5e-06}
+        stage {2.15405e-13 2.15099e-13 2.15713e-13 2.15585e-13 2.15503e-13 2.15497e-13}
+        reset {1.15443e-15 1.15265e-15 1.15859e-15 1.14997e-15 1.15392e-15 1.15251e-15}
+        recharge {2.93388e-14 2.93179e-14 2.93056e-14 2.93989e-14 2.93069e-14 2.93066e-14}
+        pull_up {1.31931e-15 1.33078e-15 1.3409e-15 1.34621e-15 1.34653e-15 1.34566e-15}
+        quiet {7.35857e-14 7.35839e-14 7.35848e-14 7.35844e-14 7.35852e-14 7.35861e-14}
+    }
+    runs {14 ngspice runs: four dc sweeps of M1 and M2 in one, one operating point of the off currents and leakage, 21 ac points of QB and Q in one, one operating point of the sink at 21 currents, 37 ac points of QB over its whole drop in one, 2 transients of half A, one of the latch, 4 of the drawn stage at 6 currents each, one of three drawn stages at 6 currents, and operating points of the drawn stage held in each state at the same currents}
 }

@@ -105,5 +105,14 @@ set fit {
             {6.48039e-06 2.39201e-06 8.0369e-07 2.99428e-07 1.03869e-07 4.11021e-08}
         }
     }
-    runs {12 ngspice runs: four dc sweeps of M1 and M2 in one, one operating point of the off currents and leakage, 21 ac points of QB and Q in one, one operating point of the sink at 21 currents, 37 ac points of QB over its whole drop in one, 2 transients of half A, one of the latch, and 4 of the drawn stage at 6 currents each}
+    cycle {
+        period 1e-6
+        current {1.57e-07 2.47e-07 3.87e-07 6.08e-07 9.55e-07 1.5e-06}
+        stage {2.45101e-13 2.45773e-13 2.45424e-13 2.45479e-13 2.45707e-13 2.45609e-13}
+        reset {2.23208e-15 2.23045e-15 2.22801e-15 2.23252e-15 2.23451e-15 2.23286e-15}
+        recharge {4.11204e-14 4.10632e-14 4.1056e-14 4.10772e-14 4.10972e-14 4.1018e-14}
+        pull_up {1.05937e-15 1.06803e-15 1.0781e-15 1.0835e-15 1.08676e-15 1.08552e-15}
+        quiet {6.35408e-14 6.35399e-14 6.35347e-14 6.35408e-14 6.35408e-14 6.35403e-14}
+    }
+    runs {14 ngspice runs: four dc sweeps of M1 and M2 in one, one operating point of the off currents and leakage, 21 ac points of QB and Q in one, one operating point of the sink at 21 currents, 37 ac points of QB over its whole drop in one, 2 transients of half A, one of the latch, 4 of the drawn stage at 6 currents each, one of three drawn stages at 6 currents, and operating points of the drawn stage held in each state at the same currents}
 }

@@ -105,5 +105,14 @@ set fit {
             {3.47193e-06 1.38269e-06 5.04498e-07 2.0358e-07 7.73178e-08 3.32647e-08}
         }
     }
-    runs {12 ngspice runs: four dc sweeps of M1 and M2 in one, one operating point of the off currents and leakage, 21 ac points of QB and Q in one, one operating point of the sink at 21 currents, 41 ac points of QB over its whole drop in one, 2 transients of half A, one of the latch, and 4 of the drawn stage at 6 currents each}
+    cycle {
+        period 1e-6
+        current {1e-07 1.57e-07 2.47e-07 3.87e-07 6.08e-07 9.55e-07 1.5e-06}
+        stage {3.70968e-13 3.67319e-13 3.63383e-13 3.59846e-13 3.58473e-13 3.56221e-13 3.55426e-13}
+        reset {6.07618e-15 6.07858e-15 6.04883e-15 5.97119e-15 5.94425e-15 5.88739e-15 5.84056e-15}
+        recharge {7.96823e-14 7.96399e-14 7.95869e-14 7.9581e-14 7.9517e-14 7.94925e-14 7.9435e-14}
+        pull_up {2.45749e-15 2.45527e-15 2.45267e-15 2.45671e-15 2.4619e-15 2.47677e-15 2.4846e-15}
+        quiet {5.6977e-10 5.69771e-10 5.69771e-10 5.69768e-10 5.6977e-10 5.69769e-10 5.69771e-10}
+    }
+    runs {14 ngspice runs: four dc sweeps of M1 and M2 in one, one operating point of the off currents and leakage, 21 ac points of QB and Q in one, one operating point of the sink at 21 currents, 41 ac points of QB over its whole drop in one, 2 transients of half A, one of the latch, 4 of the drawn stage at 6 currents each, one of three drawn stages at 7 currents, and operating points of the drawn stage held in each state at the same currents}
 }

@@ -105,5 +105,14 @@ set fit {
             {5.00319e-06 1.87557e-06 6.42622e-07 2.44845e-07 8.75211e-08 3.57003e-08}
         }
     }
-    runs {12 ngspice runs: four dc sweeps of M1 and M2 in one, one operating point of the off currents and leakage, 21 ac points of QB and Q in one, one operating point of the sink at 21 currents, 41 ac points of QB over its whole drop in one, 2 transients of half A, one of the latch, and 4 of the drawn stage at 6 currents each}
+    cycle {
+        period 1e-6
+        current {1.57e-07 2.47e-07 3.87e-07 6.08e-07 9.55e-07 1.5e-06}
+        stage {3.08919e-13 3.0854e-13 3.08331e-13 3.08075e-13 3.08231e-13 3.08352e-13}
+        reset {3.86549e-15 3.83663e-15 3.83288e-15 3.806e-15 3.77919e-15 3.75992e-15}
+        recharge {5.98237e-14 5.98314e-14 5.97683e-14 5.97476e-14 5.9744e-14 5.96889e-14}
+        pull_up {1.8759e-15 1.88046e-15 1.88987e-15 1.90587e-15 1.91922e-15 1.92037e-15}
+        quiet {2.3921e-12 2.39208e-12 2.3921e-12 2.3921e-12 2.39204e-12 2.3921e-12}
+    }
+    runs {14 ngspice runs: four dc sweeps of M1 and M2 in one, one operating point of the off currents and leakage, 21 ac points of QB and Q in one, one operating point of the sink at 21 currents, 41 ac points of QB over its whole drop in one, 2 transients of half A, one of the latch, 4 of the drawn stage at 6 currents each, one of three drawn stages at 6 currents, and operating points of the drawn stage held in each state at the same currents}
 }

@@ -105,5 +105,14 @@ set fit {
             {4.06359e-06 1.57352e-06 5.58529e-07 2.19794e-07 8.13773e-08 3.42538e-08}
         }
     }
-    runs {12 ngspice runs: four dc sweeps of M1 and M2 in one, one operating point of the off currents and leakage, 21 ac points of QB and Q in one, one operating point of the sink at 21 currents, 41 ac points of QB over its whole drop in one, 2 transients of half A, one of the latch, and 4 of the drawn stage at 6 currents each}
+    cycle {
+        period 1e-6
+        current {1.57e-07 2.47e-07 3.87e-07 6.08e-07 9.55e-07 1.5e-06}
+        stage {3.4128e-13 3.38969e-13 3.37768e-13 3.36776e-13 3.3612e-13 3.35674e-13}
+        reset {5.15018e-15 5.05865e-15 5.04208e-15 4.99789e-15 4.95296e-15 4.9551e-15}
+        recharge {7.1755e-14 7.17452e-14 7.16729e-14 7.16412e-14 7.16232e-14 7.15181e-14}
+        pull_up {2.22996e-15 2.22091e-15 2.22405e-15 2.23327e-15 2.2455e-15 2.24879e-15}
+        quiet {8.82894e-11 8.82894e-11 8.82894e-11 8.82892e-11 8.82858e-11 8.82881e-11}
+    }
+    runs {14 ngspice runs: four dc sweeps of M1 and M2 in one, one operating point of the off currents and leakage, 21 ac points of QB and Q in one, one operating point of the sink at 21 currents, 41 ac points of QB over its whole drop in one, 2 transients of half A, one of the latch, 4 of the drawn stage at 6 currents each, one of three drawn stages at 6 currents, and operating points of the drawn stage held in each state at the same currents}
 }

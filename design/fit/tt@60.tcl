@@ -105,5 +105,14 @@ set fit {
             {2.79133e-06 1.16166e-06 4.41701e-07 1.8446e-07 7.24659e-08 3.20397e-08}
         }
     }
-    runs {12 ngspice runs: four dc sweeps of M1 and M2 in one, one operating point of the off currents and leakage, 21 ac points of QB and Q in one, one operating point of the sink at 21 currents, 41 ac points of QB over its whole drop in one, 2 transients of half A, one of the latch, and 4 of the drawn stage at 6 currents each}
+    cycle {
+        period 1e-6
+        current {1e-07 1.57e-07 2.47e-07 3.87e-07 6.08e-07 9.55e-07 1.5e-06}
+        stage {4.15535e-13 4.08927e-13 4.01874e-13 3.97955e-13 3.91687e-13 3.87424e-13 3.84722e-13}
+        reset {7.41412e-15 7.42483e-15 7.38503e-15 7.34252e-15 7.29364e-15 7.22083e-15 7.20273e-15}
+        recharge {8.90985e-14 8.90532e-14 8.90399e-14 8.90173e-14 8.89833e-14 8.89548e-14 8.8864e-14}
+        pull_up {2.72334e-15 2.71917e-15 2.71909e-15 2.72365e-15 2.73923e-15 2.75412e-15 2.76555e-15}
+        quiet {3.52753e-09 3.52753e-09 3.52753e-09 3.52753e-09 3.52753e-09 3.52753e-09 3.52753e-09}
+    }
+    runs {14 ngspice runs: four dc sweeps of M1 and M2 in one, one operating point of the off currents and leakage, 21 ac points of QB and Q in one, one operating point of the sink at 21 currents, 41 ac points of QB over its whole drop in one, 2 transients of half A, one of the latch, 4 of the drawn stage at 6 currents each, one of three drawn stages at 7 currents, and operating points of the drawn stage held in each state at the same currents}
 }

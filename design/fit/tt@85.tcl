@@ -105,5 +105,14 @@ set fit {
             {2.30652e-06 1.00333e-06 3.96206e-07 1.70468e-07 6.88652e-08 3.11091e-08}
         }
     }
-    runs {12 ngspice runs: four dc sweeps of M1 and M2 in one, one operating point of the off currents and leakage, 21 ac points of QB and Q in one, one operating point of the sink at 21 currents, 41 ac points of QB over its whole drop in one, 2 transients of half A, one of the latch, and 4 of the drawn stage at 6 currents each}
+    cycle {
+        period 1e-6
+        current {1e-07 1.57e-07 2.47e-07 3.87e-07 6.08e-07 9.55e-07 1.5e-06}
+        stage {4.65652e-13 4.5202e-13 4.42265e-13 4.33506e-13 4.26201e-13 4.19707e-13 4.1501e-13}
+        reset {8.60431e-15 8.55746e-15 8.55167e-15 8.52079e-15 8.47385e-15 8.3898e-15 8.34784e-15}
+        recharge {9.61463e-14 9.6243e-14 9.62016e-14 9.61724e-14 9.61433e-14 9.61216e-14 9.60303e-14}
+        pull_up {2.89363e-15 2.89583e-15 2.89338e-15 2.9075e-15 2.9228e-15 2.93744e-15 2.94862e-15}
+        quiet {1.08416e-08 1.08416e-08 1.08416e-08 1.08416e-08 1.08416e-08 1.08416e-08 1.08416e-08}
+    }
+    runs {14 ngspice runs: four dc sweeps of M1 and M2 in one, one operating point of the off currents and leakage, 21 ac points of QB and Q in one, one operating point of the sink at 21 currents, 41 ac points of QB over its whole drop in one, 2 transients of half A, one of the latch, 4 of the drawn stage at 6 currents each, one of three drawn stages at 7 currents, and operating points of the drawn stage held in each state at the same currents}
 }
