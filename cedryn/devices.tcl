@@ -838,6 +838,107 @@ proc cedryn::devices::nodes {table stage} {
     return $result
 }
 
+# CHARGE OF EVERY SWITCHING NODE
+# Each node of a ring stage that VDD charges once a period, over its whole swing, as
+# charge (C) from the tables: a gate by its type's latch-input table, a drain or source
+# by the off table and the drawn junction, and a node of the wiring estimate by its
+# wire. devices are dicts with nodes, type, w and l, as cedryn::devices gives them.
+proc cedryn::devices::terminal_charge {table device position level} {
+    set type [dict get $device type]
+    set size [cedryn::devices::size $device]
+    if {$position == 1} {
+        return [cedryn::devices::reading [cedryn::devices::gate $table $type nor {*}$size] $level "gate swing (V)"]
+    }
+    return [expr {[cedryn::devices::reading [cedryn::devices::drain $table $type off {*}$size] $level "|Vds| (V)"]
+        + [cedryn::devices::reading [cedryn::devices::drain $table $type junction {*}$size] $level "|Vds| (V)"]}]
+}
+
+# positions picks the terminals counted: 0 drain, 1 gate, 2 source
+proc cedryn::devices::net_charge {table devices net level {positions {0 1 2}}} {
+    set charge 0.0
+    foreach device $devices {
+        foreach position $positions {
+            if {[string equal -nocase [lindex [dict get $device nodes] $position] $net]} {
+                set charge [expr {$charge + [cedryn::devices::terminal_charge $table $device $position $level]}]
+            }
+        }
+    }
+    return $charge
+}
+
+# Half A's nodes stand for both halves, which must stay equal. OUT and OUTB each carry
+# the next stage's input gates, the gates of half A's devices on IN. The inner nodes of
+# the NOR stacks switch, except one that a PMOS gated by RST ties to VDD. QB's own
+# charge comes from the stage fit, so only the drawn junctions on QB and on the sink
+# node are given here, the sink node's at its level with QB at VDD. threshold is M2's
+# |Vth| (V).
+proc cedryn::devices::switching {table stage threshold} {
+    set vdd [dict get $table vdd]
+    set roles [dict get $stage roles]
+    set half [dict values $roles]
+    set latch [dict get $stage latch]
+    set devices [concat $half $latch]
+    set inputs [lmap device $half {
+        if {![string equal -nocase [lindex [dict get $device nodes] 1] in]} continue
+        set device
+    }]
+
+    # Once Q is high M2 runs in triode, and the drain's half of its channel comes
+    # through Q. The channel is M2's gate charge from full drive down to threshold.
+    set m2 [dict get $roles m2]
+    set channel [cedryn::devices::reading [cedryn::devices::gate $table pfet nor {*}[cedryn::devices::size $m2]] \
+        [expr {max(0.0, $vdd - $threshold)}] "gate swing (V)"]
+
+    set result [dict create]
+    dict set result q [expr {[cedryn::devices::net_charge $table $devices q_a $vdd] + [cedryn::wiring q] * $vdd
+        + $channel / 2.0}]
+    dict set result rn [cedryn::devices::net_charge $table $devices [lindex [dict get $roles mrn nodes] 1] $vdd]
+    foreach net {out outb} {
+        dict set result $net [expr {[cedryn::devices::net_charge $table $latch $net $vdd]
+            + [cedryn::devices::net_charge $table $inputs in $vdd 1] + [cedryn::wiring $net] * $vdd}]
+    }
+
+    set held {}
+    set inner {}
+    foreach device $latch {
+        lassign [string tolower [dict get $device nodes]] drain gate source
+        foreach net [list $drain $source] {
+            if {$net ni {vdd vss out outb} && $net ni $inner} {lappend inner $net}
+        }
+        if {[dict get $device type] eq "pfet" && $gate eq "rst"} {
+            if {$drain eq "vdd"} {lappend held $source}
+            if {$source eq "vdd"} {lappend held $drain}
+        }
+    }
+    set charge 0.0
+    set switched {}
+    foreach net $inner {
+        if {$net in $held} continue
+        lappend switched $net
+        set charge [expr {$charge + [cedryn::devices::net_charge $table $latch $net $vdd {0 2}]}]
+    }
+    dict set result inner $charge
+    dict set result inner_nets $switched
+
+    set parts [cedryn::devices::qb_parts $table $stage]
+    dict set result qb_junction 0.0
+    foreach role {m1 mrp men} {
+        set device [dict get $roles $role]
+        set size [cedryn::devices::size $device]
+        dict set result qb_junction [expr {[dict get $result qb_junction] + [cedryn::devices::reading \
+            [cedryn::devices::drain $table [dict get $device type] junction {*}$size] $vdd "|Vds| (V)"]}]
+    }
+    set level [lindex [dict get [cedryn::devices::drain $table nfet enable {*}[cedryn::devices::size [dict get $roles men]]] source] end]
+    set level [expr {min(max($level, 0.0), $vdd)}]
+    set sink 0.0
+    foreach role {men mcs} {
+        set size [cedryn::devices::size [dict get $roles $role]]
+        set sink [expr {$sink + [cedryn::devices::reading [cedryn::devices::drain $table nfet junction {*}$size] $level "sink node (V)"]}]
+    }
+    dict set result sink_junction $sink
+    return $result
+}
+
 # FIT
 # Options -target and -runs replace the table file and the folder of the ngspice runs
 proc cedryn::fit_devices {name args} {

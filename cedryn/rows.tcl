@@ -33,7 +33,7 @@ namespace eval cedryn::rows {
         tuning_ratio x supply_sensitivity % ring_current uA leakage_qb % leakage_q %
         mrn_margin x mrp_margin x stage_area um2 delay_tempco ppm/C
     }
-    variable not_predicted {ring_current mrp_margin}
+    variable not_predicted {mrp_margin}
 }
 
 # SPECIFICATION LIMITS
@@ -415,7 +415,8 @@ proc cedryn::rows::least {margins} {
 }
 
 # PREDICTION OF EVERY ROW
-# Returns row -> corner -> figure, with the figures that are not predicted yet left out
+# Returns row -> corner -> figure, with the figures that are not predicted yet left out.
+# fight_share holds the fight's share of the ring current at each corner beside the rows.
 proc cedryn::rows::predict {reference candidate} {
     variable binding
     variable leakage_corner
@@ -434,6 +435,9 @@ proc cedryn::rows::predict {reference candidate} {
         set fit [cedryn::rows::candidate_fit $corner $reference $candidate]
         dict set figures tuning_ratio $corner [dict get [cedryn::rows::tuning $fit] figure]
         dict set figures supply_sensitivity $corner [dict get [cedryn::rows::supply $fit] figure]
+        set current [cedryn::rows::ring_current $reference $candidate $corner]
+        dict set figures ring_current $corner [dict get $current figure]
+        dict set figures fight_share $corner [dict get $current fight_share]
     }
 
     set fit [cedryn::rows::candidate_fit $leakage_corner $reference $candidate]
@@ -534,4 +538,325 @@ proc cedryn::rows {args} {
     puts [join $lines \n]
     puts "# least margin of each row over its corners"
     puts [join $least \n]
+    puts "# share of the ring current that flows while two devices fight:\
+        [join [lmap {corner share} [dict get $figures fight_share] {format "%s %.1f %%" $corner [expr {100 * $share}]}] {, }]"
+}
+
+# RING CURRENT
+# At the candidate's 1 MHz current: the control current, the charge that every stage
+# takes from VDD once a period, the buffer's, and the static current of both. A
+# stage's charge is the C V of its switching nodes, the fight between its devices, its
+# static current over the period and the latch's extra leakage while the stage waits
+# to fire. The fit's charge run measured the whole for the netlist's stage, so the
+# fight is that charge less the C V and the leakage at the netlist's sizes. Its parts
+# move with the candidate's sizes, and the netlist's sizes give the measured charge
+# back unchanged.
+# The bias diode carries the control current alone, its leakage included, so it adds
+# nothing past ICTRL.
+proc cedryn::rows::cycle {fit} {
+    set corner [dict get $fit corner]
+    set name "the fit of $corner"
+    if {![dict exists $fit cycle]} {error "$name holds no cycle table; run cedryn fit $corner again"}
+    set cycle [dict get $fit cycle]
+    if {[catch {dict size $cycle}]} {error "the cycle table of $name is not a dict"}
+    set keys {period current stage reset recharge pull_up quiet}
+    foreach key $keys {
+        if {![dict exists $cycle $key]} {error "the cycle table of $name has no $key"}
+    }
+    set period [dict get $cycle period]
+    set target $cedryn::cycle_period
+    if {![cedryn::devices::is_number $period] || abs($period - $target) > 1e-9 * $target} {
+        error "the cycle table of $name holds a period of '$period' s, where the ring's 1 MHz period is $target s"
+    }
+    set count [llength [dict get $cycle current]]
+    if {$count < 2} {error "the cycle table of $name holds fewer than two currents"}
+    foreach key [lrange $keys 1 end] {
+        cedryn::devices::numbers "the cycle table of $name" $key [dict get $cycle $key] $count
+        foreach value [dict get $cycle $key] {
+            if {$value < 0 || ($key in {current stage} && $value == 0)} {
+                error "the cycle table of $name holds $key '$value', which is not a positive number"
+            }
+        }
+    }
+    return $cycle
+}
+
+proc cedryn::rows::cycle_at {cycle current} {
+    set result [dict create]
+    foreach key {stage reset recharge pull_up quiet} {
+        dict set result $key [cedryn::model::interpolate "cycle $key" [list current $key] A log \
+            [dict get $cycle current] [dict get $cycle $key] $current]
+    }
+    return $result
+}
+
+# C V of every switching node of a stage over one period (C). QB takes its charge over
+# the whole drop from the fit, the rest come from the device tables.
+proc cedryn::rows::node_charges {table fit stage} {
+    set vdd [dict get $fit vdd]
+    set drops [dict get $fit qb_charge drop]
+    if {abs([lindex $drops end] - $vdd) > 1e-6} {
+        error "the QB charge of the fit of [dict get $fit corner] ends at a drop of [lindex $drops end] V, not at VDD"
+    }
+    set nodes [cedryn::devices::switching $table $stage [dict get $fit kvt_p]]
+    set result [dict create qb [expr {[lindex [dict get $fit qb_charge charge] end] + [cedryn::wiring qb] * $vdd
+        + [dict get $nodes qb_junction] + [dict get $nodes sink_junction]}]]
+    foreach key {q rn out outb inner} {dict set result $key [dict get $nodes $key]}
+    dict set result qin [cedryn::model::qin $fit $vdd]
+    dict set result total [expr {2 * ([dict get $result qb] + [dict get $result q] + [dict get $result rn]
+        + [dict get $result qin]) + [dict get $result out] + [dict get $result outb] + [dict get $result inner]}]
+    return $result
+}
+
+# STATIC CURRENT
+# Off current (A) of each device at |Vds|, from the tables
+proc cedryn::rows::off_curve {table device} {
+    lassign [cedryn::devices::size $device] w l
+    return [lmap value [cedryn::devices::blend $table [dict get $device type] $w $l off] {expr {$value * $w}}]
+}
+
+proc cedryn::rows::across {drains curve current} {
+    for {set index 1} {$index < [llength $drains]} {incr index} {
+        set i1 [lindex $curve $index-1]
+        set i2 [lindex $curve $index]
+        if {$i2 >= $current} {
+            if {$i2 == $i1} {return [lindex $drains $index]}
+            return [expr {[lindex $drains $index-1] + ([lindex $drains $index] - [lindex $drains $index-1])
+                * ($current - $i1) / ($i2 - $i1)}]
+        }
+    }
+    return [lindex $drains end]
+}
+
+# Off devices in series with vdd across them, listed from the rail. Each has its gate
+# at the rail, so a device above the first sees its gate beyond its source by the
+# voltage below it, which cuts its current by a decade for each subthreshold swing.
+# The swing is the tables' gate voltage over the lowest decade of current.
+proc cedryn::rows::swing {table device} {
+    lassign [cedryn::devices::size $device] w l
+    set type [dict get $device type]
+    set lowest [lindex [dict get $table $type [lindex [dict get $table widths] 0] [lindex [dict get $table lengths] 0] density] 0]
+    set current [expr {$lowest * $w / $l * 1.0001}]
+    return [expr {[cedryn::devices::vgs $table $type $w $l [expr {10 * $current}]]
+        - [cedryn::devices::vgs $table $type $w $l $current]}]
+}
+
+proc cedryn::rows::stack {table devices vdd} {
+    set drains [dict get $table vds]
+    set curves [lmap device $devices {cedryn::rows::off_curve $table $device}]
+    set alone [lmap curve $curves {cedryn::devices::at $drains $curve $vdd "|Vds| (V)"}]
+    if {[llength $curves] == 1} {return [lindex $alone 0]}
+    set swings [lmap device $devices {cedryn::rows::swing $table $device}]
+    set low 0.0
+    set high [tcl::mathfunc::min {*}$alone]
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        set below 0.0
+        foreach curve $curves swing $swings {
+            set below [expr {$below + [cedryn::rows::across $drains $curve [expr {$middle * pow(10.0, $below / $swing)}]]}]
+        }
+        if {$below > $vdd} {set high $middle} else {set low $middle}
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+# Channel paths of one device type from a net to a rail, through the latch's inner nets
+proc cedryn::rows::paths {devices type from to {used {}}} {
+    set found {}
+    foreach device $devices {
+        if {[dict get $device type] ne $type || [dict get $device name] in $used} continue
+        lassign [string tolower [dict get $device nodes]] drain gate source
+        if {$drain eq $from} {
+            set next $source
+        } elseif {$source eq $from} {
+            set next $drain
+        } else {
+            continue
+        }
+        if {$next eq $to} {
+            lappend found [list $device]
+        } elseif {$next ni {vdd vss out outb}} {
+            foreach path [cedryn::rows::paths $devices $type $next $to [concat $used [dict get $device name]]] {
+                lappend found [concat [list $device] $path]
+            }
+        }
+    }
+    return $found
+}
+
+# levels gives each gate net of the latch 0 or 1
+proc cedryn::rows::latch_leakage {table stage levels vdd} {
+    set total 0.0
+    foreach output {out outb} {
+        set high [dict get $levels $output]
+        set type [expr {$high ? "nfet" : "pfet"}]
+        set rail [expr {$high ? "vss" : "vdd"}]
+        foreach path [cedryn::rows::paths [dict get $stage latch] $type $output $rail] {
+            set off {}
+            foreach device $path {
+                set gate [string tolower [lindex [dict get $device nodes] 1]]
+                if {![dict exists $levels $gate]} {
+                    error "latch device [dict get $device name] takes its gate from $gate, whose level is not known"
+                }
+                if {($type eq "nfet") != [dict get $levels $gate]} {lappend off $device}
+            }
+            set off [lreverse $off]
+            if {[llength $off] == 0} {
+                error "the latch pulls [string toupper $output] against its own level through\
+                    [join [lmap device $path {dict get $device name}] {, }]"
+            }
+            set total [expr {$total + [cedryn::rows::stack $table $off $vdd]}]
+        }
+    }
+    return $total
+}
+
+# Mean over the stage's two states. In each, one half has fired (MRP, MRN and the
+# inverter PMOS off) and the other is reset (M1, MEN, M2 and the inverter NMOS off).
+proc cedryn::rows::stage_leakage {table stage vdd} {
+    set roles [dict get $stage roles]
+    set halves 0.0
+    foreach {role type} {mrp pfet mrn nfet invp pfet m1 nfet men nfet invn nfet m2 pfet} {
+        set halves [expr {$halves + [cedryn::devices::off $table $type {*}[cedryn::rows::size $roles $role] $vdd]}]
+    }
+    set q_b [dict get $stage q_b]
+    set latch 0.0
+    foreach levels [list [dict create q_a 1 $q_b 0 out 1 outb 0 rst 0] [dict create q_a 0 $q_b 1 out 0 outb 1 rst 0]] {
+        set latch [expr {$latch + [cedryn::rows::latch_leakage $table $stage $levels $vdd] / 2.0}]
+    }
+    return [expr {$halves + $latch}]
+}
+
+# From each input edge until the stage fires, its latch holds the old outputs with both
+# Q low, and a single device of the NOR whose output is still high or low then holds
+# the whole supply, where a stable state holds a stack on that side. Returns the extra
+# current of the two waiting states over the two stable ones, summed. At ff it is
+# 330 nA with today's latch.
+proc cedryn::rows::waiting_leakage {table stage vdd} {
+    set q_b [dict get $stage q_b]
+    set extra 0.0
+    foreach waiting {{0 1} {1 0}} stable {{1 1} {0 0}} {
+        lassign $waiting out outb
+        set extra [expr {$extra + [cedryn::rows::latch_leakage $table $stage \
+            [dict create q_a 0 $q_b 0 out $out outb $outb rst 0] $vdd]}]
+        lassign $stable q_a out
+        set extra [expr {$extra - [cedryn::rows::latch_leakage $table $stage \
+            [dict create q_a $q_a $q_b [expr {1 - $q_a}] out $out outb [expr {1 - $out}] rst 0] $vdd]}]
+    }
+    return $extra
+}
+
+# BUFFER
+# Every MOS of the ring cell other than the bias diode. Its gates are charged once a
+# period from the last stage, and each output once with its own diffusions and the
+# divider's input. Each output leaks through its off side, half the time each way.
+variable cedryn::rows::divider_input 5e-15     ;# on each buffer output in benches/ring.sp
+
+proc cedryn::rows::buffer {table ring stage_path} {
+    variable divider_input
+    set vdd [dict get $table vdd]
+    set diode [dict get [cedryn::bias_diode $ring $stage_path] device name]
+    set devices [lmap device [cedryn::devices $ring thyristor_ring] {
+        if {[dict get $device name] eq $diode} continue
+        set device
+    }]
+    if {[llength $devices] == 0} {error "the ring netlist $ring holds no output buffer"}
+    set charge 0.0
+    set outputs {}
+    foreach device $devices {
+        set charge [expr {$charge + [cedryn::devices::terminal_charge $table $device 1 $vdd]}]
+        foreach net [string tolower [lrange [dict get $device nodes] 0 2]] position {0 1 2} {
+            if {$position != 1 && $net ni {vdd vss} && $net ni $outputs} {lappend outputs $net}
+        }
+    }
+    set leakage 0.0
+    foreach net $outputs {
+        set charge [expr {$charge + [cedryn::devices::net_charge $table $devices $net $vdd {0 2}] + $divider_input * $vdd}]
+        foreach device $devices {
+            if {$net in [string tolower [lrange [dict get $device nodes] 0 2]]} {
+                set leakage [expr {$leakage + [cedryn::devices::off $table [dict get $device type] \
+                    {*}[cedryn::devices::size $device] $vdd] / 2.0}]
+            }
+        }
+    }
+    return [dict create charge $charge leakage $leakage outputs $outputs]
+}
+
+proc cedryn::rows::stage_count {ring stage_path} {
+    set cells [netlist::read $ring [netlist::read $stage_path]]
+    set count 0
+    foreach device [dict get $cells thyristor_ring devices] {
+        if {[dict get $device kind] eq "cell" && [dict get $device model] eq "thyristor_stage"} {incr count}
+    }
+    if {$count == 0} {error "thyristor_ring in $ring places no thyristor_stage"}
+    return $count
+}
+
+# FIGHT
+# Each part measured on the netlist's stage moves with the candidate's drive and load,
+# with the drive as the tables' kp of each device against the netlist's:
+#   reset     M2 against MRN until Q falls, which lasts Q's charge over MRN's drive
+#   recharge  M2 while MRP recharges QB, for QB's charge over MRP's drive
+#   pull_up   MRP against M1 while Q is above mid-rail, for Q's charge over MRN's drive
+# The rest, the latch pull-ups against a rising input and the inverter among it, is held.
+proc cedryn::rows::fight_scales {table reference candidate before after} {
+    set drive [dict create]
+    foreach {role type} {m2 pfet mrn nfet mrp pfet} {
+        dict set drive $role [expr {[cedryn::devices::kp $table $type {*}[cedryn::rows::size [dict get $candidate roles] $role]]
+            / [cedryn::devices::kp $table $type {*}[cedryn::rows::size [dict get $reference roles] $role]]}]
+    }
+    set q [expr {[dict get $after q] / [dict get $before q]}]
+    set qb [expr {[dict get $after qb] / [dict get $before qb]}]
+    return [dict create \
+        reset [expr {$q * [dict get $drive m2] / [dict get $drive mrn]}] \
+        recharge [expr {[dict get $drive m2] * $qb / [dict get $drive mrp]}] \
+        pull_up [expr {$q * [dict get $drive mrp] / [dict get $drive mrn]}]]
+}
+
+# The charge run is read at the current that gives the netlist's stage the candidate's
+# slope of QB, because the latch pull-ups fight a rising input for as long as Q takes
+# through the latch's threshold, which that slope sets. At ff that fight is the largest
+# part of the charge run's rest, and it grows as the current falls.
+# Returns the figure in uA and its parts in A and C.
+proc cedryn::rows::ring_current {reference candidate corner} {
+    set own [cedryn::model::load $corner]
+    set cycle [cedryn::rows::cycle $own]
+    set fit [cedryn::rows::candidate_fit $corner $reference $candidate]
+    set table [cedryn::devices::load $corner]
+    set vdd [dict get $fit vdd]
+    set period [dict get $cycle period]
+    set ictrl [cedryn::rows::one_megahertz $fit $vdd]
+    set before [cedryn::rows::node_charges $table $own $reference]
+    set after [cedryn::rows::node_charges $table $fit $candidate]
+    set slope [expr {$ictrl * [dict get $before qb] / [dict get $after qb]}]
+    set measured [cedryn::rows::cycle_at $cycle $slope]
+
+    # A ring period is eight stage delays, and each half waits one delay to fire
+    set quiet [dict get $measured quiet]
+    set wait [expr {$period / 8.0}]
+    set waiting_before [expr {$wait * [cedryn::rows::waiting_leakage $table $reference $vdd]}]
+    set waiting [expr {$wait * [cedryn::rows::waiting_leakage $table $candidate $vdd]}]
+    set rest [expr {[dict get $measured stage] - [dict get $before total] - $quiet * $period - $waiting_before}]
+    foreach part {reset recharge pull_up} {set rest [expr {$rest - [dict get $measured $part]}]}
+    set scales [cedryn::rows::fight_scales $table $reference $candidate $before $after]
+    set parts [dict create rest $rest]
+    dict for {part scale} $scales {dict set parts $part [expr {[dict get $measured $part] * $scale}]}
+    set fight [tcl::mathop::+ {*}[dict values $parts]]
+    set static [expr {$quiet + [cedryn::rows::stage_leakage $table $candidate $vdd]
+        - [cedryn::rows::stage_leakage $table $reference $vdd]}]
+    set charge [expr {[dict get $after total] + $fight + $static * $period + $waiting}]
+
+    set ring [file join $cedryn::root $cedryn::ring_netlist]
+    set stage_path [dict get $reference path]
+    set count [cedryn::rows::stage_count $ring $stage_path]
+    set buffer [cedryn::rows::buffer $table $ring $stage_path]
+    set current [expr {$ictrl + $count * $charge / $period + [dict get $buffer charge] / $period
+        + [dict get $buffer leakage]}]
+    return [dict create figure [expr {$current * 1e6}] current $current ictrl $ictrl read_at $slope stages $count \
+        stage_charge $charge nodes [dict get $after total] fight $fight fight_parts $parts static $static \
+        waiting $waiting \
+        buffer_charge [dict get $buffer charge] buffer_leakage [dict get $buffer leakage] \
+        switching [expr {($count * [dict get $after total] + [dict get $buffer charge]) / $period}] \
+        leakage [expr {$count * ($static + $waiting / $period) + [dict get $buffer leakage]}] \
+        fight_share [expr {$count * $fight / $period / $current}]]
 }

@@ -274,13 +274,24 @@ proc rows_output {args} {
     return [lmap line $lines {if {[string index $line 0] eq "#"} continue; set line}]
 }
 
-test cli-not-predicted {ring current and MRP margin print as not predicted yet, never as a number} -body {
+test cli-not-predicted {the MRP margin prints as not predicted yet, never as a number} -body {
     set rows {}
     foreach line [rows_output] {
-        if {[lindex $line 0] in {ring_current mrp_margin}} {lappend rows [lrange $line 2 end]}
+        if {[lindex $line 0] eq "mrp_margin"} {lappend rows [lrange $line 2 end]}
     }
     lsort -unique $rows
-} -result {{- uA <=5 not predicted yet} {- x >=1 not predicted yet} {not predicted yet}}
+} -result {{- x >=1 not predicted yet} {not predicted yet}}
+
+test cli-ring-current {the ring current prints a number in uA at tt, ss and ff, and the fight's share} -body {
+    set rows {}
+    foreach line [rows_output] {
+        if {[lindex $line 0] eq "ring_current" && [llength $line] == 8} {
+            lappend rows [list [lindex $line 1] [string is double -strict [lindex $line 2]] [lrange $line 3 4]]
+        }
+    }
+    set output [exec tclsh [file join $root bin cedryn] rows]
+    list $rows [regexp {# share of the ring current that flows while two devices fight: tt [0-9.]+ %, ss [0-9.]+ %, ff [0-9.]+ %} $output]
+} -result {{{tt 1 {uA <=5}} {ss 1 {uA <=5}} {ff 1 {uA <=5}}} 1}
 
 test cli-every-row {every row of the prediction at its corners} -body {
     set seen {}
@@ -288,7 +299,7 @@ test cli-every-row {every row of the prediction at its corners} -body {
         if {[llength $line] >= 4 && [lindex $line 0] ne "row"} {lappend seen "[lindex $line 0] [lindex $line 1]"}
     }
     lsort -unique $seen
-} -result {{delay_tempco tt} {leakage_q ff} {leakage_qb ff} {mrn_margin fs} {mrn_margin sf} {mrn_margin ss} {mrp_margin -} {mrp_margin fs} {mrp_margin sf} {mrp_margin ss} {ring_current -} {ring_current ff} {ring_current ss} {ring_current tt} {stage_area -} {supply_sensitivity ff} {supply_sensitivity ss} {supply_sensitivity tt} {tuning_ratio ff} {tuning_ratio ss} {tuning_ratio tt}}
+} -result {{delay_tempco tt} {leakage_q ff} {leakage_qb ff} {mrn_margin fs} {mrn_margin sf} {mrn_margin ss} {mrp_margin -} {mrp_margin fs} {mrp_margin sf} {mrp_margin ss} {ring_current ff} {ring_current ss} {ring_current tt} {stage_area -} {supply_sensitivity ff} {supply_sensitivity ss} {supply_sensitivity tt} {tuning_ratio ff} {tuning_ratio ss} {tuning_ratio tt}}
 
 test cli-sizes-today {a sizes file of the netlist's sizes prints the netlist's rows} -body {
     expr {[rows_output] eq [rows_output --sizes [file join $cases rows_sizes_today.tcl]]}
