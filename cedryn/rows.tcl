@@ -435,7 +435,7 @@ proc cedryn::rows::predict {reference candidate} {
         set fit [cedryn::rows::candidate_fit $corner $reference $candidate]
         dict set figures tuning_ratio $corner [dict get [cedryn::rows::tuning $fit] figure]
         dict set figures supply_sensitivity $corner [dict get [cedryn::rows::supply $fit] figure]
-        set current [cedryn::rows::ring_current $reference $candidate $corner]
+        set current [cedryn::rows::ring_current $reference $candidate $corner $fit]
         dict set figures ring_current $corner [dict get $current figure]
         dict set figures fight_share $corner [dict get $current fight_share]
     }
@@ -817,11 +817,12 @@ proc cedryn::rows::fight_scales {table reference candidate before after} {
 # slope of QB, because the latch pull-ups fight a rising input for as long as Q takes
 # through the latch's threshold, which that slope sets. At ff that fight is the largest
 # part of the charge run's rest, and it grows as the current falls.
-# Returns the figure in uA and its parts in A and C.
-proc cedryn::rows::ring_current {reference candidate corner} {
+# fit is the candidate's fit at the corner, made here when not given. Returns the
+# figure in uA and its parts in A and C.
+proc cedryn::rows::ring_current {reference candidate corner {fit ""}} {
     set own [cedryn::model::load $corner]
     set cycle [cedryn::rows::cycle $own]
-    set fit [cedryn::rows::candidate_fit $corner $reference $candidate]
+    if {$fit eq ""} {set fit [cedryn::rows::candidate_fit $corner $reference $candidate]}
     set table [cedryn::devices::load $corner]
     set vdd [dict get $fit vdd]
     set period [dict get $cycle period]
