@@ -24,7 +24,7 @@ The fits in design/fit are committed with the code that writes them. After any r
 
 The package cedryn::area gives the stage's area for any sizes without Magic. `cedryn::area::stage CELLS` takes the dictionary that `netlist::read` returns, with any w and l changed (`cedryn::area::resize CELLS {XM2A {3 8}}` does that), and `cedryn::area::stage_file PATH` reads a netlist. Both run the placement of layout/stage_plan.tcl and layout/ring_plan.tcl in plain tclsh and return the stage's width, height and area over all GDS layers. Sizes that the layout scripts can't draw, in the stage or in the ring, fail with the scripts' own error and the sizes of every device.
 
-`cedryn rows` judges a set of sizes as the netlist's fits moved by the differences that the device tables give, and reads the MRN margin from design/reset_map.tcl, so a main size that the map does not cover is refused. The ring current and the MRP margin are printed as not predicted yet. doc/sizing.md holds its accuracy against the signed-off figures of today's stage.
+`cedryn rows` judges a set of sizes as the netlist's fits moved by the differences that the device tables give, and reads the MRN margin from design/reset_map.tcl, so a main size that the map does not cover is refused. The ring current is predicted from the charge that `cedryn fit` measures on a chain of three drawn stages at 1 MHz, with its fight term (DR18) scaled to the candidate's devices, and the share of the fight is printed below the rows. The MRP margin is printed as not predicted yet. doc/sizing.md holds its accuracy against the signed-off figures of today's stage.
 
 The project needs the SKY130A kit under PDK_ROOT, Magic, Netgen, KLayout, ngspice, Tcl 8.6 and `signoff`, the sign-off command installed on the machine. `signoff` judges every view and bench against the locked specification in signoff/thyristor_ring.limits.toml. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in signoff/pending, which lists every figure not met and every part of the specification not built yet.
 

@@ -51,6 +51,6 @@ The first `signoff run signoff/thyristor_ring.toml` with the resized stage, befo
 
 ## Stage fits and the prediction of every row
 
-`cedryn fit CORNER` now adds four transients of the drawn stage for the tail, one a supply, each over six control currents. `time bin/cedryn fit tt` took 31 s of wall time and 30.2 CPU s for the whole fit, with about 6 s in each of the four tail transients (timed alone at tt and ss before the fit held them). The nine fits ran three at a time on this machine.
+`cedryn fit CORNER` now adds four transients of the drawn stage for the tail, one a supply, each over six control currents. `time bin/cedryn fit tt` took 31 s of wall time and 30.2 CPU s for the whole fit, with about 6 s in each of the four tail transients (timed alone at tt and ss before the fit held them). The nine fits ran three at a time on this machine. The charge run for the ring current, a chain of three drawn stages over four input periods at six or seven control currents and the operating points of the held stage, then raised a fit to 50 to 74 s of wall time and 49 to 73 CPU s (`/usr/bin/time`, two fits at a time), about 21 s of it in the chain at tt and 39 s at ff.
 
-One `cedryn rows` of today's stage, every row at every corner with the ten candidate fits it needs (tt, ss and ff, ff for the leakage, and tt at the five temperatures), took 0.31 s in `cedryn::rows::predict`, timed with `clock clicks`. It makes no ngspice run. The area's dry run of the stage and the ring is about 5 ms of it.
+One `cedryn rows` of today's stage, every row at every corner with the ten candidate fits it needs (tt, ss and ff, ff for the leakage, and tt at the five temperatures), took 0.31 s in `cedryn::rows::predict`, timed with `clock clicks`. It makes no ngspice run. The area's dry run of the stage and the ring is about 5 ms of it. Three calls of `cedryn::rows::ring_current`, at tt, ss and ff, took 0.26 s together, timed alone in the same way.

@@ -335,7 +335,7 @@ The current bench searches for the control current that gives a period of 1 us. 
 | ss, 0.9 V, -40 C | 3 | 0.9975 MHz | 504.4 nA | 1.115 uA | 1.619 |
 | ff, 1.2 V, 85 C | 3 | 0.9996 MHz | 213.5 nA | 3.253 uA | 3.466 |
 
-The ring_current row (at most 5 uA) is met at every corner, with the least margin at ff. With the first sizes the figures were 1.517, 1.484 and 2.148 uA. The latch PMOS at L = 0.35 um leak more at ff and 85 C, and at 8 nA the ring's VDD pin now draws 0.94 uA there.
+The ring_current row (at most 5 uA) is met at every corner, with the least margin at ff. `cedryn rows` predicts 1.803, 1.500 and 3.296 uA, 5 to 7 % low, and doc/sizing.md splits that into C V, fight and leakage. With the first sizes the figures were 1.517, 1.484 and 2.148 uA. The latch PMOS at L = 0.35 um leak more at ff and 85 C, and at 8 nA the ring's VDD pin now draws 0.94 uA there.
 
 ### Supply sensitivity
 
@@ -467,7 +467,7 @@ The first model used eq. (2) from zero current in M2 and a fixed latch delay of 
 
 ## Fits
 
-`bin/cedryn fit CORNER` writes design/fit/CORNER.tcl from twelve ngspice runs on the devices at the netlist's sizes. The runs are DC sweeps of M1 and M2, an operating point of the off currents, small-signal capacitance of QB and Q at 21 or more bias points each, a transient of one half at 0.9 V and at 1.2 V, a transient of the latch with the next stage as its load, and four transients of the drawn stage for the tail. The drawn stage is the netlist with the diffusion areas that the layout gives every device (ad = as = 0.29 W um2, pd = ps = 2 (W + 0.29) um) and Cedryn's wiring estimate on QB and Q (8 fF), OUT (16 fF) and OUTB (14.4 fF), the last two counting the next stage's inputs. Ideal complementary edges drive it, a second drawn stage loads it, and its sinks take 5 nA to 1.5 uA through the ring's bias diode, at 0.9, 1.0, 1.1 and 1.2 V. Each run also times the input edge to Q's mid-rail crossing (to_q), a second simulation of t_lin + t_sat. The ring's bias diode, which sets r, is read from cells/thyristor_ring.spice. Each fit records the stage's sizes and the bias diode's, and a test fails when either differs from the netlists (DR14), so every resize is fitted again. tt is also fitted at -40, 0, 60 and 85 C (`bin/cedryn fit tt@T`, into design/fit/tt@T.tcl) for the Temperature section. The figures below are from the committed fits of the five corners. Thresholds are given at 10 nA, 100 nA and 1 uA.
+`bin/cedryn fit CORNER` writes design/fit/CORNER.tcl from fourteen ngspice runs on the devices at the netlist's sizes. The runs are DC sweeps of M1 and M2, an operating point of the off currents, small-signal capacitance of QB and Q at 21 or more bias points each, a transient of one half at 0.9 V and at 1.2 V, a transient of the latch with the next stage as its load, four transients of the drawn stage for the tail, and for the ring current a chain of three drawn stages at the ring's 1 MHz period with operating points of the stage held in each state (doc/sizing.md, The ring current). The drawn stage is the netlist with the diffusion areas that the layout gives every device (ad = as = 0.29 W um2, pd = ps = 2 (W + 0.29) um) and Cedryn's wiring estimate on QB and Q (8 fF), OUT (16 fF) and OUTB (14.4 fF), the last two counting the next stage's inputs. Ideal complementary edges drive it, a second drawn stage loads it, and its sinks take 5 nA to 1.5 uA through the ring's bias diode, at 0.9, 1.0, 1.1 and 1.2 V. Each run also times the input edge to Q's mid-rail crossing (to_q), a second simulation of t_lin + t_sat. The ring's bias diode, which sets r, is read from cells/thyristor_ring.spice. Each fit records the stage's sizes and the bias diode's, and a test fails when either differs from the netlists (DR14), so every resize is fitted again. tt is also fitted at -40, 0, 60 and 85 C (`bin/cedryn fit tt@T`, into design/fit/tt@T.tcl) for the Temperature section. The figures below are from the committed fits of the five corners. Thresholds are given at 10 nA, 100 nA and 1 uA.
 
 | corner | Vth,p (V) | Vth,n (V) | kp of M2 (uA/V2) | kp of M1 (uA/V2) | Cg2 over 0.5 V (M2 gate, load), fF | Cg1 (M1 gate, NOR gates), fF |
 |---|---|---|---|---|---|---|

@@ -1,6 +1,6 @@
 # Sizing
 
-`cedryn rows` predicts every row of the specification for the stage's own sizes or for a sizes file, without a layout and without a run of the stage. The table below holds its figures for today's stage beside the signed-off figures at tt, ss and ff. The predicted figures are from `bin/cedryn rows` and from `cedryn::rows::delay` on the same candidate fits, on main at 25e3c9a. The signed-off figures are from `signoff run signoff/thyristor_ring.toml` on main at 1011d14 (tests/fixtures/signoff_figures.txt), except leakage, from `signoff sim signoff/thyristor_ring.toml leakage --corner ff` (tests/fixtures/leakage_ff.txt), and the MRN margin, from the reset bench in the datasheet (Reset margin). The stage's sizes and layout are the same in both.
+`cedryn rows` predicts every row of the specification for the stage's own sizes or for a sizes file, without a layout and without a run of the stage. The table below holds its figures for today's stage beside the signed-off figures at tt, ss and ff. The predicted figures are from `bin/cedryn rows` and from `cedryn::rows::delay` on the same candidate fits, on main at 25e3c9a, and the ring current from `bin/cedryn rows` on branch current at e00c5c1. The signed-off figures are from `signoff run signoff/thyristor_ring.toml` on main at 1011d14 (tests/fixtures/signoff_figures.txt), except leakage, from `signoff sim signoff/thyristor_ring.toml leakage --corner ff` (tests/fixtures/leakage_ff.txt), and the MRN margin, from the reset bench in the datasheet (Reset margin). The stage's sizes and layout are the same in both.
 
 | row | corner | predicted | signed off | error | design target for the error |
 |---|---|---|---|---|---|
@@ -22,7 +22,9 @@
 | supply_sensitivity | tt | 0.69 % | 1.20 % | -0.52 points | 2 points |
 | supply_sensitivity | ss | 4.70 % | 5.59 % | -0.89 points | 2 points |
 | supply_sensitivity | ff | 0.91 % | 0.26 % | +0.65 points | 2 points |
-| ring_current | tt, ss, ff | not predicted yet | 1.91, 1.62, 3.47 uA | | 15 % |
+| ring_current | tt | 1.803 uA | 1.910 uA | -5.6 % | 15 % |
+| ring_current | ss | 1.500 uA | 1.619 uA | -7.3 % | 15 % |
+| ring_current | ff | 3.296 uA | 3.466 uA | -4.9 % | 15 % |
 | net leakage onto QB, share of Ictrl,min | ff | 6.07 % | 6.06 % | +0.01 points | |
 | net leakage into Q, share of Ictrl,min | ff | 6.60 % | 6.61 % | -0.01 points | |
 | MRN margin | ss | 35.3 | 35.0 | +0.9 % | |
@@ -32,7 +34,7 @@
 | stage_area | | 449.49 um2 | 449.49 um2 | 0.0 % | 2 % |
 | delay_tempco | tt | 1977 ppm/C | 2189 ppm/C | -9.7 % | |
 
-The delay stays within 5 % at every point, so the 10 % target is met at tt, ss and ff, and the supply change stays within 0.9 points, inside the 2-point target. The area is the signoff figure to the last digit. The ring current and the MRP margin under the 2 % period rule come with the second part of the prediction (DR16, DR18), and `cedryn rows` prints them as not predicted yet. The delay's errors are with the delivered currents of each bench run, while the tuning ratio is predicted at the nominal 8 nA and 1 uA. The bench mirror delivers 8.56 nA at ff, and at the delivered currents the predicted ratio is 27.88 (+2.4 %), so most of the ff error on that row is the bench mirror's copy error, which Cedryn does not model. The MRN margin comes from the reset map, which runs on the schematic stage, and the reset bench on the extracted one, so sf, whose boundary lies at L = 21 to 24 um, reads 14 % high. The model_error row gives 2.63 % at tt with today's model (`signoff sim signoff/thyristor_ring.toml model --corner tt`, and the sign-off run of .ci/run at 25e3c9a), against 12.71 % before. The model_cg2_halved fault still turns it into 46.65 %.
+The delay stays within 5 % at every point, so the 10 % target is met at tt, ss and ff, and the supply change stays within 0.9 points, inside the 2-point target. The area is the signoff figure to the last digit. The ring current stays within 7.3 % at tt, ss and ff, inside the 15 % target, and runs low at every corner (The ring current, below). The MRP margin under the 2 % period rule comes with the second part of the prediction (DR16), and `cedryn rows` prints it as not predicted yet. The delay's errors are with the delivered currents of each bench run, while the tuning ratio is predicted at the nominal 8 nA and 1 uA. The bench mirror delivers 8.56 nA at ff, and at the delivered currents the predicted ratio is 27.88 (+2.4 %), so most of the ff error on that row is the bench mirror's copy error, which Cedryn does not model. The MRN margin comes from the reset map, which runs on the schematic stage, and the reset bench on the extracted one, so sf, whose boundary lies at L = 21 to 24 um, reads 14 % high. The model_error row gives 2.63 % at tt with today's model (`signoff sim signoff/thyristor_ring.toml model --corner tt`, and the sign-off run of .ci/run at 25e3c9a), against 12.71 % before. The model_cg2_halved fault still turns it into 46.65 %.
 
 ## What moved the delay
 
@@ -40,6 +42,36 @@ The first model ran 3 to 13 % long at tt and 16 to 22 % long at ff. Two changes 
 
 - t_sat started eq. (2) of Properties and Design of CMOS Thyristor Delay Elements (Section II) from zero current in M2, where t_lin ends with M2 already carrying the criterion current. The rise of M2's current was then counted twice. t_sat now starts from the overdrive that carries that current, and it fell from 17.4 to 5.6 ns at tt and 1 uA and from 16.9 to 5.2 ns at ff. At ff, where Vth,p at the control current is lowest, the first model's t_sat was 5 to 6 times the extracted stage's own feedback time, so ff moved most.
 - The latch term of under 1 ns is replaced by the tail from Q's mid-rail crossing to OUT, fitted on the drawn stage at 0.9 to 1.2 V and 5 nA to 1.5 uA. It is 4 to 95 ns and holds the supply dependence at ss.
+
+## The ring current
+
+The ring current is the control current at the candidate's predicted 1 MHz current, plus what four stages and the output buffer take from VDD in a period, times 1 MHz, plus their static current. A stage's charge has three parts: the C V of its switching nodes, the leakage, and the fight, the charge that flows from VDD to ground while two devices drive one node against each other (DR18). The table splits the prediction for today's stage.
+
+| corner | predicted | control current | C V f | fight | leakage | signed off | error |
+|---|---|---|---|---|---|---|---|
+| tt | 1.803 uA | 341.0 nA | 1.058 uA | 0.398 uA (22.1 %) | 0.006 uA | 1.910 uA | -5.6 % |
+| ss | 1.500 uA | 503.3 nA | 0.833 uA | 0.164 uA (10.9 %) | 0.000 uA | 1.619 uA | -7.3 % |
+| ff | 3.296 uA | 222.4 nA | 1.410 uA | 0.977 uA (29.6 %) | 0.688 uA | 3.466 uA | -4.9 % |
+
+C V f holds the buffer's 15 to 24 fC a period. At ff the leakage is 0.325 uA of the four stages in their stable states, 0.330 uA of their latches while each stage waits to fire, and 0.033 uA of the buffer.
+
+### The fight term
+
+`cedryn fit CORNER` now runs three drawn stages in a chain, the first driven by ideal edges at the ring's 1 MHz period and the middle one on a supply of its own, at 100 nA to 1.5 uA (157 nA to 1.5 uA at ss, sf and tt at -40 and 0 C, where the stage is too slow at 100 nA). Over one whole period it integrates the middle stage's supply current and the channel current of M2 and M1 in each half (the model's id, because a 0-V source on M2's source also carries the share of its channel charge that leaves by the source as M2 turns off, 13 fC a reset at tt). The static current comes from operating points of the stage held in each of its states. At the 1 MHz current of today's stage the run measured these parts, as currents of the whole ring:
+
+| corner | M2 against MRN until Q falls | M2 while MRP recharges QB | MRP against M1 while Q is above mid-rail | rest |
+|---|---|---|---|---|
+| tt | 0.024 uA | 0.318 uA | 0.010 uA | 0.046 uA |
+| ss | 0.009 uA | 0.164 uA | 0.004 uA | -0.014 uA |
+| ff | 0.049 uA | 0.495 uA | 0.019 uA | 0.414 uA |
+
+The three measured parts come to 0.352 uA at tt and 0.178 uA at ss, against the 0.34 and 0.18 uA of DR18. Most of the fight is M2 still on while MRP (0.42/2 um) recharges QB and MRN holds Q low. The rest is what the stage takes beyond the C V of the device tables, the leakage and the three parts. At ff it is 0.414 uA, and most of it flows through the latch pull-ups: the top PMOS of the NOR3 and the NOR2 carried 325 fC a period at 247 nA at ff, against about 236 fC of their nodes' C V, static current and waiting leakage. That is the latch pull-ups against a rising input, which the fit does not split out.
+
+For a candidate, each measured part moves with the tables' kp of each device against today's: M2 against MRN by M2's drive over MRN's and by Q's charge, M2 during the recharge by M2's drive times QB's charge over MRP's drive, and MRP against M1 by MRP's drive over MRN's and by Q's charge. The rest is held. The charge run is read at the current that gives today's stage the candidate's QB slope (the candidate's 1 MHz current times today's QB charge over the candidate's), because the latch's fight and the waiting leakage last as long as the stage takes to fire. Today's sizes give the measured charge back exactly. MRP at 1/2 um cuts the predicted fight at tt from 99.6 to 58.1 fC a stage and the ring current from 1.803 to 1.692 uA, and MRN at 0.5/0.7 um raises the fight to 105.0 fC and the current to 1.830 uA (tests/current.test).
+
+### Where the error comes from
+
+The prediction runs low at every corner. A ring of the drawn stages (the netlist with the layout's diffusions and Cedryn's wiring estimate) was run outside the suite through `ring::run` of benches/ring.tcl on benches/ring.sp, at the predicted 1 MHz control current of each corner. Its period came out 5.1, 3.4 and 6.4 % short of 1 us at tt, ss and ff, and it drew 1.886, 1.536 and 3.519 uA. With its VDD charge taken over a 1 us period, the static part held, that is 1.807, 1.501 and 3.330 uA, so the prediction comes within 0.2, 0.05 and 1.0 % of the ring it models. Over a 1 us period the signed-off ring takes 5 to 12 % more from VDD than the drawn ring: 1.576 against 1.466 uA at tt, 1.115 against 0.997 uA at ss and 3.253 against 3.108 uA at ff. In the extracted ring of the current bench's deck, from the last sign-off run on main, each reset NMOS gate node carries 3.8 fF of wiring, each inner node of the NOR stacks and each sink node 0.9 fF, and OUT and OUTB of the stages 14.8 to 21.0 fF against the estimate's 16 and 14.4 fF. Cedryn's wiring estimate holds none of the first three. Together that is about 16 fF a stage, or 0.06 uA at tt, about half of the gap there. Where the rest sits was not traced. Adding the estimate on those nodes would change the drawn stage and with it every tail table of the fits, so it is left for a change of the wiring estimate.
 
 ## How a candidate is judged
 
@@ -55,6 +87,9 @@ A candidate is the netlist's stage fit at each corner, moved by what the device 
 - The MRN margin is read from design/reset_map.tcl at the candidate's M2 width, between the map's main sizes (M2 1/4 to 4/4 um with M1 at 0.5/0.5 um). Any other main size is refused until the map covers it.
 - The supply change is taken at the current that gives 1 MHz at 1.0 V, as the supply bench takes it. At a supply other than the corner's own, t_lin and t_sat move as the drawn stage's time to Q does between the two supplies, and the tail is read at that supply. Qin alone gave the wrong sense at ss (2.94 % against 5.59 %), because from 0.9 to 1.0 V the sink's headroom shortens the time to Q by more than Qin lengthens it.
 - The tempco is taken at tt at the 1 MHz current, from the candidate fits at -40, 0, 27, 60 and 85 C.
+- The ring current is taken at the corner's 1 MHz current. QB's charge over its whole drop is the candidate fit's, and every other switching node's charge comes from the device tables: each gate by its type's latch-input table, each drain and source by the off table and the drawn junction, the wiring estimate, and the drain's half of M2's channel on Q, read as M2's gate charge from full drive down to its threshold. From the tables Q takes 26.49 fC at tt, against 26.51 fC that M2 carries into Q in a chain run (tests/current.test).
+- The static current is the held stage's measured current moved by the difference of the tables' off currents, with a stack's upper devices cut by a decade for each subthreshold swing of gate voltage below their source. The latch's extra leakage while a stage waits to fire is taken over one stage delay, an eighth of the period, in each half. At ff the tables give the latch 408.4 nA while half A waits and 78.46 nA once it has fired, against 358.5 and 78.46 nA in operating points of the latch alone.
+- The buffer's gates, its outputs and the divider's 5 fF on each output take their C V once a period, and each output leaks through its off side half the time. The bias diode carries the control current alone, its leakage included, so it adds nothing past it.
 
 A margin is the distance from the figure to the bound in the row's own unit: points of a percentage, times of a ratio, um2 of area. The least margin over the corners binds each row.
 
@@ -63,4 +98,7 @@ A margin is the distance from the figure to the bound in the row's own unit: poi
 - Only the scaled terms rest on the device tables, and the tables read 2 to 22 % off between the kit's bins for small parts of a node, in direct runs at tt made outside the suite when the tables were built. The scaling of the tail and of Qin is an estimate of the sense and size, and no candidate other than today's has been signed off against it yet.
 - Scripts that can't draw a grid point make the area fail for it: M2 at L = 2 um (the ring's channel), MRP at 0.42/3 and 0.42/4 um, the latch NMOS at 0.42/0.5 um and MCS at 2/3 um (the stage's channel), and a stage without CL.
 - The area does not grow steadily with size, because the channel's track count follows where the stubs fall. M2 at 2/6 um gives 427.3 um2 against 449.5 um2 at 2/4 um.
-- One `cedryn rows` of every row took 0.3 CPU s for today's stage.
+- The fight's rest is held at today's sizes. At ff it is 0.414 uA of the 3.296 uA, so a candidate with other latch devices is judged there with today's latch fight.
+- The charge run's currents start at 157 nA at ss and sf, so a candidate whose QB slope puts it below that at ss is refused, never extrapolated.
+- The ring current runs 5 to 7 % low against the extracted ring, from wiring that the estimate does not hold (Where the error comes from). A candidate's predicted current should be read with that margin.
+- One `cedryn rows` of every row took 0.3 CPU s for today's stage before the ring current. The ring current at its three corners took 0.26 s more, timed alone with `clock clicks` on a shared machine.
