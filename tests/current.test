@@ -149,6 +149,51 @@ test scale-weak-mrn {a longer MRN resets Q later and raises the fight} -body {
         [expr {[dict get $weak figure] > [dict get $today figure]}]
 } -result {1 1 1 1}
 
+# A SECOND SIMULATION OF A RESIZED STAGE
+# The charge run on the resized netlist at the candidate's 1 MHz current, against the
+# stage charge that the scaling predicts from today's run. When this was written MRP
+# at 1/2 um gave 331.2 fC predicted against 327.0 fC run, and MRN at 0.5/0.7 um 367.7
+# against 358.6 fC.
+proc resized_run {folder role w l} {
+    global stage_path ring_path
+    set handle [open $stage_path]
+    set text [read $handle]
+    close $handle
+    set name X[string toupper $role]
+    set count [regsub -all -line "^(${name}\[AB\] .* )w=\\S+ +l=\\S+\$" $text "\\1w=$w l=$l" text]
+    if {$count != 2} {error "resized $count lines of $name, not 2"}
+    set path [file join $folder resized.spice]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    set stage [cedryn::stage $path]
+    set predicted [cedryn::rows::ring_current $::reference [resized $role $w $l] tt]
+    set current [format %.4g [dict get $predicted ictrl]]
+    set table [cedryn::cycle_run [file join $folder run] [cedryn::header [cedryn::corner tt]] $stage \
+        [cedryn::bias_diode $ring_path $stage_path] 1.0 [list $current]]
+    puts [format "# tt, %s at %s/%s um: %.4g fC predicted, %.4g fC in the charge run" $role $w $l \
+        [expr {[dict get $predicted stage_charge] * 1e15}] [expr {[dict get $table stage] * 1e15}]]
+    list [dict get $predicted stage_charge] [dict get $table stage]
+}
+
+test resized-mrp {the stage charge with MRP at 1/2 um within 5 % of its own charge run} -setup {
+    set folder [makeDirectory resized_mrp]
+} -body {
+    lassign [resized_run $folder mrp 1 2] predicted run
+    within $predicted $run 0.05
+} -cleanup {
+    removeDirectory resized_mrp
+} -result 1
+
+test resized-mrn {the stage charge with MRN at 0.5/0.7 um within 5 % of its own charge run} -setup {
+    set folder [makeDirectory resized_mrn]
+} -body {
+    lassign [resized_run $folder mrn 0.5 0.7] predicted run
+    within $predicted $run 0.05
+} -cleanup {
+    removeDirectory resized_mrn
+} -result 1
+
 # The same sense as DR18's extracted ring at fs, where MRP at 1.33/0.63 um against
 # 0.42/2 um cut the current at 1 uA from 3.94 to 3.35 uA
 test scale-fs-mrp {MRP at 1.33/0.63 um lowers the ring current at fs} -body {

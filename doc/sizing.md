@@ -67,7 +67,7 @@ C V f holds the buffer's 15 to 24 fC a period. At ff the leakage is 0.325 uA of 
 
 The three measured parts come to 0.352 uA at tt and 0.178 uA at ss, against the 0.34 and 0.18 uA of DR18. Most of the fight is M2 still on while MRP (0.42/2 um) recharges QB and MRN holds Q low. The rest is what the stage takes beyond the C V of the device tables, the leakage and the three parts. At ff it is 0.414 uA, and most of it flows through the latch pull-ups: the top PMOS of the NOR3 and the NOR2 carried 325 fC a period at 247 nA at ff, against about 236 fC of their nodes' C V, static current and waiting leakage. That is the latch pull-ups against a rising input, which the fit does not split out.
 
-For a candidate, each measured part moves with the tables' kp of each device against today's: M2 against MRN by M2's drive over MRN's and by Q's charge, M2 during the recharge by M2's drive times QB's charge over MRP's drive, and MRP against M1 by MRP's drive over MRN's and by Q's charge. The rest is held. The charge run is read at the current that gives today's stage the candidate's QB slope (the candidate's 1 MHz current times today's QB charge over the candidate's), because the latch's fight and the waiting leakage last as long as the stage takes to fire. Today's sizes give the measured charge back exactly. MRP at 1/2 um cuts the predicted fight at tt from 99.6 to 58.1 fC a stage and the ring current from 1.803 to 1.692 uA, and MRN at 0.5/0.7 um raises the fight to 105.0 fC and the current to 1.830 uA (tests/current.test).
+For a candidate, each measured part moves with the tables' kp of each device against today's: M2 against MRN by M2's drive over MRN's and by Q's charge, M2 during the recharge by M2's drive times QB's charge over MRP's drive, and MRP against M1 by MRP's drive over MRN's and by Q's charge. The rest is held. The charge run is read at the current that gives today's stage the candidate's QB slope (the candidate's 1 MHz current times today's QB charge over the candidate's), because the latch's fight and the waiting leakage last as long as the stage takes to fire. Today's sizes give the measured charge back exactly. MRP at 1/2 um cuts the predicted fight at tt from 99.6 to 58.1 fC a stage and the ring current from 1.803 to 1.692 uA, and MRN at 0.5/0.7 um raises the fight to 105.0 fC and the current to 1.830 uA (tests/current.test). The charge run on those two resized netlists, at their predicted 1 MHz currents, gave 327.0 and 358.6 fC a stage against 331.2 and 367.7 fC predicted (+1.3 and +2.5 %). Part by part the scaling is rougher: M2 during the recharge came to 31.6 fC against 35.1 fC predicted with MRP at 1/2 um, and 70.9 fC against the 79.6 fC held with MRN at 0.5/0.7 um, where Q sits higher under the weaker MRN. MRP against M1 barely moved in either run (2.26 and 2.92 fC against 2.46 fC today), while the scaling doubles it, because most of it flows while the input edge still turns MRP on.
 
 ### Where the error comes from
 
@@ -98,6 +98,7 @@ A margin is the distance from the figure to the bound in the row's own unit: poi
 - Only the scaled terms rest on the device tables, and the tables read 2 to 22 % off between the kit's bins for small parts of a node, in direct runs at tt made outside the suite when the tables were built. The scaling of the tail and of Qin is an estimate of the sense and size, and no candidate other than today's has been signed off against it yet.
 - Scripts that can't draw a grid point make the area fail for it: M2 at L = 2 um (the ring's channel), MRP at 0.42/3 and 0.42/4 um, the latch NMOS at 0.42/0.5 um and MCS at 2/3 um (the stage's channel), and a stage without CL.
 - The area does not grow steadily with size, because the channel's track count follows where the stubs fall. M2 at 2/6 um gives 427.3 um2 against 449.5 um2 at 2/4 um.
+- The fight's parts scale by the tables' kp, which has held the whole stage charge within 2.5 % for MRP at 1/2 um and MRN at 0.5/0.7 um (tests/current.test), but a single part by up to a factor of 2.5. No candidate other than today's has been compared with an extracted ring.
 - The fight's rest is held at today's sizes. At ff it is 0.414 uA of the 3.296 uA, so a candidate with other latch devices is judged there with today's latch fight.
 - The charge run's currents start at 157 nA at ss and sf, so a candidate whose QB slope puts it below that at ss is refused, never extrapolated.
 - The ring current runs 5 to 7 % low against the extracted ring, from wiring that the estimate does not hold (Where the error comes from). A candidate's predicted current should be read with that margin.
