@@ -67,7 +67,7 @@ C V f holds the buffer's 15 to 24 fC a period. At ff the leakage is 0.325 uA of 
 
 The three measured parts come to 0.352 uA at tt and 0.178 uA at ss, against the 0.34 and 0.18 uA of DR18. Most of the fight is M2 still on while MRP (0.42/2 um) recharges QB and MRN holds Q low. The rest is what the stage takes beyond the C V of the device tables, the leakage and the three parts. At ff it is 0.414 uA, and most of it flows through the latch pull-ups: the top PMOS of the NOR3 and the NOR2 carried 325 fC a period at 247 nA at ff, against about 236 fC of their nodes' C V, static current and waiting leakage. That is the latch pull-ups against a rising input, which the fit does not split out.
 
-For a candidate, each measured part moves with the tables' kp of each device against today's: M2 against MRN by M2's drive over MRN's and by Q's charge, M2 during the recharge by M2's drive times QB's charge over MRP's drive, and MRP against M1 by MRP's drive over MRN's and by Q's charge. The rest is held. The charge run is read at the current that gives today's stage the candidate's QB slope (the candidate's 1 MHz current times today's QB charge over the candidate's), because the latch's fight and the waiting leakage last as long as the stage takes to fire. Today's sizes give the measured charge back exactly. MRP at 1/2 um cuts the predicted fight at tt from 99.6 to 58.1 fC a stage and the ring current from 1.803 to 1.692 uA, and MRN at 0.5/0.7 um raises the fight to 105.0 fC and the current to 1.830 uA (tests/current.test). The charge run on those two resized netlists, at their predicted 1 MHz currents, gave 327.0 and 358.6 fC a stage against 331.2 and 367.7 fC predicted (+1.3 and +2.5 %). Part by part the scaling is rougher: M2 during the recharge came to 31.6 fC against 35.1 fC predicted with MRP at 1/2 um, and 70.9 fC against the 79.6 fC held with MRN at 0.5/0.7 um, where Q sits higher under the weaker MRN. MRP against M1 barely moved in either run (2.26 and 2.92 fC against 2.46 fC today), while the scaling doubles it, because most of it flows while the input edge still turns MRP on.
+For a candidate, each measured part moves with the tables' kp of each device against today's: M2 against MRN by M2's drive over MRN's and by Q's charge, M2 during the recharge by M2's drive times QB's charge over MRP's drive, and MRP against M1 by MRP's drive over MRN's and by Q's charge. The rest is held. The charge run is read at the current that gives today's stage the candidate's QB slope (the candidate's 1 MHz current times today's QB charge over the candidate's), because the latch's fight and the waiting leakage last as long as the stage takes to fire. Today's sizes give the measured charge back exactly. MRP at 1/2 um cuts the predicted fight at tt from 99.6 to 58.1 fC a stage and the ring current from 1.803 to 1.692 uA, and MRN at 0.5/0.7 um raises the fight to 105.0 fC and the current to 1.830 uA (tests/current.test). The charge run on those two resized netlists, at their predicted 1 MHz currents, gave 327.0 and 358.6 fC a stage against 331.2 and 367.7 fC predicted (+1.3 and +2.5 %). Part by part the scaling is rougher: M2 during the recharge came to 31.6 fC against 35.1 fC predicted with MRP at 1/2 um, and 70.9 fC against the 79.6 fC held with MRN at 0.5/0.7 um, where Q sits higher under the weaker MRN. MRP against M1 barely moved in either run (2.26 and 2.92 fC against 2.46 fC today), while the scaling raises it to 5.58 and 4.04 fC. We take the cause to be that most of it flows while the input edge is still turning MRP on, but that was not measured.
 
 ### Where the error comes from
 
