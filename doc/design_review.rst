@@ -109,6 +109,12 @@ The design review found ten faults in the architecture before any design work, a
      - On the schematic ring at sf, 0.9 V, -40 C and 1 uA, today's MRP gave 388.5 ns, a ten times wider reference MRP 447.4 ns by its own load, and one of ten times the W/L at the same area 400.0 ns. Against the last, today's MRP read 2.9 % short on the schematic and 0.0 % on the extracted ring.
      - The reference ring ties QB to VDD through an ideal switch while the input is low, which adds no capacitance. The rule runs on a ring with Cedryn's wiring estimate, and MRP is widened at L = 2 um rather than shortened.
      - ``cedryn resetmap`` maps MRP by the rule on the ring built of the stage as drawn (junctions and the wiring estimate on QB, Q, OUT and OUTB), in L at W = 0.42 um and, where 0.42/2 um fails, in W at L = 2 um, with a reference of the same MRP for every trial (doc/reset_map.md). On that ring today's MRP is within 0.8 % of its reference at ss, sf and fs, and the boundaries at M2 2/4 um are 0.42/3.05 um at ss, 0.42/2.43 um at sf and 0.42/7.10 um at fs, so today's margins are 1.53, 1.22 and 3.55. The map's ring check puts MRP at 0.8 times its boundary L within the band (+0.18 to +1.34 %) and at 1.25 times outside it (29 to 61 % short) at each corner. A one-off run of the extracted ring of the sign-off run at d44c59c, with the same switch across each of its MRPs, put today's MRP within 0.22 % of its reference at every corner (doc/sizing.md). tests/resetmap.test holds periods just past and just inside 2 % on either side, the least passing MRP from unequal trials in both orders in L and in W, the search in L and in W on a stand-in trial, a dead reference ring and garbled ngspice output, which stop the map, and the reference netlist differing from the trial's only by the two switches. ``cedryn rows`` prints the MRP margin from the map (tests/rows.test). No main size of the map needed the search in W, so it has run only on the stand-in.
+   * - DR18
+     - The ring current model misses the charge that two devices fight over
+     - medium
+     - On the extracted ring near 1 MHz the charge that flows from VDD to ground without charging a node (M2 against MRN at reset, MRP while Q is above mid-rail, the latch pull-ups against a rising input) was 0.34 uA of 1.86 uA at tt, 12 % at ss and 11 % at ff, so C V f and leakage alone miss the 15 % target at tt, and the missing part moves with MRP.
+     - The current model adds a fight term, fitted per corner from transients of the drawn stage and scaled by the M2-to-MRN drive ratio and MRP's recharge time. It must come within 15 % of the current bench before ``--objective current`` is used.
+     - ``cedryn fit`` runs three drawn stages in a chain at the ring's 1 MHz period and measures the middle stage's charge a period and the channel charge of M2 and M1 in each window of the reset. ``cedryn rows`` predicts the ring current from the control current, the C V of every switching node from the device tables, the static current and the fight, and prints the fight's share. For today's stage it gives 1.803, 1.500 and 3.296 uA at tt, ss and ff against the sign-off run's 1.910, 1.619 and 3.466 uA (-5.6, -7.3 and -4.9 %), with a fight share of 22.1, 10.9 and 29.6 % (doc/sizing.md, The ring current). The measured fight parts come to 0.352 uA at tt and 0.178 uA at ss against the case's 0.34 and 0.18 uA. A ring of the drawn stages, run outside the suite, comes within 1 % of the prediction, so the low reading is wiring on nodes the estimate leaves out. tests/current.test holds the current against a hand calculation of C V f plus the fight at tt, the sense of the scaling (a wider MRP lowers the fight, a longer MRN raises it), two resized stages against their own charge runs, and a fit without the charge table, garbled tables and garbled ngspice output, which fail. No resized stage has been compared with an extracted ring.
 
 Second review
 -------------

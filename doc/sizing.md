@@ -81,11 +81,11 @@ C V f holds the buffer's 15 to 24 fC a period. At ff the leakage is 0.325 uA of 
 
 The three measured parts come to 0.352 uA at tt and 0.178 uA at ss, against the 0.34 and 0.18 uA of DR18. Most of the fight is M2 still on while MRP (0.42/2 um) recharges QB and MRN holds Q low. The rest is what the stage takes beyond the C V of the device tables, the leakage and the three parts. At ff it is 0.414 uA, and most of it flows through the latch pull-ups: the top PMOS of the NOR3 and the NOR2 carried 325 fC a period at 247 nA at ff, against about 236 fC of their nodes' C V, static current and waiting leakage. That is the latch pull-ups against a rising input, which the fit does not split out.
 
-For a candidate, each measured part moves with the tables' kp of each device against today's: M2 against MRN by M2's drive over MRN's and by Q's charge, M2 during the recharge by M2's drive times QB's charge over MRP's drive, and MRP against M1 by MRP's drive over MRN's and by Q's charge. The rest is held. The charge run is read at the current that gives today's stage the candidate's QB slope (the candidate's 1 MHz current times today's QB charge over the candidate's), because the latch's fight and the waiting leakage last as long as the stage takes to fire. Today's sizes give the measured charge back exactly. MRP at 1/2 um cuts the predicted fight at tt from 99.6 to 58.1 fC a stage and the ring current from 1.803 to 1.692 uA, and MRN at 0.5/0.7 um raises the fight to 105.0 fC and the current to 1.830 uA (tests/current.test). The charge run on those two resized netlists, at their predicted 1 MHz currents, gave 327.0 and 358.6 fC a stage against 331.2 and 367.7 fC predicted (+1.3 and +2.5 %). Part by part the scaling is rougher: M2 during the recharge came to 31.6 fC against 35.1 fC predicted with MRP at 1/2 um, and 70.9 fC against the 79.6 fC held with MRN at 0.5/0.7 um, where Q sits higher under the weaker MRN. MRP against M1 barely moved in either run (2.26 and 2.92 fC against 2.46 fC today), while the scaling raises it to 5.58 and 4.04 fC. We take the cause to be that most of it flows while the input edge is still turning MRP on, but that was not measured.
+For a candidate, each measured part moves with the tables' kp of each device against today's: M2 against MRN by M2's drive over MRN's and by Q's charge, M2 during the recharge by M2's drive times QB's charge over MRP's drive, and MRP against M1 by MRP's drive over MRN's and by Q's charge. The rest is held. The charge run is read at the current that gives today's stage the candidate's QB slope (the candidate's 1 MHz current times today's QB charge over the candidate's), because the latch's fight and the waiting leakage last as long as the stage takes to fire. Today's sizes give the measured charge back exactly. MRP at 1/2 um cuts the predicted fight at tt from 99.6 to 58.1 fC a stage and the ring current from 1.803 to 1.692 uA, and MRN at 0.5/0.7 um raises the fight to 105.0 fC and the current to 1.830 uA (tests/current.test). The charge run on those two resized netlists, at their predicted 1 MHz currents, gave 327.0 and 358.6 fC a stage against 331.2 and 367.7 fC predicted (+1.3 and +2.5 %). Part by part the scaling is rougher: M2 during the recharge came to 31.6 fC against 35.1 fC predicted with MRP at 1/2 um, and 70.9 fC against the 79.6 fC held with MRN at 0.5/0.7 um, where Q sits higher under the weaker MRN. MRP against M1 barely moved in either run (2.26 and 2.92 fC against 2.46 fC today), while the scaling raises it to 5.58 and 4.04 fC. The likely cause is that most of it flows while the input edge is still turning MRP on, but that was not measured.
 
 ### Where the error comes from
 
-The prediction runs low at every corner. A ring of the drawn stages (the netlist with the layout's diffusions and Cedryn's wiring estimate) was run outside the suite through `ring::run` of benches/ring.tcl on benches/ring.sp, at the predicted 1 MHz control current of each corner. Its period came out 5.1, 3.4 and 6.4 % short of 1 us at tt, ss and ff, and it drew 1.886, 1.536 and 3.519 uA. With its VDD charge taken over a 1 us period, the static part held, that is 1.807, 1.501 and 3.330 uA, so the prediction comes within 0.2, 0.05 and 1.0 % of the ring it models. Over a 1 us period the signed-off ring takes 5 to 12 % more from VDD than the drawn ring: 1.576 against 1.466 uA at tt, 1.115 against 0.997 uA at ss and 3.253 against 3.108 uA at ff. In the extracted ring of the current bench's deck, from the last sign-off run on main, each reset NMOS gate node carries 3.8 fF of wiring, each inner node of the NOR stacks and each sink node 0.9 fF, and OUT and OUTB of the stages 14.8 to 21.0 fF against the estimate's 16 and 14.4 fF. Cedryn's wiring estimate holds none of the first three. Together that is about 16 fF a stage, or 0.06 uA at tt, about half of the gap there. Where the rest sits was not traced. Adding the estimate on those nodes would change the drawn stage and with it every tail table of the fits, so it is left for a change of the wiring estimate.
+The prediction runs low at every corner. A ring of the drawn stages (the netlist with the layout's diffusions and Cedryn's wiring estimate) was run outside the suite through `ring::run` of benches/ring.tcl (now `cedryn::ring::run` in cedryn/ring.tcl) on benches/ring.sp, at the predicted 1 MHz control current of each corner. Its period came out 5.1, 3.4 and 6.4 % short of 1 us at tt, ss and ff, and it drew 1.886, 1.536 and 3.519 uA. With its VDD charge taken over a 1 us period, the static part held, that is 1.807, 1.501 and 3.330 uA, so the prediction comes within 0.2, 0.05 and 1.0 % of the ring it models. Over a 1 us period the signed-off ring takes 5 to 12 % more from VDD than the drawn ring: 1.576 against 1.466 uA at tt, 1.115 against 0.997 uA at ss and 3.253 against 3.108 uA at ff. In the extracted ring of the current bench's deck, from the last sign-off run on main, each reset NMOS gate node carries 3.8 fF of wiring, each inner node of the NOR stacks and each sink node 0.9 fF, and OUT and OUTB of the stages 14.8 to 21.0 fF against the estimate's 16 and 14.4 fF. Cedryn's wiring estimate holds none of the first three. Together that is about 16 fF a stage, or 0.06 uA at tt, about half of the gap there. Where the rest sits was not traced. Adding the estimate on those nodes would change the drawn stage and with it every tail table of the fits, so it is left for a change of the wiring estimate.
 
 ## How a candidate is judged
 
