@@ -423,13 +423,18 @@ proc cedryn::reset::map_trial {search length} {
     return [dict get $result pass]
 }
 
-# A copy of source with each named device at a new W and L, read back for its devices
-proc cedryn::reset::base_copy {source target changes} {
+# A copy of source with each named device at a new W and L, in half A or in both
+# halves, read back for its devices
+proc cedryn::reset::base_copy {source target changes {halves a}} {
     file mkdir [file dirname $target]
     file copy -force $source $target
     foreach {role width length} $changes {
         set device [cedryn::role [cedryn::devices $target] $role]
         resize $target $target $device $length $width
+        if {$halves eq "both"} {
+            set devices [cedryn::devices $target]
+            resize $target $target [twin $devices [cedryn::role $devices $role]] $length $width
+        }
     }
     return [cedryn::devices $target]
 }
@@ -460,7 +465,7 @@ proc cedryn::reset::plan {netlist headers corners dir {widths ""} {roles {mrn mr
             set copied [base_copy $netlist $copy [list m2 $width [dict get $m2 l]]]
             lappend points $key $copied [label [cedryn::role $copied m2]] $roles
             if {"mrp" in $roles} {
-                both_halves $netlist [file join $dir $name $key ring_stage.spice] [list m2 $width [dict get $m2 l]]
+                base_copy $netlist [file join $dir $name $key ring_stage.spice] [list m2 $width [dict get $m2 l]] both
             }
         }
         if {$with_reference} {
@@ -576,19 +581,6 @@ proc cedryn::reset::twin {devices device} {
     return [lindex $matches 0]
 }
 
-# A copy of source with each role at a new W and L in both halves
-proc cedryn::reset::both_halves {source target changes} {
-    file mkdir [file dirname $target]
-    file copy -force $source $target
-    foreach {role width length} $changes {
-        set device [cedryn::role [cedryn::devices $target] $role]
-        resize $target $target $device $length $width
-        set devices [cedryn::devices $target]
-        resize $target $target [twin $devices [cedryn::role $devices $role]] $length $width
-    }
-    return $target
-}
-
 # The ring netlist of a trial: the drawn stage, with the switches in the reference
 proc cedryn::reset::period_netlist {stage ring vdd reference target} {
     variable switch_level
@@ -643,8 +635,8 @@ proc cedryn::reset::period_trial {search width length} {
     set id [dict get $search id]
     set name [format %s_%02d $id [incr trial_counts($id)]]
     set context [dict get $search context]
-    set stage [both_halves [dict get $context netlist] \
-        [file join [dict get $context dir] $name.spice] [list mrp $width $length]]
+    set stage [file join [dict get $context dir] $name.spice]
+    base_copy [dict get $context netlist] $stage [list mrp $width $length] both
     set context [dict replace $context stage $stage]
     set trial [period_run $context $name 0]
     set reference [period_run $context ${name}_reference 1]

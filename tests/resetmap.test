@@ -428,8 +428,8 @@ test search-none {an MRP that fails at the widest W of the search bounds the bou
 test both-halves {the copy has MRP resized in both halves and nothing else changed} -setup {
     set folder [makeDirectory both_halves]
 } -body {
-    set copy [cedryn::reset::both_halves [file join $root cells thyristor_stage.spice] \
-        [file join $folder stage.spice] {mrp 0.63 3}]
+    set copy [file join $folder stage.spice]
+    cedryn::reset::base_copy [file join $root cells thyristor_stage.spice] $copy {mrp 0.63 3} both
     set changed {}
     foreach before [cedryn::devices [file join $root cells thyristor_stage.spice]] after [cedryn::devices $copy] {
         if {[dict get $before w] != [dict get $after w] || [dict get $before l] != [dict get $after l]} {
