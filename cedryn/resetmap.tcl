@@ -1155,7 +1155,7 @@ proc cedryn::reset::note {map check} {
             set size [size_text [dict get $mrn m2_w] [dict get $mrn m2_l]]
             if {$point eq $today} {append size " (today's stage)"}
             lappend lines [format "| %s | %s | %s | %s | %s | %s | %s |" $size [length_text $mrn] \
-                [bounded $mrn [dict get $mrn ratio]] $published [period_bounded $mrp [dict get $mrp w_over_l]] \
+                [bounded $mrn [dict get $mrn ratio]] $published [bounded $mrp [dict get $mrp w_over_l]] \
                 [size_text [format %.3g [dict get $mrp w]] [format %.3g [dict get $mrp l]]] \
                 [dict get {l "in L" w "in W"} [dict get $mrp mode]]]
         }
@@ -1174,7 +1174,7 @@ proc cedryn::reset::note {map check} {
         set mrn_margin [dict get $margins mrn margin]
         set mrp_margin [dict get $margins mrp margin]
         lappend lines [format "| %s | %s | %s | %.3g | %s | %s |" $name [bounded $mrn [dict get $mrn ratio]] \
-            [bounded $mrn $mrn_margin] [expr {$own_ratio / $published}] [period_bounded $mrp [dict get $mrp w_over_l]] \
+            [bounded $mrn $mrn_margin] [expr {$own_ratio / $published}] [bounded $mrp [dict get $mrp w_over_l]] \
             [margin_text [dict get $margins mrp]]]
         if {$least_mrn eq "" || $mrn_margin < [lindex $least_mrn 1]} {set least_mrn [list $name $mrn_margin]}
         if {$least_mrp eq "" || $mrp_margin < [lindex $least_mrp 1]} {set least_mrp [list $name $mrp_margin]}
@@ -1242,15 +1242,6 @@ proc cedryn::reset::note {map check} {
     }
     lappend lines "This note is written by `cedryn resetmap --note` from design/reset_map.tcl and design/reset_check.tcl, so it changes only with them." ""
     return [join $lines \n]
-}
-
-proc cedryn::reset::period_bounded {entry value} {
-    set text [format %.3g $value]
-    switch -- [dict get $entry kind] {
-        found {return $text}
-        beyond {return "< $text"}
-        none {return "> $text"}
-    }
 }
 
 proc cedryn::reset::margin_text {margin} {
