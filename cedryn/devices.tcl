@@ -744,6 +744,13 @@ proc cedryn::devices::qb_parts {table stage} {
     return $result
 }
 
+# One QB part's charge per volt over the fixed swing, and its charge at each drop
+proc cedryn::devices::qb_column {part curve swing drops vdd load} {
+    set parts [dict create $part $curve]
+    set value [expr {[cedryn::devices::qb_share $parts $part $swing $vdd $load] / $swing}]
+    return [list $value [lmap drop $drops {cedryn::devices::qb_share $parts $part $drop $vdd $load}]]
+}
+
 # Charge of each QB part between QB at VDD and at VDD - drop
 proc cedryn::devices::qb_share {parts part drop vdd load} {
     if {$part eq "load"} {return [expr {$load * $drop}]}
@@ -794,10 +801,16 @@ proc cedryn::devices::nodes {table stage} {
     set qb_names [lindex [dict get [cedryn::cap_parts] cg2] 1]
 
     set swing $cedryn::qb_swing
+    set drops [dict get $table swing]
+    set columns [dict create]
+    foreach part $qb_names {
+        set curve [expr {$part eq "load" ? "" : [dict get $parts $part]}]
+        dict set columns $part [cedryn::devices::qb_column $part $curve $swing $drops $vdd $load]
+    }
     set split [dict create]
     set total 0.0
     foreach part $qb_names {
-        set value [expr {[cedryn::devices::qb_share $parts $part $swing $vdd $load] / $swing}]
+        set value [lindex [dict get $columns $part] 0]
         dict set split $part $value
         set total [expr {$total + $value}]
     }
@@ -819,14 +832,12 @@ proc cedryn::devices::nodes {table stage} {
     }
     dict set result cg1 [dict create total $total parts $split]
 
-    set drops [dict get $table swing]
     set totals [lrepeat [llength $drops] 0.0]
     set split [dict create]
     foreach part $qb_names {
         set charges {}
         set index 0
-        foreach drop $drops {
-            set charge [cedryn::devices::qb_share $parts $part $drop $vdd $load]
+        foreach charge [lindex [dict get $columns $part] 1] {
             lappend charges [format %.6g $charge]
             lset totals $index [expr {[lindex $totals $index] + $charge}]
             incr index

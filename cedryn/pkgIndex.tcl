@@ -39,3 +39,9 @@ package ifneeded cedryn::rows 1.0 "
     [list source [file join $dir rows.tcl]]
     [list package provide cedryn::rows 1.0]
 "
+
+package ifneeded cedryn::size 1.0 "
+    [list package require cedryn::rows 1.0]
+    [list source [file join $dir size.tcl]]
+    [list package provide cedryn::size 1.0]
+"

@@ -4,7 +4,7 @@ namespace eval cedryn::rows {
     variable leakage_corner ff
     variable reset_corners {ss sf fs}
     variable tempco_corner tt
-    variable search_steps 60          ;# bisection steps on log current for the 1 MHz point
+    variable search_steps 34          ;# bisection steps on log current for the 1 MHz point, to 3e-10 of it
 
     # Design targets of the Sizing table, and the limits of rows that the
     # specification holds apart from its own table
@@ -197,11 +197,22 @@ proc cedryn::rows::candidate_fit {corner reference candidate} {
     dict for {supply charge} [dict get $fit qin] {dict set fit qin $supply [expr {$charge * $share}]}
 
     # Sink copy of the bias diode's current
+    # A sink that leaves its table at the top currents has the fit's sink table cut there
     set diode [dict get $fit bias]
-    dict set fit sink ratio [lmap current [dict get $fit sink current] ratio [dict get $fit sink ratio] {
-        expr {$ratio * [cedryn::rows::copy $table $diode [dict get $new mcs] $current]
-            / [cedryn::rows::copy $table $diode [dict get $old mcs] $current]}
-    }]
+    set currents {}
+    set ratios {}
+    foreach current [dict get $fit sink current] ratio [dict get $fit sink ratio] {
+        if {[catch {
+            expr {$ratio * [cedryn::rows::copy $table $diode [dict get $new mcs] $current]
+                / [cedryn::rows::copy $table $diode [dict get $old mcs] $current]}
+        } value]} break
+        lappend currents $current
+        lappend ratios $value
+    }
+    if {[llength $currents] < 2} {
+        error "the device tables of $corner hold MCS at [join [cedryn::rows::size $new mcs] /] um at no current of its fit: $value"
+    }
+    dict set fit sink [dict create current $currents ratio $ratios]
 
     dict set fit tail [cedryn::rows::scale_tail $corner $fit $reference $candidate]
     dict set fit latch [dict map {edge delay} [dict get $fit latch] {
@@ -230,14 +241,15 @@ proc cedryn::rows::leakage {table stage key} {
 }
 
 # Current of a sink device at the gate voltage the bias diode takes at current, by
-# bisection on log current against the device's own gate-voltage table
+# bisection on log current against the device's own gate-voltage table, within a
+# decade either side
 proc cedryn::rows::copy {table diode device current} {
     set vgs [cedryn::devices::vgs $table nfet [dict get $diode w] [dict get $diode l] $current]
     set w [dict get $device w]
     set l [dict get $device l]
     if {abs($w - [dict get $diode w]) < 1e-9 && abs($l - [dict get $diode l]) < 1e-9} {return $current}
-    set low [expr {log($current) - log(100.0)}]
-    set high [expr {log($current) + log(100.0)}]
+    set low [expr {log($current) - log(10.0)}]
+    set high [expr {log($current) + log(10.0)}]
     for {set step 0} {$step < 50} {incr step} {
         set middle [expr {($low + $high) / 2.0}]
         if {[cedryn::devices::vgs $table nfet $w $l [expr {exp($middle)}]] < $vgs} {

@@ -1,0 +1,5 @@
+set devices {
+    corner ff
+    process ff
+    vdd 1.2
+}

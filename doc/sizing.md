@@ -117,3 +117,55 @@ A margin is the distance from the figure to the bound in the row's own unit: poi
 - The charge run's currents start at 157 nA at ss and sf, so a candidate whose QB slope puts it below that at ss is refused, never extrapolated.
 - The ring current runs 5 to 7 % low against the extracted ring, from wiring that the estimate does not hold (Where the error comes from). A candidate's predicted current should be read with that margin.
 - One `cedryn rows` of every row took 0.3 CPU s for today's stage before the ring current. The ring current at its three corners took 0.26 s more, timed alone with `clock clicks` on a shared machine.
+
+<!-- written by cedryn size; run it again rather than editing this section -->
+## The search
+
+`cedryn size --objective area` judged 3840 candidates of the grid in cedryn/size.tcl and judged 2 of them in full, in 3.7 s of wall time. A candidate is refused when a figure misses its design target, or when its margin to the limit is no larger than the error that the accuracy table gives for that row and corner.
+
+| | sizes |
+|---|---|
+| chosen | M2 1/4, M1 0.5/0.5, CL 2/2, MRP 0.63/2, MRN 0.42/0.35, MCS 2/4, latch 1/0.35 + 0.42/0.35 |
+| runner-up | M2 1/4, M1 0.5/0.5, CL 2/2, MRP 0.63/2, MRN 0.5/0.35, MCS 2/4, latch 1/0.35 + 0.42/0.35 |
+
+| row | corner | target | today's stage | chosen | runner-up |
+|---|---|---|---|---|---|
+| mrn_margin | ss | >= 1.5 x | 35.33 | 56.08 | 66.77 |
+| mrn_margin | sf | >= 1.5 x | 69.66 | 93.32 | 111.1 |
+| mrn_margin | fs | >= 1.5 x | 18.3 | 29.67 | 35.33 |
+| mrp_margin | ss | >= 1.5 x | 1.526 | 2.781 | 2.781 |
+| mrp_margin | sf | >= 1.5 x | 1.215 | 2.215 | 2.215 |
+| mrp_margin | fs | >= 1.5 x | 3.551 | 6.473 | 6.473 |
+| leakage_qb | ff | <= 10 % | 6.071 | 7.239 | 7.239 |
+| leakage_q | ff | <= 10 % | 6.598 | 4.146 | 4.146 |
+| stage_area | - | <= 540 um2 | 449.5 | 413.7 | 413.7 |
+| tuning_ratio | tt | >= 22 x | 48.11 | 44.46 | 44.45 |
+| tuning_ratio | ss | >= 22 x | 66.32 | 62.37 | 62.34 |
+| tuning_ratio | ff | >= 22 x | 29.17 | 32.56 | 32.55 |
+| supply_sensitivity | tt | <= 7 % | 0.686 | 2.056 | 2.062 |
+| supply_sensitivity | ss | <= 7 % | 4.704 | 6.143 | 6.15 |
+| supply_sensitivity | ff | <= 7 % | 0.9113 | 0.3397 | 0.3448 |
+| ring_current | tt | <= 4 uA | 1.803 | 1.029 | 1.026 |
+| ring_current | ss | <= 4 uA | 1.5 | 0.8413 | 0.8404 |
+| ring_current | ff | <= 4 uA | 3.296 | 2.19 | 2.184 |
+| delay_tempco | tt | none | 1977 | 1699 | 1698 |
+
+| corner | binding target of the chosen candidate | its margin |
+|---|---|---|
+| ss | supply_sensitivity | 12.2 % of the target |
+| sf | mrp_margin | 47.7 % of the target |
+| fs | mrp_margin | 331.5 % of the target |
+| ff | leakage_qb | 27.6 % of the target |
+| - | stage_area | 23.4 % of the target |
+| tt | supply_sensitivity | 70.6 % of the target |
+
+| refused by | corner | kind | candidates |
+|---|---|---|---|
+| reset | - | unjudged | 2880 |
+| mrp_margin | ss | target | 448 |
+| mrp_margin | sf | target | 128 |
+| area | - | unjudged | 96 |
+| stage_area | - | target | 48 |
+
+A refusal of kind unjudged is a candidate that the reset map, the device tables or the layout scripts can't judge yet.
+<!-- end of the section written by cedryn size -->

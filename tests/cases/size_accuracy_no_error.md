@@ -1,0 +1,5 @@
+# Sizing
+
+| row | corner | predicted | signed off | error | design target for the error |
+|---|---|---|---|---|---|
+| ring_current | tt | 1.803 uA | 1.910 uA | | 15 % |
