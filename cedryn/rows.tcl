@@ -4,7 +4,7 @@ namespace eval cedryn::rows {
     variable leakage_corner ff
     variable reset_corners {ss sf fs}
     variable tempco_corner tt
-    variable search_steps 34          ;# bisection steps on log current for the 1 MHz point, to 3e-10 of it
+    variable search_steps 60          ;# steps of the search on log current for the 1 MHz point
 
     # Design targets of the Sizing table, and the limits of rows that the
     # specification holds apart from its own table
@@ -281,25 +281,39 @@ proc cedryn::rows::latch_scale {reference candidate} {
     return $scale
 }
 
-proc cedryn::rows::scale_tail {corner fit reference candidate} {
+# The netlist's own t_sat and the share of the tail that follows Q's rise, at each
+# current of the corner's tail table, or "" where the fit has no t_sat
+proc cedryn::rows::tail_feedback {corner} {
     set own [cedryn::model::load $corner]
-    set tail [dict get $own tail]
     set vdd [dict get $own vdd]
     set latch [expr {([dict get $own latch rise] + [dict get $own latch fall]) / 2.0}]
+    return [lmap current [dict get $own tail current] {
+        if {[catch {dict get [cedryn::model::terms $own $current] t_sat} before]} {
+            set entry ""
+        } else {
+            set whole [cedryn::model::tail $own $vdd $current]
+            set entry [list $before [expr {max(0.0, ($whole - $latch) / $whole)}]]
+        }
+        set entry
+    }]
+}
+
+proc cedryn::rows::scale_tail {corner fit reference candidate} {
+    set tail [dict get [cedryn::model::load $corner] tail]
     set gates [cedryn::rows::latch_scale $reference $candidate]
     # Below Ictrl,min a leaky candidate may have no t_sat, and takes the scale of the
     # nearest current that has one
     set scales {}
-    foreach current [dict get $tail current] {
-        if {[catch {
-            set before [dict get [cedryn::model::terms $own $current] t_sat]
-            set after [dict get [cedryn::model::terms [dict replace $fit tail $tail] $current] t_sat]
-        } problem]} {
+    set problem "the netlist's own fit has none"
+    foreach current [dict get $tail current] own [cedryn::rows::tail_feedback $corner] {
+        if {$own eq "" || [catch {
+            dict get [cedryn::model::terms [dict replace $fit tail $tail] $current] t_sat
+        } after]} {
+            if {$own ne ""} {set problem $after}
             lappend scales ""
             continue
         }
-        set whole [cedryn::model::tail $own $vdd $current]
-        set feedback [expr {max(0.0, ($whole - $latch) / $whole)}]
+        lassign $own before feedback
         lappend scales [expr {$feedback * $after / $before + (1.0 - $feedback) * $gates}]
     }
     set known [lsearch -all -not -exact $scales ""]
@@ -334,17 +348,32 @@ proc cedryn::rows::one_megahertz {fit supply} {
         error [format "the 1 MHz stage delay of %.4g ns lies outside the predicted %.4g to %.4g ns of the control range at %s V" \
             [expr {$target * 1e9}] [expr {$fast * 1e9}] [expr {$slow * 1e9}] $supply]
     }
+    # False position on log delay against log current, with the Illinois halving so
+    # one end can't stall; the delay falls steadily with the current
     set low [expr {log($low)}]
     set high [expr {log($high)}]
+    set f_low [expr {log($slow / $target)}]
+    set f_high [expr {log($fast / $target)}]
+    set side 0
     for {set step 0} {$step < $search_steps} {incr step} {
-        set middle [expr {($low + $high) / 2.0}]
-        if {[cedryn::rows::delay $fit [expr {exp($middle)}] $supply] > $target} {
+        if {$f_low == $f_high} break
+        set middle [expr {$high - $f_high * ($high - $low) / ($f_high - $f_low)}]
+        set value [expr {log([cedryn::rows::delay $fit [expr {exp($middle)}] $supply] / $target)}]
+        if {abs($value) < 1e-12 || $high - $low < 1e-10} {return [expr {exp($middle)}]}
+        if {$value > 0} {
             set low $middle
+            set f_low $value
+            if {$side == -1} {set f_high [expr {$f_high / 2.0}]}
+            set side -1
         } else {
             set high $middle
+            set f_high $value
+            if {$side == 1} {set f_low [expr {$f_low / 2.0}]}
+            set side 1
         }
     }
-    return [expr {exp(($low + $high) / 2.0)}]
+    error [format "the 1 MHz current at %s V did not settle in %d steps (between %.6g and %.6g A)" \
+        $supply $search_steps [expr {exp($low)}] [expr {exp($high)}]]
 }
 
 proc cedryn::rows::tuning {fit} {

@@ -427,7 +427,7 @@ proc cedryn::size::search {context objective} {
 namespace eval cedryn::size {
     variable memo_procs {
         cedryn::model::load cedryn::devices::load cedryn::model::temperature_fits
-        cedryn::devices::nodes cedryn::devices::qb_column cedryn::devices::blend cedryn::devices::vgs
+        cedryn::devices::nodes cedryn::devices::qb_column cedryn::devices::blend cedryn::devices::vgs cedryn::rows::tail_feedback
         cedryn::rows::node_charges cedryn::rows::waiting_leakage cedryn::rows::stage_leakage
         cedryn::rows::stage_count cedryn::rows::buffer cedryn::rows::copy
     }
