@@ -3,6 +3,7 @@ namespace eval draw {
     variable stub 0.26        ;# met2 stub and met1 track width
     variable pitch 0.50       ;# track pitch, also the least distance between stubs of two nets
     variable reach 0.16       ;# metal past a via centre, covers the one-direction enclosure
+    variable via_pitch 0.32   ;# via1 of 0.26 um and Magic's 0.06 um between them (via.2)
     variable pins {}          ;# net -> list of {x y side}
     variable dry 0            ;# record shapes only, with no Magic
     variable shapes {}        ;# {what x1 y1 x2 y2} in grid units, paint and cell extents
@@ -20,6 +21,24 @@ proc draw::start {mode} {
     set shapes {}
     set labels {}
     set pins {}
+}
+
+# Pins that a script adds, from a dry run that leaves the plan as it was
+proc draw::probe {script} {
+    variable dry
+    variable shapes
+    variable labels
+    variable pins
+    set saved [list $dry $shapes $labels $pins]
+    set dry 1
+    set pins {}
+    try {
+        uplevel 1 $script
+        set probed $pins
+    } finally {
+        lassign $saved dry shapes labels pins
+    }
+    return $probed
 }
 
 # GEOMETRY
@@ -294,31 +313,62 @@ proc draw::terminals {cells cell net} {
 }
 
 # CHANNEL
-# Left-edge track assignment with vertical constraints. A p-side stub comes down to its
-# track and an n-side stub comes up to its own, so where the two lie closer than a pitch
-# the p-side net must take the higher track. A cycle is an error, never a dogleg.
-# Nets listed in bottom take one track each under all others, in the order given.
-proc draw::assign_tracks {spans {bottom {}}} {
-    variable pins
+# A p-side stub comes down to its track and an n-side stub comes up to its own, so where
+# the two lie closer than a pitch the p-side net must take the higher track. Returns
+# lower net -> the nets that must lie above it.
+proc draw::above {pins} {
     variable pitch
-    set nets [dict keys $pins]
     set above [dict create]
-    foreach net $nets {dict set above $net {}}
-    foreach upper $nets {
-        foreach pin [dict get $pins $upper] {
+    set p_side {}
+    set n_side {}
+    dict for {net list} $pins {
+        dict set above $net {}
+        foreach pin $list {
             lassign $pin x y side
-            if {$side ne "p"} continue
-            foreach lower $nets {
-                if {$lower eq $upper} continue
-                foreach other [dict get $pins $lower] {
-                    lassign $other ox oy oside
-                    if {$oside eq "n" && abs($ox - $x) < $pitch - 1e-6} {
-                        dict set above $lower [lsort -unique [concat [dict get $above $lower] $upper]]
-                    }
-                }
+            if {$side eq "p"} {lappend p_side $net $x} else {lappend n_side $net $x}
+        }
+    }
+    foreach {upper x} $p_side {
+        foreach {lower other} $n_side {
+            if {$lower ne $upper && abs($other - $x) < $pitch - 1e-6} {
+                dict lappend above $lower $upper
             }
         }
     }
+    dict map {lower uppers} $above {lsort -unique $uppers}
+}
+
+# Nets of pins, bottom nets aside, whose vertical constraints form a cycle; none when
+# the channel can be routed without a dogleg
+proc draw::cycle {pins {bottom {}}} {
+    set above [draw::above $pins]
+    set left {}
+    dict for {net uppers} $above {
+        if {$net ni $bottom} {dict set left $net $uppers}
+    }
+    while {1} {
+        set free {}
+        dict for {net uppers} $left {
+            set ready 1
+            foreach upper $uppers {
+                if {[dict exists $left $upper]} {set ready 0; break}
+            }
+            if {$ready} {lappend free $net}
+        }
+        if {[llength $free] == 0} break
+        foreach net $free {dict unset left $net}
+    }
+    return [lsort [dict keys $left]]
+}
+
+# Left-edge track assignment with the vertical constraints of draw::above. A cycle is an
+# error, never a dogleg. Nets listed in bottom take one track each under all others, in the
+# order given, and no two nets listed in apart share a track.
+proc draw::assign_tracks {spans {bottom {}} {apart {}}} {
+    variable pins
+    variable pitch
+    set nets [dict keys $pins]
+    set above [draw::above $pins]
 
     if {[llength [lsort -unique $bottom]] != [llength $bottom]} {
         error "channel: bottom nets $bottom repeat a net"
@@ -332,8 +382,10 @@ proc draw::assign_tracks {spans {bottom {}}} {
     while {[dict size $track_of] < [llength $nets] - [llength $bottom]} {
         set end -1e9
         set taken {}
+        set apart_taken 0
         foreach net $ordered {
             if {[dict exists $track_of $net] || $net in $bottom} continue
+            if {$apart_taken && $net in $apart} continue
             set ready 1
             foreach upper [dict get $above $net] {
                 if {![dict exists $track_of $upper] && $upper ni $bottom} {set ready 0; break}
@@ -343,6 +395,7 @@ proc draw::assign_tracks {spans {bottom {}}} {
             if {$low > $end + $pitch} {
                 lappend taken $net
                 set end $high
+                if {$net in $apart} {set apart_taken 1}
             }
         }
         if {[llength $taken] == 0} {
@@ -418,14 +471,17 @@ proc draw::check_stubs {} {
     variable pitch
     set all {}
     dict for {net list} $pins {
-        foreach pin $list {lappend all [list $net {*}$pin]}
+        foreach pin $list {lappend all [list [lindex $pin 0] $net [lindex $pin 2]]}
     }
-    foreach first $all {
-        foreach second $all {
-            lassign $first net x y side
-            lassign $second other ox oy oside
-            if {$net ne $other && $side eq $oside && abs($x - $ox) < $pitch - 1e-6} {
-                error "stubs of $net and $other lie [format %.3f [expr {abs($x - $ox)}]] um apart at x = $x"
+    set all [lsort -real -index 0 $all]
+    set count [llength $all]
+    for {set first 0} {$first < $count} {incr first} {
+        lassign [lindex $all $first] x net side
+        for {set second [expr {$first + 1}]} {$second < $count} {incr second} {
+            lassign [lindex $all $second] ox other oside
+            if {$ox - $x >= $pitch - 1e-6} break
+            if {$net ne $other && $side eq $oside} {
+                error "stubs of $net and $other lie [format %.3f [expr {$ox - $x}]] um apart at x = $x"
             }
         }
     }
@@ -458,6 +514,7 @@ proc draw::route {spans track_of y_top} {
     variable pitch
     variable stub
     variable reach
+    variable via_pitch
     set half [expr {$stub / 2.0}]
     set levels [dict create]
     dict for {net track} $track_of {
@@ -476,7 +533,21 @@ proc draw::route {spans track_of y_top} {
                     draw::rect met2 [expr {$x - $half}] [expr {$y - $reach}] [expr {$x + $half}] [expr {$pin_y + $reach}]
                 }
             }
-            draw::via1 $x $y
+        }
+
+        # Stubs closer than a via and its spacing share one cut area, which Magic fills with
+        # legal cuts, because two vias would break via.2
+        set xs [lsort -real [lmap pin [dict get $pins $net] {lindex $pin 0}]]
+        set start [lindex $xs 0]
+        set previous $start
+        foreach x [concat [lrange $xs 1 end] Inf] {
+            if {$x - $previous < $via_pitch - 1e-6} {
+                set previous $x
+                continue
+            }
+            draw::rect via1 [expr {$start - $half}] [expr {$y - $half}] [expr {$previous + $half}] [expr {$y + $half}]
+            set start $x
+            set previous $x
         }
 
         # Stubs of one net closer than a pitch are filled between, so no narrow gap is left

@@ -60,6 +60,70 @@ test tracks-cycle {constraints in a cycle fail} -body {
     draw::assign_tracks [draw::spans {}]
 } -returnCodes error -match glob -result {channel: vertical constraints form a cycle among a b}
 
+test tracks-apart {nets listed apart take a track each, although their spans lie apart} -body {
+    pins a 1.0 n b 3.0 n c 5.0 n
+    lassign [draw::assign_tracks [draw::spans {}] {} {a c}] count tracks
+    list $count [dict get $tracks a] [dict get $tracks b] [dict get $tracks c]
+} -result {2 0 0 1}
+
+# CYCLES
+test cycle-found {the nets of a cycle of vertical constraints} -body {
+    pins a 1.0 p b 1.2 n b 3.0 p a 3.2 n c 6.0 p a 6.1 n
+    draw::cycle $draw::pins
+} -result {a b}
+
+test cycle-none {constraints without a cycle give no nets} -body {
+    pins a 1.0 p b 1.2 n b 3.0 p c 3.2 n
+    draw::cycle $draw::pins
+} -result {}
+
+test cycle-bottom {a bottom net takes no part in a cycle} -body {
+    pins a 1.0 p b 1.2 n b 3.0 p a 3.2 n
+    draw::cycle $draw::pins {b}
+} -result {}
+
+# PROBES
+test probe-leaves-plan {a probe returns the pins of its script and leaves the plan as it was} -body {
+    draw::start magic
+    draw::add_pin a 1.0 1.0 n
+    set probed [draw::probe {
+        draw::rect met1 0 0 1 1
+        draw::add_pin b 2.0 1.0 p
+    }]
+    list $probed $draw::pins $draw::shapes $draw::dry
+} -result {{b {{2.0 1.0 p}}} {a {{1.0 1.0 n}}} {} 0}
+
+# VIAS ON A TRACK
+proc vias {} {
+    lmap shape [lsearch -all -inline -index 0 $draw::shapes via1] {
+        lmap value [lrange $shape 1 end] {format %.3f [expr {$value * $draw::grid}]}
+    }
+}
+
+test route-vias-close {stubs of one net closer than a via and its spacing share one cut area} -body {
+    draw::start dry
+    draw::add_pin a 1.0 0.0 n
+    draw::add_pin a 1.3 5.0 p
+    draw::route [draw::spans {}] {a 0} 2.0
+    vias
+} -result {{0.870 1.870 1.430 2.130}}
+
+test route-vias-apart {stubs of one net a via and its spacing apart keep a via each} -body {
+    draw::start dry
+    draw::add_pin a 1.0 0.0 n
+    draw::add_pin a 1.32 5.0 p
+    draw::route [draw::spans {}] {a 0} 2.0
+    vias
+} -result {{0.870 1.870 1.130 2.130} {1.190 1.870 1.450 2.130}}
+
+test route-vias-same-place {stubs of one net at one place take one via} -body {
+    draw::start dry
+    draw::add_pin a 1.0 0.0 n
+    draw::add_pin a 1.0 5.0 p
+    draw::route [draw::spans {}] {a 0} 2.0
+    vias
+} -result {{0.870 1.870 1.130 2.130}}
+
 # NETS HELD AT THE BOTTOM
 test tracks-bottom {bottom nets take the lowest tracks in the order given} -body {
     pins a 1.0 n a 5.0 n b 2.0 n c 3.0 n
