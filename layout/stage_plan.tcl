@@ -1,7 +1,17 @@
 namespace eval floorplan {
     variable supplies {VDD VSS}
     variable group_gap 0.5    ;# guard rings of two groups stay apart by diff/tap.3
+    variable offset_step 0.05 ;# the p row slides along the n row by this step
+    variable well_space 1.27  ;# nwell.2a
+    variable well_margin 0.265    ;# n-well past a pfet's footprint
     variable mim_names {XCLA XCLB}
+    variable mim_offset 2.3   ;# from the n row's left edge
+    variable mim_base 0.6
+    variable riser_offset -1.55   ;# capm.11 keeps other met3 1.34 um from the capacitor
+
+    # The ring continues these ports on their own levels beside stage 1, where they run side by side
+    variable ring_ports {IN INB OUT OUTB}
+    variable offsets_known {}     ;# group and devices -> offsets
 
     # Each half keeps its devices in one column, so the latch sits to the right
     variable stage_groups {
@@ -29,6 +39,69 @@ proc floorplan::row_width {cells cell entries row} {
     return $width
 }
 
+# Where a group's rows start against its left edge, and its width. The p row slides along
+# the n row to the first offset whose pins leave the group's channel free of cycles: within
+# the narrower row's slack first, nearest first, and only then past it, widening the group.
+# No stub lies within a pitch of another group's, and two groups share no two nets above the
+# bottom tracks, so a cycle never spans groups and each group is settled on its own.
+proc floorplan::offsets {cells cell group riser} {
+    variable supplies
+    variable offset_step
+    variable offsets_known
+    lassign $group n_entries p_entries
+
+    # A group's offsets follow from its own devices alone, and the two halves are alike
+    set key [list $group $riser]
+    foreach entry [concat $n_entries $p_entries] {
+        lappend key [netlist::device $cells $cell [lindex $entry 0]]
+    }
+    if {[dict exists $offsets_known $key]} {return [dict get $offsets_known $key]}
+    set n_pins [draw::probe {draw::row $cells $cell n 0 0 $n_entries $supplies}]
+    if {$riser ne ""} {
+        lassign $riser net x
+        dict lappend n_pins $net [list $x "" n]
+    }
+    set p_pins [draw::probe {draw::row $cells $cell p 0 0 $p_entries $supplies}]
+    set n_width [floorplan::row_width $cells $cell $n_entries n]
+    set p_width [floorplan::row_width $cells $cell $p_entries p]
+
+    # Offsets of the p row against the n row, in the order they are tried
+    set slack [expr {$n_width - $p_width}]
+    set sense [expr {$slack < 0 ? -1 : 1}]
+    set offsets {}
+    for {set step 0} {$step * $offset_step < abs($slack)} {incr step} {
+        lappend offsets [expr {$sense * $step * $offset_step}]
+    }
+    lappend offsets $slack
+    set widest [expr {max($n_width, $p_width)}]
+    for {set step 1} {$step * $offset_step <= $widest} {incr step} {
+        set extra [expr {$sense * $step * $offset_step}]
+        lappend offsets [expr {$slack + $extra}] [expr {-$extra}]
+    }
+
+    foreach offset $offsets {
+        set n_shift [expr {$offset < 0 ? -$offset : 0.0}]
+        set p_shift [expr {$offset > 0 ? $offset : 0.0}]
+        set pins $n_pins
+        if {$n_shift > 0} {set pins [floorplan::shifted $n_pins $n_shift]}
+        dict for {net each} [floorplan::shifted $p_pins $p_shift] {
+            dict lappend pins $net {*}$each
+        }
+        if {[llength [draw::cycle $pins {VSS BN}]] == 0} {
+            set found [list $n_shift $p_shift [expr {max($n_shift + $n_width, $p_shift + $p_width)}]]
+            dict set offsets_known $key $found
+            return $found
+        }
+    }
+    error "channel: no offset of the rows of [lindex $n_entries 0 0]'s group frees its channel of cycles"
+}
+
+proc floorplan::shifted {pins distance} {
+    dict map {net each} $pins {
+        lmap pin $each {lreplace $pin 0 0 [expr {[lindex $pin 0] + $distance}]}
+    }
+}
+
 # The stage's placement, channel and ports, drawn in Magic or only recorded (mode dry).
 # Returns the track count, the bounding box over every shape and the port labels, in um.
 proc floorplan::stage {cells cell mode} {
@@ -36,6 +109,12 @@ proc floorplan::stage {cells cell mode} {
     variable group_gap
     variable mim_names
     variable stage_groups
+    variable mim_offset
+    variable mim_base
+    variable riser_offset
+    variable well_space
+    variable well_margin
+    variable ring_ports
     draw::start $mode
 
     # Every device of the netlist is drawn exactly once
@@ -52,15 +131,22 @@ proc floorplan::stage {cells cell mode} {
         error "placement and netlist differ: drawn [lsort $drawn], netlist [lsort $listed]"
     }
 
-    # Group origins and the p row's height come from the sizes, before anything is drawn
-    set origins {}
+    # Rows, group origins and the p row's height come from the sizes, before anything is drawn
+    set n_origins {}
+    set p_origins {}
     set x 0
     set p_height 0
-    foreach group $stage_groups {
+    foreach group $stage_groups mim_name $mim_names {
         lassign $group n_entries p_entries
-        lappend origins $x
-        set x [expr {$x + max([floorplan::row_width $cells $cell $n_entries n], \
-            [floorplan::row_width $cells $cell $p_entries p]) + $group_gap}]
+        set riser_pin {}
+        if {$mim_name ne ""} {
+            set device [netlist::device $cells $cell $mim_name]
+            set riser_pin [list [lindex [dict get $device nodes] 0] [expr {$mim_offset + $riser_offset}]]
+        }
+        lassign [floorplan::offsets $cells $cell $group $riser_pin] n_shift p_shift width
+        lappend n_origins [expr {$x + $n_shift}]
+        lappend p_origins [expr {$x + $p_shift}]
+        set x [expr {$x + $width + $group_gap}]
         foreach entry $p_entries {
             set device [netlist::device $cells $cell [lindex $entry 0]]
             set p_height [expr {max($p_height, [lindex [draw::footprint $device p] 1])}]
@@ -69,36 +155,49 @@ proc floorplan::stage {cells cell mode} {
     set right_edge [expr {$x - $group_gap}]
 
     set n_height 0
-    foreach group $stage_groups origin $origins {
+    foreach group $stage_groups origin $n_origins {
         foreach geometry [draw::row $cells $cell n $origin 0 [lindex $group 0] $supplies] {
             set n_height [expr {max($n_height, [dict get $geometry height])}]
         }
     }
 
     # LOAD CAPACITORS, OVER THE SINKS OF EACH HALF
-    set mim_offset 2.3
-    set mim_base 0.6
-    foreach name $mim_names group {0 1} {
+    foreach name $mim_names origin [lrange $n_origins 0 [llength $mim_names]-1] {
         set device [netlist::device $cells $cell $name]
-        set x [expr {[lindex $origins $group] + $mim_offset}]
+        set x [expr {$origin + $mim_offset}]
         set mims($name) [draw::mim $device $x $mim_base]
-        # capm.11 keeps other met3 1.34 um from the capacitor
-        set riser($name) [expr {$x - 1.55}]
+        set riser($name) [expr {$x + $riser_offset}]
         draw::add_pin [lindex [dict get $device nodes] 0] $riser($name) "" n
     }
 
     # P ROW, DRAWN HIGH AND MOVED DOWN ONCE THE CHANNEL IS SIZED
     set parking 200.0
-    foreach group $stage_groups origin $origins {
-        draw::row $cells $cell p $origin $parking [lindex $group 1] $supplies
+    set p_rows {}
+    foreach group $stage_groups origin $p_origins {
+        set placed [draw::row $cells $cell p $origin $parking [lindex $group 1] $supplies]
+        set first [lindex $placed 0]
+        set last [lindex $placed end]
+        lappend p_rows [list $origin [dict get $first height] \
+            [expr {[dict get $last x] + [dict get $last width]}] [dict get $last height]]
+    }
+
+    # Where the n-wells of two groups' p rows lie apart by less than nwell.2a, one well spans the gap
+    foreach left [lrange $p_rows 0 end-1] right [lrange $p_rows 1 end] {
+        lassign $left -> -> left_end left_height
+        lassign $right right_start right_height
+        set apart [expr {$right_start - $left_end - 2 * $well_margin}]
+        if {$apart > 1e-6 && $apart < $well_space - 1e-6} {
+            draw::rect nwell $left_end [expr {$parking - max($left_height, $right_height) - $well_margin}] \
+                $right_start [expr {$parking + $well_margin}]
+        }
     }
 
     # CHANNEL
     # BN is a high-impedance node at low control current, and a net switching beside it kicks
     # the sinks for the next firing. So BN takes the lowest track, over the VSS guard rings,
     # and a VSS track above it, tied to the rail in each gap between groups, keeps the others off.
-    foreach origin [lrange $origins 1 end] {
-        set x [expr {$origin - $group_gap / 2.0}]
+    foreach origin [lrange $n_origins 1 end] p_origin [lrange $p_origins 1 end] {
+        set x [expr {min($origin, $p_origin) - $group_gap / 2.0}]
         draw::via1 $x 0
         draw::add_pin VSS $x 0 n
     }
@@ -107,7 +206,7 @@ proc floorplan::stage {cells cell mode} {
         VSS [list 0 $right_edge]]
     draw::check_stubs
     set spans [draw::spans $extend]
-    lassign [draw::assign_tracks $spans {VSS BN}] track_count track_of
+    lassign [draw::assign_tracks $spans {VSS BN} $ring_ports] track_count track_of
 
     set clearance 0.35
     set channel_low [expr {$n_height + $clearance}]
