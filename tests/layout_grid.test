@@ -1,0 +1,127 @@
+package require tcltest 2
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root cedryn]
+package require cedryn::area
+set stage_path [file join $root cells thyristor_stage.spice]
+set sweep_path [file join $root tests cases layout_sweep.tcl]
+
+# GRID OF THE SIZING SEARCH
+# Values of each role, W and L in um, as partial sizes of the stage. Both halves take one
+# value, and a latch value sets all five NOR PMOS and all five NOR NMOS. The search's own
+# copy in cedryn/size.tcl is to replace these lists.
+proc grid_roles {} {
+    set same {{instances size} {
+        set sizes [dict create]
+        foreach instance $instances {dict set sizes $instance $size}
+        return $sizes
+    }}
+    set roles [dict create]
+    foreach {role instances values} {
+        M2  {XM2A XM2B}   {{1 2} {1 4} {2 4} {2 8} {2.5 3} {3 4}}
+        M1  {XM1A XM1B}   {{0.5 0.5} {1 1}}
+        CL  {XCLA XCLB}   {{2 2} {3 3} {3.7 3.7} {5 5}}
+        MRP {XMRPA XMRPB} {{0.42 2} {0.63 2} {1 2} {0.42 3} {0.42 4}}
+        MRN {XMRNA XMRNB} {{0.42 0.35} {0.5 0.35}}
+        MCS {XMCSA XMCSB} {{2 4} {3 5}}
+    } {
+        dict set roles $role [lmap size $values {apply $same $instances $size}]
+    }
+    set pmos {XNOR3P1 XNOR3P2 XNOR3P3 XNOR2P1 XNOR2P2}
+    set nmos {XNOR3N1 XNOR3N2 XNOR3N3 XNOR2N1 XNOR2N2}
+    dict set roles latch [lmap {p n} {
+        {1 0.35} {0.42 0.35}
+        {1.5 0.35} {0.42 0.35}
+        {2 0.35} {0.42 0.35}
+        {1.5 0.35} {0.42 0.5}
+    } {dict merge [apply $same $pmos $p] [apply $same $nmos $n]}]
+    return $roles
+}
+
+# Every candidate of the grid, as sizes of every device the grid sets
+proc grid_candidates {} {
+    set candidates {{}}
+    dict for {role values} [grid_roles] {
+        set candidates [concat {*}[lmap partial $candidates {
+            lmap value $values {dict merge $partial $value}
+        }]]
+    }
+    return $candidates
+}
+
+proc sweep_candidates {} {
+    cedryn::source_dict $::sweep_path candidates "sweep cases $::sweep_path"
+}
+
+# A candidate's sizes as W/L, for a readable failure
+proc sizes_text {sizes} {
+    join [lmap {name size} $sizes {string cat $name " " [join $size /]}] ", "
+}
+
+# THE GRID
+test layout-grid-count {the grid holds 3840 candidates, each sizing 22 devices} -body {
+    set candidates [grid_candidates]
+    list [llength $candidates] [lsort -unique [lmap candidate $candidates {dict size $candidate}]]
+} -result {3840 22}
+
+test layout-grid-fixed {the devices the grid leaves alone hold their fixed sizes in the netlist} -body {
+    set stage [netlist::read $stage_path]
+    set set_by_grid [dict keys [lindex [grid_candidates] 0]]
+    lsort [lmap device [dict get $stage thyristor_stage devices] {
+        if {[dict get $device name] in $set_by_grid} continue
+        format "%s %g/%g" [dict get $device name] [dict get $device w] [dict get $device l]
+    }]
+} -result {{XINVNA 0.42/0.35} {XINVNB 0.42/0.35} {XINVPA 0.42/1} {XINVPB 0.42/1} {XMENA 0.42/0.35} {XMENB 0.42/0.35}}
+
+# The whole grid in dry mode, stage and ring, takes about 20 s
+test layout-grid-places {every candidate of the grid places, stage and ring} -body {
+    set stage [netlist::read $stage_path]
+    set failed {}
+    foreach candidate [grid_candidates] {
+        if {[catch {cedryn::area::stage [cedryn::area::resize $stage $candidate]} problem]} {
+            lappend failed "[sizes_text $candidate]: $problem"
+        }
+    }
+    list [llength $failed] [lrange $failed 0 2]
+} -result {0 {}}
+
+test layout-grid-today {today's stage is a candidate of the grid} -body {
+    set stage [netlist::read $stage_path]
+    set today [dict create]
+    foreach device [dict get $stage thyristor_stage devices] {
+        dict set today [dict get $device name] [list [dict get $device w] [dict get $device l]]
+    }
+    set found 0
+    foreach candidate [grid_candidates] {
+        set same 1
+        dict for {name size} $candidate {
+            lassign [dict get $today $name] w l
+            if {abs($w - [lindex $size 0]) > 1e-9 || abs($l - [lindex $size 1]) > 1e-9} {set same 0; break}
+        }
+        incr found $same
+    }
+    set found
+} -result 1
+
+# THE SWEEP'S CANDIDATES
+test layout-sweep-on-grid {each sweep candidate, over today's sizes, is a candidate of the grid} -body {
+    set stage [netlist::read $stage_path]
+    set keys [lsort [dict keys [lindex [grid_candidates] 0]]]
+    set grid [dict create]
+    foreach candidate [grid_candidates] {
+        dict set grid [lmap name $keys {lmap value [dict get $candidate $name] {expr {double($value)}}}] 1
+    }
+    set off {}
+    dict for {name sizes} [sweep_candidates] {
+        set resized [cedryn::area::resize $stage $sizes]
+        set point [lmap key $keys {
+            set device [netlist::device $resized thyristor_stage $key]
+            list [dict get $device w] [dict get $device l]
+        }]
+        if {![dict exists $grid $point]} {lappend off $name}
+    }
+    list [dict size [sweep_candidates]] $off
+} -result {9 {}}
+
+cleanupTests
