@@ -481,7 +481,7 @@ proc draw::check_stubs {} {
             lassign [lindex $all $second] ox other oside
             if {$ox - $x >= $pitch - 1e-6} break
             if {$net ne $other && $side eq $oside} {
-                error "stubs of $net and $other lie [format %.3f [expr {$ox - $x}]] um apart at x = $x"
+                error [format "stubs of %s and %s lie %.3f um apart at x = %.3f" $net $other [expr {$ox - $x}] $x]
             }
         }
     }

@@ -32,11 +32,6 @@ proc resized {sizes} {
     cedryn::area::resize [netlist::read $::stage_path] $pairs
 }
 
-proc stage_box {cells} {
-    lassign [dict get [floorplan::stage $cells thyristor_stage dry] bounds] x1 y1 x2 y2
-    list [expr {$x2 - $x1}] [expr {$y2 - $y1}]
-}
-
 # AGAINST SIGNOFF
 test area-signoff {today's stage within 2 % of the signoff area} -body {
     set signoff [read_fixture stage_area_signoff.txt]
@@ -89,7 +84,7 @@ test area-drawn {a second set of sizes within 2 % of Magic's box} -body {
 
 test area-drawn-exact {drawn sets on their GDS box to the grid, and the signed-off area} -body {
     set drawn [read_fixture stage_area_drawn.txt]
-    lmap name {m2_3x8_cl5 nor3n3_042x1 nor3p_2x035} {
+    lmap name {m2_3x8_cl5 nor3n3_042x1 nor3p_2x035 m2_1x2 mcs_3x5_m2_2p5x3 nor_n_042x05} {
         set point [dict get $drawn $name]
         set area [cedryn::area::stage [resized [dict get $point sizes]]]
         lassign [dict get $point gds] width height
@@ -97,7 +92,7 @@ test area-drawn-exact {drawn sets on their GDS box to the grid, and the signed-o
         expr {abs([dict get $area width] - $width) < 0.003 && abs([dict get $area height] - $height) < 0.003
             && abs([dict get $area area] - $signoff) < 0.01}
     }
-} -result {1 1 1}
+} -result {1 1 1 1 1 1}
 
 # An n row that reaches past the p row sets the edge by the nfet's 0.21 um, not the n-well's 0.265 um
 test area-drawn-nfet-edge {the latch's long NOR3 NMOS sets the right edge} -body {
@@ -105,13 +100,16 @@ test area-drawn-nfet-edge {the latch's long NOR3 NMOS sets the right edge} -body
     format %.3f [dict get [cedryn::area::stage [resized [dict get $point sizes]]] width]
 } -result 36.425
 
-test area-drawn-stage-only {a stage that Magic drew before the ring stopped, on its GDS box} -body {
+# IN, INB, OUT and OUTB keep a track each, which costs these two sets one track
+test area-drawn-stage-only {sets on which the ring once stopped place whole, one track higher than the stage Magic drew then} -body {
     set drawn [read_fixture stage_area_drawn.txt]
     lmap name {m2_1x2 mcs_3x5_m2_2p5x3} {
         set point [dict get $drawn $name]
-        lassign [stage_box [resized [dict get $point sizes]]] width height
-        lassign [dict get $point gds] drawn_width drawn_height
-        expr {abs($width - $drawn_width) < 0.003 && abs($height - $drawn_height) < 0.003}
+        set area [cedryn::area::stage [resized [dict get $point sizes]]]
+        lassign [dict get $point gds] width height
+        lassign [dict get $point before gds] before_width before_height
+        expr {abs([dict get $area width] - $width) < 0.003 && abs([dict get $area height] - $height) < 0.003
+            && abs($height - $before_height - $draw::pitch) < 0.003}
     }
 } -result {1 1}
 
@@ -153,19 +151,31 @@ test area-fewer-tracks {a longer M2 gives a wider but lower stage} -body {
         [expr {[dict get $longer height] - [dict get $today height]}]
 } -result {1.180 -1.000}
 
-# SIZES THE SCRIPTS CAN'T PLACE
-test area-cycle {a channel cycle fails as in Magic, naming the sizes} -body {
+# SIZES THE SCRIPTS ONCE STOPPED ON
+test area-cycle {the latch NMOS at 0.42/0.5 um, once a channel cycle, places with the latch's p row slid along its n row} -body {
     set point [dict get [read_fixture stage_area_drawn.txt] nor_n_042x05]
-    set magic [lindex [split [dict get $point error] :] end]
-    list [catch {cedryn::area::stage [resized [dict get $point sizes]]} problem] \
-        [string match "*XNOR2N1 0.42/0.5,*: channel:$magic" $problem]
+    set cells [resized [dict get $point sizes]]
+    lmap value [floorplan::offsets $cells thyristor_stage [lindex $floorplan::stage_groups 2] {}] {format %.2f $value}
+} -result {0.00 0.45 9.65}
+
+test area-ring-levels {without its ports kept apart, M2 at 1/2 um fails in the ring as it did in Magic} -body {
+    set point [dict get [read_fixture stage_area_drawn.txt] m2_1x2]
+    set magic [lindex [split [dict get $point before error] :] end]
+    set kept $floorplan::ring_ports
+    set floorplan::ring_ports {}
+    try {
+        list [catch {cedryn::area::stage [resized [dict get $point sizes]]} problem] \
+            [string match "thyristor_ring can't be placed with thyristor_stage at *XM2A 1/2,*: levels:$magic" $problem]
+    } finally {
+        set floorplan::ring_ports $kept
+    }
 } -result {1 1}
 
-test area-ring-levels {a stage whose ports the ring's channel can't take fails as in Magic} -body {
-    set point [dict get [read_fixture stage_area_drawn.txt] m2_1x2]
-    set magic [lindex [split [dict get $point error] :] end]
-    list [catch {cedryn::area::stage [resized [dict get $point sizes]]} problem] \
-        [string match "thyristor_ring can't be placed with thyristor_stage at *XM2A 1/2,*: levels:$magic" $problem]
+# SIZES THE SCRIPTS CAN'T PLACE
+# Off the grid, a sink shorter than about 1 um brings its gate stub within a pitch of the capacitor's riser
+test area-unplaceable {a stage that can't be placed fails, naming the sizes} -body {
+    list [catch {cedryn::area::stage [resized {XMCSA 2/0.7 XMCSB 2/0.7}]} problem] \
+        [string match "thyristor_stage can't be placed with *XMCSA 2/0.7,*: stubs of qb_a and BN lie 0.315 um apart*" $problem]
 } -result {1 1}
 
 test area-stubs {stubs closer than a pitch fail} -body {
