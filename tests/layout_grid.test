@@ -124,4 +124,21 @@ test layout-sweep-on-grid {each sweep candidate, over today's sizes, is a candid
     list [dict size [sweep_candidates]] $off
 } -result {9 {}}
 
+test layout-sweep-signoff {each sweep candidate's area in dry mode is its signed-off area} -body {
+    set handle [open [file join $root tests fixtures layout_sweep_signoff.txt]]
+    set signoff [dict create]
+    foreach line [split [read $handle] \n] {
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
+        dict set signoff {*}$line
+    }
+    close $handle
+    set stage [netlist::read $stage_path]
+    set off {}
+    dict for {name sizes} [sweep_candidates] {
+        set area [dict get [cedryn::area::stage [cedryn::area::resize $stage $sizes]] area]
+        if {abs($area - [dict get $signoff $name]) >= 0.01} {lappend off "$name [format %.2f $area]"}
+    }
+    list [lsort [dict keys $signoff]] $off
+} -result {{latch_2x035 m2_1x2 m2_2x8_mcs_3x5_latch_2x035 m2_3x4_cl2_mrn_042 max mcs_3x5_m2_2p5x3 min mrp_042x4_latch_n_042x05 mrp_1x2_m1_1x1_cl5} {}}
+
 cleanupTests
