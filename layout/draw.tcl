@@ -31,6 +31,7 @@ proc draw::probe {script} {
     variable pins
     set saved [list $dry $shapes $labels $pins]
     set dry 1
+    set shapes {}
     set pins {}
     try {
         uplevel 1 $script
