@@ -155,7 +155,7 @@ test area-fewer-tracks {a longer M2 gives a wider but lower stage} -body {
 test area-cycle {the latch NMOS at 0.42/0.5 um, once a channel cycle, places with the latch's p row slid along its n row} -body {
     set point [dict get [read_fixture stage_area_drawn.txt] nor_n_042x05]
     set cells [resized [dict get $point sizes]]
-    lmap value [floorplan::offsets $cells thyristor_stage [lindex $floorplan::stage_groups 2] {}] {format %.2f $value}
+    format "%.2f %.2f %.2f" {*}[floorplan::offsets $cells thyristor_stage [lindex $floorplan::stage_groups 2] {}]
 } -result {0.00 0.45 9.65}
 
 test area-ring-levels {without its ports kept apart, M2 at 1/2 um fails in the ring as it did in Magic} -body {

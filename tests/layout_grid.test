@@ -110,7 +110,7 @@ test layout-sweep-on-grid {each sweep candidate, over today's sizes, is a candid
     set keys [lsort [dict keys [lindex [grid_candidates] 0]]]
     set grid [dict create]
     foreach candidate [grid_candidates] {
-        dict set grid [lmap name $keys {lmap value [dict get $candidate $name] {expr {double($value)}}}] 1
+        dict set grid [lmap name $keys {lmap number [dict get $candidate $name] {expr {double($number)}}}] 1
     }
     set off {}
     dict for {name sizes} [sweep_candidates] {
