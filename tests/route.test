@@ -91,6 +91,8 @@ test probe-leaves-plan {a probe returns the pins of its script and leaves the pl
         draw::add_pin b 2.0 1.0 p
     }]
     list $probed $draw::pins $draw::shapes $draw::dry
+} -cleanup {
+    draw::start dry
 } -result {{b {{2.0 1.0 p}}} {a {{1.0 1.0 n}}} {} 0}
 
 # VIAS ON A TRACK
