@@ -118,10 +118,30 @@ A margin is the distance from the figure to the bound in the row's own unit: poi
 - The ring current runs 5 to 7 % low against the extracted ring, from wiring that the estimate does not hold (Where the error comes from). A candidate's predicted current should be read with that margin.
 - One `cedryn rows` of every row took 0.3 CPU s for today's stage before the ring current. The ring current at its three corners took 0.26 s more, timed alone with `clock clicks` on a shared machine.
 
+## Choosing sizes
+
+`cedryn size` searches the grid written in cedryn/size.tcl and picks the candidate with the least of its objective: the stage area (`--objective area`, the default), the ring current at ff (`current`) or the predicted tempco at tt (`tempco`). Both halves take one size, and the five NOR PMOS and the five NOR NMOS take one size each. MEN and the local inverter keep the netlist's sizes.
+
+| role | values, W/L in um |
+|---|---|
+| M2 | 1/2, 1/4, 2/4, 2/8, 2.5/3, 3/4 |
+| M1 | 0.5/0.5, 1/1 |
+| CL, MIM square | 2/2, 3/3, 3.7/3.7, 5/5 |
+| MRP | 0.42/2, 0.63/2, 1/2, 0.42/3, 0.42/4 |
+| MRN | 0.42/0.35, 0.5/0.35 |
+| MCS | 2/4, 3/5 |
+| latch PMOS and NMOS | 1/0.35 with 0.42/0.35, 1.5/0.35 with 0.42/0.35, 2/0.35 with 0.42/0.35, 1.5/0.35 with 0.42/0.5 |
+
+That is 3840 candidates. MRP widens at L = 2 um and lengthens only at W = 0.42 um, and no PMOS sits at W = 0.55 um, which the kit refuses at ff (DR16). CL has no empty value: `--apply` rewrites only sizes, and the stage without a load missed the supply row by a wide margin in the feasibility runs.
+
+A candidate passes when every figure of `cedryn rows` meets its design target at every corner, and when its margin to the row's limit is larger than the error of the accuracy table above for that row and corner, taken as a share of the figure or in points as the table gives it. The MRP margin has no signed-off figure and so no measured error, and its design target of 1.5 stands alone. The stretch tempco row has no target and refuses nothing. A candidate that the reset map, the device tables or the layout scripts can't judge is refused as unjudged, never passed. The netlist's own stage is judged first, outside that rule, so a missing or garbled input stops the search with its own message.
+
+The search makes no ngspice run. It judges the cheap rows first on every candidate (the reset margins, the leakage and the area), then the objective's own rows on those left, and then the remaining corners in the order of the objective until two candidates pass, the chosen one and the runner-up, so the result is the same as judging every candidate in full. During a search the device tables, the fits and the netlist's own node charges are read once and kept. `cedryn size` writes design/size.tcl and the section below, rewrites cells/thyristor_stage_min.spice and cells/thyristor_stage_max.spice (the least and the largest value of every role, by gate area, with the netlist's other sizes), and with `--apply` writes the chosen W and L into cells/thyristor_stage.spice and nothing else.
+
 <!-- written by cedryn size; run it again rather than editing this section -->
 ## The search
 
-`cedryn size --objective area` judged 3840 candidates of the grid in cedryn/size.tcl and judged 2 of them in full, in 3.7 s of wall time. A candidate is refused when a figure misses its design target, or when its margin to the limit is no larger than the error that the accuracy table gives for that row and corner.
+`cedryn size --objective area` judged 3840 candidates of the grid in cedryn/size.tcl and judged 2 of them in full, in 8.8 s of wall time. A candidate is refused when a figure misses its design target, or when its margin to the limit is no larger than the error that the accuracy table gives for that row and corner.
 
 | | sizes |
 |---|---|
