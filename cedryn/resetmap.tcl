@@ -12,7 +12,12 @@ namespace eval cedryn::reset {
 
     # Map settings
     variable corners {ss sf fs}
-    variable main_widths {1 2 3 4}   ;# M2 W, um, at the netlist's L
+    # Main sizes, M2 W L and M1 W L in um: every M2 of the sizing grid with each M1 of
+    # the grid, and M2 at 4/4 um, which keeps the widest point at L = 4 um
+    variable main_sizes {
+        {1 2 0.5 0.5} {1 4 0.5 0.5} {2 4 0.5 0.5} {3 4 0.5 0.5} {4 4 0.5 0.5} {2.5 3 0.5 0.5} {2 8 0.5 0.5}
+        {1 2 1 1} {1 4 1 1} {2 4 1 1} {3 4 1 1} {2.5 3 1 1} {2 8 1 1}
+    }
     variable map_longest 80.0        ;# top of the map's search in L, um
     # Extra MRN points at the sizes of runs R2-1a and R2-1e, whose stage had M1 at 1/1 um,
     # and at those sizes with today's M1
@@ -439,6 +444,22 @@ proc cedryn::reset::base_copy {source target changes {halves a}} {
     return [cedryn::devices $target]
 }
 
+# The key of a main size, as main_2x4_m1_0p5x0p5 for M2 2/4 um and M1 0.5/0.5 um
+proc cedryn::reset::main_key {size} {
+    lassign $size m2_w m2_l m1_w m1_l
+    set parts [lmap {w l} [list $m2_w $m2_l $m1_w $m1_l] {
+        string map {. p} "[cedryn::number $w]x[cedryn::number $l]"
+    }]
+    return main_[lindex $parts 0]_m1_[lindex $parts 1]
+}
+
+proc cedryn::reset::same_size {one other} {
+    foreach a $one b $other {
+        if {abs($a - $b) > 1e-9} {return 0}
+    }
+    return 1
+}
+
 proc cedryn::reset::label {m2 {mrn ""} {m1 ""}} {
     set text "M2 [cedryn::number [dict get $m2 w]]/[cedryn::number [dict get $m2 l]]"
     if {$m1 ne ""} {append text " M1 [cedryn::number [dict get $m1 w]]/[cedryn::number [dict get $m1 l]]"}
@@ -447,25 +468,25 @@ proc cedryn::reset::label {m2 {mrn ""} {m1 ""}} {
 }
 
 # The searches of the map. headers holds the model header file of each corner,
-# and corners the corner dicts.
-proc cedryn::reset::plan {netlist headers corners dir {widths ""} {roles {mrn mrp}} {with_reference 1}} {
-    variable main_widths
+# and corners the corner dicts. main holds main sizes as main_sizes does.
+proc cedryn::reset::plan {netlist headers corners dir {main ""} {roles {mrn mrp}} {with_reference 1}} {
+    variable main_sizes
     variable map_longest
     variable references
-    if {$widths eq ""} {set widths $main_widths}
+    if {$main eq ""} {set main $main_sizes}
     set devices [cedryn::devices $netlist]
-    set m2 [cedryn::role $devices m2]
     set searches {}
     foreach name [dict keys $corners] {
         set corner [dict get $corners $name]
         set points {}
-        foreach width $widths {
-            set key main_[string map {. p} [cedryn::number $width]]
-            set copy [file join $dir $name $key stage.spice]
-            set copied [base_copy $netlist $copy [list m2 $width [dict get $m2 l]]]
-            lappend points $key $copied [label [cedryn::role $copied m2]] $roles
+        foreach size $main {
+            lassign $size m2_w m2_l m1_w m1_l
+            set key [main_key $size]
+            set changes [list m2 $m2_w $m2_l m1 $m1_w $m1_l]
+            set copied [base_copy $netlist [file join $dir $name $key stage.spice] $changes]
+            lappend points $key $copied [label [cedryn::role $copied m2] "" [cedryn::role $copied m1]] $roles
             if {"mrp" in $roles} {
-                base_copy $netlist [file join $dir $name $key ring_stage.spice] [list m2 $width [dict get $m2 l]] both
+                base_copy $netlist [file join $dir $name $key ring_stage.spice] $changes both
             }
         }
         if {$with_reference} {
@@ -854,9 +875,18 @@ proc cedryn::reset::headers {names dir} {
 }
 
 # THE MAP
+# The main sizes of the map with the stage's own among them, and the key of the own
+proc cedryn::reset::main_points {stage} {
+    variable main_sizes
+    set own [lmap {role key} {m2 w m2 l m1 w m1 l} {dict get $stage $role $key}]
+    foreach size $main_sizes {
+        if {[same_size $size $own]} {return [list $main_sizes [main_key $size]]}
+    }
+    return [list [concat $main_sizes [list $own]] [main_key $own]]
+}
+
 proc cedryn::reset::make_map {netlist dir workers} {
     variable corners
-    variable main_widths
     variable map_longest
     variable steps
     variable published
@@ -864,9 +894,8 @@ proc cedryn::reset::make_map {netlist dir workers} {
     variable mrp_steps
     lassign [headers $corners $dir] headers corner_dicts
     set stage [stage_sizes $netlist]
-    set own_width [dict get $stage m2 w]
-    set widths [lsort -real -unique [concat $main_widths $own_width]]
-    set searches [plan $netlist $headers $corner_dicts $dir $widths]
+    lassign [main_points $stage] sizes today
+    set searches [plan $netlist $headers $corner_dicts $dir $sizes]
     set periods 0
     foreach search $searches {
         if {[dict get $search role] eq "mrp"} {incr periods}
@@ -875,7 +904,6 @@ proc cedryn::reset::make_map {netlist dir workers} {
         [expr {[llength $searches] - $periods}] [expr {2 + $steps}] $periods [expr {2 * (2 + $mrp_steps)}] $workers]
     set made [map_searches $searches $workers]
 
-    set today main_[string map {. p} [cedryn::number $own_width]]
     set margins [dict create]
     dict for {name point} [dict get $made points] {
         dict set margins $name mrn [margin [dict get $point $today mrn] [dict get $stage mrn]]
@@ -1115,6 +1143,44 @@ proc cedryn::reset::check_verdict {case entry} {
     error "no check case $case"
 }
 
+# The main points of one corner, by M1 W and L, then M2 L, then M2 W
+proc cedryn::reset::main_order {points} {
+    set rows {}
+    dict for {point roles} $points {
+        if {![string match main_* $point]} continue
+        set entry [dict get $roles mrn]
+        lappend rows [list $point {*}[lmap key {m1_w m1_l m2_l m2_w} {dict get $entry $key}]]
+    }
+    foreach index {4 3 2 1} {set rows [lsort -real -index $index $rows]}
+    return [lmap row $rows {lindex $row 0}]
+}
+
+# The main sizes of the map in words, grouped by M1 and M2 L
+proc cedryn::reset::main_text {map} {
+    set points [dict get $map points [lindex [dict keys [dict get $map points]] 0]]
+    set groups [dict create]
+    foreach point [main_order $points] {
+        set entry [dict get $points $point mrn]
+        dict lappend groups [size_text [dict get $entry m1_w] [dict get $entry m1_l]] \
+            [dict get $entry m2_l] [cedryn::number [dict get $entry m2_w]]
+    }
+    set sentences {}
+    dict for {m1 pairs} $groups {
+        set lengths [dict create]
+        foreach {length width} $pairs {dict lappend lengths $length $width}
+        set parts [lmap {length widths} $lengths {
+            format "%s um at L = %s um" [words $widths] [cedryn::number $length]
+        }]
+        lappend sentences "With M1 at $m1 um, M2 takes W of [words $parts]."
+    }
+    return "The map holds [llength [main_order $points]] main sizes. [join $sentences " "]"
+}
+
+proc cedryn::reset::words {items} {
+    if {[llength $items] < 2} {return [join $items]}
+    return "[join [lrange $items 0 end-1] ", "] and [lindex $items end]"
+}
+
 proc cedryn::reset::note {map check} {
     set stage [dict get $map stage]
     set today [dict get $map today]
@@ -1129,11 +1195,10 @@ proc cedryn::reset::note {map check} {
     lappend lines "The reset map gives, for a range of main-device sizes, the smallest reset devices of the stage that still reset a half at 0.9 V and -40 C in the ss, sf and fs corners. It is a pre-layout tool. Every point runs on a copy of the stage ([dict get $map netlist]) in which only the named devices are resized, so the extracted stage may differ. The sign-off figures of the reset are those of the reset bench in the datasheet (Reset margin)." ""
     lappend lines "## How the map is made" ""
     lappend lines "The two devices fail in different ways (DR11). Below the MRN boundary the half hangs with Q between the rails and the ring stops, so that boundary is given as the ratio of MRN W/L to M2 W/L. The published ratio of $published (Properties and Design of CMOS Thyristor Delay Elements, Section IV.D) stands beside it for comparison and is never a pass mark. MRP only recharges QB once MRN has broken the loop. An MRP too weak leaves QB short of VDD at the next rising input, and the ring then runs fast instead of stopping, so its boundary is a bound on the period and a least MRP W/L." ""
-    lappend lines [format "An MRN point runs one schematic stage with its sinks at Ictrl,max (%s uA) through the bench mirror and the 2/4 um bias diode, as the reset bench does (benches/reset.sp). IN rises, half A fires and latches, and IN then falls. The point passes when Q has fallen to 10 %% of VDD (and QB risen to 90 %%) within %s ns of the falling edge, half a ring period at Ictrl,max taken as four stage delays of 80 ns. M2 takes each width of the table at the netlist's L, and M1 keeps its netlist size (%s um). MRN is lengthened at its netlist W (%s um) by %d bisection steps on log L, between its own L and %s um, or down to the kit's shortest L when the own size fails. A device longer than 20 um is a series stack of equal parts, because the kit's models end there. The boundary is the longest passing L." \
+    lappend lines [format "An MRN point runs one schematic stage with its sinks at Ictrl,max (%s uA) through the bench mirror and the 2/4 um bias diode, as the reset bench does (benches/reset.sp). IN rises, half A fires and latches, and IN then falls. The point passes when Q has fallen to 10 %% of VDD (and QB risen to 90 %%) within %s ns of the falling edge, half a ring period at Ictrl,max taken as four stage delays of 80 ns. M2 and M1 take each main size of the tables, and every other device keeps its netlist size. MRN is lengthened at its netlist W (%s um) by %d bisection steps on log L, between its own L and %s um, or down to the kit's shortest L when the own size fails. A device longer than 20 um is a series stack of equal parts, because the kit's models end there. The boundary is the longest passing L." \
         [cedryn::number [expr {[dict get $map ictrl_a] * 1e6}]] [cedryn::number [dict get $map budget_ns]] \
-        [size_text [dict get $stage m1 w] [dict get $stage m1 l]] [cedryn::number [dict get $stage mrn w]] \
-        [dict get $map steps] [cedryn::number [dict get $map longest_um]]] ""
-    lappend lines [format "An MRP point runs the whole ring (cells/thyristor_ring.spice) at Ictrl,max through the bench mirror of benches/ring.sp, built of the stage as drawn: every device with its own diffusion stripes and Cedryn's wiring estimate on QB, Q, OUT and OUTB. MRP and M2 are resized in both halves of every stage. The trial passes when its period lies within %s %% of the period of the same ring whose QB nodes are also tied to VDD by an ideal switch while the input is low (DR16). The switch adds no capacitance to QB. It is closed while IN is below %s %% of VDD, with a hysteresis of 2 %% of VDD either side, so it does not hold QB through the input's rising edge. A trial that is no valid ring fails, and a reference that is no valid ring stops the map. The search starts at MRP %s/%s um, the least of the sizing grid. Where that passes, MRP is lengthened at W = %s um up to %s um, and where it fails, it is widened at L = %s um up to %s um, because a shorter MRP leaks past the 10 %% bound at ff. Each search takes %d bisection steps on log L or log W, and the boundary is the least passing W/L." \
+        [cedryn::number [dict get $stage mrn w]] [dict get $map steps] [cedryn::number [dict get $map longest_um]]] ""
+    lappend lines [format "An MRP point runs the whole ring (cells/thyristor_ring.spice) at Ictrl,max through the bench mirror of benches/ring.sp, built of the stage as drawn: every device with its own diffusion stripes and Cedryn's wiring estimate on QB, Q, OUT and OUTB. MRP, M2 and M1 are resized in both halves of every stage. The trial passes when its period lies within %s %% of the period of the same ring whose QB nodes are also tied to VDD by an ideal switch while the input is low (DR16). The switch adds no capacitance to QB. It is closed while IN is below %s %% of VDD, with a hysteresis of 2 %% of VDD either side, so it does not hold QB through the input's rising edge. A trial that is no valid ring fails, and a reference that is no valid ring stops the map. The search starts at MRP %s/%s um, the least of the sizing grid. Where that passes, MRP is lengthened at W = %s um up to %s um, and where it fails, it is widened at L = %s um up to %s um, because a shorter MRP leaks past the 10 %% bound at ff. Each search takes %d bisection steps on log L or log W, and the boundary is the least passing W/L." \
         $band [cedryn::number [expr {100 * [dict get $rule switch_level]}]] \
         [cedryn::number [dict get $rule width]] [cedryn::number [dict get $rule length]] \
         [cedryn::number [dict get $rule width]] [cedryn::number [dict get $rule longest]] \
@@ -1142,19 +1207,20 @@ proc cedryn::reset::note {map check} {
         [dict get $map trials] [dict get $map wall_s] [dict get $map cpu_s] [dict get $map workers]] ""
 
     lappend lines "## Boundaries" ""
+    lappend lines "[main_text $map] `cedryn rows` reads a candidate's boundaries from the points of its own M2 L and M1, interpolated linearly in M2 W, and refuses any main size that falls outside them." ""
     lappend lines "The row of today's stage is marked. Its own MRN ratio is [format %.3g $own_ratio] (MRN [size_text [dict get $stage mrn w] [dict get $stage mrn l]] um against M2 [size_text [dict get $stage m2 w] [dict get $stage m2 l]] um). Lengths and widths are in um. The tables are from $command." ""
     dict for {name points} [dict get $map points] {
         set corner [dict get $map corners $name]
         lappend lines "### $name, [cedryn::number [dict get $corner vdd]] V, [cedryn::number [dict get $corner temp]] C" ""
-        lappend lines "| M2 W/L | MRN boundary L | MRN W/L over M2 W/L | published | MRP boundary W/L | MRP boundary size | search |" \
-            "|---|---|---|---|---|---|---|"
-        dict for {point roles} $points {
-            if {[string match reference* $point]} continue
-            set mrn [dict get $roles mrn]
-            set mrp [dict get $roles mrp]
+        lappend lines "| M1 W/L | M2 W/L | MRN boundary L | MRN W/L over M2 W/L | published | MRP boundary W/L | MRP boundary size | search |" \
+            "|---|---|---|---|---|---|---|---|"
+        foreach point [main_order $points] {
+            set mrn [dict get $points $point mrn]
+            set mrp [dict get $points $point mrp]
             set size [size_text [dict get $mrn m2_w] [dict get $mrn m2_l]]
             if {$point eq $today} {append size " (today's stage)"}
-            lappend lines [format "| %s | %s | %s | %s | %s | %s | %s |" $size [length_text $mrn] \
+            lappend lines [format "| %s | %s | %s | %s | %s | %s | %s | %s |" \
+                [size_text [dict get $mrn m1_w] [dict get $mrn m1_l]] $size [length_text $mrn] \
                 [bounded $mrn [dict get $mrn ratio]] $published [period_bounded $mrp [dict get $mrp w_over_l]] \
                 [size_text [format %.3g [dict get $mrp w]] [format %.3g [dict get $mrp l]]] \
                 [dict get {l "in L" w "in W"} [dict get $mrp mode]]]

@@ -203,12 +203,14 @@ proc stand_in {folder data code {log "Transient analysis time = 0.1"}} {
     file attributes $path -permissions 0755
 }
 
-# The map's searches of one corner with a placeholder header, on the stage netlist.
-# A ring run reads the same case as ring.data.
+# The map's searches of one corner with a placeholder header, on the stage netlist,
+# at M2 widths of L = 4 um with M1 at 0.5/0.5 um. A ring run reads the same case as
+# ring.data.
 proc stand_in_map {folder widths roles workers} {
     set header [makeFile "* placeholder" header.spice $folder]
+    set sizes [lmap width $widths {list $width 4 0.5 0.5}]
     set searches [cedryn::reset::plan [file join $::root cells thyristor_stage.spice] [list ss $header] \
-        {ss {vdd 0.9}} [file join $folder runs] $widths $roles 0]
+        {ss {vdd 0.9}} [file join $folder runs] $sizes $roles 0]
     cedryn::reset::map_searches $searches $workers
 }
 
@@ -246,12 +248,12 @@ test map-passing {every trial passes, so each search ends at the top as a bound}
         }
         list $kinds [dict get $made trials] [most_alive $folder]
     }
-} -output {*} -match glob -result {{main_1 mrn beyond 80.0 main_2 mrn beyond 80.0} 4 2}
+} -output {*} -match glob -result {{main_1x4_m1_0p5x0p5 mrn beyond 80.0 main_2x4_m1_0p5x0p5 mrn beyond 80.0} 4 2}
 
 test map-mrp-passing {a ring as fast as its reference at every MRP ends the search in L at its top} -body {
     on_stand_in map_mrp_pass [file join $cases period_running.data] 0 {
         set made [stand_in_map $folder {2} {mrp} 2]
-        set entry [dict get $made points ss main_2 mrp]
+        set entry [dict get $made points ss main_2x4_m1_0p5x0p5 mrp]
         list [dict get $entry mode] [dict get $entry kind] [dict get $entry w] [dict get $entry l] \
             [llength [dict get $entry trials]] [dict get $made trials] [most_alive $folder]
     }
@@ -261,13 +263,13 @@ test map-mrp-dead-reference {a reference ring that is dead stops the map} -body 
     on_stand_in map_mrp_dead [file join $cases period_dead.data] 0 {
         stand_in_map $folder {2} {mrp} 1
     }
-} -output {*} -returnCodes error -match glob -result {the reset map stopped: ss_main_2_mrp: the reference ring is no valid ring: dead: 0 rising edges*}
+} -output {*} -returnCodes error -match glob -result {the reset map stopped: ss_main_2x4_m1_0p5x0p5_mrp: the reference ring is no valid ring: dead: 0 rising edges*}
 
 test map-mrp-garbled {garbled ngspice output of a ring run stops the map} -body {
     on_stand_in map_mrp_garbled [file join $cases ring_garbled.data] 0 {
         stand_in_map $folder {2} {mrp} 1
     }
-} -returnCodes error -match glob -result {the reset map stopped: ss_main_2_mrp: *}
+} -returnCodes error -match glob -result {the reset map stopped: ss_main_2x4_m1_0p5x0p5_mrp: *}
 
 test map-run-fails {a run that exits with an error stops the map} -body {
     on_stand_in map_fail [file join $cases resetmap_pass.data] 1 {
@@ -279,13 +281,13 @@ test map-garbled {a garbled data file stops the map} -body {
     on_stand_in map_garbled [file join $cases reset_garbled.data] 0 {
         stand_in_map $folder {2} {mrn} 1
     }
-} -returnCodes error -match glob -result {the reset map stopped: ss_main_2_mrn: *line 3: 3 fields, the header has 4}
+} -returnCodes error -match glob -result {the reset map stopped: ss_main_2x4_m1_0p5x0p5_mrn: *line 3: 3 fields, the header has 4}
 
 test map-no-data {a run that leaves no data stops the map} -body {
     on_stand_in map_no_data "" 0 {
         stand_in_map $folder {2} {mrp} 1
     }
-} -returnCodes error -match glob -result {the reset map stopped: ss_main_2_mrp: no ngspice data in *ring.data}
+} -returnCodes error -match glob -result {the reset map stopped: ss_main_2x4_m1_0p5x0p5_mrp: no ngspice data in *ring.data}
 
 test map-stops-others {a failing run leaves no other run alive} -body {
     on_stand_in map_others [file join $cases resetmap_pass.data] 1 {
@@ -297,6 +299,54 @@ test map-stops-others {a failing run leaves no other run alive} -body {
         expr {[llength $lines] <= 6}
     }
 } -result 1
+
+# MAIN SIZES
+test main-key {a main size's key names M2 and M1 by W and L} -body {
+    list [cedryn::reset::main_key {2 4 0.5 0.5}] [cedryn::reset::main_key {2.5 3.0 1 1.0}]
+} -result {main_2x4_m1_0p5x0p5 main_2p5x3_m1_1x1}
+
+test main-keys-unique {every main size of the map has a key of its own} -body {
+    set keys [lmap size $cedryn::reset::main_sizes {cedryn::reset::main_key $size}]
+    expr {[llength [lsort -unique $keys]] == [llength $keys]}
+} -result 1
+
+test main-points-own {the netlist's own main size is one of the map's points} -body {
+    set stage [cedryn::reset::stage_sizes [file join $root cells thyristor_stage.spice]]
+    lassign [cedryn::reset::main_points $stage] sizes today
+    expr {[llength $sizes] == [llength $cedryn::reset::main_sizes] && $today eq "main_2x4_m1_0p5x0p5"}
+} -result 1
+
+test main-points-added {a netlist main size off the list is added as a point of its own} -body {
+    set stage [cedryn::reset::stage_sizes [file join $root cells thyristor_stage.spice]]
+    dict set stage m2 w 1.5
+    dict set stage m1 {w 0.42 l 0.35}
+    lassign [cedryn::reset::main_points $stage] sizes today
+    list [expr {[llength $sizes] - [llength $cedryn::reset::main_sizes]}] [lindex $sizes end] $today
+} -result {1 {1.5 4.0 0.42 0.35} main_1p5x4_m1_0p42x0p35}
+
+# Devices of a copy whose size differs from the netlist's, as name W L
+proc resized {copy} {
+    set changed {}
+    foreach before [cedryn::devices [file join $::root cells thyristor_stage.spice]] after [cedryn::devices $copy] {
+        if {[dict get $before w] != [dict get $after w] || [dict get $before l] != [dict get $after l]} {
+            lappend changed [dict get $after name] [dict get $after w] [dict get $after l]
+        }
+    }
+    return $changed
+}
+
+test plan-main-copies {a point's stage has M2 and M1 of half A at its main size, and its ring stage both halves} -setup {
+    set folder [makeDirectory plan_main]
+} -body {
+    set searches [cedryn::reset::plan [file join $root cells thyristor_stage.spice] {ss header.spice} \
+        {ss {vdd 0.9}} $folder {{2.5 3 1 1}} {mrn mrp} 0]
+    set point [file join $folder ss main_2p5x3_m1_1x1]
+    list [lmap search $searches {dict get $search id}] [dict get [lindex $searches 0] label] \
+        [resized [file join $point stage.spice]] [resized [file join $point ring_stage.spice]]
+} -cleanup {
+    removeDirectory plan_main
+} -result {{ss_main_2p5x3_m1_1x1_mrn ss_main_2p5x3_m1_1x1_mrp} {M2 2.5/3 M1 1/1}\
+    {XM1A 1.0 1.0 XM2A 2.5 3.0} {XM1A 1.0 1.0 XM2A 2.5 3.0 XM1B 1.0 1.0 XM2B 2.5 3.0}}
 
 # BOUNDARY ENTRIES AND MARGINS
 test entry-ratio {the MRN boundary is given as MRN W/L over M2 W/L} -body {
@@ -470,11 +520,11 @@ test period-netlist-reference {the reference ring differs from the trial ring on
 proc small_map {} {
     dict create netlist cells/thyristor_stage.spice budget_ns 320.0 ictrl_a 1e-06 steps 8 longest_um 80.0 \
         published_ratio 0.6 mrp_rule {band 0.02 width 0.42 length 2.0 widest 4.0 longest 16.0 steps 6 switch_level 0.15} \
-        today main_2 wall_s 12.5 cpu_s 30.1 trials 4 workers 3 \
+        today main_2x4_m1_0p5x0p5 wall_s 12.5 cpu_s 30.1 trials 4 workers 3 \
         stage {m1 {w 0.5 l 0.5} m2 {w 2.0 l 4.0} mrn {w 0.5 l 0.35} mrp {w 0.42 l 2.0}} \
         corners {ss {process ss vdd 0.9 temp -40}} \
         margins {ss {mrn {margin 30.0 bound exact} mrp {margin 2.0 bound exact}}} \
-        points {ss {main_2 {mrn {kind found l 10.5 w 0.5 w_over_l 0.0476 m2_w 2.0 m2_l 4.0 ratio 0.0952 trials {{0.35 1} {80.0 0}}}\
+        points {ss {main_2x4_m1_0p5x0p5 {mrn {kind found l 10.5 w 0.5 w_over_l 0.0476 m2_w 2.0 m2_l 4.0 m1_w 0.5 m1_l 0.5 ratio 0.0952 trials {{0.35 1} {80.0 0}}}\
             mrp {mode l kind found w 0.42 l 4.0 w_over_l 0.105 m2_w 2.0 m2_l 4.0 m1_w 0.5 m1_l 0.5 trials {{0.42 2 1 0.001} {0.42 16 0 -0.5}}}}}}
 }
 
