@@ -348,6 +348,28 @@ test plan-main-copies {a point's stage has M2 and M1 of half A at its main size,
 } -result {{ss_main_2p5x3_m1_1x1_mrn ss_main_2p5x3_m1_1x1_mrp} {M2 2.5/3 M1 1/1}\
     {XM1A 1.0 1.0 XM2A 2.5 3.0} {XM1A 1.0 1.0 XM2A 2.5 3.0 XM1B 1.0 1.0 XM2B 2.5 3.0}}
 
+test map-covers-main-sizes {the committed map holds every main size at every corner, with M2 and M1 as its key says} -body {
+    set map [cedryn::reset::read_map [file join $root design reset_map.tcl]]
+    lassign [cedryn::reset::main_points [dict get $map stage]] sizes today
+    set misses {}
+    foreach corner $cedryn::reset::corners {
+        foreach size $sizes {
+            set key [cedryn::reset::main_key $size]
+            foreach role {mrn mrp} {
+                if {![dict exists $map points $corner $key $role]} {
+                    lappend misses "$corner $key $role"
+                    continue
+                }
+                set entry [dict get $map points $corner $key $role]
+                if {![cedryn::reset::same_size [lmap name {m2_w m2_l m1_w m1_l} {dict get $entry $name}] $size]} {
+                    lappend misses "$corner $key $role sizes"
+                }
+            }
+        }
+    }
+    list $misses [expr {[dict get $map today] eq $today}]
+} -result {{} 1}
+
 # BOUNDARY ENTRIES AND MARGINS
 test entry-ratio {the MRN boundary is given as MRN W/L over M2 W/L} -body {
     set search {role mrn device {w 0.5 l 0.35} m2 {w 2.0 l 4.0}}

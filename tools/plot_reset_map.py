@@ -35,43 +35,55 @@ def main():
     stage_ratio = (float(get("stage mrn w")) / float(get("stage mrn l"))) / (
         float(get("stage m2 w")) / float(get("stage m2 l")))
     published = float(get("published_ratio"))
+    m2_length = float(get("stage m2 l"))
+    own_m1 = (float(get("stage m1 w")), float(get("stage m1 l")))
 
+    # Only the series at the netlist's M2 L are drawn, one line for each M1; the
+    # single points at other lengths stand in the note's tables
     figure, (left, right) = plt.subplots(1, 2, figsize=(10, 4.2))
     for corner in keys("points"):
-        widths, ratios, mrp = [], [], []
+        series = {}
         for point in keys("points", corner):
-            if point.startswith("reference"):
+            if not point.startswith("main_"):
                 continue
             base = f"points {corner} {point}"
-            widths.append(float(get(base, "mrn m2_w")))
-            ratios.append(float(get(base, "mrn ratio")))
-            mrp.append(float(get(base, "mrp w_over_l")))
-            if point == today:
-                left.plot(widths[-1], ratios[-1], "o", color=COLOURS.get(corner), markersize=9,
-                          markerfacecolor="none")
-                right.plot(widths[-1], mrp[-1], "o", color=COLOURS.get(corner), markersize=9,
-                           markerfacecolor="none")
-        left.plot(widths, ratios, "-s", color=COLOURS.get(corner), label=corner)
-        right.plot(widths, mrp, "-s", color=COLOURS.get(corner), label=corner)
+            if abs(float(get(base, "mrn m2_l")) - m2_length) > 1e-9:
+                continue
+            m1 = (float(get(base, "mrn m1_w")), float(get(base, "mrn m1_l")))
+            series.setdefault(m1, []).append((float(get(base, "mrn m2_w")), float(get(base, "mrn ratio")),
+                                              float(get(base, "mrp w_over_l")), point == today))
+        for m1, rows in sorted(series.items()):
+            rows.sort()
+            widths = [row[0] for row in rows]
+            style = "-s" if m1 == own_m1 else "--^"
+            label = f"{corner}, M1 {m1[0]:g}/{m1[1]:g}"
+            left.plot(widths, [row[1] for row in rows], style, color=COLOURS.get(corner), label=label)
+            right.plot(widths, [row[2] for row in rows], style, color=COLOURS.get(corner), label=label)
+            for width, ratio, mrp, own in rows:
+                if own:
+                    left.plot(width, ratio, "o", color=COLOURS.get(corner), markersize=9, markerfacecolor="none")
+                    right.plot(width, mrp, "o", color=COLOURS.get(corner), markersize=9, markerfacecolor="none")
 
-    m2_length = get("stage m2 l")
     left.axhline(published, color="grey", linestyle="--", label=f"published {published:g}, comparison only")
     left.axhline(stage_ratio, color="black", linestyle=":", label=f"today's stage, {stage_ratio:.3g}")
     left.set_yscale("log")
-    left.set_xlabel(f"M2 W (um), L = {m2_length} um")
+    left.set_xlabel(f"M2 W (um), L = {m2_length:g} um")
     left.set_ylabel("least MRN W/L over M2 W/L")
     left.set_title("MRN hang boundary, 0.9 V, -40 C")
-    left.legend(fontsize=8)
+    left.legend(fontsize=7, ncol=2)
 
     mrp_own = float(get("stage mrp w")) / float(get("stage mrp l"))
     right.axhline(mrp_own, color="black", linestyle=":", label=f"today's stage, {mrp_own:.3g}")
-    right.set_xlabel(f"M2 W (um), L = {m2_length} um")
+    right.set_xlabel(f"M2 W (um), L = {m2_length:g} um")
     right.set_ylabel("least MRP W/L")
     right.set_title("MRP period boundary at Ictrl,max, 0.9 V, -40 C")
-    right.legend(fontsize=8)
+    bottom, top = right.get_ylim()
+    right.set_ylim(bottom, top + 0.4 * (top - bottom))
+    right.legend(fontsize=7, ncol=3, loc="upper left")
 
     figure.text(0.01, 0.01, "python3 tools/plot_reset_map.py, from design/reset_map.tcl (cedryn resetmap); "
-                "circles mark today's M2", fontsize=7)
+                f"M2 at L = {m2_length:g} um only, the other lengths are in doc/reset_map.md; "
+                "circles mark today's main size", fontsize=7)
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(PLOT, dpi=110)
     print(f"wrote {PLOT.relative_to(ROOT)}")

@@ -6,42 +6,71 @@ The reset map gives, for a range of main-device sizes, the smallest reset device
 
 The two devices fail in different ways (DR11). Below the MRN boundary the half hangs with Q between the rails and the ring stops, so that boundary is given as the ratio of MRN W/L to M2 W/L. The published ratio of 0.6 (Properties and Design of CMOS Thyristor Delay Elements, Section IV.D) stands beside it for comparison and is never a pass mark. MRP only recharges QB once MRN has broken the loop. An MRP too weak leaves QB short of VDD at the next rising input, and the ring then runs fast instead of stopping, so its boundary is a bound on the period and a least MRP W/L.
 
-An MRN point runs one schematic stage with its sinks at Ictrl,max (1 uA) through the bench mirror and the 2/4 um bias diode, as the reset bench does (benches/reset.sp). IN rises, half A fires and latches, and IN then falls. The point passes when Q has fallen to 10 % of VDD (and QB risen to 90 %) within 320 ns of the falling edge, half a ring period at Ictrl,max taken as four stage delays of 80 ns. M2 takes each width of the table at the netlist's L, and M1 keeps its netlist size (0.5/0.5 um). MRN is lengthened at its netlist W (0.5 um) by 8 bisection steps on log L, between its own L and 80 um, or down to the kit's shortest L when the own size fails. A device longer than 20 um is a series stack of equal parts, because the kit's models end there. The boundary is the longest passing L.
+An MRN point runs one schematic stage with its sinks at Ictrl,max (1 uA) through the bench mirror and the 2/4 um bias diode, as the reset bench does (benches/reset.sp). IN rises, half A fires and latches, and IN then falls. The point passes when Q has fallen to 10 % of VDD (and QB risen to 90 %) within 320 ns of the falling edge, half a ring period at Ictrl,max taken as four stage delays of 80 ns. M2 and M1 take each main size of the tables, and every other device keeps its netlist size. MRN is lengthened at its netlist W (0.5 um) by 8 bisection steps on log L, between its own L and 80 um, or down to the kit's shortest L when the own size fails. A device longer than 20 um is a series stack of equal parts, because the kit's models end there. The boundary is the longest passing L.
 
-An MRP point runs the whole ring (cells/thyristor_ring.spice) at Ictrl,max through the bench mirror of benches/ring.sp, built of the stage as drawn: every device with its own diffusion stripes and Cedryn's wiring estimate on QB, Q, OUT and OUTB. MRP and M2 are resized in both halves of every stage. The trial passes when its period lies within 2 % of the period of the same ring whose QB nodes are also tied to VDD by an ideal switch while the input is low (DR16). The switch adds no capacitance to QB. It is closed while IN is below 15 % of VDD, with a hysteresis of 2 % of VDD either side, so it does not hold QB through the input's rising edge. A trial that is no valid ring fails, and a reference that is no valid ring stops the map. The search starts at MRP 0.42/2 um, the least of the sizing grid. Where that passes, MRP is lengthened at W = 0.42 um up to 16 um, and where it fails, it is widened at L = 2 um up to 4 um, because a shorter MRP leaks past the 10 % bound at ff. Each search takes 6 bisection steps on log L or log W, and the boundary is the least passing W/L.
+An MRP point runs the whole ring (cells/thyristor_ring.spice) at Ictrl,max through the bench mirror of benches/ring.sp, built of the stage as drawn: every device with its own diffusion stripes and Cedryn's wiring estimate on QB, Q, OUT and OUTB. MRP, M2 and M1 are resized in both halves of every stage. The trial passes when its period lies within 2 % of the period of the same ring whose QB nodes are also tied to VDD by an ideal switch while the input is low (DR16). The switch adds no capacitance to QB. It is closed while IN is below 15 % of VDD, with a hysteresis of 2 % of VDD either side, so it does not hold QB through the input's rising edge. A trial that is no valid ring fails, and a reference that is no valid ring stops the map. The search starts at MRP 0.42/2 um, the least of the sizing grid. Where that passes, MRP is lengthened at W = 0.42 um up to 16 um, and where it fails, it is widened at L = 2 um up to 4 um, because a shorter MRP leaks past the 10 % bound at ff. Each search takes 6 bisection steps on log L or log W, and the boundary is the least passing W/L.
 
-The map made 372 runs in 2101 s of wall time and 3717.7 s of ngspice transient analysis time, on 4 workers with one thread each. The searches run in parallel, and each search runs its steps in turn.
+The map made 1074 runs in 3250 s of wall time and 11992.0 s of ngspice transient analysis time, on 4 workers with one thread each. The searches run in parallel, and each search runs its steps in turn.
 
 ## Boundaries
+
+The map holds 13 main sizes. With M1 at 0.5/0.5 um, M2 takes W of 1 um at L = 2 um, 2.5 um at L = 3 um, 1, 2, 3 and 4 um at L = 4 um and 2 um at L = 8 um. With M1 at 1/1 um, M2 takes W of 1 um at L = 2 um, 2.5 um at L = 3 um, 1, 2 and 3 um at L = 4 um and 2 um at L = 8 um. `cedryn rows` reads a candidate's boundaries from the points of its own M2 L and M1, interpolated linearly in M2 W, and refuses any main size that falls outside them.
 
 The row of today's stage is marked. Its own MRN ratio is 2.86 (MRN 0.5/0.35 um against M2 2/4 um). Lengths and widths are in um. The tables are from `cedryn resetmap --workers 4`.
 
 ### ss, 0.9 V, -40 C
 
-| M2 W/L | MRN boundary L | MRN W/L over M2 W/L | published | MRP boundary W/L | MRP boundary size | search |
-|---|---|---|---|---|---|---|
-| 1/4 | 23.4 | 0.0856 | 0.6 | 0.113 | 0.42/3.71 | in L |
-| 2/4 (today's stage) | 12.4 | 0.0809 | 0.6 | 0.138 | 0.42/3.05 | in L |
-| 3/4 | 8.44 | 0.079 | 0.6 | 0.152 | 0.42/2.77 | in L |
-| 4/4 | 6.27 | 0.0797 | 0.6 | 0.162 | 0.42/2.59 | in L |
+| M1 W/L | M2 W/L | MRN boundary L | MRN W/L over M2 W/L | published | MRP boundary W/L | MRP boundary size | search |
+|---|---|---|---|---|---|---|---|
+| 0.5/0.5 | 1/2 | 11.6 | 0.0862 | 0.6 | 0.133 | 0.42/3.15 | in L |
+| 0.5/0.5 | 2.5/3 | 7.43 | 0.0807 | 0.6 | 0.152 | 0.42/2.77 | in L |
+| 0.5/0.5 | 1/4 | 23.4 | 0.0856 | 0.6 | 0.113 | 0.42/3.71 | in L |
+| 0.5/0.5 | 2/4 (today's stage) | 12.4 | 0.0809 | 0.6 | 0.138 | 0.42/3.05 | in L |
+| 0.5/0.5 | 3/4 | 8.44 | 0.079 | 0.6 | 0.152 | 0.42/2.77 | in L |
+| 0.5/0.5 | 4/4 | 6.27 | 0.0797 | 0.6 | 0.162 | 0.42/2.59 | in L |
+| 0.5/0.5 | 2/8 | 25.4 | 0.0786 | 0.6 | 0.121 | 0.42/3.47 | in L |
+| 1/1 | 1/2 | 11.1 | 0.0899 | 0.6 | 0.129 | 0.42/3.26 | in L |
+| 1/1 | 2.5/3 | 6.97 | 0.0861 | 0.6 | 0.147 | 0.42/2.86 | in L |
+| 1/1 | 1/4 | 21.9 | 0.0912 | 0.6 | 0.11 | 0.42/3.83 | in L |
+| 1/1 | 2/4 | 11.9 | 0.0844 | 0.6 | 0.133 | 0.42/3.15 | in L |
+| 1/1 | 3/4 | 8.09 | 0.0824 | 0.6 | 0.147 | 0.42/2.86 | in L |
+| 1/1 | 2/8 | 23.9 | 0.0838 | 0.6 | 0.117 | 0.42/3.59 | in L |
 
 ### sf, 0.9 V, -40 C
 
-| M2 W/L | MRN boundary L | MRN W/L over M2 W/L | published | MRP boundary W/L | MRP boundary size | search |
-|---|---|---|---|---|---|---|
-| 1/4 | 38.9 | 0.0514 | 0.6 | 0.142 | 0.42/2.95 | in L |
-| 2/4 (today's stage) | 24.4 | 0.041 | 0.6 | 0.173 | 0.42/2.43 | in L |
-| 3/4 | 17 | 0.0392 | 0.6 | 0.197 | 0.42/2.13 | in L |
-| 4/4 | 12.9 | 0.0388 | 0.6 | 0.203 | 0.42/2.07 | in L |
+| M1 W/L | M2 W/L | MRN boundary L | MRN W/L over M2 W/L | published | MRP boundary W/L | MRP boundary size | search |
+|---|---|---|---|---|---|---|---|
+| 0.5/0.5 | 1/2 | 22.9 | 0.0437 | 0.6 | 0.167 | 0.42/2.51 | in L |
+| 0.5/0.5 | 2.5/3 | 15 | 0.0401 | 0.6 | 0.19 | 0.42/2.2 | in L |
+| 0.5/0.5 | 1/4 | 38.9 | 0.0514 | 0.6 | 0.142 | 0.42/2.95 | in L |
+| 0.5/0.5 | 2/4 (today's stage) | 24.4 | 0.041 | 0.6 | 0.173 | 0.42/2.43 | in L |
+| 0.5/0.5 | 3/4 | 17 | 0.0392 | 0.6 | 0.197 | 0.42/2.13 | in L |
+| 0.5/0.5 | 4/4 | 12.9 | 0.0388 | 0.6 | 0.203 | 0.42/2.07 | in L |
+| 0.5/0.5 | 2/8 | 28.9 | 0.0692 | 0.6 | 0.147 | 0.42/2.86 | in L |
+| 1/1 | 1/2 | 22.4 | 0.0446 | 0.6 | 0.162 | 0.42/2.59 | in L |
+| 1/1 | 2.5/3 | 14.7 | 0.041 | 0.6 | 0.19 | 0.42/2.2 | in L |
+| 1/1 | 1/4 | 36.5 | 0.0548 | 0.6 | 0.133 | 0.42/3.15 | in L |
+| 1/1 | 2/4 | 23.4 | 0.0428 | 0.6 | 0.167 | 0.42/2.51 | in L |
+| 1/1 | 3/4 | 16.6 | 0.0401 | 0.6 | 0.19 | 0.42/2.2 | in L |
+| 1/1 | 2/8 | 26.5 | 0.0754 | 0.6 | 0.142 | 0.42/2.95 | in L |
 
 ### fs, 0.9 V, -40 C
 
-| M2 W/L | MRN boundary L | MRN W/L over M2 W/L | published | MRP boundary W/L | MRP boundary size | search |
-|---|---|---|---|---|---|---|
-| 1/4 | 12.4 | 0.162 | 0.6 | 0.0487 | 0.42/8.63 | in L |
-| 2/4 (today's stage) | 6.4 | 0.156 | 0.6 | 0.0591 | 0.42/7.1 | in L |
-| 3/4 | 4.19 | 0.159 | 0.6 | 0.0674 | 0.42/6.24 | in L |
-| 4/4 | 3.11 | 0.161 | 0.6 | 0.0742 | 0.42/5.66 | in L |
+| M1 W/L | M2 W/L | MRN boundary L | MRN W/L over M2 W/L | published | MRP boundary W/L | MRP boundary size | search |
+|---|---|---|---|---|---|---|---|
+| 0.5/0.5 | 1/2 | 5.88 | 0.17 | 0.6 | 0.103 | 0.42/4.09 | in L |
+| 0.5/0.5 | 2.5/3 | 3.77 | 0.159 | 0.6 | 0.0674 | 0.42/6.24 | in L |
+| 0.5/0.5 | 1/4 | 12.4 | 0.162 | 0.6 | 0.0487 | 0.42/8.63 | in L |
+| 0.5/0.5 | 2/4 (today's stage) | 6.4 | 0.156 | 0.6 | 0.0591 | 0.42/7.1 | in L |
+| 0.5/0.5 | 3/4 | 4.19 | 0.159 | 0.6 | 0.0674 | 0.42/6.24 | in L |
+| 0.5/0.5 | 4/4 | 3.11 | 0.161 | 0.6 | 0.0742 | 0.42/5.66 | in L |
+| 0.5/0.5 | 2/8 | 12.6 | 0.158 | 0.6 | 0.0519 | 0.42/8.09 | in L |
+| 1/1 | 1/2 | 5.18 | 0.193 | 0.6 | 0.103 | 0.42/4.09 | in L |
+| 1/1 | 2.5/3 | 3.32 | 0.181 | 0.6 | 0.0652 | 0.42/6.44 | in L |
+| 1/1 | 1/4 | 10.9 | 0.184 | 0.6 | 0.0471 | 0.42/8.92 | in L |
+| 1/1 | 2/4 | 5.64 | 0.177 | 0.6 | 0.0573 | 0.42/7.34 | in L |
+| 1/1 | 3/4 | 3.69 | 0.181 | 0.6 | 0.0674 | 0.42/6.24 | in L |
+| 1/1 | 2/8 | 11.1 | 0.18 | 0.6 | 0.0519 | 0.42/8.09 | in L |
 
 ## Today's stage
 
