@@ -353,37 +353,59 @@ proc cedryn::rows::supply {fit} {
 }
 
 # RESET MARGINS
-# A boundary of the reset map, interpolated in M2 W between the map's main sizes, for
-# a candidate whose other main sizes are the map's own
+# A boundary of the reset map at the candidate's main size. The map's points of the
+# candidate's M2 L and M1 are interpolated in M2 W, and a single point must match M2 W.
 proc cedryn::rows::boundary {map stage corner role} {
     set roles [dict get $stage roles]
-    set drawn [dict get $map stage]
-    foreach {device key} {m2 l m1 w m1 l} {
-        if {abs([dict get $roles $device $key] - [dict get $drawn $device $key]) > 1e-9} {
-            error "the reset map covers main sizes with M2 L = [dict get $drawn m2 l] um and M1\
-                [dict get $drawn m1 w]/[dict get $drawn m1 l] um, not [string toupper $device] $key =\
-                [dict get $roles $device $key] um; map this main size first"
-        }
-    }
+    set own [lmap {device key} {m2 l m1 w m1 l} {cedryn::number [dict get $roles $device $key]}]
     set points {}
+    set covered [dict create]
     dict for {name point} [dict get $map points $corner] {
         if {![string match main_* $name]} continue
         set entry [dict get $point $role]
+        lassign [lmap key {m2_w m2_l m1_w m1_l} {dict get $entry $key}] m2_w m2_l m1_w m1_l
+        dict lappend covered "[cedryn::number $m1_w]/[cedryn::number $m1_l]" [cedryn::number $m2_l]
+        set same 1
+        foreach {device key} {m2 l m1 w m1 l} value [list $m2_l $m1_w $m1_l] {
+            if {abs([dict get $roles $device $key] - $value) > 1e-9} {set same 0}
+        }
+        if {$same} {lappend points [list $m2_w $name $entry]}
+    }
+    if {[llength $points] == 0} {
+        set groups [lmap {m1 lengths} $covered {
+            format "M1 %s um with M2 L of %s um" $m1 [join [lsort -real -unique $lengths] ", "]
+        }]
+        error [format "the reset map covers main sizes at %s of %s, not M2 L = %s um with M1 %s/%s um;\
+            map this main size first" $corner [join $groups " and "] {*}$own]
+    }
+
+    # The point at the candidate's width, or the two either side of it
+    set width [dict get $roles m2 w]
+    set points [lsort -real -index 0 $points]
+    set widths [lmap point $points {lindex $point 0}]
+    set used {}
+    foreach point $points {
+        if {abs([lindex $point 0] - $width) <= 1e-9} {set used [list $point]}
+    }
+    if {[llength $used] == 0} {
+        foreach lower [lrange $points 0 end-1] upper [lrange $points 1 end] {
+            if {[lindex $lower 0] < $width && [lindex $upper 0] > $width} {set used [list $lower $upper]}
+        }
+    }
+    if {[llength $used] == 0} {
+        error [format "M2 W = %s um lies outside the reset map's main sizes at %s (%s to %s um at M2 L = %s um\
+            with M1 %s/%s um); map this main size first" [cedryn::number $width] $corner \
+            [cedryn::number [lindex $widths 0]] [cedryn::number [lindex $widths end]] {*}$own]
+    }
+    foreach point $used {
+        lassign [lrange $point 1 2] name entry
         if {[dict get $entry kind] ne "found"} {
             error "the reset map's [string toupper $role] boundary at $corner, $name is [dict get $entry kind], not found"
         }
-        lappend points [list [dict get $entry m2_w] [dict get $entry w_over_l]]
     }
-    set points [lsort -real -index 0 $points]
-    set widths [lmap point $points {lindex $point 0}]
-    set bounds [lmap point $points {lindex $point 1}]
-    set width [dict get $roles m2 w]
-    if {[llength $points] < 2 || $width < [lindex $widths 0] - 1e-9 || $width > [lindex $widths end] + 1e-9} {
-        error "M2 W = $width um lies outside the reset map's main sizes at $corner\
-            ([lindex $widths 0] to [lindex $widths end] um); map this main size first"
-    }
-    return [cedryn::model::interpolate "[string toupper $role] boundary" {width bound} um linear $widths $bounds \
-        [expr {min(max($width, [lindex $widths 0]), [lindex $widths end])}]]
+    if {[llength $used] == 1} {return [dict get [lindex $used 0 2] w_over_l]}
+    return [cedryn::model::interpolate "[string toupper $role] boundary" {width bound} um linear \
+        [lmap point $used {lindex $point 0}] [lmap point $used {dict get [lindex $point 2] w_over_l}] $width]
 }
 
 # MRN over its hang boundary

@@ -114,6 +114,46 @@ test least-empty {no margins fail} -body {
     cedryn::rows::least {}
 } -returnCodes error -result {no margins to pick from}
 
+# BOUNDARY BETWEEN MAIN SIZES
+# A map at ss of main points at M2 L = 4 um with M1 at 0.5/0.5 um, each {W bound kind},
+# in the order given
+proc made_map {args} {
+    set points [dict create]
+    foreach point $args {
+        lassign $point width bound kind
+        if {$kind eq ""} {set kind found}
+        dict set points [cedryn::reset::main_key [list $width 4 0.5 0.5]] mrn \
+            [dict create kind $kind w_over_l $bound m2_w $width m2_l 4.0 m1_w 0.5 m1_l 0.5]
+    }
+    return [dict create points [dict create ss $points]]
+}
+
+proc boundary_at {map width} {
+    set stage $::reference
+    dict set stage roles m2 w $width
+    format %.6g [cedryn::rows::boundary $map $stage ss mrn]
+}
+
+# Between W/L = 0.02 at M2 W = 1 um and 0.08 at 4 um, 2.5 um lies halfway
+test boundary-order {unequal points give the same boundary in either order} -body {
+    list [boundary_at [made_map {1.0 0.02} {4.0 0.08}] 2.5] [boundary_at [made_map {4.0 0.08} {1.0 0.02}] 2.5]
+} -result {0.05 0.05}
+
+test boundary-neighbours {the boundary comes from the two points either side, whatever their order} -body {
+    set map [made_map {2.0 0.05} {4.0 0.09} {1.0 0.02}]
+    list [boundary_at $map 1.5] [boundary_at $map 3.0] [boundary_at $map 2.0] [boundary_at $map 4.0]
+} -result {0.035 0.07 0.05 0.09}
+
+test boundary-unused-kind {a point past its search bounds only the candidates that use it} -body {
+    set map [made_map {1.0 0.02 beyond} {2.0 0.04} {4.0 0.08}]
+    list [boundary_at $map 3.0] [catch {boundary_at $map 1.5} problem] $problem
+} -result {0.06 1 {the reset map's MRN boundary at ss, main_1x4_m1_0p5x0p5 is beyond, not found}}
+
+test boundary-single {a single point at the candidate's M2 L and M1 must match its W} -body {
+    set map [made_map {2.0 0.04}]
+    list [boundary_at $map 2.0] [catch {boundary_at $map 2.1} problem] $problem
+} -result {0.04 1 {M2 W = 2.1 um lies outside the reset map's main sizes at ss (2 to 2 um at M2 L = 4 um with M1 0.5/0.5 um); map this main size first}}
+
 # MRN MARGIN FROM THE RESET MAP
 set map [cedryn::reset::read_map [file join $root design reset_map.tcl]]
 
@@ -123,21 +163,47 @@ test mrn-today {today's stage reads the reset map's own margins} -body {
     }
 } -result {1 1 1}
 
-# M2 at 3/4 um is the map's third main size, whose MRN boundary at ss is W/L = 0.059246,
-# so MRN at 0.5/0.35 um has 1.42857 / 0.059246 = 24.112
+# M2 at 3/4 um is a main size of the map, whose MRN boundary at ss is W/L = 0.0592465,
+# so MRN at 0.5/0.35 um has 1.42857 / 0.0592465 = 24.112
 test mrn-main-point {a main size of the map reads that point's boundary} -body {
     within [cedryn::rows::mrn_margin $map [candidate rows_sizes_m2_wide.tcl] ss] 24.112 1e-4
 } -result 1
 
-test mrn-outside-length {an M2 length the map does not cover is refused} -body {
-    cedryn::rows::mrn_margin $map [candidate rows_sizes_m2_long.tcl] ss
-} -returnCodes error -match glob -result {the reset map covers main sizes with M2 L = 4.0 um *map this main size first}
+# M2 at 2/8 um has its own point, whose MRN boundary at fs is W/L = 0.0395894, so
+# 1.42857 / 0.0395894 = 36.0847
+test mrn-other-length {a main size off today's M2 L reads its own point} -body {
+    within [cedryn::rows::mrn_margin $map [candidate rows_sizes_m2_long.tcl] fs] 36.0847 1e-4
+} -result 1
 
-test mrn-outside-width {an M2 wider than the map's widest main size is refused} -body {
+# M2 at 1.5/4 um with M1 at 1/1 um lies halfway between the points of M2 1/4 and 2/4 um
+# with that M1, whose MRN boundaries at ss are W/L = 0.0228029 and 0.0421914, so
+# 1.42857 / 0.0324972 = 43.9599
+test mrn-between-other-m1 {a main size between two of the map's at M1 1/1 um reads the boundary between them} -body {
+    set stage [candidate rows_sizes_m1_large.tcl]
+    dict set stage roles m2 w 1.5
+    dict set stage roles m2 l 4.0
+    within [cedryn::rows::mrn_margin $map $stage ss] 43.9599 1e-4
+} -result 1
+
+test mrn-outside-length {an M2 length the map does not cover is refused} -body {
+    cedryn::rows::mrn_margin $map [candidate rows_sizes_m2_unmapped.tcl] ss
+} -returnCodes error -result {the reset map covers main sizes at ss of M1 0.5/0.5 um with M2 L of 2, 3, 4, 8 um and M1 1/1 um with M2 L of 2, 3, 4, 8 um, not M2 L = 6 um with M1 0.5/0.5 um; map this main size first}
+
+test mrn-outside-m1 {an M1 the map does not cover is refused} -body {
+    cedryn::rows::mrn_margin $map [candidate rows_sizes_m1_unmapped.tcl] sf
+} -returnCodes error -match glob -result {the reset map covers main sizes at sf of *, not M2 L = 4 um with M1 0.42/0.35 um; map this main size first}
+
+test mrn-outside-width {an M2 wider than the map's widest main size at its L is refused} -body {
     set stage [candidate rows_sizes_m2_wide.tcl]
     dict set stage roles m2 w 5.0
     cedryn::rows::mrn_margin $map $stage ss
-} -returnCodes error -result {M2 W = 5.0 um lies outside the reset map's main sizes at ss (1.0 to 4.0 um); map this main size first}
+} -returnCodes error -result {M2 W = 5 um lies outside the reset map's main sizes at ss (1 to 4 um at M2 L = 4 um with M1 0.5/0.5 um); map this main size first}
+
+test mrn-single-point {an M2 L with one point refuses another W} -body {
+    set stage [candidate rows_sizes_m2_long.tcl]
+    dict set stage roles m2 w 3.0
+    cedryn::rows::mrn_margin $map $stage ss
+} -returnCodes error -result {M2 W = 3 um lies outside the reset map's main sizes at ss (2 to 2 um at M2 L = 8 um with M1 0.5/0.5 um); map this main size first}
 
 # MRP MARGIN FROM THE RESET MAP
 test mrp-today {today's stage reads the reset map's own MRP margins} -body {
@@ -159,18 +225,27 @@ test mrp-between {a main size between two of the map's reads the boundary betwee
     within [cedryn::rows::mrp_margin $map $stage sf] 1.13639 1e-4
 } -result 1
 
+# M2 at 1/2 um with M1 at 1/1 um has its own point, whose MRP boundary at sf is
+# W/L = 0.161932, so 0.21 / 0.161932 = 1.29684
+test mrp-other-m1 {a main size off today's M2 L and M1 reads its own MRP point} -body {
+    within [cedryn::rows::mrp_margin $map [candidate rows_sizes_m1_large.tcl] sf] 1.29684 1e-4
+} -result 1
+
 test mrp-wide {a wider MRP at L = 2 um is judged by its W/L} -body {
     set stage $reference
     dict set stage roles mrp w 1.0
     within [cedryn::rows::mrp_margin $map $stage sf] [expr {0.5 / 0.172804}] 1e-4
 } -result 1
 
-test mrp-not-found {a boundary past the end of the map's search is refused} -body {
+test mrp-not-found {a boundary past the end of the map's search is refused where it is used} -body {
     set changed [dict replace $map points [dict replace [dict get $map points] sf \
-        [dict replace [dict get $map points sf] main_3 [dict replace [dict get $map points sf main_3] mrp \
-            [dict replace [dict get $map points sf main_3 mrp] kind beyond]]]]]
-    cedryn::rows::mrp_margin $changed $reference sf
-} -returnCodes error -result {the reset map's MRP boundary at sf, main_3 is beyond, not found}
+        [dict replace [dict get $map points sf] main_3x4_m1_0p5x0p5 [dict replace [dict get $map points sf main_3x4_m1_0p5x0p5] mrp \
+            [dict replace [dict get $map points sf main_3x4_m1_0p5x0p5 mrp] kind beyond]]]]]
+    set stage [candidate rows_sizes_m2_wide.tcl]
+    dict set stage roles m2 w 2.5
+    list [within [cedryn::rows::mrp_margin $changed $reference sf] [dict get $map margins sf mrp margin] 1e-9] \
+        [catch {cedryn::rows::mrp_margin $changed $stage sf} problem] $problem
+} -result {1 1 {the reset map's MRP boundary at sf, main_3x4_m1_0p5x0p5 is beyond, not found}}
 
 # CANDIDATE FITS
 test fit-today {the netlist's own sizes give the netlist's own fit back} -body {
@@ -341,7 +416,7 @@ test cli-sizes-today {a sizes file of the netlist's sizes prints the netlist's r
 } -result 1
 
 test cli-outside-map {a candidate the reset map does not cover is refused with a message} -body {
-    exec tclsh [file join $root bin cedryn] rows --sizes [file join $cases rows_sizes_m2_long.tcl]
+    exec tclsh [file join $root bin cedryn] rows --sizes [file join $cases rows_sizes_m2_unmapped.tcl]
 } -returnCodes error -match glob -result {*map this main size first*}
 
 test cli-usage {rows with a stray argument fails with its usage} -body {

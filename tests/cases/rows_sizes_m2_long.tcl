@@ -1,4 +1,4 @@
-# M2 at 2/8 um, a length the reset map does not cover yet
+# M2 at 2/8 um, a main size of the reset map off today's M2 L
 set sizes {
     XM1A {w 0.5 l 0.5}
     XM2A {w 2 l 8}
