@@ -120,7 +120,7 @@ The reset bench (benches/reset.tcl on benches/reset.sp) runs one extracted stage
 | tt, 1.0 V, 27 C | 5.94 um | 0.168 | 17.0 | 11.84 um | 5.92 |
 | ff, 1.2 V, 85 C | 4.42 um | 0.226 | 12.6 | 19.82 um | 9.91 |
 
-`cedryn resetmap` maps the MRN boundary over main sizes from M2 1/4 to 4/4 um on the schematic stage, with the bench's rule, and checks it with whole-ring runs just inside and outside (doc/reset_map.md). Its schematic figures for today's stage lie close to the table above. MRN has a wide margin at every corner, and the least is at fs, as expected. MRN is 0.5/0.35 um, so its boundary sits far below the published 0.6 ratio of MRN to M2 in W/L (Properties and Design of CMOS Thyristor Delay Elements, Section IV.D), which the bench prints beside it for comparison only.
+`cedryn resetmap` maps the MRN boundary over every main size of the sizing grid (M2 from 1/2 to 4/4 um, M1 at 0.5/0.5 and 1/1 um) on the schematic stage, with the bench's rule, and checks it with whole-ring runs just inside and outside (doc/reset_map.md). Its schematic figures for today's stage lie close to the table above. MRN has a wide margin at every corner, and the least is at fs, as expected. MRN is 0.5/0.35 um, so its boundary sits far below the published 0.6 ratio of MRN to M2 in W/L (Properties and Design of CMOS Thyristor Delay Elements, Section IV.D), which the bench prints beside it for comparison only.
 
 The bench's MRP column is the recharge of QB to 90 % of VDD, which does not bound the ring's period (DR11): an MRP that passes it can still shorten the period by 15 to 37 %. The map therefore takes MRP's boundary from the period instead. MRP passes when the ring's period at Ictrl,max stays within 2 % of the period of the same ring whose QB nodes are also tied to VDD by an ideal switch while the input is low (DR16). Under that rule today's MRP has a margin of 1.53 at ss, 1.22 at sf and 3.55 at fs, least at sf, where the slow PMOS recharges QB slowest (doc/reset_map.md, and doc/sizing.md for a second run on the extracted ring). That is under the sizing target of 1.5 at sf and over 1 everywhere.
 

@@ -40,7 +40,7 @@ The delay stays within 5 % at every point, so the 10 % target is met at tt, ss a
 
 ## MRP under the period rule
 
-MRP's boundary is the least W/L for which the ring's period at Ictrl,max stays within 2 % of the period of the same ring whose QB nodes are also tied to VDD by an ideal switch while the input is low (DR16). `cedryn resetmap` maps it on the ring built of the stage as drawn, with Cedryn's junction and wiring estimate, at M2 from 1/4 to 4/4 um (doc/reset_map.md, design/reset_map.tcl at a828e6e). Today's MRP of 0.42/2 um passes at every main size and corner, so every boundary was found by lengthening MRP at W = 0.42 um, and the search in W at L = 2 um was not needed.
+MRP's boundary is the least W/L for which the ring's period at Ictrl,max stays within 2 % of the period of the same ring whose QB nodes are also tied to VDD by an ideal switch while the input is low (DR16). `cedryn resetmap` maps it on the ring built of the stage as drawn, with Cedryn's junction and wiring estimate, at every main size of the sizing grid (doc/reset_map.md, design/reset_map.tcl). Today's MRP of 0.42/2 um passes at every main size and corner, so every boundary was found by lengthening MRP at W = 0.42 um, and the search in W at L = 2 um was not needed.
 
 | corner | boundary at M2 2/4 um | MRP margin | design target | today's drawn ring against its reference | today's extracted ring against its reference |
 |---|---|---|---|---|---|
@@ -98,7 +98,7 @@ A candidate is the netlist's stage fit at each corner, moved by what the device 
 - The sink's copy of the diode current moves by the ratio of MCS's current to the diode's at the diode's gate voltage.
 - The tail's share that follows Q's rise scales as t_sat does, and the share of the latch alone (fitted per corner) scales as the latch devices' L over W.
 - The area is the bounding box from layout/stage_plan.tcl and layout/ring_plan.tcl, run without Magic (`cedryn::area`). A size that the scripts can't place is an error, never a number.
-- The MRN and MRP margins are read from design/reset_map.tcl at the candidate's M2 width, between the map's main sizes (M2 1/4 to 4/4 um with M1 at 0.5/0.5 um). Any other main size is refused until the map covers it. The map finds MRP's boundary in L at W = 0.42 um, or in W at L = 2 um where 0.42/2 um fails, and a candidate's MRP of another W or L is judged by its W/L alone, which no run has checked yet.
+- The MRN and MRP margins are read from design/reset_map.tcl at the candidate's main size, interpolated in M2 W between the map's points of the candidate's M2 L and M1. The map holds M2 at 1/2, 1/4, 2/4, 2/8, 2.5/3 and 3/4 um, each with M1 at 0.5/0.5 and 1/1 um, and M2 at 4/4 um with M1 at 0.5/0.5 um. Any other main size is refused until the map covers it. The map finds MRP's boundary in L at W = 0.42 um, or in W at L = 2 um where 0.42/2 um fails, and a candidate's MRP of another W or L is judged by its W/L alone, which no run has checked yet.
 - The supply change is taken at the current that gives 1 MHz at 1.0 V, as the supply bench takes it. At a supply other than the corner's own, t_lin and t_sat move as the drawn stage's time to Q does between the two supplies, and the tail is read at that supply. Qin alone gave the wrong sense at ss (2.94 % against 5.59 %), because from 0.9 to 1.0 V the sink's headroom shortens the time to Q by more than Qin lengthens it.
 - The tempco is taken at tt at the 1 MHz current, from the candidate fits at -40, 0, 27, 60 and 85 C.
 - The ring current is taken at the corner's 1 MHz current. QB's charge over its whole drop is the candidate fit's, and every other switching node's charge comes from the device tables: each gate by its type's latch-input table, each drain and source by the off table and the drawn junction, the wiring estimate, and the drain's half of M2's channel on Q, read as M2's gate charge from full drive down to its threshold. From the tables Q takes 26.49 fC at tt, against 26.51 fC that M2 carries into Q in a chain run (tests/current.test).
