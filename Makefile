@@ -2,6 +2,7 @@ PDK ?= sky130A
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIG = signoff/thyristor_ring.toml
 STAGE_LAYOUT = layout/thyristor_stage.tcl layout/stage_plan.tcl layout/draw.tcl layout/netlist.tcl cells/thyristor_stage.spice
+LIBRARY_LAYOUT = layout/thyristor_stage.tcl layout/stage_plan.tcl layout/draw.tcl layout/netlist.tcl
 RING_LAYOUT = layout/thyristor_ring.tcl layout/ring_plan.tcl layout/stage_plan.tcl layout/draw.tcl layout/netlist.tcl cells/thyristor_ring.spice cells/thyristor_stage.spice
 
 # Each step writes build/logs/NAME.log and prints one line. A failed step prints the last 40 lines of its log, and -show prints the whole log.
@@ -12,7 +13,7 @@ STEP = sh tools/step
 all: views
 	@$(STEP) -show signoff_sim signoff sim $(CONFIG) stage_delay tuning current startup --corner tt --schematic
 
-views: build/gds/thyristor_stage.gds build/gds/thyristor_ring.gds
+views: build/gds/thyristor_stage.gds build/gds/thyristor_ring.gds build/gds/thyristor_stage_min.gds build/gds/thyristor_stage_max.gds
 
 check-kit:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
@@ -22,6 +23,11 @@ check-kit:
 build/gds/thyristor_stage.gds: $(STAGE_LAYOUT) | check-kit
 	@rm -f $@
 	@$(STEP) -makes $@ magic_thyristor_stage $(MAGIC) layout/thyristor_stage.tcl < /dev/null
+
+# The grid's least and largest stages, whose netlists cedryn size writes
+build/gds/thyristor_stage_%.gds: cells/thyristor_stage_%.spice $(LIBRARY_LAYOUT) | check-kit
+	@rm -f $@
+	@STAGE_CELL=thyristor_stage_$* $(STEP) -makes $@ magic_thyristor_stage_$* $(MAGIC) layout/thyristor_stage.tcl < /dev/null
 
 # The ring places the stage's views from build/mag
 build/gds/thyristor_ring.gds: $(RING_LAYOUT) build/gds/thyristor_stage.gds | check-kit

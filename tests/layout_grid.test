@@ -3,49 +3,24 @@ namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root cedryn]
-package require cedryn::area
+package require cedryn::size
 set stage_path [file join $root cells thyristor_stage.spice]
 set sweep_path [file join $root tests cases layout_sweep.tcl]
 
 # GRID OF THE SIZING SEARCH
-# Values of each role, W and L in um, as partial sizes of the stage. Both halves take one
-# value, and a latch value sets all five NOR PMOS and all five NOR NMOS. The search's own
-# copy in cedryn/size.tcl is to replace these lists.
-proc grid_roles {} {
-    set same {{instances size} {
-        set sizes [dict create]
-        foreach instance $instances {dict set sizes $instance $size}
-        return $sizes
-    }}
-    set roles [dict create]
-    foreach {role instances values} {
-        M2  {XM2A XM2B}   {{1 2} {1 4} {2 4} {2 8} {2.5 3} {3 4}}
-        M1  {XM1A XM1B}   {{0.5 0.5} {1 1}}
-        CL  {XCLA XCLB}   {{2 2} {3 3} {3.7 3.7} {5 5}}
-        MRP {XMRPA XMRPB} {{0.42 2} {0.63 2} {1 2} {0.42 3} {0.42 4}}
-        MRN {XMRNA XMRNB} {{0.42 0.35} {0.5 0.35}}
-        MCS {XMCSA XMCSB} {{2 4} {3 5}}
-    } {
-        dict set roles $role [lmap size $values {apply $same $instances $size}]
-    }
-    set pmos {XNOR3P1 XNOR3P2 XNOR3P3 XNOR2P1 XNOR2P2}
-    set nmos {XNOR3N1 XNOR3N2 XNOR3N3 XNOR2N1 XNOR2N2}
-    dict set roles latch [lmap {p n} {
-        {1 0.35} {0.42 0.35}
-        {1.5 0.35} {0.42 0.35}
-        {2 0.35} {0.42 0.35}
-        {1.5 0.35} {0.42 0.5}
-    } {dict merge [apply $same $pmos $p] [apply $same $nmos $n]}]
-    return $roles
-}
-
-# Every candidate of the grid, as sizes of every device the grid sets
+# Every candidate of cedryn size's grid, as sizes of every device the grid sets
 proc grid_candidates {} {
-    set candidates {{}}
-    dict for {role values} [grid_roles] {
-        set candidates [concat {*}[lmap partial $candidates {
-            lmap value $values {dict merge $partial $value}
-        }]]
+    set grid $cedryn::size::grid
+    set set_by_grid [concat {*}[dict values $cedryn::size::instances]]
+    set own [dict get [cedryn::stage $::stage_path] sizes]
+    set candidates {}
+    for {set index 0} {$index < [cedryn::size::count $grid]} {incr index} {
+        set sizes [cedryn::size::sizes $own [cedryn::size::candidate $grid $index]]
+        set candidate [dict create]
+        foreach name $set_by_grid {
+            dict set candidate $name [list [dict get $sizes $name w] [dict get $sizes $name l]]
+        }
+        lappend candidates $candidate
     }
     return $candidates
 }

@@ -1,8 +1,8 @@
-# Only the w= and l= values of the named instances change, so a copy of the repository
-# draws and signs off a candidate from the same netlist text
+# Only the w= and l= values of the named instances change (cedryn size --apply's rewrite),
+# so a copy of the repository draws and signs off a candidate from the same netlist text
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root cedryn]
-package require cedryn::area
+package require cedryn::size
 
 if {[llength $argv] != 1} {
     puts stderr "usage: tclsh tools/resize_stage.tcl CANDIDATE (a name in tests/cases/layout_sweep.tcl)"
@@ -18,32 +18,10 @@ if {![dict exists $candidates $name]} {
 set sizes [dict get $candidates $name]
 set path [file join $root cells thyristor_stage.spice]
 
-# REWRITE
-set handle [open $path]
-set text [read $handle]
-close $handle
-set lines {}
-set done {}
-foreach line [split $text \n] {
-    set instance [lindex [regexp -inline {^\S+} $line] 0]
-    if {$instance ne "" && [dict exists $sizes $instance]} {
-        lassign [dict get $sizes $instance] w l
-        if {[regsub {\mw=\S+} $line "w=$w" line] != 1 || [regsub {\ml=\S+} $line "l=$l" line] != 1} {
-            puts stderr "$instance in $path has no single w= and l= to rewrite"
-            exit 1
-        }
-        lappend done $instance
-    }
-    lappend lines $line
-}
-set missing [lmap instance [dict keys $sizes] {expr {$instance in $done ? [continue] : $instance}}]
-if {[llength $missing] > 0} {
-    puts stderr "$path has no instance [join $missing {, }]"
-    exit 1
-}
-set handle [open $path w]
-puts -nonewline $handle [join $lines \n]
-close $handle
+cedryn::size::apply $path [dict map {instance size} $sizes {
+    lassign $size w l
+    dict create w $w l $l
+}]
 
 # The netlist must read back with exactly the sizes asked for
 set cells [netlist::read $path]

@@ -110,13 +110,68 @@ A margin is the distance from the figure to the bound in the row's own unit: poi
 ## Limits of the prediction
 
 - Only the scaled terms rest on the device tables, and the tables read 2 to 22 % off between the kit's bins for small parts of a node, in direct runs at tt made outside the suite when the tables were built. The scaling of the tail and of Qin is an estimate of the sense and size, and no candidate other than today's has been signed off against it yet.
-- Scripts that can't draw a grid point make the area fail for it: M2 at L = 2 um (the ring's channel), MRP at 0.42/3 and 0.42/4 um, the latch NMOS at 0.42/0.5 um and MCS at 2/3 um (the stage's channel), and a stage without CL.
+- Off the grid, a sink shorter than about 1.07 um and a stage without CL still can't be placed, and their area fails. Every candidate of the grid places (Layout sweep).
 - The area does not grow steadily with size, because the channel's track count follows where the stubs fall. M2 at 2/6 um gives 427.3 um2 against 449.5 um2 at 2/4 um.
 - The fight's parts scale by the tables' kp, which has held the whole stage charge within 2.5 % for MRP at 1/2 um and MRN at 0.5/0.7 um (tests/current.test), but a single part by up to a factor of 2.5. No candidate other than today's has been compared with an extracted ring.
 - The fight's rest is held at today's sizes. At ff it is 0.414 uA of the 3.296 uA, so a candidate with other latch devices is judged there with today's latch fight.
 - The charge run's currents start at 157 nA at ss and sf, so a candidate whose QB slope puts it below that at ss is refused, never extrapolated.
 - The ring current runs 5 to 7 % low against the extracted ring, from wiring that the estimate does not hold (Where the error comes from). A candidate's predicted current should be read with that margin.
 - One `cedryn rows` of every row took 0.3 CPU s for today's stage before the ring current. The ring current at its three corners took 0.26 s more, timed alone with `clock clicks` on a shared machine.
+
+## Layout sweep
+
+Every size that `cedryn size` may choose must be one that the layout scripts can draw. The stage is placed in three groups (half A, half B and the latch), each an n row under a p row, with a channel of met1 tracks between the rows and met2 stubs from the device terminals to the tracks. Where a p-side stub and an n-side stub of two nets lie closer than a pitch (0.5 um), the p-side net must take the higher track. The ring continues IN, INB, OUT and OUTB of stage 1 on their own levels beside the output buffer.
+
+### What stopped the scripts
+
+On main at 9d243a0, 2040 of the 3840 candidates of the grid could not be placed in dry mode, 504 in the ring and 1536 in the stage's channel.
+
+- M2 at L = 2 um (1/2 um) and MCS at 3/5 um with M2 at 2.5/3 um stopped the ring (`levels: OUTB and o4 share a level`). The stage's channel put OUTB on the track of INB, which is legal inside the stage because their spans lie apart. Beside stage 1, however, both run the whole width of the buffer's channel.
+- MRP at 0.42/3 and 0.42/4 um, MCS at 2/3 um and the latch NMOS at 0.42/0.5 um stopped the stage's channel (`vertical constraints form a cycle`). Each changes the width of one row of a group and not of the other, so the stubs of the two rows move against each other. At MRP 0.42/3 um, for example, IN had to lie above q_a, q_a above rn_a, and rn_a above IN in half A.
+- The NOR3 PMOS at 2/0.35 um already drew and signed off on main at 9d243a0 (449.49 um2). The cycle recorded for it in the stage datasheet (Sizing, Supply sensitivity) came from an earlier layout, with other latch sizes.
+
+### What was changed
+
+- IN, INB, OUT and OUTB never share a track of the stage's channel. Where they did, the stage grows by one track (0.5 um of height).
+- The p row of each group slides along its n row, in steps of 0.05 um, to the first offset whose stubs leave the group's channel free of cycles. The offsets inside the narrower row's slack are tried first, so a group widens only when none of them will do. In the grid the offsets run from 0 to 0.80 um, and 128 candidates widen each half: by 0.5 um with MRP 0.42/4, M1 1/1, MCS 2/4 and M2 at L = 4 um, and by 0.1 um with MRP 0.42/4, M1 0.5/0.5, MCS 2/4 and M2 2.5/3.
+- Sliding rows showed two faults, both mended. The n-wells of two neighbouring p rows can come closer than nwell.2a, so one well now spans the gap. Two stubs of one net can land on one track closer than via.2 allows, so they now share one cut area, which Magic fills with legal cuts.
+
+Today's stage draws exactly as before. Its GDS and the ring's are identical to those of main at 9d243a0 (strmxor), and its area is 449.49 um2 in dry mode and after sign-off.
+
+### How it was run
+
+Each candidate of tests/cases/layout_sweep.tcl ran on its own copy of the layout branch, in a folder outside the repository, two at a time:
+
+    git archive COMMIT | tar -x -C FOLDER
+    cd FOLDER
+    tclsh tools/resize_stage.tcl CANDIDATE
+    make views
+    signoff run signoff/thyristor_ring.toml --only drc,lvs,pex -j 2
+
+tools/resize_stage.tcl rewrites only the w= and l= values of the named instances and prints the stage's area from `cedryn::area::stage` (dry mode). The signed-off area is thyristor_stage.area_um2 from the run's figures line. Sizes are W/L in um, and "today" is the stage of cells/thyristor_stage.spice. The latch is given as NOR PMOS + NOR NMOS, for all five of each.
+
+| candidate | sizes | DRC | LVS | extraction | signed-off area (um2) | dry-mode area (um2) | commit |
+|---|---|---|---|---|---|---|---|
+| min | M2 1/2, M1 0.5/0.5, CL 2, MRP 0.42/2, MRN 0.42/0.35, MCS 2/4, latch 1/0.35 + 0.42/0.35 | PASS, 2 of 2 | PASS, 2 of 2 | PASS, 2 of 2 | 377.83 | 377.83 | 27fc772 |
+| max | M2 2/8, M1 1/1, CL 5, MRP 1/2, MRN 0.5/0.35, MCS 3/5, latch 2/0.35 + 0.42/0.35 | PASS, 2 of 2 | PASS, 2 of 2 | PASS, 2 of 2 | 514.47 | 514.47 | 27fc772 |
+| m2_1x2 | today, M2 1/2 | PASS, 2 of 2 | PASS, 2 of 2 | PASS, 2 of 2 | 395.74 | 395.74 | 27fc772 |
+| latch_2x035 | today, latch 2/0.35 + 0.42/0.35 | PASS, 2 of 2 | PASS, 2 of 2 | PASS, 2 of 2 | 449.49 | 449.49 | 27fc772 |
+| mcs_3x5_m2_2p5x3 | today, MCS 3/5, M2 2.5/3 | PASS, 2 of 2 | PASS, 2 of 2 | PASS, 2 of 2 | 493.49 | 493.49 | 27fc772 |
+| mrp_042x4_latch_n_042x05 | today, MRP 0.42/4, latch 1.5/0.35 + 0.42/0.5 | PASS, 2 of 2 | PASS, 2 of 2 | PASS, 2 of 2 | 416.45 | 416.45 | 27fc772 |
+| mrp_1x2_m1_1x1_cl5 | today, MRP 1/2, M1 1/1, CL 5 | PASS, 2 of 2 | PASS, 2 of 2 | PASS, 2 of 2 | 443.62 | 443.62 | 27fc772 |
+| m2_3x4_cl2_mrn_042 | today, M2 3/4, CL 2, MRN 0.42/0.35 | PASS, 2 of 2 | PASS, 2 of 2 | PASS, 2 of 2 | 485.32 | 485.32 | 27fc772 |
+| m2_2x8_mcs_3x5_latch_2x035 | today, M2 2/8, MCS 3/5, latch 2/0.35 + 0.42/0.35 | PASS, 2 of 2 | PASS, 2 of 2 | PASS, 2 of 2 | 514.47 | 514.47 | 27fc772 |
+
+Each check covers both cells, the stage and the ring. The dry-mode area equals the signed-off area to the hundredth of a um2 for all nine, and tests/layout_grid.test holds them against each other.
+
+The nine ran first at 5efccf3 with the same results. Beyond them, the same steps ran at 5efccf3, whose placement and drawing are those of 27fc772, with the w= and l= values of each candidate written in the same way. They covered one candidate of each set of row offsets and n-well spans that the grid produces (17), 30 candidates that hold every pair of values of two roles, and a random sample of 150 further candidates. All 197 passed DRC, LVS and extraction, with the dry-mode area equal to the signed-off area.
+
+### Limits
+
+- tests/layout_grid.test places all 3840 candidates in dry mode, stage and ring, in about 20 s. Magic and `signoff` ran on the candidates above only.
+- Off the grid, a sink (MCS) shorter than about 1.07 um brings its gate stub within a pitch of the load capacitor's riser, and the stage can't be placed. A stage without CL can't be placed either.
+
+The grid's least and largest candidates are also library cells, thyristor_stage_min and thyristor_stage_max, whose netlists `cedryn size` writes, so every sign-off run draws them and runs DRC, LVS and extraction on them. On main after the layout branch merged, `signoff run signoff/thyristor_ring.toml --only drc,lvs,pex` passed all four cells, with 377.83 um2 for the least and 514.47 um2 for the largest, the same as the sweep.
 
 ## Choosing sizes
 
@@ -141,51 +196,50 @@ The search makes no ngspice run. It judges the cheap rows first on every candida
 <!-- written by cedryn size; run it again rather than editing this section -->
 ## The search
 
-`cedryn size --objective area` judged 3840 candidates of the grid in cedryn/size.tcl and judged 2 of them in full, in 8.8 s of wall time. A candidate is refused when a figure misses its design target, or when its margin to the limit is no larger than the error that the accuracy table gives for that row and corner.
+`cedryn size --objective area` judged 3840 candidates of the grid in cedryn/size.tcl and judged 2 of them in full, in 9.1 s of wall time. A candidate is refused when a figure misses its design target, or when its margin to the limit is no larger than the error that the accuracy table gives for that row and corner.
 
 | | sizes |
 |---|---|
-| chosen | M2 1/4, M1 0.5/0.5, CL 2/2, MRP 0.63/2, MRN 0.42/0.35, MCS 2/4, latch 1/0.35 + 0.42/0.35 |
-| runner-up | M2 1/4, M1 0.5/0.5, CL 2/2, MRP 0.63/2, MRN 0.5/0.35, MCS 2/4, latch 1/0.35 + 0.42/0.35 |
+| chosen | M2 1/4, M1 1/1, CL 2/2, MRP 0.42/2, MRN 0.42/0.35, MCS 2/4, latch 1/0.35 + 0.42/0.35 |
+| runner-up | M2 1/4, M1 1/1, CL 2/2, MRP 0.42/2, MRN 0.5/0.35, MCS 2/4, latch 1/0.35 + 0.42/0.35 |
 
 | row | corner | target | today's stage | chosen | runner-up |
 |---|---|---|---|---|---|
-| mrn_margin | ss | >= 1.5 x | 35.33 | 56.08 | 66.77 |
-| mrn_margin | sf | >= 1.5 x | 69.66 | 93.32 | 111.1 |
-| mrn_margin | fs | >= 1.5 x | 18.3 | 29.67 | 35.33 |
-| mrp_margin | ss | >= 1.5 x | 1.526 | 2.781 | 2.781 |
-| mrp_margin | sf | >= 1.5 x | 1.215 | 2.215 | 2.215 |
-| mrp_margin | fs | >= 1.5 x | 3.551 | 6.473 | 6.473 |
-| leakage_qb | ff | <= 10 % | 6.071 | 7.239 | 7.239 |
+| mrn_margin | ss | >= 1.5 x | 35.33 | 52.62 | 62.65 |
+| mrn_margin | sf | >= 1.5 x | 69.66 | 87.57 | 104.2 |
+| mrn_margin | fs | >= 1.5 x | 18.3 | 26.13 | 31.1 |
+| mrp_margin | ss | >= 1.5 x | 1.526 | 1.915 | 1.915 |
+| mrp_margin | sf | >= 1.5 x | 1.215 | 1.576 | 1.576 |
+| mrp_margin | fs | >= 1.5 x | 3.551 | 4.458 | 4.458 |
+| leakage_qb | ff | <= 10 % | 6.071 | 6.05 | 6.05 |
 | leakage_q | ff | <= 10 % | 6.598 | 4.146 | 4.146 |
-| stage_area | - | <= 540 um2 | 449.5 | 413.7 | 413.7 |
-| tuning_ratio | tt | >= 22 x | 48.11 | 44.46 | 44.45 |
-| tuning_ratio | ss | >= 22 x | 66.32 | 62.37 | 62.34 |
-| tuning_ratio | ff | >= 22 x | 29.17 | 32.56 | 32.55 |
-| supply_sensitivity | tt | <= 7 % | 0.686 | 2.056 | 2.062 |
-| supply_sensitivity | ss | <= 7 % | 4.704 | 6.143 | 6.15 |
-| supply_sensitivity | ff | <= 7 % | 0.9113 | 0.3397 | 0.3448 |
-| ring_current | tt | <= 4 uA | 1.803 | 1.029 | 1.026 |
-| ring_current | ss | <= 4 uA | 1.5 | 0.8413 | 0.8404 |
-| ring_current | ff | <= 4 uA | 3.296 | 2.19 | 2.184 |
-| delay_tempco | tt | none | 1977 | 1699 | 1698 |
+| stage_area | - | <= 540 um2 | 449.5 | 406.8 | 406.8 |
+| tuning_ratio | tt | >= 22 x | 48.11 | 43.2 | 43.19 |
+| tuning_ratio | ss | >= 22 x | 66.32 | 61.27 | 61.25 |
+| tuning_ratio | ff | >= 22 x | 29.17 | 30.08 | 30.08 |
+| supply_sensitivity | tt | <= 7 % | 0.686 | 2.385 | 2.39 |
+| supply_sensitivity | ss | <= 7 % | 4.704 | 6.423 | 6.43 |
+| supply_sensitivity | ff | <= 7 % | 0.9113 | 0.9438 | 0.9482 |
+| ring_current | tt | <= 4 uA | 1.803 | 1.07 | 1.067 |
+| ring_current | ss | <= 4 uA | 1.5 | 0.8752 | 0.8743 |
+| ring_current | ff | <= 4 uA | 3.296 | 2.243 | 2.237 |
+| delay_tempco | tt | none | 1977 | 1691 | 1690 |
 
 | corner | binding target of the chosen candidate | its margin |
 |---|---|---|
-| ss | supply_sensitivity | 12.2 % of the target |
-| sf | mrp_margin | 47.7 % of the target |
-| fs | mrp_margin | 331.5 % of the target |
-| ff | leakage_qb | 27.6 % of the target |
-| - | stage_area | 23.4 % of the target |
-| tt | supply_sensitivity | 70.6 % of the target |
+| ss | supply_sensitivity | 8.2 % of the target |
+| sf | mrp_margin | 5.1 % of the target |
+| fs | mrp_margin | 197.2 % of the target |
+| ff | tuning_ratio | 36.7 % of the target |
+| - | stage_area | 24.7 % of the target |
+| tt | supply_sensitivity | 65.9 % of the target |
 
 | refused by | corner | kind | candidates |
 |---|---|---|---|
-| reset | - | unjudged | 2880 |
-| mrp_margin | ss | target | 448 |
-| mrp_margin | sf | target | 128 |
-| area | - | unjudged | 96 |
-| stage_area | - | target | 48 |
+| mrp_margin | ss | target | 1792 |
+| leakage_q | ff | target | 512 |
+| mrp_margin | sf | target | 448 |
+| stage_area | - | target | 128 |
 
 A refusal of kind unjudged is a candidate that the reset map, the device tables or the layout scripts can't judge yet.
 <!-- end of the section written by cedryn size -->
