@@ -54,3 +54,15 @@ The first `signoff run signoff/thyristor_ring.toml` with the resized stage, befo
 `cedryn fit CORNER` now adds four transients of the drawn stage for the tail, one a supply, each over six control currents. `time bin/cedryn fit tt` took 31 s of wall time and 30.2 CPU s for the whole fit, with about 6 s in each of the four tail transients (timed alone at tt and ss before the fit held them). The nine fits ran three at a time on this machine. The charge run for the ring current, a chain of three drawn stages over four input periods at six or seven control currents and the operating points of the held stage, then raised a fit to 50 to 74 s of wall time and 49 to 73 CPU s (`/usr/bin/time`, two fits at a time), about 21 s of it in the chain at tt and 39 s at ff.
 
 One `cedryn rows` of today's stage, every row at every corner with the ten candidate fits it needs (tt, ss and ff, ff for the leakage, and tt at the five temperatures), took 0.31 s in `cedryn::rows::predict`, timed with `clock clicks`. It makes no ngspice run. The area's dry run of the stage and the ring is about 5 ms of it. Three calls of `cedryn::rows::ring_current`, at tt, ss and ff, took 0.26 s together, timed alone in the same way.
+
+## Sizing search
+
+`cedryn size` makes no ngspice run. Over the 3840 candidates of its grid, with the reset map of every main size, it took the CPU times below (`/usr/bin/time` of `bin/cedryn size --objective OBJECTIVE` on a clone of main at ab40820, user plus system time), while three sign-off runs and a fit shared the 8 cores at a load near 26. The budget is one CPU minute.
+
+| objective | candidates judged by the cheap rows | judged at the objective's corner | judged in full | CPU time |
+|---|---|---|---|---|
+| area | 3840 | | 2 | 10.8 s |
+| current (ring current at ff) | 3840 | 960 | 2 | 36.6 s |
+| tempco (at tt) | 3840 | 960 | 36 | 45.1 s |
+
+The tempco search is the longest, because the tempco needs the candidate fits at five temperatures for every candidate left after the reset, leakage and area rows. Before the tables, fits and the netlist's own node charges were kept through a search, the current search over the 240 candidates that the first map covered took 33 CPU s.
