@@ -173,13 +173,22 @@ proc cedryn::targets {} {
     return $currents
 }
 
+# A small or long device that can't reach the top currents by the end of the sweep
+# keeps the currents below them, as the device tables do; the model fails past them
 proc cedryn::threshold_table {volts currents what} {
+    set reach [expr {abs([lindex $currents end])}]
+    set kept {}
     set vgs {}
-    set targets [cedryn::targets]
-    foreach target $targets {
+    foreach target [cedryn::targets] {
+        if {$target >= $reach} break
+        lappend kept $target
         lappend vgs [format %.6g [cedryn::at_current $volts $currents $target $what]]
     }
-    return [dict create current $targets vgs $vgs]
+    if {[llength $kept] < 2} {
+        error [format "%s carries only %.4g A at |Vgs| = %.4g V, short of the threshold table's second current" \
+            $what $reach [lindex $volts end]]
+    }
+    return [dict create current $kept vgs $vgs]
 }
 
 proc cedryn::value_at {volts values volt} {

@@ -312,6 +312,15 @@ test current-short {a current the sweep never reaches fails} -body {
     cedryn::at_current {0 0.1 1.8} {1e-9 1e-8 9.99e-6} 1e-5 "XM2A at |Vds| = VDD/2"
 } -returnCodes error -result {XM2A at |Vds| = VDD/2 carries only 9.99e-06 A at |Vgs| = 1.8 V, short of 1e-05 A}
 
+test threshold-cut {a device short of the top currents keeps the table below its reach} -body {
+    set table [cedryn::threshold_table {-0.5 0 1.8} {1e-12 1e-9 9.144e-6} "XM2A at |Vds| = VDD/2"]
+    list [lindex [dict get $table current] end] [llength [dict get $table current]] [llength [dict get $table vgs]]
+} -result {6.30957e-06 20 20}
+
+test threshold-too-short {a device short of the table's second current fails} -body {
+    cedryn::threshold_table {-0.5 0 1.8} {1e-12 1e-10 1.2e-9} "XM2A at |Vds| = VDD/2"
+} -returnCodes error -result {XM2A at |Vds| = VDD/2 carries only 1.2e-09 A at |Vgs| = 1.8 V, short of the threshold table's second current}
+
 test current-above {a current already passed at the low end fails} -body {
     cedryn::at_current {-0.5 0 0.1} {1.01e-9 2e-9 1e-8} 1e-9 "XM1A at |Vds| = VDD/2"
 } -returnCodes error -result {XM1A at |Vds| = VDD/2 carries 1.01e-09 A already at |Vgs| = -0.5 V, above 1e-09 A}
