@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review found ten faults in the architecture before any design work, a later round found five more, and a third round found DR16 to DR19. Their fixes are now part of the architecture. This table keeps the identifiers DR1 to DR16 and DR18 and records, for each one, the failing case, the fix and what covers it today. Where the test or run does not exist yet, the table names the step of the architecture (Order of work) that brings it. The stage and ring netlists, the Magic scripts of both layouts, the stage delay bench (stage_delay, one stage measured into a second with a third as load, at five control currents), the stage's parts, leakage, headroom and reset benches, the ring's tuning, current, startup, supply, model, yield and timestep benches, ``cedryn resetmap``, ``cedryn fit`` and ``cedryn predict``, the signoff configuration and the CI entry exist now. DR17 and DR19 concern the lock bench and the loop filter, and they join the table with the work that covers them.
+The design review found ten faults in the architecture before any design work, a later round found five more, and a third round found DR16 to DR19. Their fixes are now part of the architecture. This table keeps the identifiers DR1 to DR16 and DR18 and records, for each one, the failing case, the fix and what covers it today. Where the test or run does not exist yet, the table names the step of the architecture (Order of work) that brings it. The stage and ring netlists, the Magic scripts of both layouts, the stage delay bench (stage_delay, one stage measured into a second with a third as load, at five control currents), the stage's parts, leakage, headroom and reset benches, the ring's tuning, current, startup, supply, model, yield and timestep benches, ``cedryn resetmap``, ``cedryn fit``, ``cedryn predict``, ``cedryn rows`` and ``cedryn size``, the signoff configuration and the CI entry exist now. DR17 and DR19 concern the lock bench and the loop filter, and they join the table with the work that covers them.
 
 .. list-table::
    :header-rows: 1
@@ -108,7 +108,7 @@ The design review found ten faults in the architecture before any design work, a
      - high
      - On the schematic ring at sf, 0.9 V, -40 C and 1 uA, today's MRP gave 388.5 ns, a ten times wider reference MRP 447.4 ns by its own load, and one of ten times the W/L at the same area 400.0 ns. Against the last, today's MRP read 2.9 % short on the schematic and 0.0 % on the extracted ring.
      - The reference ring ties QB to VDD through an ideal switch while the input is low, which adds no capacitance. The rule runs on a ring with Cedryn's wiring estimate, and MRP is widened at L = 2 um rather than shortened.
-     - ``cedryn resetmap`` maps MRP by the rule on the ring built of the stage as drawn (junctions and the wiring estimate on QB, Q, OUT and OUTB), in L at W = 0.42 um and, where 0.42/2 um fails, in W at L = 2 um, with a reference of the same MRP for every trial (doc/reset_map.md). On that ring today's MRP is within 0.8 % of its reference at ss, sf and fs, and the boundaries at M2 2/4 um are 0.42/3.05 um at ss, 0.42/2.43 um at sf and 0.42/7.10 um at fs, so today's margins are 1.53, 1.22 and 3.55. The map's ring check puts MRP at 0.8 times its boundary L within the band (+0.18 to +1.34 %) and at 1.25 times outside it (29 to 61 % short) at each corner. A one-off run of the extracted ring of the sign-off run at d44c59c, with the same switch across each of its MRPs, put today's MRP within 0.22 % of its reference at every corner (doc/sizing.md). tests/resetmap.test holds periods just past and just inside 2 % on either side, the least passing MRP from unequal trials in both orders in L and in W, the search in L and in W on a stand-in trial, a dead reference ring and garbled ngspice output, which stop the map, and the reference netlist differing from the trial's only by the two switches. ``cedryn rows`` prints the MRP margin from the map (tests/rows.test). No main size of the map needed the search in W, so it has run only on the stand-in.
+     - ``cedryn resetmap`` maps MRP by the rule on the ring built of the stage as drawn (junctions and the wiring estimate on QB, Q, OUT and OUTB), in L at W = 0.42 um and, where 0.42/2 um fails, in W at L = 2 um, with a reference of the same MRP for every trial (doc/reset_map.md). On that ring today's MRP is within 0.8 % of its reference at ss, sf and fs, and the boundaries at M2 2/4 um are 0.42/3.05 um at ss, 0.42/2.43 um at sf and 0.42/7.10 um at fs, so today's margins are 1.53, 1.22 and 3.55. The map's ring check puts MRP at 0.8 times its boundary L within the band (+0.18 to +1.34 %) and at 1.25 times outside it (29 to 61 % short) at each corner. A one-off run of the extracted ring of the sign-off run at d44c59c, with the same switch across each of its MRPs, put today's MRP within 0.22 % of its reference at every corner (doc/sizing.md). tests/resetmap.test holds periods just past and just inside 2 % on either side, the least passing MRP from unequal trials in both orders in L and in W, the search in L and in W on a stand-in trial, a dead reference ring and garbled ngspice output, which stop the map, and the reference netlist differing from the trial's only by the two switches. ``cedryn rows`` prints the MRP margin from the map (tests/rows.test). No main size of the map needed the search in W, so it has run only on the stand-in. The sizing grid of ``cedryn size`` (cedryn/size.tcl) widens MRP at L = 2 um (0.63/2 and 1/2 um) and lengthens it only at W = 0.42 um, holds no PMOS at W = 0.55 um, and the map now covers all thirteen main sizes of the grid (M2 1/2 to 4/4 um with M1 0.5/0.5 and 1/1 um). Every candidate of the grid places in dry mode (tests/layout_grid.test), and the layout sweep of doc/sizing.md drew nine of them at the grid's extremes, among them the three sets that once stopped the scripts, and signed them off clean in DRC, LVS and extraction on copies. The least and the largest candidate are the library cells thyristor_stage_min and thyristor_stage_max, which every sign-off run draws and checks.
    * - DR18
      - The ring current model misses the charge that two devices fight over
      - medium
