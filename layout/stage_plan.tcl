@@ -28,6 +28,33 @@ namespace eval floorplan {
             {{XNOR2P1 VDD n2a} {XNOR2P2 n2a OUTB} {XNOR3P1 VDD n3a} {XNOR3P2 n3a n3b} {XNOR3P3 n3b OUT}}
         }
     }
+
+    # A reset NMOS may be split in two in series, with the second device on its VSS side
+    variable partners {XMRNA XMRNSA XMRNB XMRNSB}
+}
+
+# The groups of stage_groups, with a reset NMOS's partner beside it where the netlist holds one
+proc floorplan::groups {cells cell} {
+    variable stage_groups
+    variable partners
+    set names [lmap device [dict get $cells $cell devices] {dict get $device name}]
+    lmap group $stage_groups {
+        lmap entries $group {
+            concat {*}[lmap entry $entries {
+                lassign $entry name left right
+                if {![dict exists $partners $name] || [dict get $partners $name] ni $names} {
+                    list $entry
+                } else {
+                    lassign [dict get [netlist::device $cells $cell $name] nodes] drain gate source
+                    set inner [expr {$drain eq $right ? $source : $drain}]
+                    if {$inner eq $left} {
+                        error "$name reaches $left itself, so [dict get $partners $name] has no place in series with it"
+                    }
+                    list [list [dict get $partners $name] $left $inner] [list $name $inner $right]
+                }
+            }]
+        }
+    }
 }
 
 proc floorplan::row_width {cells cell entries row} {
@@ -108,7 +135,6 @@ proc floorplan::stage {cells cell mode} {
     variable supplies
     variable group_gap
     variable mim_names
-    variable stage_groups
     variable mim_offset
     variable mim_base
     variable riser_offset
@@ -118,13 +144,14 @@ proc floorplan::stage {cells cell mode} {
     draw::start $mode
 
     # Every device of the netlist is drawn exactly once
+    if {![dict exists $cells $cell devices]} {error "no cell $cell in the netlist"}
+    set groups [floorplan::groups $cells $cell]
     set drawn $mim_names
-    foreach group $stage_groups {
+    foreach group $groups {
         foreach entries $group {
             foreach entry $entries {lappend drawn [lindex $entry 0]}
         }
     }
-    if {![dict exists $cells $cell devices]} {error "no cell $cell in the netlist"}
     set listed {}
     foreach device [dict get $cells $cell devices] {lappend listed [dict get $device name]}
     if {[lsort $drawn] ne [lsort -unique $drawn] || [lsort $drawn] ne [lsort $listed]} {
@@ -136,7 +163,7 @@ proc floorplan::stage {cells cell mode} {
     set p_origins {}
     set x 0
     set p_height 0
-    foreach group $stage_groups mim_name $mim_names {
+    foreach group $groups mim_name $mim_names {
         lassign $group n_entries p_entries
         set riser_pin {}
         if {$mim_name ne ""} {
@@ -155,7 +182,7 @@ proc floorplan::stage {cells cell mode} {
     set right_edge [expr {$x - $group_gap}]
 
     set n_height 0
-    foreach group $stage_groups origin $n_origins {
+    foreach group $groups origin $n_origins {
         foreach geometry [draw::row $cells $cell n $origin 0 [lindex $group 0] $supplies] {
             set n_height [expr {max($n_height, [dict get $geometry height])}]
         }
@@ -173,7 +200,7 @@ proc floorplan::stage {cells cell mode} {
     # P ROW, DRAWN HIGH AND MOVED DOWN ONCE THE CHANNEL IS SIZED
     set parking 200.0
     set p_rows {}
-    foreach group $stage_groups origin $p_origins {
+    foreach group $groups origin $p_origins {
         set placed [draw::row $cells $cell p $origin $parking [lindex $group 1] $supplies]
         set first [lindex $placed 0]
         set last [lindex $placed end]
