@@ -171,6 +171,52 @@ test area-ring-levels {without its ports kept apart, M2 at 1/2 um fails in the r
     }
 } -result {1 1}
 
+# A STACKED RESET NMOS
+# Each half's n row gains the two 0.42/20 um devices (2 x 21.43 um) and loses MRN's 1.78 um,
+#   width = 35.83 + 2 x 41.08 = 117.99 um
+# and the channel needs one track fewer. Magic and signoff gave the same box (1362.19 um2).
+test area-stacked {a reset NMOS stacked in both halves places, stage and ring} -body {
+    set area [cedryn::area::stage_file [file join $cases stage_stacked_mrn.spice]]
+    list [format %.3f [dict get $area width]] [format %.3f [dict get $area height]] \
+        [format %.2f [dict get $area area]]
+} -result {117.990 11.545 1362.19}
+
+test area-stacked-order {the partner lies on its reset NMOS's VSS side} -body {
+    set groups [floorplan::groups [netlist::read [file join $cases stage_stacked_mrn.spice]] thyristor_stage]
+    list [lrange [lindex $groups 0 0] 2 end] [lrange [lindex $groups 1 0] 2 end]
+} -result {{{XM1A qb_a VSS} {XMRNSA VSS rn_mid_a} {XMRNA rn_mid_a q_a} {XINVNA VSS rn_a}} {{XM1B qb_b VSS} {XMRNSB VSS rn_mid_b} {XMRNB rn_mid_b q_b} {XINVNB VSS rn_b}}}
+
+test area-stacked-bridged {the inner nets join their two stripes in the row and take no track} -body {
+    floorplan::stage [netlist::read [file join $cases stage_stacked_mrn.spice]] thyristor_stage dry
+    list [dict exists $draw::pins rn_mid_a] [dict exists $draw::pins rn_mid_b] [dict exists $draw::pins q_a]
+} -result {0 0 1}
+
+test area-stacked-absent {without a partner the groups are the placement's own} -body {
+    set entries {groups {lmap group $groups {lmap row $group {lmap entry $row {list {*}$entry}}}}}
+    expr {[apply $entries [floorplan::groups [netlist::read $stage_path] thyristor_stage]]
+        eq [apply $entries $floorplan::stage_groups]}
+} -result 1
+
+test area-stacked-no-inner {a partner beside a reset NMOS that reaches VSS itself fails} -body {
+    set cells [netlist::read $stage_path]
+    set partner [dict create name XMRNSA model sky130_fd_pr__nfet_01v8_lvt nodes {VSS rn_a VSS VSS} \
+        kind mos w 0.42 l 20.0 line 0]
+    dict with cells thyristor_stage {lappend devices $partner}
+    cedryn::area::stage $cells
+} -returnCodes error -match glob -result {thyristor_stage can't be placed with *: XMRNA reaches VSS itself, so XMRNSA has no place in series with it}
+
+# Any other device still has no place, stacked or not
+test area-unknown-device {a device the placement doesn't know fails} -body {
+    lmap path [list $stage_path [file join $cases stage_stacked_mrn.spice]] {
+        set cells [netlist::read $path]
+        set extra [dict create name XMRNCA model sky130_fd_pr__nfet_01v8_lvt nodes {q_a rn_a VSS VSS} \
+            kind mos w 0.42 l 20.0 line 0]
+        dict with cells thyristor_stage {lappend devices $extra}
+        catch {cedryn::area::stage $cells} problem
+        string match "thyristor_stage can't be placed with *: placement and netlist differ: drawn *, netlist *XMRNCA*" $problem
+    }
+} -result {1 1}
+
 # SIZES THE SCRIPTS CAN'T PLACE
 # Off the grid, a sink shorter than about 1 um brings its gate stub within a pitch of the capacitor's riser
 test area-unplaceable {a stage that can't be placed fails, naming the sizes} -body {
