@@ -166,6 +166,21 @@ Each check covers both cells, the stage and the ring. The dry-mode area equals t
 
 The nine ran first at 5efccf3 with the same results. Beyond them, the same steps ran at 5efccf3, whose placement and drawing are those of 27fc772, with the w= and l= values of each candidate written in the same way. They covered one candidate of each set of row offsets and n-well spans that the grid produces (17), 30 candidates that hold every pair of values of two roles, and a random sample of 150 further candidates. All 197 passed DRC, LVS and extraction, with the dry-mode area equal to the signed-off area.
 
+### A stacked reset NMOS
+
+The reset NMOS of each half may be drawn as two devices in series, so that a fault can make it weaker than one device allows, because the kit's models end near L = 20 um. The second device is XMRNSA (XMRNSB in half B), with its drain on an inner net, its gate on rn_a and its source on VSS, and XMRNA then runs from q_a to the inner net. The stage script places the partner beside its reset NMOS, on the VSS side in the n row. The inner net has no terminal but these two, so it is bridged in met1 between their stripes and takes no track. A stage without a partner is placed as before, and a device that the placement does not list still fails.
+
+tests/cases/stage_stacked_mrn.spice is today's stage with each reset NMOS as 0.42/20 um in series with 0.42/20 um. On a copy of bae6ad9 with it as cells/thyristor_stage.spice, `make views` and `signoff run signoff/thyristor_ring.toml --only drc,lvs,pex -j 2` gave the following.
+
+| cell | DRC | LVS | extraction | signed-off area (um2) |
+|---|---|---|---|---|
+| thyristor_stage | no violation | 30 devices and 8 ports match | 176.8 fF of wiring | 1362.19 |
+| thyristor_ring | no violation | 125 devices and 6 ports match | 721.1 fF of wiring | 5797.51 |
+| thyristor_stage_min | no violation | 28 devices and 8 ports match | 74.56 fF of wiring | 377.83 |
+| thyristor_stage_max | no violation | 28 devices and 8 ports match | 103.9 fF of wiring | 514.47 |
+
+The dry-mode area of the stacked stage is 1362.19 um2 (117.99 x 11.545 um), the same as the signed-off area. On bae6ad9 itself, today's four cells drew GDS identical to those of main at ff7dcba (an XOR of every layer with the klayout module, and strmxor), and the stage's area stayed 449.49 um2.
+
 ### Limits
 
 - tests/layout_grid.test places all 3840 candidates in dry mode, stage and ring, in about 20 s. Magic and `signoff` ran on the candidates above only.
