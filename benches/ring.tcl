@@ -257,6 +257,11 @@ proc ring::supply_run {context supply ictrl name} {
     dict set settings supply $supply
     set data [cedryn::ring::simulate $context $name $settings {} supply.sp]
     set result [cedryn::ring::analyse $data $settings $supply]
+    set longer [cedryn::ring::longer $settings $result reset]
+    if {$longer ne ""} {
+        set data [cedryn::ring::simulate $context $name $longer {} supply.sp]
+        set result [cedryn::ring::analyse $data $longer $supply]
+    }
     cedryn::ring::write_edges [file join [dict get $context dir] $name edges.txt] $result
     return $result
 }

@@ -26,11 +26,11 @@ proc cedryn::ring::expected_delay {ictrl} {
     return [expr {45e-9 + 40e-15 / $ictrl}]
 }
 
-proc cedryn::ring::timing {ictrl} {
+proc cedryn::ring::timing {ictrl {delay ""}} {
     variable settle
     variable window
     variable slack
-    set delay [cedryn::ring::expected_delay $ictrl]
+    if {$delay eq ""} {set delay [cedryn::ring::expected_delay $ictrl]}
     set ramp [expr {2 * $delay}]
     set release [expr {$ramp + 2 * $delay}]
     set stop [expr {$release + ($settle + $window + 1) * 8 * $delay * $slack}]
@@ -246,8 +246,8 @@ proc cedryn::ring::finish {folder settings status {file ring.data}
 # ONE RING RUN
 # case reset releases RST after the ramp, free leaves RST low over a power-up, and
 # pattern starts at full supply from the latch pattern (1,0,0,1) with RST low.
-proc cedryn::ring::settings {ictrl case} {
-    set settings [dict create ictrl $ictrl {*}[cedryn::ring::timing $ictrl]]
+proc cedryn::ring::settings {ictrl case {delay ""}} {
+    set settings [dict create ictrl $ictrl {*}[cedryn::ring::timing $ictrl $delay]]
     switch -- $case {
         reset {dict set settings preset 1}
         free {dict set settings preset 0}
@@ -301,8 +301,36 @@ proc cedryn::ring::run {context name ictrl {case reset}} {
     set lines [expr {$case eq "pattern" ? [cedryn::ring::pattern_lines [dict get $context vdd]] : {}}]
     set data [cedryn::ring::simulate $context $name $settings $lines]
     set result [cedryn::ring::analyse $data $settings [dict get $context vdd]]
+    set longer [cedryn::ring::longer $settings $result $case]
+    if {$longer ne ""} {
+        set data [cedryn::ring::simulate $context $name $longer $lines]
+        set result [cedryn::ring::analyse $data $longer [dict get $context vdd]]
+        dict set result rerun 1
+    }
     cedryn::ring::write_edges [file join [dict get $context dir] $name edges.txt] $result
     return $result
+}
+
+# A stage slower than the expected delay runs out of time with the ring still
+# running. Such a run is made once more, its length taken from the period it showed,
+# so a larger stage is measured rather than called dead. A ring with fewer than three
+# rising edges after release, or one that ran long enough, keeps its verdict.
+proc cedryn::ring::longer {settings result case} {
+    variable slack
+    if {[dict get $result valid] || ![string match "dead: * rising edges*" [dict get $result reason]]} {return ""}
+    set rising {}
+    foreach edge [cedryn::ring::after [lindex [dict get $result stages] 0] [dict get $result release]] {
+        if {[lindex $edge 1] == 1} {lappend rising [lindex $edge 0]}
+    }
+    if {[llength $rising] < 3} {return ""}
+    set period [expr {[lindex $rising end] - [lindex $rising end-1]}]
+    set delay [expr {$slack * $period / 8.0}]
+    if {$delay <= [cedryn::ring::expected_delay [dict get $settings ictrl]]} {return ""}
+    set longer [cedryn::ring::settings [dict get $settings ictrl] $case $delay]
+    foreach key [dict keys $settings] {
+        if {![dict exists $longer $key]} {dict set longer $key [dict get $settings $key]}
+    }
+    return $longer
 }
 
 # Edge lists are short, so a run's edges can be kept where its waveforms can't

@@ -321,4 +321,35 @@ test ring-against-stage {the ring's period is eight delays of the stage bench} -
     list [dict get $result valid] [expr {$ratio > 0.95 && $ratio < 1.05}]
 } -result {1 1}
 
+# A SLOW RING RUN ONCE MORE
+proc slow_result {rising period} {
+    set edges {}
+    for {set k 0} {$k < $rising} {incr k} {
+        lappend edges [list [expr {1e-6 + $k * $period}] 1] [list [expr {1e-6 + ($k + 0.5) * $period}] -1]
+    }
+    dict create valid 0 reason "dead: $rising rising edges of stage 1 after release, 7 needed" \
+        release 0.5e-6 stages [list $edges {} {} {}]
+}
+
+test longer-slow {a ring still running when the run ends is run once more, long enough for its period} -body {
+    set settings [cedryn::ring::settings 3e-7 reset]
+    set longer [cedryn::ring::longer $settings [slow_result 6 2.4e-6] reset]
+    set delay [expr {1.3 * 2.4e-6 / 8}]
+    list [expr {[dict get $longer stop] > [dict get $settings stop]}] \
+        [expr {abs([dict get $longer stop] - [dict get [cedryn::ring::timing 3e-7 $delay] stop]) < 1e-15}] \
+        [dict get $longer preset]
+} -result {1 1 1}
+
+test longer-dead {a ring with fewer than three rising edges keeps its verdict} -body {
+    cedryn::ring::longer [cedryn::ring::settings 3e-7 reset] [slow_result 2 2.4e-6] reset
+} -result {}
+
+test longer-fast {a ring that showed a period inside the expected one keeps its verdict} -body {
+    cedryn::ring::longer [cedryn::ring::settings 3e-7 reset] [slow_result 6 1.0e-6] reset
+} -result {}
+
+test longer-valid {a valid ring is never run again} -body {
+    cedryn::ring::longer [cedryn::ring::settings 3e-7 reset] [dict create valid 1 reason ""] reset
+} -result {}
+
 cleanupTests
