@@ -124,9 +124,11 @@ proc cedryn::size::text {picks} {
 }
 
 # MEASURED ERRORS
-# The error of each row at each corner, from the accuracy table of the sizing note:
-# a share of the figure (kind share) or points of the figure's own unit (kind
-# points). A row that has no signed-off figure has kind none.
+# The error of each row at each corner: a share of the figure (kind share) or points
+# of the figure's own unit (kind points). A row that has no signed-off figure has kind
+# none. Every table of the sizing note under the accuracy table's header counts, the
+# accuracy table of today's stage and the table of each signed-off candidate, and the
+# largest error of a row and corner over them is kept.
 proc cedryn::size::errors {path} {
     variable accuracy_header
     variable accuracy_rows
@@ -134,32 +136,48 @@ proc cedryn::size::errors {path} {
     set handle [open $path]
     set lines [split [read $handle] \n]
     close $handle
-    set start [lsearch -exact $lines $accuracy_header]
-    if {$start < 0} {error "$path holds no accuracy table (its header line is missing)"}
+    set starts [lsearch -all -exact $lines $accuracy_header]
+    if {[llength $starts] == 0} {error "$path holds no accuracy table (its header line is missing)"}
     set errors [dict create]
-    set number $start
-    foreach line [lrange $lines [expr {$start + 2}] end] {
-        incr number
-        if {[string trim $line] eq ""} break
-        set cells [lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}]
-        if {[string index $line 0] ne "|" || [llength $cells] != 6} {
-            error "$path line [expr {$number + 2}]: not a row of the accuracy table: $line"
-        }
-        lassign $cells label corner predicted signed error
-        if {![dict exists $accuracy_rows $label]} continue
-        set row [dict get $accuracy_rows $label]
-        if {$corner eq ""} {set corner -}
-        if {$error eq ""} {
-            if {![string match "no sign-off figure*" $signed]} {
-                error "$path line [expr {$number + 2}]: $label at $corner has a signed-off figure and no error"
+    foreach start $starts {
+        set number [expr {$start + 2}]
+        foreach line [lrange $lines [expr {$start + 2}] end] {
+            incr number
+            if {[string trim $line] eq ""} break
+            set cells [lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}]
+            if {[string index $line 0] ne "|" || [llength $cells] != 6} {
+                error "$path line $number: not a row of the accuracy table: $line"
             }
-            dict set errors $row $corner {kind none value 0.0}
-        } elseif {[regexp {^([-+]?[0-9.]+) %$} $error -> value] && [string is double -strict $value]} {
-            dict set errors $row $corner [dict create kind share value [expr {abs($value) / 100.0}]]
-        } elseif {[regexp {^([-+]?[0-9.]+) points$} $error -> value] && [string is double -strict $value]} {
-            dict set errors $row $corner [dict create kind points value [expr {abs($value)}]]
-        } else {
-            error "$path line [expr {$number + 2}]: the error of $label at $corner is not a share or points: $error"
+            lassign $cells label corner predicted signed text
+            if {![dict exists $accuracy_rows $label]} continue
+            set row [dict get $accuracy_rows $label]
+            if {$corner eq ""} {set corner -}
+            if {$text eq ""} {
+                if {![string match "no sign-off figure*" $signed]} {
+                    error "$path line $number: $label at $corner has a signed-off figure and no error"
+                }
+                set error {kind none value 0.0}
+            } elseif {[regexp {^([-+]?[0-9.]+) %$} $text -> value] && [string is double -strict $value]} {
+                set error [dict create kind share value [expr {abs($value) / 100.0}]]
+            } elseif {[regexp {^([-+]?[0-9.]+) points$} $text -> value] && [string is double -strict $value]} {
+                set error [dict create kind points value [expr {abs($value)}]]
+            } else {
+                error "$path line $number: the error of $label at $corner is not a share or points: $text"
+            }
+            if {[dict exists $errors $row $corner]} {
+                set kept [dict get $errors $row $corner]
+                if {[dict get $kept kind] eq "none"} {
+                    # a signed-off error replaces the lack of one
+                } elseif {[dict get $error kind] eq "none"} {
+                    set error $kept
+                } elseif {[dict get $kept kind] ne [dict get $error kind]} {
+                    error "$path line $number: the error of $label at $corner is given in\
+                        [dict get $error kind] here and in [dict get $kept kind] above"
+                } elseif {[dict get $kept value] >= [dict get $error value]} {
+                    set error $kept
+                }
+            }
+            dict set errors $row $corner $error
         }
     }
     return $errors

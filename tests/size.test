@@ -129,6 +129,17 @@ test errors-short-row {a row with a cell missing fails} -body {
     cedryn::size::errors [file join $cases size_accuracy_short.md]
 } -returnCodes error -match glob -result {*line 5: not a row of the accuracy table*}
 
+test errors-worst {the largest error of a row over every table is kept, in either order of the tables} -body {
+    lmap name {size_accuracy_two.md size_accuracy_two_reversed.md} {
+        set errors_read [cedryn::size::errors [file join $cases $name]]
+        list [dict get $errors_read tuning_ratio ss value] [dict get $errors_read supply_sensitivity ss value]
+    }
+} -result {{0.545 0.89} {0.545 0.89}}
+
+test errors-kinds {one row's error as a share in one table and in points in another fails} -body {
+    cedryn::size::errors [file join $cases size_accuracy_kinds.md]
+} -returnCodes error -match glob -result {*the error of ring_current at tt is given in points here and in share above}
+
 test errors-absent-corner {a row without an error at a corner fails when judged there} -body {
     cedryn::size::error_at $errors tuning_ratio sf 30
 } -returnCodes error -result {the accuracy table holds no error of tuning_ratio at sf}

@@ -208,15 +208,57 @@ A candidate passes when every figure of `cedryn rows` meets its design target at
 
 The search makes no ngspice run. It judges the cheap rows first on every candidate (the reset margins, the leakage and the area), then the objective's own rows on those left, and then the remaining corners in the order of the objective until two candidates pass, the chosen one and the runner-up, so the result is the same as judging every candidate in full. During a search the device tables, the fits and the netlist's own node charges are read once and kept. `cedryn size` writes design/size.tcl and the section below, rewrites cells/thyristor_stage_min.spice and cells/thyristor_stage_max.spice (the least and the largest value of every role, by gate area, with the netlist's other sizes), and with `--apply` writes the chosen W and L into cells/thyristor_stage.spice and nothing else.
 
+## Proof by sign-off
+
+Each objective's choice was applied to a clone of main at ff7dcba with `bin/cedryn size --objective OBJECTIVE --apply`, the tt fit made again with `bin/cedryn fit tt` (the model bench predicts from it), the reset_undersized patch rewritten for the clone's stage, and then `make views` and `signoff run signoff/thyristor_ring.toml`. The clones shared the machine with each other and with a reset map. The predicted figures are the search's own, from design/size.tcl of each clone. The tables below take the accuracy table's form, so `cedryn size` reads their errors as well (How a candidate is judged, below).
+
+### Objective area
+
+The search chose M2 1/4, M1 1/1, CL 2/2, MRP 0.42/2, MRN 0.42/0.35, MCS 2/4 and the latch at 1/0.35 with 0.42/0.35, for 406.79 um2 against today's 449.49 um2. The sign-off run missed supply_sensitivity at ss, 10.52 % against at most 10 %, and ended SIGNOFF FAIL. Every other binding row was met: model_error 5.77 % at tt, reset_yield 1.0 at ss, skew_reset 1 at sf and fs, and both faults were caught. The stage is therefore not applied to the project.
+
+| row | corner | predicted | signed off | error | design target for the error |
+|---|---|---|---|---|---|
+| tuning_ratio | tt | 43.2 | 37.19 | +16.1 % | |
+| tuning_ratio | ss | 61.27 | 39.66 | +54.5 % | |
+| tuning_ratio | ff | 30.08 | 24.85 | +21.0 % | |
+| supply_sensitivity | tt | 2.385 % | 2.592 % | -0.21 points | |
+| supply_sensitivity | ss | 6.423 % | 10.52 % | -4.09 points | |
+| supply_sensitivity | ff | 0.9438 % | 0.27 % | +0.67 points | |
+| ring_current | tt | 1.07 uA | 1.152 uA | -7.2 % | |
+| ring_current | ss | 0.8752 uA | 1.002 uA | -12.6 % | |
+| ring_current | ff | 2.243 uA | 2.243 uA | +0.0 % | |
+| stage_area |  | 406.8 um2 | 406.8 um2 | -0.0 % | |
+| delay_tempco | tt | 1691 ppm/C | 1964 ppm/C | -13.9 % | |
+
+The model let the miss through because the guard took its errors from today's stage alone, 0.89 points for the supply row at ss, while this stage with a 2/2 um load came out 4.09 points above its prediction. The tuning ratio came out 16 to 55 % below the prediction, against 2 to 7 % for today's stage, and the ring current at ss 12.6 % above it. Both grow as the load on QB shrinks and the share of the delay that the model moves by the tables grows. The change made is to the guard: every table in this note under the accuracy table's header now counts, and a candidate's margin must exceed the largest error that any signed-off stage showed for that row and corner. The model itself was not changed.
+
+### Objective current
+
+The search chose M2 1/4, M1 0.5/0.5, CL 2/2, MRP 0.63/2, MRN 0.5/0.35, MCS 2/4 and the latch at 1/0.35 with 0.42/0.35, for a predicted ring current of 2.18 uA at ff against today's 3.30 uA. Its sign-off run passed every row, SIGNOFF PASS with spec 8 of 8 and both faults caught: the ring current is 2.14 uA at ff against today's 3.47 uA, model_error 8.17 % at tt, reset_yield 1.0 at ss, and the stage takes 413.66 um2.
+
+| row | corner | predicted | signed off | error | design target for the error |
+|---|---|---|---|---|---|
+| tuning_ratio | tt | 44.45 | 39.36 | +12.9 % | |
+| tuning_ratio | ss | 62.34 | 42.92 | +45.3 % | |
+| tuning_ratio | ff | 32.55 | 27.58 | +18.0 % | |
+| supply_sensitivity | tt | 2.062 % | 0.701 % | +1.36 points | |
+| supply_sensitivity | ss | 6.15 % | 7.807 % | -1.66 points | |
+| supply_sensitivity | ff | 0.3448 % | 2.759 % | -2.41 points | |
+| ring_current | tt | 1.026 uA | 1.087 uA | -5.6 % | |
+| ring_current | ss | 0.8404 uA | 0.9447 uA | -11.0 % | |
+| ring_current | ff | 2.184 uA | 2.141 uA | +2.0 % | |
+| stage_area |  | 413.7 um2 | 413.7 um2 | -0.0 % | |
+| delay_tempco | tt | 1698 ppm/C | 1924 ppm/C | -11.8 % | |
+
 <!-- written by cedryn size; run it again rather than editing this section -->
 ## The search
 
-`cedryn size --objective area` judged 3840 candidates of the grid in cedryn/size.tcl and judged 2 of them in full, in 9.1 s of wall time. A candidate is refused when a figure misses its design target, or when its margin to the limit is no larger than the error that the accuracy table gives for that row and corner.
+`cedryn size --objective area` judged 3840 candidates of the grid in cedryn/size.tcl and judged 8 of them in full, in 9.2 s of wall time. A candidate is refused when a figure misses its design target, or when its margin to the limit is no larger than the error that the accuracy table gives for that row and corner.
 
 | | sizes |
 |---|---|
-| chosen | M2 1/4, M1 1/1, CL 2/2, MRP 0.42/2, MRN 0.42/0.35, MCS 2/4, latch 1/0.35 + 0.42/0.35 |
-| runner-up | M2 1/4, M1 1/1, CL 2/2, MRP 0.42/2, MRN 0.5/0.35, MCS 2/4, latch 1/0.35 + 0.42/0.35 |
+| chosen | M2 1/4, M1 1/1, CL 3/3, MRP 0.42/2, MRN 0.42/0.35, MCS 2/4, latch 1/0.35 + 0.42/0.35 |
+| runner-up | M2 1/4, M1 1/1, CL 3/3, MRP 0.42/2, MRN 0.5/0.35, MCS 2/4, latch 1/0.35 + 0.42/0.35 |
 
 | row | corner | target | today's stage | chosen | runner-up |
 |---|---|---|---|---|---|
@@ -229,25 +271,25 @@ The search makes no ngspice run. It judges the cheap rows first on every candida
 | leakage_qb | ff | <= 10 % | 6.071 | 6.05 | 6.05 |
 | leakage_q | ff | <= 10 % | 6.598 | 4.146 | 4.146 |
 | stage_area | - | <= 540 um2 | 449.5 | 406.8 | 406.8 |
-| tuning_ratio | tt | >= 22 x | 48.11 | 43.2 | 43.19 |
-| tuning_ratio | ss | >= 22 x | 66.32 | 61.27 | 61.25 |
-| tuning_ratio | ff | >= 22 x | 29.17 | 30.08 | 30.08 |
-| supply_sensitivity | tt | <= 7 % | 0.686 | 2.385 | 2.39 |
-| supply_sensitivity | ss | <= 7 % | 4.704 | 6.423 | 6.43 |
-| supply_sensitivity | ff | <= 7 % | 0.9113 | 0.9438 | 0.9482 |
-| ring_current | tt | <= 4 uA | 1.803 | 1.07 | 1.067 |
-| ring_current | ss | <= 4 uA | 1.5 | 0.8752 | 0.8743 |
-| ring_current | ff | <= 4 uA | 3.296 | 2.243 | 2.237 |
-| delay_tempco | tt | none | 1977 | 1691 | 1690 |
+| tuning_ratio | tt | >= 22 x | 48.11 | 44.93 | 44.92 |
+| tuning_ratio | ss | >= 22 x | 66.32 | 65.43 | 65.41 |
+| tuning_ratio | ff | >= 22 x | 29.17 | 30.16 | 30.15 |
+| supply_sensitivity | tt | <= 7 % | 0.686 | 1.793 | 1.797 |
+| supply_sensitivity | ss | <= 7 % | 4.704 | 5.883 | 5.889 |
+| supply_sensitivity | ff | <= 7 % | 0.9113 | 0.1174 | 0.1231 |
+| ring_current | tt | <= 4 uA | 1.803 | 1.252 | 1.249 |
+| ring_current | ss | <= 4 uA | 1.5 | 1.095 | 1.095 |
+| ring_current | ff | <= 4 uA | 3.296 | 2.382 | 2.376 |
+| delay_tempco | tt | none | 1977 | 1670 | 1669 |
 
 | corner | binding target of the chosen candidate | its margin |
 |---|---|---|
-| ss | supply_sensitivity | 8.2 % of the target |
+| ss | supply_sensitivity | 16.0 % of the target |
 | sf | mrp_margin | 5.1 % of the target |
 | fs | mrp_margin | 197.2 % of the target |
-| ff | tuning_ratio | 36.7 % of the target |
+| ff | tuning_ratio | 37.1 % of the target |
 | - | stage_area | 24.7 % of the target |
-| tt | supply_sensitivity | 65.9 % of the target |
+| tt | ring_current | 68.7 % of the target |
 
 | refused by | corner | kind | candidates |
 |---|---|---|---|
@@ -255,6 +297,7 @@ The search makes no ngspice run. It judges the cheap rows first on every candida
 | leakage_q | ff | target | 512 |
 | mrp_margin | sf | target | 448 |
 | stage_area | - | target | 128 |
+| supply_sensitivity | ss | guard | 6 |
 
 A refusal of kind unjudged is a candidate that the reset map, the device tables or the layout scripts can't judge yet.
 <!-- end of the section written by cedryn size -->
