@@ -14,6 +14,8 @@ set own [dict get $reference sizes]
 set limits [dict merge [cedryn::rows::limits] $cedryn::rows::own_limits]
 set targets $cedryn::rows::targets
 set errors [cedryn::size::errors [file join $root doc sizing.md]]
+# The same rows and corners with no error, so a target alone decides
+set no_errors [dict map {row corners} $errors {dict map {corner error} $corners {dict replace $error value 0.0}}]
 
 proc size_read {path} {
     set sizes [dict create]
@@ -104,10 +106,10 @@ test library-committed {the committed min and max netlists are what cedryn size 
 } -result {}
 
 # MEASURED ERRORS
-test errors-read {the accuracy table gives each row's error as a share or as points} -body {
+test errors-read {the note's tables give each row's largest error as a share or as points} -body {
     list [dict get $errors tuning_ratio ff] [dict get $errors supply_sensitivity ss] \
         [dict get $errors ring_current ss] [dict get $errors mrp_margin sf] [dict get $errors stage_area -]
-} -result {{kind share value 0.07200000000000001} {kind points value 0.89} {kind share value 0.073} {kind none value 0.0} {kind share value 0.0}}
+} -result {{kind share value 0.21} {kind points value 4.09} {kind share value 0.126} {kind none value 0.0} {kind share value 0.0}}
 
 test errors-missing-file {a missing note fails} -body {
     cedryn::size::errors [file join $cases nokit.md]
@@ -158,8 +160,8 @@ foreach {row corner past inside} {
     stage_area - 540.01 539.99
 } {
     test target-$row-$corner "$row at $corner just past its design target is refused, just inside is passed" -body {
-        list [cedryn::size::judge $row $corner $past $limits $targets $errors] \
-            [cedryn::size::judge $row $corner $inside $limits $targets $errors]
+        list [cedryn::size::judge $row $corner $past $limits $targets $no_errors] \
+            [cedryn::size::judge $row $corner $inside $limits $targets $no_errors]
     } -result [list [list $row $corner target] {}]
 }
 
