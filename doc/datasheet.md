@@ -95,7 +95,7 @@ With the first sizes the same deck gave 115.1 and 111.9 ns for IN to Q at ss, 13
 | as above, with M2 2.5/4 instead of the NOR NMOS change | 5.79 % | 1.39 % | 0.60 % |
 | M2 2/4, M1 0.5/0.5, latch at L = 0.35 um with the PMOS at 1.5 um (chosen) | 5.04 % | 0.78 % | 0.79 % |
 
-Two more attempts stopped in the layout scripts. With M2 at 1/2 um the ring script found two nets on one level within a pitch, and with the NOR3 PMOS at 2/0.35 um the stage's channel router found a cycle of vertical constraints. Neither was pursued.
+Two more attempts stopped in the layout scripts of that time. With M2 at 1/2 um the ring script found two nets on one level within a pitch, and with the NOR3 PMOS at 2/0.35 um the stage's channel router found a cycle of vertical constraints, in an earlier layout with other latch sizes. The scripts now draw every candidate of the sizing grid, these two included (the layout sweep of doc/sizing.md).
 
 The sizes that changed, and why:
 
