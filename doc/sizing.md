@@ -250,54 +250,110 @@ The search chose M2 1/4, M1 0.5/0.5, CL 2/2, MRP 0.63/2, MRN 0.5/0.35, MCS 2/4 a
 | stage_area |  | 413.7 um2 | 413.7 um2 | -0.0 % | |
 | delay_tempco | tt | 1698 ppm/C | 1924 ppm/C | -11.8 % | |
 
+### Objective area, second attempt
+
+With the guard widened by the first attempt's errors, the search chose the same stage with CL at 3/3 um, again 406.79 um2, on a clone of main at ca7657d with the ring bench's longer rerun of a slow ring. Its sign-off run missed supply_sensitivity at ss again, 10.29 % against at most 10 %, and ended SIGNOFF FAIL, with every other binding row met (model_error 3.16 % at tt, reset_yield 1.0, skew_reset 1 at sf and fs, both faults caught). It is not applied either.
+
+| row | corner | predicted | signed off | error | design target for the error |
+|---|---|---|---|---|---|
+| tuning_ratio | tt | 44.93 | 41.62 | +8.0 % | |
+| tuning_ratio | ss | 65.43 | 47.72 | +37.1 % | |
+| tuning_ratio | ff | 30.16 | 26.47 | +13.9 % | |
+| supply_sensitivity | tt | 1.793 % | 2.529 % | -0.74 points | |
+| supply_sensitivity | ss | 5.883 % | 10.29 % | -4.41 points | |
+| supply_sensitivity | ff | 0.1174 % | 0.3367 % | -0.22 points | |
+| ring_current | tt | 1.252 uA | 1.343 uA | -6.8 % | |
+| ring_current | ss | 1.095 uA | 1.233 uA | -11.2 % | |
+| ring_current | ff | 2.382 uA | 2.441 uA | -2.4 % | |
+| stage_area |  | 406.8 um2 | 406.8 um2 | -0.0 % | |
+| delay_tempco | tt | 1670 ppm/C | 1933 ppm/C | -13.6 % | |
+
+The supply row at ss came out 4.41 points above its prediction, against 4.09 points with the 2/2 um load, so a larger load barely closed the gap. The model's supply figure at ss moves from the drawn stage's tail fit by the tables, and it was fitted on today's stage only. Judged with the errors of both attempts, a candidate now needs a predicted change at ss under 5.59 %.
+
+### Objective tempco
+
+The first attempt chose M2 2/8, M1 1/1, CL 3.7/3.7, MRP 1/2, MRN 0.5/0.35, MCS 2/4 and the latch at 2/0.35 with 0.42/0.35 (473.46 um2), with a predicted tempco of 1156 ppm/C. On a clone of main at ff7dcba its sign-off run gave 644.62 ppm/C at tt, under the stretch limit of 1000 ppm/C, but the current and supply benches found no valid ring at ss: their first search point, 300 nA, gave a stage slower than the benches' expected delay, and the run ended with six of seven rising edges. The ring runs now make such a run once more, long enough for the period it showed (cedryn/ring.tcl, tests/ring.test). The current bench's log gave 4.89 uA at ff and 2.55 uA at tt for this stage, and the row was void at ss.
+
+| row | corner | predicted | signed off | error | design target for the error |
+|---|---|---|---|---|---|
+| tuning_ratio | tt | 48.74 | 43.88 | +11.1 % | |
+| tuning_ratio | ss | 72.56 | 55.55 | +30.6 % | |
+| tuning_ratio | ff | 32.09 | 27.93 | +14.9 % | |
+| supply_sensitivity | tt | 0.5376 % | no sign-off figure | | |
+| supply_sensitivity | ss | 6.162 % | no sign-off figure | | |
+| supply_sensitivity | ff | 2.755 % | no sign-off figure | | |
+| ring_current | tt | 2.232 uA | no sign-off figure | | |
+| ring_current | ss | 1.828 uA | no sign-off figure | | |
+| ring_current | ff | 3.956 uA | no sign-off figure | | |
+| stage_area |  | 473.5 um2 | 473.5 um2 | +0.0 % | |
+| delay_tempco | tt | 1156 ppm/C | 644.6 ppm/C | +79.3 % | |
+
+The second attempt, with the widened guard, chose the same stage with CL at 3/3 um. On a clone of main at ca7657d it gave 576.65 ppm/C at tt, and every row but one was met: supply_sensitivity at ss was 10.85 % against at most 10 %, so the run ended SIGNOFF FAIL. The ring current at ff was 4.72 uA, inside the 5 uA limit but over the 4 uA design target, 19 % above its prediction.
+
+| row | corner | predicted | signed off | error | design target for the error |
+|---|---|---|---|---|---|
+| tuning_ratio | tt | 48.11 | 42.23 | +13.9 % | |
+| tuning_ratio | ss | 71.09 | 52.39 | +35.7 % | |
+| tuning_ratio | ff | 31.85 | 27.3 | +16.7 % | |
+| supply_sensitivity | tt | 0.3437 % | 1.776 % | -1.43 points | |
+| supply_sensitivity | ss | 5.705 % | 10.85 % | -5.14 points | |
+| supply_sensitivity | ff | 2.162 % | 2.254 % | -0.09 points | |
+| ring_current | tt | 2.062 uA | 2.382 uA | -13.4 % | |
+| ring_current | ss | 1.643 uA | 2.028 uA | -18.9 % | |
+| ring_current | ff | 3.815 uA | 4.715 uA | -19.1 % | |
+| stage_area |  | 473.5 um2 | 473.5 um2 | +0.0 % | |
+| delay_tempco | tt | 1188 ppm/C | 576.6 ppm/C | +105.9 % | |
+
+Both stages meet the stretch row on the extracted ring, while the model predicted 1156 and 1188 ppm/C, about twice the signed-off figures. The long M2 at 2/8 um raises its current density at the criterion and the 2/0.35 um latch PMOS shortens the tail, but which of them lowers the slope was not separated. The predicted tempco errs by a factor of 2 on these stages and by 10 % on today's, so the tempco objective orders candidates by a figure that is known to be off. The project's own stage still reads 2189 ppm/C, and the row stays in signoff/pending until a stage that meets every binding row is applied.
+
 <!-- written by cedryn size; run it again rather than editing this section -->
 ## The search
 
-`cedryn size --objective area` judged 3840 candidates of the grid in cedryn/size.tcl and judged 8 of them in full, in 9.2 s of wall time. A candidate is refused when a figure misses its design target, or when its margin to the limit is no larger than the error that the accuracy table gives for that row and corner.
+`cedryn size --objective area` judged 3840 candidates of the grid in cedryn/size.tcl and judged 146 of them in full, in 11.9 s of wall time. A candidate is refused when a figure misses its design target, or when its margin to the limit is no larger than the error that the accuracy table gives for that row and corner.
 
 | | sizes |
 |---|---|
-| chosen | M2 1/4, M1 1/1, CL 3/3, MRP 0.42/2, MRN 0.42/0.35, MCS 2/4, latch 1/0.35 + 0.42/0.35 |
-| runner-up | M2 1/4, M1 1/1, CL 3/3, MRP 0.42/2, MRN 0.5/0.35, MCS 2/4, latch 1/0.35 + 0.42/0.35 |
+| chosen | M2 2/4, M1 0.5/0.5, CL 3.7/3.7, MRP 0.63/2, MRN 0.42/0.35, MCS 2/4, latch 1.5/0.35 + 0.42/0.5 |
+| runner-up | M2 2/4, M1 0.5/0.5, CL 3.7/3.7, MRP 0.63/2, MRN 0.5/0.35, MCS 2/4, latch 1.5/0.35 + 0.42/0.5 |
 
 | row | corner | target | today's stage | chosen | runner-up |
 |---|---|---|---|---|---|
-| mrn_margin | ss | >= 1.5 x | 35.33 | 52.62 | 62.65 |
-| mrn_margin | sf | >= 1.5 x | 69.66 | 87.57 | 104.2 |
-| mrn_margin | fs | >= 1.5 x | 18.3 | 26.13 | 31.1 |
-| mrp_margin | ss | >= 1.5 x | 1.526 | 1.915 | 1.915 |
-| mrp_margin | sf | >= 1.5 x | 1.215 | 1.576 | 1.576 |
-| mrp_margin | fs | >= 1.5 x | 3.551 | 4.458 | 4.458 |
-| leakage_qb | ff | <= 10 % | 6.071 | 6.05 | 6.05 |
-| leakage_q | ff | <= 10 % | 6.598 | 4.146 | 4.146 |
-| stage_area | - | <= 540 um2 | 449.5 | 406.8 | 406.8 |
-| tuning_ratio | tt | >= 22 x | 48.11 | 44.93 | 44.92 |
-| tuning_ratio | ss | >= 22 x | 66.32 | 65.43 | 65.41 |
-| tuning_ratio | ff | >= 22 x | 29.17 | 30.16 | 30.15 |
-| supply_sensitivity | tt | <= 7 % | 0.686 | 1.793 | 1.797 |
-| supply_sensitivity | ss | <= 7 % | 4.704 | 5.883 | 5.889 |
-| supply_sensitivity | ff | <= 7 % | 0.9113 | 0.1174 | 0.1231 |
-| ring_current | tt | <= 4 uA | 1.803 | 1.252 | 1.249 |
-| ring_current | ss | <= 4 uA | 1.5 | 1.095 | 1.095 |
-| ring_current | ff | <= 4 uA | 3.296 | 2.382 | 2.376 |
-| delay_tempco | tt | none | 1977 | 1670 | 1669 |
+| mrn_margin | ss | >= 1.5 x | 35.33 | 29.67 | 35.33 |
+| mrn_margin | sf | >= 1.5 x | 69.66 | 58.51 | 69.66 |
+| mrn_margin | fs | >= 1.5 x | 18.3 | 15.37 | 18.3 |
+| mrp_margin | ss | >= 1.5 x | 1.526 | 2.288 | 2.288 |
+| mrp_margin | sf | >= 1.5 x | 1.215 | 1.823 | 1.823 |
+| mrp_margin | fs | >= 1.5 x | 3.551 | 5.326 | 5.326 |
+| leakage_qb | ff | <= 10 % | 6.071 | 7.239 | 7.239 |
+| leakage_q | ff | <= 10 % | 6.598 | 6.598 | 6.598 |
+| stage_area | - | <= 540 um2 | 449.5 | 439.9 | 439.9 |
+| tuning_ratio | tt | >= 22 x | 48.11 | 48.22 | 48.21 |
+| tuning_ratio | ss | >= 22 x | 66.32 | 66.06 | 66.04 |
+| tuning_ratio | ff | >= 22 x | 29.17 | 30.46 | 30.45 |
+| supply_sensitivity | tt | <= 7 % | 0.686 | 0.7457 | 0.7497 |
+| supply_sensitivity | ss | <= 7 % | 4.704 | 4.808 | 4.814 |
+| supply_sensitivity | ff | <= 7 % | 0.9113 | 0.8383 | 0.8328 |
+| ring_current | tt | <= 4 uA | 1.803 | 1.741 | 1.732 |
+| ring_current | ss | <= 4 uA | 1.5 | 1.467 | 1.464 |
+| ring_current | ff | <= 4 uA | 3.296 | 3.205 | 3.189 |
+| delay_tempco | tt | none | 1977 | 1925 | 1925 |
 
 | corner | binding target of the chosen candidate | its margin |
 |---|---|---|
-| ss | supply_sensitivity | 16.0 % of the target |
-| sf | mrp_margin | 5.1 % of the target |
-| fs | mrp_margin | 197.2 % of the target |
-| ff | tuning_ratio | 37.1 % of the target |
-| - | stage_area | 24.7 % of the target |
-| tt | ring_current | 68.7 % of the target |
+| ss | supply_sensitivity | 31.3 % of the target |
+| sf | mrp_margin | 21.5 % of the target |
+| fs | mrp_margin | 255.1 % of the target |
+| ff | ring_current | 19.9 % of the target |
+| - | stage_area | 18.5 % of the target |
+| tt | ring_current | 56.5 % of the target |
 
 | refused by | corner | kind | candidates |
 |---|---|---|---|
 | mrp_margin | ss | target | 1792 |
 | leakage_q | ff | target | 512 |
 | mrp_margin | sf | target | 448 |
+| supply_sensitivity | ss | guard | 144 |
 | stage_area | - | target | 128 |
-| supply_sensitivity | ss | guard | 6 |
 
 A refusal of kind unjudged is a candidate that the reset map, the device tables or the layout scripts can't judge yet.
 <!-- end of the section written by cedryn size -->
