@@ -106,10 +106,11 @@ test library-committed {the committed min and max netlists are what cedryn size 
 } -result {}
 
 # MEASURED ERRORS
-test errors-read {the note's tables give each row's largest error as a share or as points} -body {
+test errors-read {the accuracy table gives each row's error as a share or as points} -body {
+    set errors [cedryn::size::errors [file join $cases size_accuracy_today.md]]
     list [dict get $errors tuning_ratio ff] [dict get $errors supply_sensitivity ss] \
         [dict get $errors ring_current ss] [dict get $errors mrp_margin sf] [dict get $errors stage_area -]
-} -result {{kind share value 0.21} {kind points value 4.09} {kind share value 0.126} {kind none value 0.0} {kind share value 0.0}}
+} -result {{kind share value 0.07200000000000001} {kind points value 0.89} {kind share value 0.073} {kind none value 0.0} {kind share value 0.0}}
 
 test errors-missing-file {a missing note fails} -body {
     cedryn::size::errors [file join $cases nokit.md]
@@ -221,8 +222,20 @@ test choose-objective {an unknown objective fails} -body {
 } -returnCodes error -match glob -result {objective power is none of area, current, tempco}
 
 # THE SEARCH ON A SMALL GRID
+test errors-note {the sizing note's own tables read, each row and corner at least today's error} -body {
+    set today [cedryn::size::errors [file join $cases size_accuracy_today.md]]
+    set smaller {}
+    dict for {row corners} $today {
+        dict for {corner error} $corners {
+            if {[dict get $errors $row $corner value] < [dict get $error value]} {lappend smaller "$row $corner"}
+        }
+    }
+    set smaller
+} -result {}
+
 test search-small {the search over a small grid picks the least area that passes and names its refusals} -body {
     set context [cedryn::size::context $root]
+    dict set context errors [cedryn::size::errors [file join $cases size_accuracy_today.md]]
     dict set context grid {
         m2 {{2 4}} m1 {{0.5 0.5} {0.7 0.7}} load {{2 2} {3.7 3.7}} mrp {{0.42 2} {1 2}}
         mrn {{0.5 0.35}} mcs {{2 4}} latch {{1.5 0.35 0.42 0.35}}
