@@ -57,12 +57,12 @@ One `cedryn rows` of today's stage, every row at every corner with the ten candi
 
 ## Sizing search
 
-`cedryn size` makes no ngspice run. Over the 3840 candidates of its grid, with the reset map of every main size, it took the CPU times below (`/usr/bin/time` of `bin/cedryn size --objective OBJECTIVE` on a clone of main at ab40820, user plus system time), while three sign-off runs and a fit shared the 8 cores at a load near 26. The budget is one CPU minute.
+`cedryn size` makes no ngspice run. Over the 3840 candidates of its grid, with the reset map of every main size and the guard widened by the proof runs of doc/sizing.md, it took the CPU times below (`/usr/bin/time` of `bin/cedryn size --objective OBJECTIVE` on a clone of main at 3c2dcf3, user plus system time, while one sign-off run shared the 8 cores). The budget is one CPU minute.
 
 | objective | candidates judged by the cheap rows | judged at the objective's corner | judged in full | CPU time |
 |---|---|---|---|---|
-| area | 3840 | | 2 | 10.8 s |
-| current (ring current at ff) | 3840 | 960 | 2 | 36.6 s |
-| tempco (at tt) | 3840 | 960 | 36 | 45.1 s |
+| area | 3840 | | 146 | 13.3 s |
+| current (ring current at ff) | 3840 | 960 | 242 | 36.3 s |
+| tempco (at tt) | 3840 | 960 | 216 | 41.3 s |
 
-The tempco search is the longest, because the tempco needs the candidate fits at five temperatures for every candidate left after the reset, leakage and area rows. Before the tables, fits and the netlist's own node charges were kept through a search, the current search over the 240 candidates that the first map covered took 33 CPU s.
+The tempco search is the longest, because the tempco needs the candidate fits at five temperatures for every candidate left after the reset, leakage and area rows. The widened guard refuses more candidates late, so more are judged in full than with today's errors alone (2, 2 and 36). Before the tables, fits and the netlist's own node charges were kept through a search, the current search over the 240 candidates that the first map covered took 33 CPU s.
