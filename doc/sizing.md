@@ -306,6 +306,10 @@ The second attempt, with the widened guard, chose the same stage with CL at 3/3 
 
 Both stages meet the stretch row on the extracted ring, while the model predicted 1156 and 1188 ppm/C, about twice the signed-off figures. The long M2 at 2/8 um raises its current density at the criterion and the 2/0.35 um latch PMOS shortens the tail, but which of them lowers the slope was not separated. The predicted tempco errs by a factor of 2 on these stages and by 10 % on today's, so the tempco objective orders candidates by a figure that is known to be off. The project's own stage still reads 2189 ppm/C, and the row stays in signoff/pending until a stage that meets every binding row is applied.
 
+### The reset_undersized fault on the chosen stages
+
+Each clone's reset_undersized patch was rewritten for its stage, with both reset NMOS at 0.42/20 um as in the project's patch. A weaker M2 moves the hang boundary down, so at ss that device is only 0.92 of the least W/L that resets with M2 1/4 and M1 1/1 um, 0.98 with M2 1/4 and M1 0.5/0.5 um, and 1.00 with M2 2/8 and M1 1/1 um, against about half for today's stage. Every sign-off run above still caught the fault, but these devices are not well past the boundary. The stage script now draws the reset NMOS as two devices in series (A stacked reset NMOS), so the patch for an applied stage with a weaker M2 can stack two 0.42/20 um devices, a W/L of 0.0105, about 0.46 of the boundary at M2 1/4 um. No such patch has been run under a sign-off yet.
+
 <!-- written by cedryn size; run it again rather than editing this section -->
 ## The search
 
