@@ -270,6 +270,26 @@ With the guard widened by the first attempt's errors, the search chose the same 
 
 The supply row at ss came out 4.41 points above its prediction, against 4.09 points with the 2/2 um load, so a larger load barely closed the gap. The model's supply figure at ss moves from the drawn stage's tail fit by the tables, and it was fitted on today's stage only. Judged with the errors of both attempts, a candidate now needs a predicted change at ss under 5.59 %.
 
+### Objective area, third attempt
+
+With the errors of both earlier attempts in the guard, the search chose M2 2/4, M1 0.5/0.5, CL 3.7/3.7, MRP 0.63/2, MRN 0.42/0.35, MCS 2/4 and the latch at 1.5/0.35 with 0.42/0.5, for 439.94 um2 against today's 449.49 um2. It keeps today's main devices and load, widens MRP, which brings the MRP margin at sf from 1.22 to 1.82 over the 1.5 target, and narrows MRN, whose margin stays 15.4 or more. On a clone of main at 67326dd its sign-off run passed every row, SIGNOFF PASS with spec 8 of 8 and both faults caught (model_error 2.90 % at tt, reset_yield 1.0 at ss, skew_reset 1 at sf and fs, the reset_undersized patch at 0.52 of the boundary). Its errors lie within those of today's stage.
+
+| row | corner | predicted | signed off | error | design target for the error |
+|---|---|---|---|---|---|
+| tuning_ratio | tt | 48.22 | 47.53 | +1.4 % | |
+| tuning_ratio | ss | 66.06 | 63 | +4.9 % | |
+| tuning_ratio | ff | 30.46 | 28.89 | +5.4 % | |
+| supply_sensitivity | tt | 0.7457 % | 0.4135 % | +0.33 points | |
+| supply_sensitivity | ss | 4.808 % | 4.918 % | -0.11 points | |
+| supply_sensitivity | ff | 0.8383 % | 1.377 % | -0.54 points | |
+| ring_current | tt | 1.741 uA | 1.834 uA | -5.1 % | |
+| ring_current | ss | 1.467 uA | 1.569 uA | -6.5 % | |
+| ring_current | ff | 3.205 uA | 3.31 uA | -3.2 % | |
+| stage_area |  | 439.9 um2 | 439.9 um2 | +0.0 % | |
+| delay_tempco | tt | 1925 ppm/C | 2032 ppm/C | -5.2 % | |
+
+It has not been applied to the project yet. Applying it means making the nine fits and the reset map again for its sizes, and moving every test that pins today's stage and its signed-off fixtures, which did not fit in the time left after the sign-off run.
+
 ### Objective tempco
 
 The first attempt chose M2 2/8, M1 1/1, CL 3.7/3.7, MRP 1/2, MRN 0.5/0.35, MCS 2/4 and the latch at 2/0.35 with 0.42/0.35 (473.46 um2), with a predicted tempco of 1156 ppm/C. On a clone of main at ff7dcba its sign-off run gave 644.62 ppm/C at tt, under the stretch limit of 1000 ppm/C, but the current and supply benches found no valid ring at ss: their first search point, 300 nA, gave a stage slower than the benches' expected delay, and the run ended with six of seven rising edges. The ring runs now make such a run once more, long enough for the period it showed (cedryn/ring.tcl, tests/ring.test). The current bench's log gave 4.89 uA at ff and 2.55 uA at tt for this stage, and the row was void at ss.
@@ -313,7 +333,7 @@ Each clone's reset_undersized patch was rewritten for its stage, with both reset
 <!-- written by cedryn size; run it again rather than editing this section -->
 ## The search
 
-`cedryn size --objective area` judged 3840 candidates of the grid in cedryn/size.tcl and judged 146 of them in full, in 11.9 s of wall time. A candidate is refused when a figure misses its design target, or when its margin to the limit is no larger than the error that the accuracy table gives for that row and corner.
+`cedryn size --objective area` judged 3840 candidates of the grid in cedryn/size.tcl and judged 146 of them in full, in 18.8 s of wall time. A candidate is refused when a figure misses its design target, or when its margin to the limit is no larger than the error that the accuracy table gives for that row and corner.
 
 | | sizes |
 |---|---|
