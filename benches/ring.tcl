@@ -255,13 +255,7 @@ proc ring::current_move {controls reference unit} {
 proc ring::supply_run {context supply ictrl name} {
     set settings [cedryn::ring::settings $ictrl reset]
     dict set settings supply $supply
-    set data [cedryn::ring::simulate $context $name $settings {} supply.sp]
-    set result [cedryn::ring::analyse $data $settings $supply]
-    set longer [cedryn::ring::longer $settings $result reset]
-    if {$longer ne ""} {
-        set data [cedryn::ring::simulate $context $name $longer {} supply.sp]
-        set result [cedryn::ring::analyse $data $longer $supply]
-    }
+    set result [cedryn::ring::attempt $context $name $settings reset $supply {} supply.sp]
     cedryn::ring::write_edges [file join [dict get $context dir] $name edges.txt] $result
     return $result
 }

@@ -299,15 +299,21 @@ proc cedryn::ring::analyse {data settings vdd} {
 proc cedryn::ring::run {context name ictrl {case reset}} {
     set settings [cedryn::ring::settings $ictrl $case]
     set lines [expr {$case eq "pattern" ? [cedryn::ring::pattern_lines [dict get $context vdd]] : {}}]
-    set data [cedryn::ring::simulate $context $name $settings $lines]
-    set result [cedryn::ring::analyse $data $settings [dict get $context vdd]]
+    set result [cedryn::ring::attempt $context $name $settings $case [dict get $context vdd] $lines]
+    cedryn::ring::write_edges [file join [dict get $context dir] $name edges.txt] $result
+    return $result
+}
+
+# One run, and once more where the ring was still running when it ended
+proc cedryn::ring::attempt {context name settings case vdd {lines {}} {template ring.sp}} {
+    set data [cedryn::ring::simulate $context $name $settings $lines $template]
+    set result [cedryn::ring::analyse $data $settings $vdd]
     set longer [cedryn::ring::longer $settings $result $case]
     if {$longer ne ""} {
-        set data [cedryn::ring::simulate $context $name $longer $lines]
-        set result [cedryn::ring::analyse $data $longer [dict get $context vdd]]
+        set data [cedryn::ring::simulate $context $name $longer $lines $template]
+        set result [cedryn::ring::analyse $data $longer $vdd]
         dict set result rerun 1
     }
-    cedryn::ring::write_edges [file join [dict get $context dir] $name edges.txt] $result
     return $result
 }
 
