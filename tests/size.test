@@ -58,6 +58,20 @@ test grid-no-pfet-055 {no pfet of the grid sits at W = 0.55 um} -body {
     expr {0.55 in $widths}
 } -result 0
 
+test grid-mapped {every main size of the grid, M2 with M1, is a main size of the reset map} -body {
+    set missing {}
+    foreach m2 [dict get $cedryn::size::grid m2] {
+        foreach m1 [dict get $cedryn::size::grid m1] {
+            set found 0
+            foreach size $cedryn::reset::main_sizes {
+                if {[cedryn::reset::same_size $size [concat $m2 $m1]]} {set found 1}
+            }
+            if {!$found} {lappend missing "M2 [join $m2 /] M1 [join $m1 /]"}
+        }
+    }
+    set missing
+} -result {}
+
 test sizes-halves {a candidate sizes both halves and every NOR device of a type alike} -body {
     set sizes [cedryn::size::sizes $own {m2 {3 4} latch {2 0.35 0.42 0.5}}]
     list [dict get $sizes XM2A] [dict get $sizes XM2B] [dict get $sizes XNOR3P2] [dict get $sizes XNOR2N1] \
