@@ -3,7 +3,7 @@ set size {
     objective area
     candidates 3840
     judged_in_full 146
-    wall_s 18.833
+    wall_s 11.55
     today {mrn_margin {ss 35.32711319186041 sf 69.66038857610691 fs 18.299757575623474} mrp_margin {ss 1.5255981507445384 sf 1.2152473599804687 fs 3.5507529850530424} leakage_qb {ff 6.07095} leakage_q {ff 6.597674999999999} stage_area {- 449.48735} tuning_ratio {tt 48.1064096720578 ss 66.32033403443978 ff 29.166408501617212} supply_sensitivity {tt 0.6860251807063166 ss 4.703582868894644 ff 0.9112783200429315} ring_current {tt 1.8028504792759081 ss 1.4999636940148307 ff 3.296140727853042} delay_tempco {tt 1977.0848163357061}}
     refusals {
         {mrp_margin sf target} 448

@@ -333,7 +333,7 @@ Each clone's reset_undersized patch was rewritten for its stage, with both reset
 <!-- written by cedryn size; run it again rather than editing this section -->
 ## The search
 
-`cedryn size --objective area` judged 3840 candidates of the grid in cedryn/size.tcl and judged 146 of them in full, in 18.8 s of wall time. A candidate is refused when a figure misses its design target, or when its margin to the limit is no larger than the error that the accuracy table gives for that row and corner.
+`cedryn size --objective area` judged 3840 candidates of the grid in cedryn/size.tcl and judged 146 of them in full, in 11.6 s of wall time. A candidate is refused when a figure misses its design target, or when its margin to the limit is no larger than the error that the accuracy table gives for that row and corner.
 
 | | sizes |
 |---|---|
