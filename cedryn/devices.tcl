@@ -3,8 +3,9 @@ namespace eval cedryn::devices {
     variable run_folder build/cedryn/devices
     variable models {nfet sky130_fd_pr__nfet_01v8_lvt pfet sky130_fd_pr__pfet_01v8_lvt}
     variable mim_model sky130_fd_pr__cap_mim_m3_1
-    # The kit refuses pfet_01v8_lvt at W = 0.55 um in the ff corner, so the grid keeps off it
-    variable widths {0.42 2}
+    # The kit refuses pfet_01v8_lvt at W = 0.55 um in the ff corner, so the grid keeps off it.
+    # 0.63 and 1 um are the widths of the sizing grid's MRP, read without a blend in W
+    variable widths {0.42 0.63 1 2}
     variable lengths {0.35 0.5 1 2 4 8}
     variable widest 4                ;# lookups reach past the widest point in 1/W up to here, um
     variable off_step 0.05           ;# |Vds| of the off tables, V
