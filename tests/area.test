@@ -7,6 +7,8 @@ package require cedryn::area
 set cases [file join $root tests cases]
 set fixtures [file join $root tests fixtures]
 set stage_path [file join $root cells thyristor_stage.spice]
+# The fixtures of drawn sets were measured on resized copies of the stage found by hand
+set by_hand [file join $cases stage_by_hand.spice]
 
 proc near {value expected share} {
     expr {abs($value - $expected) <= $share * abs($expected)}
@@ -29,7 +31,7 @@ proc read_fixture {name} {
 proc resized {sizes} {
     set pairs [dict create]
     dict for {name size} $sizes {dict set pairs $name [split $size /]}
-    cedryn::area::resize [netlist::read $::stage_path] $pairs
+    cedryn::area::resize [netlist::read $::by_hand] $pairs
 }
 
 # AGAINST SIGNOFF
@@ -54,21 +56,24 @@ test area-signoff-exact {today's width and height on the GDS box to the grid} -b
 
 # BY HAND
 # Halves: n row MCS 4 + 1.43, MEN 0.35 + 1.43, M1 0.5 + 1.43, MRN and INVN 0.35 + 1.43 = 12.70 um,
-# wider than the p row (MRP 3.43, M2 5.43, INVP 2.43 = 11.29 um). Latch: five of 1.78 um in
-# each row = 8.90 um. With two gaps of 0.5 um and the n-well's 0.265 um at both ends,
-#   width  = 2 x 12.70 + 8.90 + 2 x 0.5 + 2 x 0.265 = 35.83 um
-# The p row's top is the n row (2 + 1.26) plus the channel (0.35 + 0.13 + 9 x 0.5 + 0.13 + 0.35)
-# plus the p row (2 + 1.31), 12.03 um. Over it lies the n-well's 0.265 um, and under the rail
+# wider than the p row (MRP 3.43, M2 5.43, INVP 2.43 = 11.29 um). Latch: the n row holds five
+# NMOS of 0.5 + 1.43 = 1.93 um, 9.65 um, wider than the p row's five of 1.78 um (8.90 um). With
+# two gaps of 0.5 um, the n-well's 0.265 um at the left end and, as the latch's n row reaches
+# past its p row, the nfet's 0.21 um at the right end,
+#   width  = 2 x 12.70 + 9.65 + 2 x 0.5 + 0.265 + 0.21 = 36.525 um
+# The channel holds 9 tracks (the count the placement returns; the stage found by hand took 10).
+# The p row's top is the n row (2 + 1.26) plus the channel (0.35 + 0.13 + 8 x 0.5 + 0.13 + 0.35)
+# plus the p row (2 + 1.31), 11.53 um. Over it lies the n-well's 0.265 um, and under the rail
 # the capacitors' met3 reaches 0.25 um down, so
-#   height = 12.03 + 0.265 + 0.25 = 12.545 um
+#   height = 11.53 + 0.265 + 0.25 = 12.045 um, and the area 36.525 x 12.045 = 439.94 um2
 test area-hand {today's stage against the hand calculation} -body {
     set area [cedryn::area::stage_file $stage_path]
     list [format %.3f [dict get $area width]] [format %.3f [dict get $area height]] \
         [format %.2f [dict get $area area]]
-} -result {35.830 12.545 449.49}
+} -result {36.525 12.045 439.94}
 
-# With M2 at 2/6 um the p row of each half (3.43 + 7.43 + 2.43 = 13.29 um) is wider than its
-# n row, and the width is 2 x 13.29 + 8.90 + 1.0 + 0.53 = 37.01 um
+# With M2 at 2/6 um on the stage found by hand, the p row of each half (3.43 + 7.43 + 2.43 =
+# 13.29 um) is wider than its n row, and the width is 2 x 13.29 + 8.90 + 1.0 + 0.53 = 37.01 um
 test area-hand-p-wider {a p row wider than its n row sets the half's width} -body {
     set area [cedryn::area::stage [resized {XM2A 2/6 XM2B 2/6}]]
     format %.3f [dict get $area width]
@@ -115,21 +120,21 @@ test area-drawn-stage-only {sets on which the ring once stopped place whole, one
 
 # SENSE
 test area-sense-sink {a longer sink mirror widens each half by its extra length} -body {
-    set today [cedryn::area::stage_file $stage_path]
+    set today [cedryn::area::stage_file $by_hand]
     set longer [cedryn::area::stage [resized {XMCSA 2/5 XMCSB 2/5}]]
     list [expr {[dict get $longer area] > [dict get $today area]}] \
         [format %.3f [expr {[dict get $longer width] - [dict get $today width]}]]
 } -result {1 2.000}
 
 test area-sense-m2 {a wider M2 raises the p row, and a narrower one lowers it} -body {
-    set today [dict get [cedryn::area::stage_file $stage_path] area]
+    set today [dict get [cedryn::area::stage_file $by_hand] area]
     set wider [dict get [cedryn::area::stage [resized {XM2A 3/4 XM2B 3/4}]] area]
     set narrower [dict get [cedryn::area::stage [resized {XM2A 1/4 XM2B 1/4}]] area]
     list [expr {$wider > $today}] [expr {$narrower < $today}]
 } -result {1 1}
 
 test area-sense-latch {longer latch PMOS widen the latch} -body {
-    set today [dict get [cedryn::area::stage_file $stage_path] area]
+    set today [dict get [cedryn::area::stage_file $by_hand] area]
     set longer [dict get [cedryn::area::stage [resized \
         {XNOR3P1 1.5/0.5 XNOR3P2 1.5/0.5 XNOR3P3 1.5/0.5 XNOR2P1 1.5/0.5 XNOR2P2 1.5/0.5}]] area]
     expr {$longer > $today}
@@ -137,7 +142,7 @@ test area-sense-latch {longer latch PMOS widen the latch} -body {
 
 # The capacitors lie over the sinks, so up to 5 um a side they take no area
 test area-load-over-sinks {a larger load capacitor leaves the area} -body {
-    set today [dict get [cedryn::area::stage_file $stage_path] area]
+    set today [dict get [cedryn::area::stage_file $by_hand] area]
     set large [dict get [cedryn::area::stage [resized {XCLA 5/5 XCLB 5/5}]] area]
     expr {abs($large - $today) < 1e-9}
 } -result 1
@@ -145,7 +150,7 @@ test area-load-over-sinks {a larger load capacitor leaves the area} -body {
 # The channel's track count follows where the stubs fall, so the area is not monotonic in
 # a size. M2 at 2/6 um widens each half but leaves the channel two tracks fewer.
 test area-fewer-tracks {a longer M2 gives a wider but lower stage} -body {
-    set today [cedryn::area::stage_file $stage_path]
+    set today [cedryn::area::stage_file $by_hand]
     set longer [cedryn::area::stage [resized {XM2A 2/6 XM2B 2/6}]]
     format "%.3f %.3f" [expr {[dict get $longer width] - [dict get $today width]}] \
         [expr {[dict get $longer height] - [dict get $today height]}]

@@ -6,6 +6,8 @@ lappend auto_path [file join $root cedryn]
 package require cedryn
 set cases [file join $root tests cases]
 set stage_path [file join $root cells thyristor_stage.spice]
+# The fit cases of the DR14 tests were written against the stage found by hand
+set by_hand [file join $root tests cases stage_by_hand.spice]
 set ring_path [file join $root cells thyristor_ring.spice]
 
 proc near {value expected share} {
@@ -479,11 +481,11 @@ test dr14-fits {every corner's fit holds the sizes of the stage netlist} -body {
 } -result {ff {} fs {} sf {} ss {} tt {} tt@-40 {} tt@0 {} tt@60 {} tt@85 {}}
 
 test dr14-resized {a fit with one size changed is reported} -body {
-    cedryn::size_differences [file join $cases cedryn_fit_resized.tcl] $stage_path $ring_path
+    cedryn::size_differences [file join $cases cedryn_fit_resized.tcl] $by_hand $ring_path
 } -result {{XM2A has l 4.0 in the netlist and 5 in the fit}}
 
 test dr14-missing {a fit without a device of the netlist is reported} -body {
-    cedryn::size_differences [file join $cases cedryn_fit_no_xclb.tcl] $stage_path $ring_path
+    cedryn::size_differences [file join $cases cedryn_fit_no_xclb.tcl] $by_hand $ring_path
 } -result {{XCLB is in the netlist but not in the fit}}
 
 test dr14-extra {a device only the fit holds is reported} -body {
@@ -495,8 +497,8 @@ test dr14-close {a size off in the sixth digit is reported, and the same size wr
     set text [read_text [file join $cases cedryn_fit_resized.tcl]]
     set off [makeFile [string map {"XM2A {w 2 l 5}" "XM2A {w 2 l 4.00001}"} $text] off.tcl]
     set same [makeFile [string map {"XM2A {w 2 l 5}" "XM2A {w 2.000 l 4.0}"} $text] same.tcl]
-    set found [list [cedryn::size_differences $off $stage_path $ring_path] \
-        [cedryn::size_differences $same $stage_path $ring_path]]
+    set found [list [cedryn::size_differences $off $by_hand $ring_path] \
+        [cedryn::size_differences $same $by_hand $ring_path]]
     removeFile off.tcl
     removeFile same.tcl
     set found
@@ -516,14 +518,14 @@ proc bias_case {{from ""} {to ""}} {
 
 test dr14-bias-resized {a fit whose bias diode differs from the ring netlist is reported, with the device and both sizes} -body {
     set path [bias_case "        l 4\n    \}\n    vth_p" "        l 2\n    \}\n    vth_p"]
-    cedryn::size_differences $path $stage_path $ring_path
+    cedryn::size_differences $path $by_hand $ring_path
 } -cleanup {
     removeFile bias_case.tcl
 } -result {{bias diode XBIAS has l 4.0 in the ring netlist and 2 in the fit}}
 
 test dr14-bias-ring-resized {and so is a ring netlist whose bias diode was resized after the fit} -body {
     set ring [makeFile [string map {"w=2 l=4" "w=2 l=2"} [read_text $ring_path]] ring_resized.spice]
-    cedryn::size_differences [bias_case] $stage_path $ring
+    cedryn::size_differences [bias_case] $by_hand $ring
 } -cleanup {
     removeFile bias_case.tcl
     removeFile ring_resized.spice
@@ -531,7 +533,7 @@ test dr14-bias-ring-resized {and so is a ring netlist whose bias diode was resiz
 
 test dr14-bias-missing {a fit without a recorded bias diode is reported} -body {
     set path [bias_case "    bias \{\n        device XBIAS\n        net ictrl\n        w 2\n        l 4\n    \}\n" ""]
-    cedryn::size_differences $path $stage_path $ring_path
+    cedryn::size_differences $path $by_hand $ring_path
 } -cleanup {
     removeFile bias_case.tcl
 } -result {{the fit records no bias diode, where the ring netlist has XBIAS}}
@@ -539,7 +541,7 @@ test dr14-bias-missing {a fit without a recorded bias diode is reported} -body {
 test dr14-bias-other {a fit made against another device or net is reported} -body {
     set found {}
     foreach {from to} {"device XBIAS" "device XBIAS2" "net ictrl" "net bn"} {
-        lappend found [cedryn::size_differences [bias_case $from $to] $stage_path $ring_path]
+        lappend found [cedryn::size_differences [bias_case $from $to] $by_hand $ring_path]
     }
     set found
 } -cleanup {
@@ -548,13 +550,13 @@ test dr14-bias-other {a fit made against another device or net is reported} -bod
 
 test dr14-bias-same {the same bias size written otherwise is not reported} -body {
     set path [bias_case "        w 2\n        l 4\n    \}\n    vth_p" "        w 2.000\n        l 4.0e0\n    \}\n    vth_p"]
-    cedryn::size_differences $path $stage_path $ring_path
+    cedryn::size_differences $path $by_hand $ring_path
 } -cleanup {
     removeFile bias_case.tcl
 } -result {}
 
 test dr14-broken {a fit that does not source fails} -body {
-    cedryn::size_differences [file join $cases cedryn_fit_broken.tcl] $stage_path $ring_path
+    cedryn::size_differences [file join $cases cedryn_fit_broken.tcl] $by_hand $ring_path
 } -returnCodes error -match glob -result {fit * does not source cleanly: *}
 
 # FIT FILES

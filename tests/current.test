@@ -142,7 +142,7 @@ test scale-wide-mrp {a wider MRP recharges QB sooner and lowers the fight and th
 
 test scale-weak-mrn {a longer MRN resets Q later and raises the fight} -body {
     set today [cedryn::rows::ring_current $reference $reference tt]
-    set weak [cedryn::rows::ring_current $reference [resized mrn 0.5 0.7] tt]
+    set weak [cedryn::rows::ring_current $reference [resized mrn 0.42 0.7] tt]
     list [expr {[dict get $weak fight] > [dict get $today fight]}] \
         [expr {[dict get $weak fight_parts reset] > 1.3 * [dict get $today fight_parts reset]}] \
         [expr {[dict get $weak fight_parts pull_up] > [dict get $today fight_parts pull_up]}] \

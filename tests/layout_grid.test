@@ -107,7 +107,8 @@ test layout-sweep-signoff {each sweep candidate's area in dry mode is its signed
         dict set signoff {*}$line
     }
     close $handle
-    set stage [netlist::read $stage_path]
+    # the sweep resized copies of the stage found by hand
+    set stage [netlist::read [file join $root tests cases stage_by_hand.spice]]
     set off {}
     dict for {name sizes} [sweep_candidates] {
         set area [dict get [cedryn::area::stage [cedryn::area::resize $stage $sizes]] area]

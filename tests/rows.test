@@ -295,6 +295,8 @@ test fit-wide-m2-sense {M2 at 3/4 um against 2/4 um} -body {
 # lowest current, so that current takes the scale of 15 nA
 test tail-leaky-candidate {a candidate with no t_sat at the tail's lowest current takes the nearest scale} -body {
     set stage $reference
+    dict set stage roles mrp w 0.42
+    dict set stage roles mrp params w 0.42
     dict set stage roles mrp l 0.5
     dict set stage roles mrp params l 0.5
     set fit [cedryn::rows::candidate_fit ff $reference $stage]
