@@ -62,7 +62,7 @@ test devices-tables {each table loads with its own corner, the corner's conditio
             [dict keys [dict get $table nfet 0.42 0.35]] [dict keys [dict get $table pfet 2 8]]]
     }
     lsort -unique [lmap row $rows {lrange $row 1 end}]
-} -result {{1 {0.42 2} {0.35 0.5 1 2 4 8} 25 1.2 1 {density vgs kp off gate_m1 gate_nor drain_off junction drain_sink drain_enable source_enable} {density vgs kp off gate_m2 gate_nor drain_off junction}}}
+} -result {{1 {0.42 0.63 1 2} {0.35 0.5 1 2 4 8} 25 1.2 1 {density vgs kp off gate_m1 gate_nor drain_off junction drain_sink drain_enable source_enable} {density vgs kp off gate_m2 gate_nor drain_off junction}}}
 
 # NODE CAPACITANCES AGAINST THE STAGE FIT
 # At the netlist's sizes the tables' cg2, cg1 and QB charge must match the direct fit

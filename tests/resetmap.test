@@ -162,9 +162,9 @@ test resize-stack {a device longer than the kit's models is a series stack} -set
     list [cedryn::reset::resize $source $copy $device 30] [changed $source $copy]
 } -cleanup {
     removeDirectory reset_resize
-} -result {2 {{{XMRPA_1 qb_a IN XMRPA_stack1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15}\
-    {XMRPA_2 XMRPA_stack1 IN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15}}\
-    {{XMRPA  qb_a IN   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2}}}}
+} -result {2 {{{XMRPA_1 qb_a IN XMRPA_stack1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.63 l=15}\
+    {XMRPA_2 XMRPA_stack1 IN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.63 l=15}}\
+    {{XMRPA  qb_a IN   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.63 l=2}}}}
 
 # NGSPICE OUTPUT
 test outcome-garbled {a garbled data file from ngspice fails the trial} -setup {
