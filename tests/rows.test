@@ -163,26 +163,26 @@ test mrn-today {today's stage reads the reset map's own margins} -body {
     }
 } -result {1 1 1}
 
-# M2 at 3/4 um is a main size of the map, whose MRN boundary at ss is W/L = 0.0592465,
-# so MRN at 0.5/0.35 um has 1.42857 / 0.0592465 = 24.112
+# M2 at 3/4 um is a main size of the map, whose MRN boundary at ss is W/L = 0.0589741,
+# so MRN at 0.5/0.35 um has 1.42857 / 0.0589741 = 24.2237
 test mrn-main-point {a main size of the map reads that point's boundary} -body {
-    within [cedryn::rows::mrn_margin $map [candidate rows_sizes_m2_wide.tcl] ss] 24.112 1e-4
+    within [cedryn::rows::mrn_margin $map [candidate rows_sizes_m2_wide.tcl] ss] 24.2237 1e-4
 } -result 1
 
-# M2 at 2/8 um has its own point, whose MRN boundary at fs is W/L = 0.0395894, so
-# 1.42857 / 0.0395894 = 36.0847
+# M2 at 2/8 um has its own point, whose MRN boundary at fs is W/L = 0.0362008, so
+# 1.42857 / 0.0362008 = 39.4625
 test mrn-other-length {a main size off today's M2 L reads its own point} -body {
-    within [cedryn::rows::mrn_margin $map [candidate rows_sizes_m2_long.tcl] fs] 36.0847 1e-4
+    within [cedryn::rows::mrn_margin $map [candidate rows_sizes_m2_long.tcl] fs] 39.4625 1e-4
 } -result 1
 
 # M2 at 1.5/4 um with M1 at 1/1 um lies halfway between the points of M2 1/4 and 2/4 um
-# with that M1, whose MRN boundaries at ss are W/L = 0.0228029 and 0.0421914, so
-# 1.42857 / 0.0324972 = 43.9599
+# with that M1, whose MRN boundaries at ss are W/L = 0.0222216 and 0.0419974, so
+# 1.42857 / 0.0321095 = 44.4906
 test mrn-between-other-m1 {a main size between two of the map's at M1 1/1 um reads the boundary between them} -body {
     set stage [candidate rows_sizes_m1_large.tcl]
     dict set stage roles m2 w 1.5
     dict set stage roles m2 l 4.0
-    within [cedryn::rows::mrn_margin $map $stage ss] 43.9599 1e-4
+    within [cedryn::rows::mrn_margin $map $stage ss] 44.4906 1e-4
 } -result 1
 
 test mrn-outside-length {an M2 length the map does not cover is refused} -body {
@@ -212,17 +212,17 @@ test mrp-today {today's stage reads the reset map's own MRP margins} -body {
     }
 } -result {1 1 1}
 
-# At sf the map's MRP boundaries are W/L = 0.172804 at M2 2/4 um and 0.196788 at 3/4 um,
-# so MRP at 0.42/2 um has 0.21 / 0.196788 = 1.06714 at 3/4 um and, halfway between,
-# 0.21 / 0.184796 = 1.13639 at 2.5/4 um
+# At sf the map's MRP boundaries are W/L = 0.172804 at M2 2/4 um and 0.190496 at 3/4 um,
+# so MRP at 0.42/2 um has 0.21 / 0.190496 = 1.10238 at 3/4 um and, halfway between,
+# 0.21 / 0.18165 = 1.15607 at 2.5/4 um
 test mrp-main-point {a main size of the map reads that point's MRP boundary} -body {
-    within [cedryn::rows::mrp_margin $map [candidate rows_sizes_m2_wide.tcl] sf] 1.06714 1e-4
+    within [cedryn::rows::mrp_margin $map [candidate rows_sizes_m2_wide.tcl] sf] 1.10238 1e-4
 } -result 1
 
 test mrp-between {a main size between two of the map's reads the boundary between them} -body {
     set stage [candidate rows_sizes_m2_wide.tcl]
     dict set stage roles m2 w 2.5
-    within [cedryn::rows::mrp_margin $map $stage sf] 1.13639 1e-4
+    within [cedryn::rows::mrp_margin $map $stage sf] 1.15607 1e-4
 } -result 1
 
 # M2 at 1/2 um with M1 at 1/1 um has its own point, whose MRP boundary at sf is
@@ -392,7 +392,7 @@ test cli-mrp {the MRP margin prints a figure at ss, sf and fs} -body {
         }
     }
     set rows
-} -result {ss 1.53 sf 1.22 fs 3.55}
+} -result {ss 2.29 sf 1.82 fs 5.33}
 
 test cli-ring-current {the ring current prints a number in uA at tt, ss and ff, and the fight's share} -body {
     set rows {}

@@ -267,7 +267,7 @@ test search-today {the netlist's own stage is judged first, so today's figures c
     set today [cedryn::size::today $context]
     list [format %.4f [dict get $today ring_current tt]] [format %.2f [dict get $today stage_area -]] \
         [format %.4f [dict get $today mrp_margin sf]]
-} -result {1.8029 449.49 1.2152}
+} -result {1.7361 439.94 1.8229}
 
 test search-no-map {a missing reset map fails the search's set-up} -body {
     set kept $cedryn::rows::reset_map
