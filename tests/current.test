@@ -36,28 +36,29 @@ proc resized {role w l} {
 }
 
 # THE RING CURRENT BY HAND
-# At tt the netlist's stage gives 1 MHz at 341.01 nA. Its switching nodes take, per
-# half, QB 72.45 fC (63.55 fC of the fit's QB charge over the whole 1 V drop, 8 fF of
-# wiring and 0.90 fC of drawn junctions), Q 26.49 fC, the reset NMOS gate 1.40 fC and
-# Qin 0.96 fC, and per stage OUT 28.05 fC, OUTB 26.15 fC and the NOR stacks' inner
+# At tt the netlist's stage gives 1 MHz at 352.04 nA, where t_lin 103.23 ns, t_sat
+# 12.91 ns and the tail 8.86 ns make the 125 ns stage delay. Its switching nodes take,
+# per half, QB 72.55 fC (63.60 fC of the fit's QB charge over the whole 1 V drop, 8 fF
+# of wiring and 0.95 fC of drawn junctions), Q 26.67 fC, the reset NMOS gate 1.24 fC
+# and Qin 1.77 fC, and per stage OUT 30.26 fC, OUTB 28.37 fC and the NOR stacks' inner
 # nodes 3.04 fC:
-#   C V = 2 x (72.45 + 26.49 + 1.40 + 0.96) + 28.05 + 26.15 + 3.04 = 259.8 fC
-# The charge run's stage takes 363.383 fC at 247 nA and 359.846 fC at 387 nA, so at
-# 341.01 nA, in log current, 363.383 - 0.7183 x 3.537 = 360.84 fC. Less 0.570 nA of
-# quiet current over the period and 0.86 fC of the latch's leakage while the stage
-# waits to fire, the fight is 360.84 - 259.8 - 0.57 - 0.86 = 99.6 fC, of which M2
-# against MRN, M2 during the recharge and MRP against M1 are 5.99, 79.58 and 2.46 fC.
-# The buffer takes 18.31 fC a period and leaks 0.16 nA. Four stages at 1 MHz:
-#   I = 341.01 + 4 x (259.8 + 99.6 + 0.57 + 0.86) + 18.31 + 0.16 nA = 1802.8 nA
-# of which C V f is 4 x 259.8 + 18.31 = 1057.5 nA and the fight 398.4 nA, 22.1 %.
+#   C V = 2 x (72.55 + 26.67 + 1.24 + 1.77) + 30.26 + 28.37 + 3.04 = 266.15 fC
+# The charge run's stage takes 343.796 fC at 247 nA and 340.683 fC at 387 nA, so at
+# 352.04 nA, in log current, 343.796 - 0.7892 x 3.113 = 341.34 fC. Less 0.572 nA of
+# quiet current over the period and 0.74 fC of the latch's leakage while the stage
+# waits to fire, the fight is 341.34 - 266.15 - 0.57 - 0.74 = 73.88 fC, of which M2
+# against MRN, M2 during the recharge and MRP against M1 are 7.25, 52.26 and 2.71 fC.
+# The buffer takes 18.51 fC a period and leaks 0.23 nA. Four stages at 1 MHz:
+#   I = 352.04 + 4 x (266.15 + 73.88 + 0.57 + 0.74) + 18.51 + 0.23 nA = 1736.1 nA
+# of which C V f is 4 x 266.15 + 18.51 = 1083.1 nA and the fight 295.5 nA, 17.0 %.
 test hand-tt {the ring current at tt against C V f and the fight worked out by hand} -body {
     set result [cedryn::rows::ring_current $reference $reference tt]
-    list [within [dict get $result ictrl] 341.01e-9 1e-3] \
-        [within [dict get $result nodes] 259.8e-15 0.002] \
-        [within [dict get $result fight] 99.6e-15 0.002] \
-        [within [dict get $result switching] 1057.5e-9 0.002] \
-        [within [dict get $result figure] 1.8028 0.002] \
-        [within [dict get $result fight_share] 0.2210 0.005]
+    list [within [dict get $result ictrl] 352.04e-9 1e-3] \
+        [within [dict get $result nodes] 266.15e-15 0.002] \
+        [within [dict get $result fight] 73.88e-15 0.002] \
+        [within [dict get $result switching] 1083.1e-9 0.002] \
+        [within [dict get $result figure] 1.7361 0.002] \
+        [within [dict get $result fight_share] 0.1702 0.005]
 } -result {1 1 1 1 1 1}
 
 test hand-sum {the parts add up to the figure} -body {
