@@ -225,12 +225,13 @@ test tempco-no-current {a tempco without a current fails with the usage} -body {
 } -match glob -result {1 {cedryn: usage: cedryn fit CORNER*}}
 
 # THE BENCH AGAINST A HAND CALCULATION AND THE MODEL
-# The fixture is what the tempco bench printed on the extracted ring at tt, run by
-# tclsh benches/ring.tcl tempco with the header and netlist of a sign-off run. Its
-# delays carry six digits, hence the tolerance of the hand calculation.
+# The fixture is what the tempco bench printed on the extracted ring at tt in a sign-off
+# run (its first line names the run). Its delays carry six digits, hence the tolerance
+# of the hand calculation.
 proc fixture {} {
     set figures [dict create]
     foreach line [split [string trim [read_text [file join $::root tests fixtures tempco_tt.txt]]] \n] {
+        if {[string index $line 0] eq "#"} continue
         if {![regexp {^(\S+) = (\S+)$} $line -> name value]} {error "fixture line is not 'name = number': $line"}
         dict set figures $name $value
     }
@@ -248,7 +249,7 @@ test bench-hand {the bench's figure is the -40 to 0 C step of its printed delays
 
 # The model must give the bench's step and sign, and a slope within a factor of 1.5
 # either way, so a slope off by 2 or of the wrong sign fails. It runs short by about
-# 29 % here (see the datasheet, Temperature).
+# 29 % on the stage found by hand (see the datasheet, Temperature).
 test bench-model {the predicted slope at the bench's 1 MHz current against the bench's} -body {
     set figures [fixture]
     set ictrl [expr {[dict get $figures point_t27_ictrl_na] * 1e-9}]

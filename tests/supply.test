@@ -217,8 +217,8 @@ test bench-control {ICTRL moving past 0.2 % gives an error and no figure} -body 
 } -result {1 {ICTRL moves by 0.25 % at 1.2 V against 1.0 V, more than 0.2 %} 0}
 
 # THE BENCH AT SS AGAINST A HAND CALCULATION
-# The fixture is what the bench printed at ss on the extracted ring, from
-# signoff sim signoff/thyristor_ring.toml supply --corner tt,ss,ff. There the
+# The fixture is what the bench printed at ss on the extracted ring in a sign-off
+# run (its first line names the run). There the
 # slowest point is 0.9 V and the fastest 1.2 V, and the figure is taken over the
 # delay at 1.0 V. Printed values carry six digits, hence the tolerance.
 test fixture-ss {the bench's figure at ss is (d 0.9 V - d 1.2 V) / d 1.0 V of its printed delays} -body {

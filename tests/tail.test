@@ -27,9 +27,9 @@ proc printed {path} {
 
 # TAIL AGAINST THE PARTS DECK
 # The parts deck ran the extracted stage at ss, driven by a second and loaded by a
-# third, at the mirror's 481.1 nA. Its tail is the mean of q_a to OUT through OUTB on
-# the rising edge and q_b to OUT on the falling one, at 10.61 ns at 0.9 V and 5.70 ns
-# at 1.2 V, against 10.81 and 5.64 ns from the fit's drawn stage.
+# third, at the mirror's 488.6 nA. Its tail is the mean of q_a to OUT through OUTB on
+# the rising edge and q_b to OUT on the falling one, at 11.06 ns at 0.9 V and 6.05 ns
+# at 1.2 V, against 11.18 and 5.97 ns from the fit's drawn stage.
 test tail-parts-ss {the fitted tail at ss against the parts deck at every supply, within 15 %} -body {
     set parts [printed [file join $root tests fixtures parts_ss.txt]]
     set fit [cedryn::model::load ss]

@@ -1,6 +1,34 @@
 # Sizing
 
-`cedryn rows` predicts every row of the specification for the stage's own sizes or for a sizes file, without a layout and without a run of the stage. The table below holds its figures for today's stage beside the signed-off figures at tt, ss and ff. The predicted figures are from `bin/cedryn rows` and from `cedryn::rows::delay` on the same candidate fits, on main at 25e3c9a, and the ring current from `bin/cedryn rows` on branch current at e00c5c1. The signed-off figures are from `signoff run signoff/thyristor_ring.toml` on main at 1011d14 (tests/fixtures/signoff_figures.txt), except leakage, from `signoff sim signoff/thyristor_ring.toml leakage --corner ff` (tests/fixtures/leakage_ff.txt), and the MRN margin, from the reset bench in the datasheet (Reset margin). The stage's sizes and layout are the same in both.
+`cedryn rows` predicts every row of the specification for the stage's own sizes or for a sizes file, without a layout and without a run of the stage. The table below holds its figures for the project's stage, the area choice of `cedryn size` (Proof by sign-off, below), beside the signed-off figures at tt, ss and ff. The predicted figures are from `bin/cedryn rows` on branch area at 57457ff, with the fits, device tables and reset map made again for this stage. The signed-off figures are from `signoff run signoff/thyristor_ring.toml` on branch area at 57457ff (tests/fixtures/signoff_figures.txt), which ended SIGNOFF PASS, and the leakage from `signoff sim signoff/thyristor_ring.toml leakage --corner ff` at the same commit (tests/fixtures/leakage_ff.txt).
+
+| row | corner | predicted | signed off | error | design target for the error |
+|---|---|---|---|---|---|
+| tuning_ratio | tt | 48.67 | 47.53 | +2.4 % | |
+| tuning_ratio | ss | 66.14 | 63.00 | +5.0 % | |
+| tuning_ratio | ff | 32.61 | 28.89 | +12.9 % | |
+| supply_sensitivity | tt | 0.43 % | 0.41 % | +0.02 points | 2 points |
+| supply_sensitivity | ss | 3.85 % | 4.92 % | -1.06 points | 2 points |
+| supply_sensitivity | ff | 2.24 % | 1.38 % | +0.87 points | 2 points |
+| ring_current | tt | 1.736 uA | 1.834 uA | -5.3 % | 15 % |
+| ring_current | ss | 1.453 uA | 1.569 uA | -7.4 % | 15 % |
+| ring_current | ff | 3.169 uA | 3.310 uA | -4.2 % | 15 % |
+| net leakage onto QB, share of Ictrl,min | ff | 8.98 % | 8.95 % | +0.03 points | |
+| net leakage into Q, share of Ictrl,min | ff | 6.60 % | 6.61 % | -0.01 points | |
+| MRN margin | ss | 30.5 | no sign-off figure | | |
+| MRN margin | sf | 61.3 | no sign-off figure | | |
+| MRN margin | fs | 16.8 | no sign-off figure | | |
+| MRP margin under the 2 % period rule | ss | 2.29 | no sign-off figure | | |
+| MRP margin under the 2 % period rule | sf | 1.82 | no sign-off figure | | |
+| MRP margin under the 2 % period rule | fs | 5.33 | no sign-off figure | | |
+| stage_area | | 439.94 um2 | 439.94 um2 | +0.0 % | 2 % |
+| delay_tempco | tt | 1808 ppm/C | 2032 ppm/C | -11.0 % | |
+
+The supply change stays within 1.1 points and the ring current within 7.4 %, inside their targets, and the leakage shares within 0.03 points. The tuning ratio at ff reads 12.9 % high: it is predicted at the nominal 8 nA and 1 uA, while the bench mirror delivers about 8.56 nA at ff (see the stage found by hand, below), and the share of this error that the mirror explains was not worked out for this stage. The MRN margin has no sign-off figure for this stage, because the reset bench is not a row of the sign-off run and was not run on it; the reset map's own check (doc/reset_map.md) stands for it. The model_error row gives 2.90 % at tt in the same run.
+
+### The stage found by hand
+
+The table below holds the same figures for the stage found by hand before `cedryn size` existed (M2 2/4, M1 0.5/0.5, CL 3.7/3.7, MRP 0.42/2, MRN 0.5/0.35, latch 1.5/0.35 with 0.42/0.35 um; tests/cases/stage_by_hand.spice). Its errors stay in the guard of `cedryn size`. The predicted figures are from `bin/cedryn rows` and from `cedryn::rows::delay` on the same candidate fits, on main at 25e3c9a, and the ring current from `bin/cedryn rows` on branch current at e00c5c1. The signed-off figures are from `signoff run signoff/thyristor_ring.toml` on main at 1011d14 (tests/fixtures/signoff_figures_by_hand.txt), except leakage, from `signoff sim signoff/thyristor_ring.toml leakage --corner ff` (tests/fixtures/leakage_ff_by_hand.txt), and the MRN margin, from the reset bench in the datasheet (Reset margin). The stage's sizes and layout are the same in both.
 
 | row | corner | predicted | signed off | error | design target for the error |
 |---|---|---|---|---|---|
@@ -48,7 +76,7 @@ MRP's boundary is the least W/L for which the ring's period at Ictrl,max stays w
 | sf | 0.42/2.43 um, W/L 0.173 | 1.22 | 1.5 | +0.13 % | -0.13 % (600.3 against 601.1 ns) |
 | fs | 0.42/7.10 um, W/L 0.059 | 3.55 | 1.5 | +0.76 % | +0.22 % (466.8 against 465.8 ns) |
 
-The last column is a one-off second simulation made outside the suite, by a script not kept in the repository: the extracted ring of the sign-off run at d44c59c at 1 uA through the bench mirror, once as extracted and once with an ideal switch added across each of its eight MRPs, closed while the MRP's gate is below 15 % of VDD. Both rings of today's stage stay well inside the 2 % band at every corner, as the drawn ring predicts, and the extracted ring's period is 5 to 6 % longer than the drawn ring's at ss and sf. The map's ring check puts MRP just inside each boundary within the band and just outside it 29 to 61 % short. The sizing target of 1.5 is missed at sf (1.22), where the slow PMOS recharges QB slowest, and the own limit of 1 holds at every corner. `cedryn size` widens MRP at L = 2 um to reach the target.
+The last column is a one-off second simulation made outside the suite, by a script not kept in the repository: the extracted ring of the sign-off run at d44c59c at 1 uA through the bench mirror, once as extracted and once with an ideal switch added across each of its eight MRPs, closed while the MRP's gate is below 15 % of VDD. Both rings of today's stage stay well inside the 2 % band at every corner, as the drawn ring predicts, and the extracted ring's period is 5 to 6 % longer than the drawn ring's at ss and sf. The map's ring check puts MRP just inside each boundary within the band and just outside it 29 to 61 % short. The sizing target of 1.5 is missed at sf (1.22), where the slow PMOS recharges QB slowest, and the own limit of 1 holds at every corner. `cedryn size` widens MRP at L = 2 um to reach the target. The table and these runs are of the stage found by hand. The applied stage's MRP of 0.63/2 um (W/L 0.315) has margins of 2.29, 1.82 and 5.33 at ss, sf and fs against the map made again for it (`bin/cedryn rows` on branch area at 57457ff), all over the target of 1.5; no extracted ring of it was run with the ideal switch.
 
 ## What moved the delay
 
@@ -288,7 +316,7 @@ With the errors of both earlier attempts in the guard, the search chose M2 2/4, 
 | stage_area |  | 439.9 um2 | 439.9 um2 | +0.0 % | |
 | delay_tempco | tt | 1925 ppm/C | 2032 ppm/C | -5.2 % | |
 
-It has not been applied to the project yet. Applying it means making the nine fits and the reset map again for its sizes, and moving every test that pins today's stage and its signed-off fixtures, which did not fit in the time left after the sign-off run.
+It is now the project's stage. `bin/cedryn size --objective area --apply` wrote its sizes into cells/thyristor_stage.spice on branch area; the nine fits (`bin/cedryn fit CORNER`), the device tables (`bin/cedryn fit --devices CORNER`, now with MRP's grid widths of 0.63 and 1 um) and the reset map (`bin/cedryn resetmap --workers 5`, 1074 runs in 2748 s of wall time, then `--check` and `--note`) were made again for it, and tools/fault_patch.tcl rewrote the reset_undersized patch. `signoff run signoff/thyristor_ring.toml` on branch area at 57457ff, with the lock compared, ended SIGNOFF PASS with the same figures as the clone (its accuracy table is the first of this note), and the reset_undersized fault, at 0.53 of the hang boundary at ss, was caught.
 
 ### Objective tempco
 
@@ -326,14 +354,36 @@ The second attempt, with the widened guard, chose the same stage with CL at 3/3 
 
 Both stages meet the stretch row on the extracted ring, while the model predicted 1156 and 1188 ppm/C, about twice the signed-off figures. The long M2 at 2/8 um raises its current density at the criterion and the 2/0.35 um latch PMOS shortens the tail, but which of them lowers the slope was not separated. The predicted tempco errs by a factor of 2 on these stages and by 10 % on today's, so the tempco objective orders candidates by a figure that is known to be off. The project's own stage still reads 2189 ppm/C, and the row stays in signoff/pending until a stage that meets every binding row is applied.
 
+The third attempt, after the first two area attempts and the second tempco attempt widened the guard, chose M2 2/8, M1 0.5/0.5, CL 3.7/3.7, MRP 1/2, MRN 0.5/0.35, MCS 3/5 and the latch at 1/0.35 with 0.42/0.35 (514.47 um2, the largest cell of the grid by area as well), with a predicted tempco of 1338 ppm/C. Against the second attempt it moves the other two levers of the Temperature section: the sink mirror MCS at 3/5 um, whose copy ratio against the 2/4 um bias diode moves with temperature, and the latch PMOS back at 1/0.35 um, which lengthens the tail. On a clone of main at 3b9b90a its sign-off run gave 904.55 ppm/C at tt, under the stretch limit of 1000 ppm/C, and model_error 13.18 % at tt. It missed supply_sensitivity at ss, 10.94 % against at most 10 %, and the reset_undersized fault was not caught, so the run ended SIGNOFF FAIL. The patch's 0.42/20 um device had 1.07 of the hang boundary at ss for M2 2/8 um (W/L 0.0197), so the half still reset; the patch writer then had no bound on that share, and tools/fault_patch.tcl now refuses a device above 0.6 of the boundary.
+
+
+
+| row | corner | predicted | signed off | error | design target for the error |
+|---|---|---|---|---|---|
+| tuning_ratio | tt | 46.9 | 40 | +17.2 % | |
+| tuning_ratio | ss | 67.73 | 48.67 | +39.2 % | |
+| tuning_ratio | ff | 30.94 | 25.55 | +21.1 % | |
+| supply_sensitivity | tt | 0.2395 % | 0.6615 % | -0.42 points | |
+| supply_sensitivity | ss | 4.857 % | 10.94 % | -6.08 points | |
+| supply_sensitivity | ff | 2.143 % | 1.957 % | +0.19 points | |
+| ring_current | tt | 2.039 uA | 2.232 uA | -8.7 % | |
+| ring_current | ss | 1.622 uA | 1.89 uA | -14.2 % | |
+| ring_current | ff | 3.596 uA | 4.108 uA | -12.5 % | |
+| stage_area |  | 514.5 um2 | 514.5 um2 | +0.0 % | |
+| delay_tempco | tt | 1338 ppm/C | 904.5 ppm/C | +47.9 % | |
+
+The model let the supply miss through by 0.003 points: the candidate's predicted change at ss was 4.857 %, a margin of 5.143 points against the guard's 5.14 points from the second attempt, and it came out 6.08 points higher. The change made is again to the guard, which now holds 6.08 points for the supply row at ss. With it, every M2 2/8 candidate and every other candidate whose predicted change at ss is 3.92 % or more is refused; the applied stage, whose own fit predicts 3.85 %, still passes, and `cedryn size --objective area` chooses it again. The supply model at ss was not changed: on the M2 2/8 and M2 1/4 stages it errs by 4.1 to 6.1 points and on the two M2 2/4 stages by up to 1.1 points, so the error follows M2, which the guard does not separate.
+
+Three attempts met the stretch row on the extracted ring, at 644.6, 576.6 and 904.5 ppm/C, and none met every binding row with the tempco under 1000 ppm/C: the first had no supply or current figure at ss, the second and third missed the supply row at ss. The best figure on a stage that met every other row it was judged on is the second attempt's 576.6 ppm/C, on a copy. The project's stage reads 2032 ppm/C, and stretch:delay_tempco stays in signoff/pending with that figure and this analysis: the levers that lower the slope (the long M2 at 2/8 um first of all) raise the supply change at ss past its limit, and the model predicts neither figure well enough on those stages to find a stage between them.
+
 ### The reset_undersized fault on the chosen stages
 
-Each clone's reset_undersized patch was rewritten for its stage, with both reset NMOS at 0.42/20 um as in the project's patch. A weaker M2 moves the hang boundary down, so at ss that device is only 0.92 of the least W/L that resets with M2 1/4 and M1 1/1 um, 0.98 with M2 1/4 and M1 0.5/0.5 um, and 1.00 with M2 2/8 and M1 1/1 um, against about half for today's stage. Every sign-off run above still caught the fault, but these devices are not well past the boundary. The stage script now draws the reset NMOS as two devices in series (A stacked reset NMOS), so the patch for an applied stage with a weaker M2 can stack two 0.42/20 um devices, a W/L of 0.0105, about 0.46 of the boundary at M2 1/4 um. No such patch has been run under a sign-off yet.
+Each clone's reset_undersized patch was rewritten for its stage, with both reset NMOS at 0.42/20 um as in the project's patch. A weaker M2 moves the hang boundary down, so at ss that device is only 0.92 of the least W/L that resets with M2 1/4 and M1 1/1 um, 0.98 with M2 1/4 and M1 0.5/0.5 um, and 1.00 with M2 2/8 and M1 1/1 um, against about half for today's stage. Every sign-off run above up to the second tempco attempt still caught the fault, but these devices are not well past the boundary; the third tempco attempt, at 1.07, did not (above). The stage script now draws the reset NMOS as two devices in series (A stacked reset NMOS), so the patch for an applied stage with a weaker M2 can stack two 0.42/20 um devices, a W/L of 0.0105, about 0.46 of the boundary at M2 1/4 um. No such patch has been run under a sign-off yet.
 
 <!-- written by cedryn size; run it again rather than editing this section -->
 ## The search
 
-`cedryn size --objective area` judged 3840 candidates of the grid in cedryn/size.tcl and judged 146 of them in full, in 11.6 s of wall time. A candidate is refused when a figure misses its design target, or when its margin to the limit is no larger than the error that the accuracy table gives for that row and corner.
+`cedryn size --objective area` judged 3840 candidates of the grid in cedryn/size.tcl and judged 170 of them in full, in 16.9 s of wall time. A candidate is refused when a figure misses its design target, or when its margin to the limit is no larger than the error that the accuracy table gives for that row and corner.
 
 | | sizes |
 |---|---|
@@ -342,41 +392,41 @@ Each clone's reset_undersized patch was rewritten for its stage, with both reset
 
 | row | corner | target | today's stage | chosen | runner-up |
 |---|---|---|---|---|---|
-| mrn_margin | ss | >= 1.5 x | 35.33 | 29.67 | 35.33 |
-| mrn_margin | sf | >= 1.5 x | 69.66 | 58.51 | 69.66 |
-| mrn_margin | fs | >= 1.5 x | 18.3 | 15.37 | 18.3 |
-| mrp_margin | ss | >= 1.5 x | 1.526 | 2.288 | 2.288 |
-| mrp_margin | sf | >= 1.5 x | 1.215 | 1.823 | 1.823 |
-| mrp_margin | fs | >= 1.5 x | 3.551 | 5.326 | 5.326 |
-| leakage_qb | ff | <= 10 % | 6.071 | 7.239 | 7.239 |
+| mrn_margin | ss | >= 1.5 x | 30.45 | 30.45 | 36.25 |
+| mrn_margin | sf | >= 1.5 x | 61.33 | 61.33 | 73.02 |
+| mrn_margin | fs | >= 1.5 x | 16.81 | 16.81 | 20.01 |
+| mrp_margin | ss | >= 1.5 x | 2.288 | 2.288 | 2.288 |
+| mrp_margin | sf | >= 1.5 x | 1.823 | 1.823 | 1.823 |
+| mrp_margin | fs | >= 1.5 x | 5.326 | 5.326 | 5.326 |
+| leakage_qb | ff | <= 10 % | 8.982 | 8.982 | 8.982 |
 | leakage_q | ff | <= 10 % | 6.598 | 6.598 | 6.598 |
-| stage_area | - | <= 540 um2 | 449.5 | 439.9 | 439.9 |
-| tuning_ratio | tt | >= 22 x | 48.11 | 48.22 | 48.21 |
-| tuning_ratio | ss | >= 22 x | 66.32 | 66.06 | 66.04 |
-| tuning_ratio | ff | >= 22 x | 29.17 | 30.46 | 30.45 |
-| supply_sensitivity | tt | <= 7 % | 0.686 | 0.7457 | 0.7497 |
-| supply_sensitivity | ss | <= 7 % | 4.704 | 4.808 | 4.814 |
-| supply_sensitivity | ff | <= 7 % | 0.9113 | 0.8383 | 0.8328 |
-| ring_current | tt | <= 4 uA | 1.803 | 1.741 | 1.732 |
-| ring_current | ss | <= 4 uA | 1.5 | 1.467 | 1.464 |
-| ring_current | ff | <= 4 uA | 3.296 | 3.205 | 3.189 |
-| delay_tempco | tt | none | 1977 | 1925 | 1925 |
+| stage_area | - | <= 540 um2 | 439.9 | 439.9 | 439.9 |
+| tuning_ratio | tt | >= 22 x | 48.67 | 48.67 | 48.66 |
+| tuning_ratio | ss | >= 22 x | 66.14 | 66.14 | 66.12 |
+| tuning_ratio | ff | >= 22 x | 32.61 | 32.61 | 32.61 |
+| supply_sensitivity | tt | <= 7 % | 0.4302 | 0.4302 | 0.4278 |
+| supply_sensitivity | ss | <= 7 % | 3.854 | 3.854 | 3.86 |
+| supply_sensitivity | ff | <= 7 % | 2.242 | 2.242 | 2.236 |
+| ring_current | tt | <= 4 uA | 1.736 | 1.736 | 1.729 |
+| ring_current | ss | <= 4 uA | 1.453 | 1.453 | 1.451 |
+| ring_current | ff | <= 4 uA | 3.169 | 3.169 | 3.155 |
+| delay_tempco | tt | none | 1808 | 1808 | 1807 |
 
 | corner | binding target of the chosen candidate | its margin |
 |---|---|---|
-| ss | supply_sensitivity | 31.3 % of the target |
+| ss | supply_sensitivity | 44.9 % of the target |
 | sf | mrp_margin | 21.5 % of the target |
 | fs | mrp_margin | 255.1 % of the target |
-| ff | ring_current | 19.9 % of the target |
+| ff | leakage_qb | 10.2 % of the target |
 | - | stage_area | 18.5 % of the target |
-| tt | ring_current | 56.5 % of the target |
+| tt | ring_current | 56.6 % of the target |
 
 | refused by | corner | kind | candidates |
 |---|---|---|---|
 | mrp_margin | ss | target | 1792 |
 | leakage_q | ff | target | 512 |
-| mrp_margin | sf | target | 448 |
-| supply_sensitivity | ss | guard | 144 |
+| mrp_margin | sf | target | 320 |
+| supply_sensitivity | ss | guard | 168 |
 | stage_area | - | target | 128 |
 
 A refusal of kind unjudged is a candidate that the reset map, the device tables or the layout scripts can't judge yet.
