@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review found ten faults in the architecture before any design work, a later round found five more, and a third round found DR16 to DR19. Their fixes are now part of the architecture. This table keeps the identifiers DR1 to DR16 and DR18 and records, for each one, the failing case, the fix and what covers it today. Where the test or run does not exist yet, the table names the step of the architecture (Order of work) that brings it. The stage and ring netlists, the Magic scripts of both layouts, the stage delay bench (stage_delay, one stage measured into a second with a third as load, at five control currents), the stage's parts, leakage, headroom and reset benches, the ring's tuning, current, startup, supply, model, yield and timestep benches, ``cedryn resetmap``, ``cedryn fit``, ``cedryn predict``, ``cedryn rows`` and ``cedryn size``, the signoff configuration and the CI entry exist now. DR17 and DR19 concern the lock bench and the loop filter, and they join the table with the work that covers them.
+The design review found ten faults in the architecture before any design work, a later round found five more, and a third round found DR16 to DR19. Their fixes are now part of the architecture. This table keeps the identifiers DR1 to DR16 and DR18, adds S1 to S3, found while the area choice of ``cedryn size`` was applied, and records, for each one, the failing case, the fix and what covers it today. Where the test or run does not exist yet, the table names the step of the architecture (Order of work) that brings it. The stage and ring netlists, the Magic scripts of both layouts, the stage delay bench (stage_delay, one stage measured into a second with a third as load, at five control currents), the stage's parts, leakage, headroom and reset benches, the ring's tuning, current, startup, supply, model, yield and timestep benches, ``cedryn resetmap``, ``cedryn fit``, ``cedryn predict``, ``cedryn rows`` and ``cedryn size``, the signoff configuration and the CI entry exist now. DR17 and DR19 concern the lock bench and the loop filter, and they join the table with the work that covers them.
 
 .. list-table::
    :header-rows: 1
@@ -108,13 +108,31 @@ The design review found ten faults in the architecture before any design work, a
      - high
      - On the schematic ring at sf, 0.9 V, -40 C and 1 uA, today's MRP gave 388.5 ns, a ten times wider reference MRP 447.4 ns by its own load, and one of ten times the W/L at the same area 400.0 ns. Against the last, today's MRP read 2.9 % short on the schematic and 0.0 % on the extracted ring.
      - The reference ring ties QB to VDD through an ideal switch while the input is low, which adds no capacitance. The rule runs on a ring with Cedryn's wiring estimate, and MRP is widened at L = 2 um rather than shortened.
-     - ``cedryn resetmap`` maps MRP by the rule on the ring built of the stage as drawn (junctions and the wiring estimate on QB, Q, OUT and OUTB), in L at W = 0.42 um and, where 0.42/2 um fails, in W at L = 2 um, with a reference of the same MRP for every trial (doc/reset_map.md). On that ring today's MRP is within 0.8 % of its reference at ss, sf and fs, and the boundaries at M2 2/4 um are 0.42/3.05 um at ss, 0.42/2.43 um at sf and 0.42/7.10 um at fs, so today's margins are 1.53, 1.22 and 3.55. The map's ring check puts MRP at 0.8 times its boundary L within the band (+0.18 to +1.34 %) and at 1.25 times outside it (29 to 61 % short) at each corner. A one-off run of the extracted ring of the sign-off run at d44c59c, with the same switch across each of its MRPs, put today's MRP within 0.22 % of its reference at every corner (doc/sizing.md). tests/resetmap.test holds periods just past and just inside 2 % on either side, the least passing MRP from unequal trials in both orders in L and in W, the search in L and in W on a stand-in trial, a dead reference ring and garbled ngspice output, which stop the map, and the reference netlist differing from the trial's only by the two switches. ``cedryn rows`` prints the MRP margin from the map (tests/rows.test). No main size of the map needed the search in W, so it has run only on the stand-in. The sizing grid of ``cedryn size`` (cedryn/size.tcl) widens MRP at L = 2 um (0.63/2 and 1/2 um) and lengthens it only at W = 0.42 um, holds no PMOS at W = 0.55 um, and the map now covers all thirteen main sizes of the grid (M2 1/2 to 4/4 um with M1 0.5/0.5 and 1/1 um). Every candidate of the grid places in dry mode (tests/layout_grid.test), and the layout sweep of doc/sizing.md drew nine of them at the grid's extremes, among them the three sets that once stopped the scripts, and signed them off clean in DRC, LVS and extraction on copies. The least and the largest candidate are the library cells thyristor_stage_min and thyristor_stage_max, which every sign-off run draws and checks.
+     - ``cedryn resetmap`` maps MRP by the rule on the ring built of the stage as drawn (junctions and the wiring estimate on QB, Q, OUT and OUTB), in L at W = 0.42 um and, where 0.42/2 um fails, in W at L = 2 um, with a reference of the same MRP for every trial (doc/reset_map.md). On that ring today's MRP is within 0.8 % of its reference at ss, sf and fs, and the boundaries at M2 2/4 um are 0.42/3.05 um at ss, 0.42/2.43 um at sf and 0.42/7.10 um at fs, so today's margins are 1.53, 1.22 and 3.55. The map's ring check puts MRP at 0.8 times its boundary L within the band (+0.18 to +1.34 %) and at 1.25 times outside it (29 to 61 % short) at each corner. A one-off run of the extracted ring of the sign-off run at d44c59c, with the same switch across each of its MRPs, put today's MRP within 0.22 % of its reference at every corner (doc/sizing.md). tests/resetmap.test holds periods just past and just inside 2 % on either side, the least passing MRP from unequal trials in both orders in L and in W, the search in L and in W on a stand-in trial, a dead reference ring and garbled ngspice output, which stop the map, and the reference netlist differing from the trial's only by the two switches. ``cedryn rows`` prints the MRP margin from the map (tests/rows.test). No main size of the map needed the search in W, so it has run only on the stand-in. The sizing grid of ``cedryn size`` (cedryn/size.tcl) widens MRP at L = 2 um (0.63/2 and 1/2 um) and lengthens it only at W = 0.42 um, holds no PMOS at W = 0.55 um, and the map now covers all thirteen main sizes of the grid (M2 1/2 to 4/4 um with M1 0.5/0.5 and 1/1 um). Every candidate of the grid places in dry mode (tests/layout_grid.test), and the layout sweep of doc/sizing.md drew nine of them at the grid's extremes, among them the three sets that once stopped the scripts, and signed them off clean in DRC, LVS and extraction on copies. The least and the largest candidate are the library cells thyristor_stage_min and thyristor_stage_max, which every sign-off run draws and checks. The figures above are of the stage found by hand. The area choice of ``cedryn size``, now applied, widens MRP to 0.63/2 um, and against the map made again for it its margins are 2.29, 1.82 and 5.33 at ss, sf and fs (``bin/cedryn rows`` on branch area at 57457ff), over the target of 1.5; no extracted ring of it was run with the switch.
    * - DR18
      - The ring current model misses the charge that two devices fight over
      - medium
      - On the extracted ring near 1 MHz the charge that flows from VDD to ground without charging a node (M2 against MRN at reset, MRP while Q is above mid-rail, the latch pull-ups against a rising input) was 0.34 uA of 1.86 uA at tt, 12 % at ss and 11 % at ff, so C V f and leakage alone miss the 15 % target at tt, and the missing part moves with MRP.
      - The current model adds a fight term, fitted per corner from transients of the drawn stage and scaled by the M2-to-MRN drive ratio and MRP's recharge time. It must come within 15 % of the current bench before ``--objective current`` is used.
-     - ``cedryn fit`` runs three drawn stages in a chain at the ring's 1 MHz period and measures the middle stage's charge a period and the channel charge of M2 and M1 in each window of the reset. ``cedryn rows`` predicts the ring current from the control current, the C V of every switching node from the device tables, the static current and the fight, and prints the fight's share. For today's stage it gives 1.803, 1.500 and 3.296 uA at tt, ss and ff against the sign-off run's 1.910, 1.619 and 3.466 uA (-5.6, -7.3 and -4.9 %), with a fight share of 22.1, 10.9 and 29.6 % (doc/sizing.md, The ring current). The measured fight parts come to 0.352 uA at tt and 0.178 uA at ss against the case's 0.34 and 0.18 uA. A ring of the drawn stages, run outside the suite, comes within 1 % of the prediction, so the low reading is wiring on nodes the estimate leaves out. tests/current.test holds the current against a hand calculation of C V f plus the fight at tt, the sense of the scaling (a wider MRP lowers the fight, a longer MRN raises it), two resized stages against their own charge runs, and a fit without the charge table, garbled tables and garbled ngspice output, which fail. No resized stage has been compared with an extracted ring.
+     - ``cedryn fit`` runs three drawn stages in a chain at the ring's 1 MHz period and measures the middle stage's charge a period and the channel charge of M2 and M1 in each window of the reset. ``cedryn rows`` predicts the ring current from the control current, the C V of every switching node from the device tables, the static current and the fight, and prints the fight's share. For today's stage it gives 1.803, 1.500 and 3.296 uA at tt, ss and ff against the sign-off run's 1.910, 1.619 and 3.466 uA (-5.6, -7.3 and -4.9 %), with a fight share of 22.1, 10.9 and 29.6 % (doc/sizing.md, The ring current). The measured fight parts come to 0.352 uA at tt and 0.178 uA at ss against the case's 0.34 and 0.18 uA. A ring of the drawn stages, run outside the suite, comes within 1 % of the prediction, so the low reading is wiring on nodes the estimate leaves out. For the applied stage of ``cedryn size`` it gives 1.736, 1.453 and 3.169 uA against 1.834, 1.569 and 3.310 uA signed off at 57457ff (-5.3, -7.4 and -4.2 %), with a fight share of 17.0 % at tt. tests/current.test holds the current against a hand calculation of C V f plus the fight at tt for the applied stage, the sense of the scaling (a wider MRP lowers the fight, a longer MRN raises it), two resized stages against their own charge runs, and a fit without the charge table, garbled tables and garbled ngspice output, which fail. No resized stage has been compared with an extracted ring.
+   * - S1
+     - The device tables blend MRP's off current across widths
+     - medium
+     - Found while applying the area choice of ``cedryn size``. The tables held W of 0.42 and 2 um only, and at the chosen MRP of 0.63/2 um the blend in 1/W gave its off current at ff 19.6 % below the stage's own fit, so the leakage onto QB from the tables read 0.58 nA against the fit's 0.72 nA, and candidates with MRP at 0.63 um were judged on that low figure.
+     - The device tables take MRP's grid widths of 0.63 and 1 um as well (cedryn/devices.tcl), so no MRP of the grid is blended in W.
+     - tests/devices.test holds each device's off current at ff within 15 % of the fit and the leakage onto QB and into Q within 5 %; both failed before the change and pass after it (MRP +0.0 %). The leakage bench on the applied stage gives 8.95 % of Ictrl,min onto QB against 8.98 % predicted (doc/sizing.md).
+   * - S2
+     - The reset_undersized patch is not past the hang boundary for a weaker M2
+     - medium
+     - With M2 at 1/4 or 2/8 um the hang boundary at ss falls to a W/L of about 0.02, and the patch's 0.42/20 um device, the longest single device the kit models, had 0.92 to 1.07 of it. On the third tempco attempt (M2 2/8 um, 1.07) the half still reset, and the fault was not caught.
+     - tools/fault_patch.tcl writes the patch for the netlist's stage from the reset map, states the share in the patch's first lines, and refuses a device above 0.6 of the boundary. The stage script can draw a stacked reset NMOS for a weaker M2 (doc/sizing.md, A stacked reset NMOS).
+     - The applied stage's patch sits at 0.53 of the boundary, and its sign-off run at 57457ff caught the fault. No stacked patch has run under a sign-off, and cedryn::stage and the reset bench still refuse a stacked netlist.
+   * - S3
+     - The supply model at ss errs by M2
+     - high
+     - On the signed-off stages the supply change at ss came out 4.1 and 4.4 points above its prediction on the two area attempts with M2 1/4 um (1.7 points on the current choice, also M2 1/4 um) and 5.1 and 6.1 points on the tempco attempts with M2 2/8 um, against at most 1.1 points on the two M2 2/4 um stages. Three of those stages missed the 10 % limit at ss.
+     - Not mended. The guard of ``cedryn size`` takes the largest error over every signed-off stage, now 6.08 points, so only candidates predicted under 3.92 % at ss pass, and the applied stage is one of them.
+     - The proof runs of doc/sizing.md. The model itself is unchanged, and the stages that lower the tempco are refused by this guard.
 
 Second review
 -------------

@@ -24,18 +24,34 @@ Sizes are W/L in um as drawn in cells/thyristor_stage.spice. Each half holds one
 |---|---|---|---|---|
 | M1 | main | nfet_01v8_lvt | 0.5/0.5 | QB to VSS, gate Q |
 | M2 | main | pfet_01v8_lvt | 2/4 | Q to VDD, gate QB |
-| MRP | reset | pfet_01v8_lvt | 0.42/2 | QB to VDD, gate IN |
-| MRN | reset | nfet_01v8_lvt | 0.5/0.35 | Q to VSS, gate from the local inverter |
+| MRP | reset | pfet_01v8_lvt | 0.63/2 | QB to VDD, gate IN |
+| MRN | reset | nfet_01v8_lvt | 0.42/0.35 | Q to VSS, gate from the local inverter |
 | MEN | sink, enable | nfet_01v8_lvt | 0.42/0.35 | QB to the sink node, gate IN |
 | MCS | sink, mirror output | nfet_01v8_lvt | 2/4 | sink node to VSS, gate BN |
 | INVN, INVP | inverter | nfet_01v8_lvt, pfet_01v8_lvt | 0.42/0.35, 0.42/1 | drives the gate of MRN from IN |
 | CL | load | cap_mim_m3_1 | 3.7 x 3.7 | QB to VSS |
 | NOR3P1 to NOR3P3 | latch | pfet_01v8_lvt | 1.5/0.35 | series pull-up of OUT (RST, q_b, OUTB) |
-| NOR3N1 to NOR3N3 | latch | nfet_01v8_lvt | 0.42/0.35 | pull-down of OUT |
+| NOR3N1 to NOR3N3 | latch | nfet_01v8_lvt | 0.42/0.5 | pull-down of OUT |
 | NOR2P1, NOR2P2 | latch | pfet_01v8_lvt | 1.5/0.35 | series pull-up of OUTB (q_a, OUT) |
-| NOR2N1, NOR2N2 | latch | nfet_01v8_lvt | 0.42/0.35 | pull-down of OUTB |
+| NOR2N1, NOR2N2 | latch | nfet_01v8_lvt | 0.42/0.5 | pull-down of OUTB |
 
 From the kit's model parameters, CL is 29.6 fF at nominal, 34.7 fF with cap high (the ss corner) and 25.1 fF with cap low (the ff corner).
+
+These are the sizes that `cedryn size --objective area` chose and applied (doc/sizing.md, Proof by sign-off). The stage found by hand before them had MRP at 0.42/2 um, MRN at 0.5/0.35 um and the latch NMOS at 0.42/0.35 um, with the other sizes as above (449.49 um2). Unless a section below names the applied stage, its figures are of the stage found by hand, from the run that the section names. Bringing every section to one sign-off run of the applied stage is left to the datasheet's release candidate.
+
+### Sign-off of the applied stage
+
+`signoff run signoff/thyristor_ring.toml` on branch area at 57457ff, with the lock compared, ended SIGNOFF PASS: lock 3 of 3, DRC, LVS and extraction on 4 of 4 cells, spec 8 of 8, and both planted faults caught. The leakage is from `signoff sim signoff/thyristor_ring.toml leakage --corner ff` at the same commit.
+
+| row | tt | ss | ff | limit |
+|---|---|---|---|---|
+| tuning_ratio | 47.53 | 63.00 | 28.89 | at least 20 |
+| supply_sensitivity | 0.41 % | 4.92 % | 1.38 % | at most 10 % |
+| ring_current | 1.834 uA | 1.569 uA | 3.310 uA | at most 5 uA |
+| model_error | 2.90 % | | | at most 30 % |
+| delay_tempco (stretch) | 2032 ppm/C | | | at most 1000 ppm/C, missed |
+
+reset_yield is 1.0 at ss (mean of 50 samples) and skew_reset 1 at sf and fs. The stage takes 439.94 um2 (36.525 x 12.045 um). The net leakage at ff, 85 C and 1.2 V is 0.716 nA onto QB (8.95 % of Ictrl,min) and 0.528 nA into Q (6.61 %): the wider MRP leaks more onto QB than the 0.42/2 um device of the stage found by hand (6.06 %), inside the 10 % bound.
 
 ## Sizing
 
@@ -120,9 +136,9 @@ The reset bench (benches/reset.tcl on benches/reset.sp) runs one extracted stage
 | tt, 1.0 V, 27 C | 5.94 um | 0.168 | 17.0 | 11.84 um | 5.92 |
 | ff, 1.2 V, 85 C | 4.42 um | 0.226 | 12.6 | 19.82 um | 9.91 |
 
-`cedryn resetmap` maps the MRN boundary over every main size of the sizing grid (M2 from 1/2 to 4/4 um, M1 at 0.5/0.5 and 1/1 um) on the schematic stage, with the bench's rule, and checks it with whole-ring runs just inside and outside (doc/reset_map.md). Its schematic figures for today's stage lie close to the table above. MRN has a wide margin at every corner, and the least is at fs, as expected. MRN is 0.5/0.35 um, so its boundary sits far below the published 0.6 ratio of MRN to M2 in W/L (Properties and Design of CMOS Thyristor Delay Elements, Section IV.D), which the bench prints beside it for comparison only.
+`cedryn resetmap` maps the MRN boundary over every main size of the sizing grid (M2 from 1/2 to 4/4 um, M1 at 0.5/0.5 and 1/1 um) on the schematic stage, with the bench's rule, and checks it with whole-ring runs just inside and outside (doc/reset_map.md). Its schematic figures for the stage found by hand lie close to the table above. MRN has a wide margin at every corner, and the least is at fs, as expected. MRN was 0.5/0.35 um in the stage found by hand and is 0.42/0.35 um in the applied one (MRN margins 30.5, 61.3 and 16.8 at ss, sf and fs from the map made again for it), so its boundary sits far below the published 0.6 ratio of MRN to M2 in W/L (Properties and Design of CMOS Thyristor Delay Elements, Section IV.D), which the bench prints beside it for comparison only.
 
-The bench's MRP column is the recharge of QB to 90 % of VDD, which does not bound the ring's period (DR11): an MRP that passes it can still shorten the period by 15 to 37 %. The map therefore takes MRP's boundary from the period instead. MRP passes when the ring's period at Ictrl,max stays within 2 % of the period of the same ring whose QB nodes are also tied to VDD by an ideal switch while the input is low (DR16). Under that rule today's MRP has a margin of 1.53 at ss, 1.22 at sf and 3.55 at fs, least at sf, where the slow PMOS recharges QB slowest (doc/reset_map.md, and doc/sizing.md for a second run on the extracted ring). That is under the sizing target of 1.5 at sf and over 1 everywhere.
+The bench's MRP column is the recharge of QB to 90 % of VDD, which does not bound the ring's period (DR11): an MRP that passes it can still shorten the period by 15 to 37 %. The map therefore takes MRP's boundary from the period instead. MRP passes when the ring's period at Ictrl,max stays within 2 % of the period of the same ring whose QB nodes are also tied to VDD by an ideal switch while the input is low (DR16). Under that rule the stage found by hand, with MRP at 0.42/2 um, had a margin of 1.53 at ss, 1.22 at sf and 3.55 at fs, least at sf, where the slow PMOS recharges QB slowest (doc/sizing.md for a second run on the extracted ring). That is under the sizing target of 1.5 at sf and over 1 everywhere. The applied MRP of 0.63/2 um has 2.29, 1.82 and 5.33 against the map made again for it (doc/reset_map.md), over the target at every corner.
 
 ### Sink headroom at ss, 0.9 V, -40 C
 
@@ -149,7 +165,7 @@ The stage is drawn in Magic by layout/thyristor_stage.tcl from the kit's device 
 | thyristor_stage.area_um2 | 449.49 (limit 600) |
 | thyristor_stage.wiring_fF | 86.02 |
 
-The area figure is the bounding box of the GDS, 35.83 x 12.545 um, which is larger than the rails because the n-well and the bottom-plate straps reach past them.
+The area figure is the bounding box of the GDS, 35.83 x 12.545 um, which is larger than the rails because the n-well and the bottom-plate straps reach past them. These figures are of the stage found by hand. The applied stage's box is 36.525 x 12.045 um, 439.94 um2, in the sign-off run named above: its latch NMOS at L = 0.5 um widen the latch column, and its channel takes 9 tracks against 10.
 
 ## Stage delay
 
@@ -383,7 +399,7 @@ At nominal, from `signoff sim signoff/thyristor_ring.toml yield --corner sf,fs,s
 
 skew_reset (at least 1 at sf and fs) is met. DR12 put fs at 3.86 uA for a faster latch, and the resized stage gives 3.89 uA, 1.1 uA below the 5 uA bound.
 
-reset_yield runs 50 mismatch samples with fixed seeds at ss. From `signoff run signoff/thyristor_ring.toml`, clean and under the planted fault reset_undersized, which shrinks the reset NMOS of both halves from 0.5/0.35 um to 0.42/20 um, about half the least W/L that resets at ss (Reset margin):
+reset_yield runs 50 mismatch samples with fixed seeds at ss. From `signoff run signoff/thyristor_ring.toml` on the stage found by hand, clean and under the planted fault reset_undersized, which then shrank the reset NMOS of both halves from 0.5/0.35 um to 0.42/20 um, about half the least W/L that resets at ss (Reset margin). For the applied stage tools/fault_patch.tcl writes the patch from 0.42/0.35 um to 0.42/20 um, 0.53 of the boundary, and its sign-off run above caught the fault too:
 
 | | clean stage | reset_undersized |
 |---|---|---|

@@ -372,7 +372,7 @@ The third attempt, after the first two area attempts and the second tempco attem
 | stage_area |  | 514.5 um2 | 514.5 um2 | +0.0 % | |
 | delay_tempco | tt | 1338 ppm/C | 904.5 ppm/C | +47.9 % | |
 
-The model let the supply miss through by 0.003 points: the candidate's predicted change at ss was 4.857 %, a margin of 5.143 points against the guard's 5.14 points from the second attempt, and it came out 6.08 points higher. The change made is again to the guard, which now holds 6.08 points for the supply row at ss. With it, every M2 2/8 candidate and every other candidate whose predicted change at ss is 3.92 % or more is refused; the applied stage, whose own fit predicts 3.85 %, still passes, and `cedryn size --objective area` chooses it again. The supply model at ss was not changed: on the M2 2/8 and M2 1/4 stages it errs by 4.1 to 6.1 points and on the two M2 2/4 stages by up to 1.1 points, so the error follows M2, which the guard does not separate.
+The model let the supply miss through by 0.003 points: the candidate's predicted change at ss was 4.857 %, a margin of 5.143 points against the guard's 5.14 points from the second attempt, and it came out 6.08 points higher. The change made is again to the guard, which now holds 6.08 points for the supply row at ss. With it, every M2 2/8 candidate and every other candidate whose predicted change at ss is 3.92 % or more is refused; the applied stage, whose own fit predicts 3.85 %, still passes, and `cedryn size --objective area` chooses it again. The supply model at ss was not changed: it errs by 5.1 and 6.1 points on the M2 2/8 um stages, by 4.1 and 4.4 points on the two area attempts with M2 1/4 um (1.7 on the current choice, also M2 1/4 um) and by up to 1.1 points on the two M2 2/4 um stages, so the error follows M2, which the guard does not separate.
 
 Three attempts met the stretch row on the extracted ring, at 644.6, 576.6 and 904.5 ppm/C, and none met every binding row with the tempco under 1000 ppm/C: the first had no supply or current figure at ss, the second and third missed the supply row at ss. The best figure on a stage that met every other row it was judged on is the second attempt's 576.6 ppm/C, on a copy. The project's stage reads 2032 ppm/C, and stretch:delay_tempco stays in signoff/pending with that figure and this analysis: the levers that lower the slope (the long M2 at 2/8 um first of all) raise the supply change at ss past its limit, and the model predicts neither figure well enough on those stages to find a stage between them.
 
