@@ -31,6 +31,9 @@ namespace eval cedryn::size {
         tempco  {delay_tempco tt}
     }
     variable binding {tt ss ff}
+    # The corners in the order a candidate is judged in full: ss first, where the supply
+    # row's guard refuses most, so a refused candidate is not judged at tt before it
+    variable judging {ss tt ff}
     variable library {thyristor_stage_min least thyristor_stage_max most}
     variable design_file design/size.tcl
     variable note_file doc/sizing.md
@@ -368,7 +371,7 @@ proc cedryn::size::progress {text} {
 # THE SEARCH
 proc cedryn::size::search {context objective} {
     variable objectives
-    variable binding
+    variable judging
     if {![dict exists $objectives $objective]} {
         error "objective $objective is none of [join [dict keys $objectives] {, }]"
     }
@@ -398,15 +401,15 @@ proc cedryn::size::search {context objective} {
     switch -- $objective {
         area {
             set first {}
-            set rest $binding
+            set rest $judging
         }
         current {
             set first ff
-            set rest [lsearch -all -inline -not -exact $binding ff]
+            set rest [lsearch -all -inline -not -exact $judging ff]
         }
         tempco {
             set first tempco
-            set rest $binding
+            set rest $judging
         }
     }
     if {$first ne ""} {

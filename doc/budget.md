@@ -43,7 +43,7 @@ The first `signoff run signoff/thyristor_ring.toml` with the resized stage, befo
 
 ## Device tables
 
-`cedryn fit --devices CORNER` runs four ngspice decks over the 24 devices of the grid, one thread each. The times below are the user CPU time of the whole command, from `/usr/bin/time`, with two corners running at once on this 8-core machine while other work shared it. The deck of the gate and drain charge takes nearly all of it (36 of 38 s at tt), since it solves an operating point and an AC point of every part at each of the 37 to 49 levels of the swing.
+`cedryn fit --devices CORNER` runs four ngspice decks over the devices of the grid, one thread each. The grid held 24 devices (W of 0.42 and 2 um) when the table below was taken; with MRP's widths of 0.63 and 1 um added it holds 48, and the nine corners, three at a time on branch area at 91faf0d while a reset map and a sign-off run shared the machine, took 98.7 s (fs) to 194.5 s (ff) of user CPU time each, 140.3 s at tt timed alone. The times below are the user CPU time of the whole command, from `/usr/bin/time`, with two corners running at once on this 8-core machine while other work shared it. The deck of the gate and drain charge takes nearly all of it (36 of 38 s at tt), since it solves an operating point and an AC point of every part at each of the 37 to 49 levels of the swing.
 
 | corner | tt | ss | ff | sf | fs | tt@-40 | tt@0 | tt@60 | tt@85 |
 |---|---|---|---|---|---|---|---|---|---|
@@ -57,12 +57,14 @@ One `cedryn rows` of today's stage, every row at every corner with the ten candi
 
 ## Sizing search
 
-`cedryn size` makes no ngspice run. Over the 3840 candidates of its grid, with the reset map of every main size and the guard widened by the proof runs of doc/sizing.md, it took the CPU times below (`/usr/bin/time` of `bin/cedryn size --objective OBJECTIVE` on a clone of main at 3c2dcf3, user plus system time, while one sign-off run shared the 8 cores). The budget is one CPU minute.
+`cedryn size` makes no ngspice run. Over the 3840 candidates of its grid, with the reset map of every main size and the guard widened by the proof runs of doc/sizing.md, it took the CPU times below (`/usr/bin/time` of `bin/cedryn size --objective OBJECTIVE` on a clone of branch area, user plus system time, on an otherwise quiet 8-core machine). The budget is one CPU minute. The first column of figures is with the applied stage, the 48-device tables and the guard after the third tempco attempt, judging a candidate in full at tt, ss and ff in that order; the second is the same with ss judged first, which the search now does.
 
-| objective | candidates judged by the cheap rows | judged at the objective's corner | judged in full | CPU time |
-|---|---|---|---|---|
-| area | 3840 | | 146 | 13.3 s |
-| current (ring current at ff) | 3840 | 960 | 242 | 36.3 s |
-| tempco (at tt) | 3840 | 960 | 216 | 41.3 s |
+| objective | candidates judged by the cheap rows | judged at the objective's corner | judged in full | CPU time, tt first | CPU time, ss first |
+|---|---|---|---|---|---|
+| area | 3840 | | 170 | 16.3 s | 13.9 s |
+| current (ring current at ff) | 3840 | 960 | 368 | 50.6 s | 45.5 s |
+| tempco (at tt) | 3840 | 960 | 740 | 70.9 s | 56.3 s |
+
+With tt first the tempco search ran over the minute. The guard now refuses most candidates at ss, and judging ss first skips their tt figures; the choices are the same. The tempco search keeps only 3.7 s under the budget. On a clone of main at 3c2dcf3, with the stage found by hand and the 24-device tables, the three searches took 13.3, 36.3 and 41.3 s, judging 146, 242 and 216 candidates in full.
 
 The tempco search is the longest, because the tempco needs the candidate fits at five temperatures for every candidate left after the reset, leakage and area rows. The widened guard refuses more candidates late, so more are judged in full than with today's errors alone (2, 2 and 36). Before the tables, fits and the netlist's own node charges were kept through a search, the current search over the 240 candidates that the first map covered took 33 CPU s.

@@ -383,7 +383,7 @@ Each clone's reset_undersized patch was rewritten for its stage, with both reset
 <!-- written by cedryn size; run it again rather than editing this section -->
 ## The search
 
-`cedryn size --objective area` judged 3840 candidates of the grid in cedryn/size.tcl and judged 170 of them in full, in 16.9 s of wall time. A candidate is refused when a figure misses its design target, or when its margin to the limit is no larger than the error that the accuracy table gives for that row and corner.
+`cedryn size --objective area` judged 3840 candidates of the grid in cedryn/size.tcl and judged 170 of them in full, in 11.2 s of wall time. A candidate is refused when a figure misses its design target, or when its margin to the limit is no larger than the error that the accuracy table gives for that row and corner.
 
 | | sizes |
 |---|---|
@@ -401,14 +401,14 @@ Each clone's reset_undersized patch was rewritten for its stage, with both reset
 | leakage_qb | ff | <= 10 % | 8.982 | 8.982 | 8.982 |
 | leakage_q | ff | <= 10 % | 6.598 | 6.598 | 6.598 |
 | stage_area | - | <= 540 um2 | 439.9 | 439.9 | 439.9 |
-| tuning_ratio | tt | >= 22 x | 48.67 | 48.67 | 48.66 |
 | tuning_ratio | ss | >= 22 x | 66.14 | 66.14 | 66.12 |
+| tuning_ratio | tt | >= 22 x | 48.67 | 48.67 | 48.66 |
 | tuning_ratio | ff | >= 22 x | 32.61 | 32.61 | 32.61 |
-| supply_sensitivity | tt | <= 7 % | 0.4302 | 0.4302 | 0.4278 |
 | supply_sensitivity | ss | <= 7 % | 3.854 | 3.854 | 3.86 |
+| supply_sensitivity | tt | <= 7 % | 0.4302 | 0.4302 | 0.4278 |
 | supply_sensitivity | ff | <= 7 % | 2.242 | 2.242 | 2.236 |
-| ring_current | tt | <= 4 uA | 1.736 | 1.736 | 1.729 |
 | ring_current | ss | <= 4 uA | 1.453 | 1.453 | 1.451 |
+| ring_current | tt | <= 4 uA | 1.736 | 1.736 | 1.729 |
 | ring_current | ff | <= 4 uA | 3.169 | 3.169 | 3.155 |
 | delay_tempco | tt | none | 1808 | 1808 | 1807 |
 
