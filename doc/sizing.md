@@ -28,6 +28,8 @@ The supply change stays within 1.1 points and the ring current within 7.4 %, ins
 
 ### The stage found by hand
 
+In the rest of this note, written before the area choice was applied, "today's stage" means the stage found by hand, unless a section names the applied stage.
+
 The table below holds the same figures for the stage found by hand before `cedryn size` existed (M2 2/4, M1 0.5/0.5, CL 3.7/3.7, MRP 0.42/2, MRN 0.5/0.35, latch 1.5/0.35 with 0.42/0.35 um; tests/cases/stage_by_hand.spice). Its errors stay in the guard of `cedryn size`. The predicted figures are from `bin/cedryn rows` and from `cedryn::rows::delay` on the same candidate fits, on main at 25e3c9a, and the ring current from `bin/cedryn rows` on branch current at e00c5c1. The signed-off figures are from `signoff run signoff/thyristor_ring.toml` on main at 1011d14 (tests/fixtures/signoff_figures_by_hand.txt), except leakage, from `signoff sim signoff/thyristor_ring.toml leakage --corner ff` (tests/fixtures/leakage_ff_by_hand.txt), and the MRN margin, from the reset bench in the datasheet (Reset margin). The stage's sizes and layout are the same in both.
 
 | row | corner | predicted | signed off | error | design target for the error |
@@ -234,7 +236,7 @@ That is 3840 candidates. MRP widens at L = 2 um and lengthens only at W = 0.42 u
 
 A candidate passes when every figure of `cedryn rows` meets its design target at every corner, and when its margin to the row's limit is larger than the error of the accuracy table above for that row and corner, taken as a share of the figure or in points as the table gives it. The MRP margin has no signed-off figure and so no measured error, and its design target of 1.5 stands alone. The stretch tempco row has no target and refuses nothing. A candidate that the reset map, the device tables or the layout scripts can't judge is refused as unjudged, never passed. The netlist's own stage is judged first, outside that rule, so a missing or garbled input stops the search with its own message.
 
-The search makes no ngspice run. It judges the cheap rows first on every candidate (the reset margins, the leakage and the area), then the objective's own rows on those left, and then the remaining corners in the order of the objective until two candidates pass, the chosen one and the runner-up, so the result is the same as judging every candidate in full. During a search the device tables, the fits and the netlist's own node charges are read once and kept. `cedryn size` writes design/size.tcl and the section below, rewrites cells/thyristor_stage_min.spice and cells/thyristor_stage_max.spice (the least and the largest value of every role, by gate area, with the netlist's other sizes), and with `--apply` writes the chosen W and L into cells/thyristor_stage.spice and nothing else.
+The search makes no ngspice run. It judges the cheap rows first on every candidate (the reset margins, the leakage and the area), then the objective's own rows on those left, and then the remaining corners, ss first, where the guard refuses most, in the order of the objective until two candidates pass, the chosen one and the runner-up, so the result is the same as judging every candidate in full. During a search the device tables, the fits and the netlist's own node charges are read once and kept. `cedryn size` writes design/size.tcl and the section below, rewrites cells/thyristor_stage_min.spice and cells/thyristor_stage_max.spice (the least and the largest value of every role, by gate area, with the netlist's other sizes), and with `--apply` writes the chosen W and L into cells/thyristor_stage.spice and nothing else.
 
 ## Proof by sign-off
 
