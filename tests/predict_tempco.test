@@ -248,8 +248,8 @@ test bench-hand {the bench's figure is the -40 to 0 C step of its printed delays
 } -result {1 1}
 
 # The model must give the bench's step and sign, and a slope within a factor of 1.5
-# either way, so a slope off by 2 or of the wrong sign fails. It runs short by about
-# 29 % on the stage found by hand (see the datasheet, Temperature).
+# either way, so a slope off by 2 or of the wrong sign fails. On the applied stage it
+# gave 0.898 of the bench's slope when the fixture was taken.
 test bench-model {the predicted slope at the bench's 1 MHz current against the bench's} -body {
     set figures [fixture]
     set ictrl [expr {[dict get $figures point_t27_ictrl_na] * 1e-9}]

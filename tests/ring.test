@@ -309,8 +309,7 @@ test search-out-of-range {a ring slower than 1 MHz at Ictrl,max fails} -body {
 # RING AGAINST THE STAGE BENCH
 # The fixtures are the edges of the extracted ring at tt and 89 nA (startup bench,
 # reset case) and the figures of the stage bench on the extracted stage at tt, both
-# of the stage found by hand. One
-# front passes eight stage delays a period.
+# of the stage found by hand. One front passes eight stage delays a period.
 test ring-against-stage {the ring's period is eight delays of the stage bench} -body {
     lassign [cedryn::ring::read_edges [file join $root tests fixtures ring_tt_89n.edges]] release stages
     set result [cedryn::ring::measure $stages $release]

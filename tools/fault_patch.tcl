@@ -3,10 +3,12 @@
 # boundary at ss from design/reset_map.tcl. A patched device that is not well past the
 # boundary (more than 0.6 of the least W/L that resets) is refused, since its half
 # might still reset and the fault would claim a hang that does not happen.
-# usage: tclsh tools/fault_patch.tcl
-set root [file dirname [file dirname [file normalize [info script]]]]
-lappend auto_path [file join $root cedryn]
+# usage: tclsh tools/fault_patch.tcl [ROOT]; ROOT, the repository by default, holds the
+# netlist and the map read and the patch written (the tests give a copy)
+set here [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $here cedryn]
 package require cedryn::size
+set root [expr {[llength $argv] > 0 ? [file normalize [lindex $argv 0]] : $here}]
 
 set width 0.42
 set length 20
