@@ -1,0 +1,256 @@
+namespace eval cedryn::pll {
+    variable reference_hz 32768.0
+    variable divide 32
+    variable bandwidth_share 0.1       ;# crossover at a tenth of the reference
+    variable gain_spread {0.7 1.0 1.3} ;# the VCO gain over which the margin is chosen
+    variable least_margin_deg 45.0     ;# after the sampling delay, at the highest gain
+    variable margins_deg {45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63 64 65 66 67 68 69 70}
+    variable start_share -0.05         ;# the loop starts 5 % below the target frequency
+    variable window_share 0.01         ;# lock: every edge spacing under 1 % of the reference period
+    variable settle_periods 5          ;# the bench runs on this many periods after lock
+    variable most_periods 40           ;# and stops after this many at most
+    variable steps_per_period 2000     ;# time steps of the behavioural loop in a reference period
+    variable leakage_ratio 1000.0      ;# Icp at least this many times the worst leakage (R2-3)
+}
+
+# LOOP FILTER
+# The second-order passive filter: R in series with C1, both across C2, driven by the
+# pump's current. With b = 1 + C1/C2 the zero lies at wc/sqrt(b) and the pole at
+# wc*sqrt(b), where the filter's phase is greatest, tan(phase) = (b - 1) / (2 sqrt(b)).
+# The PFD samples once a reference period, which lags the loop by wc * Tref / 2 at the
+# crossover (18 degrees at a tenth of the reference). The open loop
+#   G(s) = Icp/(2 pi) * Z(s) * 2 pi K / s / N
+# with K the VCO gain in Hz/V has |G(j wc)| = 1 where
+#   C1 + C2 = Icp K sqrt(b) / (N wc^2)
+proc cedryn::pll::filter {icp gain_hz_per_v margin_deg} {
+    variable reference_hz
+    variable divide
+    variable bandwidth_share
+    foreach {name value} [list Icp $icp K $gain_hz_per_v margin $margin_deg] {
+        if {![string is double -strict $value] || $value <= 0} {error "$name $value is not a positive number"}
+    }
+    set pi [expr {acos(-1)}]
+    set wc [expr {2 * $pi * $bandwidth_share * $reference_hz}]
+    set delay [expr {$wc / (2.0 * $reference_hz)}]
+    set phase [expr {$margin_deg * $pi / 180.0 + $delay}]
+    if {$phase >= $pi / 2} {
+        error [format "a margin of %g degrees after the sampling delay of %.1f degrees needs more than 90 degrees of the filter" \
+            $margin_deg [expr {$delay * 180.0 / $pi}]]
+    }
+    set t [expr {tan($phase)}]
+    set root_b [expr {$t + sqrt($t * $t + 1.0)}]
+    set b [expr {$root_b * $root_b}]
+    set total [expr {$icp * $gain_hz_per_v * $root_b / ($divide * $wc * $wc)}]
+    set c2 [expr {$total / $b}]
+    set c1 [expr {$total - $c2}]
+    set wz [expr {$wc / $root_b}]
+    set r [expr {1.0 / ($wz * $c1)}]
+    return [dict create icp $icp gain_hz_per_v $gain_hz_per_v margin_deg $margin_deg r $r c1 $c1 c2 $c2 \
+        zero_hz [expr {$wz / (2 * $pi)}] pole_hz [expr {$wc * $root_b / (2 * $pi)}] \
+        crossover_hz [expr {$wc / (2 * $pi)}] delay_deg [expr {$delay * 180.0 / $pi}]]
+}
+
+# |G(jw)| and the phase margin after the sampling delay for a loop whose VCO gain is
+# scale times the design's
+proc cedryn::pll::open_loop {design scale w} {
+    variable divide
+    dict with design {}
+    set gain [expr {$icp * $gain_hz_per_v * $scale}]
+    set z [expr {1.0 / ($r * $c1)}]
+    set p [expr {($c1 + $c2) / ($r * $c1 * $c2)}]
+    expr {$gain / ($divide * $w * $w * ($c1 + $c2)) * sqrt(1 + ($w / $z) ** 2) / sqrt(1 + ($w / $p) ** 2)}
+}
+
+proc cedryn::pll::margin {design scale} {
+    variable reference_hz
+    set pi [expr {acos(-1)}]
+    # |G| falls with w through the crossover, so bisect on log w
+    set low [expr {2 * $pi * 1.0}]
+    set high [expr {2 * $pi * $reference_hz * 10}]
+    if {[cedryn::pll::open_loop $design $scale $low] < 1 || [cedryn::pll::open_loop $design $scale $high] > 1} {
+        error "the loop's crossover lies outside 1 Hz to ten times the reference"
+    }
+    for {set step 0} {$step < 100} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[cedryn::pll::open_loop $design $scale $middle] > 1} {set low $middle} else {set high $middle}
+    }
+    set w [expr {sqrt($low * $high)}]
+    set z [expr {1.0 / ([dict get $design r] * [dict get $design c1])}]
+    set p [expr {([dict get $design c1] + [dict get $design c2]) / ([dict get $design r] * [dict get $design c1] * [dict get $design c2])}]
+    set phase [expr {atan($w / $z) - atan($w / $p) - $w / (2.0 * $reference_hz)}]
+    return [dict create crossover_hz [expr {$w / (2 * $pi)}] margin_deg [expr {$phase * 180.0 / $pi}]]
+}
+
+# LOCK TIME
+# A behavioural loop, stepped in time: reference edges every Tref, the feedback edge
+# when the VCO's phase over N passes a whole cycle, a PFD of three states, the pump's
+# current (plus the leakage, which flows all the time) into the filter, and the VCO
+# at f = f_target + K (V - V_target). It starts 5 % low with both dividers' edges at
+# t = 0. Each PFD pulse is an edge spacing; the loop is locked from the first edge of
+# the run of spacings that all stay under 1 % of Tref to the end. It returns the lock
+# time in s, or "" when the loop does not lock within the most periods.
+proc cedryn::pll::lock_time {design scale {leakage 0.0}} {
+    variable reference_hz
+    variable divide
+    variable start_share
+    variable window_share
+    variable settle_periods
+    variable most_periods
+    variable steps_per_period
+    dict with design {}
+    set tref [expr {1.0 / $reference_hz}]
+    set target [expr {$reference_hz * $divide}]
+    set gain [expr {$gain_hz_per_v * $scale}]
+    set dt [expr {$tref / $steps_per_period}]
+    # Voltages from the target's control voltage
+    set v [expr {$start_share * $target / $gain}]
+    set v1 $v
+    set cycles 0.0
+    set state 0
+    set opened ""
+    set spacings {}
+    set window [expr {$window_share * $tref}]
+    set locked_from ""
+    for {set period 0} {$period < $most_periods} {incr period} {
+        for {set step 0} {$step < $steps_per_period} {incr step} {
+            set now [expr {($period * $steps_per_period + $step) * $dt}]
+            if {$step == 0} {
+                # the reference edge
+                if {$state == -1} {lappend spacings [list $opened [expr {$now - $opened}]]; set state 0} \
+                elseif {$state == 0} {set state 1; set opened $now}
+            }
+            set current [expr {$state * $icp + $leakage}]
+            set dv1 [expr {($v - $v1) / ($r * $c1) * $dt}]
+            set v [expr {$v + ($current - ($v - $v1) / $r) / $c2 * $dt}]
+            set v1 [expr {$v1 + $dv1}]
+            set frequency [expr {$target + $gain * $v}]
+            set before $cycles
+            set cycles [expr {$cycles + $frequency * $dt / $divide}]
+            if {floor($cycles) > floor($before) || ($period == 0 && $step == 0)} {
+                # the feedback edge, placed within the step
+                set at [expr {$period == 0 && $step == 0 ? $now
+                    : $now + $dt * (floor($cycles) - $before) / ($cycles - $before)}]
+                if {$state == 1} {lappend spacings [list $opened [expr {$at - $opened}]]; set state 0} \
+                elseif {$state == 0} {set state -1; set opened $at}
+            }
+        }
+        set locked_from [cedryn::pll::lock_start $spacings $window]
+        if {$locked_from ne ""} {
+            set after [expr {($period + 1) * $tref - $locked_from}]
+            if {$after >= $settle_periods * $tref} break
+        }
+    }
+    set ended [expr {min($period + 1, $most_periods) * $tref}]
+    if {$locked_from eq "" || $ended - $locked_from < $settle_periods * $tref} {return ""}
+    return $locked_from
+}
+
+# The start of the last run of edge spacings that all lie under the window, or "" when
+# the last spacing does not. spacings holds pairs of the first edge's time and the
+# spacing, in time order.
+proc cedryn::pll::lock_start {spacings window} {
+    set start ""
+    foreach pair $spacings {
+        if {[llength $pair] != 2} {error "an edge spacing is not a time and a width: $pair"}
+        lassign $pair time width
+        foreach value [list $time $width] {
+            if {![string is double -strict $value]} {error "an edge spacing holds $value, not a number"}
+        }
+        if {abs($width) >= $window} {set start ""} elseif {$start eq ""} {set start $time}
+    }
+    return $start
+}
+
+# THE MARGIN
+# Each margin of the list gives a filter for the nominal gain. A margin is kept when
+# the loop at the highest gain of the spread still has the least margin after the
+# sampling delay, and locks at every gain of the spread. Of those the one whose worst
+# lock time over the spread is least is chosen, the larger margin between equal ones.
+# Every margin's figures come back, so a refusal can be read.
+proc cedryn::pll::choose {icp gain_hz_per_v {leakage 0.0}} {
+    variable margins_deg
+    variable gain_spread
+    variable least_margin_deg
+    set table {}
+    set best ""
+    foreach margin $margins_deg {
+        set design [cedryn::pll::filter $icp $gain_hz_per_v $margin]
+        set row [dict create margin_deg $margin design $design gains {} worst_s "" refused ""]
+        set worst 0.0
+        foreach scale $gain_spread {
+            set loop [cedryn::pll::margin $design $scale]
+            set lock [cedryn::pll::lock_time $design $scale $leakage]
+            dict set row gains $scale [dict merge $loop [dict create lock_s $lock]]
+            if {$lock eq ""} {
+                dict set row refused [format "no lock within the periods at %g times the gain" $scale]
+            } else {
+                set worst [expr {max($worst, $lock)}]
+            }
+        }
+        set top [dict get $row gains [lindex $gain_spread end] margin_deg]
+        if {[dict get $row refused] eq "" && $top < $least_margin_deg} {
+            dict set row refused [format "%.1f degrees after the delay at %g times the gain, under %g" \
+                $top [lindex $gain_spread end] $least_margin_deg]
+        }
+        if {[dict get $row refused] eq ""} {
+            dict set row worst_s $worst
+            if {$best eq "" || $worst <= [dict get $best worst_s]} {set best $row}
+        }
+        lappend table $row
+    }
+    if {$best eq ""} {
+        error "no margin of [lindex $margins_deg 0] to [lindex $margins_deg end] degrees meets the least margin and locks over the gain spread"
+    }
+    return [dict create chosen $best margins $table]
+}
+
+# The static phase offset as a share of the reference period, from the net leakage
+# that the pump must make up each period
+proc cedryn::pll::static_offset {icp leakage} {
+    variable leakage_ratio
+    if {![string is double -strict $icp] || $icp <= 0} {error "Icp $icp is not a positive number"}
+    if {![string is double -strict $leakage]} {error "leakage $leakage is not a number"}
+    if {$icp < $leakage_ratio * abs($leakage)} {
+        error [format "Icp %.4g A is %.0f times the worst leakage of %.4g A, under the %g times of R2-3" \
+            $icp [expr {$icp / abs($leakage)}] $leakage $leakage_ratio]
+    }
+    expr {abs($leakage) / $icp}
+}
+
+# The worst leakage: the largest magnitude of the pump's and the V-to-I's leakage
+# currents at ff, 85 C and 1.2 V, whatever their order
+proc cedryn::pll::worst_leakage {currents} {
+    if {[llength $currents] == 0} {error "no leakage current given"}
+    set worst ""
+    foreach current $currents {
+        if {![string is double -strict $current]} {error "leakage $current is not a number"}
+        if {$worst eq "" || abs($current) > abs($worst)} {set worst $current}
+    }
+    return $worst
+}
+
+# The VCO's gain in Hz/A at the target from a table of control current (A) and
+# frequency (Hz), by the two points either side of the target
+proc cedryn::pll::vco_gain {points target} {
+    if {[llength $points] < 4 || [llength $points] % 2} {error "the frequency table needs two or more current and frequency pairs"}
+    set sorted [lsort -real -stride 2 -index 0 $points]
+    set below ""
+    set above ""
+    foreach {current frequency} $sorted {
+        foreach value [list $current $frequency] {
+            if {![string is double -strict $value] || $value <= 0} {error "the frequency table holds $value, not a positive number"}
+        }
+        if {$frequency <= $target} {set below [list $current $frequency]}
+        if {$frequency >= $target && $above eq ""} {set above [list $current $frequency]}
+    }
+    if {$below eq "" || $above eq ""} {
+        error [format "the frequency table runs from %.6g to %.6g Hz and does not reach %.6g Hz on both sides" \
+            [lindex $sorted 1] [lindex $sorted end] $target]
+    }
+    lassign $below i1 f1
+    lassign $above i2 f2
+    if {$i2 == $i1} {error "the table's points either side of the target share one current"}
+    set slope [expr {($f2 - $f1) / ($i2 - $i1)}]
+    if {$slope <= 0} {error "the frequency falls as the control current rises between $i1 and $i2 A"}
+    return [dict create gain_hz_per_a $slope current_a [expr {$i1 + ($target - $f1) / $slope}]]
+}

@@ -1,0 +1,127 @@
+package require tcltest 2
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root cedryn pll.tcl]
+
+proc within {value expected share} {
+    expr {abs($value - $expected) <= $share * abs($expected)}
+}
+
+# THE FILTER BY HAND
+# Icp = 100 nA, K = 2.3 MHz/V, 60 degrees after the delay. The crossover is a tenth of
+# 32768 Hz, wc = 2 pi x 3276.8 = 20588.3 rad/s, and the sampling delay wc Tref / 2 =
+# pi / 10, 18 degrees, so the filter gives 78 degrees: tan 78 = 4.7046, sqrt(b) =
+# 4.7046 + sqrt(4.7046^2 + 1) = 9.5143, b = 90.52.
+#   C1 + C2 = 100e-9 x 2.3e6 x 9.5143 / (32 x 20588.3^2) = 161.33 pF
+#   C2 = 161.33 / 90.52 = 1.7823 pF, C1 = 159.55 pF
+#   wz = 20588.3 / 9.5143 = 2163.9 rad/s (344.4 Hz), R = 1 / (2163.9 x 159.55e-12) = 2.8965 MOhm
+test filter-hand {R, C1 and C2 against the hand calculation} -body {
+    set design [cedryn::pll::filter 100e-9 2.3e6 60]
+    list [within [dict get $design c1] 159.55e-12 0.002] [within [dict get $design c2] 1.7823e-12 0.002] \
+        [within [dict get $design r] 2.8965e6 0.002] [within [dict get $design zero_hz] 344.4 0.002] \
+        [within [dict get $design delay_deg] 18.0 1e-9]
+} -result {1 1 1 1 1}
+
+# Twice the pump current takes twice the capacitance and half the resistance
+test filter-sense {the capacitors follow Icp and the resistor its inverse} -body {
+    set one [cedryn::pll::filter 100e-9 2.3e6 55]
+    set two [cedryn::pll::filter 200e-9 2.3e6 55]
+    list [within [dict get $two c1] [expr {2 * [dict get $one c1]}] 1e-9] \
+        [within [dict get $two r] [expr {[dict get $one r] / 2}] 1e-9]
+} -result {1 1}
+
+test filter-too-much {a margin that needs 90 degrees of the filter fails} -body {
+    cedryn::pll::filter 100e-9 2.3e6 72
+} -returnCodes error -match glob -result {a margin of 72 degrees after the sampling delay of 18.0 degrees needs more than 90 degrees*}
+
+test filter-garbled {a pump current that is no number fails} -body {
+    cedryn::pll::filter 100n 2.3e6 60
+} -returnCodes error -result {Icp 100n is not a positive number}
+
+# The loop's own margin, found by bisection, is the one it was designed for
+test margin-nominal {at the design's gain the crossover and the margin come back} -body {
+    set loop [cedryn::pll::margin [cedryn::pll::filter 100e-9 2.3e6 60] 1.0]
+    list [within [dict get $loop crossover_hz] 3276.8 1e-6] [within [dict get $loop margin_deg] 60.0 1e-6]
+} -result {1 1}
+
+test margin-higher-gain {a higher gain moves the crossover up and loses margin to the delay} -body {
+    set design [cedryn::pll::filter 100e-9 2.3e6 50]
+    set loop [cedryn::pll::margin $design 1.3]
+    list [expr {[dict get $loop crossover_hz] > 3276.8}] [expr {[dict get $loop margin_deg] < 50}]
+} -result {1 1}
+
+# THE LOCK DECISION
+# Tref = 30.52 us, so the window is 305.2 ns
+set window [expr {0.01 / 32768.0}]
+test lock-inside {spacings just inside 1 % of the reference period lock from the first} -body {
+    cedryn::pll::lock_start [list {0 0} [list 30e-6 [expr {0.999 * $window}]] [list 61e-6 [expr {-0.999 * $window}]]] $window
+} -result 0
+
+test lock-past {a spacing just past 1 % starts the run again after it} -body {
+    cedryn::pll::lock_start [list {0 0} [list 30e-6 [expr {1.001 * $window}]] [list 61e-6 1e-9]] $window
+} -result 61e-6
+
+test lock-slips {a loop that locks and then slips is not locked} -body {
+    cedryn::pll::lock_start [list {0 1e-9} {30e-6 2e-9} [list 61e-6 [expr {2 * $window}]]] $window
+} -result {}
+
+test lock-garbled {a spacing that is no number fails} -body {
+    cedryn::pll::lock_start {{0 1e-9} {30e-6 wide}} $window
+} -returnCodes error -result {an edge spacing holds wide, not a number}
+
+# THE LOCK TIME AGAINST A SECOND SIMULATION
+# The design review's behavioural loop (DR19 of the design review), started 5 % low,
+# locked in 946 us with 60 degrees after the delay and in 519 us with 50 degrees, and
+# in 1099 us with 60 degrees and the gain 30 % low: 36 periods and the 5 after lock
+# pass the 40 periods at most, so that loop gives no figure.
+test lock-time-review {the estimate against the review's behavioural loop, within 2 %} -body {
+    list [within [cedryn::pll::lock_time [cedryn::pll::filter 100e-9 2.3e6 60] 1.0] 946e-6 0.02] \
+        [within [cedryn::pll::lock_time [cedryn::pll::filter 100e-9 2.3e6 50] 1.0] 519e-6 0.02]
+} -result {1 1}
+
+test lock-time-none {a loop too slow for the most periods gives no figure} -body {
+    cedryn::pll::lock_time [cedryn::pll::filter 100e-9 2.3e6 60] 0.7
+} -result {}
+
+# THE MARGIN CHOSEN
+test choose-least-margin {the chosen margin keeps 45 degrees after the delay at 1.3 times the gain} -body {
+    set chosen [dict get [cedryn::pll::choose 100e-9 2.3e6] chosen]
+    list [dict get $chosen margin_deg] [expr {[dict get $chosen gains 1.3 margin_deg] >= 45}] \
+        [expr {[dict get $chosen worst_s] == max([dict get $chosen gains 0.7 lock_s], [dict get $chosen gains 1.0 lock_s], [dict get $chosen gains 1.3 lock_s])}]
+} -result {51 1 1}
+
+# LEAKAGE
+test leakage-worst-orders {the worst leakage from unequal values in both orders} -body {
+    list [cedryn::pll::worst_leakage {1e-11 -3e-11 2e-11}] [cedryn::pll::worst_leakage {2e-11 -3e-11 1e-11}]
+} -result {-3e-11 -3e-11}
+
+test leakage-missing {no leakage given fails} -body {
+    cedryn::pll::worst_leakage {}
+} -returnCodes error -result {no leakage current given}
+
+test offset-inside {Icp just over 1000 times the leakage gives its offset share} -body {
+    format %.6f [cedryn::pll::static_offset 100.1e-9 1e-10]
+} -result 0.000999
+
+test offset-past {Icp just under 1000 times the leakage fails with the figures} -body {
+    cedryn::pll::static_offset 99.9e-9 -1e-10
+} -returnCodes error -match glob -result {Icp 9.99e-08 A is 999 times the worst leakage of -1e-10 A, under the 1000 times of R2-3}
+
+# THE VCO GAIN
+# Between 340 nA at 1.02 MHz and 360 nA at 1.07 MHz the slope is 0.05 MHz / 20 nA =
+# 2.5e12 Hz/A, and 1.048576 MHz lies at 340 + 28576 / 2.5e12 x 1e9 = 351.43 nA
+test vco-hand {the gain and the current at the target from the two points either side} -body {
+    set result [cedryn::pll::vco_gain {360e-9 1.07e6 300e-9 0.9e6 340e-9 1.02e6} 1048576]
+    list [within [dict get $result gain_hz_per_a] 2.5e12 1e-9] [within [dict get $result current_a] 351.4304e-9 1e-6]
+} -result {1 1}
+
+test vco-short {a table that does not reach the target fails} -body {
+    cedryn::pll::vco_gain {300e-9 0.9e6 340e-9 1.02e6} 1048576
+} -returnCodes error -match glob -result {the frequency table runs from 900000 to 1.02e+06 Hz and does not reach 1.04858e+06 Hz on both sides}
+
+test vco-garbled {a table entry that is no number fails} -body {
+    cedryn::pll::vco_gain {300e-9 0.9e6 340e-9 fast} 1048576
+} -returnCodes error -result {the frequency table holds fast, not a positive number}
+
+cleanupTests
