@@ -45,3 +45,8 @@ package ifneeded cedryn::size 1.0 "
     [list source [file join $dir size.tcl]]
     [list package provide cedryn::size 1.0]
 "
+
+package ifneeded cedryn::pll 1.0 "
+    [list source [file join $dir pll.tcl]]
+    [list package provide cedryn::pll 1.0]
+"
