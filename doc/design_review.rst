@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review found ten faults in the architecture before any design work, a later round found five more, and a third round found DR16 to DR19. Their fixes are now part of the architecture. This table keeps the identifiers DR1 to DR16 and DR18, adds S1 to S3, found while the area choice of ``cedryn size`` was applied, and records, for each one, the failing case, the fix and what covers it today. Where the test or run does not exist yet, the table names the step of the architecture (Order of work) that brings it. The stage and ring netlists, the Magic scripts of both layouts, the stage delay bench (stage_delay, one stage measured into a second with a third as load, at five control currents), the stage's parts, leakage, headroom and reset benches, the ring's tuning, current, startup, supply, model, yield and timestep benches, ``cedryn resetmap``, ``cedryn fit``, ``cedryn predict``, ``cedryn rows`` and ``cedryn size``, the signoff configuration and the CI entry exist now. DR17 and DR19 concern the lock bench and the loop filter, and they join the table with the work that covers them.
+The design review found ten faults in the architecture before any design work, a later round found five more, and a third round found DR16 to DR19. Their fixes are now part of the architecture. This table keeps the identifiers DR1 to DR16 and DR18, adds S1 to S3, found while the area choice of ``cedryn size`` was applied, and records, for each one, the failing case, the fix and what covers it today. Where the test or run does not exist yet, the table names the step of the architecture (Order of work) that brings it. The stage and ring netlists, the Magic scripts of both layouts, the stage delay bench (stage_delay, one stage measured into a second with a third as load, at five control currents), the stage's parts, leakage, headroom and reset benches, the ring's tuning, current, startup, supply, model, yield and timestep benches, ``cedryn resetmap``, ``cedryn fit``, ``cedryn predict``, ``cedryn rows`` and ``cedryn size``, the signoff configuration and the CI entry exist now. DR17 concerns the lock bench and joins the table with the work that covers it; DR19 has its row, with the part built so far.
 
 .. list-table::
    :header-rows: 1
@@ -115,6 +115,12 @@ The design review found ten faults in the architecture before any design work, a
      - On the extracted ring near 1 MHz the charge that flows from VDD to ground without charging a node (M2 against MRN at reset, MRP while Q is above mid-rail, the latch pull-ups against a rising input) was 0.34 uA of 1.86 uA at tt, 12 % at ss and 11 % at ff, so C V f and leakage alone miss the 15 % target at tt, and the missing part moves with MRP.
      - The current model adds a fight term, fitted per corner from transients of the drawn stage and scaled by the M2-to-MRN drive ratio and MRP's recharge time. It must come within 15 % of the current bench before ``--objective current`` is used.
      - ``cedryn fit`` runs three drawn stages in a chain at the ring's 1 MHz period and measures the middle stage's charge a period and the channel charge of M2 and M1 in each window of the reset. ``cedryn rows`` predicts the ring current from the control current, the C V of every switching node from the device tables, the static current and the fight, and prints the fight's share. For today's stage it gives 1.803, 1.500 and 3.296 uA at tt, ss and ff against the sign-off run's 1.910, 1.619 and 3.466 uA (-5.6, -7.3 and -4.9 %), with a fight share of 22.1, 10.9 and 29.6 % (doc/sizing.md, The ring current). The measured fight parts come to 0.352 uA at tt and 0.178 uA at ss against the case's 0.34 and 0.18 uA. A ring of the drawn stages, run outside the suite, comes within 1 % of the prediction, so the low reading is wiring on nodes the estimate leaves out. For the applied stage of ``cedryn size`` it gives 1.736, 1.453 and 3.169 uA against 1.834, 1.569 and 3.310 uA signed off at 57457ff (-5.3, -7.4 and -4.2 %), with a fight share of 17.0 % at tt. tests/current.test holds the current against a hand calculation of C V f plus the fight at tt for the applied stage, the sense of the scaling (a wider MRP lowers the fight, a longer MRN raises it), two resized stages against their own charge runs, and a fit without the charge table, garbled tables and garbled ngspice output, which fail. No resized stage has been compared with an extracted ring.
+   * - DR19
+     - Sixty degrees after the sampling delay puts lock at the stretch limit
+     - medium
+     - With a 3.28 kHz crossover and 60 degrees after the 18-degree sampling delay, C1/C2 is 89.5 and the zero lies at 344 Hz. A behavioural loop started 5 % low locked in 946 us against the 1000 us limit, and in 1099 us with the VCO gain 30 % low.
+     - ``cedryn pll`` chooses the margin from its lock-time estimate over a VCO gain spread of plus and minus 30 %, keeping at least 45 degrees after the delay at the highest gain.
+     - cedryn/pll.tcl holds the filter, the margin after the delay, a behavioural lock-time estimate (tri-state PFD, pump, filter, linear VCO, divide-by-32, stepped 2000 times a reference period) and the choice over the spread. tests/pll.test holds the filter against a hand calculation, the estimate against the case's loop (946 and 519 us within 2 %; the 30 % low loop passes the 40 periods and gives no figure), the lock decision just inside and just past 1 % and a loop that slips, and the chosen margin: for Icp = 100 nA and K = 2.3 MHz/V it is 51 degrees, with 45 degrees or more at 1.3 times the gain and a worst lock of 610 us at 0.7 times. The command, its inputs from the extracted ring and the lock bench, against which the estimate must be held, are not built yet.
    * - S1
      - The device tables blend MRP's off current across widths
      - medium
