@@ -103,7 +103,7 @@ Each run takes about 2 s. The corners are those of the sign-off configuration (t
 
 ## Open points between the parts
 
-- Rule R2-3 asks for Icp at least 1000 times the worst leakage of the pump, its switches and the V-to-I at ff, 85 C and 1.2 V. The pump's own worst leakage into OUT is 141.1 pA there, and the pump bench gives Icp over it as 1025 (Charge pump, above), 2.5 % over the rule. The V-to-I's input is a MOS gate, and the bench reads no current into VCTRL, because the kit's models hold no gate tunnelling. Its 3.5 nA of leakage into IOUT flows into the ring's control pin, not out of the filter, so it adds to the offset current rather than to the static phase offset. `cedryn pll` counts the filter-side leakage only; this reading of the rule is the project's and is written down here so that it can be argued.
+- Rule R2-3 asks for Icp at least 1000 times the worst leakage of the pump, its switches and the V-to-I at ff, 85 C and 1.2 V. The pump's own worst leakage into OUT is 141.1 pA there, and the pump bench gives Icp over it as 1025 (Charge pump, above), 2.5 % over the rule. The V-to-I's input is a MOS gate, and the bench reads no current into VCTRL, because the kit's models hold no gate tunnelling. Its 3.5 nA of leakage into IOUT flows into the ring's control pin, not out of the filter, so it adds to the offset current rather than to the static phase offset. `cedryn pll` is to count the filter-side leakage only; this reading of the rule is the project's and is written down here so that it can be argued.
 - The pump reaches 108 to 109 nA at ss, 0.9 V and -40 C against 150 nA at tt and ff, and its up and down currents match within 5 % only over 0.31 to 0.65 V at ss. The V-to-I puts the ss lock point near 0.62 V, inside that range but close to its top.
 - The V-to-I's slope at each corner's lock point (about 3.5 uA/V at tt, 2.9 at ss and 1.0 at ff, 85 C) spreads far more than the plus and minus 30 % of the VCO gain over which `cedryn pll` chooses its margin, though the ring's higher gain at ff offsets part of it. The loop gain over the corners has not been worked out.
 - No PFD is built yet, and no lock bench.
