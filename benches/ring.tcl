@@ -12,6 +12,8 @@ namespace eval ring {
     variable echo_tolerance 0.01          ;# a predicted row's current against its point's, which allows an echo to three digits
     variable caps {40e-9 10e-9 2e-9}      ;# time-step caps of the time-step check
     variable step_tolerance 0.005         ;# delay of a cap against the smallest cap's
+    variable pll_hz 1048576.0             ;# the PLL's target, 32 times 32.768 kHz
+    variable vco_spread 0.05              ;# the VCO bench's points either side of the target's current
 }
 
 # SIGNOFF CONTEXT
@@ -72,10 +74,12 @@ proc ring::tuning {context} {
 # The search steps on log current against log period. runner is called with a current
 # and returns the run's result. A dead or invalid ring, or no point within the
 # tolerance after the last step, is an error, so a max row never sees a figure.
-proc ring::search {runner start} {
-    namespace upvar ::cedryn::ring range range target target
+proc ring::search {runner start {target ""}} {
+    namespace upvar ::cedryn::ring range range
     variable search_steps
     variable search_tolerance
+    if {$target eq ""} {set target $::cedryn::ring::target}
+    set aim [format "%.6g MHz" [expr {1e-6 / $target}]]
     lassign $range minimum maximum
     set ictrl $start
     set previous {}
@@ -99,15 +103,15 @@ proc ring::search {runner start} {
         set previous [list $ictrl $period]
         set next [expr {$ictrl * pow($target / $period, 1.0 / $slope)}]
         if {$next > $maximum} {
-            if {$ictrl >= $maximum} {error "the ring is slower than 1 MHz at Ictrl,max"}
+            if {$ictrl >= $maximum} {error "the ring is slower than $aim at Ictrl,max"}
             set next $maximum
         } elseif {$next < $minimum} {
-            if {$ictrl <= $minimum} {error "the ring is faster than 1 MHz at Ictrl,min"}
+            if {$ictrl <= $minimum} {error "the ring is faster than $aim at Ictrl,min"}
             set next $minimum
         }
         set ictrl $next
     }
-    error "no control current within [expr {$search_tolerance * 100}] % of 1 MHz after $search_steps steps"
+    error "no control current within [expr {$search_tolerance * 100}] % of $aim after $search_steps steps"
 }
 
 proc ring::current {context} {
@@ -121,6 +125,42 @@ proc ring::current {context} {
 
 proc ring::search_run {context ictrl step} {
     return [cedryn::ring::run $context step$step $ictrl]
+}
+
+# VCO GAIN
+# The ring's frequency against the control current around the PLL's target: the
+# search's point near 1.048576 MHz and one run either side, 5 % of current away. A
+# dead or invalid ring at any point is an error, since the gain can't be read without it.
+proc ring::vco_points {runner} {
+    variable pll_hz
+    variable vco_spread
+    set middle [ring::search [list {*}$runner search] 300e-9 [expr {1.0 / $pll_hz}]]
+    set ictrl [dict get $middle ictrl]
+    set points [dict create mid $middle]
+    foreach name {low high} scale [list [expr {1 - $vco_spread}] [expr {1 + $vco_spread}]] {
+        set current [expr {$ictrl * $scale}]
+        set result [{*}$runner $name $current 1]
+        if {![dict get $result valid]} {
+            error "no valid ring at [format %.4g $current] A: [dict get $result reason]"
+        }
+        dict set result ictrl $current
+        dict set points $name $result
+    }
+    return $points
+}
+
+proc ring::vco {context} {
+    set points [ring::vco_points [list ring::vco_run $context]]
+    foreach name {low mid high} {
+        set result [dict get $points $name]
+        ring::report vco_$name $result
+        ring::value vco_${name}_set_na [expr {[dict get $result ictrl] * 1e9}]
+        ring::value vco_${name}_frequency_mhz [expr {1e-6 / [dict get $result period]}]
+    }
+}
+
+proc ring::vco_run {context name ictrl step} {
+    return [cedryn::ring::run $context $name$step $ictrl]
 }
 
 # START CASES
@@ -702,7 +742,7 @@ proc ring::timestep {context} {
 
 # ENTRY
 proc ring::main {arguments} {
-    set benches {tuning current startup supply model timestep yield tempco}
+    set benches {tuning current startup supply model timestep yield tempco vco}
     set bench [lindex $arguments 0]
     if {[llength $arguments] != 1 || $bench ni $benches} {
         error "usage: tclsh benches/ring.tcl [join $benches |]"

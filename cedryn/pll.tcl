@@ -254,3 +254,180 @@ proc cedryn::pll::vco_gain {points target} {
     if {$slope <= 0} {error "the frequency falls as the control current rises between $i1 and $i2 A"}
     return [dict create gain_hz_per_a $slope current_a [expr {$i1 + ($target - $f1) / $slope}]]
 }
+
+# INPUTS
+# cedryn pll reads what the benches printed in their last `signoff sim` runs: the vco
+# bench on the extracted ring, and the pump and vtoi decks, each at tt, ss and ff.
+namespace eval cedryn::pll {
+    variable sim_folder build/signoff/thyristor_ring.sim.%s/spec/%s/%s
+    variable logs {vco command.log pump run.log vtoi run.log}
+    variable corners {tt ss ff}
+    variable leakage_corner ff
+    variable design_file design/pll.tcl
+    # VCTRL of the V-to-I bench's printed points, V
+    variable vtoi_points {offset_na 0.2 iout_0v3_na 0.3 iout_0v4_na 0.4 iout_0v5_na 0.5 iout_0v6_na 0.6 iout_0v7_na 0.7 top_na 0.8}
+}
+
+# The name = number lines of a bench's log; other lines are the simulator's own
+proc cedryn::pll::printed {path} {
+    if {![file readable $path]} {error "$path can't be read; run the bench with signoff sim first"}
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            if {![string is double -strict $value]} {error "$path: $name is $value, not a number"}
+            dict set values $name $value
+        }
+    }
+    return $values
+}
+
+proc cedryn::pll::figure {values name path} {
+    if {![dict exists $values $name]} {error "$path holds no $name"}
+    return [dict get $values $name]
+}
+
+proc cedryn::pll::log_path {root bench corner} {
+    variable sim_folder
+    variable logs
+    file join $root [format $sim_folder $bench $bench $corner] [dict get $logs $bench]
+}
+
+# The V-to-I's control voltage and slope (A/V) where it gives current (A), between
+# the two printed points either side
+proc cedryn::pll::vtoi_at {table current} {
+    set below ""
+    set above ""
+    foreach {volts amps} $table {
+        if {$amps <= $current} {set below [list $volts $amps]}
+        if {$amps >= $current && $above eq ""} {set above [list $volts $amps]}
+    }
+    if {$below eq "" || $above eq ""} {
+        error [format "the V-to-I gives %.4g to %.4g A over its points and does not reach %.4g A" \
+            [lindex $table 1] [lindex $table end] $current]
+    }
+    lassign $below v1 i1
+    lassign $above v2 i2
+    if {$v1 == $v2} {return [dict create volts $v1 slope_a_per_v ""]}
+    set slope [expr {($i2 - $i1) / ($v2 - $v1)}]
+    if {$slope <= 0} {error "the V-to-I's current falls as VCTRL rises between $v1 and $v2 V"}
+    return [dict create volts [expr {$v1 + ($current - $i1) / $slope}] slope_a_per_v $slope]
+}
+
+proc cedryn::pll::inputs {root} {
+    variable corners
+    variable leakage_corner
+    variable vtoi_points
+    variable reference_hz
+    variable divide
+    set target [expr {$reference_hz * $divide}]
+    set inputs [dict create]
+    foreach corner $corners {
+        set path [cedryn::pll::log_path $root vco $corner]
+        set values [cedryn::pll::printed $path]
+        set points {}
+        foreach name {low mid high} {
+            lappend points [expr {[cedryn::pll::figure $values vco_${name}_ictrl_na $path] * 1e-9}] \
+                [expr {[cedryn::pll::figure $values vco_${name}_frequency_mhz $path] * 1e6}]
+        }
+        set vco [cedryn::pll::vco_gain $points $target]
+        set path [cedryn::pll::log_path $root vtoi $corner]
+        set values [cedryn::pll::printed $path]
+        set table {}
+        foreach {name volts} $vtoi_points {
+            lappend table $volts [expr {[cedryn::pll::figure $values $name $path] * 1e-9}]
+        }
+        set at [cedryn::pll::vtoi_at $table [dict get $vco current_a]]
+        set path [cedryn::pll::log_path $root pump $corner]
+        set pump [cedryn::pll::printed $path]
+        set icp [expr {([cedryn::pll::figure $pump up_na_at_500mv $path] + [cedryn::pll::figure $pump dn_na_at_500mv $path]) / 2 * 1e-9}]
+        dict set inputs $corner [dict create vco_points $points vco_gain_hz_per_a [dict get $vco gain_hz_per_a] \
+            lock_current_a [dict get $vco current_a] vtoi_table $table lock_volts [dict get $at volts] \
+            vtoi_slope_a_per_v [dict get $at slope_a_per_v] \
+            gain_hz_per_v [expr {[dict get $vco gain_hz_per_a] * [dict get $at slope_a_per_v]}] \
+            offset_a [expr {[dict get $table 0.2]}] icp_a $icp \
+            pump_leak_a [expr {[cedryn::pll::figure $pump leak_max_pa $path] * 1e-12}] \
+            vtoi_input_a [expr {[cedryn::pll::figure $values input_pa [cedryn::pll::log_path $root vtoi $corner]] * 1e-12}]]
+    }
+    return $inputs
+}
+
+# THE COMMAND
+# The loop for the tt gain, checked at the gain of each corner. The filter starts at the
+# control voltage that runs the ring 5 % below the target at tt. The MIM area takes the
+# tt table's capacitance per area and leaves out the perimeter.
+proc cedryn::pll::design {inputs mim_f_per_um2} {
+    variable corners
+    variable leakage_corner
+    variable least_margin_deg
+    variable reference_hz
+    variable divide
+    variable start_share
+    set tt [dict get $inputs tt]
+    set leak [dict get $inputs $leakage_corner]
+    set leakage [cedryn::pll::worst_leakage [list [dict get $leak pump_leak_a] [dict get $leak vtoi_input_a]]]
+    set icp [dict get $tt icp_a]
+    set offset_share [cedryn::pll::static_offset $icp $leakage]
+    set choice [cedryn::pll::choose $icp [dict get $tt gain_hz_per_v] $leakage]
+    set chosen [dict get $choice chosen]
+    set filter [dict get $chosen design]
+    set at_corners [dict create]
+    foreach corner $corners {
+        set scale [expr {[dict get $inputs $corner gain_hz_per_v] / [dict get $tt gain_hz_per_v]}]
+        set loop [cedryn::pll::margin $filter $scale]
+        set lock [cedryn::pll::lock_time $filter $scale $leakage]
+        dict set at_corners $corner [dict create gain_scale $scale crossover_hz [dict get $loop crossover_hz] \
+            margin_deg [dict get $loop margin_deg] lock_s $lock]
+    }
+    set target [expr {$reference_hz * $divide}]
+    set start_current [expr {[dict get $tt lock_current_a] + $start_share * $target / [dict get $tt vco_gain_hz_per_a]}]
+    set start [cedryn::pll::vtoi_at [dict get $tt vtoi_table] $start_current]
+    set total [expr {[dict get $filter c1] + [dict get $filter c2]}]
+    return [dict create icp_a $icp r_ohm [dict get $filter r] c1_f [dict get $filter c1] c2_f [dict get $filter c2] \
+        margin_deg [dict get $chosen margin_deg] zero_hz [dict get $filter zero_hz] pole_hz [dict get $filter pole_hz] \
+        crossover_hz [dict get $filter crossover_hz] delay_deg [dict get $filter delay_deg] \
+        lock_estimate_s [dict get $chosen gains 1.0 lock_s] worst_lock_estimate_s [dict get $chosen worst_s] \
+        gain_hz_per_v [dict get $tt gain_hz_per_v] corners $at_corners \
+        offset_a [lmap corner $corners {list $corner [dict get $inputs $corner offset_a]}] \
+        leakage_a $leakage static_offset_share $offset_share \
+        static_offset_s [expr {$offset_share / $reference_hz}] \
+        mim_area_um2 [expr {$total / $mim_f_per_um2}] start_volts [dict get $start volts] \
+        r2_2 "not checked: the ring at the offset current at ff, 85 C, 0.9 and 1.2 V with the 3-sigma spread is not run yet"]
+}
+
+proc cedryn::pll::write_design {root design inputs} {
+    variable design_file
+    set lines [list "# Written by cedryn pll from the vco, pump and vtoi benches' last signoff sim runs at tt, ss and ff and design/fit/devices/tt.tcl; run it again after any of them changes." "set pll \{"]
+    dict for {key value} $design {lappend lines "    $key [list $value]"}
+    lappend lines "    inputs \{"
+    dict for {corner entry} $inputs {lappend lines "        $corner [list $entry]"}
+    lappend lines "    \}" "\}"
+    set path [file join $root $design_file]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+    return $path
+}
+
+proc cedryn::pll::command {root arguments} {
+    if {[llength $arguments] != 0} {error "usage: cedryn pll"}
+    set inputs [cedryn::pll::inputs $root]
+    set table [file join $root design fit devices tt.tcl]
+    if {![file readable $table]} {error "$table can't be read; cedryn fit --devices tt writes it"}
+    set child [interp create -safe]
+    set handle [open $table]
+    set failed [catch {interp eval $child [read $handle]; interp eval $child {set devices}} devices]
+    close $handle
+    interp delete $child
+    if {$failed || ![dict exists $devices mim area]} {error "$table holds no MIM capacitance per area"}
+    set design [cedryn::pll::design $inputs [dict get $devices mim area]]
+    foreach {label key scale unit} {Icp icp_a 1e9 nA R r_ohm 1e-6 MOhm C1 c1_f 1e12 pF C2 c2_f 1e12 pF \
+            "margin after the delay" margin_deg 1 deg "lock estimate at tt" lock_estimate_s 1e6 us \
+            "worst over the gain spread" worst_lock_estimate_s 1e6 us "MIM area" mim_area_um2 1 um2 \
+            "static offset" static_offset_s 1e9 ns "filter start" start_volts 1 V} {
+        puts [format "# cedryn pll: %s %.4g %s" $label [expr {[dict get $design $key] * $scale}] $unit]
+    }
+    return [cedryn::pll::write_design $root $design $inputs]
+}

@@ -306,6 +306,36 @@ test search-out-of-range {a ring slower than 1 MHz at Ictrl,max fails} -body {
     ring::search slow_ring 300e-9
 } -returnCodes error -result {the ring is slower than 1 MHz at Ictrl,max}
 
+# THE VCO BENCH
+# The same stand-in ring, found at the PLL's 1.048576 MHz (a stage delay of 119.21 ns,
+# 30 fC / 104.21 ns = 287.9 nA), and run 5 % of current either side of it
+proc model_vco {name ictrl step} {
+    model_ring $ictrl $step
+}
+
+test vco-points {the search's point at 1.048576 MHz and one run either side} -body {
+    set points [ring::vco_points model_vco]
+    set middle [dict get $points mid]
+    list [expr {abs(1.0 / [dict get $middle period] / 1048576.0 - 1) <= 0.005}] \
+        [expr {abs([dict get $middle ictrl] / 287.88e-9 - 1) < 0.01}] \
+        [format %.4f [expr {[dict get $points low ictrl] / [dict get $middle ictrl]}]] \
+        [format %.4f [expr {[dict get $points high ictrl] / [dict get $middle ictrl]}]] \
+        [expr {[dict get $points low period] > [dict get $middle period] && [dict get $points high period] < [dict get $middle period]}]
+} -result {1 1 0.9500 1.0500 1}
+
+proc dead_side {name ictrl step} {
+    if {$name eq "high"} {return {valid 0 fronts 0 reason {dead: 2 rising edges of stage 1 after release, 7 needed}}}
+    model_ring $ictrl $step
+}
+
+test vco-dead-side {a dead ring at a side point fails the bench} -body {
+    ring::vco_points dead_side
+} -returnCodes error -match glob -result {no valid ring at * A: dead: 2 rising edges*}
+
+test vco-search-aim {a search that can't reach the PLL's target names it} -body {
+    ring::search slow_ring 300e-9 [expr {1.0 / 1048576.0}]
+} -returnCodes error -result {the ring is slower than 1.04858 MHz at Ictrl,max}
+
 # RING AGAINST THE STAGE BENCH
 # The fixtures are the edges of the extracted ring at tt and 89 nA (startup bench,
 # reset case) and the figures of the stage bench on the extracted stage at tt, both
