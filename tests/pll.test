@@ -2,7 +2,9 @@ package require tcltest 2
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root cedryn pll.tcl]
+lappend auto_path [file join $root cedryn]
+package require cedryn
+package require cedryn::pll
 
 proc within {value expected share} {
     expr {abs($value - $expected) <= $share * abs($expected)}
@@ -123,5 +125,107 @@ test vco-short {a table that does not reach the target fails} -body {
 test vco-garbled {a table entry that is no number fails} -body {
     cedryn::pll::vco_gain {300e-9 0.9e6 340e-9 fast} 1048576
 } -returnCodes error -result {the frequency table holds fast, not a positive number}
+
+# THE COMMAND'S INPUTS
+# The fixtures are the printed lines of the vco, pump and vtoi benches at tt, ss and ff
+# (tests/fixtures/pll_sim, each naming its run), read in place of the sim folders.
+set cedryn::pll::sim_folder {tests/fixtures/pll_sim/%1$s/%3$s}
+set cedryn::pll::logs {vco command.txt pump run.txt vtoi run.txt}
+
+# At tt the vco bench gave 1.04843 MHz at 366.082 nA and 1.08841 MHz at 384.320 nA, so
+# K = 0.03998 MHz / 18.238 nA = 2.1921e12 Hz/A, and 1.048576 MHz lies 0.146 kHz above the
+# first point, at 366.149 nA. The V-to-I gave 30.11 nA at 0.3 V and 176.18 nA at 0.4 V,
+# and 529.60 nA at 0.5 V, so at 366.149 nA it runs 3534.2 nA/V between 0.4 and 0.5 V:
+#   slope 3.5342 uA/V, VCTRL 0.4 + (366.149 - 176.184) / 3534.2 = 0.45375 V
+#   loop gain K = 2.1921e12 x 3.5342e-6 = 7.747 MHz/V
+test inputs-hand {the tt gains and lock point against the hand calculation} -body {
+    set tt [dict get [cedryn::pll::inputs $root] tt]
+    list [within [dict get $tt vco_gain_hz_per_a] 2.1921e12 0.001] [within [dict get $tt lock_current_a] 366.149e-9 1e-4] \
+        [within [dict get $tt vtoi_slope_a_per_v] 3.5342e-6 0.001] [within [dict get $tt lock_volts] 0.45375 1e-4] \
+        [within [dict get $tt gain_hz_per_v] 7.747e6 0.001]
+} -result {1 1 1 1 1}
+
+# A second simulation of the VCO gain: the tt fit's stage delay at the bench's two upper
+# currents, 121.157 and 116.538 ns, gives 1.03173 and 1.07261 MHz for eight delays, so
+# 2.2415e12 Hz/A, 2.3 % over the bench's ring runs when this was written
+test inputs-gain-model {the VCO gain from the ring runs against the tt fit's, within 15 %} -setup {
+    package require cedryn::model
+} -body {
+    set tt [dict get [cedryn::pll::inputs $root] tt]
+    set fit [cedryn::model::load tt]
+    lassign [lrange [dict get $tt vco_points] 2 end] mid_i mid_f high_i high_f
+    set f1 [expr {1.0 / (8 * [dict get [cedryn::model::terms $fit $mid_i] delay])}]
+    set f2 [expr {1.0 / (8 * [dict get [cedryn::model::terms $fit $high_i] delay])}]
+    within [expr {($f2 - $f1) / ($high_i - $mid_i)}] [dict get $tt vco_gain_hz_per_a] 0.15
+} -result 1
+
+# Icp is the mean of the up and down currents at 0.5 V at tt, 149.673 nA, and the
+# loop gain 7.747 MHz/V; 51 degrees after the 18-degree delay takes 69 degrees of the
+# filter: tan 69 = 2.6051, sqrt(b) = 2.6051 + sqrt(2.6051^2 + 1) = 5.3956, b = 29.112
+#   C1 + C2 = 149.673e-9 x 7.747e6 x 5.3956 / (32 x 20588.3^2) = 461.2 pF
+#   C2 = 461.2 / 29.112 = 15.84 pF, C1 = 445.4 pF
+#   R = sqrt(b) / (wc C1) = 5.3956 / (20588.3 x 445.4e-12) = 0.5884 MOhm
+# The pump's worst leakage at ff, 141.123 pA, is the static offset: 141.123 / 149673 of
+# Tref = 0.00094288, 28.77 ns. The MIM area is 461.2 pF over 1.9955 fF/um2, 231100 um2.
+test design-hand {Icp, R, C1, C2, the offset and the MIM area against the hand calculation} -body {
+    set design [cedryn::pll::design [cedryn::pll::inputs $root] 1.9955e-15]
+    list [dict get $design margin_deg] [within [dict get $design icp_a] 149.673e-9 1e-4] \
+        [within [dict get $design c1_f] 445.4e-12 0.002] [within [dict get $design c2_f] 15.84e-12 0.002] \
+        [within [dict get $design r_ohm] 0.5884e6 0.002] [within [dict get $design static_offset_s] 28.77e-9 0.002] \
+        [within [dict get $design mim_area_um2] 231100 0.002]
+} -result {51 1 1 1 1 1 1}
+
+proc fixture_copy {folder} {
+    file copy [file join $::root tests fixtures pll_sim] $folder
+    return [file join $folder pll_sim]
+}
+
+test inputs-missing-corner {a bench run missing at one corner fails} -setup {
+    set folder [makeDirectory pll_missing]
+    set copy [fixture_copy $folder]
+    file delete -force [file join $copy vco ff]
+    set kept $cedryn::pll::sim_folder
+    set cedryn::pll::sim_folder [file join $copy {%1$s/%3$s}]
+} -body {
+    cedryn::pll::inputs $root
+} -cleanup {
+    set cedryn::pll::sim_folder $kept
+    removeDirectory pll_missing
+} -returnCodes error -match glob -result {*vco/ff/command.txt can't be read; run the bench with signoff sim first}
+
+test inputs-garbled {a garbled figure in a bench's output fails} -setup {
+    set folder [makeDirectory pll_garbled]
+    set copy [fixture_copy $folder]
+    set path [file join $copy vtoi ss run.txt]
+    set handle [open $path a]
+    puts $handle "iout_0v5_na = 2.07e-7x"
+    close $handle
+    set kept $cedryn::pll::sim_folder
+    set cedryn::pll::sim_folder [file join $copy {%1$s/%3$s}]
+} -body {
+    cedryn::pll::inputs $root
+} -cleanup {
+    set cedryn::pll::sim_folder $kept
+    removeDirectory pll_garbled
+} -returnCodes error -match glob -result {*vtoi/ss/run.txt: iout_0v5_na is 2.07e-7x, not a number}
+
+test inputs-short-table {a ring that does not reach the target at a corner fails} -setup {
+    set folder [makeDirectory pll_short]
+    set copy [fixture_copy $folder]
+    set path [file join $copy vco ss command.txt]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set handle [open $path w]
+    puts $handle [regsub -line {^vco_high_frequency_mhz = .*$} $text {vco_high_frequency_mhz = 1.04}]
+    close $handle
+    set kept $cedryn::pll::sim_folder
+    set cedryn::pll::sim_folder [file join $copy {%1$s/%3$s}]
+} -body {
+    cedryn::pll::inputs $root
+} -cleanup {
+    set cedryn::pll::sim_folder $kept
+    removeDirectory pll_short
+} -returnCodes error -match glob -result {the frequency table runs from * and does not reach 1.04858e+06 Hz on both sides}
 
 cleanupTests
