@@ -603,7 +603,7 @@ test fit-keys {each fit holds every key of the agreed format, its own name and i
 # COMMAND LINE
 test cli-usage {no command fails with the usage} -body {
     list [catch {exec tclsh [file join $root bin cedryn]} problem] $problem
-} -result {1 {cedryn: usage: cedryn fit CORNER[@T] | cedryn fit --devices CORNER[@T] | cedryn predict CORNER[@T] ICTRL... | cedryn predict --tempco CORNER ICTRL... | cedryn rows [--sizes FILE] | cedryn resetmap [--workers N] [--check | --note] | cedryn size [--objective area|current|tempco] [--apply]}}
+} -result {1 {cedryn: usage: cedryn fit CORNER[@T] | cedryn fit --devices CORNER[@T] | cedryn predict CORNER[@T] ICTRL... | cedryn predict --tempco CORNER ICTRL... | cedryn rows [--sizes FILE] | cedryn resetmap [--workers N] [--check | --note] | cedryn size [--objective area|current|tempco] [--apply] | cedryn pll}}
 
 # Two hundred rows are more than the pipe holds once head has gone, so the write fails
 test cli-broken-pipe {a reader that goes away ends cedryn quietly, with status 0} -setup {
