@@ -355,7 +355,8 @@ proc cedryn::pll::inputs {root} {
 }
 
 # THE COMMAND
-# The loop for the tt gain, checked at the gain of each corner. The filter starts at the
+# The loop for the tt gain, checked at the loop gain of each corner (its pump current
+# times its VCO and V-to-I gains, against tt's). The filter starts at the
 # control voltage that runs the ring 5 % below the target at tt. The MIM area takes the
 # tt table's capacitance per area and leaves out the perimeter.
 proc cedryn::pll::design {inputs mim_f_per_um2} {
@@ -375,8 +376,14 @@ proc cedryn::pll::design {inputs mim_f_per_um2} {
     set filter [dict get $chosen design]
     set at_corners [dict create]
     foreach corner $corners {
-        set scale [expr {[dict get $inputs $corner gain_hz_per_v] / [dict get $tt gain_hz_per_v]}]
+        # the loop gain moves with the pump's current as well as with the VCO and the V-to-I
+        set scale [expr {[dict get $inputs $corner icp_a] * [dict get $inputs $corner gain_hz_per_v]
+            / ($icp * [dict get $tt gain_hz_per_v])}]
         set loop [cedryn::pll::margin $filter $scale]
+        if {[dict get $loop margin_deg] < $least_margin_deg} {
+            error [format "at %s the loop gain is %.3g times tt's and leaves %.1f degrees after the delay, under %g" \
+                $corner $scale [dict get $loop margin_deg] $least_margin_deg]
+        }
         set lock [cedryn::pll::lock_time $filter $scale $leakage]
         dict set at_corners $corner [dict create gain_scale $scale crossover_hz [dict get $loop crossover_hz] \
             margin_deg [dict get $loop margin_deg] lock_s $lock]

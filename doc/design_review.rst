@@ -54,13 +54,13 @@ The design review found ten faults in the architecture before any design work, a
      - high
      - At 1.6 kHz bandwidth, slewing from a discharged filter takes about 1.15 ms before settling starts, so lock_time fails on slewing alone. The run covers about 1,900 ring periods, or 50 to 60 CPU minutes on one thread.
      - A bandwidth of a tenth of the reference, phase margin counted with the PFD sampling delay, a V-to-I offset current, a start 5 % below target, a stop five reference periods after lock and after 40 at most, and a run length set from the cost per ring period.
-     - Not built. The lock bench and the test of the loop values against a hand calculation come in step 6. R2-2 below moves the offset current.
+     - ``cedryn pll`` (cedryn/pll.tcl) sets the crossover at a tenth of the reference, counts the 18-degree sampling delay in the margin, and starts its lock-time estimate 5 % below the target, with the filter at the V-to-I's voltage for that current; tests/pll.test holds the loop values against a hand calculation. The V-to-I (cells/vtoi.spice) carries the offset current (doc/pll_parts.md). The lock bench, its stop rules and its run length are not built yet. R2-2 below moves the offset current.
    * - DR8
      - The loop filter cannot be integrated at that bandwidth
      - medium
      - C1 + C2 is about Icp times KVCO times 1.1e-9 s², which is about 220 pF (0.11 mm² of MIM) at 2 MHz/V and 100 nA. Leakage of pump, switch and V-to-I must stay below 1 % of Icp for the static offset to stay under 1 % of the reference period.
      - The filter stays an ideal bench element in this release. ``cedryn pll`` prints the capacitor area and the static offset that leakage causes, and keeps Icp at least 100 times the leakage.
-     - Not built. ``cedryn pll`` and its test come in step 6. R2-3 below raises the ratio to 1000 for that step.
+     - ``cedryn pll`` prints the MIM area of C1 + C2 and the static offset from the worst filter-side leakage, and fails when Icp is under 1000 times that leakage (R2-3 below; tests/pll.test). With the pump and V-to-I of doc/pll_parts.md it gives 461 pF, about 0.23 mm2 of MIM, and 28.8 ns of static offset (design/pll.tcl). The filter is a bench element, not laid out.
    * - DR9
      - CI time on two cores reaches the limit
      - high
@@ -158,12 +158,12 @@ A second review, filed as an issue, sent three cases. We ran the shortest simula
      - The V-to-I offset stops a fast part from slowing down to the PLL target
      - On the ring schematic at ff, 1.2 V and 85 C (run R2-2a) the ring ran at 1 MHz with 83 nA and at the 1.048576 MHz target with 88.5 nA. An offset just below the 1 MHz current therefore leaves 4.9 % of room in frequency and 6.6 % in current. Near 1 MHz the frequency moves 0.74 % for each 1 % of current. At 0.9 V and 85 C the same 83 nA already gave 1.045 MHz, 0.3 % below target (run R2-2b). A part a few percent fast, or an offset a few percent high, has a lowest frequency above the target and cannot lock. At 8 nA the ring at ff and 85 C stayed valid at 0.187 MHz (1.2 V) and 0.202 MHz (0.9 V) (run R2-2c).
      - The V-to-I offset current is placed at or just above Ictrl,min, never near the 1 MHz current of any corner. ``cedryn pll`` must show that the ring frequency at the offset current, at ff and 85 C, at both 0.9 V and 1.2 V, with the offset and the mirror at their 3-sigma fast spread, stays below 1.048576 MHz.
-     - cedryn:pll
+     - The V-to-I's offset sits at 11.5 nA at tt, 9.8 nA at ss and 27.3 nA at ff, 85 C and 1.2 V (its bench, doc/pll_parts.md), far below the 83 nA of the case. The run of the ring at the offset current at ff, 85 C, 0.9 and 1.2 V with the 3-sigma spread is not made yet, so ``cedryn pll`` writes R2-2 as not checked; cedryn:pll stays pending.
    * - R2-3
      - The pump leakage rule allows a static phase error as large as the lock window
      - In lock the pump must return, every reference period, the charge that leaks away, so the static offset over the reference period equals the leakage over Icp. At the ratio of 100 that is 1 % of 30.52 us, or 305 ns, which is the whole lock window, so a loop at the limit never settles inside it. The lock bench runs only at tt, where leakage is far below the hot value, so it would not show the fault.
      - Icp is at least 1000 times the worst leakage of pump, switches and V-to-I at ff, 85 C and 1.2 V, which holds the static offset to 30.5 ns (0.1 % of the reference period). ``cedryn pll`` counts that offset against the 1 % window in its lock-time estimate. Note that C1 + C2 grows in proportion to Icp at a fixed bandwidth.
-     - cedryn:pll, and stretch:lock_time for the lock-time estimate
+     - ``cedryn::pll::static_offset`` fails under 1000 times (tests/pll.test, just past and just inside), and ``cedryn pll`` takes the worst of the pump's leakage into OUT and the current into the V-to-I's input at ff, 85 C and 1.2 V. The pump gives 1025 times (141.1 pA against about 150 nA); the V-to-I's 3.5 nA into IOUT flows into the ring's control pin, not out of the filter, and is counted in the offset current instead (doc/pll_parts.md, Open points). The lock-time estimate carries the leakage as a constant current, so the static offset counts against the 1 % window. The lock bench is not built, so stretch:lock_time stays.
 
 The first case did not hold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -175,6 +175,22 @@ test design-hand {Icp, R, C1, C2, the offset and the MIM area against the hand c
         [within [dict get $design mim_area_um2] 231100 0.002]
 } -result {51 1 1 1 1 1 1}
 
+# The loop gain is Icp times the VCO's and the V-to-I's gains: at ss 108.8 / 149.67 nA
+# times 4.366 / 7.747 MHz/V = 0.727 x 0.564 = 0.410 of tt's, at ff 151.1 / 149.67 times
+# 9.814 / 7.747 = 1.010 x 1.267 = 1.279, which leaves 45.8 degrees; twice the VCO gain
+# at ff leaves less than 45
+test design-corner-margin {a corner whose loop gain leaves under 45 degrees fails with the figures} -body {
+    set inputs [cedryn::pll::inputs $root]
+    dict set inputs ff gain_hz_per_v [expr {2 * [dict get $inputs ff gain_hz_per_v]}]
+    cedryn::pll::design $inputs 1.9955e-15
+} -returnCodes error -match glob -result {at ff the loop gain is 2.56 times tt's and leaves * degrees after the delay, under 45}
+
+test design-corners {the loop gain of each corner counts its pump current} -body {
+    set design [cedryn::pll::design [cedryn::pll::inputs $root] 1.9955e-15]
+    list [format %.3f [dict get $design corners ss gain_scale]] [format %.3f [dict get $design corners ff gain_scale]] \
+        [expr {[dict get $design corners ff margin_deg] >= 45}]
+} -result {0.410 1.279 1}
+
 proc fixture_copy {folder} {
     file copy [file join $::root tests fixtures pll_sim] $folder
     return [file join $folder pll_sim]
