@@ -68,3 +68,8 @@ One `cedryn rows` of today's stage, every row at every corner with the ten candi
 With tt first the tempco search ran over the minute. The guard now refuses most candidates at ss, and judging ss first skips their tt figures; the choices are the same. The tempco search keeps only 3.7 s under the budget. On a clone of main at 3c2dcf3, with the stage found by hand and the 24-device tables, the three searches took 13.3, 36.3 and 41.3 s, judging 146, 242 and 216 candidates in full.
 
 The tempco search is the longest, because the tempco needs the candidate fits at five temperatures for every candidate left after the reset, leakage and area rows. The widened guard refuses more candidates late, so more are judged in full than with today's errors alone (2, 2 and 36). Before the tables, fits and the netlist's own node charges were kept through a search, the current search over the 240 candidates that the first map covered took 33 CPU s.
+
+## PLL benches
+
+None of these benches has a row, so `signoff run` does not run them; `cedryn pll` reads their last `signoff sim` runs. The vco bench searches the extracted ring for the PLL's target and runs it 5 % of current either side: its three final ring runs took 212 CPU s over tt, ss and ff together (the sum of their printed vco_*_cpu_s, on branch pll with the code of 70f7d5f), and the search's own steps come on top. The pump, vtoi and pfd decks take a few seconds to under a minute a corner (doc/pll_parts.md). `bin/cedryn pll` itself took 6.1 s of CPU time, most of it the lock estimates of the margin choice.
+

@@ -173,6 +173,35 @@ The leading output is wider than the phase error by the reset pulse at every err
 
 With a frequency error only the output of the faster input stays high. The other rises only for the reset pulse at each of its edges.
 
+## Loop values
+
+`bin/cedryn pll` reads the last `signoff sim` runs of three benches at tt, ss and ff and writes design/pll.tcl. The runs behind the figures below are `signoff sim signoff/thyristor_ring.toml vco --corner tt,ss,ff`, `... pump --corner tt,ss,ff` and `... vtoi --corner tt,ss,ff` on branch pll with the code of 70f7d5f (their printed lines are kept in tests/fixtures/pll_sim), and `bin/cedryn pll` on branch pll at 46533fc.
+
+- The vco bench runs the extracted ring at the current that gives 1.048576 MHz (the current bench's search, aimed at the PLL's target) and at 5 % of current either side. The VCO's gain at the target is 2.19, 1.49 and 2.93 MHz/uA at tt, ss and ff, at 366, 544 and 245 nA. The tt fit of the delay model gives 2.24 MHz/uA between the same two ring points (tests/pll.test).
+- The V-to-I reaches those currents at 0.454, 0.602 and 0.334 V, with slopes of 3.53, 2.93 and 3.35 uA/V there, so the loop's VCO gain is 7.75, 4.37 and 9.81 MHz/V.
+- Icp is the mean of the pump's up and down currents at 0.5 V: 149.7 nA at tt, 108.8 nA at ss, 151.1 nA at ff. The loop gain (Icp times the gains) at ss is 0.41 of tt's and at ff 1.28 of it.
+
+The loop is designed at tt for a crossover of 3.28 kHz, a tenth of the reference, where the PFD's sampling delay takes 18 degrees. Over the margins of 45 to 70 degrees after the delay, the choice keeps those with at least 45 degrees at 1.3 times the gain and a lock within 40 reference periods at 0.7, 1.0 and 1.3 times, and takes the least worst lock time.
+
+| figure | value |
+|---|---|
+| margin after the sampling delay | 51 degrees |
+| R | 0.588 MOhm |
+| C1 | 445.4 pF |
+| C2 | 15.84 pF |
+| zero, pole | 607 Hz, 17.7 kHz |
+| MIM area of C1 + C2 (area term only, 1.9955 fF/um2 from the tt device table) | 231,000 um2 |
+| worst leakage onto the filter at ff, 85 C, 1.2 V | 141.1 pA (the pump; the V-to-I input reads 0) |
+| static phase offset | 28.8 ns, 0.094 % of the reference period |
+| filter start, 5 % below the target at tt | 0.447 V |
+| lock estimate at tt | 519 us (17 reference periods) |
+| worst over 0.7 to 1.3 times the gain | 580 us |
+| at the ss loop gain (0.41 times): margin, lock estimate | 54.6 degrees, 671 us |
+| at the ff loop gain (1.28 times): margin, lock estimate | 45.8 degrees, 458 us |
+| offset current of the V-to-I | 11.5 nA at tt, 9.8 nA at ss, 27.3 nA at ff |
+
+The lock estimate is a behavioural loop in Tcl (tri-state PFD, pump, filter, a linear VCO at the tt gain, divide by 32, 2000 steps a reference period), not ngspice. It gives 946 and 519 us for the design review's two loops of DR19, as that review's own model did. It has not been compared with a lock bench, which is not built. The ss loop gain lies outside the plus and minus 30 % over which the margin is chosen; it still locks within the estimate's 40 periods. The check of R2-2, the ring at the offset current at ff, 85 C, 0.9 and 1.2 V with the 3-sigma spread, is not run, and design/pll.tcl says so.
+
 ## Open points between the parts
 
 - Rule R2-3 asks for Icp at least 1000 times the worst leakage of the pump, its switches and the V-to-I at ff, 85 C and 1.2 V. The pump's own worst leakage into OUT is 141.1 pA there, and the pump bench gives Icp over it as 1025 (Charge pump, above), 2.5 % over the rule. The V-to-I's input is a MOS gate, and the bench reads no current into VCTRL, because the kit's models hold no gate tunnelling. Its 3.5 nA of leakage into IOUT flows into the ring's control pin, not out of the filter, so it adds to the offset current rather than to the static phase offset. `cedryn pll` is to count the filter-side leakage only; this reading of the rule is the project's and is written down here so that it can be argued.
