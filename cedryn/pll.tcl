@@ -421,14 +421,8 @@ proc cedryn::pll::write_design {root design inputs} {
 proc cedryn::pll::command {root arguments} {
     if {[llength $arguments] != 0} {error "usage: cedryn pll"}
     set inputs [cedryn::pll::inputs $root]
-    set table [file join $root design fit devices tt.tcl]
-    if {![file readable $table]} {error "$table can't be read; cedryn fit --devices tt writes it"}
-    set child [interp create -safe]
-    set handle [open $table]
-    set failed [catch {interp eval $child [read $handle]; interp eval $child {set devices}} devices]
-    close $handle
-    interp delete $child
-    if {$failed || ![dict exists $devices mim area]} {error "$table holds no MIM capacitance per area"}
+    set devices [cedryn::devices::load tt]
+    if {![dict exists $devices mim area]} {error "the tt device table holds no MIM capacitance per area"}
     set design [cedryn::pll::design $inputs [dict get $devices mim area]]
     foreach {label key scale unit} {Icp icp_a 1e9 nA R r_ohm 1e-6 MOhm C1 c1_f 1e12 pF C2 c2_f 1e12 pF \
             "margin after the delay" margin_deg 1 deg "lock estimate at tt" lock_estimate_s 1e6 us \
