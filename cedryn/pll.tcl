@@ -234,25 +234,28 @@ proc cedryn::pll::worst_leakage {currents} {
 proc cedryn::pll::vco_gain {points target} {
     if {[llength $points] < 4 || [llength $points] % 2} {error "the frequency table needs two or more current and frequency pairs"}
     set sorted [lsort -real -stride 2 -index 0 $points]
-    set below ""
-    set above ""
-    foreach {current frequency} $sorted {
-        foreach value [list $current $frequency] {
-            if {![string is double -strict $value] || $value <= 0} {error "the frequency table holds $value, not a positive number"}
-        }
-        if {$frequency <= $target} {set below [list $current $frequency]}
-        if {$frequency >= $target && $above eq ""} {set above [list $current $frequency]}
+    foreach value $sorted {
+        if {![string is double -strict $value] || $value <= 0} {error "the frequency table holds $value, not a positive number"}
     }
-    if {$below eq "" || $above eq ""} {
+    set segment [cedryn::pll::segment $sorted $target]
+    if {$segment eq ""} {
         error [format "the frequency table runs from %.6g to %.6g Hz and does not reach %.6g Hz on both sides" \
             [lindex $sorted 1] [lindex $sorted end] $target]
     }
-    lassign $below i1 f1
-    lassign $above i2 f2
+    lassign $segment i1 f1 i2 f2
     if {$i2 == $i1} {error "the table's points either side of the target share one current"}
     set slope [expr {($f2 - $f1) / ($i2 - $i1)}]
     if {$slope <= 0} {error "the frequency falls as the control current rises between $i1 and $i2 A"}
     return [dict create gain_hz_per_a $slope current_a [expr {$i1 + ($target - $f1) / $slope}]]
+}
+
+# The two neighbouring points of a list of x y pairs, in x order, between whose y the
+# value lies, as {x1 y1 x2 y2}, or "" when no two neighbours hold it
+proc cedryn::pll::segment {pairs value} {
+    foreach {x1 y1} [lrange $pairs 0 end-2] {x2 y2} [lrange $pairs 2 end] {
+        if {min($y1, $y2) <= $value && $value <= max($y1, $y2)} {return [list $x1 $y1 $x2 $y2]}
+    }
+    return ""
 }
 
 # INPUTS
@@ -298,19 +301,12 @@ proc cedryn::pll::log_path {root bench corner} {
 # The V-to-I's control voltage and slope (A/V) where it gives current (A), between
 # the two printed points either side
 proc cedryn::pll::vtoi_at {table current} {
-    set below ""
-    set above ""
-    foreach {volts amps} $table {
-        if {$amps <= $current} {set below [list $volts $amps]}
-        if {$amps >= $current && $above eq ""} {set above [list $volts $amps]}
-    }
-    if {$below eq "" || $above eq ""} {
+    set segment [cedryn::pll::segment $table $current]
+    if {$segment eq ""} {
         error [format "the V-to-I gives %.4g to %.4g A over its points and does not reach %.4g A" \
             [lindex $table 1] [lindex $table end] $current]
     }
-    lassign $below v1 i1
-    lassign $above v2 i2
-    if {$v1 == $v2} {return [dict create volts $v1 slope_a_per_v ""]}
+    lassign $segment v1 i1 v2 i2
     set slope [expr {($i2 - $i1) / ($v2 - $v1)}]
     if {$slope <= 0} {error "the V-to-I's current falls as VCTRL rises between $v1 and $v2 V"}
     return [dict create volts [expr {$v1 + ($current - $i1) / $slope}] slope_a_per_v $slope]

@@ -118,6 +118,16 @@ test vco-hand {the gain and the current at the target from the two points either
     list [within [dict get $result gain_hz_per_a] 2.5e12 1e-9] [within [dict get $result current_a] 351.4304e-9 1e-6]
 } -result {1 1}
 
+# A target on a printed point reads the segment that ends there: 20 nA over 0.1 V
+test vtoi-on-point {a current equal to a printed point gives that point's voltage and a slope} -body {
+    set at [cedryn::pll::vtoi_at {0.2 1e-8 0.3 3e-8 0.4 1.7e-7} 3e-8]
+    list [dict get $at volts] [format %.4g [dict get $at slope_a_per_v]]
+} -result {0.3 2e-07}
+
+test vco-on-point {a target equal to a table point gives a gain} -body {
+    format %.4g [dict get [cedryn::pll::vco_gain {3e-7 1e6 3.5e-7 1.048576e6 4e-7 1.1e6} 1048576] gain_hz_per_a]
+} -result 9.715e+11
+
 test vco-short {a table that does not reach the target fails} -body {
     cedryn::pll::vco_gain {300e-9 0.9e6 340e-9 1.02e6} 1048576
 } -returnCodes error -match glob -result {the frequency table runs from 900000 to 1.02e+06 Hz and does not reach 1.04858e+06 Hz on both sides}
