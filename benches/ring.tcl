@@ -14,6 +14,10 @@ namespace eval ring {
     variable step_tolerance 0.005         ;# delay of a cap against the smallest cap's
     variable pll_hz 1048576.0             ;# the PLL's target, 32 times 32.768 kHz
     variable vco_spread 0.05              ;# the VCO bench's points either side of the target's current
+    variable tolerances {0.01 0.03 0.1 0.3 1 3}   ;# trtol of the tolerance study, the first its reference
+    variable tolerance_periods 10         ;# ring periods of each frequency
+    variable tolerance_limit 0.001        ;# frequency of a trtol against the reference's
+    variable lock_aim 0.01                ;# the reference run against the PLL's target
 }
 
 # SIGNOFF CONTEXT
@@ -740,9 +744,136 @@ proc ring::timestep {context} {
     ring::value cap_ns [expr {[dict get $choice cap] * 1e9}]
 }
 
+# TIME-STEP TOLERANCE
+# runs holds trtol -> frequency. The smallest trtol is the reference. The kept trtol is
+# the largest whose frequency agrees with it, with every smaller trtol agreeing too.
+proc ring::tolerance_choice {runs} {
+    variable tolerance_limit
+    if {[dict size $runs] < 2} {error "the tolerance study needs at least two trtol values"}
+    dict for {trtol frequency} $runs {
+        if {![cedryn::ring::finite $trtol] || $trtol <= 0} {error "the trtol '$trtol' is not a positive number"}
+        if {![cedryn::ring::finite $frequency] || $frequency <= 0} {
+            error "the frequency at trtol=$trtol is not a positive number: '$frequency'"
+        }
+    }
+    set tolerances [lsort -real [dict keys $runs]]
+    set reference [dict get $runs [lindex $tolerances 0]]
+    set kept [lindex $tolerances 0]
+    set deviations [dict create]
+    set agreeing 1
+    foreach trtol $tolerances {
+        set deviation [expr {[dict get $runs $trtol] / $reference - 1}]
+        dict set deviations $trtol $deviation
+        if {abs($deviation) > $tolerance_limit} {set agreeing 0}
+        if {$agreeing} {set kept $trtol}
+    }
+    return [dict create trtol $kept deviations $deviations]
+}
+
+# A later .options line overrides the deck's trtol=0.01 in ngspice, and a run at the
+# largest trtol with no fewer time points than the reference means it did not.
+proc ring::tolerance_applied {points} {
+    set tolerances [lsort -real [dict keys $points]]
+    set first [lindex $tolerances 0]
+    set last [lindex $tolerances end]
+    foreach trtol [list $first $last] {
+        set count [dict get $points $trtol]
+        if {![string is entier -strict $count] || $count <= 0} {
+            error "the time point count at trtol=$trtol is not a positive whole number: '$count'"
+        }
+    }
+    if {[dict get $points $last] >= [dict get $points $first]} {
+        error "trtol=$last took [dict get $points $last] time points and trtol=$first [dict get $points $first], so the trtol of the runs did not change"
+    }
+}
+
+# The lock current at tt, as cedryn pll wrote it
+proc ring::lock_current {path} {
+    namespace upvar ::cedryn::ring range range
+    if {![file readable $path]} {error "$path can't be read; cedryn pll writes it"}
+    set pll [cedryn::source_dict $path pll $path]
+    if {![dict exists $pll inputs tt lock_current_a]} {error "$path holds no lock current at tt"}
+    set current [dict get $pll inputs tt lock_current_a]
+    lassign $range minimum maximum
+    if {![cedryn::ring::finite $current] || $current < $minimum || $current > $maximum} {
+        error "the lock current at tt in $path is not a current of the control range: '$current'"
+    }
+    return $current
+}
+
+# A frequency off the PLL's target means design/pll.tcl is older than the ring
+proc ring::lock_check {frequency} {
+    variable pll_hz
+    variable lock_aim
+    if {![cedryn::ring::finite $frequency] || abs($frequency / $pll_hz - 1) > $lock_aim} {
+        error [format "the ring runs at %s Hz at the lock current, more than %g %% from %.7g Hz; run the vco bench and cedryn pll again" \
+            $frequency [expr {100 * $lock_aim}] $pll_hz]
+    }
+}
+
+proc ring::tolerance_name {trtol} {
+    return trtol[string map {. p} [format %g $trtol]]
+}
+
+# Each run holds the settling periods and ten whole periods after them, with the same
+# slack and time-step cap as every ring run
+proc ring::tolerance_run {context ictrl trtol} {
+    variable tolerance_periods
+    set settings [cedryn::ring::settings $ictrl reset]
+    dict set settings stop [dict get [cedryn::ring::timing $ictrl {} $tolerance_periods] stop]
+    set name [ring::tolerance_name $trtol]
+    set data [cedryn::ring::simulate $context $name $settings [list ".options trtol=$trtol"]]
+    set result [cedryn::ring::analyse $data $settings [dict get $context vdd] $tolerance_periods]
+    cedryn::ring::write_edges [file join [dict get $context dir] $name edges.txt] $result
+    dict set result points [llength [dict get $data time]]
+    dict set result step [dict get $settings step]
+    return $result
+}
+
+# runner is called with a trtol and returns its run. A dead or invalid ring at any
+# trtol is an error, since no trtol can be judged on it.
+proc ring::tolerance_bench {runner ictrl} {
+    variable tolerances
+    ring::value ictrl_set_na [expr {$ictrl * 1e9}]
+    set runs [dict create]
+    set points [dict create]
+    foreach trtol $tolerances {
+        set prefix [ring::tolerance_name $trtol]
+        set result [{*}$runner $trtol]
+        ring::report $prefix $result
+        if {![dict get $result valid]} {
+            error "no valid ring at trtol=$trtol: [dict get $result reason]"
+        }
+        set frequency [expr {1.0 / [dict get $result period]}]
+        if {$trtol == [lindex $tolerances 0]} {
+            ring::value cap_ns [expr {[dict get $result step] * 1e9}]
+            ring::lock_check $frequency
+        }
+        ring::value ${prefix}_frequency_mhz [expr {$frequency * 1e-6}]
+        ring::value ${prefix}_points [dict get $result points]
+        dict set runs $trtol $frequency
+        dict set points $trtol [dict get $result points]
+    }
+    ring::tolerance_applied $points
+    set choice [ring::tolerance_choice $runs]
+    dict for {trtol deviation} [dict get $choice deviations] {
+        ring::value [ring::tolerance_name $trtol]_deviation_pct [expr {100 * $deviation}]
+    }
+    ring::value trtol [dict get $choice trtol]
+}
+
+# The current is the lock point that cedryn pll found on the vco bench's runs, where
+# the lock bench settles, rather than a search of its own: that saves the search's
+# runs, and the search would only land within half a percent of the target.
+proc ring::trtol {context} {
+    variable here
+    set ictrl [ring::lock_current [file join [file dirname $here] design pll.tcl]]
+    ring::tolerance_bench [list ring::tolerance_run $context $ictrl] $ictrl
+}
+
 # ENTRY
 proc ring::main {arguments} {
-    set benches {tuning current startup supply model timestep yield tempco vco}
+    set benches {tuning current startup supply model timestep trtol yield tempco vco}
     set bench [lindex $arguments 0]
     if {[llength $arguments] != 1 || $bench ni $benches} {
         error "usage: tclsh benches/ring.tcl [join $benches |]"

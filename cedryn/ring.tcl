@@ -26,10 +26,10 @@ proc cedryn::ring::expected_delay {ictrl} {
     return [expr {45e-9 + 40e-15 / $ictrl}]
 }
 
-proc cedryn::ring::timing {ictrl {delay ""}} {
+proc cedryn::ring::timing {ictrl {delay ""} {window ""}} {
     variable settle
-    variable window
     variable slack
+    if {$window eq ""} {set window $cedryn::ring::window}
     if {$delay eq ""} {set delay [cedryn::ring::expected_delay $ictrl]}
     set ramp [expr {2 * $delay}]
     set release [expr {$ramp + 2 * $delay}]
@@ -81,10 +81,11 @@ proc cedryn::ring::after {edges time} {
 # stages holds the edges of OUT of stages 1 to 4. A delay runs from an edge of one
 # stage to the next edge of the stage after it, of the same sense, and of the
 # opposite sense from stage 4 to stage 1 across the crossing. The period is taken
-# over whole periods of stage 1's rising edges after the settling periods.
-proc cedryn::ring::measure {stages release} {
+# over whole periods of stage 1's rising edges after the settling periods, three
+# unless window gives another count.
+proc cedryn::ring::measure {stages release {window ""}} {
     variable settle
-    variable window
+    if {$window eq ""} {set window $cedryn::ring::window}
     if {[llength $stages] != 4} {
         error "the ring has four stages, not [llength $stages]"
     }
@@ -270,7 +271,7 @@ proc cedryn::ring::pattern_lines {vdd} {
     return $lines
 }
 
-proc cedryn::ring::analyse {data settings vdd} {
+proc cedryn::ring::analyse {data settings vdd {window ""}} {
     set times [dict get $data time]
     set stages {}
     foreach stage {1 2 3 4} {
@@ -278,7 +279,7 @@ proc cedryn::ring::analyse {data settings vdd} {
     }
     set release [dict get $settings release]
     if {[dict exists $settings start_level] && [dict get $settings start_level] == 1} {set release 0}
-    set result [cedryn::ring::measure $stages $release]
+    set result [cedryn::ring::measure $stages $release $window]
     dict set result cpu [dict get $data cpu]
     dict set result length [lindex $times end]
     dict set result stages $stages
