@@ -195,4 +195,33 @@ test bench-stale {a reference off the PLL's target fails the bench} -body {
     ring::tolerance_bench [list stand_in $frequencies] 366e-9
 } -returnCodes error -match glob -output * -result {the ring runs at * Hz at the lock current*}
 
+# RECORDED RUN
+# The printed lines of the trtol bench on the extracted ring at tt. The choice made
+# again from its frequencies must be the trtol it printed.
+proc printed {path} {
+    set handle [open $path]
+    set values [dict create]
+    foreach line [split [string trim [read $handle]] \n] {
+        if {![regexp {^(\w+) = (\S+)$} $line -> name value]} {error "$path: not a figure: $line"}
+        dict set values $name $value
+    }
+    close $handle
+    return $values
+}
+
+test recorded-choice {the recorded run's frequencies give its printed trtol and deviations} -body {
+    set values [printed [file join $root tests fixtures trtol_tt.txt]]
+    set runs [dict create]
+    foreach trtol $ring::tolerances {
+        dict set runs $trtol [dict get $values [ring::tolerance_name $trtol]_frequency_mhz]
+    }
+    set choice [ring::tolerance_choice $runs]
+    set agree 1
+    dict for {trtol deviation} [dict get $choice deviations] {
+        # six printed digits of two frequencies leave up to 1e-5 of the deviation
+        if {abs(100 * $deviation - [dict get $values [ring::tolerance_name $trtol]_deviation_pct]) > 1e-3} {set agree 0}
+    }
+    list [dict get $choice trtol] [dict get $values trtol] $agree
+} -result {0.1 0.1 1}
+
 cleanupTests

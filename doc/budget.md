@@ -73,3 +73,20 @@ The tempco search is the longest, because the tempco needs the candidate fits at
 
 None of these benches has a row, so `signoff run` does not run them; `cedryn pll` reads their last `signoff sim` runs. The vco bench searches the extracted ring for the PLL's target and runs it 5 % of current either side: its three final ring runs took 212 CPU s over tt, ss and ff together (the sum of their printed vco_*_cpu_s, on branch pll with the code of 70f7d5f), and the search's own steps come on top. The pump, vtoi and pfd decks take a few seconds to under a minute a corner (doc/pll_parts.md). `bin/cedryn pll` itself took 6.1 s of CPU time, most of it the lock estimates of the margin choice.
 
+
+## Time-step tolerance
+
+Near 1 MHz the step count of a ring run is set by trtol, not by the step cap (DR17), so the lock bench takes the largest trtol whose frequency over ten ring periods stays within 0.1 % of trtol=0.01. The trtol bench, which has no row, finds it: `signoff sim signoff/thyristor_ring.toml trtol --corner tt`. It runs the extracted ring at the lock current that `cedryn pll` wrote to design/pll.tcl for tt (366.1 nA set, 365.9 nA through the mirror), with the step cap of every ring run, a fiftieth of the expected delay (3.08 ns here). Each run holds the settling periods, ten measured periods and one to spare, lengthened by the usual slack (23.1 us, about 24 periods), and a later `.options trtol=` line in its deck overrides the 0.01 of benches/ring.sp. The frequency is taken over the ten periods of stage 1's rising edges that follow the settling periods.
+
+The figures below are from the code of acdd8a4 on branch trtol. CPU time is the transient analysis time of each run.
+
+| trtol | frequency | deviation | time points | CPU time | CPU per period |
+|---|---|---|---|---|---|
+| 0.01 | 1.04793 MHz | 0 | 30026 | 30.4 s | 1.26 s |
+| 0.03 | 1.04808 MHz | +0.015 % | 22000 | 22.7 s | 0.94 s |
+| 0.1 | 1.04853 MHz | +0.057 % | 16083 | 17.0 s | 0.70 s |
+| 0.3 | 1.04916 MHz | +0.117 % | 12461 | 13.0 s | 0.54 s |
+| 1 | 1.05185 MHz | +0.374 % | 9725 | 10.0 s | 0.41 s |
+| 3 | 1.05403 MHz | +0.582 % | 8149 | 7.4 s | 0.30 s |
+
+We keep trtol=0.1. It moves the frequency by 0.057 %, while 0.3 is past the limit. It cuts the cost of a period on the ring alone from 1.26 to 0.70 CPU s, so the 700 ring periods of a lock near 22 reference periods would take about 8 CPU minutes with the ring alone instead of about 15. The frequency rises steadily with trtol, and at trtol=3 the cap sets most of the step count (7480 steps from the cap alone). An earlier run of the same code gave the same frequencies and point counts, with CPU times 13 to 40 % higher while other work shared the machine, so the CPU figures are good to about a third. The whole bench costs about 100 CPU s.
