@@ -89,4 +89,4 @@ The figures below are from the code of acdd8a4 on branch trtol. CPU time is the 
 | 1 | 1.05185 MHz | +0.374 % | 9725 | 10.0 s | 0.41 s |
 | 3 | 1.05403 MHz | +0.582 % | 8149 | 7.4 s | 0.30 s |
 
-We keep trtol=0.1. It moves the frequency by 0.057 %, while 0.3 is past the limit. It cuts the cost of a period on the ring alone from 1.26 to 0.70 CPU s, so the 700 ring periods of a lock near 22 reference periods would take about 8 CPU minutes with the ring alone instead of about 15. The frequency rises steadily with trtol, and at trtol=3 the cap sets most of the step count (7480 steps from the cap alone). An earlier run of the same code gave the same frequencies and point counts, with CPU times 13 to 40 % higher while other work shared the machine, so the CPU figures are good to about a third. The whole bench costs about 100 CPU s.
+We keep trtol=0.1. It moves the frequency by 0.057 %, while 0.3 is past the limit. It cuts the cost of a period on the ring alone from 1.26 to 0.70 CPU s, so the 700 ring periods of a lock near 22 reference periods would take about 8 CPU minutes with the ring alone instead of about 15. The frequency rises steadily with trtol, and at trtol=3 the cap sets most of the step count (about 7480 steps from the cap alone). An earlier run of the same code gave the same frequencies and point counts, with CPU times 13 to 40 % higher while other work shared the machine, so the CPU figures are good to about a third. The whole bench costs about 100 CPU s.
