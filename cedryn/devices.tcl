@@ -13,6 +13,10 @@ namespace eval cedryn::devices {
     variable diffusion 0.29          ;# drawn length of every source and drain of the layout, um
     variable reference_sink {2 4}    ;# W and L of the sink below each enable device, um
     variable mim_sides {2 5}         ;# squares of the MIM table, um
+    variable poly_model sky130_fd_pr__res_xhigh_po_0p35
+    variable poly_lengths {10 100}   ;# lengths of the poly table, um
+    variable poly_bias 0.01          ;# across each resistor, V
+    variable poly_least 0.5          ;# the kit's device generator draws no shorter, um
     variable parts {
         nfet {density vgs kp off gate_m1 gate_nor drain_off drain_enable source_enable drain_sink junction}
         pfet {density vgs kp off gate_m2 gate_nor drain_off junction}
@@ -419,6 +423,36 @@ proc cedryn::devices::mim_run {folder header} {
         perimeter [cedryn::number [expr {($a1 * $c2 - $a2 * $c1) / $determinant}]]]
 }
 
+# POLY RESISTOR
+# Resistance at two lengths with 10 mV across and the far end and the substrate at 0,
+# kept as a fixed part (two heads less the body's length offset, so it is negative)
+# and a part per um of length. The body's expression holds v(), and ngspice drops the
+# temperature coefficients of such a resistor, so only the heads move with the corner's
+# temperature. The voltage coefficients move a resistor of 80 um by 5 ppm at 1 V across
+# and by 0.03 % with both ends 0.5 V above the substrate, and are left out.
+proc cedryn::devices::poly_run {folder header} {
+    variable poly_model
+    variable poly_lengths
+    variable poly_bias
+    set circuit {}
+    set control [list op]
+    set names {}
+    foreach length $poly_lengths {
+        set tag [string map {. P} $length]
+        lappend circuit "XPOLY$tag p$tag 0 0 $poly_model l=$length" "VPOLY$tag p$tag 0 dc $poly_bias"
+        lappend control "let poly_$tag = -$poly_bias/i(vpoly$tag)" [cedryn::figure poly_$tag poly_$tag]
+        lappend names poly_$tag
+    }
+    set results [cedryn::devices::run $folder "poly resistor at two lengths" $header $circuit $control $names]
+
+    lassign $poly_lengths short long
+    set r1 [dict get $results poly_[string map {. P} $short]]
+    set r2 [dict get $results poly_[string map {. P} $long]]
+    set per_length [expr {($r2 - $r1) / double($long - $short)}]
+    return [dict create fixed [cedryn::number [expr {$r1 - $per_length * $short}]] \
+        length [cedryn::number $per_length]]
+}
+
 # TABLE FILE
 proc cedryn::devices::write {path corner table} {
     set name [dict get $corner name]
@@ -440,7 +474,8 @@ proc cedryn::devices::write {path corner table} {
         }
         lappend lines "    \}"
     }
-    lappend lines "    mim [list [dict get $table mim]]" "    runs [list [dict get $table runs]]" "\}"
+    lappend lines "    mim [list [dict get $table mim]]" "    poly [list [dict get $table poly]]" \
+        "    runs [list [dict get $table runs]]" "\}"
     file mkdir [file dirname $path]
     set handle [open $path w]
     puts $handle [join $lines \n]
@@ -483,7 +518,7 @@ proc cedryn::devices::load {corner {folder ""}} {
     }
     set table [cedryn::source_dict $path devices $name]
 
-    foreach key {corner process vdd temp res cap widths lengths vds swing nfet pfet mim} {
+    foreach key {corner process vdd temp res cap widths lengths vds swing nfet pfet mim poly} {
         if {![dict exists $table $key]} {error "$name has no $key"}
     }
     if {[dict get $table corner] ne $corner} {
@@ -530,6 +565,13 @@ proc cedryn::devices::load {corner {folder ""}} {
     foreach key {area perimeter} {
         if {[catch {dict get $table mim $key} value]} {error "$name: mim has no $key"}
         cedryn::devices::numbers $name "mim $key" [list $value]
+    }
+    foreach key {fixed length} {
+        if {[catch {dict get $table poly $key} value]} {error "$name: poly has no $key"}
+        cedryn::devices::numbers $name "poly $key" [list $value]
+    }
+    if {[dict get $table poly length] <= 0} {
+        error "$name: poly length [dict get $table poly length] Ohm per um is not positive"
     }
     return $table
 }
@@ -698,6 +740,17 @@ proc cedryn::devices::mim {table width length} {
     }
     return [expr {[dict get $table mim area] * $width * $length
         + [dict get $table mim perimeter] * 2 * ($width + $length)}]
+}
+
+# Resistance (Ohm) of the poly resistor at a drawn length (um)
+proc cedryn::devices::poly {table length} {
+    variable poly_model
+    variable poly_least
+    if {![cedryn::devices::is_number $length]} {error "$poly_model L = $length um is not a number"}
+    if {$length < $poly_least} {
+        error "$poly_model L = $length um is under the kit's least drawn length of $poly_least um"
+    }
+    return [expr {[dict get $table poly fixed] + [dict get $table poly length] * $length}]
 }
 
 # NODE CAPACITANCES
@@ -986,11 +1039,13 @@ proc cedryn::fit_devices {name args} {
     }
     foreach type {nfet pfet} {dict set table $type [dict get $points $type]}
     dict set table mim [cedryn::devices::mim_run [file join $folder mim] $header]
+    dict set table poly [cedryn::devices::poly_run [file join $folder poly] $header]
 
-    set count [llength [cedryn::devices::grid]]
-    dict set table runs "4 ngspice runs over $count devices: four dc sweeps of the gate in one,\
+    set count [expr {[llength [cedryn::devices::grid]] / 4}]   ;# four items a device
+    dict set table runs "5 ngspice runs over $count devices: four dc sweeps of the gate in one,\
         two dc sweeps of the drain in one, [llength [dict get $table swing]] operating and ac points of\
-        the gate and drain charge in one, and one ac point of two MIM squares"
+        the gate and drain charge in one, one ac point of two MIM squares and one operating point of two\
+        poly resistors"
     cedryn::devices::write [dict get $options -target] $corner $table
     return [dict get $options -target]
 }

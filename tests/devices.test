@@ -222,6 +222,22 @@ test devices-garbled-key {a table without the MIM load fails} -body {
     garbled {dict remove $table mim}
 } -match glob -result {1 {*tt.tcl has no mim}}
 
+test devices-garbled-poly {a table without the poly resistor fails} -body {
+    garbled {dict remove $table poly}
+} -match glob -result {1 {*tt.tcl has no poly}}
+
+test devices-garbled-poly-key {a poly entry without its part per um fails} -body {
+    garbled {dict set table poly {fixed -213}; set table}
+} -match glob -result {1 {*tt.tcl: poly has no length}}
+
+test devices-garbled-poly-number {a poly part that is not a number fails} -body {
+    garbled {dict set table poly length 7375.9x; set table}
+} -match glob -result {1 {*tt.tcl: poly length holds '7375.9x', which is not a number}}
+
+test devices-garbled-poly-sign {a poly resistance per um that is not positive fails} -body {
+    garbled {dict set table poly length -7375.9; set table}
+} -match glob -result {1 {*tt.tcl: poly length -7375.9 Ohm per um is not positive}}
+
 test devices-garbled-point {a table without a point of its grid fails} -body {
     garbled {dict unset table nfet 2 8; set table}
 } -match glob -result {1 {*tt.tcl has no nfet at W = 2 um, L = 8 um}}
@@ -314,7 +330,7 @@ proc form_table {} {
     set vds {0 0.6 1.2}
     set densities {1e-10 1e-8 1e-6 1e-4}
     set table [dict create corner tt process tt vdd 1.0 temp 27 res nom cap nom widths {0.42 2} \
-        lengths {0.35 8} vds $vds swing $swing mim {area 2e-15 perimeter 1.5e-16}]
+        lengths {0.35 8} vds $vds swing $swing mim {area 2e-15 perimeter 1.5e-16} poly {fixed -200 length 7000}]
     foreach type {nfet pfet} {
         foreach width {0.42 2} {
             foreach length {0.35 8} {
@@ -383,6 +399,38 @@ test devices-mim {the MIM load against the kit's formula, ca (w + dw)(l + dw), a
     }
     set result
 } -result {1 1 1 1}
+
+# The kit's 0.35 um poly resistor is two heads of 188.2 / (weff - 0.0672 (0.69 - w) +
+# 1.41) Ohm and a body of rs (l - 0.0592) / (weff - 0.0672 (0.69 - w)) Ohm, with weff =
+# w - 0.056 = 0.294 um, so 0.27115 um under the body and 111.95 Ohm a head at 25 C. rs
+# is 2000, 2300 and 1700 Ohm/sq and the heads are scaled by 1, 1.125 and 0.875 in the
+# nominal, high and low res corners, and the heads take tc1 = -4.3e-4 and tc2 =
+# -1.3e-5 from 25 C. The body's resistor holds v() in its expression, and ngspice
+# drops its temperature coefficients, so it is taken at its 25 C value at every
+# temperature. At L = 80 um, tt: 2 x 111.84 + 2000 x 79.9408 / 0.27115 = 589862 Ohm.
+test devices-poly {the poly resistor against the kit's formula at 80 um, at tt, ss, ff and tt@85, within 1 %} -body {
+    set body [expr {0.294 - 0.0672 * 0.34}]
+    set result {}
+    foreach {corner sheet scale temperature} {tt 2000 1.0 27 ss 2300 1.125 -40 ff 1700 0.875 85 tt@85 2000 1.0 85} {
+        set rise [expr {$temperature - 25.0}]
+        set head [expr {188.2 / ($body + 1.41) * $scale * (1 - 4.3e-4 * $rise - 1.3e-5 * $rise * $rise)}]
+        set hand [expr {2 * $head + $sheet * (80 - 0.0592) / $body}]
+        lappend result [expr {[share [cedryn::devices::poly [cedryn::devices::load $corner] 80] $hand] < 0.01}]
+    }
+    set result
+} -result {1 1 1 1}
+
+test devices-poly-short {a poly length just under the kit's least of 0.5 um fails, and 0.5 um is read} -body {
+    list [refusal {cedryn::devices::poly $table 0.49}] [refusal {cedryn::devices::poly $table 0.5}] \
+        [refusal {cedryn::devices::poly $table 5u}]
+} -result {{sky130_fd_pr__res_xhigh_po_0p35 L = 0.49 um is under the kit's least drawn length of 0.5 um} ok {sky130_fd_pr__res_xhigh_po_0p35 L = 5u um is not a number}}
+
+test devices-poly-corners {every table holds the poly resistor, with the body of its res corner} -body {
+    lsort -unique [lmap corner $table_names {
+        set table [cedryn::devices::load $corner]
+        list [dict get $table res] [format %.5g [dict get $table poly length]]
+    }]
+} -result {{high 8482.3} {low 6269.5} {nom 7375.9}}
 
 # FIT
 test devices-fit-refused {a size the kit refuses fails the fit, naming the device and size, and writes no table} -setup {

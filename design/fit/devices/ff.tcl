@@ -585,5 +585,6 @@ set devices {
         }
     }
     mim {area 1.77946e-15 perimeter 4.98908e-17}
-    runs {4 ngspice runs over 192 devices: four dc sweeps of the gate in one, two dc sweeps of the drain in one, 49 operating and ac points of the gate and drain charge in one, and one ac point of two MIM squares}
+    poly {fixed -189.444 length 6269.54}
+    runs {5 ngspice runs over 48 devices: four dc sweeps of the gate in one, two dc sweeps of the drain in one, 49 operating and ac points of the gate and drain charge in one, one ac point of two MIM squares and one operating point of two poly resistors}
 }
