@@ -350,12 +350,59 @@ proc cedryn::pll::inputs {root} {
     return $inputs
 }
 
+# FILTER PARTS
+# C1 and C2 as repeated squares of one MIM unit, which a bench places as instances of
+# their own, and R as one high-sheet poly resistor, all read from the tt device table.
+# A 20 um unit lies inside the 2 to 30 um that the kit's generator draws, keeps C2
+# within 3 % of its value after rounding, and holds C1 to a few hundred instances.
+namespace eval cedryn::pll {
+    variable mim_side 20               ;# um
+    variable length_step 0.01          ;# drawn length of R, um
+}
+
+proc cedryn::pll::capacitor_part {table name farad} {
+    variable mim_side
+    if {![string is double -strict $farad] || $farad <= 0} {error "$name $farad F is not a positive number"}
+    set unit [cedryn::devices::mim $table $mim_side $mim_side]
+    set units [expr {int(round($farad / $unit))}]
+    if {$units < 1} {
+        error [format "%s of %.4g pF is under half a %g um MIM unit of %.4g pF, so it takes no unit" \
+            $name [expr {$farad * 1e12}] $mim_side [expr {$unit * 1e12}]]
+    }
+    return [dict create model $cedryn::devices::mim_model side $mim_side units $units \
+        farad [format %.6g [expr {$units * $unit}]]]
+}
+
+proc cedryn::pll::resistor_part {table ohm} {
+    variable length_step
+    set model $cedryn::devices::poly_model
+    set least $cedryn::devices::poly_least
+    if {![string is double -strict $ohm] || $ohm <= 0} {error "R $ohm Ohm is not a positive number"}
+    set length [expr {round(($ohm - [dict get $table poly fixed]) / [dict get $table poly length] / $length_step)
+        * $length_step}]
+    if {$length < $least} {
+        error [format "R of %.4g Ohm takes L = %.2f um of %s, under the kit's least drawn length of %g um" \
+            $ohm $length $model $least]
+    }
+    set length [format %.2f $length]
+    return [dict create model $model l $length ohm [format %.6g [cedryn::devices::poly $table $length]]]
+}
+
+# The parts and the drawn area (um2) of the MIM units of C1 and C2
+proc cedryn::pll::parts {table r c1 c2} {
+    variable mim_side
+    set parts [dict create r [cedryn::pll::resistor_part $table $r] \
+        c1 [cedryn::pll::capacitor_part $table C1 $c1] c2 [cedryn::pll::capacitor_part $table C2 $c2]]
+    set units [expr {[dict get $parts c1 units] + [dict get $parts c2 units]}]
+    return [dict create parts $parts area_um2 [expr {$units * $mim_side * $mim_side}]]
+}
+
 # THE COMMAND
 # The loop for the tt gain, checked at the loop gain of each corner (its pump current
 # times its VCO and V-to-I gains, against tt's). The filter starts at the
-# control voltage that runs the ring 5 % below the target at tt. The MIM area takes the
-# tt table's capacitance per area and leaves out the perimeter.
-proc cedryn::pll::design {inputs mim_f_per_um2} {
+# control voltage that runs the ring 5 % below the target at tt. The MIM area is the
+# drawn area of the units of C1 and C2, from the parts of the tt device table.
+proc cedryn::pll::design {inputs devices} {
     variable corners
     variable leakage_corner
     variable least_margin_deg
@@ -387,7 +434,7 @@ proc cedryn::pll::design {inputs mim_f_per_um2} {
     set target [expr {$reference_hz * $divide}]
     set start_current [expr {[dict get $tt lock_current_a] + $start_share * $target / [dict get $tt vco_gain_hz_per_a]}]
     set start [cedryn::pll::vtoi_at [dict get $tt vtoi_table] $start_current]
-    set total [expr {[dict get $filter c1] + [dict get $filter c2]}]
+    set parts [cedryn::pll::parts $devices [dict get $filter r] [dict get $filter c1] [dict get $filter c2]]
     return [dict create icp_a $icp r_ohm [dict get $filter r] c1_f [dict get $filter c1] c2_f [dict get $filter c2] \
         margin_deg [dict get $chosen margin_deg] zero_hz [dict get $filter zero_hz] pole_hz [dict get $filter pole_hz] \
         crossover_hz [dict get $filter crossover_hz] delay_deg [dict get $filter delay_deg] \
@@ -396,13 +443,14 @@ proc cedryn::pll::design {inputs mim_f_per_um2} {
         offset_a [lmap corner $corners {list $corner [dict get $inputs $corner offset_a]}] \
         leakage_a $leakage static_offset_share $offset_share \
         static_offset_s [expr {$offset_share / $reference_hz}] \
-        mim_area_um2 [expr {$total / $mim_f_per_um2}] start_volts [dict get $start volts] \
+        mim_area_um2 [dict get $parts area_um2] filter_parts [dict get $parts parts] start_volts [dict get $start volts] \
         r2_2 "not checked: the ring at the offset current at ff, 85 C, 0.9 and 1.2 V with the 3-sigma spread is not run yet"]
 }
 
 proc cedryn::pll::write_design {root design inputs} {
     variable design_file
-    set lines [list "# Written by cedryn pll from the vco, pump and vtoi benches' last signoff sim runs at tt, ss and ff and design/fit/devices/tt.tcl; run it again after any of them changes." "set pll \{"]
+    set lines [list "# Written by cedryn pll from the vco, pump and vtoi benches' last signoff sim runs at tt, ss and ff and design/fit/devices/tt.tcl; run it again after any of them changes." \
+        "# mim_area_um2 is the drawn area of the MIM units of C1 and C2." "set pll \{"]
     dict for {key value} $design {lappend lines "    $key [list $value]"}
     lappend lines "    inputs \{"
     dict for {corner entry} $inputs {lappend lines "        $corner [list $entry]"}
@@ -419,12 +467,20 @@ proc cedryn::pll::command {root arguments} {
     set inputs [cedryn::pll::inputs $root]
     set devices [cedryn::devices::load tt]
     if {![dict exists $devices mim area]} {error "the tt device table holds no MIM capacitance per area"}
-    set design [cedryn::pll::design $inputs [dict get $devices mim area]]
+    set design [cedryn::pll::design $inputs $devices]
     foreach {label key scale unit} {Icp icp_a 1e9 nA R r_ohm 1e-6 MOhm C1 c1_f 1e12 pF C2 c2_f 1e12 pF \
             "margin after the delay" margin_deg 1 deg "lock estimate at tt" lock_estimate_s 1e6 us \
-            "worst over the gain spread" worst_lock_estimate_s 1e6 us "MIM area" mim_area_um2 1 um2 \
+            "worst over the gain spread" worst_lock_estimate_s 1e6 us "MIM area drawn" mim_area_um2 1 um2 \
             "static offset" static_offset_s 1e9 ns "filter start" start_volts 1 V} {
         puts [format "# cedryn pll: %s %.4g %s" $label [expr {[dict get $design $key] * $scale}] $unit]
+    }
+    set parts [dict get $design filter_parts]
+    puts [format "# cedryn pll: R part %s, L = %s um, %.4g MOhm" [dict get $parts r model] [dict get $parts r l] \
+        [expr {[dict get $parts r ohm] * 1e-6}]]
+    foreach name {c1 c2} {
+        set part [dict get $parts $name]
+        puts [format "# cedryn pll: %s part %d units of %s, %s um square, %.4g pF" [string toupper $name] \
+            [dict get $part units] [dict get $part model] [dict get $part side] [expr {[dict get $part farad] * 1e12}]]
     }
     return [cedryn::pll::write_design $root $design $inputs]
 }

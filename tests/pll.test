@@ -176,13 +176,14 @@ test inputs-gain-model {the VCO gain from the ring runs against the tt fit's, wi
 #   C2 = 461.2 / 29.112 = 15.84 pF, C1 = 445.4 pF
 #   R = sqrt(b) / (wc C1) = 5.3956 / (20588.3 x 445.4e-12) = 0.5884 MOhm
 # The pump's worst leakage at ff, 141.123 pA, is the static offset: 141.123 / 149673 of
-# Tref = 0.00094288, 28.77 ns. The MIM area is 461.2 pF over 1.9955 fF/um2, 231100 um2.
+# Tref = 0.00094288, 28.77 ns. C1 and C2 take 549 and 20 units of 20 um (THE FILTER
+# PARTS below), so the drawn MIM area is 569 x 400 = 227600 um2.
 test design-hand {Icp, R, C1, C2, the offset and the MIM area against the hand calculation} -body {
-    set design [cedryn::pll::design [cedryn::pll::inputs $root] 1.9955e-15]
+    set design [cedryn::pll::design [cedryn::pll::inputs $root] [cedryn::devices::load tt]]
     list [dict get $design margin_deg] [within [dict get $design icp_a] 149.673e-9 1e-4] \
         [within [dict get $design c1_f] 445.4e-12 0.002] [within [dict get $design c2_f] 15.84e-12 0.002] \
         [within [dict get $design r_ohm] 0.5884e6 0.002] [within [dict get $design static_offset_s] 28.77e-9 0.002] \
-        [within [dict get $design mim_area_um2] 231100 0.002]
+        [within [dict get $design mim_area_um2] 227600 1e-9]
 } -result {51 1 1 1 1 1 1}
 
 # The loop gain is Icp times the VCO's and the V-to-I's gains: at ss 108.8 / 149.67 nA
@@ -192,14 +193,55 @@ test design-hand {Icp, R, C1, C2, the offset and the MIM area against the hand c
 test design-corner-margin {a corner whose loop gain leaves under 45 degrees fails with the figures} -body {
     set inputs [cedryn::pll::inputs $root]
     dict set inputs ff gain_hz_per_v [expr {2 * [dict get $inputs ff gain_hz_per_v]}]
-    cedryn::pll::design $inputs 1.9955e-15
+    cedryn::pll::design $inputs [cedryn::devices::load tt]
 } -returnCodes error -match glob -result {at ff the loop gain is 2.56 times tt's and leaves * degrees after the delay, under 45}
 
 test design-corners {the loop gain of each corner counts its pump current} -body {
-    set design [cedryn::pll::design [cedryn::pll::inputs $root] 1.9955e-15]
+    set design [cedryn::pll::design [cedryn::pll::inputs $root] [cedryn::devices::load tt]]
     list [format %.3f [dict get $design corners ss gain_scale]] [format %.3f [dict get $design corners ff gain_scale]] \
         [expr {[dict get $design corners ff margin_deg] >= 45}]
 } -result {0.410 1.279 1}
+
+# THE FILTER PARTS
+# A 20 um MIM unit at tt takes 1.9955 fF/um2 x 400 + 0.157875 fF/um x 80 = 810.83 fF
+# (the kit's own 2 fF/um2 x 20.15^2 gives 812.05 fF, 0.15 % more), so C1 = 445.39 pF
+# takes 549.30 units, 549 for 445.15 pF, and C2 = 15.844 pF takes 19.54, 20 for
+# 16.217 pF. The kit's poly body at tt is 2000 Ohm/sq over 0.35 - 0.056 - 0.0672 x
+# 0.34 = 0.27115 um, 7375.9 Ohm/um, on 0.0592 um less than drawn, and each head is
+# 188.2 / (0.27115 + 1.41) = 111.95 Ohm, 111.84 at 27 C, so R = 588384.7 Ohm takes
+# (588384.7 - 2 x 111.84 + 0.0592 x 7375.9) / 7375.9 = 79.80 um.
+test parts-hand {the unit counts, the realised capacitance and the length of R against the hand calculation} -body {
+    set design [cedryn::pll::design [cedryn::pll::inputs $root] [cedryn::devices::load tt]]
+    set parts [dict get $design filter_parts]
+    list [dict get $parts r model] [dict get $parts r l] [within [dict get $parts r ohm] 588384.7 0.001] \
+        [dict get $parts c1 model] [dict get $parts c1 side] [dict get $parts c1 units] \
+        [within [dict get $parts c1 farad] 445.15e-12 0.001] [dict get $parts c2 units] \
+        [within [dict get $parts c2 farad] 16.217e-12 0.001]
+} -result {sky130_fd_pr__res_xhigh_po_0p35 79.80 1 sky130_fd_pr__cap_mim_m3_1 20 549 1 20 1}
+
+test parts-keys {the parts hold exactly the keys the lock bench reads} -body {
+    set parts [dict get [cedryn::pll::design [cedryn::pll::inputs $root] [cedryn::devices::load tt]] filter_parts]
+    list [dict keys $parts] [dict keys [dict get $parts r]] [dict keys [dict get $parts c1]] [dict keys [dict get $parts c2]]
+} -result {{r c1 c2} {model l ohm} {model side units farad} {model side units farad}}
+
+# Half a unit is 405.4 fF: 0.41 pF rounds to one unit and 0.40 pF to none
+test parts-one-unit {a capacitor just over half a unit takes one} -body {
+    dict get [cedryn::pll::capacitor_part [cedryn::devices::load tt] C2 0.41e-12] units
+} -result 1
+
+test parts-no-unit {a capacitor just under half a unit fails with the figures} -body {
+    cedryn::pll::capacitor_part [cedryn::devices::load tt] C2 0.40e-12
+} -returnCodes error -result {C2 of 0.4 pF is under half a 20 um MIM unit of 0.8108 pF, so it takes no unit}
+
+# At tt 3500 Ohm takes (3500 + 213) / 7375.9 = 0.503 um, 0.50, and 3000 Ohm 0.436 um
+test parts-short-r {a resistor shorter than the kit's least length fails with the figures, one just long enough is kept} -body {
+    set table [cedryn::devices::load tt]
+    list [dict get [cedryn::pll::resistor_part $table 3500] l] [catch {cedryn::pll::resistor_part $table 3000} problem] $problem
+} -result {0.50 1 {R of 3000 Ohm takes L = 0.44 um of sky130_fd_pr__res_xhigh_po_0p35, under the kit's least drawn length of 0.5 um}}
+
+test parts-garbled {a filter value that is no number fails} -body {
+    cedryn::pll::parts [cedryn::devices::load tt] 5.9e5 445e-12 16pF
+} -returnCodes error -result {C2 16pF F is not a positive number}
 
 proc fixture_copy {folder} {
     file copy [file join $::root tests fixtures pll_sim] $folder
