@@ -1,4 +1,5 @@
 # Written by cedryn pll from the vco, pump and vtoi benches' last signoff sim runs at tt, ss and ff and design/fit/devices/tt.tcl; run it again after any of them changes.
+# mim_area_um2 is the drawn area of the MIM units of C1 and C2.
 set pll {
     icp_a 1.4967300000000002e-7
     r_ohm 588384.6664319715
@@ -17,7 +18,8 @@ set pll {
     leakage_a 1.41123e-10
     static_offset_share 0.0009428754685213765
     static_offset_s 2.8774275772747084e-8
-    mim_area_um2 231137.65629249119
+    mim_area_um2 227600
+    filter_parts {r {model sky130_fd_pr__res_xhigh_po_0p35 l 79.80 ohm 588387} c1 {model sky130_fd_pr__cap_mim_m3_1 side 20 units 549 farad 4.45146e-10} c2 {model sky130_fd_pr__cap_mim_m3_1 side 20 units 20 farad 1.62166e-11}}
     start_volts 0.44698329086622457
     r2_2 {not checked: the ring at the offset current at ff, 85 C, 0.9 and 1.2 V with the 3-sigma spread is not run yet}
     inputs {

@@ -20,12 +20,12 @@ Each step writes its output to build/logs/ and prints one line with ok or FAILED
     bin/cedryn resetmap --check         # the whole ring just inside and just outside each boundary, into design/reset_check.tcl
     bin/cedryn size                     # the least-area stage of the sizing grid that meets every design target, into design/size.tcl and doc/sizing.md
     bin/cedryn size --objective current --apply   # the same for the ring current at ff (or tempco), written into cells/thyristor_stage.spice
-    bin/cedryn pll                      # Icp, R, C1, C2, the margin and a lock estimate from the vco, pump and vtoi benches' last signoff sim runs, into design/pll.tcl
+    bin/cedryn pll                      # Icp, R, C1, C2 and their kit parts, the margin and a lock estimate from the vco, pump and vtoi benches' last signoff sim runs, into design/pll.tcl
     tclsh tools/fault_patch.tcl         # tests/faults/reset_undersized.patch for the netlist's stage, from the reset map
     python3 tools/plot_reset_map.py     # doc/reset_map.png from design/reset_map.tcl
     tclsh tools/resize_stage.tcl NAME   # the stage netlist of this copy resized to a candidate of tests/cases/layout_sweep.tcl
 
-The fits in design/fit are committed with the code that writes them. After any resize in cells/thyristor_stage.spice, or of the bias diode in cells/thyristor_ring.spice, run `bin/cedryn fit` again at all five corners and at tt@-40, tt@0, tt@60 and tt@85, or the suite fails. A corner can be moved to any temperature other than its own (tt@27 is refused in favour of tt), and `cedryn predict` reads the moved fit by the same name. The device tables in design/fit/devices hold the kit's lvt devices alone at W of 0.42, 0.63, 1 and 2 um and L from 0.35 to 8 um, so they depend on no size of the stage and are written again only after a change of kit or of the grid, at the same nine corners. `cedryn::devices::nodes` assembles the node capacitances of any set of sizes from them. The ngspice runs of a fit go to build/cedryn/fit/CORNER/, those of the device tables to build/cedryn/devices/CORNER/, and those of the reset map to build/cedryn/resetmap/. The map runs on three workers unless `--workers N` says otherwise, one ngspice thread each. Its MRP searches run the whole ring, so the map of 13 main sizes takes about 12000 s of ngspice time (54 minutes on four workers) and the check about 360 s. The plot needs python3-matplotlib and python3-tk (`apt-get install python3-matplotlib python3-tk`) and the system's python3.
+The fits in design/fit are committed with the code that writes them. After any resize in cells/thyristor_stage.spice, or of the bias diode in cells/thyristor_ring.spice, run `bin/cedryn fit` again at all five corners and at tt@-40, tt@0, tt@60 and tt@85, or the suite fails. A corner can be moved to any temperature other than its own (tt@27 is refused in favour of tt), and `cedryn predict` reads the moved fit by the same name. The device tables in design/fit/devices hold the kit's lvt devices alone at W of 0.42, 0.63, 1 and 2 um and L from 0.35 to 8 um, the MIM capacitor's capacitance per area and per perimeter, and the resistance of sky130_fd_pr__res_xhigh_po_0p35 as a fixed part and a part per um of length, so they depend on no size of the stage and are written again only after a change of kit or of the grid, at the same nine corners. `cedryn::devices::nodes` assembles the node capacitances of any set of sizes from them. The ngspice runs of a fit go to build/cedryn/fit/CORNER/, those of the device tables to build/cedryn/devices/CORNER/, and those of the reset map to build/cedryn/resetmap/. The map runs on three workers unless `--workers N` says otherwise, one ngspice thread each. Its MRP searches run the whole ring, so the map of 13 main sizes takes about 12000 s of ngspice time (54 minutes on four workers) and the check about 360 s. The plot needs python3-matplotlib and python3-tk (`apt-get install python3-matplotlib python3-tk`) and the system's python3.
 
 The package cedryn::area gives the stage's area for any sizes without Magic. `cedryn::area::stage CELLS` takes the dictionary that `netlist::read` returns, with any w and l changed (`cedryn::area::resize CELLS {XM2A {3 8}}` does that), and `cedryn::area::stage_file PATH` reads a netlist. Both run the placement of layout/stage_plan.tcl and layout/ring_plan.tcl in plain tclsh and return the stage's width, height and area over all GDS layers. Sizes that the layout scripts can't draw, in the stage or in the ring, fail with the scripts' own error and the sizes of every device. Every candidate of the sizing grid places (tests/layout_grid.test), and the layout sweep of doc/sizing.md holds nine of them drawn and signed off on copies of the repository.
 

@@ -43,7 +43,7 @@ The first `signoff run signoff/thyristor_ring.toml` with the resized stage, befo
 
 ## Device tables
 
-`cedryn fit --devices CORNER` runs four ngspice decks over the devices of the grid, one thread each. The grid held 24 devices (W of 0.42 and 2 um) when the table below was taken; with MRP's widths of 0.63 and 1 um added it holds 48, and the nine corners, three at a time on branch area at 91faf0d while a reset map and a sign-off run shared the machine, took 98.7 s (fs) to 194.5 s (ff) of user CPU time each, 140.3 s at tt timed alone. The times below are the user CPU time of the whole command, from `/usr/bin/time`, with two corners running at once on this 8-core machine while other work shared it. The deck of the gate and drain charge takes nearly all of it (36 of 38 s at tt), since it solves an operating point and an AC point of every part at each of the 37 to 49 levels of the swing.
+`cedryn fit --devices CORNER` runs five ngspice decks over the devices of the grid, the MIM squares and the poly resistors, one thread each. The grid held 24 devices (W of 0.42 and 2 um) when the table below was taken; with MRP's widths of 0.63 and 1 um added it holds 48, and the nine corners, three at a time on branch area at 91faf0d while a reset map and a sign-off run shared the machine, took 98.7 s (fs) to 194.5 s (ff) of user CPU time each, 140.3 s at tt timed alone. With the poly resistor's operating point added (a fifth deck of under a second), the nine corners on branch filter at c861b8b, two at a time on two cores of their own, took 87.0 s (fs) to 152.2 s (ff), 116.1 s at tt, and left every other number of the tables unchanged. The times below are the user CPU time of the whole command, from `/usr/bin/time`, with two corners running at once on this 8-core machine while other work shared it. The deck of the gate and drain charge takes nearly all of it (36 of 38 s at tt), since it solves an operating point and an AC point of every part at each of the 37 to 49 levels of the swing.
 
 | corner | tt | ss | ff | sf | fs | tt@-40 | tt@0 | tt@60 | tt@85 |
 |---|---|---|---|---|---|---|---|---|---|

@@ -175,7 +175,7 @@ With a frequency error only the output of the faster input stays high. The other
 
 ## Loop values
 
-`bin/cedryn pll` reads the last `signoff sim` runs of three benches at tt, ss and ff and writes design/pll.tcl. The runs behind the figures below are `signoff sim signoff/thyristor_ring.toml vco --corner tt,ss,ff`, `... pump --corner tt,ss,ff` and `... vtoi --corner tt,ss,ff` on branch pll with the code of 70f7d5f (their printed lines are kept in tests/fixtures/pll_sim), and `bin/cedryn pll` on branch pll at 46533fc.
+`bin/cedryn pll` reads the last `signoff sim` runs of three benches at tt, ss and ff and writes design/pll.tcl. The runs behind the figures below are `signoff sim signoff/thyristor_ring.toml vco --corner tt,ss,ff`, `... pump --corner tt,ss,ff` and `... vtoi --corner tt,ss,ff` on branch pll with the code of 70f7d5f (their printed lines are kept in tests/fixtures/pll_sim), and `bin/cedryn pll` on branch pll at 46533fc, with the filter parts and the MIM area from `bin/cedryn pll` on branch filter at 5f38a76 on the same printed lines.
 
 - The vco bench runs the extracted ring at the current that gives 1.048576 MHz (the current bench's search, aimed at the PLL's target) and at 5 % of current either side. The VCO's gain at the target is 2.19, 1.49 and 2.93 MHz/uA at tt, ss and ff, at 366, 544 and 245 nA. The tt fit of the delay model gives 2.24 MHz/uA between the same two ring points (tests/pll.test).
 - The V-to-I reaches those currents at 0.454, 0.602 and 0.334 V, with slopes of 3.53, 2.93 and 3.35 uA/V there, so the loop's VCO gain is 7.75, 4.37 and 9.81 MHz/V.
@@ -190,7 +190,10 @@ The loop is designed at tt for a crossover of 3.28 kHz, a tenth of the reference
 | C1 | 445.4 pF |
 | C2 | 15.84 pF |
 | zero, pole | 607 Hz, 17.7 kHz |
-| MIM area of C1 + C2 (area term only, 1.9955 fF/um2 from the tt device table) | 231,000 um2 |
+| R as a part | one sky130_fd_pr__res_xhigh_po_0p35 of L = 79.80 um, 0.5884 MOhm |
+| C1 as a part | 549 units of sky130_fd_pr__cap_mim_m3_1, 20 um square, 445.1 pF |
+| C2 as a part | 20 units of the same, 16.22 pF |
+| MIM area of C1 + C2 (drawn area of the 569 units) | 227,600 um2 |
 | worst leakage onto the filter at ff, 85 C, 1.2 V | 141.1 pA (the pump; the V-to-I input reads 0) |
 | static phase offset | 28.8 ns, 0.094 % of the reference period |
 | filter start, 5 % below the target at tt | 0.447 V |
@@ -199,6 +202,8 @@ The loop is designed at tt for a crossover of 3.28 kHz, a tenth of the reference
 | at the ss loop gain (0.41 times): margin, lock estimate | 54.6 degrees, 671 us |
 | at the ff loop gain (1.28 times): margin, lock estimate | 45.8 degrees, 458 us |
 | offset current of the V-to-I | 11.5 nA at tt, 9.8 nA at ss, 27.3 nA at ff |
+
+The parts are read from the tt device table, where a 20 um MIM unit is 0.8108 pF and the poly resistor is 7375.9 Ohm per um of length less 213 Ohm. A bench is to place each capacitor as repeated instances of its unit, with no m=. Rounding to whole units leaves C2 2.4 % high, which moves the margin at tt from 51.0 to 50.8 degrees and at 1.3 times the gain from 45.4 to 45.2 degrees, and leaves every lock estimate unchanged (cedryn::pll::margin and cedryn::pll::lock_time on the parts' values at 5f38a76). In ngspice the resistor's body has no temperature coefficient, because the kit writes it with a voltage in its expression and ngspice then drops the model's tc1 and tc2, so a bench sees the body's resistance of 25 C at every temperature.
 
 The lock estimate is a behavioural loop in Tcl (tri-state PFD, pump, filter, a linear VCO at the tt gain, divide by 32, 2000 steps a reference period), not ngspice. It gives 946 and 519 us for the design review's two loops of DR19, as that review's own model did. It has not been compared with a lock bench, which is not built. The ss loop gain lies outside the plus and minus 30 % over which the margin is chosen; it still locks within the estimate's 40 periods. The check of R2-2, the ring at the offset current at ff, 85 C, 0.9 and 1.2 V with the 3-sigma spread, is not run, and design/pll.tcl says so.
 
