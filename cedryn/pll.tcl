@@ -161,6 +161,40 @@ proc cedryn::pll::lock_start {spacings window} {
     return $start
 }
 
+# The edge spacings of a simulated loop, paired as the tri-state detector pairs them:
+# the leading edge opens a spacing and the first edge of the other input closes it,
+# with the width positive where the reference leads. references and feedbacks are the
+# rising edges' times. A spacing still open at ended counts with its width so far, so a
+# feedback edge that never comes can't leave the loop looking locked.
+proc cedryn::pll::spacings {references feedbacks ended} {
+    set events {}
+    foreach {label times} [list 0 $references 1 $feedbacks] {
+        foreach time $times {
+            if {![string is double -strict $time]} {error "an edge time is $time, not a number"}
+            if {$time > $ended} {error "an edge at $time s lies after the end of the run at $ended s"}
+            lappend events [list $time $label]
+        }
+    }
+    # a tie is taken reference first, which gives a spacing of zero
+    set events [lsort -real -index 0 [lsort -integer -index 1 $events]]
+    set spacings {}
+    set state 0
+    set opened ""
+    foreach event $events {
+        lassign $event time label
+        set sense [expr {$label == 0 ? 1 : -1}]
+        if {$state == 0} {
+            set state $sense
+            set opened $time
+        } elseif {$state == -$sense} {
+            lappend spacings [list $opened [expr {-$sense * ($time - $opened)}]]
+            set state 0
+        }
+    }
+    if {$state != 0} {lappend spacings [list $opened [expr {$state * ($ended - $opened)}]]}
+    return $spacings
+}
+
 # THE MARGIN
 # Each margin of the list gives a filter for the nominal gain. A margin is kept when
 # the loop at the highest gain of the spread still has the least margin after the
@@ -443,7 +477,8 @@ proc cedryn::pll::design {inputs devices} {
         offset_a [lmap corner $corners {list $corner [dict get $inputs $corner offset_a]}] \
         leakage_a $leakage static_offset_share $offset_share \
         static_offset_s [expr {$offset_share / $reference_hz}] \
-        mim_area_um2 [dict get $parts area_um2] filter_parts [dict get $parts parts] start_volts [dict get $start volts] \
+        mim_area_um2 [dict get $parts area_um2] filter_parts [dict get $parts parts] start_current_a $start_current \
+        start_volts [dict get $start volts] \
         r2_2 "not checked: the ring at the offset current at ff, 85 C, 0.9 and 1.2 V with the 3-sigma spread is not run yet"]
 }
 

@@ -72,6 +72,45 @@ test lock-garbled {a spacing that is no number fails} -body {
     cedryn::pll::lock_start {{0 1e-9} {30e-6 wide}} $window
 } -returnCodes error -result {an edge spacing holds wide, not a number}
 
+# EDGE SPACINGS OF A SIMULATED LOOP
+# The reference edges come every 10 units here. A lead of the reference is positive.
+test spacings-both-senses {the leading edge opens a spacing, of either input} -body {
+    cedryn::pll::spacings {0 10 20 30} {0 11 19 32} 35
+} -result {{0 0} {10 1} {19 -1} {30 2}}
+
+test spacings-extra-feedback {two feedback edges before a reference edge are one spacing from the first} -body {
+    cedryn::pll::spacings {0 10 20} {0 5 6 11 21} 25
+} -result {{0 0} {5 -5} {11 -9} {21 -4}}
+
+test spacings-missing-feedback {a feedback edge that never comes leaves a spacing to the end} -body {
+    cedryn::pll::spacings {0 10 20 30} {0 11} 35
+} -result {{0 0} {10 1} {20 15}}
+
+test spacings-order {the edges may come in any order} -body {
+    cedryn::pll::spacings {30 0 20 10} {19 0 32 11} 35
+} -result {{0 0} {10 1} {19 -1} {30 2}}
+
+test spacings-garbled {an edge time that is no number fails} -body {
+    cedryn::pll::spacings {0 10} {0 late} 35
+} -returnCodes error -result {an edge time is late, not a number}
+
+test spacings-after-end {an edge after the end of the run fails} -body {
+    cedryn::pll::spacings {0 10} {0 40} 35
+} -returnCodes error -result {an edge at 40 s lies after the end of the run at 35 s}
+
+# A lock that slips in its last period is no lock, and one just inside the window is
+test spacings-lock {the lock decision on paired edges just inside and just past the window} -body {
+    set tref 30.517578125e-6
+    set inside [expr {0.999 * 0.01 * $tref}]
+    set past [expr {1.001 * 0.01 * $tref}]
+    set references {}
+    foreach k {0 1 2 3 4 5 6} {lappend references [expr {$k * $tref}]}
+    set good [lmap time $references {expr {$time + $inside}}]
+    set slipped [lreplace $good end end [expr {[lindex $references end] + $past}]]
+    list [cedryn::pll::lock_start [cedryn::pll::spacings $references $good 200e-6] [expr {0.01 * $tref}]] \
+        [cedryn::pll::lock_start [cedryn::pll::spacings $references $slipped 200e-6] [expr {0.01 * $tref}]]
+} -result {0.0 {}}
+
 # THE LOCK TIME AGAINST A SECOND SIMULATION
 # The design review's behavioural loop (DR19 of the design review), started 5 % low,
 # locked in 946 us with 60 degrees after the delay and in 519 us with 50 degrees, and
