@@ -304,6 +304,49 @@ proc ring::supply {context} {
     ring::supply_bench [list ring::supply_run $context]
 }
 
+# OFFSET POINT
+# The ring fed by the V-to-I at the offset point of benches/offset.sp, for case R2-2.
+# operator gives the V-to-I's current into the ring held in reset, which sets the
+# run's length, and runner the ring's run for that current. A dead or invalid ring
+# is an error, so cedryn pll never reads a frequency from it.
+proc ring::offset_bench {operator runner supply} {
+    set held [{*}$operator]
+    if {![cedryn::ring::finite $held] || $held <= 0} {
+        error "the V-to-I gives no current into the ring held in reset: '$held'"
+    }
+    ring::value offset_supply_v $supply
+    ring::value offset_held_na [expr {$held * 1e9}]
+    set result [{*}$runner $held]
+    ring::report offset $result
+    if {![dict get $result valid]} {
+        error "no valid ring at the offset point: [dict get $result reason]"
+    }
+    ring::value offset_frequency_mhz [expr {1e-6 / [dict get $result period]}]
+}
+
+# The V-to-I is not in the library, so its netlist comes from cells/
+proc ring::vtoi_lines {} {
+    return [list ".include \"[file join $cedryn::root cells vtoi.spice]\""]
+}
+
+proc ring::offset_operate {context} {
+    set settings [dict create start_level 1 preset 1 operating 1]
+    set folder [cedryn::ring::prepare $context operating $settings [ring::vtoi_lines] offset.sp]
+    cedryn::check_log $folder [cedryn::ngspice $folder]
+    return [dict get [cedryn::read_results $folder control] control]
+}
+
+proc ring::offset_run {context ictrl} {
+    set settings [cedryn::ring::settings $ictrl reset]
+    set result [cedryn::ring::attempt $context offset $settings reset [dict get $context vdd] [ring::vtoi_lines] offset.sp]
+    cedryn::ring::write_edges [file join [dict get $context dir] offset edges.txt] $result
+    return $result
+}
+
+proc ring::offset {context} {
+    ring::offset_bench [list ring::offset_operate $context] [list ring::offset_run $context] [dict get $context vdd]
+}
+
 # TEMPERATURE
 # The control current that gives 1 MHz is searched at 27 C. At every other temperature
 # the mirror's reference is searched, with the ring held in preset, until the current
@@ -742,7 +785,7 @@ proc ring::timestep {context} {
 
 # ENTRY
 proc ring::main {arguments} {
-    set benches {tuning current startup supply model timestep yield tempco vco}
+    set benches {tuning current startup supply model timestep yield tempco vco offset}
     set bench [lindex $arguments 0]
     if {[llength $arguments] != 1 || $bench ni $benches} {
         error "usage: tclsh benches/ring.tcl [join $benches |]"

@@ -350,6 +350,109 @@ proc cedryn::pll::inputs {root} {
     return $inputs
 }
 
+# OFFSET AT FF (R2-2)
+# The offset bench runs the ring from the V-to-I itself at its offset point, once a
+# mismatch sample and supply (signoff sim ... offset --corner ff --at vdd=0.9,1.2
+# --samples N), which leaves one folder a run, ff_vdd_0.9_sample_1 and so on. Each
+# sample draws the offset mirror, the V-to-I and the ring's bias mirror together.
+namespace eval cedryn::pll {
+    variable offset_folder build/signoff/thyristor_ring.sim.offset/spec/offset
+    variable offset_log command.log
+    variable offset_corner ff
+    variable offset_supplies {0.9 1.2}
+    variable offset_least_samples 30
+}
+
+# supply -> the sample runs' {frequency_hz ictrl_a}, in sample order. Folders of other
+# corners or of runs without samples are passed over.
+proc cedryn::pll::offset_runs {root} {
+    variable offset_folder
+    variable offset_log
+    variable offset_corner
+    set folder [file join $root $offset_folder]
+    if {![file isdirectory $folder]} {
+        error "$folder does not exist; run the offset bench with signoff sim and --samples first"
+    }
+    set found {}
+    foreach path [glob -nocomplain -type d -directory $folder *] {
+        if {[regexp "^${offset_corner}_vdd_(\\S+)_sample_(\\d+)\$" [file tail $path] -> supply sample]} {
+            lappend found [list $sample $supply $path]
+        }
+    }
+    set runs [dict create]
+    foreach run [lsort -integer -index 0 $found] {
+        lassign $run sample supply path
+        set log [file join $path $offset_log]
+        set values [cedryn::pll::printed $log]
+        set printed [cedryn::pll::figure $values offset_supply_v $log]
+        if {![string is double -strict $supply] || $printed != $supply} {
+            error "$log: the run at $supply V printed offset_supply_v = $printed"
+        }
+        if {[cedryn::pll::figure $values offset_valid $log] != 1} {error "$log: the ring is not valid"}
+        dict lappend runs [format %g $supply] [list [expr {[cedryn::pll::figure $values offset_frequency_mhz $log] * 1e6}] \
+            [expr {[cedryn::pll::figure $values offset_ictrl_na $log] * 1e-9}]]
+    }
+    return $runs
+}
+
+# Mean, sigma (n - 1, as signoff's samples) and mean + 3 sigma of a list of values
+proc cedryn::pll::statistics {values what} {
+    if {[llength $values] < 2} {error "sigma needs two or more values of the $what, not [llength $values]"}
+    foreach value $values {
+        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+            error "a $what of $value is not a number"
+        }
+    }
+    set count [llength $values]
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set squares 0.0
+    foreach value $values {set squares [expr {$squares + ($value - $mean) ** 2}]}
+    set sigma [expr {sqrt($squares / ($count - 1))}]
+    return [dict create count $count mean $mean sigma $sigma high [expr {$mean + 3 * $sigma}]]
+}
+
+# At each supply of R2-2, mean + 3 sigma of the ring's frequency over the samples
+# must stay below the PLL's target
+proc cedryn::pll::offset_check {runs} {
+    variable offset_supplies
+    variable offset_least_samples
+    variable offset_corner
+    variable reference_hz
+    variable divide
+    set target [expr {$reference_hz * $divide}]
+    set figures [dict create]
+    foreach supply $offset_supplies {
+        set key [format %g $supply]
+        if {![dict exists $runs $key]} {error "no offset run at $offset_corner and $supply V"}
+        set samples [dict get $runs $key]
+        if {[llength $samples] < $offset_least_samples} {
+            error "[llength $samples] offset samples at $offset_corner and $supply V, where R2-2 takes $offset_least_samples or more"
+        }
+        set frequency [cedryn::pll::statistics [lmap sample $samples {lindex $sample 0}] frequency]
+        set current [cedryn::pll::statistics [lmap sample $samples {lindex $sample 1}] current]
+        dict with frequency {}
+        if {$high >= $target} {
+            error [format "at %s and %g V the ring at the offset current runs at %.6g MHz at mean + 3 sigma (mean %.6g MHz, sigma %.4g kHz, %d samples), not below the target of %.6g MHz" \
+                $offset_corner $supply [expr {$high * 1e-6}] [expr {$mean * 1e-6}] [expr {$sigma * 1e-3}] $count [expr {$target * 1e-6}]]
+        }
+        dict set figures $key [dict create samples $count mean_hz $mean sigma_hz $sigma high_hz $high \
+            margin_share [expr {1 - $high / $target}] \
+            ictrl_mean_a [dict get $current mean] ictrl_sigma_a [dict get $current sigma]]
+    }
+    return [dict create corner $offset_corner target_hz $target supplies $figures]
+}
+
+proc cedryn::pll::offset_lines {check} {
+    set lines {}
+    dict for {supply figures} [dict get $check supplies] {
+        dict with figures {}
+        lappend lines [format "# cedryn pll: R2-2 at %s and %s V: %.4g MHz at mean + 3 sigma (mean %.4g MHz, sigma %.3g kHz, %d samples, offset %.3g nA)" \
+            [dict get $check corner] $supply [expr {$high_hz * 1e-6}] [expr {$mean_hz * 1e-6}] [expr {$sigma_hz * 1e-3}] \
+            $samples [expr {$ictrl_mean_a * 1e9}]]
+    }
+    return $lines
+}
+
 # THE COMMAND
 # The loop for the tt gain, checked at the loop gain of each corner (its pump current
 # times its VCO and V-to-I gains, against tt's). The filter starts at the
@@ -396,13 +499,12 @@ proc cedryn::pll::design {inputs mim_f_per_um2} {
         offset_a [lmap corner $corners {list $corner [dict get $inputs $corner offset_a]}] \
         leakage_a $leakage static_offset_share $offset_share \
         static_offset_s [expr {$offset_share / $reference_hz}] \
-        mim_area_um2 [expr {$total / $mim_f_per_um2}] start_volts [dict get $start volts] \
-        r2_2 "not checked: the ring at the offset current at ff, 85 C, 0.9 and 1.2 V with the 3-sigma spread is not run yet"]
+        mim_area_um2 [expr {$total / $mim_f_per_um2}] start_volts [dict get $start volts]]
 }
 
 proc cedryn::pll::write_design {root design inputs} {
     variable design_file
-    set lines [list "# Written by cedryn pll from the vco, pump and vtoi benches' last signoff sim runs at tt, ss and ff and design/fit/devices/tt.tcl; run it again after any of them changes." "set pll \{"]
+    set lines [list "# Written by cedryn pll from the vco, pump and vtoi benches' last signoff sim runs at tt, ss and ff, the offset bench's sample runs at ff, 0.9 and 1.2 V, and design/fit/devices/tt.tcl; run it again after any of them changes." "set pll \{"]
     dict for {key value} $design {lappend lines "    $key [list $value]"}
     lappend lines "    inputs \{"
     dict for {corner entry} $inputs {lappend lines "        $corner [list $entry]"}
@@ -417,14 +519,17 @@ proc cedryn::pll::write_design {root design inputs} {
 proc cedryn::pll::command {root arguments} {
     if {[llength $arguments] != 0} {error "usage: cedryn pll"}
     set inputs [cedryn::pll::inputs $root]
+    set offset [cedryn::pll::offset_check [cedryn::pll::offset_runs $root]]
     set devices [cedryn::devices::load tt]
     if {![dict exists $devices mim area]} {error "the tt device table holds no MIM capacitance per area"}
     set design [cedryn::pll::design $inputs [dict get $devices mim area]]
+    dict set design r2_2 $offset
     foreach {label key scale unit} {Icp icp_a 1e9 nA R r_ohm 1e-6 MOhm C1 c1_f 1e12 pF C2 c2_f 1e12 pF \
             "margin after the delay" margin_deg 1 deg "lock estimate at tt" lock_estimate_s 1e6 us \
             "worst over the gain spread" worst_lock_estimate_s 1e6 us "MIM area" mim_area_um2 1 um2 \
             "static offset" static_offset_s 1e9 ns "filter start" start_volts 1 V} {
         puts [format "# cedryn pll: %s %.4g %s" $label [expr {[dict get $design $key] * $scale}] $unit]
     }
+    foreach line [cedryn::pll::offset_lines $offset] {puts $line}
     return [cedryn::pll::write_design $root $design $inputs]
 }

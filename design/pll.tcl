@@ -1,4 +1,4 @@
-# Written by cedryn pll from the vco, pump and vtoi benches' last signoff sim runs at tt, ss and ff and design/fit/devices/tt.tcl; run it again after any of them changes.
+# Written by cedryn pll from the vco, pump and vtoi benches' last signoff sim runs at tt, ss and ff, the offset bench's sample runs at ff, 0.9 and 1.2 V, and design/fit/devices/tt.tcl; run it again after any of them changes.
 set pll {
     icp_a 1.4967300000000002e-7
     r_ohm 588384.6664319715
@@ -19,7 +19,7 @@ set pll {
     static_offset_s 2.8774275772747084e-8
     mim_area_um2 231137.65629249119
     start_volts 0.44698329086622457
-    r2_2 {not checked: the ring at the offset current at ff, 85 C, 0.9 and 1.2 V with the 3-sigma spread is not run yet}
+    r2_2 {corner ff target_hz 1048576.0 supplies {0.9 {samples 30 mean_hz 210986.3 sigma_hz 9266.256630451118 high_hz 238785.06989135334 margin_share 0.772276811703345 ictrl_mean_a 2.5634029999999996e-8 ictrl_sigma_a 1.1550565897914658e-9} 1.2 {samples 30 mean_hz 216165.13333333333 sigma_hz 9450.17439260116 high_hz 244515.6565111368 margin_share 0.7668116984261162 ictrl_mean_a 2.7485356666666667e-8 ictrl_sigma_a 1.2201206742702176e-9}}}
     inputs {
         tt {vco_points {3.4784300000000005e-7 1007900.0 3.66082e-7 1048430.0 3.8432000000000004e-7 1088410.0} vco_gain_hz_per_a 2192126329641.404 lock_current_a 3.661486020010005e-7 vtoi_table {0.2 1.1453067572000001e-8 0.3 3.0112917581000005e-8 0.4 1.7618385265e-7 0.5 5.296028586300001e-7 0.6 9.5856774536e-7 0.7 1.3596247352e-6 0.8 1.6845488539000002e-6} lock_volts 0.4537505754180494 vtoi_slope_a_per_v 3.5341900598000015e-6 gain_hz_per_v 7747391.084044511 offset_a 1.1453067572000001e-8 icp_a 1.4967300000000002e-7 pump_leak_a 2.83104e-13 vtoi_input_a 0.0}
         ss {vco_points {5.149020000000001e-7 1003770.0 5.41991e-7 1044960.0000000001 5.69078e-7 1085340.0} vco_gain_hz_per_a 1490752021264.81 lock_current_a 5.44416621396731e-7 vtoi_table {0.2 9.834835672000001e-9 0.3 1.0434671282e-8 0.4 3.1440004219e-8 0.5 2.0771805962000002e-7 0.6 5.3836757143e-7 0.7 8.312634917300001e-7 0.8 9.174233084100001e-7} lock_volts 0.6020652557948009 vtoi_slope_a_per_v 2.928959203000002e-6 gain_hz_per_v 4366351.85207442 offset_a 9.834835672000001e-9 icp_a 1.0880250000000001e-7 pump_leak_a 2.6552099999999996e-15 vtoi_input_a 0.0}

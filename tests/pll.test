@@ -254,4 +254,175 @@ test inputs-short-table {a ring that does not reach the target at a corner fails
     removeDirectory pll_short
 } -returnCodes error -match glob -result {the frequency table runs from * and does not reach 1.04858e+06 Hz on both sides}
 
+# THE OFFSET AT FF (R2-2)
+# Five frequencies of 200 to 240 kHz: mean 220 kHz, squares 400 + 100 + 0 + 100 + 400
+# = 1000 (kHz)^2 over n - 1 = 4, sigma = sqrt(250) = 15.811 kHz, and mean + 3 sigma
+# = 220 + 47.434 = 267.434 kHz
+test offset-statistics-hand {mean, sigma and mean + 3 sigma of a small sample set} -body {
+    set figures [cedryn::pll::statistics {230e3 200e3 240e3 220e3 210e3} frequency]
+    list [dict get $figures count] [within [dict get $figures mean] 220e3 1e-12] \
+        [within [dict get $figures sigma] 15811.388 1e-7] [within [dict get $figures high] 267434.16 1e-7]
+} -result {5 1 1 1}
+
+test offset-statistics-garbled {a sample that is no number fails} -body {
+    cedryn::pll::statistics {230e3 nan 240e3} frequency
+} -returnCodes error -result {a frequency of nan is not a number}
+
+test offset-statistics-one {one sample gives no sigma} -body {
+    cedryn::pll::statistics {230e3} frequency
+} -returnCodes error -result {sigma needs two or more values of the frequency, not 1}
+
+# Samples for the check: count runs at each supply, half at mean - step and half at
+# mean + step, so sigma = step sqrt(n / (n - 1)), and mean + 3 sigma lands on high
+proc offset_samples {high {count 30} {step 10e3}} {
+    set sigma [expr {$step * sqrt(double($count) / ($count - 1))}]
+    set mean [expr {$high - 3 * $sigma}]
+    set samples {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend samples [list [expr {$k % 2 ? $mean + $step : $mean - $step}] 27e-9]
+    }
+    return $samples
+}
+
+set target 1048576.0
+test offset-check-under {mean + 3 sigma just under the target passes at both supplies} -body {
+    set check [cedryn::pll::offset_check [dict create 0.9 [offset_samples [expr {$target * (1 - 1e-6)}]] \
+        1.2 [offset_samples [expr {$target * (1 - 2e-6)}]]]]
+    list [dict keys [dict get $check supplies]] [dict get $check supplies 0.9 samples] \
+        [within [dict get $check supplies 0.9 high_hz] [expr {$target * (1 - 1e-6)}] 1e-9] \
+        [within [dict get $check supplies 1.2 sigma_hz] [expr {10e3 * sqrt(30.0 / 29)}] 1e-9]
+} -result {{0.9 1.2} 30 1 1}
+
+test offset-check-over-low {just over the target at 0.9 V fails with the figures} -body {
+    cedryn::pll::offset_check [dict create 0.9 [offset_samples [expr {$target * (1 + 1e-6)}]] \
+        1.2 [offset_samples [expr {$target * 0.5}]]]
+} -returnCodes error -result {at ff and 0.9 V the ring at the offset current runs at 1.04858 MHz at mean + 3 sigma (mean 1.01806 MHz, sigma 10.17 kHz, 30 samples), not below the target of 1.04858 MHz}
+
+test offset-check-over-high {and at 1.2 V, with 0.9 V far under} -body {
+    cedryn::pll::offset_check [dict create 0.9 [offset_samples [expr {$target * 0.5}]] \
+        1.2 [offset_samples [expr {$target * (1 + 1e-6)}]]]
+} -returnCodes error -match glob -result {at ff and 1.2 V the ring at the offset current runs at *, not below the target of 1.04858 MHz}
+
+test offset-check-at {mean + 3 sigma on the target fails} -body {
+    set samples [lrepeat 30 [list $target 27e-9]]
+    cedryn::pll::offset_check [dict create 0.9 $samples 1.2 $samples]
+} -returnCodes error -match glob -result {at ff and 0.9 V the ring at the offset current runs at 1.04858 MHz at mean + 3 sigma (mean 1.04858 MHz, sigma 0 kHz, 30 samples)*}
+
+test offset-check-missing {a missing supply fails} -body {
+    cedryn::pll::offset_check [dict create 0.9 [offset_samples 0.5e6]]
+} -returnCodes error -result {no offset run at ff and 1.2 V}
+
+test offset-check-few {29 samples at one supply fail} -body {
+    cedryn::pll::offset_check [dict create 0.9 [offset_samples 0.5e6] 1.2 [offset_samples 0.5e6 29]]
+} -returnCodes error -result {29 offset samples at ff and 1.2 V, where R2-2 takes 30 or more}
+
+# THE OFFSET RUNS
+# The fixture holds the printed lines of the offset bench's sample runs (the first
+# line of each names its run), read in place of the sim folder.
+set cedryn::pll::offset_folder tests/fixtures/pll_offset
+set cedryn::pll::offset_log command.txt
+
+proc offset_copy {name} {
+    set folder [makeDirectory $name]
+    file copy [file join $::root tests fixtures pll_offset] $folder
+    set cedryn::pll::offset_folder [file join $folder pll_offset]
+    return [file join $folder pll_offset]
+}
+
+proc offset_edit {path pattern replacement} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set handle [open $path w]
+    puts -nonewline $handle [regsub -line $pattern $text $replacement]
+    close $handle
+}
+
+# signoff printed the sigma of offset_frequency_mhz over the same runs as 0.00927 MHz
+# at 0.9 V and 0.00945 MHz at 1.2 V
+test offset-fixture {the real runs give 30 samples at each supply, their sigma as signoff's} -body {
+    set check [cedryn::pll::offset_check [cedryn::pll::offset_runs $root]]
+    list [dict get $check supplies 0.9 samples] [dict get $check supplies 1.2 samples] \
+        [format %.5f [expr {[dict get $check supplies 0.9 sigma_hz] * 1e-6}]] \
+        [format %.5f [expr {[dict get $check supplies 1.2 sigma_hz] * 1e-6}]] \
+        [expr {[dict get $check supplies 1.2 high_hz] < 1048576}]
+} -result {30 30 0.00927 0.00945 1}
+
+test offset-runs-no-folder {no offset runs fail} -body {
+    set cedryn::pll::offset_folder tests/fixtures/no_such_folder
+    cedryn::pll::offset_runs $root
+} -cleanup {
+    set cedryn::pll::offset_folder tests/fixtures/pll_offset
+} -returnCodes error -match glob -result {*no_such_folder does not exist; run the offset bench with signoff sim and --samples first}
+
+test offset-runs-missing-supply {runs at 0.9 V alone fail} -setup {
+    set copy [offset_copy pll_offset_missing]
+    foreach path [glob -directory $copy ff_vdd_1.2_sample_*] {file delete -force $path}
+} -body {
+    cedryn::pll::offset_check [cedryn::pll::offset_runs $root]
+} -cleanup {
+    set cedryn::pll::offset_folder tests/fixtures/pll_offset
+    removeDirectory pll_offset_missing
+} -returnCodes error -result {no offset run at ff and 1.2 V}
+
+test offset-runs-few {a sample run missing at 0.9 V leaves too few} -setup {
+    set copy [offset_copy pll_offset_few]
+    file delete -force [file join $copy ff_vdd_0.9_sample_17]
+} -body {
+    cedryn::pll::offset_check [cedryn::pll::offset_runs $root]
+} -cleanup {
+    set cedryn::pll::offset_folder tests/fixtures/pll_offset
+    removeDirectory pll_offset_few
+} -returnCodes error -result {29 offset samples at ff and 0.9 V, where R2-2 takes 30 or more}
+
+test offset-runs-no-log {a sample folder without its log fails} -setup {
+    set copy [offset_copy pll_offset_no_log]
+    file delete [file join $copy ff_vdd_1.2_sample_3 command.txt]
+} -body {
+    cedryn::pll::offset_runs $root
+} -cleanup {
+    set cedryn::pll::offset_folder tests/fixtures/pll_offset
+    removeDirectory pll_offset_no_log
+} -returnCodes error -match glob -result {*ff_vdd_1.2_sample_3/command.txt can't be read; run the bench with signoff sim first}
+
+test offset-runs-garbled {a garbled frequency line fails} -setup {
+    set copy [offset_copy pll_offset_garbled]
+    offset_edit [file join $copy ff_vdd_0.9_sample_5 command.txt] {^offset_frequency_mhz = .*$} {offset_frequency_mhz = 0.22x}
+} -body {
+    cedryn::pll::offset_runs $root
+} -cleanup {
+    set cedryn::pll::offset_folder tests/fixtures/pll_offset
+    removeDirectory pll_offset_garbled
+} -returnCodes error -match glob -result {*ff_vdd_0.9_sample_5/command.txt: offset_frequency_mhz is 0.22x, not a number}
+
+test offset-runs-no-frequency {a run that printed no frequency, as a dead ring, fails} -setup {
+    set copy [offset_copy pll_offset_dead]
+    offset_edit [file join $copy ff_vdd_1.2_sample_30 command.txt] {^offset_frequency_mhz = .*\n} {}
+} -body {
+    cedryn::pll::offset_runs $root
+} -cleanup {
+    set cedryn::pll::offset_folder tests/fixtures/pll_offset
+    removeDirectory pll_offset_dead
+} -returnCodes error -match glob -result {*ff_vdd_1.2_sample_30/command.txt holds no offset_frequency_mhz}
+
+test offset-runs-invalid {a run whose ring is not valid fails} -setup {
+    set copy [offset_copy pll_offset_invalid]
+    offset_edit [file join $copy ff_vdd_1.2_sample_2 command.txt] {^offset_valid = .*$} {offset_valid = 0}
+} -body {
+    cedryn::pll::offset_runs $root
+} -cleanup {
+    set cedryn::pll::offset_folder tests/fixtures/pll_offset
+    removeDirectory pll_offset_invalid
+} -returnCodes error -match glob -result {*ff_vdd_1.2_sample_2/command.txt: the ring is not valid}
+
+test offset-runs-supply {a run that printed another supply than its folder's fails} -setup {
+    set copy [offset_copy pll_offset_supply]
+    offset_edit [file join $copy ff_vdd_0.9_sample_8 command.txt] {^offset_supply_v = .*$} {offset_supply_v = 1.2}
+} -body {
+    cedryn::pll::offset_runs $root
+} -cleanup {
+    set cedryn::pll::offset_folder tests/fixtures/pll_offset
+    removeDirectory pll_offset_supply
+} -returnCodes error -match glob -result {*ff_vdd_0.9_sample_8/command.txt: the run at 0.9 V printed offset_supply_v = 1.2}
+
 cleanupTests
