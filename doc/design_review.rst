@@ -158,7 +158,7 @@ A second review, filed as an issue, sent three cases. We ran the shortest simula
      - The V-to-I offset stops a fast part from slowing down to the PLL target
      - On the ring schematic at ff, 1.2 V and 85 C (run R2-2a) the ring ran at 1 MHz with 83 nA and at the 1.048576 MHz target with 88.5 nA. An offset just below the 1 MHz current therefore leaves 4.9 % of room in frequency and 6.6 % in current. Near 1 MHz the frequency moves 0.74 % for each 1 % of current. At 0.9 V and 85 C the same 83 nA already gave 1.045 MHz, 0.3 % below target (run R2-2b). A part a few percent fast, or an offset a few percent high, has a lowest frequency above the target and cannot lock. At 8 nA the ring at ff and 85 C stayed valid at 0.187 MHz (1.2 V) and 0.202 MHz (0.9 V) (run R2-2c).
      - The V-to-I offset current is placed at or just above Ictrl,min, never near the 1 MHz current of any corner. ``cedryn pll`` must show that the ring frequency at the offset current, at ff and 85 C, at both 0.9 V and 1.2 V, with the offset and the mirror at their 3-sigma fast spread, stays below 1.048576 MHz.
-     - The V-to-I's offset sits at 11.5 nA at tt, 9.8 nA at ss and 27.3 nA at ff, 85 C and 1.2 V (its bench, doc/pll_parts.md), far below the 83 nA of the case. The run of the ring at the offset current at ff, 85 C, 0.9 and 1.2 V with the 3-sigma spread is not made yet, so ``cedryn pll`` writes R2-2 as not checked; cedryn:pll stays pending.
+     - The offset bench runs the extracted ring from the V-to-I at VCTRL = 0.2 V with the 10 nA reference, at ff and 85 C, with 30 mismatch samples at 0.9 V and at 1.2 V (``signoff sim signoff/thyristor_ring.toml offset --corner ff --at vdd=0.9,1.2 --samples 30``, commit bb24124, doc/pll_parts.md, Offset at ff). Mean + 3 sigma of the frequency is 0.239 MHz at 0.9 V and 0.245 MHz at 1.2 V, at offset currents of 25.6 and 27.5 nA. ``cedryn pll`` fails when either reaches 1.048576 MHz, when a supply is missing or fewer than 30 samples are found (tests/pll.test), and writes the figures to design/pll.tcl under r2_2. The reference is an ideal source, so its own spread is not covered.
    * - R2-3
      - The pump leakage rule allows a static phase error as large as the lock window
      - In lock the pump must return, every reference period, the charge that leaks away, so the static offset over the reference period equals the leakage over Icp. At the ratio of 100 that is 1 % of 30.52 us, or 305 ns, which is the whole lock window, so a loop at the limit never settles inside it. The lock bench runs only at tt, where leakage is far below the hot value, so it would not show the fault.

@@ -20,7 +20,7 @@ Each step writes its output to build/logs/ and prints one line with ok or FAILED
     bin/cedryn resetmap --check         # the whole ring just inside and just outside each boundary, into design/reset_check.tcl
     bin/cedryn size                     # the least-area stage of the sizing grid that meets every design target, into design/size.tcl and doc/sizing.md
     bin/cedryn size --objective current --apply   # the same for the ring current at ff (or tempco), written into cells/thyristor_stage.spice
-    bin/cedryn pll                      # Icp, R, C1, C2, the margin and a lock estimate from the vco, pump and vtoi benches' last signoff sim runs, into design/pll.tcl
+    bin/cedryn pll                      # Icp, R, C1, C2, the margin and a lock estimate from the vco, pump and vtoi benches' last signoff sim runs, and R2-2 from the offset bench's samples at ff, into design/pll.tcl
     tclsh tools/fault_patch.tcl         # tests/faults/reset_undersized.patch for the netlist's stage, from the reset map
     python3 tools/plot_reset_map.py     # doc/reset_map.png from design/reset_map.tcl
     tclsh tools/resize_stage.tcl NAME   # the stage netlist of this copy resized to a candidate of tests/cases/layout_sweep.tcl

@@ -200,7 +200,31 @@ The loop is designed at tt for a crossover of 3.28 kHz, a tenth of the reference
 | at the ff loop gain (1.28 times): margin, lock estimate | 45.8 degrees, 458 us |
 | offset current of the V-to-I | 11.5 nA at tt, 9.8 nA at ss, 27.3 nA at ff |
 
-The lock estimate is a behavioural loop in Tcl (tri-state PFD, pump, filter, a linear VCO at the tt gain, divide by 32, 2000 steps a reference period), not ngspice. It gives 946 and 519 us for the design review's two loops of DR19, as that review's own model did. It has not been compared with a lock bench, which is not built. The ss loop gain lies outside the plus and minus 30 % over which the margin is chosen; it still locks within the estimate's 40 periods. The check of R2-2, the ring at the offset current at ff, 85 C, 0.9 and 1.2 V with the 3-sigma spread, is not run, and design/pll.tcl says so.
+The lock estimate is a behavioural loop in Tcl (tri-state PFD, pump, filter, a linear VCO at the tt gain, divide by 32, 2000 steps a reference period), not ngspice. It gives 946 and 519 us for the design review's two loops of DR19, as that review's own model did. It has not been compared with a lock bench, which is not built. The ss loop gain lies outside the plus and minus 30 % over which the margin is chosen; it still locks within the estimate's 40 periods. `cedryn pll` also checks case R2-2 from the offset bench (Offset at ff, below).
+
+## Offset at ff
+
+Case R2-2 of the design review asks that a fast part can still slow down to the target, so the ring at the V-to-I's offset current must run below 1.048576 MHz at ff and 85 C, at 0.9 V and 1.2 V, with the 3-sigma spread. The offset bench (benches/offset.sp, driven by `tclsh benches/ring.tcl offset`, bench `offset` in signoff/thyristor_ring.toml, no row) feeds the extracted ring from the V-to-I netlist itself, with VCTRL held at 0.2 V and the 10 nA offset reference drawn out of IBIAS by an ideal source. The V-to-I has its own supply source at the ring's VDD, so the VDD figure is the ring's alone. VCTRL can fall below 0.2 V, but the V-to-I's current falls with it (14 nA at 0 V at ff), so 0.2 V is the harder case.
+
+The bench first takes an operating point with the ring held in reset. The V-to-I's current there sets the run's length and time-step cap through the ring's expected delay, as in the other ring benches, and the period, validity and ICTRL come from the shared ring measurement. A dead or invalid ring is an error and prints no frequency. With `--samples` each run is one mismatch draw of the offset mirror, the V-to-I, the ring's bias mirror and its stages together.
+
+`cedryn pll` reads every sample run at ff (folders ff_vdd_0.9_sample_N and ff_vdd_1.2_sample_N), and at each supply takes the mean, the sigma (n - 1, as signoff prints it) and mean + 3 sigma of the frequency. It fails when a supply is missing, when fewer than 30 samples are found, when a run's line can't be read or its ring is not valid, and when mean + 3 sigma reaches the target. The figures go into design/pll.tcl under r2_2.
+
+The runs below used the bench of commit bb24124 on the extracted ring, with the vco, pump and vtoi logs of tests/fixtures/pll_sim in place for `bin/cedryn pll`:
+
+    signoff sim signoff/thyristor_ring.toml offset --corner ff --at vdd=0.9,1.2 --samples 30
+    signoff sim signoff/thyristor_ring.toml offset --corner ff --at vdd=0.9,1.2 --out build/signoff/offset_nominal
+    bin/cedryn pll
+
+| VDD (V) | nominal frequency (MHz) | nominal offset current (nA) | samples | mean (MHz) | sigma (kHz) | mean + 3 sigma (MHz) | offset current, mean and sigma (nA) |
+|---|---|---|---|---|---|---|---|
+| 0.9 | 0.2125 | 25.44 | 30 | 0.2110 | 9.27 | 0.2388 | 25.63, 1.16 |
+| 1.2 | 0.2177 | 27.26 | 30 | 0.2162 | 9.45 | 0.2445 | 27.49, 1.22 |
+
+- Mean + 3 sigma lies 77 % below the target at both supplies. The samples ran from 0.191 to 0.232 MHz. At ff, 1.2 V and 85 C the ring needs 245 nA for the target (vco bench), nine times the offset current.
+- The offset current is the whole of IOUT at 0.2 V, with the V-to-I's hot leakage into IOUT in it.
+- The reference is an ideal 10 nA source, so the spread of the PLL's own reference is not in these figures.
+- A sample run took 35 to 67 CPU s, 2821 CPU s of ngspice for the 60 runs and 24.5 minutes of wall time on two cores. The expected-delay bound of the ring benches is set by ss, so at ff a run lasts about three times the seven periods it measures.
 
 ## Open points between the parts
 
