@@ -42,6 +42,15 @@ let input_pa = vecmax(input_current)
 print floor_na offset_na iout_0v3_na iout_0v4_na iout_0v5_na iout_0v6_na iout_0v7_na top_na
 print slope_ua_per_v ictrl_top_v input_pa
 
+* EVERY POINT OF THE SWEEP
+* cedryn pll reads these to find the lock point and the filter's start voltage. The V-to-I's
+* current rises about threefold from 0.4 to 0.5 V, so a line between 0.1 V points misses them.
+foreach mv 0 10 20 30 40 50 60 70 80 90 100 110 120 130 140 150 160 170 180 190 200 210 220 230 240 250 260 270 280 290 300 310 320 330 340 350 360 370 380 390 400 410 420 430 440 450 460 470 480 490 500 510 520 530 540 550 560 570 580 590 600 610 620 630 640 650 660 670 680 690 700 710 720 730 740 750 760 770 780 790 800 810 820 830 840 850 860 870 880 890 900
+  let point = $mv/10
+  let value = iout[point]
+  echo "iout_na_at_{$mv}mv = $&value"
+end
+
 * LEAKAGE INTO IOUT, INPUT AND OFFSET REFERENCE OFF
 alter ibias dc=0
 alter vctrl dc=0
