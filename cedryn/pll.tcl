@@ -301,8 +301,8 @@ namespace eval cedryn::pll {
     variable corners {tt ss ff}
     variable leakage_corner ff
     variable design_file design/pll.tcl
-    # VCTRL of the V-to-I bench's printed points, V
-    variable vtoi_points {offset_na 0.2 iout_0v3_na 0.3 iout_0v4_na 0.4 iout_0v5_na 0.5 iout_0v6_na 0.6 iout_0v7_na 0.7 top_na 0.8}
+    # VCTRL of the V-to-I bench's printed points read here, mV: 0.2 to 0.8 V in 10 mV steps
+    variable vtoi_millivolts {200 800 10}
 }
 
 # The name = number lines of a bench's log; other lines are the simulator's own
@@ -346,10 +346,21 @@ proc cedryn::pll::vtoi_at {table current} {
     return [dict create volts [expr {$v1 + ($current - $i1) / $slope}] slope_a_per_v $slope]
 }
 
+# VCTRL (V) and IOUT (A) at each printed point of the V-to-I's sweep over the range read
+proc cedryn::pll::vtoi_table {values path} {
+    variable vtoi_millivolts
+    lassign $vtoi_millivolts first last step
+    set table {}
+    for {set millivolts $first} {$millivolts <= $last} {incr millivolts $step} {
+        lappend table [expr {$millivolts / 1000.0}] \
+            [expr {[cedryn::pll::figure $values iout_na_at_${millivolts}mv $path] * 1e-9}]
+    }
+    return $table
+}
+
 proc cedryn::pll::inputs {root} {
     variable corners
     variable leakage_corner
-    variable vtoi_points
     variable reference_hz
     variable divide
     set target [expr {$reference_hz * $divide}]
@@ -365,10 +376,7 @@ proc cedryn::pll::inputs {root} {
         set vco [cedryn::pll::vco_gain $points $target]
         set path [cedryn::pll::log_path $root vtoi $corner]
         set values [cedryn::pll::printed $path]
-        set table {}
-        foreach {name volts} $vtoi_points {
-            lappend table $volts [expr {[cedryn::pll::figure $values $name $path] * 1e-9}]
-        }
+        set table [cedryn::pll::vtoi_table $values $path]
         set at [cedryn::pll::vtoi_at $table [dict get $vco current_a]]
         set path [cedryn::pll::log_path $root pump $corner]
         set pump [cedryn::pll::printed $path]

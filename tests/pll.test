@@ -183,15 +183,15 @@ set cedryn::pll::logs {vco command.txt pump run.txt vtoi run.txt}
 
 # At tt the vco bench gave 1.04843 MHz at 366.082 nA and 1.08841 MHz at 384.320 nA, so
 # K = 0.03998 MHz / 18.238 nA = 2.1921e12 Hz/A, and 1.048576 MHz lies 0.146 kHz above the
-# first point, at 366.149 nA. The V-to-I gave 30.11 nA at 0.3 V and 176.18 nA at 0.4 V,
-# and 529.60 nA at 0.5 V, so at 366.149 nA it runs 3534.2 nA/V between 0.4 and 0.5 V:
-#   slope 3.5342 uA/V, VCTRL 0.4 + (366.149 - 176.184) / 3534.2 = 0.45375 V
-#   loop gain K = 2.1921e12 x 3.5342e-6 = 7.747 MHz/V
+# first point, at 366.149 nA. The V-to-I gave 333.714 nA at 0.45 V and 370.554 nA at
+# 0.46 V, so at 366.149 nA it runs 3684.0 nA/V between them:
+#   slope 3.6840 uA/V, VCTRL 0.45 + (366.149 - 333.714) / 3684.0 = 0.45880 V
+#   loop gain K = 2.1921e12 x 3.6840e-6 = 8.0757 MHz/V
 test inputs-hand {the tt gains and lock point against the hand calculation} -body {
     set tt [dict get [cedryn::pll::inputs $root] tt]
     list [within [dict get $tt vco_gain_hz_per_a] 2.1921e12 0.001] [within [dict get $tt lock_current_a] 366.149e-9 1e-4] \
-        [within [dict get $tt vtoi_slope_a_per_v] 3.5342e-6 0.001] [within [dict get $tt lock_volts] 0.45375 1e-4] \
-        [within [dict get $tt gain_hz_per_v] 7.747e6 0.001]
+        [within [dict get $tt vtoi_slope_a_per_v] 3.6840e-6 0.001] [within [dict get $tt lock_volts] 0.45880 1e-4] \
+        [within [dict get $tt gain_hz_per_v] 8.0757e6 0.001]
 } -result {1 1 1 1 1}
 
 # A second simulation of the VCO gain: the tt fit's stage delay at the bench's two upper
@@ -209,54 +209,56 @@ test inputs-gain-model {the VCO gain from the ring runs against the tt fit's, wi
 } -result 1
 
 # Icp is the mean of the up and down currents at 0.5 V at tt, 149.673 nA, and the
-# loop gain 7.747 MHz/V; 51 degrees after the 18-degree delay takes 69 degrees of the
+# loop gain 8.0757 MHz/V; 51 degrees after the 18-degree delay takes 69 degrees of the
 # filter: tan 69 = 2.6051, sqrt(b) = 2.6051 + sqrt(2.6051^2 + 1) = 5.3956, b = 29.112
-#   C1 + C2 = 149.673e-9 x 7.747e6 x 5.3956 / (32 x 20588.3^2) = 461.2 pF
-#   C2 = 461.2 / 29.112 = 15.84 pF, C1 = 445.4 pF
-#   R = sqrt(b) / (wc C1) = 5.3956 / (20588.3 x 445.4e-12) = 0.5884 MOhm
+#   C1 + C2 = 149.673e-9 x 8.0757e6 x 5.3956 / (32 x 20588.3^2) = 480.79 pF
+#   C2 = 480.79 / 29.112 = 16.515 pF, C1 = 464.27 pF
+#   R = sqrt(b) / (wc C1) = 5.3956 / (20588.3 x 464.27e-12) = 0.56446 MOhm
 # The pump's worst leakage at ff, 141.123 pA, is the static offset: 141.123 / 149673 of
-# Tref = 0.00094288, 28.77 ns. C1 and C2 take 549 and 20 units of 20 um (THE FILTER
-# PARTS below), so the drawn MIM area is 569 x 400 = 227600 um2.
+# Tref = 0.00094288, 28.77 ns. C1 and C2 take 573 and 20 units of 20 um (THE FILTER
+# PARTS below), so the drawn MIM area is 593 x 400 = 237200 um2.
 test design-hand {Icp, R, C1, C2, the offset and the MIM area against the hand calculation} -body {
     set design [cedryn::pll::design [cedryn::pll::inputs $root] [cedryn::devices::load tt]]
     list [dict get $design margin_deg] [within [dict get $design icp_a] 149.673e-9 1e-4] \
-        [within [dict get $design c1_f] 445.4e-12 0.002] [within [dict get $design c2_f] 15.84e-12 0.002] \
-        [within [dict get $design r_ohm] 0.5884e6 0.002] [within [dict get $design static_offset_s] 28.77e-9 0.002] \
-        [within [dict get $design mim_area_um2] 227600 1e-9]
+        [within [dict get $design c1_f] 464.27e-12 0.002] [within [dict get $design c2_f] 16.515e-12 0.002] \
+        [within [dict get $design r_ohm] 0.56446e6 0.002] [within [dict get $design static_offset_s] 28.77e-9 0.002] \
+        [within [dict get $design mim_area_um2] 237200 1e-9]
 } -result {51 1 1 1 1 1 1}
 
-# The loop gain is Icp times the VCO's and the V-to-I's gains: at ss 108.8 / 149.67 nA
-# times 4.366 / 7.747 MHz/V = 0.727 x 0.564 = 0.410 of tt's, at ff 151.1 / 149.67 times
-# 9.814 / 7.747 = 1.010 x 1.267 = 1.279, which leaves 45.8 degrees; twice the VCO gain
-# at ff leaves less than 45
+# The loop gain is Icp times the VCO's and the V-to-I's gains. At ss the V-to-I runs
+# 3.4119 uA/V between 0.60 and 0.61 V, so 1.4908e12 x 3.4119e-6 = 5.0863 MHz/V, and at
+# ff 3.2521 uA/V between 0.34 and 0.35 V, so 2.9327e12 x 3.2521e-6 = 9.5374 MHz/V. At ss
+# that gives 108.80 / 149.673 x 5.0863 / 8.0757 = 0.727 x 0.630 = 0.458 of tt's, at ff
+# 151.07 / 149.673 x 9.5374 / 8.0757 = 1.009 x 1.181 = 1.192; twice the VCO gain at ff
+# leaves less than 45 degrees
 test design-corner-margin {a corner whose loop gain leaves under 45 degrees fails with the figures} -body {
     set inputs [cedryn::pll::inputs $root]
     dict set inputs ff gain_hz_per_v [expr {2 * [dict get $inputs ff gain_hz_per_v]}]
     cedryn::pll::design $inputs [cedryn::devices::load tt]
-} -returnCodes error -match glob -result {at ff the loop gain is 2.56 times tt's and leaves * degrees after the delay, under 45}
+} -returnCodes error -match glob -result {at ff the loop gain is 2.38 times tt's and leaves * degrees after the delay, under 45}
 
 test design-corners {the loop gain of each corner counts its pump current} -body {
     set design [cedryn::pll::design [cedryn::pll::inputs $root] [cedryn::devices::load tt]]
     list [format %.3f [dict get $design corners ss gain_scale]] [format %.3f [dict get $design corners ff gain_scale]] \
         [expr {[dict get $design corners ff margin_deg] >= 45}]
-} -result {0.410 1.279 1}
+} -result {0.458 1.192 1}
 
 # THE FILTER PARTS
 # A 20 um MIM unit at tt takes 1.9955 fF/um2 x 400 + 0.157875 fF/um x 80 = 810.83 fF
-# (the kit's own 2 fF/um2 x 20.15^2 gives 812.05 fF, 0.15 % more), so C1 = 445.39 pF
-# takes 549.30 units, 549 for 445.15 pF, and C2 = 15.844 pF takes 19.54, 20 for
+# (the kit's own 2 fF/um2 x 20.15^2 gives 812.05 fF, 0.15 % more), so C1 = 464.27 pF
+# takes 572.58 units, 573 for 464.61 pF, and C2 = 16.515 pF takes 20.37, 20 for
 # 16.217 pF. The kit's poly body at tt is 2000 Ohm/sq over 0.35 - 0.056 - 0.0672 x
 # 0.34 = 0.27115 um, 7375.9 Ohm/um, on 0.0592 um less than drawn, and each head is
-# 188.2 / (0.27115 + 1.41) = 111.95 Ohm, 111.84 at 27 C, so R = 588384.7 Ohm takes
-# (588384.7 - 2 x 111.84 + 0.0592 x 7375.9) / 7375.9 = 79.80 um.
+# 188.2 / (0.27115 + 1.41) = 111.95 Ohm, 111.84 at 27 C, so R = 564464 Ohm takes
+# (564464 - 2 x 111.84 + 0.0592 x 7375.9) / 7375.9 = 76.56 um, which gives 564492 Ohm.
 test parts-hand {the unit counts, the realised capacitance and the length of R against the hand calculation} -body {
     set design [cedryn::pll::design [cedryn::pll::inputs $root] [cedryn::devices::load tt]]
     set parts [dict get $design filter_parts]
-    list [dict get $parts r model] [dict get $parts r l] [within [dict get $parts r ohm] 588384.7 0.001] \
+    list [dict get $parts r model] [dict get $parts r l] [within [dict get $parts r ohm] 564492 0.001] \
         [dict get $parts c1 model] [dict get $parts c1 side] [dict get $parts c1 units] \
-        [within [dict get $parts c1 farad] 445.15e-12 0.001] [dict get $parts c2 units] \
+        [within [dict get $parts c1 farad] 464.61e-12 0.001] [dict get $parts c2 units] \
         [within [dict get $parts c2 farad] 16.217e-12 0.001]
-} -result {sky130_fd_pr__res_xhigh_po_0p35 79.80 1 sky130_fd_pr__cap_mim_m3_1 20 549 1 20 1}
+} -result {sky130_fd_pr__res_xhigh_po_0p35 76.56 1 sky130_fd_pr__cap_mim_m3_1 20 573 1 20 1}
 
 test parts-keys {the parts hold exactly the keys the lock bench reads} -body {
     set parts [dict get [cedryn::pll::design [cedryn::pll::inputs $root] [cedryn::devices::load tt]] filter_parts]
