@@ -1,0 +1,2 @@
+set pll {
+    start_volts 0.4523

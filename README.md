@@ -33,6 +33,8 @@ The package cedryn::area gives the stage's area for any sizes without Magic. `ce
 
 The package cedryn::ring holds the ring's runs and their measurement. It sets the run lengths, writes each run's deck from a template in benches/, and finds the edges, period, delay and validity of a run and the verdict of a yield run. The ring benches, the MRP searches of the reset map and its ring check run and judge a ring through it, and `cedryn rows` reads the control range, the 1 MHz period and the supplies of the supply row from it.
 
+The lock bench (benches/lock.tcl with the deck benches/lock.sp) closes the PLL around the extracted ring at tt: the reference, the PFD, the charge pump, the filter as the kit parts that `cedryn pll` gives in design/pll.tcl, the V-to-I and an XSPICE divide-by-32. It first finds the divider's first edge after release, puts the first reference edge on it, and then runs until five reference periods after lock or 40 periods at most. It prints lock.lock_time_us, and fails with no figure on a dead ring, a loop that has not locked, or a start that is not 5 % below the target. A run takes about 20 CPU minutes (doc/budget.md, Lock bench).
+
 The project needs the SKY130A kit under PDK_ROOT, Magic, Netgen, KLayout, ngspice, Tcl 8.6 and `signoff`, the sign-off command installed on the machine. `signoff` judges every view and bench against the locked specification in signoff/thyristor_ring.limits.toml. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in signoff/pending, which lists every figure not met and every part of the specification not built yet.
 
 ## Layout
@@ -44,7 +46,7 @@ The project needs the SKY130A kit under PDK_ROOT, Magic, Netgen, KLayout, ngspic
 | design/ | results the commands write, such as design/fit/CORNER.tcl from `cedryn fit CORNER` |
 | cells/ | thyristor_stage.spice and thyristor_ring.spice, the hand-written netlists that hold every size |
 | layout/ | Magic Tcl scripts, which read the sizes from cells/ and write build/gds/; the placement of the stage and the ring is in stage_plan.tcl and ring_plan.tcl, which also run in plain tclsh and then only record shapes |
-| benches/ | ngspice decks that signoff runs on the extracted netlists, ring.tcl, which drives the ring benches and prints their figures, and reset.tcl, which searches the reset boundary of the stage |
+| benches/ | ngspice decks that signoff runs on the extracted netlists, ring.tcl, which drives the ring benches and prints their figures, reset.tcl, which searches the reset boundary of the stage, and lock.tcl, which runs the PLL around the ring |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | tcltest files; own inputs in tests/cases, output of earlier runs in tests/fixtures, planted faults in tests/faults |
 | tools/ | step, which runs one make step with its output in build/logs/, plot_reset_map.py, which draws doc/reset_map.png, and resize_stage.tcl, which rewrites the w and l values of the stage netlist for the layout sweep |
