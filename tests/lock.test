@@ -233,6 +233,32 @@ test bench-no-feedback {a ring whose divider never rises after release fails} -s
     set env(PATH) $saved
 } -returnCodes error -result {FB did not rise within 4 expected ring periods after release}
 
+# THE ESTIMATE AGAINST THE BENCH
+# The lock bench's run at tt (tests/fixtures/lock_tt.txt) locked 549.3 us after its
+# first reference edge, from a start 4.87 % low. cedryn pll's behavioural loop, run
+# again here on the loop values of design/pll.tcl, must come within 10 % of it. With
+# twice or half the pump current the same loop gives 366 and 641 us, which it must not.
+proc fixture_figures {path} {
+    set values [dict create]
+    foreach line [split [read [set handle [open $path]]][close $handle] \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {dict set values $name $value}
+    }
+    return $values
+}
+
+test estimate-bench {the lock estimate of the loop values against the lock bench, within 10 %} -body {
+    set bench [dict get [fixture_figures [file join $root tests fixtures lock_tt.txt]] lock_time_us]
+    source [file join $root design pll.tcl]
+    set filter [cedryn::pll::filter [dict get $pll icp_a] [dict get $pll gain_hz_per_v] [dict get $pll margin_deg]]
+    set estimate [cedryn::pll::lock_time $filter 1.0 [dict get $pll leakage_a]]
+    set result [list [close_to [expr {$estimate * 1e6}] $bench 0.1]]
+    foreach scale {2.0 0.5} {
+        set other [cedryn::pll::lock_time [dict replace $filter icp [expr {$scale * [dict get $pll icp_a]}]] 1.0 [dict get $pll leakage_a]]
+        lappend result [expr {$other eq "" || ![close_to [expr {$other * 1e6}] $bench 0.1]}]
+    }
+    set result
+} -result {1 1 1}
+
 # THE BENCH'S CORNER
 test bench-corner {the bench refuses a corner other than tt} -body {
     lock::bench [dict create corner ss] $root
