@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review found ten faults in the architecture before any design work, a later round found five more, and a third round found DR16 to DR19. Their fixes are now part of the architecture. This table keeps the identifiers DR1 to DR16 and DR18, adds S1 to S3, found while the area choice of ``cedryn size`` was applied, and records, for each one, the failing case, the fix and what covers it today. Where the test or run does not exist yet, the table names the step of the architecture (Order of work) that brings it. The stage and ring netlists, the Magic scripts of both layouts, the stage delay bench (stage_delay, one stage measured into a second with a third as load, at five control currents), the stage's parts, leakage, headroom and reset benches, the ring's tuning, current, startup, supply, model, yield and timestep benches, ``cedryn resetmap``, ``cedryn fit``, ``cedryn predict``, ``cedryn rows`` and ``cedryn size``, the signoff configuration and the CI entry exist now. DR17 concerns the lock bench and joins the table with the work that covers it; DR19 has its row, with the part built so far.
+The design review found ten faults in the architecture before any design work, a later round found five more, and a third round found DR16 to DR19. Their fixes are now part of the architecture. This table keeps the identifiers DR1 to DR19, adds S1 to S3, found while the area choice of ``cedryn size`` was applied, and P1, found by the first lock bench run, and records, for each one, the failing case, the fix and what covers it today. Where the test or run does not exist yet, the table names the step of the architecture (Order of work) that brings it. The stage and ring netlists, the Magic scripts of both layouts, the stage delay bench (stage_delay, one stage measured into a second with a third as load, at five control currents), the stage's parts, leakage, headroom and reset benches, the ring's tuning, current, startup, supply, model, yield and timestep benches, ``cedryn resetmap``, ``cedryn fit``, ``cedryn predict``, ``cedryn rows``, ``cedryn size`` and ``cedryn pll``, the PLL's pump, PFD and V-to-I with their benches, the vco, offset, trtol and lock benches, the signoff configuration and the CI entry exist now.
 
 .. list-table::
    :header-rows: 1
@@ -54,13 +54,13 @@ The design review found ten faults in the architecture before any design work, a
      - high
      - At 1.6 kHz bandwidth, slewing from a discharged filter takes about 1.15 ms before settling starts, so lock_time fails on slewing alone. The run covers about 1,900 ring periods, or 50 to 60 CPU minutes on one thread.
      - A bandwidth of a tenth of the reference, phase margin counted with the PFD sampling delay, a V-to-I offset current, a start 5 % below target, a stop five reference periods after lock and after 40 at most, and a run length set from the cost per ring period.
-     - ``cedryn pll`` (cedryn/pll.tcl) sets the crossover at a tenth of the reference, counts the 18-degree sampling delay in the margin, and starts its lock-time estimate 5 % below the target, with the filter at the V-to-I's voltage for that current; tests/pll.test holds the loop values against a hand calculation. The V-to-I (cells/vtoi.spice) carries the offset current (doc/pll_parts.md). The lock bench, its stop rules and its run length are not built yet. R2-2 below moves the offset current.
+     - ``cedryn pll`` (cedryn/pll.tcl) sets the crossover at a tenth of the reference, counts the 18-degree sampling delay in the margin, and starts its lock-time estimate 5 % below the target, with the filter at the V-to-I's voltage for that current; tests/pll.test holds the loop values against a hand calculation. The V-to-I (cells/vtoi.spice) carries the offset current (doc/pll_parts.md), and R2-2 below holds it away from the target. The lock bench (benches/lock.tcl) starts the loop 5 % low with no phase error, ends five reference periods after lock and at 40 at most, and counts every length in reference periods. On the extracted ring at tt it locked in 549.3 us from a start 4.87 % low and ended 5.5 periods after lock, 23.5 periods in all (``signoff sim signoff/thyristor_ring.toml lock --corner tt`` at 499f3e0, doc/pll_parts.md, Lock bench). tests/lock.test holds the bench's lock decision just inside and just past the window, a slip at the end, a short run after lock, a dead ring and a start off 5 % low, which give no figure.
    * - DR8
      - The loop filter cannot be integrated at that bandwidth
      - medium
      - C1 + C2 is about Icp times KVCO times 1.1e-9 s², which is about 220 pF (0.11 mm² of MIM) at 2 MHz/V and 100 nA. Leakage of pump, switch and V-to-I must stay below 1 % of Icp for the static offset to stay under 1 % of the reference period.
      - The filter stays an ideal bench element in this release. ``cedryn pll`` prints the capacitor area and the static offset that leakage causes, and keeps Icp at least 100 times the leakage.
-     - ``cedryn pll`` prints the MIM area of C1 + C2 and the static offset from the worst filter-side leakage, and fails when Icp is under 1000 times that leakage (R2-3 below; tests/pll.test). With the pump and V-to-I of doc/pll_parts.md it gives 461 pF, about 0.23 mm2 of MIM, and 28.8 ns of static offset (design/pll.tcl). The filter is a bench element, not laid out.
+     - ``cedryn pll`` prints the MIM area of C1 + C2 and the static offset from the worst filter-side leakage, and fails when Icp is under 1000 times that leakage (R2-3 below; tests/pll.test). With the pump and V-to-I of doc/pll_parts.md it gives 481 pF as 593 MIM units of 20 um, 0.237 mm2 drawn, and 28.8 ns of static offset (design/pll.tcl). The filter is not laid out; the lock bench places it as the kit's MIM units and poly resistor at those sizes.
    * - DR9
      - CI time on two cores reaches the limit
      - high
@@ -109,6 +109,12 @@ The design review found ten faults in the architecture before any design work, a
      - On the schematic ring at sf, 0.9 V, -40 C and 1 uA, today's MRP gave 388.5 ns, a ten times wider reference MRP 447.4 ns by its own load, and one of ten times the W/L at the same area 400.0 ns. Against the last, today's MRP read 2.9 % short on the schematic and 0.0 % on the extracted ring.
      - The reference ring ties QB to VDD through an ideal switch while the input is low, which adds no capacitance. The rule runs on a ring with Cedryn's wiring estimate, and MRP is widened at L = 2 um rather than shortened.
      - ``cedryn resetmap`` maps MRP by the rule on the ring built of the stage as drawn (junctions and the wiring estimate on QB, Q, OUT and OUTB), in L at W = 0.42 um and, where 0.42/2 um fails, in W at L = 2 um, with a reference of the same MRP for every trial (doc/reset_map.md). On that ring today's MRP is within 0.8 % of its reference at ss, sf and fs, and the boundaries at M2 2/4 um are 0.42/3.05 um at ss, 0.42/2.43 um at sf and 0.42/7.10 um at fs, so today's margins are 1.53, 1.22 and 3.55. The map's ring check puts MRP at 0.8 times its boundary L within the band (+0.18 to +1.34 %) and at 1.25 times outside it (29 to 61 % short) at each corner. A one-off run of the extracted ring of the sign-off run at d44c59c, with the same switch across each of its MRPs, put today's MRP within 0.22 % of its reference at every corner (doc/sizing.md). tests/resetmap.test holds periods just past and just inside 2 % on either side, the least passing MRP from unequal trials in both orders in L and in W, the search in L and in W on a stand-in trial, a dead reference ring and garbled ngspice output, which stop the map, and the reference netlist differing from the trial's only by the two switches. ``cedryn rows`` prints the MRP margin from the map (tests/rows.test). No main size of the map needed the search in W, so it has run only on the stand-in. The sizing grid of ``cedryn size`` (cedryn/size.tcl) widens MRP at L = 2 um (0.63/2 and 1/2 um) and lengthens it only at W = 0.42 um, holds no PMOS at W = 0.55 um, and the map now covers all thirteen main sizes of the grid (M2 1/2 to 4/4 um with M1 0.5/0.5 and 1/1 um). Every candidate of the grid places in dry mode (tests/layout_grid.test), and the layout sweep of doc/sizing.md drew nine of them at the grid's extremes, among them the three sets that once stopped the scripts, and signed them off clean in DRC, LVS and extraction on copies. The least and the largest candidate are the library cells thyristor_stage_min and thyristor_stage_max, which every sign-off run draws and checks. The figures above are of the stage found by hand. The area choice of ``cedryn size``, now applied, widens MRP to 0.63/2 um, and against the map made again for it its margins are 2.29, 1.82 and 5.33 at ss, sf and fs (``bin/cedryn rows`` on branch area at 57457ff), over the target of 1.5; no extracted ring of it was run with the switch.
+   * - DR17
+     - The lock bench alone uses up the CI budget
+     - high
+     - On the extracted ring at tt and 350 nA a ring period costs about 1.4 CPU s, 2.4 s with a divide-by-32 of five static flip-flops. Forty reference periods are 1,280 ring periods, 30 CPU minutes with the ring alone and 51 with that divider, past signoff's 30-minute default for a run.
+     - The divider is an XSPICE counter. The bench takes the largest trtol whose frequency over ten ring periods stays within 0.1 % of trtol=0.01, its CPU time is measured with every part of the loop attached, its ``minutes`` is set above that, and the loop is designed to lock early.
+     - The lock bench divides by 32 with an XSPICE d_fdiv. The trtol bench (``signoff sim signoff/thyristor_ring.toml trtol --corner tt``, doc/budget.md, Time-step tolerance) kept trtol=0.1 (+0.057 %, where 0.3 gave +0.117 %), which cut a period of the ring alone from 1.26 to 0.70 CPU s; tests/trtol.test holds that choice. With the PFD, pump, V-to-I and filter attached a period costs 1.79 CPU s, and the bench's run at tt took 1342 CPU s for 23.5 reference periods (doc/budget.md, Lock bench). Its ``minutes`` is 120, above the 40 periods at most on a machine 2.5 times slower. The bench's share of the two-core CI time has not been measured.
    * - DR18
      - The ring current model misses the charge that two devices fight over
      - medium
@@ -120,7 +126,7 @@ The design review found ten faults in the architecture before any design work, a
      - medium
      - With a 3.28 kHz crossover and 60 degrees after the 18-degree sampling delay, C1/C2 is 89.5 and the zero lies at 344 Hz. A behavioural loop started 5 % low locked in 946 us against the 1000 us limit, and in 1099 us with the VCO gain 30 % low.
      - ``cedryn pll`` chooses the margin from its lock-time estimate over a VCO gain spread of plus and minus 30 %, keeping at least 45 degrees after the delay at the highest gain.
-     - cedryn/pll.tcl holds the filter, the margin after the delay, a behavioural lock-time estimate (tri-state PFD, pump, filter, linear VCO, divide-by-32, stepped 2000 times a reference period) and the choice over the spread. tests/pll.test holds the filter against a hand calculation, the estimate against the case's loop (946 and 519 us within 2 %; the 30 % low loop passes the 40 periods and gives no figure), the lock decision just inside and just past 1 % and a loop that slips, and the chosen margin: for Icp = 100 nA and K = 2.3 MHz/V it is 51 degrees, with 45 degrees or more at 1.3 times the gain and a worst lock of 610 us at 0.7 times. The command, its inputs from the extracted ring and the lock bench, against which the estimate must be held, are not built yet.
+     - cedryn/pll.tcl holds the filter, the margin after the delay, a behavioural lock-time estimate (tri-state PFD, pump, filter, linear VCO, divide-by-32, stepped 2000 times a reference period) and the choice over the spread. tests/pll.test holds the filter against a hand calculation, the estimate against the case's loop (946 and 519 us within 2 %; the 30 % low loop passes the 40 periods and gives no figure), the lock decision just inside and just past 1 % and a loop that slips, and the chosen margin: for Icp = 100 nA and K = 2.3 MHz/V it is 51 degrees, with 45 degrees or more at 1.3 times the gain and a worst lock of 610 us at 0.7 times. ``cedryn pll`` chooses 51 degrees for the project's loop (519 us estimated at tt, 580 us at worst over the spread), and the lock bench around the extracted ring at tt gives 549.3 us, 5.6 % longer, with the spacings of both loops within 68 ns of each other up to the lock (doc/pll_parts.md, Lock bench). tests/lock.test holds the estimate within 10 % of the bench's figure, which twice or half the pump current misses.
    * - S1
      - The device tables blend MRP's off current across widths
      - medium
@@ -139,6 +145,12 @@ The design review found ten faults in the architecture before any design work, a
      - On the signed-off stages the supply change at ss came out 4.1 and 4.4 points above its prediction on the two area attempts with M2 1/4 um (1.7 points on the current choice, also M2 1/4 um) and 5.1 and 6.1 points on the tempco attempts with M2 2/8 um, against at most 1.1 points on the two M2 2/4 um stages. Three of those stages missed the 10 % limit at ss.
      - Not mended. The guard of ``cedryn size`` takes the largest error over every signed-off stage, now 6.08 points, so only candidates predicted under 3.92 % at ss pass, and the applied stage is one of them.
      - The proof runs of doc/sizing.md. The model itself is unchanged, and the stages that lower the tempco are refused by this guard.
+   * - P1
+     - The filter's start voltage came from a line between 0.1 V points of the V-to-I
+     - medium
+     - Found by the first lock run. ``cedryn pll`` read the V-to-I's current at 0.1 V steps and drew a line between them, but the current rises about threefold from 0.4 to 0.5 V. The start for 5 % below the target came out at 0.447 V, where the V-to-I gives 323 nA instead of 342 nA, and the ring started 8.6 % below the target. The slope at the lock point read 3.53 uA/V against 3.68 uA/V.
+     - The vtoi bench prints IOUT at every 10 mV of its sweep, ``cedryn pll`` reads 0.2 to 0.8 V from them, and the lock bench fails when its first divided period lies more than 1 point from 5 % below the target.
+     - The start is now 0.4523 V, and the lock bench's run at tt started 4.87 % low (doc/pll_parts.md). tests/pll.test holds the lock point, slope and filter against a hand calculation from the 10 mV points, and tests/lock.test holds the start just inside and just past 4 % and 6 % low. R, C1 and C2 moved by 4 %.
 
 Second review
 -------------
@@ -163,7 +175,7 @@ A second review, filed as an issue, sent three cases. We ran the shortest simula
      - The pump leakage rule allows a static phase error as large as the lock window
      - In lock the pump must return, every reference period, the charge that leaks away, so the static offset over the reference period equals the leakage over Icp. At the ratio of 100 that is 1 % of 30.52 us, or 305 ns, which is the whole lock window, so a loop at the limit never settles inside it. The lock bench runs only at tt, where leakage is far below the hot value, so it would not show the fault.
      - Icp is at least 1000 times the worst leakage of pump, switches and V-to-I at ff, 85 C and 1.2 V, which holds the static offset to 30.5 ns (0.1 % of the reference period). ``cedryn pll`` counts that offset against the 1 % window in its lock-time estimate. Note that C1 + C2 grows in proportion to Icp at a fixed bandwidth.
-     - ``cedryn::pll::static_offset`` fails under 1000 times (tests/pll.test, just past and just inside), and ``cedryn pll`` takes the worst of the pump's leakage into OUT and the current into the V-to-I's input at ff, 85 C and 1.2 V. The pump gives 1025 times (141.1 pA against about 150 nA); the V-to-I's 3.5 nA into IOUT flows into the ring's control pin, not out of the filter, and is counted in the offset current instead (doc/pll_parts.md, Open points). The lock-time estimate carries the leakage as a constant current, so the static offset counts against the 1 % window. The lock bench is not built, so stretch:lock_time stays.
+     - ``cedryn::pll::static_offset`` fails under 1000 times (tests/pll.test, just past and just inside), and ``cedryn pll`` takes the worst of the pump's leakage into OUT and the current into the V-to-I's input at ff, 85 C and 1.2 V. The pump gives 1025 times (141.1 pA against about 150 nA); the V-to-I's 3.5 nA into IOUT flows into the ring's control pin, not out of the filter, and is counted in the offset current instead (doc/pll_parts.md, Open points). The lock-time estimate carries the leakage as a constant current, so the static offset counts against the 1 % window. The lock bench runs at tt, where the pump leaks 0.28 pA, so it shows no static offset of note, as the case foresaw; the rule stands on the ff figure.
 
 The first case did not hold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -73,6 +73,19 @@ The tempco search is the longest, because the tempco needs the candidate fits at
 
 None of these benches has a row, so `signoff run` does not run them; `cedryn pll` reads their last `signoff sim` runs. The vco bench searches the extracted ring for the PLL's target and runs it 5 % of current either side: its three final ring runs took 212 CPU s over tt, ss and ff together (the sum of their printed vco_*_cpu_s, on branch pll with the code of 70f7d5f), and the search's own steps come on top. The pump, vtoi and pfd decks take a few seconds to under a minute a corner (doc/pll_parts.md). `bin/cedryn pll` itself took 6.1 s of CPU time, most of it the lock estimates of the margin choice. The offset bench's 30 samples at 0.9 and 1.2 V took 2821 CPU s of ngspice, 35 to 67 s a run, and 24.5 minutes on two cores (commit bb24124).
 
+## Lock bench
+
+The lock bench has the stretch row lock_time, so every sign-off run makes it, at tt alone. Its cost is set by the ring periods it covers and by the loop's parts, which every time point evaluates with the ring. Short runs of 12 us of the same loop (scratch decks, not kept) at trtol=0.1 took 10.9 CPU s with the ring, the divider and the filter alone and 16.8 s with the V-to-I, the pump and the PFD attached; at trtol=0.01 the PFD alone added 44 % to the rest. Its 60 static devices switch once a reference period but are solved at every time point.
+
+| run | reference periods | ring periods | time points | CPU time | CPU per ring period |
+|---|---|---|---|---|---|
+| first run, to the divider's first edge | | 4 | 3554 | 8.0 s | |
+| loop run, to five periods after lock | 23.5 | 752 | 501363 | 1334.3 s | 1.77 s |
+| whole bench | | | | 1342.3 s | 1.79 s |
+
+These are from `signoff sim signoff/thyristor_ring.toml lock --corner tt` on main at 499f3e0 on this 8-core machine while a .ci/run shared it on six other cores. A scratch run of the same loop with the start voltage set by hand (0.4526 V), alone on the machine, took 1143 CPU s for the same 23.5 periods, so the shared machine cost about 17 %. A loop that does not lock runs the 40 periods at most, about 1280 ring periods or 2300 CPU s at the same cost, and a slower machine of the 2.5 times seen between our CI runs would take about 96 minutes for it. The bench's `minutes` is 120 for that case; a locking run on such a machine needs about 56.
+
+The lock bench starts with the other benches of the spec group and is its longest run, so on two cores it sets the end of the group unless the yield samples take longer on the other core. A timed run of .ci/run on two cores has not been made (step 7 of the order of work).
 
 ## Time-step tolerance
 

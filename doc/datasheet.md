@@ -471,6 +471,22 @@ The slope follows the share of the delay that tracks Vth,p. The levers that `ced
 
 At the 1 MHz point the slope must come down by a factor of 2.2 to meet 1000 ppm/C, so none of these alone is likely to be enough. A row that three recorded attempts cannot bring under 1000 ppm/C stays printed as unmet with its best figure.
 
+## Lock time
+
+The ring is proved in a charge-pump PLL that multiplies 32.768 kHz by 32. The lock bench closes the loop around the extracted ring at tt and 1.0 V with the transistor-level PFD, pump and V-to-I, the filter as the kit's MIM units and poly resistor, and an XSPICE divide-by-32, and starts it 5 % below the target (doc/pll_parts.md, Lock bench).
+
+| figure | value |
+|---|---|
+| Icp | 149.7 nA |
+| R, C1, C2 | 0.5645 MOhm, 464.3 pF, 16.52 pF |
+| phase margin after the 18-degree sampling delay | 51 degrees at tt, 47.5 at the ff loop gain |
+| MIM area of C1 and C2 | 237,200 um2 drawn (593 units of 20 um) |
+| static phase offset from the leakage at ff, 85 C, 1.2 V | 28.8 ns |
+| lock estimate of `cedryn pll` | 519 us |
+| lock.lock_time_us | 549.3 us, against at most 1000 us (stretch row) |
+
+The lock time is from `signoff sim signoff/thyristor_ring.toml lock --corner tt` on main at 499f3e0, and the loop values from `bin/cedryn pll` at 85f8c89 (design/pll.tcl).
+
 # Delay model
 
 Cedryn predicts the stage delay before layout from the sizes in cells/thyristor_stage.spice, device data fitted at each corner, and its own wiring estimate. It never reads an extracted netlist. The delay is the sum of three terms.

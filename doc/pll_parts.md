@@ -175,37 +175,69 @@ With a frequency error only the output of the faster input stays high. The other
 
 ## Loop values
 
-`bin/cedryn pll` reads the last `signoff sim` runs of three benches at tt, ss and ff and writes design/pll.tcl. The runs behind the figures below are `signoff sim signoff/thyristor_ring.toml vco --corner tt,ss,ff`, `... pump --corner tt,ss,ff` and `... vtoi --corner tt,ss,ff` on branch pll with the code of 70f7d5f (their printed lines are kept in tests/fixtures/pll_sim), and `bin/cedryn pll` on branch pll at 46533fc, with the filter parts and the MIM area from `bin/cedryn pll` on branch filter at 5f38a76 on the same printed lines.
+`bin/cedryn pll` reads the last `signoff sim` runs of three benches at tt, ss and ff and writes design/pll.tcl. The runs behind the figures below are `signoff sim signoff/thyristor_ring.toml vco --corner tt,ss,ff` and `... pump --corner tt,ss,ff` on branch pll with the code of 70f7d5f, `... vtoi --corner tt,ss,ff` on main at 6a1d80a (their printed lines are kept in tests/fixtures/pll_sim), and `bin/cedryn pll` on main at 85f8c89.
 
 - The vco bench runs the extracted ring at the current that gives 1.048576 MHz (the current bench's search, aimed at the PLL's target) and at 5 % of current either side. The VCO's gain at the target is 2.19, 1.49 and 2.93 MHz/uA at tt, ss and ff, at 366, 544 and 245 nA. The tt fit of the delay model gives 2.24 MHz/uA between the same two ring points (tests/pll.test).
-- The V-to-I reaches those currents at 0.454, 0.602 and 0.334 V, with slopes of 3.53, 2.93 and 3.35 uA/V there, so the loop's VCO gain is 7.75, 4.37 and 9.81 MHz/V.
-- Icp is the mean of the pump's up and down currents at 0.5 V: 149.7 nA at tt, 108.8 nA at ss, 151.1 nA at ff. The loop gain (Icp times the gains) at ss is 0.41 of tt's and at ff 1.28 of it.
+- The vtoi bench prints IOUT at every 10 mV of its sweep, and `cedryn pll` reads the points from 0.2 to 0.8 V. The V-to-I reaches the lock currents at 0.459, 0.602 and 0.343 V, with slopes of 3.68, 3.41 and 3.25 uA/V there, so the loop's VCO gain is 8.08, 5.09 and 9.54 MHz/V.
+- Icp is the mean of the pump's up and down currents at 0.5 V: 149.7 nA at tt, 108.8 nA at ss, 151.1 nA at ff. The loop gain (Icp times the gains) at ss is 0.458 of tt's and at ff 1.192 of it.
 
 The loop is designed at tt for a crossover of 3.28 kHz, a tenth of the reference, where the PFD's sampling delay takes 18 degrees. Over the margins of 45 to 70 degrees after the delay, the choice keeps those with at least 45 degrees at 1.3 times the gain and a lock within 40 reference periods at 0.7, 1.0 and 1.3 times, and takes the least worst lock time.
 
 | figure | value |
 |---|---|
 | margin after the sampling delay | 51 degrees |
-| R | 0.588 MOhm |
-| C1 | 445.4 pF |
-| C2 | 15.84 pF |
+| R | 0.5645 MOhm |
+| C1 | 464.3 pF |
+| C2 | 16.52 pF |
 | zero, pole | 607 Hz, 17.7 kHz |
-| R as a part | one sky130_fd_pr__res_xhigh_po_0p35 of L = 79.80 um, 0.5884 MOhm |
-| C1 as a part | 549 units of sky130_fd_pr__cap_mim_m3_1, 20 um square, 445.1 pF |
+| R as a part | one sky130_fd_pr__res_xhigh_po_0p35 of L = 76.56 um, 0.5645 MOhm |
+| C1 as a part | 573 units of sky130_fd_pr__cap_mim_m3_1, 20 um square, 464.6 pF |
 | C2 as a part | 20 units of the same, 16.22 pF |
-| MIM area of C1 + C2 (drawn area of the 569 units) | 227,600 um2 |
+| MIM area of C1 + C2 (drawn area of the 593 units) | 237,200 um2 |
 | worst leakage onto the filter at ff, 85 C, 1.2 V | 141.1 pA (the pump; the V-to-I input reads 0) |
 | static phase offset | 28.8 ns, 0.094 % of the reference period |
-| filter start, 5 % below the target at tt | 0.447 V |
+| filter start, 5 % below the target at tt | 0.4523 V (342.2 nA) |
 | lock estimate at tt | 519 us (17 reference periods) |
 | worst over 0.7 to 1.3 times the gain | 580 us |
-| at the ss loop gain (0.41 times): margin, lock estimate | 54.6 degrees, 671 us |
-| at the ff loop gain (1.28 times): margin, lock estimate | 45.8 degrees, 458 us |
+| at the ss loop gain (0.458 times): margin, lock estimate | 55.2 degrees, 671 us |
+| at the ff loop gain (1.192 times): margin, lock estimate | 47.5 degrees, 488 us |
 | offset current of the V-to-I | 11.5 nA at tt, 9.8 nA at ss, 27.3 nA at ff |
 
-The parts are read from the tt device table, where a 20 um MIM unit is 0.8108 pF and the poly resistor is 7375.9 Ohm per um of length less 213 Ohm. A bench is to place each capacitor as repeated instances of its unit, with no m=. Rounding to whole units leaves C2 2.4 % high, which moves the margin at tt from 51.0 to 50.8 degrees and at 1.3 times the gain from 45.4 to 45.2 degrees, and leaves every lock estimate unchanged (cedryn::pll::margin and cedryn::pll::lock_time on the parts' values at 5f38a76). In ngspice the resistor's body has no temperature coefficient, because the kit writes it with a voltage in its expression and ngspice then drops the model's tc1 and tc2, so a bench sees the body's resistance of 25 C at every temperature.
+The parts are read from the tt device table, where a 20 um MIM unit is 0.8108 pF and the poly resistor is 7375.9 Ohm per um of length less 213 Ohm. The lock bench places each capacitor as repeated instances of its unit, with no m=. Rounding to whole units leaves C2 1.8 % low and C1 0.07 % high, which moves the margin at tt from 51.0 to 51.2 degrees and at 1.3 times the gain from 45.4 to 45.6 degrees, and leaves the lock estimates at 0.7, 1.0 and 1.3 times unchanged (cedryn::pll::margin and cedryn::pll::lock_time on the parts' values of design/pll.tcl at 85f8c89). In ngspice the resistor's body has no temperature coefficient, because the kit writes it with a voltage in its expression and ngspice then drops the model's tc1 and tc2, so a bench sees the body's resistance of 25 C at every temperature.
 
-The lock estimate is a behavioural loop in Tcl (tri-state PFD, pump, filter, a linear VCO at the tt gain, divide by 32, 2000 steps a reference period), not ngspice. It gives 946 and 519 us for the design review's two loops of DR19, as that review's own model did. It has not been compared with a lock bench, which is not built. The ss loop gain lies outside the plus and minus 30 % over which the margin is chosen; it still locks within the estimate's 40 periods. The check of R2-2, the ring at the offset current at ff, 85 C, 0.9 and 1.2 V with the 3-sigma spread, is not run, and design/pll.tcl says so.
+The lock estimate is a behavioural loop in Tcl (tri-state PFD, pump, filter, a linear VCO at the tt gain, divide by 32, 2000 steps a reference period), not ngspice. It gives 946 and 519 us for the design review's two loops of DR19, as that review's own model did, and 519 us for this loop against the lock bench's 549 us (Lock bench, below). The ss loop gain lies outside the plus and minus 30 % over which the margin is chosen; it still locks within the estimate's 40 periods.
+
+Until 85f8c89 `cedryn pll` read the V-to-I at 0.1 V steps and drew a line between them. The current rises about threefold from 0.4 to 0.5 V, so the line put the start at 0.447 V, where the V-to-I gives 323 nA instead of 342 nA, and the first lock run started 8.6 % below the target. It also read the slope at the lock point as 3.53 uA/V instead of 3.68. Both now come from the 10 mV points, which moved R, C1 and C2 by 4 %.
+
+## Lock bench
+
+The lock bench (benches/lock.tcl, deck benches/lock.sp, bench `lock` of signoff/thyristor_ring.toml) closes the loop around the extracted ring at tt and 1.0 V. A pulse source gives the 32.768 kHz reference, an XSPICE adc_bridge, d_fdiv and dac_bridge divide the ring's OUT by 32, and the PFD, the charge pump with its 150 nA reference, the V-to-I with its 10 nA offset reference and the filter are the transistor-level cells and kit parts above. The ring's supply ramps with RST high as in every ring bench. The loop's parts run from their own 1.0 V source from t = 0, so that .ic can set the PFD's two latches low and the filter's two nodes to the start voltage.
+
+- A first run with no reference edge finds the divider's first rising edge after release (1.03 us). The second run puts the first reference edge on it, so the loop starts 5 % low with no phase error, as the estimate does.
+- Lock follows the definition: every spacing between a reference edge and the feedback edge that the tri-state detector pairs with it stays under 1 % of the reference period (305.2 ns), from the first edge of that run to the end. The pairing is `cedryn::pll::spacings`, and the lock time runs from the first reference edge.
+- The run pauses half a reference period after each reference edge. It ends when six reference edges in a row had exactly one FB edge within half a period, closer than the window less two time steps (the deck reads an edge at the first time point after it), or when FB has not risen for two periods, or at 40 periods. The Tcl then judges the interpolated edges and fails with no figure on a dead ring, a loop that has not locked, a run that ended under five periods after lock, or a first divided period more than 1 point away from 5 % below the target.
+- trtol is 0.1, from the trtol bench (doc/budget.md, Time-step tolerance), and the step cap is a fiftieth of the ring's expected delay at the start current (3.2 ns).
+
+Run: `signoff sim signoff/thyristor_ring.toml lock --corner tt` on main at 499f3e0 (tests/fixtures/lock_tt.txt).
+
+| figure | value |
+|---|---|
+| first divided period | 0.99749 MHz, 4.87 % below the target |
+| lock time, lock.lock_time_us | 549.3 us (18 reference periods) |
+| lock estimate of `cedryn pll` | 518.8 us, 5.6 % short |
+| largest spacing | 2076 ns, in the third period |
+| largest spacing after lock | 292 ns |
+| run | 23.5 reference periods, 24 FB edges, ended 5.5 periods after lock |
+| CPU time | 1342 s, 1.79 s a ring period |
+
+The spacings of the bench and of the estimate, in ns, at the reference edges after the first:
+
+| edge | 1 | 2 | 3 | 5 | 8 | 11 | 14 | 17 | 18 | 19 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| bench | 1563 | 2039 | 2076 | 1749 | 1180 | 777 | 511 | 337 | 292 | 254 |
+| estimate | 1501 | 1971 | 2016 | 1704 | 1135 | 719 | 447 | 274 | 239 | 204 |
+
+The bench peaks 3 % higher and shrinks by about 13 % a period against about 15 % for the estimate, so it crosses the window one period later. tests/lock.test holds the estimate within 10 % of the bench's figure, which the same loop with twice or half the pump current misses (366 and 641 us).
 
 ## Offset at ff
 
@@ -236,4 +268,4 @@ The runs below used the bench of commit bb24124 on the extracted ring, with the 
 - Rule R2-3 asks for Icp at least 1000 times the worst leakage of the pump, its switches and the V-to-I at ff, 85 C and 1.2 V. The pump's own worst leakage into OUT is 141.1 pA there, and the pump bench gives Icp over it as 1025 (Charge pump, above), 2.5 % over the rule. The V-to-I's input is a MOS gate, and the bench reads no current into VCTRL, because the kit's models hold no gate tunnelling. Its 3.5 nA of leakage into IOUT flows into the ring's control pin, not out of the filter, so it adds to the offset current rather than to the static phase offset. `cedryn pll` is to count the filter-side leakage only; this reading of the rule is the project's and is written down here so that it can be argued.
 - The pump reaches 108 to 109 nA at ss, 0.9 V and -40 C against 150 nA at tt and ff, and its up and down currents match within 5 % only over 0.31 to 0.65 V at ss. The V-to-I puts the ss lock point near 0.62 V, inside that range but close to its top.
 - The V-to-I's slope at each corner's lock point (about 3.5 uA/V at tt, 2.9 at ss and 1.0 at ff, 85 C) spreads far more than the plus and minus 30 % of the VCO gain over which `cedryn pll` chooses its margin, though the ring's higher gain at ff offsets part of it. The loop gain over the corners has not been worked out.
-- No lock bench is built yet, so the parts have not run together.
+- The parts have run together only in the lock bench at tt. No corner other than tt and no mismatch sample of the loop has been run.
