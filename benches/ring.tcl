@@ -722,7 +722,6 @@ proc ring::yield {context} {
 # is the largest that agrees with it in delay and edge count, with every smaller cap
 # agreeing too.
 proc ring::step_choice {runs} {
-    variable step_tolerance
     if {[dict size $runs] < 2} {error "the time-step check needs at least two caps"}
     foreach cap [dict keys $runs] {
         if {![cedryn::ring::finite $cap] || $cap <= 0} {error "the cap '$cap' is not a positive number"}
@@ -735,21 +734,33 @@ proc ring::step_choice {runs} {
             error "the edge count at a cap of $cap s is not a positive whole number: '$edges'"
         }
     }
-    set caps [lsort -real [dict keys $runs]]
-    set reference [dict get $runs [lindex $caps 0]]
-    set kept [lindex $caps 0]
+    set choice [ring::largest_agreeing $runs ring::step_agrees]
+    return [dict create cap [dict get $choice kept] deviations [dict get $choice deviations]]
+}
+
+proc ring::step_agrees {run reference} {
+    variable step_tolerance
+    set deviation [expr {[dict get $run delay] / [dict get $reference delay] - 1}]
+    return [list $deviation [expr {abs($deviation) <= $step_tolerance
+        && [dict get $run edges] == [dict get $reference edges]}]]
+}
+
+# runs holds setting -> run. The smallest setting is the reference, and compare, called
+# with a run and the reference, gives the run's deviation and whether it agrees. The kept
+# setting is the largest that agrees, with every smaller setting agreeing too.
+proc ring::largest_agreeing {runs compare} {
+    set settings [lsort -real [dict keys $runs]]
+    set reference [dict get $runs [lindex $settings 0]]
+    set kept [lindex $settings 0]
     set deviations [dict create]
     set agreeing 1
-    foreach cap $caps {
-        set run [dict get $runs $cap]
-        set deviation [expr {[dict get $run delay] / [dict get $reference delay] - 1}]
-        dict set deviations $cap $deviation
-        set agrees [expr {abs($deviation) <= $step_tolerance
-            && [dict get $run edges] == [dict get $reference edges]}]
+    foreach setting $settings {
+        lassign [{*}$compare [dict get $runs $setting] $reference] deviation agrees
+        dict set deviations $setting $deviation
         if {!$agrees} {set agreeing 0}
-        if {$agreeing} {set kept $cap}
+        if {$agreeing} {set kept $setting}
     }
-    return [dict create cap $kept deviations $deviations]
+    return [dict create kept $kept deviations $deviations]
 }
 
 proc ring::step_run {context cap} {
@@ -791,7 +802,6 @@ proc ring::timestep {context} {
 # runs holds trtol -> frequency. The smallest trtol is the reference. The kept trtol is
 # the largest whose frequency agrees with it, with every smaller trtol agreeing too.
 proc ring::tolerance_choice {runs} {
-    variable tolerance_limit
     if {[dict size $runs] < 2} {error "the tolerance study needs at least two trtol values"}
     dict for {trtol frequency} $runs {
         if {![cedryn::ring::finite $trtol] || $trtol <= 0} {error "the trtol '$trtol' is not a positive number"}
@@ -799,18 +809,14 @@ proc ring::tolerance_choice {runs} {
             error "the frequency at trtol=$trtol is not a positive number: '$frequency'"
         }
     }
-    set tolerances [lsort -real [dict keys $runs]]
-    set reference [dict get $runs [lindex $tolerances 0]]
-    set kept [lindex $tolerances 0]
-    set deviations [dict create]
-    set agreeing 1
-    foreach trtol $tolerances {
-        set deviation [expr {[dict get $runs $trtol] / $reference - 1}]
-        dict set deviations $trtol $deviation
-        if {abs($deviation) > $tolerance_limit} {set agreeing 0}
-        if {$agreeing} {set kept $trtol}
-    }
-    return [dict create trtol $kept deviations $deviations]
+    set choice [ring::largest_agreeing $runs ring::tolerance_agrees]
+    return [dict create trtol [dict get $choice kept] deviations [dict get $choice deviations]]
+}
+
+proc ring::tolerance_agrees {frequency reference} {
+    variable tolerance_limit
+    set deviation [expr {$frequency / $reference - 1}]
+    return [list $deviation [expr {abs($deviation) <= $tolerance_limit}]]
 }
 
 # A later .options line overrides the deck's trtol=0.01 in ngspice, and a run at the
