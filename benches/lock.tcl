@@ -13,13 +13,7 @@ namespace eval lock {
 proc lock::design {root} {
     set path [file join $root design pll.tcl]
     if {![file readable $path]} {error "no loop values in $path; run bin/cedryn pll"}
-    set reader [interp create -safe]
-    set status [catch {
-        $reader invokehidden source $path
-        $reader eval {set pll}
-    } design]
-    interp delete $reader
-    if {$status} {error "$path can't be read: $design"}
+    set design [cedryn::source_dict $path pll $path]
     foreach key {start_volts start_current_a filter_parts} {
         if {![dict exists $design $key]} {error "$path holds no $key; run bin/cedryn pll"}
     }

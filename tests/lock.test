@@ -158,7 +158,7 @@ test design-missing-file {a project without design/pll.tcl fails} -body {
 
 test design-garbled {a garbled design/pll.tcl fails} -body {
     lock::design [file join $cases lock_garbled]
-} -returnCodes error -match glob -result {*can't be read:*}
+} -returnCodes error -match glob -result {*does not source cleanly:*}
 
 # THE RUNS ON A FAKE NGSPICE
 # A script named ngspice, first on the path, stands in for the simulator. The first run
