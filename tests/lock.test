@@ -233,6 +233,57 @@ test bench-no-feedback {a ring whose divider never rises after release fails} -s
     set env(PATH) $saved
 } -returnCodes error -result {FB did not rise within 4 expected ring periods after release}
 
+# THE DECK'S EARLY END IN NGSPICE
+# The deck runs in ngspice with its own PFD, pump, V-to-I and filter around a stand-in
+# ring whose OUT is an ideal square wave at the PLL's target until outstop. With OUT
+# running, every spacing stays near zero, so the run must end half a period after its
+# sixth reference edge. With OUT stopped after two reference periods it must end as dead
+# once FB has been still for two periods, and a run of three periods must reach its stop.
+proc standin_run {folder outstop {periods 40}} {
+    set header [file join $folder header.spice]
+    set handle [open $header w]
+    puts $handle [cedryn::header [cedryn::corner tt]]
+    close $handle
+    set context [dict create corner tt dir $folder vdd 1.0 header $header \
+        netlist [file join $::cases lock_standin_ring.spice]]
+    set tref [expr {1.0 / 32768}]
+    set design [lock::design $::root]
+    set lines [list ".param outstop=$outstop" ".include \"[file join $::root cells pfd.spice]\"" \
+        ".include \"[file join $::root cells charge_pump.spice]\"" ".include \"[file join $::root cells vtoi.spice]\"" \
+        {*}[lock::filter_lines [dict get $design filter_parts]]]
+    set settings [dict create ramp 300e-9 release 600e-9 step 20e-9 start [dict get $design start_volts] \
+        tight [expr {0.01 * $tref - 40e-9}]]
+    set first [lock::run $context first [dict merge $settings [dict create t0 1 stop 3e-6]] $lines]
+    set t0 [lindex [dict get $first fb] 0]
+    set result [lock::run $context loop [dict merge $settings [dict create t0 [expr {$t0 - 0.5e-9}] \
+        stop [expr {$t0 + $periods * $tref}]]] $lines]
+    return [list $t0 $result]
+}
+
+test deck-done {with OUT at the target the deck ends half a period after the sixth locked edge} -setup {
+    set folder [makeDirectory lock_deck_done]
+} -body {
+    lassign [standin_run $folder 1] t0 result
+    set figures [lock::judge $result $t0]
+    list [dict get $result ending] [llength [dict get $result ref]] [close_to [dict get $figures after] 5.5 0.01] \
+        [expr {[dict get $figures lock_time] == 0.0}] [expr {[dict get $figures worst] < 10e-9}]
+} -result {done 6 1 1 1}
+
+test deck-dead {with OUT stopped the deck ends as dead and the bench gives no figure} -setup {
+    set folder [makeDirectory lock_deck_dead]
+} -body {
+    lassign [standin_run $folder [expr {1e-6 + 2.2 / 32768}]] t0 result
+    list [dict get $result ending] [llength [dict get $result fb]] [catch {lock::judge $result $t0} problem] \
+        [string match "the ring is dead*" $problem]
+} -result {dead 3 1 1}
+
+test deck-full {a run shorter than the lock's five periods reaches its stop and gives no figure} -setup {
+    set folder [makeDirectory lock_deck_full]
+} -body {
+    lassign [standin_run $folder 1 3] t0 result
+    list [dict get $result ending] [catch {lock::judge $result $t0} problem] $problem
+} -result {full 1 {the run ended 3.00 reference periods after lock, 5 needed}}
+
 # THE ESTIMATE AGAINST THE BENCH
 # The lock bench's run at tt (tests/fixtures/lock_tt.txt) locked 549.3 us after its
 # first reference edge, from a start 4.87 % low. cedryn pll's behavioural loop, run
