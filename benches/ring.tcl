@@ -180,38 +180,70 @@ proc ring::startup {context} {
 }
 
 # SUPPLY SENSITIVITY
-# The control current is searched at 1.0 V, and the last search run is the 1.0 V
-# point. runner is called with a supply, a current and a run name and returns the run.
+# The sweep runs at three fixed control currents: Ictrl,min, the current searched for
+# 1 MHz at 1.0 V and Ictrl,max. The tail after Q crosses mid-rail is the part of the
+# delay that moves with the supply, and it is the largest share at Ictrl,max, so the
+# row takes the worst of the three. runner is called with a supply, a current and a
+# run name and returns the run; the last search run is the 1 MHz point at 1.0 V.
 proc ring::supply_bench {runner} {
-    namespace upvar ::cedryn::ring supplies supplies settle settle window window
+    namespace upvar ::cedryn::ring supplies supplies settle settle window window range range
     variable spent 0.0
+    lassign $range minimum maximum
     set search [ring::search [list ring::supply_step $runner] 300e-9]
-    set ictrl [dict get $search ictrl]
-    set results [dict create]
-    foreach supply $supplies {
-        if {$supply == 1.0} {
-            dict set results $supply $search
-        } else {
-            set result [{*}$runner $supply $ictrl v[string map {. p} $supply]]
+    set currents [dict create min $minimum mid [dict get $search ictrl] max $maximum]
+    set sweeps [dict create]
+    dict for {point ictrl} $currents {
+        set results [dict create]
+        foreach supply $supplies {
+            if {$point eq "mid" && $supply == 1.0} {
+                dict set results $supply $search
+                continue
+            }
+            set result [{*}$runner $supply $ictrl [ring::supply_name $point $supply]]
             set spent [expr {$spent + [dict get $result cpu]}]
             dict set results $supply $result
         }
+        dict set sweeps $point $results
     }
 
-    ring::value ictrl_set_na [expr {$ictrl * 1e9}]
+    ring::value ictrl_set_na [expr {[dict get $currents mid] * 1e9}]
     ring::value steps [dict get $search steps]
     set needed [expr {$settle + $window + 1}]
-    foreach supply $supplies {
-        set prefix v[string map {. p} $supply]
-        set result [dict get $results $supply]
-        ring::report $prefix $result
-        ring::value ${prefix}_spare_edges [expr {[dict get $result rising] - $needed}]
+    dict for {point results} $sweeps {
+        foreach supply $supplies {
+            set prefix [ring::supply_name $point $supply]
+            set result [dict get $results $supply]
+            ring::report $prefix $result
+            ring::value ${prefix}_spare_edges [expr {[dict get $result rising] - $needed}]
+        }
     }
     ring::value cpu_s $spent
 
-    set figures [ring::supply_figures $results]
-    ring::value ictrl_move_pct [dict get $figures move]
-    ring::value delay_change_pct [dict get $figures change]
+    set changes [dict create]
+    set moves {}
+    dict for {point results} $sweeps {
+        set figures [ring::supply_figures $results]
+        lappend moves [dict get $figures move]
+        dict set changes $point [dict get $figures change]
+    }
+    ring::value ictrl_move_pct [tcl::mathfunc::max {*}$moves]
+    dict for {point change} $changes {
+        ring::value ${point}_delay_change_pct $change
+    }
+    ring::value delay_change_pct [ring::worst_change $changes]
+}
+
+# The 1 MHz point keeps the bare names of the earlier single sweep
+proc ring::supply_name {point supply} {
+    set name v[string map {. p} $supply]
+    if {$point eq "mid"} {return $name}
+    return ${point}_$name
+}
+
+# Largest change of the three sweeps, each a positive number
+proc ring::worst_change {changes} {
+    ring::points $changes {min mid max} sweep "supply change"
+    return [tcl::mathfunc::max {*}[dict values $changes]]
 }
 
 proc ring::supply_step {runner ictrl step} {

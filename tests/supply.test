@@ -161,16 +161,20 @@ test run-deck {the run's deck sweeps the ring's supply and leaves the mirror at 
 } -result {1 {.param supply=1.1} {{.param mirror_vdd=1.0}} 1 1}
 
 # THE BENCH ON A MODEL RING
-# A ring whose stage delay is 15 ns plus 30 fC over the current, scaled by the
-# supply. broken names a supply where the ring is dead or invalid, and shift moves
-# ICTRL at 1.2 V by that share.
-proc model_ring {broken shift supply ictrl name} {
+# A ring whose stage delay is 15 ns of tail plus 30 fC over the current. The current
+# part moves by scale over the supply and the tail by tail, so the tail's share, and
+# with it the change, grows with the current. broken names a supply and a sweep
+# (min, mid or max) where the ring is dead or invalid, and shift moves ICTRL at 1.2 V
+# by that share in the sweep that moved names.
+proc model_ring {tail broken shift moved supply ictrl name} {
     set scale [dict get {0.9 1.04 1.0 1.0 1.1 0.98 1.2 0.97} $supply]
-    set delay [expr {(15e-9 + 30e-15 / $ictrl) * $scale}]
+    set stretch [dict get $tail $supply]
+    set delay [expr {15e-9 * $stretch + 30e-15 / $ictrl * $scale}]
+    set point [expr {$ictrl == 8e-9 ? "min" : $ictrl == 1e-6 ? "max" : "mid"}]
     set result [dict create valid 1 fronts 1 rising 12 cpu 1.0 length 20e-6 period [expr {8 * $delay}] \
-        delay $delay rise $delay fall $delay control $ictrl supply 1e-6]
-    if {$supply == 1.2} {dict set result control [expr {$ictrl * (1 + $shift)}]}
-    if {$supply == [lindex $broken 0]} {
+        delay $delay rise $delay fall $delay control $ictrl supply 1e-6 current [expr {1e-6 + $ictrl}]]
+    if {$supply == 1.2 && $point eq $moved} {dict set result control [expr {$ictrl * (1 + $shift)}]}
+    if {$supply == [lindex $broken 0] && $point eq [lindex $broken 2]} {
         switch -- [lindex $broken 1] {
             dead {set result {valid 0 fronts 0 rising 2 cpu 1.0 reason {dead: 2 rising edges of stage 1 after release, 7 needed}}}
             invalid {
@@ -184,6 +188,9 @@ proc model_ring {broken shift supply ictrl name} {
     return $result
 }
 
+set flat {0.9 1.04 1.0 1.0 1.1 0.98 1.2 0.97}
+set steep {0.9 1.5 1.0 1.0 1.1 0.8 1.2 0.7}
+
 # Runs the bench and keeps what it prints, so a test can tell whether the figure came out
 proc printed {runner} {
     rename ring::value saved_value
@@ -195,26 +202,85 @@ proc printed {runner} {
     return [list $code $problem $::printed]
 }
 
-test bench-model {the bench prints the spread of the model ring} -body {
-    lassign [printed {model_ring {} 0}] code problem values
-    list $code [near [dict get $values delay_change_pct] [expr {100.0 * (1.04 - 0.97) / 1.0}] 1e-6] \
-        [dict get $values v0p9_spare_edges]
-} -result {0 1 5}
+# Change of the model ring over its sweep at one current, in percent
+proc model_change {tail ictrl} {
+    set delays {}
+    foreach supply {0.9 1.0 1.1 1.2} {
+        lappend delays [dict get [model_ring $tail {} 0 {} $supply $ictrl x] delay]
+    }
+    expr {100.0 * ([tcl::mathfunc::max {*}$delays] - [tcl::mathfunc::min {*}$delays]) / [lindex $delays 1]}
+}
 
-test bench-dead {a dead ring at 1.2 V gives an error and no figure} -body {
-    lassign [printed {model_ring {1.2 dead} 0}] code problem values
+test bench-model {a tail that moves as the current part does gives the same change at every current} -body {
+    lassign [printed [list model_ring $flat {} 0 {}]] code problem values
+    list $code [near [dict get $values delay_change_pct] [expr {100.0 * (1.04 - 0.97) / 1.0}] 1e-6] \
+        [near [dict get $values min_delay_change_pct] [dict get $values max_delay_change_pct] 1e-6] \
+        [dict get $values v0p9_spare_edges] [dict get $values max_v0p9_spare_edges] \
+        [dict get $values min_v1p2_ictrl_na] [dict get $values max_v1p2_ictrl_na]
+} -result {0 1 1 5 5 8.0 1000.0}
+
+test bench-worst-max {a tail that moves more than the current part makes the Ictrl,max sweep the worst} -body {
+    lassign [printed [list model_ring $steep {} 0 {}]] code problem values
+    set max [dict get $values max_delay_change_pct]
+    list $code [near $max [model_change $steep 1e-6] 1e-6] [near [dict get $values delay_change_pct] $max 1e-12] \
+        [expr {$max > [dict get $values mid_delay_change_pct] && $max > [dict get $values min_delay_change_pct]}]
+} -result {0 1 1 1}
+
+test worst-max {the worst of three changes, largest at Ictrl,max} -body {
+    ring::worst_change {min 4.6 mid 4.8 max 10.45}
+} -result 10.45
+
+test worst-min {and largest at Ictrl,min} -body {
+    ring::worst_change {min 10.45 mid 4.8 max 4.6}
+} -result 10.45
+
+test worst-mid {and largest at the 1 MHz current} -body {
+    ring::worst_change {min 4.6 mid 10.45 max 4.8}
+} -result 10.45
+
+test worst-missing {a sweep with no change fails} -body {
+    ring::worst_change {min 4.6 mid 4.8}
+} -returnCodes error -result {no supply change at max sweep}
+
+test worst-garbled {a change that is no number fails} -body {
+    ring::worst_change {min 4.6 mid 4.x8 max 4.0}
+} -returnCodes error -result {the supply change at mid sweep is not a positive number: '4.x8'}
+
+test bench-dead {a dead ring at 1.2 V at the 1 MHz current gives an error and no figure} -body {
+    lassign [printed [list model_ring $flat {1.2 dead mid} 0 {}]] code problem values
     list $code $problem [dict exists $values delay_change_pct] [dict get $values v1p2_valid]
 } -result {1 {no valid ring at 1.2 V: dead: 2 rising edges of stage 1 after release, 7 needed} 0 0}
 
-test bench-invalid {an invalid ring at 0.9 V gives an error and no figure} -body {
-    lassign [printed {model_ring {0.9 invalid} 0}] code problem values
+test bench-dead-max {a dead ring at 0.9 V and Ictrl,max gives an error and no figure, the other sweeps passing} -body {
+    lassign [printed [list model_ring $flat {0.9 dead max} 0 {}]] code problem values
+    list $code $problem [dict exists $values delay_change_pct] [dict exists $values mid_delay_change_pct] \
+        [dict get $values max_v0p9_valid]
+} -result {1 {no valid ring at 0.9 V: dead: 2 rising edges of stage 1 after release, 7 needed} 0 0 0}
+
+test bench-invalid {an invalid ring at 0.9 V at the 1 MHz current gives an error and no figure} -body {
+    lassign [printed [list model_ring $flat {0.9 invalid mid} 0 {}]] code problem values
     list $code $problem [dict exists $values delay_change_pct] [dict get $values v0p9_fronts]
 } -result {1 {no valid ring at 0.9 V: invalid: period against eight delays} 0 3}
 
-test bench-control {ICTRL moving past 0.2 % gives an error and no figure} -body {
-    lassign [printed {model_ring {} 0.0025}] code problem values
+test bench-invalid-min {an invalid ring at 1.1 V and Ictrl,min gives an error and no figure} -body {
+    lassign [printed [list model_ring $flat {1.1 invalid min} 0 {}]] code problem values
+    list $code $problem [dict exists $values delay_change_pct] [dict get $values min_v1p1_fronts]
+} -result {1 {no valid ring at 1.1 V: invalid: period against eight delays} 0 3}
+
+test bench-control {ICTRL moving past 0.2 % at the 1 MHz current gives an error and no figure} -body {
+    lassign [printed [list model_ring $flat {} 0.0025 mid]] code problem values
     list $code $problem [dict exists $values delay_change_pct]
 } -result {1 {ICTRL moves by 0.25 % at 1.2 V against 1.0 V, more than 0.2 %} 0}
+
+test bench-control-min {and at Ictrl,min} -body {
+    lassign [printed [list model_ring $flat {} 0.0025 min]] code problem values
+    list $code $problem [dict exists $values delay_change_pct]
+} -result {1 {ICTRL moves by 0.25 % at 1.2 V against 1.0 V, more than 0.2 %} 0}
+
+test bench-control-worst {the printed move is the largest of the three sweeps} -body {
+    lassign [printed [list model_ring $flat {} 0.0015 max]] code problem values
+    near [dict get $values ictrl_move_pct] 0.15 1e-6
+} -result 1
 
 # THE BENCH AT SS AGAINST A HAND CALCULATION
 # The fixture is what the bench printed at ss on the extracted ring in a sign-off
