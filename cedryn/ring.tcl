@@ -21,9 +21,10 @@ namespace eval cedryn::ring {
 # EXPECTED DELAY
 # A bound above the extracted stage's delay at every corner, which sets every length
 # and the time-step cap of a run. It is not a figure. ss is the slowest corner, at
-# 4863 ns at 8 nA and 76.6 ns at 1 uA, so the bound clears it by 4 % and 11 %.
+# 6061 ns at 8 nA and 90.8 ns at 1 uA (supply bench, 0.9 V), so the bound clears it
+# by 4 % and 5 %.
 proc cedryn::ring::expected_delay {ictrl} {
-    return [expr {45e-9 + 40e-15 / $ictrl}]
+    return [expr {45e-9 + 50e-15 / $ictrl}]
 }
 
 proc cedryn::ring::timing {ictrl {delay ""} {window ""}} {

@@ -57,22 +57,22 @@ test area-signoff-exact {today's width and height on the GDS box to the grid} -b
 # BY HAND
 # Halves: n row MCS 4 + 1.43, MEN 0.35 + 1.43, M1 0.5 + 1.43, MRN and INVN 0.35 + 1.43 = 12.70 um,
 # wider than the p row (MRP 3.43, M2 5.43, INVP 2.43 = 11.29 um). Latch: the n row holds five
-# NMOS of 0.5 + 1.43 = 1.93 um, 9.65 um, wider than the p row's five of 1.78 um (8.90 um). With
-# two gaps of 0.5 um, the n-well's 0.265 um at the left end and, as the latch's n row reaches
-# past its p row, the nfet's 0.21 um at the right end,
-#   width  = 2 x 12.70 + 9.65 + 2 x 0.5 + 0.265 + 0.21 = 36.525 um
-# The channel holds 9 tracks (the count the placement returns; the stage found by hand took 10).
-# The p row's top is the n row (2 + 1.26) plus the channel (0.35 + 0.13 + 8 x 0.5 + 0.13 + 0.35)
-# plus the p row (2 + 1.31), 11.53 um. Over it lies the n-well's 0.265 um, and under the rail
-# the capacitors' met3 reaches 0.25 um down, so
-#   height = 11.53 + 0.265 + 0.25 = 12.045 um, and the area 36.525 x 12.045 = 439.94 um2
+# NMOS of 0.35 + 1.43 = 1.78 um and the p row five PMOS of the same 1.78 um, 8.90 um each. With
+# two gaps of 0.5 um and the n-well's 0.265 um at both ends, as neither latch row reaches past
+# the other,
+#   width  = 2 x 12.70 + 8.90 + 2 x 0.5 + 2 x 0.265 = 35.83 um
+# The channel holds 10 tracks (the count the placement returns). The p row's top is the n row
+# (2 + 1.26) plus the channel (0.35 + 0.13 + 9 x 0.5 + 0.13 + 0.35) plus the p row (2 + 1.31),
+# 12.03 um. Over it lies the n-well's 0.265 um, and under the rail the capacitors' met3 reaches
+# 0.25 um down, so
+#   height = 12.03 + 0.265 + 0.25 = 12.545 um, and the area 35.83 x 12.545 = 449.49 um2
 test area-hand {today's stage against the hand calculation} -body {
     set area [cedryn::area::stage_file $stage_path]
     list [format %.3f [dict get $area width]] [format %.3f [dict get $area height]] \
         [format %.2f [dict get $area area]]
-} -result {36.525 12.045 439.94}
+} -result {35.830 12.545 449.49}
 
-# With M2 at 2/6 um on the stage found by hand, the p row of each half (3.43 + 7.43 + 2.43 =
+# With M2 at 2/6 um on today's stage, the p row of each half (3.43 + 7.43 + 2.43 =
 # 13.29 um) is wider than its n row, and the width is 2 x 13.29 + 8.90 + 1.0 + 0.53 = 37.01 um
 test area-hand-p-wider {a p row wider than its n row sets the half's width} -body {
     set area [cedryn::area::stage [resized {XM2A 2/6 XM2B 2/6}]]

@@ -36,29 +36,30 @@ proc resized {role w l} {
 }
 
 # THE RING CURRENT BY HAND
-# At tt the netlist's stage gives 1 MHz at 352.04 nA, where t_lin 103.23 ns, t_sat
-# 12.91 ns and the tail 8.86 ns make the 125 ns stage delay. Its switching nodes take,
-# per half, QB 72.55 fC (63.60 fC of the fit's QB charge over the whole 1 V drop, 8 fF
-# of wiring and 0.95 fC of drawn junctions), Q 26.67 fC, the reset NMOS gate 1.24 fC
-# and Qin 1.77 fC, and per stage OUT 30.26 fC, OUTB 28.37 fC and the NOR stacks' inner
-# nodes 3.04 fC:
-#   C V = 2 x (72.55 + 26.67 + 1.24 + 1.77) + 30.26 + 28.37 + 3.04 = 266.15 fC
-# The charge run's stage takes 343.796 fC at 247 nA and 340.683 fC at 387 nA, so at
-# 352.04 nA, in log current, 343.796 - 0.7892 x 3.113 = 341.34 fC. Less 0.572 nA of
-# quiet current over the period and 0.74 fC of the latch's leakage while the stage
-# waits to fire, the fight is 341.34 - 266.15 - 0.57 - 0.74 = 73.88 fC, of which M2
-# against MRN, M2 during the recharge and MRP against M1 are 7.25, 52.26 and 2.71 fC.
+# At tt the netlist's stage gives 1 MHz at 445.59 nA, where t_lin 104.77 ns, t_sat
+# 12.05 ns and the tail 8.18 ns make the 125 ns stage delay. Its switching nodes take,
+# per half, QB 86.15 fC (77.20 fC of the fit's QB charge over the whole 1 V drop, 8 fF
+# of wiring and 0.95 fC of drawn junctions), Q 27.35 fC, the reset NMOS gate 1.24 fC
+# and Qin 1.77 fC, and per stage OUT 31.18 fC, OUTB 29.28 fC and the NOR stacks' inner
+# nodes 3.99 fC:
+#   C V = 2 x (86.15 + 27.35 + 1.24 + 1.77) + 31.18 + 29.28 + 3.99 = 297.47 fC
+# The charge run's stage takes 382.372 fC at 387 nA and 378.956 fC at 608 nA, so at
+# 445.59 nA, in log current, 382.372 - 0.3121 x 3.416 = 381.31 fC. Less 0.79 fC of
+# quiet current over the period and 1.05 fC of the latch's leakage while the stage
+# waits to fire, the fight is 381.31 - 297.49 - 0.79 - 1.05 = 81.98 fC, of which M2
+# against MRN, M2 during the recharge and MRP against M1 are 7.26, 58.97 and 2.46 fC.
 # The buffer takes 18.51 fC a period and leaks 0.23 nA. Four stages at 1 MHz:
-#   I = 352.04 + 4 x (266.15 + 73.88 + 0.57 + 0.74) + 18.51 + 0.23 nA = 1736.1 nA
-# of which C V f is 4 x 266.15 + 18.51 = 1083.1 nA and the fight 295.5 nA, 17.0 %.
+#   I = 445.59 + 4 x (297.49 + 81.98 + 0.79 + 1.05) + 18.51 + 0.23 nA = 1989.6 nA
+# of which C V f is 4 x 297.49 + 18.51 = 1208.5 nA and the fight 327.9 nA, 16.5 %.
+# (C V is 297.49 fC before the rounding of its parts to 0.01 fC.)
 test hand-tt {the ring current at tt against C V f and the fight worked out by hand} -body {
     set result [cedryn::rows::ring_current $reference $reference tt]
-    list [within [dict get $result ictrl] 352.04e-9 1e-3] \
-        [within [dict get $result nodes] 266.15e-15 0.002] \
-        [within [dict get $result fight] 73.88e-15 0.002] \
-        [within [dict get $result switching] 1083.1e-9 0.002] \
-        [within [dict get $result figure] 1.7361 0.002] \
-        [within [dict get $result fight_share] 0.1702 0.005]
+    list [within [dict get $result ictrl] 445.59e-9 1e-3] \
+        [within [dict get $result nodes] 297.49e-15 0.002] \
+        [within [dict get $result fight] 81.98e-15 0.002] \
+        [within [dict get $result switching] 1208.5e-9 0.002] \
+        [within [dict get $result figure] 1.9896 0.002] \
+        [within [dict get $result fight_share] 0.1648 0.005]
 } -result {1 1 1 1 1 1}
 
 test hand-sum {the parts add up to the figure} -body {
@@ -286,15 +287,15 @@ test cycle-missing-key {a cycle table without its quiet current fails} -body {
 } -returnCodes error -result {the cycle table of the fit of tt has no quiet}
 
 test cycle-garbled {a charge that is no number fails} -body {
-    cedryn::rows::cycle [cycle_fit stage {3.7e-13 3.67e-13 x 3.6e-13 3.58e-13 3.56e-13 3.55e-13}]
+    cedryn::rows::cycle [cycle_fit stage {3.7e-13 3.67e-13 x 3.6e-13 3.58e-13 3.56e-13}]
 } -returnCodes error -match glob -result {the cycle table of the fit of tt: stage holds 'x', which is not a number}
 
 test cycle-short {a charge table shorter than its currents fails} -body {
     cedryn::rows::cycle [cycle_fit recharge {8e-14 8e-14}]
-} -returnCodes error -match glob -result {*recharge holds 2 values, where it takes 7}
+} -returnCodes error -match glob -result {*recharge holds 2 values, where it takes 6}
 
 test cycle-negative {a negative fight part fails} -body {
-    cedryn::rows::cycle [cycle_fit reset {6e-15 6e-15 -6e-15 6e-15 6e-15 6e-15 6e-15}]
+    cedryn::rows::cycle [cycle_fit reset {6e-15 6e-15 -6e-15 6e-15 6e-15 6e-15}]
 } -returnCodes error -result {the cycle table of the fit of tt holds reset '-6e-15', which is not a positive number}
 
 test cycle-period {a cycle table at another period than 1 MHz fails} -body {
@@ -303,7 +304,7 @@ test cycle-period {a cycle table at another period than 1 MHz fails} -body {
 
 test cycle-outside {a current outside the table fails} -body {
     cedryn::rows::cycle_at [cedryn::rows::cycle [cedryn::model::load ss]] 1.2e-7
-} -returnCodes error -match glob -result {current 1.2e-07 A lies outside the fitted 1.57e-07 to 1.5e-06 A}
+} -returnCodes error -match glob -result {current 1.2e-07 A lies outside the fitted 2.47e-07 to 1.5e-06 A}
 
 test cycle-no-key-file {a fit file without the cycle table fails the ring current} -setup {
     set folder [makeDirectory current_root]
@@ -326,9 +327,9 @@ test cycle-no-key-file {a fit file without the cycle table fails the ring curren
 } -returnCodes error -result {the fit of tt holds no cycle table; run cedryn fit tt again}
 
 # CURRENTS OF THE CHARGE RUN
-test currents-tt {at tt every current of the run fires within 70 % of a half period} -body {
+test currents-tt {at tt every current of the run but 100 nA fires within 70 % of a half period} -body {
     cedryn::cycle_currents [dict get [cedryn::model::load tt] tail] 1.0
-} -result {1e-07 1.57e-07 2.47e-07 3.87e-07 6.08e-07 9.55e-07 1.5e-06}
+} -result {1.57e-07 2.47e-07 3.87e-07 6.08e-07 9.55e-07 1.5e-06}
 
 # A stage of 400 ns at 100 nA and 50 ns at 1.5 uA, linear in log current between.
 # 157 nA reads 400 - 350 x log(1.57) / log(15) = 341.7 ns, under the bound of

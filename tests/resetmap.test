@@ -265,6 +265,21 @@ test map-mrp-dead-reference {a reference ring that is dead stops the map} -body 
     }
 } -output {*} -returnCodes error -match glob -result {the reset map stopped: ss_main_2x4_m1_0p5x0p5_mrp: the reference ring is no valid ring: dead: 0 rising edges*}
 
+# The slow ring of 1300 ns shows six rising edges of stage 1 after release where seven
+# are needed, so the trial is run once more at the length its period asks: a delay of
+# 1.3 x 1300 / 8 = 211.25 ns, released after 845 ns and stopped 7 x 8 x 1.3 delays
+# later, at 16.224 us. The stand-in's waveform ends at 8 us, which stops the map at the
+# second run.
+test map-mrp-slow {a ring still running at the end of its run is run once more, longer} -body {
+    on_stand_in map_mrp_slow [file join $cases period_slow.data] 0 {
+        set failed [catch {stand_in_map $folder {2} {mrp} 1} problem]
+        set handle [open [file join $folder runs.txt]]
+        set starts [llength [lsearch -all -exact [split [read $handle] \n] start]]
+        close $handle
+        list $failed $starts $problem
+    }
+} -output {*} -match glob -result {1 2 {the reset map stopped: ss_main_2x4_m1_0p5x0p5_mrp: ngspice in *_mrp_01 stopped at 8.1385e-06 s of 1.6224*e-5 s}}
+
 test map-mrp-garbled {garbled ngspice output of a ring run stops the map} -body {
     on_stand_in map_mrp_garbled [file join $cases ring_garbled.data] 0 {
         stand_in_map $folder {2} {mrp} 1

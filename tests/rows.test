@@ -53,7 +53,7 @@ test limits-missing {a missing table fails} -body {
 test sizes-today {the netlist's sizes written as a sizes file come back} -body {
     set sizes [cedryn::rows::read_sizes [file join $cases rows_sizes_today.tcl] $reference]
     list [dict size $sizes] [dict get $sizes XM2A] [dict get $sizes XCLB]
-} -result {28 {w 2 l 4} {w 3.7 l 3.7}}
+} -result {28 {w 2 l 4} {w 4.5 l 4.5}}
 
 test sizes-missing {a sizes file without a device of the netlist fails} -body {
     cedryn::rows::read_sizes [file join $cases rows_sizes_missing.tcl] $reference
@@ -83,7 +83,7 @@ test sizes-resize {a resized stage carries the new sizes in its roles, latch and
     set stage [candidate rows_sizes_m2_wide.tcl]
     list [dict get $stage roles m2 w] [dict get $stage roles m2 params w] [dict get $stage roles m1 w] \
         [dict get $stage load w] [llength [dict get $stage latch]]
-} -result {3.0 3 0.5 3.7 10}
+} -result {3.0 3 0.5 4.5 10}
 
 # MARGINS
 test margin-min-past {a figure just under a min bound has a negative margin} -body {

@@ -239,18 +239,18 @@ set slow_settings [dict create ictrl 8e-9 {*}[cedryn::ring::yield_timing 8e-9]]
 set slow_data [file join $cases yield_slow.data]
 
 test yield-read-early {a run that the deck ended early is read with its reason} -body {
-    set folder [run_folder "yield early end: done at 3.58195E-04\nTransient analysis time = 9.5" $slow_data]
+    set folder [run_folder "yield early end: done at 4.46945E-04\nTransient analysis time = 9.5" $slow_data]
     set data [cedryn::ring::yield_finish $folder $slow_settings 0]
     list [dict get $data ending] [dict get $data cpu]
 } -cleanup {removeDirectory yield_run} -result {done 9.5}
 
 test yield-read-missing {a run without data fails} -body {
-    set folder [run_folder "yield early end: done at 3.58195E-04\nTransient analysis time = 9.5" ""]
+    set folder [run_folder "yield early end: done at 4.46945E-04\nTransient analysis time = 9.5" ""]
     cedryn::ring::yield_finish $folder $slow_settings 0
 } -cleanup {removeDirectory yield_run} -returnCodes error -match glob -result {no ngspice data in *}
 
 test yield-read-garbled {garbled data fails} -body {
-    set folder [run_folder "yield early end: done at 3.58195E-04\nTransient analysis time = 9.5" \
+    set folder [run_folder "yield early end: done at 4.46945E-04\nTransient analysis time = 9.5" \
         [file join $cases ring_garbled.data]]
     cedryn::ring::yield_finish $folder $slow_settings 0
 } -cleanup {removeDirectory yield_run} -returnCodes error -match glob -result *
@@ -261,7 +261,7 @@ test yield-read-short {data that ends before the stop time without an early end 
 } -cleanup {removeDirectory yield_run} -returnCodes error -match glob -result {ngspice in * stopped at *}
 
 test yield-read-early-mismatch {an early end that the data does not reach fails} -body {
-    set folder [run_folder "yield early end: dead at 3.7E-04\nTransient analysis time = 9.5" $slow_data]
+    set folder [run_folder "yield early end: dead at 4.6E-04\nTransient analysis time = 9.5" $slow_data]
     cedryn::ring::yield_finish $folder $slow_settings 0
 } -cleanup {removeDirectory yield_run} -returnCodes error -match glob -result {ngspice in * ended early at *}
 
@@ -273,12 +273,12 @@ test yield-read-error {an ngspice error fails the run rather than scoring 0} -bo
 } -cleanup {removeDirectory yield_run} -returnCodes error -match glob -result {ngspice in *: Error: *}
 
 test yield-read-status {an ngspice exit status fails the run} -body {
-    set folder [run_folder "yield early end: done at 3.58195E-04\nTransient analysis time = 9.5" $slow_data]
+    set folder [run_folder "yield early end: done at 4.46945E-04\nTransient analysis time = 9.5" $slow_data]
     cedryn::ring::yield_finish $folder $slow_settings 1
 } -cleanup {removeDirectory yield_run} -returnCodes error -match glob -result {ngspice in * exited with an error*}
 
 test yield-read-no-time {a log without the transient analysis time fails} -body {
-    set folder [run_folder "yield early end: done at 3.58195E-04" $slow_data]
+    set folder [run_folder "yield early end: done at 4.46945E-04" $slow_data]
     cedryn::ring::yield_finish $folder $slow_settings 0
 } -cleanup {removeDirectory yield_run} -returnCodes error -match glob -result {ngspice in * gave no transient analysis time}
 

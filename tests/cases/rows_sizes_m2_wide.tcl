@@ -1,4 +1,4 @@
-# M2 at 3/4 um in both halves, inside the reset map's main sizes
+# M2 at 3/4 um in both halves, inside the reset map's main sizes, with today's load and latch
 set sizes {
     XM1A {w 0.5 l 0.5}
     XM2A {w 3 l 4}
@@ -8,7 +8,7 @@ set sizes {
     XMCSA {w 2 l 4}
     XINVNA {w 0.42 l 0.35}
     XINVPA {w 0.42 l 1}
-    XCLA {w 3.7 l 3.7}
+    XCLA {w 4.5 l 4.5}
     XM1B {w 0.5 l 0.5}
     XM2B {w 3 l 4}
     XMRPB {w 0.42 l 2}
@@ -17,15 +17,15 @@ set sizes {
     XMCSB {w 2 l 4}
     XINVNB {w 0.42 l 0.35}
     XINVPB {w 0.42 l 1}
-    XCLB {w 3.7 l 3.7}
-    XNOR3P1 {w 1.5 l 0.35}
-    XNOR3P2 {w 1.5 l 0.35}
-    XNOR3P3 {w 1.5 l 0.35}
+    XCLB {w 4.5 l 4.5}
+    XNOR3P1 {w 2 l 0.35}
+    XNOR3P2 {w 2 l 0.35}
+    XNOR3P3 {w 2 l 0.35}
     XNOR3N1 {w 0.42 l 0.35}
     XNOR3N2 {w 0.42 l 0.35}
     XNOR3N3 {w 0.42 l 0.35}
-    XNOR2P1 {w 1.5 l 0.35}
-    XNOR2P2 {w 1.5 l 0.35}
+    XNOR2P1 {w 2 l 0.35}
+    XNOR2P2 {w 2 l 0.35}
     XNOR2N1 {w 0.42 l 0.35}
     XNOR2N2 {w 0.42 l 0.35}
 }
