@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review found ten faults in the architecture before any design work, a later round found five more, and a third round found DR16 to DR19. Their fixes are now part of the architecture. This table keeps the identifiers DR1 to DR19, adds S1 to S3, found while the area choice of ``cedryn size`` was applied, and P1, found by the first lock bench run, and records, for each one, the failing case, the fix and what covers it today. Where the test or run does not exist yet, the table names the step of the architecture (Order of work) that brings it. The stage and ring netlists, the Magic scripts of both layouts, the stage delay bench (stage_delay, one stage measured into a second with a third as load, at five control currents), the stage's parts, leakage, headroom and reset benches, the ring's tuning, current, startup, supply, model, yield and timestep benches, ``cedryn resetmap``, ``cedryn fit``, ``cedryn predict``, ``cedryn rows``, ``cedryn size`` and ``cedryn pll``, the PLL's pump, PFD and V-to-I with their benches, the vco, offset, trtol and lock benches, the signoff configuration and the CI entry exist now.
+The design review found ten faults in the architecture before any design work, a later round found five more, and a third round found DR16 to DR19. Their fixes are now part of the architecture. This table keeps the identifiers DR1 to DR19, adds S1 to S3, found while the area choice of ``cedryn size`` was applied, P1, found by the first lock bench run, and P2, found by a supply sweep at the ends of the control range, and records, for each one, the failing case, the fix and what covers it today. Where the test or run does not exist yet, the table names the step of the architecture (Order of work) that brings it. The stage and ring netlists, the Magic scripts of both layouts, the stage delay bench (stage_delay, one stage measured into a second with a third as load, at five control currents), the stage's parts, leakage, headroom and reset benches, the ring's tuning, current, startup, supply, model, yield and timestep benches, ``cedryn resetmap``, ``cedryn fit``, ``cedryn predict``, ``cedryn rows``, ``cedryn size`` and ``cedryn pll``, the PLL's pump, PFD and V-to-I with their benches, the vco, offset, trtol and lock benches, the signoff configuration and the CI entry exist now.
 
 .. list-table::
    :header-rows: 1
@@ -151,6 +151,12 @@ The design review found ten faults in the architecture before any design work, a
      - Found by the first lock run. ``cedryn pll`` read the V-to-I's current at 0.1 V steps and drew a line between them, but the current rises about threefold from 0.4 to 0.5 V. The start for 5 % below the target came out at 0.447 V, where the V-to-I gives 323 nA instead of 342 nA, and the ring started 8.6 % below the target. The slope at the lock point read 3.53 uA/V against 3.68 uA/V.
      - The vtoi bench prints IOUT at every 10 mV of its sweep, ``cedryn pll`` reads 0.2 to 0.8 V from them, and the lock bench fails when its first divided period lies more than 1 point from 5 % below the target.
      - The start is now 0.4523 V, and the lock bench's run at tt started 4.87 % low (doc/pll_parts.md). tests/pll.test holds the lock point, slope and filter against a hand calculation from the 10 mV points, and tests/lock.test holds the start just inside and just past 4 % and 6 % low. R, C1 and C2 moved by 4 %.
+   * - P2
+     - Supply row missed at Ictrl,max at ss
+     - high
+     - 10.48 % at ss, 1 uA; only the 1 MHz current was swept.
+     - Three currents swept; CL 4.5 um, latch 2/0.35 and 0.42/0.35 um.
+     - tests/supply.test; supply rows of the sign-off run.
 
 Second review
 -------------

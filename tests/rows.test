@@ -212,29 +212,29 @@ test mrp-today {today's stage reads the reset map's own MRP margins} -body {
     }
 } -result {1 1 1}
 
-# At sf the map's MRP boundaries are W/L = 0.172804 at M2 2/4 um and 0.190496 at 3/4 um,
-# so MRP at 0.42/2 um has 0.21 / 0.190496 = 1.10238 at 3/4 um and, halfway between,
-# 0.21 / 0.18165 = 1.15607 at 2.5/4 um
+# At sf the map's MRP boundaries are W/L = 0.184406 at M2 2/4 um and 0.203286 at 3/4 um,
+# so MRP at 0.42/2 um has 0.21 / 0.203286 = 1.03303 at 3/4 um and, halfway between,
+# 0.21 / 0.193846 = 1.08333 at 2.5/4 um
 test mrp-main-point {a main size of the map reads that point's MRP boundary} -body {
-    within [cedryn::rows::mrp_margin $map [candidate rows_sizes_m2_wide.tcl] sf] 1.10238 1e-4
+    within [cedryn::rows::mrp_margin $map [candidate rows_sizes_m2_wide.tcl] sf] 1.03303 1e-4
 } -result 1
 
 test mrp-between {a main size between two of the map's reads the boundary between them} -body {
     set stage [candidate rows_sizes_m2_wide.tcl]
     dict set stage roles m2 w 2.5
-    within [cedryn::rows::mrp_margin $map $stage sf] 1.15607 1e-4
+    within [cedryn::rows::mrp_margin $map $stage sf] 1.08333 1e-4
 } -result 1
 
 # M2 at 1/2 um with M1 at 1/1 um has its own point, whose MRP boundary at sf is
-# W/L = 0.161932, so 0.21 / 0.161932 = 1.29684
+# W/L = 0.178511, so 0.21 / 0.178511 = 1.17640
 test mrp-other-m1 {a main size off today's M2 L and M1 reads its own MRP point} -body {
-    within [cedryn::rows::mrp_margin $map [candidate rows_sizes_m1_large.tcl] sf] 1.29684 1e-4
+    within [cedryn::rows::mrp_margin $map [candidate rows_sizes_m1_large.tcl] sf] 1.17640 1e-4
 } -result 1
 
 test mrp-wide {a wider MRP at L = 2 um is judged by its W/L} -body {
     set stage $reference
     dict set stage roles mrp w 1.0
-    within [cedryn::rows::mrp_margin $map $stage sf] [expr {0.5 / 0.172804}] 1e-4
+    within [cedryn::rows::mrp_margin $map $stage sf] [expr {0.5 / 0.184406}] 1e-4
 } -result 1
 
 test mrp-not-found {a boundary past the end of the map's search is refused where it is used} -body {
@@ -392,7 +392,7 @@ test cli-mrp {the MRP margin prints a figure at ss, sf and fs} -body {
         }
     }
     set rows
-} -result {ss 2.29 sf 1.82 fs 5.33}
+} -result {ss 2.14 sf 1.71 fs 4.99}
 
 test cli-ring-current {the ring current prints a number in uA at tt, ss and ff, and the fight's share} -body {
     set rows {}

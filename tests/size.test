@@ -260,14 +260,14 @@ test search-small {the search over a small grid picks the least area that passes
     if {$failed} {error $result}
     list [lmap entry [dict get $result chosen] {cedryn::size::text [dict get $entry picks]}] \
         [dict get $result refusals]
-} -result {{{M2 2/4, M1 0.5/0.5, CL 2/2, MRP 1/2, MRN 0.5/0.35, MCS 2/4, latch 1.5/0.35 + 0.42/0.35} {M2 2/4, M1 0.5/0.5, CL 3.7/3.7, MRP 1/2, MRN 0.5/0.35, MCS 2/4, latch 1.5/0.35 + 0.42/0.35}} {{mrp_margin sf target} 2 {reset - unjudged} 4}}
+} -result {{{M2 2/4, M1 0.5/0.5, CL 2/2, MRP 1/2, MRN 0.5/0.35, MCS 2/4, latch 1.5/0.35 + 0.42/0.35} {M2 2/4, M1 0.5/0.5, CL 3.7/3.7, MRP 1/2, MRN 0.5/0.35, MCS 2/4, latch 1.5/0.35 + 0.42/0.35}} {{mrp_margin ss target} 2 {reset - unjudged} 4}}
 
 test search-today {the netlist's own stage is judged first, so today's figures come back} -body {
     set context [cedryn::size::context $root]
     set today [cedryn::size::today $context]
     list [format %.4f [dict get $today ring_current tt]] [format %.2f [dict get $today stage_area -]] \
         [format %.4f [dict get $today mrp_margin sf]]
-} -result {1.7361 439.94 1.8229}
+} -result {1.9896 449.49 1.7082}
 
 test search-no-map {a missing reset map fails the search's set-up} -body {
     set kept $cedryn::rows::reset_map

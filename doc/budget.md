@@ -17,7 +17,7 @@ A period costs 1.0 to 1.9 CPU seconds over the whole range. The step cap sets mo
 
 ## Bench lengths
 
-Each run ramps the supply over two expected stage delays, releases RST two delays later, and then runs seven expected periods (three to settle, three to measure and one to spare), lengthened by 1.3 for a slow ring. The expected delay, 45 ns + 40 fC / Ictrl, lies above the extracted stage's delay at every corner, so a run holds 9.0 to 38 real periods. The shortest runs are at ss: the supply run at 0.9 V holds 9.0 periods and ends with two rising edges to spare, and the tuning runs hold 9.5 periods at 8 nA and 10.1 at 1 uA. The longest are at ff and 8 nA, where the expected delay is 4.2 times the real one. The first expected delay, 20 ns + 40 fC / Ictrl, fell below the real delay at ss above about 300 nA, and a supply run at ss and 0.9 V then had no rising edge to spare.
+Each run ramps the supply over two expected stage delays, releases RST two delays later, and then runs seven expected periods (three to settle, three to measure and one to spare), lengthened by 1.3 for a slow ring. The expected delay, 45 ns + 50 fC / Ictrl, lies above the extracted stage's delay at every corner but at ss near the 1 MHz current, so a run holds 8.8 to 36 real periods. The shortest runs are at ss: the supply run at 0.9 V and the 1 MHz current holds 8.8 periods and ends with two rising edges to spare, and the tuning runs hold 9.4 periods at 8 nA and 9.5 at 1 uA. The longest are at ff and 8 nA, where the expected delay is 4.0 times the real one. These counts are of the mended stage, from the supply and tuning benches of `signoff run signoff/thyristor_ring.toml` at 40d1c77. The bound of 45 ns + 40 fC / Ictrl, set for the stage before the mend, lies 17 % below the mended stage's delay at ss and 8 nA, and the first bound, 20 ns + 40 fC / Ictrl, fell below the real delay at ss above about 300 nA.
 
 The CPU times below are the sums of the transient analysis times of every run of a corner. Tuning, current and supply are from `signoff run signoff/thyristor_ring.toml`, as are model and its fault run, from a later sign-off run, startup from `signoff sim signoff/thyristor_ring.toml startup --corner tt,ss,ff` and `signoff sim signoff/thyristor_ring.toml tuning startup --corner sf,fs`, and reset from `signoff sim signoff/thyristor_ring.toml parts reset leakage headroom --corner tt,ss,ff,sf,fs`.
 

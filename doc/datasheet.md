@@ -29,13 +29,13 @@ Sizes are W/L in um as drawn in cells/thyristor_stage.spice. Each half holds one
 | MEN | sink, enable | nfet_01v8_lvt | 0.42/0.35 | QB to the sink node, gate IN |
 | MCS | sink, mirror output | nfet_01v8_lvt | 2/4 | sink node to VSS, gate BN |
 | INVN, INVP | inverter | nfet_01v8_lvt, pfet_01v8_lvt | 0.42/0.35, 0.42/1 | drives the gate of MRN from IN |
-| CL | load | cap_mim_m3_1 | 3.7 x 3.7 | QB to VSS |
-| NOR3P1 to NOR3P3 | latch | pfet_01v8_lvt | 1.5/0.35 | series pull-up of OUT (RST, q_b, OUTB) |
-| NOR3N1 to NOR3N3 | latch | nfet_01v8_lvt | 0.42/0.5 | pull-down of OUT |
-| NOR2P1, NOR2P2 | latch | pfet_01v8_lvt | 1.5/0.35 | series pull-up of OUTB (q_a, OUT) |
-| NOR2N1, NOR2N2 | latch | nfet_01v8_lvt | 0.42/0.5 | pull-down of OUTB |
+| CL | load | cap_mim_m3_1 | 4.5 x 4.5 | QB to VSS |
+| NOR3P1 to NOR3P3 | latch | pfet_01v8_lvt | 2/0.35 | series pull-up of OUT (RST, q_b, OUTB) |
+| NOR3N1 to NOR3N3 | latch | nfet_01v8_lvt | 0.42/0.35 | pull-down of OUT |
+| NOR2P1, NOR2P2 | latch | pfet_01v8_lvt | 2/0.35 | series pull-up of OUTB (q_a, OUT) |
+| NOR2N1, NOR2N2 | latch | nfet_01v8_lvt | 0.42/0.35 | pull-down of OUTB |
 
-From the kit's model parameters, CL is 29.6 fF at nominal, 34.7 fF with cap high (the ss corner) and 25.1 fF with cap low (the ff corner).
+From the MIM entries of the device tables (`cedryn fit --devices`, the kit's model at each corner), CL is 43.3 fF at nominal, 50.2 fF with cap high (the ss corner) and 36.9 fF with cap low (the ff corner).
 
 These are the sizes that `cedryn size --objective area` chose and applied (doc/sizing.md, Proof by sign-off). The stage found by hand before them had MRP at 0.42/2 um, MRN at 0.5/0.35 um and the latch NMOS at 0.42/0.35 um, with the other sizes as above (449.49 um2). Unless a section below names the applied stage, its figures are of the stage found by hand, from the run that the section names. Bringing every section to one sign-off run of the applied stage is left to the datasheet's release candidate.
 
@@ -76,65 +76,51 @@ M2 leaks into Q while MRN is off during the firing phase, and that charge helps 
 
 ### QB load (DR2)
 
-The input edge couples charge onto QB through the gates of MRP and MEN, and that charge grows with VDD. DR2 puts the growth at about 0.4 fC per edge over the supply range. The sink removes about C_QB times the threshold swing per edge, which with CL at 29.6 fF and a swing of 0.37 V is 11 fC, so the extra charge moves the current-source phase by 3.6 % at most. This is well inside the 10 % supply row, and the load also makes the delay depend less on wiring. A smaller load raises this share, and a larger one costs area. The input charge is not the whole supply dependence, though, as the next section shows.
+The input edge couples charge onto QB through the gates of MRP and MEN, and that charge grows with VDD. DR2 puts the growth at about 0.4 fC per edge over the supply range. The sink removes about C_QB times the threshold swing per edge, which with CL at 43.3 fF and a swing of 0.37 V is 16.0 fC, so the extra charge moves the current-source phase by 2.5 % at most. This is well inside the 10 % supply row, and the load also makes the delay depend less on wiring. A smaller load raises this share, and a larger one takes more control current for the same delay. The input charge is not the whole supply dependence, though, as the next section shows.
 
 ### Supply sensitivity (DR2)
 
-The supply row holds the stage delay at the 1 MHz current within 10 % from 0.9 V to 1.2 V, and we design for 7 %. The stage first met it at tt and ff but not at ss, where the extracted ring moved 12.85 % (the supply bench of the ring, run on the first sizes). The charge of the input edge makes the delay grow with VDD, while the time after Q crosses mid-rail shrinks with VDD, and at ss, 0.9 V and -40 C that second part wins. It holds Q's rise through M2 to the NOR2 threshold and the series PMOS of the NOR latch, all of them near threshold at 0.9 V.
+The supply row holds the stage delay within 10 % from 0.9 V to 1.2 V at a fixed control current, and the ring's supply bench takes the worst of Ictrl,min, the 1 MHz current and Ictrl,max (Supply sensitivity under the ring benches). We design for 7 %. Two parts of the delay move with VDD in opposite senses. The charge of the input edge makes the delay grow with VDD, while the time after Q crosses mid-rail shrinks with VDD. That second part holds Q's rise through M2 to the NOR2 threshold and the series PMOS of the NOR latch, all of them near threshold at ss, 0.9 V and -40 C. It takes a few ns whatever the control current, so it weighs most at Ictrl,max, where the whole delay is shortest.
 
-benches/parts.sp splits the delay of one extracted stage, driven by a second and loaded by a third as in the stage bench, into three parts. It first searches the control current at which the stage delay at 1.0 V is 125 ns (a 1 MHz ring), with the mirror on its own 1.0 V source, and then runs 0.9, 1.0, 1.1 and 1.2 V at that current. On the rising edge the parts run from OUT of the driving stage crossing mid-rail to q_a, from q_a to OUTB (the NOR2 falls), and from OUTB to OUT (the NOR3 rises through its three PMOS). On the falling edge they run from q_b to OUT (the NOR3 falls) and from OUT to OUTB (the NOR2 rises through its two PMOS). The figures below are in ns, from `signoff sim signoff/thyristor_ring.toml parts --corner tt,ss,ff,sf,fs` on the extracted stage.
+benches/parts.sp splits the delay of one extracted stage, driven by a second and loaded by a third as in the stage bench, into three parts. It first searches the control current at which the stage delay at 1.0 V is 125 ns (a 1 MHz ring), with the mirror on its own 1.0 V source, and then runs 0.9, 1.0, 1.1 and 1.2 V at that current. On the rising edge the parts run from OUT of the driving stage crossing mid-rail to q_a, from q_a to OUTB (the NOR2 falls), and from OUTB to OUT (the NOR3 rises through its three PMOS). On the falling edge they run from q_b to OUT (the NOR3 falls) and from OUT to OUTB (the NOR2 rises through its two PMOS). The figures below are in ns, from `signoff sim signoff/thyristor_ring.toml parts stage_delay --corner tt,ss,ff,sf,fs` on the extracted stage at 40d1c77.
 
 | corner | current | VDD | stage delay | IN to Q | Q to OUTB | OUTB to OUT | Q to OUT, falling | OUT to OUTB, falling |
 |---|---|---|---|---|---|---|---|---|
-| tt | 329.8 nA | 0.9 V | 125.7 | 115.7 | 9.2 | 2.1 | 8.6 | 1.8 |
-| tt | 329.8 nA | 1.2 V | 124.4 | 118.9 | 5.5 | 1.2 | 5.2 | 1.0 |
-| ss | 486.3 nA | 0.9 V | 129.0 | 117.6 | 9.1 | 3.6 | 8.5 | 2.9 |
-| ss | 486.3 nA | 1.2 V | 122.5 | 116.7 | 5.1 | 1.6 | 4.7 | 1.4 |
-| ff | 204.6 nA | 0.9 V | 125.0 | 114.3 | 11.3 | 1.1 | 10.7 | 0.8 |
-| ff | 204.6 nA | 1.2 V | 125.4 | 121.3 | 4.9 | 0.8 | 4.6 | 0.6 |
-| sf | 457.0 nA | 0.9 V | 130.6 | 120.9 | 7.0 | 4.1 | 6.5 | 3.1 |
-| sf | 457.0 nA | 1.2 V | 122.5 | 118.7 | 2.9 | 1.7 | 2.7 | 1.4 |
-| fs | 336.7 nA | 0.9 V | 127.1 | 114.3 | 12.4 | 1.8 | 11.6 | 1.6 |
-| fs | 336.7 nA | 1.2 V | 123.3 | 115.7 | 7.9 | 0.9 | 7.6 | 0.8 |
+| tt | 431.4 nA | 0.9 V | 125.3 | 115.4 | 9.1 | 1.9 | 8.5 | 1.6 |
+| tt | 431.4 nA | 1.2 V | 125.4 | 119.5 | 5.7 | 1.0 | 5.5 | 0.8 |
+| ss | 625.7 nA | 0.9 V | 128.7 | 117.4 | 9.2 | 3.2 | 8.5 | 2.6 |
+| ss | 625.7 nA | 1.2 V | 123.5 | 117.7 | 5.0 | 1.4 | 4.7 | 1.2 |
+| ff | 275.9 nA | 0.9 V | 124.4 | 113.3 | 11.7 | 0.8 | 11.0 | 0.5 |
+| ff | 275.9 nA | 1.2 V | 126.2 | 121.2 | 5.6 | 0.7 | 5.3 | 0.5 |
+| sf | 582.7 nA | 0.9 V | 130.3 | 120.7 | 7.2 | 3.5 | 6.6 | 2.7 |
+| sf | 582.7 nA | 1.2 V | 123.5 | 119.6 | 3.0 | 1.5 | 2.8 | 1.2 |
+| fs | 437.9 nA | 0.9 V | 126.8 | 114.1 | 12.2 | 1.6 | 11.4 | 1.3 |
+| fs | 437.9 nA | 1.2 V | 124.3 | 116.6 | 7.9 | 0.8 | 7.5 | 0.7 |
 
-With the first sizes the same deck gave 115.1 and 111.9 ns for IN to Q at ss, 13.1 and 5.5 ns for Q to OUTB and 8.6 and 3.1 ns for OUTB to OUT, at 0.9 and 1.2 V. We tried single changes and then combinations, each on a copy of the project with only the sizes changed, by `signoff sim signoff/thyristor_ring.toml parts --corner ss,tt,ff` on the extracted stage. Those runs used an expected delay of 20 ns + 40 fC / Ictrl in the deck, so their figures differ from the table above by a few tenths of a percent. The spread below is over the four supplies, taken from the stage deck and not from the ring.
+At ss the parts after Q shrink by 6.0 ns on the rising edge and 5.2 ns on the falling edge from 0.9 to 1.2 V, while IN to Q stays within 0.3 ns. At the 1 MHz current that is under 5 % of the delay. At Ictrl,max the stage delay at ss is about two thirds of that at the 1 MHz current while the tail keeps its length, so the ring bench gives the worst change of the three currents there (Supply sensitivity under the ring benches).
 
-| sizes | ss | tt | ff |
-|---|---|---|---|
-| first sizes (M1 1/1, M2 1/4, latch PMOS 1/0.5, latch NMOS 0.42/0.5) | 11.90 % | 2.76 % | 0.50 % |
-| M2 2/4 | 9.17 % | 2.55 % | 0.25 % |
-| M2 1/2 | 9.80 % | 3.60 % | 1.08 % |
-| M1 0.5/0.5 | 9.96 % | 2.30 % | 0.20 % |
-| every latch device at L = 0.35 um | 9.46 % | 2.04 % | 0.17 % |
-| M2 2/4, M1 0.5/0.5, latch at L = 0.35 um | 6.08 % | 1.43 % | 0.53 % |
-| as above, with NOR2N1 and NOR3N2 at 0.84/0.35 | 6.06 % | 1.39 % | 0.57 % |
-| as above, with M2 2.5/4 instead of the NOR NMOS change | 5.79 % | 1.39 % | 0.60 % |
-| M2 2/4, M1 0.5/0.5, latch at L = 0.35 um with the PMOS at 1.5 um (chosen) | 5.04 % | 0.78 % | 0.79 % |
+The sizes that hold the row:
 
-Two more attempts stopped in the layout scripts of that time. With M2 at 1/2 um the ring script found two nets on one level within a pitch, and with the NOR3 PMOS at 2/0.35 um the stage's channel router found a cycle of vertical constraints, in an earlier layout with other latch sizes. The scripts now draw every candidate of the sizing grid, these two included (the layout sweep of doc/sizing.md).
+- M2 is 2/4 um. It lifts Q from mid-rail to the latch threshold with twice the current of a 1/4 um device. A shorter channel gives the same drive with less gate on QB, but at 1/2 um it leaks 0.91 nA into Q at ff, above the 10 % bound, while 2/4 um leaks 0.53 nA.
+- M1 is 0.5/0.5 um, the W/L of a 1/1 um device with a quarter of the gate area on Q.
+- The NOR PMOS are 2/0.35 um and the NOR NMOS 0.42/0.35 um. The wide PMOS pull the three-PMOS stack of the NOR3 and the two of the NOR2 up faster at 0.9 V, which is where the tail moves most.
+- CL is 4.5 x 4.5 um. The load lengthens the current-set part of the delay while the tail after Q keeps its few ns, so the tail's share of the delay at Ictrl,max falls. A larger load would also raise the control current that the PLL's target needs at ss and 0.9 V, which the V-to-I must reach with 20 % to spare (doc/pll_parts.md).
 
-The sizes that changed, and why:
-
-- M2 goes from 1/4 to 2/4 um. It lifts Q from mid-rail to the latch threshold with twice the current. A shorter channel gives the same drive with less gate on QB, but at 1/2 um it leaks 0.91 nA into Q at ff, above the 10 % bound, while 2/4 um leaks 0.53 nA.
-- M1 goes from 1/1 to 0.5/0.5 um. It keeps its W/L, and so its pull on QB and its leakage, with a quarter of the gate area on Q.
-- The NOR PMOS go from 1/0.5 to 1.5/0.35 um, twice the drive for about the same gate area (0.53 against 0.50 um2), so the series stacks of both edges pull up faster without loading q_a, q_b and OUTB more.
-- The NOR NMOS go from 0.42/0.5 to 0.42/0.35 um, 1.4 times the drive with 70 % of the gate.
-
-The price is current at ff. The PMOS at L = 0.35 um leak more at 85 C, and the ring's current at 1 MHz at ff rose from 2.15 uA to 3.46 uA (current bench, before and after). The row allows 5 uA.
+The price is current at ff, where the PMOS at L = 0.35 um leak more at 85 C and the larger load takes a higher control current for 1 MHz. The ring's current at 1 MHz at ff is given under Current at 1 MHz. The row allows 5 uA.
 
 ### Reset margin
 
 The reset is a ratioed fight at 0.9 V and -40 C. When a half's input falls, MRN must pull Q below the threshold of M1 against the latched M2, and MRP then recharges QB and its load. MRP alone cannot lift QB while M1 is on, so the reset runs in that order. The kit's sf corner holds the faster nfet and the slower pfet (nfet_01v8_lvt vth0 27 mV lower and u0 5 % higher, pfet_01v8_lvt |vth0| 149 mV higher and u0 10 % lower), and fs the reverse. MRN therefore fights M2 hardest at fs, and MRP recharges QB slowest at sf.
 
-The reset bench (benches/reset.tcl on benches/reset.sp) runs one extracted stage with its sinks at Ictrl,max through the bench mirror and the 2/4 um bias diode. IN rises, half A fires and latches, and IN then falls. A trial passes when Q has fallen to 10 % of VDD and QB has risen to 90 % within half a ring period at Ictrl,max, taken as four stage delays of 80 ns (the ring's ss delay at 1 uA is 76.6 ns). The bench finds MRN, MRP, M1 and M2 of half A in the netlist by their terminals and lengthens one reset device at a time, keeping its W, by eight bisection steps on log L up to 40 um. A device longer than 20 um is written as a series stack of equal parts, because the kit's models end at 20 um. The boundary is the least W/L that passes, and the margin is the stage's own W/L over it. The figures are from `signoff sim signoff/thyristor_ring.toml reset --corner tt,ss,ff,sf,fs`.
+The reset bench (benches/reset.tcl on benches/reset.sp) runs one extracted stage with its sinks at Ictrl,max through the bench mirror and the 2/4 um bias diode. IN rises, half A fires and latches, and IN then falls. A trial passes when Q has fallen to 10 % of VDD and QB has risen to 90 % within half a ring period at Ictrl,max, taken as four stage delays of 80 ns (the ring's ss delay at 1 uA is 76.6 ns). The bench finds MRN, MRP, M1 and M2 of half A in the netlist by their terminals and lengthens one reset device at a time, keeping its W, by eight bisection steps on log L up to 40 um. A device longer than 20 um is written as a series stack of equal parts, because the kit's models end at 20 um. The boundary is the least W/L that passes, and the margin is the stage's own W/L over it. The figures are of the mended stage, from `signoff sim signoff/thyristor_ring.toml reset --corner ss,sf,fs` and `--corner tt,ff` at 40d1c77. The budget of 320 ns is now shorter than half the mended ring's period at ss and 1 uA (4 x 90.6 ns), so the rule is stricter than the ring needs.
 
 | corner | MRN boundary L | MRN W/L over M2 W/L at the boundary | MRN margin | MRP boundary L | MRP margin |
 |---|---|---|---|---|---|
-| ss, 0.9 V, -40 C | 12.23 um | 0.082 | 35.0 | 3.94 um | 1.97 |
-| sf, 0.9 V, -40 C | 21.32 um | 0.047 | 60.9 | 3.12 um | 1.56 |
-| fs, 0.9 V, -40 C | 6.40 um | 0.156 | 18.3 | 11.30 um | 5.65 |
-| tt, 1.0 V, 27 C | 5.94 um | 0.168 | 17.0 | 11.84 um | 5.92 |
-| ff, 1.2 V, 85 C | 4.42 um | 0.226 | 12.6 | 19.82 um | 9.91 |
+| ss, 0.9 V, -40 C | 10.55 um | 0.080 | 30.1 | 5.04 um | 2.52 |
+| sf, 0.9 V, -40 C | 20.54 um | 0.041 | 58.7 | 4.08 um | 2.04 |
+| fs, 0.9 V, -40 C | 5.83 um | 0.144 | 16.7 | 13.95 um | 6.98 |
+| tt, 1.0 V, 27 C | 5.32 um | 0.158 | 15.2 | 14.79 um | 7.40 |
+| ff, 1.2 V, 85 C | 4.18 um | 0.201 | 11.9 | 21.77 um | 10.88 |
 
 `cedryn resetmap` maps the MRN boundary over every main size of the sizing grid (M2 from 1/2 to 4/4 um, M1 at 0.5/0.5 and 1/1 um) on the schematic stage, with the bench's rule, and checks it with whole-ring runs just inside and outside (doc/reset_map.md). Its schematic figures for the stage found by hand lie close to the table above. MRN has a wide margin at every corner, and the least is at fs, as expected. MRN was 0.5/0.35 um in the stage found by hand and is 0.42/0.35 um in the applied one (MRN margins 30.5, 61.3 and 16.8 at ss, sf and fs from the map made again for it), so its boundary sits far below the published 0.6 ratio of MRN to M2 in W/L (Properties and Design of CMOS Thyristor Delay Elements, Section IV.D), which the bench prints beside it for comparison only.
 
@@ -165,41 +151,41 @@ The stage is drawn in Magic by layout/thyristor_stage.tcl from the kit's device 
 | thyristor_stage.area_um2 | 449.49 (limit 600) |
 | thyristor_stage.wiring_fF | 86.02 |
 
-The area figure is the bounding box of the GDS, 35.83 x 12.545 um, which is larger than the rails because the n-well and the bottom-plate straps reach past them. These figures are of the stage found by hand. The applied stage's box is 36.525 x 12.045 um, 439.94 um2, in the sign-off run named above: its latch NMOS at L = 0.5 um widen the latch column, and its channel takes 9 tracks against 10.
+The area figure is the bounding box of the GDS, 35.83 x 12.545 um, which is larger than the rails because the n-well and the bottom-plate straps reach past them. The table is of the stage found by hand. The mended stage, with the same latch column width and 10 tracks in its channel, has the same box, 35.83 x 12.545 um and 449.49 um2, and the same met1 extent of 35.30 x 12.51 um (`signoff run signoff/thyristor_ring.toml --only drc,lvs,pex` at 538e488, DRC, LVS and extraction passed on 4 of 4 cells, and the GDS read with KLayout). The applied stage before the mend had its latch NMOS at L = 0.5 um, which widened the latch column, and 9 tracks, for 36.525 x 12.045 um and 439.94 um2.
 
 ## Stage delay
 
 The bench is benches/stage_delay.sp. X1 is driven by ideal complementary edges, X2 is measured and X3 loads it. ICTRL comes from an ideal reference through a pfet_01v8_lvt 16/8 um mirror into the bias diode (nfet_01v8_lvt 2/4 um), which is 1:1 with every MCS. The supply ramps with RST high, and RST is released after the ramp. The delay is taken from X1.OUT to X2.OUT at 50 % of VDD on the second input cycle, and every time in the bench is a count of an expected delay that scales with 1/Ictrl. The bench sets trtol=0.01, because with the default a single time step carried a half from rest into its latched state and X2 seemed to fire with X1.
 
-The delays below are the mean of rise and fall in ns, from `signoff sim signoff/thyristor_ring.toml stage_delay --corner tt,ss,ff,sf,fs --schematic`.
+The delays below are the mean of rise and fall in ns, from `signoff sim signoff/thyristor_ring.toml stage_delay --corner tt,ss,ff,sf,fs --schematic` at 40d1c77.
 
 | corner | 8 nA | 27 nA | 89 nA | 300 nA | 1 uA | 8 nA over 1 uA |
 |---|---|---|---|---|---|---|
-| tt, 1.0 V, 27 C | 1958 | 713.14 | 266.07 | 99.528 | 39.602 | 49.4 |
-| ss, 0.9 V, -40 C | 3760.5 | 1255.3 | 426.49 | 144.15 | 52.617 | 71.5 |
-| ff, 1.2 V, 85 C | 832.27 | 368.6 | 162.35 | 71.512 | 32.574 | 25.6 |
-| sf, 0.9 V, -40 C | 3590.3 | 1192.4 | 404.16 | 136.27 | 49.779 | 72.1 |
-| fs, 0.9 V, -40 C | 2144.2 | 758.92 | 274.88 | 101.07 | 41.03 | 52.3 |
+| tt, 1.0 V, 27 C | 2608.1 | 944.78 | 349.5 | 128.86 | 50.071 | 52.1 |
+| ss, 0.9 V, -40 C | 4911.2 | 1639.4 | 556.15 | 186.52 | 66.69 | 73.6 |
+| ff, 1.2 V, 85 C | 1149.6 | 499.03 | 214.33 | 91.583 | 40.496 | 28.4 |
+| sf, 0.9 V, -40 C | 4643.9 | 1543 | 522.46 | 174.81 | 62.47 | 74.3 |
+| fs, 0.9 V, -40 C | 2834.8 | 1000.4 | 359.81 | 130.23 | 51.361 | 55.2 |
 
-Rise and fall agree within 0.3 % up to 300 nA and within 0.8 % at 1 uA. The ratio in the last column is the stage bench's, not the ring's tuning row, and ff is the tightest corner. The bench also prints the current that its mirror delivers, which runs from 1.6 % low (ss, 1 uA) to 6.9 % high (ff, 8 nA). At ff and 8 nA the diode-connected pfet sits at only 0.11 V, about three thermal voltages, while the output pfet sees about 0.9 V.
+Rise and fall agree within 0.2 % up to 300 nA and within 0.5 % at 1 uA. The ratio in the last column is the stage bench's, not the ring's tuning row, and ff is the tightest corner. The bench also prints the current that its mirror delivers, which runs from 1.6 % low (ss, 1 uA) to 6.9 % high (ff, 8 nA). At ff and 8 nA the diode-connected pfet sits at only 0.11 V, about three thermal voltages, while the output pfet sees about 0.9 V.
 
-A hand calculation of eq. (1) of Properties and Design of CMOS Thyristor Delay Elements (Section II) checks the low end of the table. QB carries CL (29.6 fF), the gate of M2 (2 x 4 um, about 17.3 fF when off, taking the 2.16 fF per um2 of an off pfet_01v8_lvt gate from Cedryn architecture, Delay model) and about 1.5 fF of drains and overlaps, so about 48 fF. With |Vth,p| of 0.37 V near 10 nA (the same section), t_lin = 48.4 fF x 0.37 V / 8 nA = 2.24 us, against 1.96 us simulated at tt on the schematic. With M2 at 1/4 um the same estimate gave 1.85 us against 1.81 us, so the off-gate figure overstates M2's share of QB, which has doubled. At 1 uA the term is 17.9 ns of the 39.6 ns, and the rest is the feedback phase and the latch. Both capacitance terms are estimates, and `cedryn fit` replaces them with fitted values.
+A hand calculation of eq. (1) of Properties and Design of CMOS Thyristor Delay Elements (Section II) checks the low end of the table. QB carries CL (43.3 fF), the gate of M2 (2 x 4 um, about 17.3 fF when off, taking the 2.16 fF per um2 of an off pfet_01v8_lvt gate from Cedryn architecture, Delay model) and about 1.5 fF of drains and overlaps, so about 62 fF. With |Vth,p| of 0.37 V near 10 nA (the same section), t_lin = 62.1 fF x 0.37 V / 8 nA = 2.87 us, against 2.61 us simulated at tt on the schematic. With M2 at 1/4 um and CL at 3.7 um the same estimate gave 1.85 us against 1.81 us, so the off-gate figure overstates M2's share of QB. At 1 uA the term is 23.0 ns of the 50.1 ns, and the rest is the feedback phase and the latch. Both capacitance terms are estimates, and `cedryn fit` replaces them with fitted values.
 
 ### Extracted stage
 
-The same bench on the extracted stage, from `signoff sim signoff/thyristor_ring.toml stage_delay --corner tt,ss,ff,sf,fs` after `make views`, gives these delays (mean of rise and fall, ns).
+The same bench on the extracted stage, from `signoff sim signoff/thyristor_ring.toml parts stage_delay --corner tt,ss,ff,sf,fs` after `make views` at 40d1c77, gives these delays (mean of rise and fall, ns).
 
 | corner | 8 nA | 27 nA | 89 nA | 300 nA | 1 uA | 8 nA over 1 uA |
 |---|---|---|---|---|---|---|
-| tt, 1.0 V, 27 C | 2583.6 | 941.89 | 353.96 | 134.47 | 54.511 | 47.4 |
-| ss, 0.9 V, -40 C | 4823.7 | 1616.9 | 556.11 | 192.89 | 75.501 | 63.9 |
-| ff, 1.2 V, 85 C | 1165.2 | 505.98 | 220.54 | 96.466 | 43.689 | 26.7 |
-| sf, 0.9 V, -40 C | 4662.6 | 1555 | 532.82 | 184.88 | 74.136 | 62.9 |
-| fs, 0.9 V, -40 C | 2844.4 | 1010.3 | 370.91 | 139.38 | 57.577 | 49.4 |
+| tt, 1.0 V, 27 C | 3302.4 | 1197.1 | 445.29 | 166.47 | 65.85 | 50.2 |
+| ss, 0.9 V, -40 C | 6102.7 | 2042.4 | 699.03 | 239.1 | 90.253 | 67.6 |
+| ff, 1.2 V, 85 C | 1536.5 | 653.11 | 278.44 | 118.65 | 52.358 | 29.3 |
+| sf, 0.9 V, -40 C | 5839.7 | 1945.4 | 663.74 | 226.86 | 87.391 | 66.8 |
+| fs, 0.9 V, -40 C | 3609.1 | 1276.1 | 463.85 | 171.14 | 68.744 | 52.5 |
 
-The extracted stage is 1.32 times slower than the schematic at tt and 8 nA. The ratio is 1.28 to 1.40 at 8 nA over the five corners and grows with the current, up to 1.49 at sf and 1 uA. Rise and fall agree within 2.2 % up to 300 nA at every corner but ff, where the rise is 4.8 % longer than the fall at 8 nA and 3.7 % at 27 nA, and within 3.9 % at 1 uA.
+The extracted stage is 1.27 times slower than the schematic at tt and 8 nA. The ratio is 1.24 to 1.34 at 8 nA over the five corners and grows with the current, up to 1.40 at sf and 1 uA. Rise and fall agree within 3.1 % at every corner and current, the largest gap being at ff and 8 nA.
 
-Most of the difference is wiring on the two internal nodes of each half. The extracted netlist puts 8.4 fF on qb_a (4.0 fF to VSS, 1.9 fF to VDD, and the rest to IN, RST and the Q nodes) against the 29.6 fF of CL, and 8.5 fF on q_a (2.7 fF to VSS and 1.0 fF to rn_a). Half B has 8.7 fF on qb_b and 6.9 fF on q_b. q_a runs on a longer track than q_b and carries 1.6 fF more, which is the likely cause of the rise running about 2 % longer than the fall. The schematic gives no drain and source areas, so junction capacitance appears only in the extracted netlist, where every transistor carries ad, as, pd and ps. With the first sizes we split the two in quick ngspice runs of the stage bench at tt on copies of the extracted netlist. Without any wiring capacitance the delay at 8 nA was within 1 % of the schematic, and without ad, as, pd and ps it moved by less than 1 %, so the wiring on QB and Q gives nearly the whole difference.
+Most of the difference is wiring on the two internal nodes of each half. On the stage found by hand, the extracted netlist put 8.4 fF on qb_a (4.0 fF to VSS, 1.9 fF to VDD, and the rest to IN, RST and the Q nodes) against the 29.6 fF of CL, and 8.5 fF on q_a (2.7 fF to VSS and 1.0 fF to rn_a). Half B has 8.7 fF on qb_b and 6.9 fF on q_b. q_a runs on a longer track than q_b and carries 1.6 fF more, which is the likely cause of the rise running about 2 % longer than the fall. The schematic gives no drain and source areas, so junction capacitance appears only in the extracted netlist, where every transistor carries ad, as, pd and ps. With the first sizes we split the two in quick ngspice runs of the stage bench at tt on copies of the extracted netlist. Without any wiring capacitance the delay at 8 nA was within 1 % of the schematic, and without ad, as, pd and ps it moved by less than 1 %, so the wiring on QB and Q gives nearly the whole difference.
 
 The first routing of the resized stage ran BN beside q_a over most of its length, with 2.0 fF between them and 0.35 fF to q_b. Each swing of q_a then kicked BN, which at 8 nA recovers over microseconds because the bias diode's conductance is tiny, so the sinks of the next firing ran fast or slow. The stage bench at tt gave a fall 10.5 % longer than the rise at 8 nA, and deleting that one capacitor from a copy of the extracted netlist turned it into a rise 3.9 % longer. BN now runs shielded (Layout above), with at most 0.19 fF to any switching net.
 

@@ -10,7 +10,7 @@ An MRN point runs one schematic stage with its sinks at Ictrl,max (1 uA) through
 
 An MRP point runs the whole ring (cells/thyristor_ring.spice) at Ictrl,max through the bench mirror of benches/ring.sp, built of the stage as drawn: every device with its own diffusion stripes and Cedryn's wiring estimate on QB, Q, OUT and OUTB. MRP, M2 and M1 are resized in both halves of every stage. The trial passes when its period lies within 2 % of the period of the same ring whose QB nodes are also tied to VDD by an ideal switch while the input is low (DR16). The switch adds no capacitance to QB. It is closed while IN is below 15 % of VDD, with a hysteresis of 2 % of VDD either side, so it does not hold QB through the input's rising edge. A trial that is no valid ring fails, and a reference that is no valid ring stops the map. The search starts at MRP 0.42/2 um, the least of the sizing grid. Where that passes, MRP is lengthened at W = 0.42 um up to 16 um, and where it fails, it is widened at L = 2 um up to 4 um, because a shorter MRP leaks past the 10 % bound at ff. Each search takes 6 bisection steps on log L or log W, and the boundary is the least passing W/L.
 
-The map made 1074 runs in 2748 s of wall time and 12619.2 s of ngspice transient analysis time, on 5 workers with one thread each. The searches run in parallel, and each search runs its steps in turn.
+The map made 1074 runs in 6445 s of wall time and 29768.5 s of ngspice transient analysis time, on 5 workers with one thread each. The searches run in parallel, and each search runs its steps in turn.
 
 ## Boundaries
 
@@ -22,55 +22,55 @@ The row of today's stage is marked. Its own MRN ratio is 2.4 (MRN 0.42/0.35 um a
 
 | M1 W/L | M2 W/L | MRN boundary L | MRN W/L over M2 W/L | published | MRP boundary W/L | MRP boundary size | search |
 |---|---|---|---|---|---|---|---|
-| 0.5/0.5 | 1/2 | 10 | 0.084 | 0.6 | 0.133 | 0.42/3.15 | in L |
-| 0.5/0.5 | 2.5/3 | 6.27 | 0.0804 | 0.6 | 0.152 | 0.42/2.77 | in L |
-| 0.5/0.5 | 1/4 | 19.7 | 0.0852 | 0.6 | 0.113 | 0.42/3.71 | in L |
-| 0.5/0.5 | 2/4 (today's stage) | 10.7 | 0.0788 | 0.6 | 0.138 | 0.42/3.05 | in L |
-| 0.5/0.5 | 3/4 | 7.12 | 0.0786 | 0.6 | 0.152 | 0.42/2.77 | in L |
-| 0.5/0.5 | 4/4 | 5.4 | 0.0777 | 0.6 | 0.162 | 0.42/2.59 | in L |
-| 0.5/0.5 | 2/8 | 22.4 | 0.075 | 0.6 | 0.121 | 0.42/3.47 | in L |
-| 1/1 | 1/2 | 9.38 | 0.0895 | 0.6 | 0.129 | 0.42/3.26 | in L |
-| 1/1 | 2.5/3 | 5.88 | 0.0857 | 0.6 | 0.147 | 0.42/2.86 | in L |
-| 1/1 | 1/4 | 18.9 | 0.0889 | 0.6 | 0.11 | 0.42/3.83 | in L |
-| 1/1 | 2/4 | 10 | 0.084 | 0.6 | 0.133 | 0.42/3.15 | in L |
-| 1/1 | 3/4 | 6.83 | 0.082 | 0.6 | 0.147 | 0.42/2.86 | in L |
-| 1/1 | 2/8 | 21 | 0.0799 | 0.6 | 0.113 | 0.42/3.71 | in L |
+| 0.5/0.5 | 1/2 | 10 | 0.084 | 0.6 | 0.142 | 0.42/2.95 | in L |
+| 0.5/0.5 | 2.5/3 | 6.27 | 0.0804 | 0.6 | 0.157 | 0.42/2.68 | in L |
+| 0.5/0.5 | 1/4 | 19.7 | 0.0852 | 0.6 | 0.125 | 0.42/3.36 | in L |
+| 0.5/0.5 | 2/4 (today's stage) | 10.7 | 0.0788 | 0.6 | 0.147 | 0.42/2.86 | in L |
+| 0.5/0.5 | 3/4 | 7.12 | 0.0786 | 0.6 | 0.157 | 0.42/2.68 | in L |
+| 0.5/0.5 | 4/4 | 5.4 | 0.0777 | 0.6 | 0.167 | 0.42/2.51 | in L |
+| 0.5/0.5 | 2/8 | 22.4 | 0.075 | 0.6 | 0.125 | 0.42/3.36 | in L |
+| 1/1 | 1/2 | 9.38 | 0.0895 | 0.6 | 0.138 | 0.42/3.05 | in L |
+| 1/1 | 2.5/3 | 5.88 | 0.0857 | 0.6 | 0.157 | 0.42/2.68 | in L |
+| 1/1 | 1/4 | 18.9 | 0.0889 | 0.6 | 0.121 | 0.42/3.47 | in L |
+| 1/1 | 2/4 | 10 | 0.084 | 0.6 | 0.142 | 0.42/2.95 | in L |
+| 1/1 | 3/4 | 6.83 | 0.082 | 0.6 | 0.157 | 0.42/2.68 | in L |
+| 1/1 | 2/8 | 21 | 0.0799 | 0.6 | 0.121 | 0.42/3.47 | in L |
 
 ### sf, 0.9 V, -40 C
 
 | M1 W/L | M2 W/L | MRN boundary L | MRN W/L over M2 W/L | published | MRP boundary W/L | MRP boundary size | search |
 |---|---|---|---|---|---|---|---|
-| 0.5/0.5 | 1/2 | 19.7 | 0.0426 | 0.6 | 0.167 | 0.42/2.51 | in L |
-| 0.5/0.5 | 2.5/3 | 12.9 | 0.0391 | 0.6 | 0.19 | 0.42/2.2 | in L |
-| 0.5/0.5 | 1/4 | 38.1 | 0.0441 | 0.6 | 0.138 | 0.42/3.05 | in L |
-| 0.5/0.5 | 2/4 (today's stage) | 21.5 | 0.0391 | 0.6 | 0.173 | 0.42/2.43 | in L |
-| 0.5/0.5 | 3/4 | 15 | 0.0374 | 0.6 | 0.19 | 0.42/2.2 | in L |
-| 0.5/0.5 | 4/4 | 11.4 | 0.037 | 0.6 | 0.203 | 0.42/2.07 | in L |
-| 0.5/0.5 | 2/8 | 40.6 | 0.0414 | 0.6 | 0.147 | 0.42/2.86 | in L |
-| 1/1 | 1/2 | 19.7 | 0.0426 | 0.6 | 0.162 | 0.42/2.59 | in L |
-| 1/1 | 2.5/3 | 12.9 | 0.0391 | 0.6 | 0.184 | 0.42/2.28 | in L |
-| 1/1 | 1/4 | 36.5 | 0.046 | 0.6 | 0.133 | 0.42/3.15 | in L |
-| 1/1 | 2/4 | 21 | 0.04 | 0.6 | 0.167 | 0.42/2.51 | in L |
-| 1/1 | 3/4 | 14.7 | 0.0382 | 0.6 | 0.19 | 0.42/2.2 | in L |
-| 1/1 | 2/8 | 38.1 | 0.0441 | 0.6 | 0.138 | 0.42/3.05 | in L |
+| 0.5/0.5 | 1/2 | 19.7 | 0.0426 | 0.6 | 0.184 | 0.42/2.28 | in L |
+| 0.5/0.5 | 2.5/3 | 12.9 | 0.0391 | 0.6 | 0.203 | 0.42/2.07 | in L |
+| 0.5/0.5 | 1/4 | 37.3 | 0.0451 | 0.6 | 0.157 | 0.42/2.68 | in L |
+| 0.5/0.5 | 2/4 (today's stage) | 21.5 | 0.0391 | 0.6 | 0.184 | 0.42/2.28 | in L |
+| 0.5/0.5 | 3/4 | 15 | 0.0374 | 0.6 | 0.203 | 0.42/2.07 | in L |
+| 0.5/0.5 | 4/4 | 11.4 | 0.037 | 0.6 | 0.21 | 0.42/2 | in L |
+| 0.5/0.5 | 2/8 | 38.1 | 0.0441 | 0.6 | 0.157 | 0.42/2.68 | in L |
+| 1/1 | 1/2 | 19.7 | 0.0426 | 0.6 | 0.179 | 0.42/2.35 | in L |
+| 1/1 | 2.5/3 | 12.9 | 0.0391 | 0.6 | 0.197 | 0.42/2.13 | in L |
+| 1/1 | 1/4 | 35.7 | 0.047 | 0.6 | 0.147 | 0.42/2.86 | in L |
+| 1/1 | 2/4 | 21 | 0.04 | 0.6 | 0.179 | 0.42/2.35 | in L |
+| 1/1 | 3/4 | 14.7 | 0.0382 | 0.6 | 0.197 | 0.42/2.13 | in L |
+| 1/1 | 2/8 | 35.7 | 0.047 | 0.6 | 0.147 | 0.42/2.86 | in L |
 
 ### fs, 0.9 V, -40 C
 
 | M1 W/L | M2 W/L | MRN boundary L | MRN W/L over M2 W/L | published | MRP boundary W/L | MRP boundary size | search |
 |---|---|---|---|---|---|---|---|
-| 0.5/0.5 | 1/2 | 5.4 | 0.155 | 0.6 | 0.103 | 0.42/4.09 | in L |
-| 0.5/0.5 | 2.5/3 | 3.46 | 0.146 | 0.6 | 0.0674 | 0.42/6.24 | in L |
-| 0.5/0.5 | 1/4 | 11.4 | 0.148 | 0.6 | 0.0487 | 0.42/8.63 | in L |
-| 0.5/0.5 | 2/4 (today's stage) | 5.88 | 0.143 | 0.6 | 0.0591 | 0.42/7.1 | in L |
-| 0.5/0.5 | 3/4 | 3.85 | 0.145 | 0.6 | 0.0674 | 0.42/6.24 | in L |
-| 0.5/0.5 | 4/4 | 2.86 | 0.147 | 0.6 | 0.0742 | 0.42/5.66 | in L |
-| 0.5/0.5 | 2/8 | 11.6 | 0.145 | 0.6 | 0.0519 | 0.42/8.09 | in L |
-| 1/1 | 1/2 | 4.56 | 0.184 | 0.6 | 0.0963 | 0.42/4.36 | in L |
-| 1/1 | 2.5/3 | 2.98 | 0.169 | 0.6 | 0.0652 | 0.42/6.44 | in L |
-| 1/1 | 1/4 | 9.79 | 0.172 | 0.6 | 0.0471 | 0.42/8.92 | in L |
-| 1/1 | 2/4 | 4.97 | 0.169 | 0.6 | 0.0573 | 0.42/7.34 | in L |
-| 1/1 | 3/4 | 3.32 | 0.169 | 0.6 | 0.0652 | 0.42/6.44 | in L |
-| 1/1 | 2/8 | 10 | 0.168 | 0.6 | 0.0519 | 0.42/8.09 | in L |
+| 0.5/0.5 | 1/2 | 5.4 | 0.155 | 0.6 | 0.0611 | 0.42/6.87 | in L |
+| 0.5/0.5 | 2.5/3 | 3.46 | 0.146 | 0.6 | 0.0696 | 0.42/6.04 | in L |
+| 0.5/0.5 | 1/4 | 11.4 | 0.148 | 0.6 | 0.0519 | 0.42/8.09 | in L |
+| 0.5/0.5 | 2/4 (today's stage) | 5.88 | 0.143 | 0.6 | 0.0631 | 0.42/6.65 | in L |
+| 0.5/0.5 | 3/4 | 3.85 | 0.145 | 0.6 | 0.0696 | 0.42/6.04 | in L |
+| 0.5/0.5 | 4/4 | 2.86 | 0.147 | 0.6 | 0.0767 | 0.42/5.48 | in L |
+| 0.5/0.5 | 2/8 | 11.6 | 0.145 | 0.6 | 0.0554 | 0.42/7.58 | in L |
+| 1/1 | 1/2 | 4.56 | 0.184 | 0.6 | 0.0591 | 0.42/7.1 | in L |
+| 1/1 | 2.5/3 | 2.98 | 0.169 | 0.6 | 0.0674 | 0.42/6.24 | in L |
+| 1/1 | 1/4 | 9.79 | 0.172 | 0.6 | 0.0519 | 0.42/8.09 | in L |
+| 1/1 | 2/4 | 4.97 | 0.169 | 0.6 | 0.0611 | 0.42/6.87 | in L |
+| 1/1 | 3/4 | 3.32 | 0.169 | 0.6 | 0.0696 | 0.42/6.04 | in L |
+| 1/1 | 2/8 | 10 | 0.168 | 0.6 | 0.0536 | 0.42/7.83 | in L |
 
 ## Today's stage
 
@@ -78,11 +78,11 @@ The MRN margin is the stage's own W/L over the boundary W/L at the same W, and t
 
 | corner | MRN boundary ratio | MRN margin | own ratio over 0.6 | MRP boundary W/L | MRP margin |
 |---|---|---|---|---|---|
-| ss | 0.0788 | 30.5 | 4 | 0.138 | 2.29 |
-| sf | 0.0391 | 61.3 | 4 | 0.173 | 1.82 |
-| fs | 0.143 | 16.8 | 4 | 0.0591 | 5.33 |
+| ss | 0.0788 | 30.5 | 4 | 0.147 | 2.14 |
+| sf | 0.0391 | 61.3 | 4 | 0.184 | 1.71 |
+| fs | 0.143 | 16.8 | 4 | 0.0631 | 4.99 |
 
-The least MRN margin is 16.8, at fs, and the least MRP margin is 1.82, at sf.
+The least MRN margin is 16.8, at fs, and the least MRP margin is 1.71, at sf.
 
 ![MRN boundary ratio and MRP boundary W/L against the main size](reset_map.png)
 
@@ -103,24 +103,24 @@ Runs R2-1a and R2-1e of the design review (doc/design_review.rst) shrank a reset
 
 ## Ring check
 
-The check runs whole rings at Ictrl,max with today's main size, just inside and just outside each boundary. For MRN, the schematic ring (cells/thyristor_ring.spice) through the bench mirror of benches/ring.sp has MRN of half A at 0.8 and 1.25 times its boundary L, in every stage, and is expected to run inside and to stop outside. For MRP, the drawn ring of the map has MRP's W/L at the boundary's divided by 0.8 (inside) and by 1.25 (outside), in the map's own mode and in both halves of every stage. It is expected to stay within 2 % of its reference inside and to leave that band outside. The table is from `cedryn resetmap --check --workers 3`, 141 s of wall time and 369.7 s of ngspice transient analysis time.
+The check runs whole rings at Ictrl,max with today's main size, just inside and just outside each boundary. For MRN, the schematic ring (cells/thyristor_ring.spice) through the bench mirror of benches/ring.sp has MRN of half A at 0.8 and 1.25 times its boundary L, in every stage, and is expected to run inside and to stop outside. For MRP, the drawn ring of the map has MRP's W/L at the boundary's divided by 0.8 (inside) and by 1.25 (outside), in the map's own mode and in both halves of every stage. It is expected to stay within 2 % of its reference inside and to leave that band outside. The table is from `cedryn resetmap --check --workers 5`, 282 s of wall time and 1044.3 s of ngspice transient analysis time.
 
 | corner | case | reset device | period (ns) | reference (ns) | result |
 |---|---|---|---|---|---|
-| ss | nominal | netlist sizes | 432.4 | - | valid ring, as expected |
-| ss | mrn inside | MRN L 8.53 um | 449.2 | - | valid ring, as expected |
+| ss | nominal | netlist sizes | 536.2 | - | valid ring, as expected |
+| ss | mrn inside | MRN L 8.53 um | 555.9 | - | valid ring, as expected |
 | ss | mrn outside | MRN L 13.3 um | none | - | ring stopped, as expected (dead: 1 rising edges of stage 1 after release, 7 needed) |
-| ss | mrp inside | MRP 0.42/2.44 um | 586.1 | 584.3 | +0.31 % against the reference, within the band, as expected |
-| ss | mrp outside | MRP 0.42/3.81 um | 428.1 | 587.5 | -27.12 % against the reference, outside the band, as expected |
-| sf | nominal | netlist sizes | 409.6 | - | valid ring, as expected |
-| sf | mrn inside | MRN L 17.2 um | 503.1 | - | valid ring, as expected |
+| ss | mrp inside | MRP 0.42/2.29 um | 688.6 | 686.8 | +0.25 % against the reference, within the band, as expected |
+| ss | mrp outside | MRP 0.42/3.57 um | 488.5 | 689.3 | -29.14 % against the reference, outside the band, as expected |
+| sf | nominal | netlist sizes | 502.7 | - | valid ring, as expected |
+| sf | mrn inside | MRN L 17.2 um | 576.1 | - | valid ring, as expected |
 | sf | mrn outside | MRN L 26.8 um | none | - | ring stopped, as expected (dead: 1 rising edges of stage 1 after release, 7 needed) |
-| sf | mrp inside | MRP 0.42/1.94 um | 573.2 | 572.2 | +0.18 % against the reference, within the band, as expected |
-| sf | mrp outside | MRP 0.42/3.04 um | 422.8 | 574.2 | -26.37 % against the reference, outside the band, as expected |
-| fs | nominal | netlist sizes | 341.1 | - | valid ring, as expected |
-| fs | mrn inside | MRN L 4.71 um | 350.7 | - | valid ring, as expected |
+| sf | mrp inside | MRP 0.42/1.82 um | 662.4 | 661.4 | +0.16 % against the reference, within the band, as expected |
+| sf | mrp outside | MRP 0.42/2.85 um | 454.2 | 663 | -31.50 % against the reference, outside the band, as expected |
+| fs | nominal | netlist sizes | 414.2 | - | valid ring, as expected |
+| fs | mrn inside | MRN L 4.71 um | 425.9 | - | valid ring, as expected |
 | fs | mrn outside | MRN L 7.35 um | none | - | ring stopped, as expected (dead: 1 rising edges of stage 1 after release, 7 needed) |
-| fs | mrp inside | MRP 0.42/5.68 um | 469.5 | 463.5 | +1.30 % against the reference, within the band, as expected |
-| fs | mrp outside | MRP 0.42/8.88 um | 211.9 | 479.7 | -55.82 % against the reference, outside the band, as expected |
+| fs | mrp inside | MRP 0.42/5.32 um | 541.3 | 535.5 | +1.09 % against the reference, within the band, as expected |
+| fs | mrp outside | MRP 0.42/8.32 um | 393.2 | 550.1 | -28.52 % against the reference, outside the band, as expected |
 
 This note is written by `cedryn resetmap --note` from design/reset_map.tcl and design/reset_check.tcl, so it changes only with them.

@@ -385,50 +385,50 @@ Each clone's reset_undersized patch was rewritten for its stage, with both reset
 <!-- written by cedryn size; run it again rather than editing this section -->
 ## The search
 
-`cedryn size --objective area` judged 3840 candidates of the grid in cedryn/size.tcl and judged 170 of them in full, in 11.2 s of wall time. A candidate is refused when a figure misses its design target, or when its margin to the limit is no larger than the error that the accuracy table gives for that row and corner.
+`cedryn size --objective area` judged 3840 candidates of the grid in cedryn/size.tcl and judged 414 of them in full, in 48.8 s of wall time. A candidate is refused when a figure misses its design target, or when its margin to the limit is no larger than the error that the accuracy table gives for that row and corner.
 
 | | sizes |
 |---|---|
-| chosen | M2 2/4, M1 0.5/0.5, CL 3.7/3.7, MRP 0.63/2, MRN 0.42/0.35, MCS 2/4, latch 1.5/0.35 + 0.42/0.5 |
-| runner-up | M2 2/4, M1 0.5/0.5, CL 3.7/3.7, MRP 0.63/2, MRN 0.5/0.35, MCS 2/4, latch 1.5/0.35 + 0.42/0.5 |
+| chosen | M2 1/4, M1 0.5/0.5, CL 5/5, MRP 0.63/2, MRN 0.42/0.35, MCS 3/5, latch 1/0.35 + 0.42/0.35 |
+| runner-up | M2 1/4, M1 0.5/0.5, CL 5/5, MRP 0.63/2, MRN 0.5/0.35, MCS 3/5, latch 1/0.35 + 0.42/0.35 |
 
 | row | corner | target | today's stage | chosen | runner-up |
 |---|---|---|---|---|---|
-| mrn_margin | ss | >= 1.5 x | 30.45 | 30.45 | 36.25 |
-| mrn_margin | sf | >= 1.5 x | 61.33 | 61.33 | 73.02 |
-| mrn_margin | fs | >= 1.5 x | 16.81 | 16.81 | 20.01 |
-| mrp_margin | ss | >= 1.5 x | 2.288 | 2.288 | 2.288 |
-| mrp_margin | sf | >= 1.5 x | 1.823 | 1.823 | 1.823 |
-| mrp_margin | fs | >= 1.5 x | 5.326 | 5.326 | 5.326 |
+| mrn_margin | ss | >= 1.5 x | 30.45 | 56.34 | 67.07 |
+| mrn_margin | sf | >= 1.5 x | 61.33 | 106.5 | 126.8 |
+| mrn_margin | fs | >= 1.5 x | 16.81 | 32.45 | 38.63 |
+| mrp_margin | ss | >= 1.5 x | 2.144 | 2.523 | 2.523 |
+| mrp_margin | sf | >= 1.5 x | 1.708 | 2.01 | 2.01 |
+| mrp_margin | fs | >= 1.5 x | 4.991 | 6.065 | 6.065 |
 | leakage_qb | ff | <= 10 % | 8.982 | 8.982 | 8.982 |
-| leakage_q | ff | <= 10 % | 6.598 | 6.598 | 6.598 |
-| stage_area | - | <= 540 um2 | 439.9 | 439.9 | 439.9 |
-| tuning_ratio | ss | >= 22 x | 66.14 | 66.14 | 66.12 |
-| tuning_ratio | tt | >= 22 x | 48.67 | 48.67 | 48.66 |
-| tuning_ratio | ff | >= 22 x | 32.61 | 32.61 | 32.61 |
-| supply_sensitivity | ss | <= 7 % | 3.854 | 3.854 | 3.86 |
-| supply_sensitivity | tt | <= 7 % | 0.4302 | 0.4302 | 0.4278 |
-| supply_sensitivity | ff | <= 7 % | 2.242 | 2.242 | 2.236 |
-| ring_current | ss | <= 4 uA | 1.453 | 1.453 | 1.451 |
-| ring_current | tt | <= 4 uA | 1.736 | 1.736 | 1.729 |
-| ring_current | ff | <= 4 uA | 3.169 | 3.169 | 3.155 |
-| delay_tempco | tt | none | 1808 | 1808 | 1807 |
+| leakage_q | ff | <= 10 % | 6.598 | 4.836 | 4.836 |
+| stage_area | - | <= 540 um2 | 449.5 | 474.6 | 474.6 |
+| tuning_ratio | ss | >= 22 x | 68.25 | 65.74 | 65.72 |
+| tuning_ratio | tt | >= 22 x | 49.69 | 45.34 | 45.33 |
+| tuning_ratio | ff | >= 22 x | 32.33 | 31.07 | 31.07 |
+| supply_sensitivity | ss | <= 7 % | 4.187 | 3.864 | 3.872 |
+| supply_sensitivity | tt | <= 7 % | 0.7054 | 0.1885 | 0.186 |
+| supply_sensitivity | ff | <= 7 % | 1.962 | 1.501 | 1.494 |
+| ring_current | ss | <= 4 uA | 1.733 | 1.543 | 1.543 |
+| ring_current | tt | <= 4 uA | 1.99 | 1.675 | 1.673 |
+| ring_current | ff | <= 4 uA | 3.659 | 2.868 | 2.863 |
+| delay_tempco | tt | none | 1759 | 1567 | 1566 |
 
 | corner | binding target of the chosen candidate | its margin |
 |---|---|---|
-| ss | supply_sensitivity | 44.9 % of the target |
-| sf | mrp_margin | 21.5 % of the target |
-| fs | mrp_margin | 255.1 % of the target |
+| ss | supply_sensitivity | 44.8 % of the target |
+| sf | mrp_margin | 34.0 % of the target |
+| fs | mrp_margin | 304.4 % of the target |
 | ff | leakage_qb | 10.2 % of the target |
-| - | stage_area | 18.5 % of the target |
-| tt | ring_current | 56.6 % of the target |
+| - | stage_area | 12.1 % of the target |
+| tt | ring_current | 58.1 % of the target |
 
 | refused by | corner | kind | candidates |
 |---|---|---|---|
-| mrp_margin | ss | target | 1792 |
+| mrp_margin | ss | target | 1984 |
 | leakage_q | ff | target | 512 |
+| supply_sensitivity | ss | guard | 412 |
 | mrp_margin | sf | target | 320 |
-| supply_sensitivity | ss | guard | 168 |
 | stage_area | - | target | 128 |
 
 A refusal of kind unjudged is a candidate that the reset map, the device tables or the layout scripts can't judge yet.
