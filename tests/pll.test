@@ -181,22 +181,22 @@ test vco-garbled {a table entry that is no number fails} -body {
 set cedryn::pll::sim_folder {tests/fixtures/pll_sim/%1$s/%3$s}
 set cedryn::pll::logs {vco command.txt pump run.txt vtoi run.txt}
 
-# At tt the vco bench gave 1.04843 MHz at 366.082 nA and 1.08841 MHz at 384.320 nA, so
-# K = 0.03998 MHz / 18.238 nA = 2.1921e12 Hz/A, and 1.048576 MHz lies 0.146 kHz above the
-# first point, at 366.149 nA. The V-to-I gave 333.714 nA at 0.45 V and 370.554 nA at
-# 0.46 V, so at 366.149 nA it runs 3684.0 nA/V between them:
-#   slope 3.6840 uA/V, VCTRL 0.45 + (366.149 - 333.714) / 3684.0 = 0.45880 V
-#   loop gain K = 2.1921e12 x 3.6840e-6 = 8.0757 MHz/V
+# At tt the vco bench gave 1.04772 MHz at 461.602 nA and 1.08805 MHz at 484.604 nA, so
+# K = 0.04033 MHz / 23.002 nA = 1.7533e12 Hz/A, and 1.048576 MHz lies 0.856 kHz above the
+# first point, at 462.090 nA. The V-to-I gave 448.090 nA at 0.48 V and 488.432 nA at
+# 0.49 V, so at 462.090 nA it runs 4034.2 nA/V between them:
+#   slope 4.0342 uA/V, VCTRL 0.48 + (462.090 - 448.090) / 4034.2 = 0.48347 V
+#   loop gain K = 1.7533e12 x 4.0342e-6 = 7.0733 MHz/V
 test inputs-hand {the tt gains and lock point against the hand calculation} -body {
     set tt [dict get [cedryn::pll::inputs $root] tt]
-    list [within [dict get $tt vco_gain_hz_per_a] 2.1921e12 0.001] [within [dict get $tt lock_current_a] 366.149e-9 1e-4] \
-        [within [dict get $tt vtoi_slope_a_per_v] 3.6840e-6 0.001] [within [dict get $tt lock_volts] 0.45880 1e-4] \
-        [within [dict get $tt gain_hz_per_v] 8.0757e6 0.001]
+    list [within [dict get $tt vco_gain_hz_per_a] 1.7533e12 0.001] [within [dict get $tt lock_current_a] 462.090e-9 1e-4] \
+        [within [dict get $tt vtoi_slope_a_per_v] 4.0342e-6 0.001] [within [dict get $tt lock_volts] 0.48347 1e-4] \
+        [within [dict get $tt gain_hz_per_v] 7.0733e6 0.001]
 } -result {1 1 1 1 1}
 
 # A second simulation of the VCO gain: the tt fit's stage delay at the bench's two upper
-# currents, 121.157 and 116.538 ns, gives 1.03173 and 1.07261 MHz for eight delays, so
-# 2.2415e12 Hz/A, 2.3 % over the bench's ring runs when this was written
+# currents, 121.558 and 116.960 ns, gives 1.02832 and 1.06874 MHz for eight delays, so
+# 1.7575e12 Hz/A, 0.2 % over the bench's ring runs when this was written
 test inputs-gain-model {the VCO gain from the ring runs against the tt fit's, within 15 %} -setup {
     package require cedryn::model
 } -body {
@@ -209,56 +209,56 @@ test inputs-gain-model {the VCO gain from the ring runs against the tt fit's, wi
 } -result 1
 
 # Icp is the mean of the up and down currents at 0.5 V at tt, 149.673 nA, and the
-# loop gain 8.0757 MHz/V; 51 degrees after the 18-degree delay takes 69 degrees of the
+# loop gain 7.0733 MHz/V; 51 degrees after the 18-degree delay takes 69 degrees of the
 # filter: tan 69 = 2.6051, sqrt(b) = 2.6051 + sqrt(2.6051^2 + 1) = 5.3956, b = 29.112
-#   C1 + C2 = 149.673e-9 x 8.0757e6 x 5.3956 / (32 x 20588.3^2) = 480.79 pF
-#   C2 = 480.79 / 29.112 = 16.515 pF, C1 = 464.27 pF
-#   R = sqrt(b) / (wc C1) = 5.3956 / (20588.3 x 464.27e-12) = 0.56446 MOhm
+#   C1 + C2 = 149.673e-9 x 7.0733e6 x 5.3956 / (32 x 20588.3^2) = 421.10 pF
+#   C2 = 421.10 / 29.112 = 14.465 pF, C1 = 406.64 pF
+#   R = sqrt(b) / (wc C1) = 5.3956 / (20588.3 x 406.64e-12) = 0.64446 MOhm
 # The pump's worst leakage at ff, 141.123 pA, is the static offset: 141.123 / 149673 of
-# Tref = 0.00094288, 28.77 ns. C1 and C2 take 573 and 20 units of 20 um (THE FILTER
-# PARTS below), so the drawn MIM area is 593 x 400 = 237200 um2.
+# Tref = 0.00094288, 28.77 ns. C1 and C2 take 502 and 18 units of 20 um (THE FILTER
+# PARTS below), so the drawn MIM area is 520 x 400 = 208000 um2.
 test design-hand {Icp, R, C1, C2, the offset and the MIM area against the hand calculation} -body {
     set design [cedryn::pll::design [cedryn::pll::inputs $root] [cedryn::devices::load tt]]
     list [dict get $design margin_deg] [within [dict get $design icp_a] 149.673e-9 1e-4] \
-        [within [dict get $design c1_f] 464.27e-12 0.002] [within [dict get $design c2_f] 16.515e-12 0.002] \
-        [within [dict get $design r_ohm] 0.56446e6 0.002] [within [dict get $design static_offset_s] 28.77e-9 0.002] \
-        [within [dict get $design mim_area_um2] 237200 1e-9]
+        [within [dict get $design c1_f] 406.64e-12 0.002] [within [dict get $design c2_f] 14.465e-12 0.002] \
+        [within [dict get $design r_ohm] 0.64446e6 0.002] [within [dict get $design static_offset_s] 28.77e-9 0.002] \
+        [within [dict get $design mim_area_um2] 208000 1e-9]
 } -result {51 1 1 1 1 1 1}
 
 # The loop gain is Icp times the VCO's and the V-to-I's gains. At ss the V-to-I runs
-# 3.4119 uA/V between 0.60 and 0.61 V, so 1.4908e12 x 3.4119e-6 = 5.0863 MHz/V, and at
-# ff 3.2521 uA/V between 0.34 and 0.35 V, so 2.9327e12 x 3.2521e-6 = 9.5374 MHz/V. At ss
-# that gives 108.80 / 149.673 x 5.0863 / 8.0757 = 0.727 x 0.630 = 0.458 of tt's, at ff
-# 151.07 / 149.673 x 9.5374 / 8.0757 = 1.009 x 1.181 = 1.192; twice the VCO gain at ff
+# 3.1231 uA/V between 0.64 and 0.65 V, so 1.1800e12 x 3.1231e-6 = 3.6854 MHz/V, and at
+# ff 3.7581 uA/V between 0.36 and 0.37 V, so 2.3743e12 x 3.7581e-6 = 8.9228 MHz/V. At ss
+# that gives 108.80 / 149.673 x 3.6854 / 7.0733 = 0.727 x 0.521 = 0.379 of tt's, at ff
+# 151.07 / 149.673 x 8.9228 / 7.0733 = 1.009 x 1.261 = 1.273; twice the VCO gain at ff
 # leaves less than 45 degrees
 test design-corner-margin {a corner whose loop gain leaves under 45 degrees fails with the figures} -body {
     set inputs [cedryn::pll::inputs $root]
     dict set inputs ff gain_hz_per_v [expr {2 * [dict get $inputs ff gain_hz_per_v]}]
     cedryn::pll::design $inputs [cedryn::devices::load tt]
-} -returnCodes error -match glob -result {at ff the loop gain is 2.38 times tt's and leaves * degrees after the delay, under 45}
+} -returnCodes error -match glob -result {at ff the loop gain is 2.55 times tt's and leaves * degrees after the delay, under 45}
 
 test design-corners {the loop gain of each corner counts its pump current} -body {
     set design [cedryn::pll::design [cedryn::pll::inputs $root] [cedryn::devices::load tt]]
     list [format %.3f [dict get $design corners ss gain_scale]] [format %.3f [dict get $design corners ff gain_scale]] \
         [expr {[dict get $design corners ff margin_deg] >= 45}]
-} -result {0.458 1.192 1}
+} -result {0.379 1.273 1}
 
 # THE FILTER PARTS
 # A 20 um MIM unit at tt takes 1.9955 fF/um2 x 400 + 0.157875 fF/um x 80 = 810.83 fF
-# (the kit's own 2 fF/um2 x 20.15^2 gives 812.05 fF, 0.15 % more), so C1 = 464.27 pF
-# takes 572.58 units, 573 for 464.61 pF, and C2 = 16.515 pF takes 20.37, 20 for
-# 16.217 pF. The kit's poly body at tt is 2000 Ohm/sq over 0.35 - 0.056 - 0.0672 x
+# (the kit's own 2 fF/um2 x 20.15^2 gives 812.05 fF, 0.15 % more), so C1 = 406.64 pF
+# takes 501.51 units, 502 for 407.04 pF, and C2 = 14.465 pF takes 17.84, 18 for
+# 14.595 pF. The kit's poly body at tt is 2000 Ohm/sq over 0.35 - 0.056 - 0.0672 x
 # 0.34 = 0.27115 um, 7375.9 Ohm/um, on 0.0592 um less than drawn, and each head is
-# 188.2 / (0.27115 + 1.41) = 111.95 Ohm, 111.84 at 27 C, so R = 564464 Ohm takes
-# (564464 - 2 x 111.84 + 0.0592 x 7375.9) / 7375.9 = 76.56 um, which gives 564492 Ohm.
+# 188.2 / (0.27115 + 1.41) = 111.95 Ohm, 111.84 at 27 C, so R = 644461 Ohm takes
+# (644461 - 2 x 111.84 + 0.0592 x 7375.9) / 7375.9 = 87.40 um, which gives 644444 Ohm.
 test parts-hand {the unit counts, the realised capacitance and the length of R against the hand calculation} -body {
     set design [cedryn::pll::design [cedryn::pll::inputs $root] [cedryn::devices::load tt]]
     set parts [dict get $design filter_parts]
-    list [dict get $parts r model] [dict get $parts r l] [within [dict get $parts r ohm] 564492 0.001] \
+    list [dict get $parts r model] [dict get $parts r l] [within [dict get $parts r ohm] 644444 0.001] \
         [dict get $parts c1 model] [dict get $parts c1 side] [dict get $parts c1 units] \
-        [within [dict get $parts c1 farad] 464.61e-12 0.001] [dict get $parts c2 units] \
-        [within [dict get $parts c2 farad] 16.217e-12 0.001]
-} -result {sky130_fd_pr__res_xhigh_po_0p35 76.56 1 sky130_fd_pr__cap_mim_m3_1 20 573 1 20 1}
+        [within [dict get $parts c1 farad] 407.04e-12 0.001] [dict get $parts c2 units] \
+        [within [dict get $parts c2 farad] 14.595e-12 0.001]
+} -result {sky130_fd_pr__res_xhigh_po_0p35 87.40 1 sky130_fd_pr__cap_mim_m3_1 20 502 1 18 1}
 
 test parts-keys {the parts hold exactly the keys the lock bench reads} -body {
     set parts [dict get [cedryn::pll::design [cedryn::pll::inputs $root] [cedryn::devices::load tt]] filter_parts]
@@ -421,15 +421,15 @@ proc offset_edit {path pattern replacement} {
     close $handle
 }
 
-# signoff printed the sigma of offset_frequency_mhz over the same runs as 0.00927 MHz
-# at 0.9 V and 0.00945 MHz at 1.2 V
+# signoff printed the sigma of offset_frequency_mhz over the same runs as 0.00793 MHz
+# at 0.9 V and 0.00816 MHz at 1.2 V
 test offset-fixture {the real runs give 30 samples at each supply, their sigma as signoff's} -body {
     set check [cedryn::pll::offset_check [cedryn::pll::offset_runs $root]]
     list [dict get $check supplies 0.9 samples] [dict get $check supplies 1.2 samples] \
         [format %.5f [expr {[dict get $check supplies 0.9 sigma_hz] * 1e-6}]] \
         [format %.5f [expr {[dict get $check supplies 1.2 sigma_hz] * 1e-6}]] \
         [expr {[dict get $check supplies 1.2 high_hz] < 1048576}]
-} -result {30 30 0.00927 0.00945 1}
+} -result {30 30 0.00793 0.00816 1}
 
 test offset-runs-no-folder {no offset runs fail} -body {
     set cedryn::pll::offset_folder tests/fixtures/no_such_folder

@@ -175,35 +175,37 @@ With a frequency error only the output of the faster input stays high. The other
 
 ## Loop values
 
-`bin/cedryn pll` reads the last `signoff sim` runs of three benches at tt, ss and ff and writes design/pll.tcl. The runs behind the figures below are `signoff sim signoff/thyristor_ring.toml vco --corner tt,ss,ff` and `... pump --corner tt,ss,ff` on branch pll with the code of 70f7d5f, `... vtoi --corner tt,ss,ff` on main at 6a1d80a (their printed lines are kept in tests/fixtures/pll_sim), and `bin/cedryn pll` on main at 85f8c89.
+`bin/cedryn pll` reads the last `signoff sim` runs of three benches at tt, ss and ff and writes design/pll.tcl. The figures below are for the stage as mended for the supply row (CL 4.5/4.5 um, latch PMOS 2/0.35 um, latch NMOS 0.42/0.35 um). They come from `signoff sim signoff/thyristor_ring.toml vco --corner tt,ss,ff`, `... pump --corner tt,ss,ff` and `... vtoi --corner tt,ss,ff` with the code of 538e488 (their printed lines are kept in tests/fixtures/pll_sim), and from `bin/cedryn pll` on the same code with the offset runs of Offset at ff in place.
 
-- The vco bench runs the extracted ring at the current that gives 1.048576 MHz (the current bench's search, aimed at the PLL's target) and at 5 % of current either side. The VCO's gain at the target is 2.19, 1.49 and 2.93 MHz/uA at tt, ss and ff, at 366, 544 and 245 nA. The tt fit of the delay model gives 2.24 MHz/uA between the same two ring points (tests/pll.test).
-- The vtoi bench prints IOUT at every 10 mV of its sweep, and `cedryn pll` reads the points from 0.2 to 0.8 V. The V-to-I reaches the lock currents at 0.459, 0.602 and 0.343 V, with slopes of 3.68, 3.41 and 3.25 uA/V there, so the loop's VCO gain is 8.08, 5.09 and 9.54 MHz/V.
-- Icp is the mean of the pump's up and down currents at 0.5 V: 149.7 nA at tt, 108.8 nA at ss, 151.1 nA at ff. The loop gain (Icp times the gains) at ss is 0.458 of tt's and at ff 1.192 of it.
+- The vco bench runs the extracted ring at the current that gives 1.048576 MHz (the current bench's search, aimed at the PLL's target) and at 5 % of current either side. The VCO's gain at the target is 1.75, 1.18 and 2.37 MHz/uA at tt, ss and ff, at 462, 688 and 307 nA. Before the mend it was 2.19, 1.49 and 2.93 MHz/uA at 366, 544 and 245 nA. The tt fit of the delay model gives 1.76 MHz/uA between the same two ring points (tests/pll.test).
+- The vtoi bench prints IOUT at every 10 mV of its sweep, and `cedryn pll` reads the points from 0.2 to 0.8 V. The V-to-I reaches the lock currents at 0.483, 0.645 and 0.362 V, with slopes of 4.03, 3.12 and 3.76 uA/V there, so the loop's VCO gain is 7.07, 3.69 and 8.92 MHz/V.
+- At ss and 0.9 V the top of the V-to-I's range, 917 nA at 0.8 V, lies 33 % above the 688 nA that the extracted ring needs for the target, against the 20 % required. At 0.7 V it gives 831 nA, 21 % above.
+- The ss lock point of 0.645 V lies 5 mV under the top of the range over which the pump's up and down currents match within 5 % at ss (0.31 to 0.65 V, Charge pump).
+- Icp is the mean of the pump's up and down currents at 0.5 V: 149.7 nA at tt, 108.8 nA at ss, 151.1 nA at ff. The loop gain (Icp times the gains) at ss is 0.379 of tt's and at ff 1.273 of it.
 
 The loop is designed at tt for a crossover of 3.28 kHz, a tenth of the reference, where the PFD's sampling delay takes 18 degrees. Over the margins of 45 to 70 degrees after the delay, the choice keeps those with at least 45 degrees at 1.3 times the gain and a lock within 40 reference periods at 0.7, 1.0 and 1.3 times, and takes the least worst lock time.
 
 | figure | value |
 |---|---|
 | margin after the sampling delay | 51 degrees |
-| R | 0.5645 MOhm |
-| C1 | 464.3 pF |
-| C2 | 16.52 pF |
+| R | 0.6445 MOhm |
+| C1 | 406.6 pF |
+| C2 | 14.47 pF |
 | zero, pole | 607 Hz, 17.7 kHz |
-| R as a part | one sky130_fd_pr__res_xhigh_po_0p35 of L = 76.56 um, 0.5645 MOhm |
-| C1 as a part | 573 units of sky130_fd_pr__cap_mim_m3_1, 20 um square, 464.6 pF |
-| C2 as a part | 20 units of the same, 16.22 pF |
-| MIM area of C1 + C2 (drawn area of the 593 units) | 237,200 um2 |
+| R as a part | one sky130_fd_pr__res_xhigh_po_0p35 of L = 87.40 um, 0.6444 MOhm |
+| C1 as a part | 502 units of sky130_fd_pr__cap_mim_m3_1, 20 um square, 407.0 pF |
+| C2 as a part | 18 units of the same, 14.59 pF |
+| MIM area of C1 + C2 (drawn area of the 520 units) | 208,000 um2 |
 | worst leakage onto the filter at ff, 85 C, 1.2 V | 141.1 pA (the pump; the V-to-I input reads 0) |
 | static phase offset | 28.8 ns, 0.094 % of the reference period |
-| filter start, 5 % below the target at tt | 0.4523 V (342.2 nA) |
+| filter start, 5 % below the target at tt | 0.4760 V (432.2 nA) |
 | lock estimate at tt | 519 us (17 reference periods) |
 | worst over 0.7 to 1.3 times the gain | 580 us |
-| at the ss loop gain (0.458 times): margin, lock estimate | 55.2 degrees, 671 us |
-| at the ff loop gain (1.192 times): margin, lock estimate | 47.5 degrees, 488 us |
+| at the ss loop gain (0.379 times): margin, lock estimate | 54.0 degrees, 702 us |
+| at the ff loop gain (1.273 times): margin, lock estimate | 45.9 degrees, 458 us |
 | offset current of the V-to-I | 11.5 nA at tt, 9.8 nA at ss, 27.3 nA at ff |
 
-The parts are read from the tt device table, where a 20 um MIM unit is 0.8108 pF and the poly resistor is 7375.9 Ohm per um of length less 213 Ohm. The lock bench places each capacitor as repeated instances of its unit, with no m=. Rounding to whole units leaves C2 1.8 % low and C1 0.07 % high, which moves the margin at tt from 51.0 to 51.2 degrees and at 1.3 times the gain from 45.4 to 45.6 degrees, and leaves the lock estimates at 0.7, 1.0 and 1.3 times unchanged (cedryn::pll::margin and cedryn::pll::lock_time on the parts' values of design/pll.tcl at 85f8c89). In ngspice the resistor's body has no temperature coefficient, because the kit writes it with a voltage in its expression and ngspice then drops the model's tc1 and tc2, so a bench sees the body's resistance of 25 C at every temperature.
+The parts are read from the tt device table, where a 20 um MIM unit is 0.8108 pF and the poly resistor is 7375.9 Ohm per um of length less 213 Ohm. The lock bench places each capacitor as repeated instances of its unit, with no m=. Rounding to whole units leaves C2 0.9 % high and C1 0.1 % high, which moves the margin at tt from 51.0 to 50.9 degrees, at 1.3 times the gain from 45.4 to 45.3 degrees and at the ff loop gain from 45.94 to 45.86 degrees, and leaves the lock estimates at 0.7, 1.0 and 1.3 times and at the ss and ff loop gains unchanged (cedryn::pll::margin and cedryn::pll::lock_time on the parts' values of design/pll.tcl, with the code of 538e488). In ngspice the resistor's body has no temperature coefficient, because the kit writes it with a voltage in its expression and ngspice then drops the model's tc1 and tc2, so a bench sees the body's resistance of 25 C at every temperature.
 
 The lock estimate is a behavioural loop in Tcl (tri-state PFD, pump, filter, a linear VCO at the tt gain, divide by 32, 2000 steps a reference period), not ngspice. It gives 946 and 519 us for the design review's two loops of DR19, as that review's own model did, and 519 us for this loop against the lock bench's 549 us (Lock bench, below). The ss loop gain lies outside the plus and minus 30 % over which the margin is chosen; it still locks within the estimate's 40 periods.
 
@@ -247,7 +249,7 @@ The bench first takes an operating point with the ring held in reset. The V-to-I
 
 `cedryn pll` reads every sample run at ff (folders ff_vdd_0.9_sample_N and ff_vdd_1.2_sample_N), and at each supply takes the mean, the sigma (n - 1, as signoff prints it) and mean + 3 sigma of the frequency. It fails when a supply is missing, when fewer than 30 samples are found, when a run's line can't be read or its ring is not valid, and when mean + 3 sigma reaches the target. The figures go into design/pll.tcl under r2_2.
 
-The runs below used the bench of commit bb24124 on the extracted ring, with the vco, pump and vtoi logs of tests/fixtures/pll_sim in place for `bin/cedryn pll`:
+The runs below are on the extracted ring of the mended stage with the code of 538e488, with the vco, pump and vtoi runs of Loop values in place for `bin/cedryn pll`. Their printed lines are kept in tests/fixtures/pll_offset.
 
     signoff sim signoff/thyristor_ring.toml offset --corner ff --at vdd=0.9,1.2 --samples 30
     signoff sim signoff/thyristor_ring.toml offset --corner ff --at vdd=0.9,1.2 --out build/signoff/offset_nominal
@@ -255,13 +257,13 @@ The runs below used the bench of commit bb24124 on the extracted ring, with the 
 
 | VDD (V) | nominal frequency (MHz) | nominal offset current (nA) | samples | mean (MHz) | sigma (kHz) | mean + 3 sigma (MHz) | offset current, mean and sigma (nA) |
 |---|---|---|---|---|---|---|---|
-| 0.9 | 0.2125 | 25.44 | 30 | 0.2110 | 9.27 | 0.2388 | 25.63, 1.16 |
-| 1.2 | 0.2177 | 27.26 | 30 | 0.2162 | 9.45 | 0.2445 | 27.49, 1.22 |
+| 0.9 | 0.1778 | 25.44 | 30 | 0.1785 | 7.93 | 0.2023 | 25.63, 1.16 |
+| 1.2 | 0.1833 | 27.26 | 30 | 0.1841 | 8.16 | 0.2085 | 27.48, 1.22 |
 
-- Mean + 3 sigma lies 77 % below the target at both supplies. The samples ran from 0.191 to 0.232 MHz. At ff, 1.2 V and 85 C the ring needs 245 nA for the target (vco bench), nine times the offset current.
+- Mean + 3 sigma lies 81 % below the target at 0.9 V and 80 % below it at 1.2 V. The samples ran from 0.165 to 0.202 MHz. At ff, 1.2 V and 85 C the ring needs 307 nA for the target (vco bench), eleven times the offset current. Before the mend mean + 3 sigma was 0.2388 and 0.2445 MHz.
 - The offset current is the whole of IOUT at 0.2 V, with the V-to-I's hot leakage into IOUT in it.
 - The reference is an ideal 10 nA source, so the spread of the PLL's own reference is not in these figures.
-- A sample run took 35 to 67 CPU s, 2821 CPU s of ngspice for the 60 runs and 24.5 minutes of wall time on two cores. The expected-delay bound of the ring benches is set by ss, so at ff a run lasts about three times the seven periods it measures.
+- A sample run took 55 to 112 CPU s, 4937 CPU s of ngspice for the 60 runs and 42.8 minutes of wall time on two cores, while other runs kept the rest of the 8-core machine busy. The runs before the mend took 35 to 67 CPU s each. The expected-delay bound of the ring benches is set by ss, so at ff a run lasts about three times the seven periods it measures.
 
 ## Open points between the parts
 
