@@ -99,7 +99,7 @@ test applied-garbled {a count that is no whole number fails} -body {
 # LOCK CURRENT
 test lock-current {the lock current at tt comes from design/pll.tcl} -body {
     set current [ring::lock_current [file join $root design pll.tcl]]
-    expr {$current > 300e-9 && $current < 450e-9}
+    expr {$current > 400e-9 && $current < 550e-9}
 } -result 1
 
 test lock-missing {a missing design/pll.tcl fails} -body {
@@ -196,8 +196,10 @@ test bench-stale {a reference off the PLL's target fails the bench} -body {
 } -returnCodes error -match glob -output * -result {the ring runs at * Hz at the lock current*}
 
 # RECORDED RUN
-# The printed lines of the trtol bench on the extracted ring at tt. The choice made
-# again from its frequencies must be the trtol it printed.
+# The printed lines of the trtol bench on the extracted ring at tt (signoff sim
+# signoff/thyristor_ring.toml trtol --corner tt with the code of 538e488, the stage as
+# mended for the supply row). The choice made again from its frequencies must be the
+# trtol it printed.
 proc printed {path} {
     set handle [open $path]
     set values [dict create]

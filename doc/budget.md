@@ -71,7 +71,7 @@ The tempco search is the longest, because the tempco needs the candidate fits at
 
 ## PLL benches
 
-None of these benches has a row, so `signoff run` does not run them; `cedryn pll` reads their last `signoff sim` runs. The vco bench searches the extracted ring for the PLL's target and runs it 5 % of current either side: its three final ring runs took 212 CPU s over tt, ss and ff together (the sum of their printed vco_*_cpu_s, on branch pll with the code of 70f7d5f), and the search's own steps come on top. The pump, vtoi and pfd decks take a few seconds to under a minute a corner (doc/pll_parts.md). `bin/cedryn pll` itself took 6.1 s of CPU time, most of it the lock estimates of the margin choice. The offset bench's 30 samples at 0.9 and 1.2 V took 2821 CPU s of ngspice, 35 to 67 s a run, and 24.5 minutes on two cores (commit bb24124).
+None of these benches has a row, so `signoff run` does not run them; `cedryn pll` reads their last `signoff sim` runs. The vco bench searches the extracted ring for the PLL's target and runs it 5 % of current either side: its three final ring runs took 289 CPU s over tt, ss and ff together on the mended stage (the sum of their printed vco_*_cpu_s, with the code of 538e488, while other runs kept the rest of the machine busy), against 212 CPU s before the mend (code of 70f7d5f), and the search's own steps come on top. The pump, vtoi and pfd decks take a few seconds to under a minute a corner (doc/pll_parts.md). `bin/cedryn pll` itself took 6.1 s of CPU time, most of it the lock estimates of the margin choice, and 16.4 s on the loaded machine with the code of 538e488. The offset bench's 30 samples at 0.9 and 1.2 V took 4937 CPU s of ngspice on the mended stage, 55 to 112 s a run, and 42.8 minutes on two cores of the loaded machine (code of 538e488). Before the mend they took 2821 CPU s, 35 to 67 s a run, and 24.5 minutes on two cores (commit bb24124).
 
 ## Lock bench
 
@@ -89,17 +89,17 @@ The lock bench starts with the other benches of the spec group and is its longes
 
 ## Time-step tolerance
 
-Near 1 MHz the step count of a ring run is set by trtol, not by the step cap (DR17), so the lock bench takes the largest trtol whose frequency over ten ring periods stays within 0.1 % of trtol=0.01. The trtol bench, which has no row, finds it: `signoff sim signoff/thyristor_ring.toml trtol --corner tt`. It runs the extracted ring at the lock current that `cedryn pll` wrote to design/pll.tcl for tt (366.1 nA set, 365.9 nA through the mirror), with the step cap of every ring run, a fiftieth of the expected delay (3.08 ns here). Each run holds the settling periods, ten measured periods and one to spare, lengthened by the usual slack (23.1 us, about 24 periods), and a later `.options trtol=` line in its deck overrides the 0.01 of benches/ring.sp. The frequency is taken over the ten periods of stage 1's rising edges that follow the settling periods.
+Near 1 MHz the step count of a ring run is set by trtol, not by the step cap (DR17), so the lock bench takes the largest trtol whose frequency over ten ring periods stays within 0.1 % of trtol=0.01. The trtol bench, which has no row, finds it: `signoff sim signoff/thyristor_ring.toml trtol --corner tt`. It runs the extracted ring at the lock current that `cedryn pll` wrote to design/pll.tcl for tt (462.1 nA set, 461.4 nA through the mirror), with the step cap of every ring run, a fiftieth of the expected delay (2.63 ns here). Each run holds the settling periods, ten measured periods and one to spare, lengthened by the usual slack (19.7 us, about 21 periods), and a later `.options trtol=` line in its deck overrides the 0.01 of benches/ring.sp. The frequency is taken over the ten periods of stage 1's rising edges that follow the settling periods.
 
-The figures below are from the code of acdd8a4 on branch trtol. CPU time is the transient analysis time of each run.
+The figures below are for the stage as mended for the supply row, from the code of 538e488 (tests/fixtures/trtol_tt.txt). CPU time is the transient analysis time of each run.
 
 | trtol | frequency | deviation | time points | CPU time | CPU per period |
 |---|---|---|---|---|---|
-| 0.01 | 1.04793 MHz | 0 | 30026 | 30.4 s | 1.26 s |
-| 0.03 | 1.04808 MHz | +0.015 % | 22000 | 22.7 s | 0.94 s |
-| 0.1 | 1.04853 MHz | +0.057 % | 16083 | 17.0 s | 0.70 s |
-| 0.3 | 1.04916 MHz | +0.117 % | 12461 | 13.0 s | 0.54 s |
-| 1 | 1.05185 MHz | +0.374 % | 9725 | 10.0 s | 0.41 s |
-| 3 | 1.05403 MHz | +0.582 % | 8149 | 7.4 s | 0.30 s |
+| 0.01 | 1.04726 MHz | 0 | 26655 | 72.7 s | 3.53 s |
+| 0.03 | 1.04743 MHz | +0.016 % | 19716 | 52.9 s | 2.57 s |
+| 0.1 | 1.04774 MHz | +0.045 % | 14771 | 40.8 s | 1.98 s |
+| 0.3 | 1.04835 MHz | +0.104 % | 11840 | 28.1 s | 1.36 s |
+| 1 | 1.05036 MHz | +0.296 % | 9565 | 24.3 s | 1.18 s |
+| 3 | 1.05241 MHz | +0.492 % | 8183 | 20.8 s | 1.00 s |
 
-We keep trtol=0.1. It moves the frequency by 0.057 %, while 0.3 is past the limit. It cuts the cost of a period on the ring alone from 1.26 to 0.70 CPU s, so the 700 ring periods of a lock near 22 reference periods would take about 8 CPU minutes with the ring alone instead of about 15. The frequency rises steadily with trtol, and at trtol=3 the cap sets most of the step count (about 7480 steps from the cap alone). An earlier run of the same code gave the same frequencies and point counts, with CPU times 13 to 40 % higher while other work shared the machine, so the CPU figures are good to about a third. The whole bench costs about 100 CPU s.
+We keep trtol=0.1. It moves the frequency by 0.045 %, while 0.3 is past the limit at 0.104 %. It takes 45 % fewer time points than trtol=0.01 and cuts the cost of a period on the ring alone from 3.53 to 1.98 CPU s. The frequency rises steadily with trtol, and at trtol=3 the cap sets most of the step count (about 7480 steps from the cap alone). Before the mend, at 366.1 nA with a 3.08 ns cap, the same bench gave +0.057 % at 0.1 and +0.117 % at 0.3, and a period cost 1.26 CPU s at 0.01 and 0.70 s at 0.1 (code of acdd8a4 on branch trtol). The runs above took 2.2 to 2.8 times that CPU time on fewer time points, while other runs kept every other core of the 8-core machine busy. The cause of the rise has not been separated from the load, so the CPU figures are good to about a factor of two. The whole bench took 240 CPU s.
