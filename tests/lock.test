@@ -286,7 +286,7 @@ test deck-full {a run shorter than the lock's five periods reaches its stop and 
 
 # THE ESTIMATE AGAINST THE BENCH
 # The lock bench's run at tt (tests/fixtures/lock_tt.txt) locked 549.3 us after its
-# first reference edge, from a start 4.87 % low. cedryn pll's behavioural loop, run
+# first reference edge, from a start 4.89 % low. cedryn pll's behavioural loop, run
 # again here on the loop values of design/pll.tcl, must come within 10 % of it. With
 # twice or half the pump current the same loop gives 366 and 641 us, which it must not.
 proc fixture_figures {path} {

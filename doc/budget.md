@@ -79,11 +79,13 @@ The lock bench has the stretch row lock_time, so every sign-off run makes it, at
 
 | run | reference periods | ring periods | time points | CPU time | CPU per ring period |
 |---|---|---|---|---|---|
-| first run, to the divider's first edge | | 4 | 3554 | 8.0 s | |
-| loop run, to five periods after lock | 23.5 | 752 | 501363 | 1334.3 s | 1.77 s |
-| whole bench | | | | 1342.3 s | 1.79 s |
+| first run, to the divider's first edge | | 4 | 3317 | 17.7 s | |
+| loop run, to five periods after lock | 23.5 | 752 | 537107 | 3348.1 s | 4.45 s |
+| whole bench | | | | 3365.7 s | 4.48 s |
 
-These are from `signoff sim signoff/thyristor_ring.toml lock --corner tt` on main at 499f3e0 on this 8-core machine while a .ci/run shared it on six other cores. A scratch run of the same loop with the start voltage set by hand (0.4526 V), alone on the machine, took 1143 CPU s for the same 23.5 periods, so the shared machine cost about 17 %. A loop that does not lock runs the 40 periods at most, about 1280 ring periods or 2300 CPU s at the same cost, and a slower machine of the 2.5 times seen between our CI runs would take about 96 minutes for it. The bench's `minutes` is 120 for that case; a locking run on such a machine needs about 56.
+These are from `signoff sim signoff/thyristor_ring.toml lock --corner tt` with the code of 538e488 and the loop values of design/pll.tcl at 6e2115c, on the stage as mended for the supply row, on this 8-core machine while other runs filled every other core. The run took 56 minutes of wall time. The same bench before the mend, on main at 499f3e0 while a .ci/run shared the machine on six other cores, covered the same 752 ring periods in 1342.3 CPU s (1.79 s a ring period) on 501363 time points. The new run took 2.3 times as much CPU a time point. The stage's device count is unchanged, so we expect most of that from the load, but no quiet run of the mended stage has been made to show it. If it is not the load, a loop that does not lock would need about 96 minutes for its 40 periods on this machine, and the 120 `minutes` of the bench would not cover a machine 2.5 times slower. The paragraph below is about the run before the mend.
+
+A scratch run of the same loop with the start voltage set by hand (0.4526 V), alone on the machine, took 1143 CPU s for the same 23.5 periods, so the shared machine cost about 17 %. A loop that does not lock runs the 40 periods at most, about 1280 ring periods or 2300 CPU s at the same cost, and a slower machine of the 2.5 times seen between our CI runs would take about 96 minutes for it. The bench's `minutes` is 120 for that case; a locking run on such a machine needs about 56.
 
 The lock bench starts with the other benches of the spec group and is its longest run, so on two cores it sets the end of the group unless the yield samples take longer on the other core. A timed run of .ci/run on two cores has not been made (step 7 of the order of work).
 

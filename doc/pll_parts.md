@@ -215,31 +215,33 @@ Until 85f8c89 `cedryn pll` read the V-to-I at 0.1 V steps and drew a line betwee
 
 The lock bench (benches/lock.tcl, deck benches/lock.sp, bench `lock` of signoff/thyristor_ring.toml) closes the loop around the extracted ring at tt and 1.0 V. A pulse source gives the 32.768 kHz reference, an XSPICE adc_bridge, d_fdiv and dac_bridge divide the ring's OUT by 32, and the PFD, the charge pump with its 150 nA reference, the V-to-I with its 10 nA offset reference and the filter are the transistor-level cells and kit parts above. The ring's supply ramps with RST high as in every ring bench. The loop's parts run from their own 1.0 V source from t = 0, so that .ic can set the PFD's two latches low and the filter's two nodes to the start voltage.
 
-- A first run with no reference edge finds the divider's first rising edge after release (1.03 us). The second run puts the first reference edge on it, so the loop starts 5 % low with no phase error, as the estimate does.
+- A first run with no reference edge finds the divider's first rising edge after release (0.93 us). The second run puts the first reference edge on it, so the loop starts 5 % low with no phase error, as the estimate does.
 - Lock follows the definition: every spacing between a reference edge and the feedback edge that the tri-state detector pairs with it stays under 1 % of the reference period (305.2 ns), from the first edge of that run to the end. The pairing is `cedryn::pll::spacings`, and the lock time runs from the first reference edge.
 - The run pauses half a reference period after each reference edge. It ends when six reference edges in a row had exactly one FB edge within half a period, closer than the window less two time steps (the deck reads an edge at the first time point after it), or when FB has not risen for two periods, or at 40 periods. The Tcl then judges the interpolated edges and fails with no figure on a dead ring, a loop that has not locked, a run that ended under five periods after lock, or a first divided period more than 1 point away from 5 % below the target.
-- trtol is 0.1, from the trtol bench (doc/budget.md, Time-step tolerance), and the step cap is a fiftieth of the ring's expected delay at the start current (3.2 ns).
+- trtol is 0.1, from the trtol bench (doc/budget.md, Time-step tolerance), and the step cap is a fiftieth of the ring's expected delay at the start current (2.75 ns).
 
-Run: `signoff sim signoff/thyristor_ring.toml lock --corner tt` on main at 499f3e0 (tests/fixtures/lock_tt.txt).
+Run: `signoff sim signoff/thyristor_ring.toml lock --corner tt` with the code of 538e488 and the loop values of design/pll.tcl at 6e2115c, on the extracted ring of the mended stage (tests/fixtures/lock_tt.txt).
 
 | figure | value |
 |---|---|
-| first divided period | 0.99749 MHz, 4.87 % below the target |
+| first divided period | 0.99732 MHz, 4.89 % below the target |
 | lock time, lock.lock_time_us | 549.3 us (18 reference periods) |
 | lock estimate of `cedryn pll` | 518.8 us, 5.6 % short |
-| largest spacing | 2076 ns, in the third period |
-| largest spacing after lock | 292 ns |
+| largest spacing | 2111 ns, in the third period |
+| largest spacing after lock | 296 ns |
 | run | 23.5 reference periods, 24 FB edges, ended 5.5 periods after lock |
-| CPU time | 1342 s, 1.79 s a ring period |
+| CPU time | 3366 s, 4.48 s a ring period |
 
 The spacings of the bench and of the estimate, in ns, at the reference edges after the first:
 
 | edge | 1 | 2 | 3 | 5 | 8 | 11 | 14 | 17 | 18 | 19 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| bench | 1563 | 2039 | 2076 | 1749 | 1180 | 777 | 511 | 337 | 292 | 254 |
+| bench | 1568 | 2063 | 2111 | 1788 | 1208 | 792 | 521 | 341 | 296 | 256 |
 | estimate | 1501 | 1971 | 2016 | 1704 | 1135 | 719 | 447 | 274 | 239 | 204 |
 
-The bench peaks 3 % higher and shrinks by about 13 % a period against about 15 % for the estimate, so it crosses the window one period later. tests/lock.test holds the estimate within 10 % of the bench's figure, which the same loop with twice or half the pump current misses (366 and 641 us).
+The bench peaks 5 % higher and shrinks by about 13 % a period against about 14 % for the estimate, so it crosses the window one period later. tests/lock.test holds the estimate within 10 % of the bench's figure, which the same loop with twice or half the pump current misses (366 and 641 us).
+
+The same bench on the stage before the mend (main at 499f3e0) also locked in 549.3 us, with every spacing of the table within 40 ns of the one above. `cedryn pll` scales C1 and C2 with the VCO gain and keeps the crossover, the margin and the start in frequency, so the loop's behaviour in reference periods and the estimate stay the same. That run took 1342 CPU s, 1.79 s a ring period, for the same 752 ring periods. This run took 2.5 times as long, 2.3 times as much a time point, while other runs filled every core of the 8-core machine. The rise has not been separated from that load (doc/budget.md, Lock bench). tests/lock.test holds the estimate within 10 % of the bench's figure, which the same loop with twice or half the pump current misses (366 and 641 us).
 
 ## Offset at ff
 
