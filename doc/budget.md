@@ -71,7 +71,7 @@ The tempco search is the longest, because the tempco needs the candidate fits at
 
 ## PLL benches
 
-None of these benches has a row, so `signoff run` does not run them; `cedryn pll` reads their last `signoff sim` runs. The vco bench searches the extracted ring for the PLL's target and runs it 5 % of current either side: its three final ring runs took 212 CPU s over tt, ss and ff together (the sum of their printed vco_*_cpu_s, on branch pll with the code of 70f7d5f), and the search's own steps come on top. The pump, vtoi and pfd decks take a few seconds to under a minute a corner (doc/pll_parts.md). `bin/cedryn pll` itself took 6.1 s of CPU time, most of it the lock estimates of the margin choice. The offset bench's 30 samples at 0.9 and 1.2 V took 2821 CPU s of ngspice, 35 to 67 s a run, and 24.5 minutes on two cores (commit bb24124).
+None of these benches has a row, so `signoff run` does not run them; `cedryn pll` reads their last `signoff sim` runs. The vco bench searches the extracted ring for the PLL's target and runs it 5 % of current either side: its three final ring runs took 289 CPU s over tt, ss and ff together on the mended stage (the sum of their printed vco_*_cpu_s, with the code of 538e488, while other runs kept the rest of the machine busy), against 212 CPU s before the mend (code of 70f7d5f), and the search's own steps come on top. The pump, vtoi and pfd decks take a few seconds to under a minute a corner (doc/pll_parts.md). `bin/cedryn pll` itself took 6.1 s of CPU time, most of it the lock estimates of the margin choice, and 16.4 s on the loaded machine with the code of 538e488. The offset bench's 30 samples at 0.9 and 1.2 V took 4937 CPU s of ngspice on the mended stage, 55 to 112 s a run, and 42.8 minutes on two cores of the loaded machine (code of 538e488). Before the mend they took 2821 CPU s, 35 to 67 s a run, and 24.5 minutes on two cores (commit bb24124).
 
 ## Lock bench
 
@@ -79,27 +79,29 @@ The lock bench has the stretch row lock_time, so every sign-off run makes it, at
 
 | run | reference periods | ring periods | time points | CPU time | CPU per ring period |
 |---|---|---|---|---|---|
-| first run, to the divider's first edge | | 4 | 3554 | 8.0 s | |
-| loop run, to five periods after lock | 23.5 | 752 | 501363 | 1334.3 s | 1.77 s |
-| whole bench | | | | 1342.3 s | 1.79 s |
+| first run, to the divider's first edge | | 4 | 3317 | 17.7 s | |
+| loop run, to five periods after lock | 23.5 | 752 | 537107 | 3348.1 s | 4.45 s |
+| whole bench | | | | 3365.7 s | 4.48 s |
 
-These are from `signoff sim signoff/thyristor_ring.toml lock --corner tt` on main at 499f3e0 on this 8-core machine while a .ci/run shared it on six other cores. A scratch run of the same loop with the start voltage set by hand (0.4526 V), alone on the machine, took 1143 CPU s for the same 23.5 periods, so the shared machine cost about 17 %. A loop that does not lock runs the 40 periods at most, about 1280 ring periods or 2300 CPU s at the same cost, and a slower machine of the 2.5 times seen between our CI runs would take about 96 minutes for it. The bench's `minutes` is 120 for that case; a locking run on such a machine needs about 56.
+These are from `signoff sim signoff/thyristor_ring.toml lock --corner tt` with the code of 538e488 and the loop values of design/pll.tcl at 6e2115c, on the stage as mended for the supply row, on this 8-core machine while other runs filled every other core. The run took 56 minutes of wall time. The same bench before the mend, on main at 499f3e0 while a .ci/run shared the machine on six other cores, covered the same 752 ring periods in 1342.3 CPU s (1.79 s a ring period) on 501363 time points. The new run took 2.3 times as much CPU a time point. The stage's device count is unchanged, so we expect most of that from the load, but no quiet run of the mended stage has been made to show it. If it is not the load, a loop that does not lock would need about 96 minutes for its 40 periods on this machine, and the 120 `minutes` of the bench would not cover a machine 2.5 times slower. The paragraph below is about the run before the mend.
+
+A scratch run of the same loop with the start voltage set by hand (0.4526 V), alone on the machine, took 1143 CPU s for the same 23.5 periods, so the shared machine cost about 17 %. A loop that does not lock runs the 40 periods at most, about 1280 ring periods or 2300 CPU s at the same cost, and a slower machine of the 2.5 times seen between our CI runs would take about 96 minutes for it. The bench's `minutes` is 120 for that case; a locking run on such a machine needs about 56.
 
 The lock bench starts with the other benches of the spec group and is its longest run, so on two cores it sets the end of the group unless the yield samples take longer on the other core. A timed run of .ci/run on two cores has not been made (step 7 of the order of work).
 
 ## Time-step tolerance
 
-Near 1 MHz the step count of a ring run is set by trtol, not by the step cap (DR17), so the lock bench takes the largest trtol whose frequency over ten ring periods stays within 0.1 % of trtol=0.01. The trtol bench, which has no row, finds it: `signoff sim signoff/thyristor_ring.toml trtol --corner tt`. It runs the extracted ring at the lock current that `cedryn pll` wrote to design/pll.tcl for tt (366.1 nA set, 365.9 nA through the mirror), with the step cap of every ring run, a fiftieth of the expected delay (3.08 ns here). Each run holds the settling periods, ten measured periods and one to spare, lengthened by the usual slack (23.1 us, about 24 periods), and a later `.options trtol=` line in its deck overrides the 0.01 of benches/ring.sp. The frequency is taken over the ten periods of stage 1's rising edges that follow the settling periods.
+Near 1 MHz the step count of a ring run is set by trtol, not by the step cap (DR17), so the lock bench takes the largest trtol whose frequency over ten ring periods stays within 0.1 % of trtol=0.01. The trtol bench, which has no row, finds it: `signoff sim signoff/thyristor_ring.toml trtol --corner tt`. It runs the extracted ring at the lock current that `cedryn pll` wrote to design/pll.tcl for tt (462.1 nA set, 461.4 nA through the mirror), with the step cap of every ring run, a fiftieth of the expected delay (2.63 ns here). Each run holds the settling periods, ten measured periods and one to spare, lengthened by the usual slack (19.7 us, about 21 periods), and a later `.options trtol=` line in its deck overrides the 0.01 of benches/ring.sp. The frequency is taken over the ten periods of stage 1's rising edges that follow the settling periods.
 
-The figures below are from the code of acdd8a4 on branch trtol. CPU time is the transient analysis time of each run.
+The figures below are for the stage as mended for the supply row, from the code of 538e488 (tests/fixtures/trtol_tt.txt). CPU time is the transient analysis time of each run.
 
 | trtol | frequency | deviation | time points | CPU time | CPU per period |
 |---|---|---|---|---|---|
-| 0.01 | 1.04793 MHz | 0 | 30026 | 30.4 s | 1.26 s |
-| 0.03 | 1.04808 MHz | +0.015 % | 22000 | 22.7 s | 0.94 s |
-| 0.1 | 1.04853 MHz | +0.057 % | 16083 | 17.0 s | 0.70 s |
-| 0.3 | 1.04916 MHz | +0.117 % | 12461 | 13.0 s | 0.54 s |
-| 1 | 1.05185 MHz | +0.374 % | 9725 | 10.0 s | 0.41 s |
-| 3 | 1.05403 MHz | +0.582 % | 8149 | 7.4 s | 0.30 s |
+| 0.01 | 1.04726 MHz | 0 | 26655 | 72.7 s | 3.53 s |
+| 0.03 | 1.04743 MHz | +0.016 % | 19716 | 52.9 s | 2.57 s |
+| 0.1 | 1.04774 MHz | +0.045 % | 14771 | 40.8 s | 1.98 s |
+| 0.3 | 1.04835 MHz | +0.104 % | 11840 | 28.1 s | 1.36 s |
+| 1 | 1.05036 MHz | +0.296 % | 9565 | 24.3 s | 1.18 s |
+| 3 | 1.05241 MHz | +0.492 % | 8183 | 20.8 s | 1.00 s |
 
-We keep trtol=0.1. It moves the frequency by 0.057 %, while 0.3 is past the limit. It cuts the cost of a period on the ring alone from 1.26 to 0.70 CPU s, so the 700 ring periods of a lock near 22 reference periods would take about 8 CPU minutes with the ring alone instead of about 15. The frequency rises steadily with trtol, and at trtol=3 the cap sets most of the step count (about 7480 steps from the cap alone). An earlier run of the same code gave the same frequencies and point counts, with CPU times 13 to 40 % higher while other work shared the machine, so the CPU figures are good to about a third. The whole bench costs about 100 CPU s.
+We keep trtol=0.1. It moves the frequency by 0.045 %, while 0.3 is past the limit at 0.104 %. It takes 45 % fewer time points than trtol=0.01 and cuts the cost of a period on the ring alone from 3.53 to 1.98 CPU s. The frequency rises steadily with trtol, and at trtol=3 the cap sets most of the step count (about 7480 steps from the cap alone). Before the mend, at 366.1 nA with a 3.08 ns cap, the same bench gave +0.057 % at 0.1 and +0.117 % at 0.3, and a period cost 1.26 CPU s at 0.01 and 0.70 s at 0.1 (code of acdd8a4 on branch trtol). The runs above took 2.2 to 2.8 times that CPU time on fewer time points, while other runs kept every other core of the 8-core machine busy. The cause of the rise has not been separated from the load, so the CPU figures are good to about a factor of two. The whole bench took 240 CPU s.
