@@ -193,17 +193,21 @@ proc ring::supply_bench {runner} {
     set currents [dict create min $minimum mid [dict get $search ictrl] max $maximum]
     set sweeps [dict create]
     dict for {point ictrl} $currents {
-        set results [dict create]
+        if {$point eq "mid"} {
+            set reference $search
+        } else {
+            set reference [{*}$runner 1.0 $ictrl [ring::supply_name $point 1.0]]
+            set spent [expr {$spent + [dict get $reference cpu]}]
+        }
+        set results [dict create 1.0 $reference]
+        set delay [ring::supply_delay $reference]
         foreach supply $supplies {
-            if {$point eq "mid" && $supply == 1.0} {
-                dict set results $supply $search
-                continue
-            }
-            set result [{*}$runner $supply $ictrl [ring::supply_name $point $supply]]
+            if {$supply == 1.0} continue
+            set result [{*}$runner $supply $ictrl [ring::supply_name $point $supply] $delay]
             set spent [expr {$spent + [dict get $result cpu]}]
             dict set results $supply $result
         }
-        dict set sweeps $point $results
+        dict set sweeps $point [dict create {*}[concat {*}[lmap supply $supplies {list $supply [dict get $results $supply]}]]]
     }
 
     ring::value ictrl_set_na [expr {[dict get $currents mid] * 1e9}]
@@ -231,6 +235,14 @@ proc ring::supply_bench {runner} {
         ring::value ${point}_delay_change_pct $change
     }
     ring::value delay_change_pct [ring::worst_change $changes]
+}
+
+# The other supplies of a sweep run for the 1.0 V run's stage delay rather than the
+# expected delay, which at ff and Ictrl,min is four times the real one. A 1.0 V run
+# that is no valid ring leaves the expected delay, and its error comes with the figures.
+proc ring::supply_delay {result} {
+    if {![dict get $result valid]} {return ""}
+    return [dict get $result delay]
 }
 
 # The 1 MHz point keeps the bare names of the earlier single sweep
@@ -328,8 +340,8 @@ proc ring::current_move {controls reference unit} {
     return [expr {100 * $worst}]
 }
 
-proc ring::supply_run {context supply ictrl name} {
-    set settings [cedryn::ring::settings $ictrl reset]
+proc ring::supply_run {context supply ictrl name {delay ""}} {
+    set settings [cedryn::ring::settings $ictrl reset $delay]
     dict set settings supply $supply
     set result [cedryn::ring::attempt $context $name $settings reset $supply {} supply.sp]
     cedryn::ring::write_edges [file join [dict get $context dir] $name edges.txt] $result

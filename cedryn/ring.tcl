@@ -319,9 +319,10 @@ proc cedryn::ring::attempt {context name settings case vdd {lines {}} {template 
     return $result
 }
 
-# A stage slower than the expected delay runs out of time with the ring still
-# running. Such a run is made once more, its length taken from the period it showed,
-# so a larger stage is measured rather than called dead. A ring with fewer than three
+# A stage slower than the delay its run was set for (half the ramp, the expected delay
+# unless the run was given another) runs out of time with the ring still running.
+# Such a run is made once more, its length taken from the period it showed, so a
+# larger stage is measured rather than called dead. A ring with fewer than three
 # rising edges after release, or one that ran long enough, keeps its verdict.
 proc cedryn::ring::longer {settings result case} {
     variable slack
@@ -333,7 +334,7 @@ proc cedryn::ring::longer {settings result case} {
     if {[llength $rising] < 3} {return ""}
     set period [expr {[lindex $rising end] - [lindex $rising end-1]}]
     set delay [expr {$slack * $period / 8.0}]
-    if {$delay <= [cedryn::ring::expected_delay [dict get $settings ictrl]]} {return ""}
+    if {$delay <= [dict get $settings ramp] / 2.0} {return ""}
     set longer [cedryn::ring::settings [dict get $settings ictrl] $case $delay]
     foreach key [dict keys $settings] {
         if {![dict exists $longer $key]} {dict set longer $key [dict get $settings $key]}

@@ -166,7 +166,8 @@ test run-deck {the run's deck sweeps the ring's supply and leaves the mirror at 
 # with it the change, grows with the current. broken names a supply and a sweep
 # (min, mid or max) where the ring is dead or invalid, and shift moves ICTRL at 1.2 V
 # by that share in the sweep that moved names.
-proc model_ring {tail broken shift moved supply ictrl name} {
+proc model_ring {tail broken shift moved supply ictrl name {delay ""}} {
+    lappend ::asked $name $delay
     set scale [dict get {0.9 1.04 1.0 1.0 1.1 0.98 1.2 0.97} $supply]
     set stretch [dict get $tail $supply]
     set delay [expr {15e-9 * $stretch + 30e-15 / $ictrl * $scale}]
@@ -225,6 +226,27 @@ test bench-worst-max {a tail that moves more than the current part makes the Ict
     list $code [near $max [model_change $steep 1e-6] 1e-6] [near [dict get $values delay_change_pct] $max 1e-12] \
         [expr {$max > [dict get $values mid_delay_change_pct] && $max > [dict get $values min_delay_change_pct]}]
 } -result {0 1 1 1}
+
+# The runs at 0.9, 1.1 and 1.2 V of each sweep are set for the stage delay of its 1.0 V
+# run: 15 ns + 30 fC over the current at 1.0 V, 45 ns at 1 uA and 3765 ns at 8 nA. The
+# 1.0 V runs of the search and of both ends are set for the expected delay.
+test bench-lengths {each sweep's other supplies run for the delay of its 1.0 V run} -body {
+    set ::asked {}
+    lassign [printed [list model_ring $flat {} 0 {}]] code problem values
+    set lengths [dict create]
+    foreach {name delay} $::asked {dict set lengths $name $delay}
+    list $code [dict get $lengths step1] [dict get $lengths min_v1p0] [dict get $lengths max_v1p0] \
+        [format %.4g [dict get $lengths min_v0p9]] [format %.4g [dict get $lengths max_v1p2]] \
+        [expr {[dict get $lengths v1p1] == [dict get $values v1p0_delay_ns] * 1e-9}]
+} -result {0 {} {} {} 3.765e-06 4.5e-08 1}
+
+test bench-lengths-dead {a dead 1.0 V run at Ictrl,max leaves the expected delay to the others and gives no figure} -body {
+    set ::asked {}
+    lassign [printed [list model_ring $flat {1.0 dead max} 0 {}]] code problem values
+    set lengths [dict create]
+    foreach {name delay} $::asked {dict set lengths $name $delay}
+    list $code $problem [dict get $lengths max_v0p9] [dict exists $values delay_change_pct]
+} -result {1 {no valid ring at 1.0 V: dead: 2 rising edges of stage 1 after release, 7 needed} {} 0}
 
 test worst-max {the worst of three changes, largest at Ictrl,max} -body {
     ring::worst_change {min 4.6 mid 4.8 max 10.45}
