@@ -324,19 +324,21 @@ test fit-missing-table {a corner without device tables fails with a message nami
 # Each predicted figure of today's stage against the bench that signs it off, tight
 # enough to catch a factor of 2 or a swapped sense. The accuracy table of
 # doc/sizing.md holds the errors themselves.
-test supply-ss-bench {the supply change at ss against the supply bench, and its sense} -body {
+# cedryn rows predicts the sweep at the 1 MHz current, one of the three whose worst is
+# the row's figure, so it is held against that sweep
+test supply-ss-bench {the supply change at ss against the supply bench's sweep at the 1 MHz current, and its sense} -body {
     set fit [cedryn::rows::candidate_fit ss $reference $reference]
     set supply [cedryn::rows::supply $fit]
     set delays [dict get $supply delays]
-    list [expr {abs([dict get $supply figure] - [dict get $signed supply_ss_delay_change_pct]) < 2.5}] \
+    list [expr {abs([dict get $supply figure] - [dict get $signed supply_ss_mid_delay_change_pct]) < 2.5}] \
         [expr {[lindex $delays 0] > [lindex $delays end]}]
 } -result {1 1}
 
-# The bench's own figure by hand: (129.309 - 122.316) / 125.125 = 5.5888 %
-test supply-ss-hand {the supply bench's figure from its four delays} -body {
+# The bench's own figure at the 1 MHz current by hand: (129.045 - 123.313) / 125.250 = 4.5765 %
+test supply-ss-hand {the supply bench's figure at the 1 MHz current from its four delays} -body {
     set delays [lmap label {v0p9 v1p0 v1p1 v1p2} {dict get $signed supply_ss_${label}_delay_ns}]
     within [expr {100 * ([tcl::mathfunc::max {*}$delays] - [tcl::mathfunc::min {*}$delays]) / [lindex $delays 1]}] \
-        [dict get $signed supply_ss_delay_change_pct] 1e-4
+        [dict get $signed supply_ss_mid_delay_change_pct] 1e-4
 } -result 1
 
 test one-megahertz-tt {the predicted 1 MHz current at tt against the current bench's, within 10 %} -body {

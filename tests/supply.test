@@ -305,21 +305,25 @@ test bench-control-worst {the printed move is the largest of the three sweeps} -
 } -result 1
 
 # THE BENCH AT SS AGAINST A HAND CALCULATION
-# The fixture is what the bench printed at ss on the extracted ring in a sign-off
-# run (its first line names the run). There the
-# slowest point is 0.9 V and the fastest 1.2 V, and the figure is taken over the
+# The fixture is what the bench printed at ss on the extracted ring (its first line
+# names the run). In the sweeps at the 1 MHz current and at Ictrl,max the slowest
+# point is 0.9 V and the fastest 1.2 V, and each change is taken over that sweep's
 # delay at 1.0 V. Printed values carry six digits, hence the tolerance.
-test fixture-ss {the bench's figure at ss is (d 0.9 V - d 1.2 V) / d 1.0 V of its printed delays} -body {
+test fixture-ss {the bench's figures at ss are (d 0.9 V - d 1.2 V) / d 1.0 V of its printed delays} -body {
     set text [read_text [file join $root tests fixtures supply_ss.txt]]
-    foreach name {v0p9_delay_ns v1p0_delay_ns v1p1_delay_ns v1p2_delay_ns delay_change_pct} {
-        if {![regexp -line "^$name = (\\S+)$" $text -> value($name)]} {error "no $name in the fixture"}
+    set result {}
+    foreach prefix {{} max_} figure {mid_delay_change_pct max_delay_change_pct} {
+        foreach supply {0p9 1p0 1p1 1p2} {
+            set name ${prefix}v${supply}_delay_ns
+            if {![regexp -line "^$name = (\\S+)$" $text -> swept($supply)]} {error "no $name in the fixture"}
+        }
+        if {![regexp -line "^$figure = (\\S+)$" $text -> printed]} {error "no $figure in the fixture"}
+        set hand [expr {100.0 * ($swept(0p9) - $swept(1p2)) / $swept(1p0)}]
+        lappend result [expr {$swept(0p9) > $swept(1p0) && $swept(1p0) > $swept(1p1) && $swept(1p1) > $swept(1p2)}] \
+            [near $printed $hand 1e-3]
     }
-    set d09 $value(v0p9_delay_ns)
-    set d10 $value(v1p0_delay_ns)
-    set d11 $value(v1p1_delay_ns)
-    set d12 $value(v1p2_delay_ns)
-    set hand [expr {100.0 * ($d09 - $d12) / $d10}]
-    list [expr {$d09 > $d10 && $d10 > $d11 && $d11 > $d12}] [near $value(delay_change_pct) $hand 1e-3]
-} -result {1 1}
+    if {![regexp -line {^delay_change_pct = (\S+)$} $text -> worst]} {error "no delay_change_pct in the fixture"}
+    lappend result [near $worst 7.85703 1e-5]
+} -result {1 1 1 1 1}
 
 cleanupTests

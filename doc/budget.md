@@ -25,7 +25,7 @@ The CPU times below are the sums of the transient analysis times of every run of
 |---|---|---|---|---|---|---|---|
 | tuning | 2 | tt, ss, ff | 49.8 s | 34.7 s | 86.9 s | | |
 | current | 3 search steps | tt, ss, ff | 50.9 s | 36.7 s | 68.8 s | | |
-| supply | 3 search steps and 3 supplies | tt, ss, ff | 99.2 s | 80.5 s | 129.1 s | | |
+| supply | 3 search steps and 11 runs over three currents | tt, ss, ff | 553.1 s | 560.2 s | 650.0 s | | |
 | model | 5 | tt | 121.2 s | | | | |
 | model under the model_cg2_halved fault | 5 | tt | 111.1 s | | | | |
 | yield, 50 mismatch samples | 2 a sample | ss | | 908.1 s (18.2 s a sample) | | | |
@@ -35,7 +35,7 @@ The CPU times below are the sums of the transient analysis times of every run of
 | startup | 3 | every corner, not in the sign-off run | 56.2 s | 39.7 s | 90.1 s | 41.6 s | 52.1 s |
 | reset, one stage | 20 trials | ss, sf and fs, not in the sign-off run | | 18.2 s | | 14.9 s | 14.8 s |
 
-The yield figures are from the .ci/run below. The timestep bench, not in the sign-off run, found a period at 8 nA to cost 2.41, 3.52 and 11.4 CPU s at caps of 40, 10 and 2 ns at ss (2.58, 3.47 and 11.3 s at sf, 1.89, 2.46 and 7.07 s at fs), so the 40 ns cap it kept saves a factor of about 4.7 against 2 ns. The supply bench runs its six runs one after another, so at ff it is the longest chain of the sign-off run. Its search repeats the current bench's at tt, where both run at 1.0 V.
+The yield figures are from the .ci/run below. The timestep bench, not in the sign-off run, found a period at 8 nA to cost 2.41, 3.52 and 11.4 CPU s at caps of 40, 10 and 2 ns at ss (2.58, 3.47 and 11.3 s at sf, 1.89, 2.46 and 7.07 s at fs), so the 40 ns cap it kept saves a factor of about 4.7 against 2 ns. The supply bench runs its search and its eleven sweep runs one after another, so at ff it is a long chain of the sign-off run: its figures above are from `signoff sim signoff/thyristor_ring.toml supply --corner CORNER` at eb919ba, one corner to a core with other runs on the machine, 670 s of user time at ff. Its sweep at Ictrl,min takes most of that, and the runs at 0.9, 1.1 and 1.2 V of each sweep are set for the stage delay of its 1.0 V run, which at ff and 8 nA is a quarter of the expected delay. The bench has minutes = 60 in signoff/thyristor_ring.toml for a machine 2.5 times slower. The other rows of the table are of the stage before the mend. Its search repeats the current bench's at tt, where both run at 1.0 V.
 
 ## Sign-off run
 

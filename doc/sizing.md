@@ -1,6 +1,36 @@
 # Sizing
 
-`cedryn rows` predicts every row of the specification for the stage's own sizes or for a sizes file, without a layout and without a run of the stage. The table below holds its figures for the project's stage, the area choice of `cedryn size` (Proof by sign-off, below), beside the signed-off figures at tt, ss and ff. The predicted figures are from `bin/cedryn rows` on branch area at 57457ff, with the fits, device tables and reset map made again for this stage. The signed-off figures are from `signoff run signoff/thyristor_ring.toml` on branch area at 57457ff (tests/fixtures/signoff_figures.txt), which ended SIGNOFF PASS, and the leakage from `signoff sim signoff/thyristor_ring.toml leakage --corner ff` at the same commit (tests/fixtures/leakage_ff.txt).
+`cedryn rows` predicts every row of the specification for the stage's own sizes or for a sizes file, without a layout and without a run of the stage. The table below holds its figures for the project's stage, the area choice of `cedryn size` (Proof by sign-off, below) with CL widened from 3.7 to 4.5 um and the latch at 2/0.35 and 0.42/0.35 um for the supply row at Ictrl,max (datasheet, Supply sensitivity), beside the signed-off figures at tt, ss and ff. That mend was made on extracted copies of the ring, not by `cedryn size`: the search now refuses this stage by the guard on the supply row at ss (The search, below). The predicted figures are from `bin/cedryn rows` at ff0769b, with the fits and the reset map made again for this stage. The signed-off figures are from the benches of `signoff run signoff/thyristor_ring.toml` at 40d1c77 (tests/fixtures/signoff_figures.txt), whose lock bench still had the loop values of the stage before the mend, and the supply figures from `signoff sim signoff/thyristor_ring.toml supply --corner CORNER` at eb919ba. The leakage is from `signoff sim signoff/thyristor_ring.toml leakage headroom --corner ff,ss` at 40d1c77.
+
+The supply row's figure is now the worst of three sweeps (Ictrl,min, the 1 MHz current and Ictrl,max), while `cedryn rows` predicts the sweep at the 1 MHz current alone, so the table compares the prediction with that sweep. The worst sweep at ss, at Ictrl,max, is 7.86 % and is not predicted.
+
+| row | corner | predicted | signed off | error | design target for the error |
+|---|---|---|---|---|---|
+| tuning_ratio | tt | 49.69 | 49.93 | -0.5 % | |
+| tuning_ratio | ss | 68.25 | 67.04 | +1.8 % | |
+| tuning_ratio | ff | 32.33 | 29.78 | +8.6 % | |
+| supply_sensitivity | tt | 0.71 % | 0.30 % | +0.40 points | 2 points |
+| supply_sensitivity | ss | 4.19 % | 4.58 % | -0.39 points | 2 points |
+| supply_sensitivity | ff | 1.96 % | 1.28 % | +0.68 points | 2 points |
+| ring_current | tt | 1.990 uA | 2.104 uA | -5.4 % | 15 % |
+| ring_current | ss | 1.733 uA | 1.857 uA | -6.7 % | 15 % |
+| ring_current | ff | 3.659 uA | 3.840 uA | -4.7 % | 15 % |
+| net leakage onto QB, share of Ictrl,min | ff | 8.98 % | 8.95 % | +0.03 points | |
+| net leakage into Q, share of Ictrl,min | ff | 6.60 % | 6.61 % | -0.01 points | |
+| MRN margin | ss | 30.5 | no sign-off figure | | |
+| MRN margin | sf | 61.3 | no sign-off figure | | |
+| MRN margin | fs | 16.8 | no sign-off figure | | |
+| MRP margin under the 2 % period rule | ss | 2.14 | no sign-off figure | | |
+| MRP margin under the 2 % period rule | sf | 1.71 | no sign-off figure | | |
+| MRP margin under the 2 % period rule | fs | 4.99 | no sign-off figure | | |
+| stage_area | | 449.49 um2 | 449.49 um2 | +0.0 % | 2 % |
+| delay_tempco | tt | 1759 ppm/C | 2016 ppm/C | -12.7 % | |
+
+The supply change at the 1 MHz current stays within 0.7 points, the ring current within 6.7 % and the leakage shares within 0.03 points, inside their targets. The tuning ratio at ff reads 8.6 % high, for the same reason as on the area choice below (the bench mirror's 8.56 nA at ff). The reset bench, which is not a row, gives MRN margins of 30.1, 58.7 and 16.7 at ss, sf and fs on the extracted stage (datasheet, Reset margin). The model_error row gives 2.38 % at tt in the same sign-off run.
+
+### The area choice, before the mend
+
+The table below holds the same figures for the area choice as it was applied, with CL at 3.7 um and the latch at 1.5/0.35 and 0.42/0.5 um. The predicted figures are from `bin/cedryn rows` on branch area at 57457ff, with the fits, device tables and reset map made again for that stage. The signed-off figures are from `signoff run signoff/thyristor_ring.toml` on branch area at 57457ff, which ended SIGNOFF PASS, and the leakage from `signoff sim signoff/thyristor_ring.toml leakage --corner ff` at the same commit (tests/fixtures/leakage_ff.txt). That run's supply bench swept the 1 MHz current alone.
 
 | row | corner | predicted | signed off | error | design target for the error |
 |---|---|---|---|---|---|
