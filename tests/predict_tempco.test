@@ -225,8 +225,8 @@ test tempco-no-current {a tempco without a current fails with the usage} -body {
 } -match glob -result {1 {cedryn: usage: cedryn fit CORNER*}}
 
 # THE BENCH AGAINST A HAND CALCULATION AND THE MODEL
-# The fixture is what the tempco bench printed on the extracted ring at tt in a sign-off
-# run (its first line names the run). Its delays carry six digits, hence the tolerance
+# The fixture is what the tempco bench printed on the extracted ring at tt (its first
+# line names the run). Its delays carry six digits, hence the tolerance
 # of the hand calculation.
 proc fixture {} {
     set figures [dict create]
@@ -248,8 +248,8 @@ test bench-hand {the bench's figure is the -40 to 0 C step of its printed delays
 } -result {1 1}
 
 # The model must give the bench's step and sign, and a slope within a factor of 1.5
-# either way, so a slope off by 2 or of the wrong sign fails. On the applied stage it
-# gave 0.898 of the bench's slope when the fixture was taken.
+# either way, so a slope off by 2 or of the wrong sign fails. On the mended stage it
+# gave 0.883 of the bench's slope when the fixture was taken.
 test bench-model {the predicted slope at the bench's 1 MHz current against the bench's} -body {
     set figures [fixture]
     set ictrl [expr {[dict get $figures point_t27_ictrl_na] * 1e-9}]

@@ -435,26 +435,26 @@ The delay falls as the temperature rises at every current, and the slope is stee
 
 ### Where the slope comes from
 
-`bin/cedryn predict --tempco tt 333.974e-9` splits the predicted delay into its terms from the fits at the five temperatures (design/fit/tt@-40.tcl to tt@85.tcl and tt.tcl).
+`bin/cedryn predict --tempco tt 434.474e-9` splits the predicted delay of the mended stage into its terms from the fits at the five temperatures (design/fit/tt@-40.tcl to tt@85.tcl and tt.tcl, at 538e488).
 
-| term at 334 nA | -40 C | 27 C | 85 C |
+| term at 434 nA | -40 C | 27 C | 85 C |
 |---|---|---|---|
-| t_lin | 121.1 ns (84.8 %) | 105.3 ns (82.9 %) | 95.3 ns (81.3 %) |
-| t_sat | 13.4 ns (9.4 %) | 13.3 ns (10.5 %) | 13.3 ns (11.3 %) |
-| tail | 8.34 ns (5.8 %) | 8.44 ns (6.6 %) | 8.64 ns (7.4 %) |
-| predicted delay | 142.8 ns | 127.1 ns | 117.2 ns |
+| t_lin | 121.5 ns (85.7 %) | 106.9 ns (83.9 %) | 97.5 ns (82.3 %) |
+| t_sat | 12.3 ns (8.7 %) | 12.3 ns (9.6 %) | 12.2 ns (10.3 %) |
+| tail | 7.95 ns (5.6 %) | 8.28 ns (6.5 %) | 8.77 ns (7.4 %) |
+| predicted delay | 141.7 ns | 127.5 ns | 118.4 ns |
 
-t_lin carries the slope. Vth,p at the control current falls from 0.712 V at -40 C to 0.517 V at 85 C (1.56 mV a degree), so the charge that the sink must take from QB before M2 turns on falls with it, and t_lin falls by 21 %. The sink's copy ratio against the bias diode rises by 2.4 % over the same span, which shortens t_lin a little more. t_sat stays within 1 % over the span. In its formula the overdrive at the criterion current grows as kp falls, which offsets the slower rise of M2's current. The tail grows by 3.6 % and takes back a little of the fall. At Ictrl,min t_lin is 93 % of the delay at -40 C, so the slope is steepest there, and at Ictrl,max t_sat and the tail together are a fifth of it and the slope is flattest.
+t_lin carries the slope. Vth,p at the control current falls with temperature (from 0.712 V at -40 C to 0.517 V at 85 C at 334 nA on the stage before the mend, 1.56 mV a degree), so the charge that the sink must take from QB before M2 turns on falls with it, and t_lin falls by 20 %. The sink's copy ratio against the bias diode rises by 2.4 % over the same span, which shortens t_lin a little more. t_sat stays within 1 % over the span. In its formula the overdrive at the criterion current grows as kp falls, which offsets the slower rise of M2's current. The tail grows by 3.6 % and takes back a little of the fall. At Ictrl,min t_lin is 93 % of the delay at -40 C, so the slope is steepest there, and at Ictrl,max t_sat and the tail together are a fifth of it and the slope is flattest.
 
 The model gives the bench's sign and its steepest step at all three currents, with a slope a little smaller than the bench's:
 
 | current | predicted largest slope | bench | predicted over bench |
 |---|---|---|---|
-| 8.19 nA | -5800 ppm/C | -5911 ppm/C | 0.98 |
-| 333.97 nA | -1994 ppm/C | -2189 ppm/C | 0.91 |
-| 995.96 nA | -1153 ppm/C | -1255 ppm/C | 0.92 |
+| 8.19 nA | -5629 ppm/C | -5775 ppm/C | 0.97 |
+| 434.47 nA | -1780 ppm/C | -2016 ppm/C | 0.88 |
+| 995.96 nA | -1150 ppm/C | -1332 ppm/C | 0.86 |
 
-With the first model (eq. (2) from zero current and a fixed latch delay) the ratios were 0.90, 0.71 and 0.58. Its t_sat, a quarter of the delay at Ictrl,max and fitted with kp in strong inversion, grew by 15 % from -40 to 85 C and took back nearly half of t_lin's fall, while in the extracted ring the delay at Ictrl,max falls by 14 %. The present model predicts 9.3 % there. The test bench-model in tests/predict_tempco.test holds the predicted slope at the 1 MHz current to within a factor of 1.5 of the bench's, with the same sign and step, against the bench's output kept in tests/fixtures/tempco_tt.txt. A second test (bench-hand) works the bench's figure out by hand from its printed delays, (132.073 - 143.020) / 40 / 125.007 = -2189 ppm/C.
+On the stage before the mend the ratios were 0.98, 0.91 and 0.92, and with the first model (eq. (2) from zero current and a fixed latch delay) 0.90, 0.71 and 0.58. Its t_sat, a quarter of the delay at Ictrl,max and fitted with kp in strong inversion, grew by 15 % from -40 to 85 C and took back nearly half of t_lin's fall, while in the extracted ring the delay at Ictrl,max falls by 14 %. The present model predicted 9.3 % there on that stage. The test bench-model in tests/predict_tempco.test holds the predicted slope at the 1 MHz current to within a factor of 1.5 of the bench's, with the same sign and step, against the bench's output kept in tests/fixtures/tempco_tt.txt. A second test (bench-hand) works the bench's figure out by hand from its printed delays, (132.073 - 143.020) / 40 / 125.007 = -2189 ppm/C.
 
 ### Levers for the sizing step
 
