@@ -183,8 +183,9 @@ proc ring::startup {context} {
 # The sweep runs at three fixed control currents: Ictrl,min, the current searched for
 # 1 MHz at 1.0 V and Ictrl,max. The tail after Q crosses mid-rail is the part of the
 # delay that moves with the supply, and it is the largest share at Ictrl,max, so the
-# row takes the worst of the three. runner is called with a supply, a current and a
-# run name and returns the run; the last search run is the 1 MHz point at 1.0 V.
+# row takes the worst of the three. runner is called with a supply, a current, a run
+# name and the stage delay to set the run for, and returns the run. The last search
+# run is the 1 MHz point at 1.0 V.
 proc ring::supply_bench {runner} {
     namespace upvar ::cedryn::ring supplies supplies settle settle window window range range
     variable spent 0.0

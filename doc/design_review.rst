@@ -54,13 +54,13 @@ The design review found ten faults in the architecture before any design work, a
      - high
      - At 1.6 kHz bandwidth, slewing from a discharged filter takes about 1.15 ms before settling starts, so lock_time fails on slewing alone. The run covers about 1,900 ring periods, or 50 to 60 CPU minutes on one thread.
      - A bandwidth of a tenth of the reference, phase margin counted with the PFD sampling delay, a V-to-I offset current, a start 5 % below target, a stop five reference periods after lock and after 40 at most, and a run length set from the cost per ring period.
-     - ``cedryn pll`` (cedryn/pll.tcl) sets the crossover at a tenth of the reference, counts the 18-degree sampling delay in the margin, and starts its lock-time estimate 5 % below the target, with the filter at the V-to-I's voltage for that current; tests/pll.test holds the loop values against a hand calculation. The V-to-I (cells/vtoi.spice) carries the offset current (doc/pll_parts.md), and R2-2 below holds it away from the target. The lock bench (benches/lock.tcl) starts the loop 5 % low with no phase error, ends five reference periods after lock and at 40 at most, and counts every length in reference periods. On the extracted ring at tt it locked in 549.3 us from a start 4.87 % low and ended 5.5 periods after lock, 23.5 periods in all (``signoff sim signoff/thyristor_ring.toml lock --corner tt`` at 499f3e0, doc/pll_parts.md, Lock bench). tests/lock.test holds the bench's lock decision just inside and just past the window, a slip at the end, a short run after lock, a dead ring and a start off 5 % low, which give no figure.
+     - ``cedryn pll`` (cedryn/pll.tcl) sets the crossover at a tenth of the reference, counts the 18-degree sampling delay in the margin, and starts its lock-time estimate 5 % below the target, with the filter at the V-to-I's voltage for that current; tests/pll.test holds the loop values against a hand calculation. The V-to-I (cells/vtoi.spice) carries the offset current (doc/pll_parts.md), and R2-2 below holds it away from the target. The lock bench (benches/lock.tcl) starts the loop 5 % low with no phase error, ends five reference periods after lock and at 40 at most, and counts every length in reference periods. On the extracted ring of the mended stage at tt it locked in 549.3 us from a start 4.89 % low and ended 5.5 periods after lock, 23.5 periods in all (``signoff sim signoff/thyristor_ring.toml lock --corner tt`` with the code of 538e488 and the loop values of 6e2115c, doc/pll_parts.md, Lock bench). tests/lock.test holds the bench's lock decision just inside and just past the window, a slip at the end, a short run after lock, a dead ring and a start off 5 % low, which give no figure.
    * - DR8
      - The loop filter cannot be integrated at that bandwidth
      - medium
      - C1 + C2 is about Icp times KVCO times 1.1e-9 s², which is about 220 pF (0.11 mm² of MIM) at 2 MHz/V and 100 nA. Leakage of pump, switch and V-to-I must stay below 1 % of Icp for the static offset to stay under 1 % of the reference period.
      - The filter stays an ideal bench element in this release. ``cedryn pll`` prints the capacitor area and the static offset that leakage causes, and keeps Icp at least 100 times the leakage.
-     - ``cedryn pll`` prints the MIM area of C1 + C2 and the static offset from the worst filter-side leakage, and fails when Icp is under 1000 times that leakage (R2-3 below; tests/pll.test). With the pump and V-to-I of doc/pll_parts.md it gives 481 pF as 593 MIM units of 20 um, 0.237 mm2 drawn, and 28.8 ns of static offset (design/pll.tcl). The filter is not laid out; the lock bench places it as the kit's MIM units and poly resistor at those sizes.
+     - ``cedryn pll`` prints the MIM area of C1 + C2 and the static offset from the worst filter-side leakage, and fails when Icp is under 1000 times that leakage (R2-3 below; tests/pll.test). With the pump and V-to-I of doc/pll_parts.md it gives 421 pF as 520 MIM units of 20 um, 0.208 mm2 drawn, and 28.8 ns of static offset (design/pll.tcl). The filter is not laid out; the lock bench places it as the kit's MIM units and poly resistor at those sizes.
    * - DR9
      - CI time on two cores reaches the limit
      - high
@@ -114,7 +114,7 @@ The design review found ten faults in the architecture before any design work, a
      - high
      - On the extracted ring at tt and 350 nA a ring period costs about 1.4 CPU s, 2.4 s with a divide-by-32 of five static flip-flops. Forty reference periods are 1,280 ring periods, 30 CPU minutes with the ring alone and 51 with that divider, past signoff's 30-minute default for a run.
      - The divider is an XSPICE counter. The bench takes the largest trtol whose frequency over ten ring periods stays within 0.1 % of trtol=0.01, its CPU time is measured with every part of the loop attached, its ``minutes`` is set above that, and the loop is designed to lock early.
-     - The lock bench divides by 32 with an XSPICE d_fdiv. The trtol bench (``signoff sim signoff/thyristor_ring.toml trtol --corner tt``, doc/budget.md, Time-step tolerance) kept trtol=0.1 (+0.057 %, where 0.3 gave +0.117 %), which cut a period of the ring alone from 1.26 to 0.70 CPU s; tests/trtol.test holds that choice. With the PFD, pump, V-to-I and filter attached a period costs 1.79 CPU s, and the bench's run at tt took 1342 CPU s for 23.5 reference periods (doc/budget.md, Lock bench). Its ``minutes`` is 120, above the 40 periods at most on a machine 2.5 times slower. The bench's share of the two-core CI time has not been measured.
+     - The lock bench divides by 32 with an XSPICE d_fdiv. The trtol bench (``signoff sim signoff/thyristor_ring.toml trtol --corner tt``, doc/budget.md, Time-step tolerance) kept trtol=0.1 (+0.045 % on the mended stage at 462.1 nA, where 0.3 gave +0.104 %), which cut a period of the ring alone from 1.26 to 0.70 CPU s before the mend; tests/trtol.test holds that choice. With the PFD, pump, V-to-I and filter attached the bench's run at tt took 3366 CPU s for 23.5 reference periods, 4.48 CPU s a period, on a fully loaded machine (1342 s and 1.79 s before the mend, with other runs on six cores; doc/budget.md, Lock bench). Its ``minutes`` is 120, above the 40 periods at most on a machine 2.5 times slower. The bench's share of the two-core CI time has not been measured.
    * - DR18
      - The ring current model misses the charge that two devices fight over
      - medium
@@ -126,7 +126,7 @@ The design review found ten faults in the architecture before any design work, a
      - medium
      - With a 3.28 kHz crossover and 60 degrees after the 18-degree sampling delay, C1/C2 is 89.5 and the zero lies at 344 Hz. A behavioural loop started 5 % low locked in 946 us against the 1000 us limit, and in 1099 us with the VCO gain 30 % low.
      - ``cedryn pll`` chooses the margin from its lock-time estimate over a VCO gain spread of plus and minus 30 %, keeping at least 45 degrees after the delay at the highest gain.
-     - cedryn/pll.tcl holds the filter, the margin after the delay, a behavioural lock-time estimate (tri-state PFD, pump, filter, linear VCO, divide-by-32, stepped 2000 times a reference period) and the choice over the spread. tests/pll.test holds the filter against a hand calculation, the estimate against the case's loop (946 and 519 us within 2 %; the 30 % low loop passes the 40 periods and gives no figure), the lock decision just inside and just past 1 % and a loop that slips, and the chosen margin: for Icp = 100 nA and K = 2.3 MHz/V it is 51 degrees, with 45 degrees or more at 1.3 times the gain and a worst lock of 610 us at 0.7 times. ``cedryn pll`` chooses 51 degrees for the project's loop (519 us estimated at tt, 580 us at worst over the spread), and the lock bench around the extracted ring at tt gives 549.3 us, 5.6 % longer, with the spacings of both loops within 68 ns of each other up to the lock (doc/pll_parts.md, Lock bench). tests/lock.test holds the estimate within 10 % of the bench's figure, which twice or half the pump current misses.
+     - cedryn/pll.tcl holds the filter, the margin after the delay, a behavioural lock-time estimate (tri-state PFD, pump, filter, linear VCO, divide-by-32, stepped 2000 times a reference period) and the choice over the spread. tests/pll.test holds the filter against a hand calculation, the estimate against the case's loop (946 and 519 us within 2 %; the 30 % low loop passes the 40 periods and gives no figure), the lock decision just inside and just past 1 % and a loop that slips, and the chosen margin: for Icp = 100 nA and K = 2.3 MHz/V it is 51 degrees, with 45 degrees or more at 1.3 times the gain and a worst lock of 610 us at 0.7 times. ``cedryn pll`` chooses 51 degrees for the project's loop (519 us estimated at tt, 580 us at worst over the spread), and the lock bench around the extracted ring at tt gives 549.3 us, 5.6 % longer, with the spacings of both loops within 95 ns of each other up to the lock (doc/pll_parts.md, Lock bench). tests/lock.test holds the estimate within 10 % of the bench's figure, which twice or half the pump current misses.
    * - S1
      - The device tables blend MRP's off current across widths
      - medium
@@ -150,7 +150,7 @@ The design review found ten faults in the architecture before any design work, a
      - medium
      - Found by the first lock run. ``cedryn pll`` read the V-to-I's current at 0.1 V steps and drew a line between them, but the current rises about threefold from 0.4 to 0.5 V. The start for 5 % below the target came out at 0.447 V, where the V-to-I gives 323 nA instead of 342 nA, and the ring started 8.6 % below the target. The slope at the lock point read 3.53 uA/V against 3.68 uA/V.
      - The vtoi bench prints IOUT at every 10 mV of its sweep, ``cedryn pll`` reads 0.2 to 0.8 V from them, and the lock bench fails when its first divided period lies more than 1 point from 5 % below the target.
-     - The start is now 0.4523 V, and the lock bench's run at tt started 4.87 % low (doc/pll_parts.md). tests/pll.test holds the lock point, slope and filter against a hand calculation from the 10 mV points, and tests/lock.test holds the start just inside and just past 4 % and 6 % low. R, C1 and C2 moved by 4 %.
+     - The start is now 0.4760 V on the mended stage, and the lock bench's run at tt started 4.89 % low (doc/pll_parts.md). tests/pll.test holds the lock point, slope and filter against a hand calculation from the 10 mV points, and tests/lock.test holds the start just inside and just past 4 % and 6 % low. R, C1 and C2 moved by 4 %.
    * - P2
      - Supply row missed at Ictrl,max at ss
      - high
@@ -176,7 +176,7 @@ A second review, filed as an issue, sent three cases. We ran the shortest simula
      - The V-to-I offset stops a fast part from slowing down to the PLL target
      - On the ring schematic at ff, 1.2 V and 85 C (run R2-2a) the ring ran at 1 MHz with 83 nA and at the 1.048576 MHz target with 88.5 nA. An offset just below the 1 MHz current therefore leaves 4.9 % of room in frequency and 6.6 % in current. Near 1 MHz the frequency moves 0.74 % for each 1 % of current. At 0.9 V and 85 C the same 83 nA already gave 1.045 MHz, 0.3 % below target (run R2-2b). A part a few percent fast, or an offset a few percent high, has a lowest frequency above the target and cannot lock. At 8 nA the ring at ff and 85 C stayed valid at 0.187 MHz (1.2 V) and 0.202 MHz (0.9 V) (run R2-2c).
      - The V-to-I offset current is placed at or just above Ictrl,min, never near the 1 MHz current of any corner. ``cedryn pll`` must show that the ring frequency at the offset current, at ff and 85 C, at both 0.9 V and 1.2 V, with the offset and the mirror at their 3-sigma fast spread, stays below 1.048576 MHz.
-     - The offset bench runs the extracted ring from the V-to-I at VCTRL = 0.2 V with the 10 nA reference, at ff and 85 C, with 30 mismatch samples at 0.9 V and at 1.2 V (``signoff sim signoff/thyristor_ring.toml offset --corner ff --at vdd=0.9,1.2 --samples 30``, commit bb24124, doc/pll_parts.md, Offset at ff). Mean + 3 sigma of the frequency is 0.239 MHz at 0.9 V and 0.245 MHz at 1.2 V, at offset currents of 25.6 and 27.5 nA. ``cedryn pll`` fails when either reaches 1.048576 MHz, when a supply is missing or fewer than 30 samples are found (tests/pll.test), and writes the figures to design/pll.tcl under r2_2. The reference is an ideal source, so its own spread is not covered.
+     - The offset bench runs the extracted ring from the V-to-I at VCTRL = 0.2 V with the 10 nA reference, at ff and 85 C, with 30 mismatch samples at 0.9 V and at 1.2 V (``signoff sim signoff/thyristor_ring.toml offset --corner ff --at vdd=0.9,1.2 --samples 30`` with the code of 538e488 on the mended stage, doc/pll_parts.md, Offset at ff). Mean + 3 sigma of the frequency is 0.202 MHz at 0.9 V and 0.209 MHz at 1.2 V, at offset currents of 25.6 and 27.5 nA. ``cedryn pll`` fails when either reaches 1.048576 MHz, when a supply is missing or fewer than 30 samples are found (tests/pll.test), and writes the figures to design/pll.tcl under r2_2. The reference is an ideal source, so its own spread is not covered.
    * - R2-3
      - The pump leakage rule allows a static phase error as large as the lock window
      - In lock the pump must return, every reference period, the charge that leaks away, so the static offset over the reference period equals the leakage over Icp. At the ratio of 100 that is 1 % of 30.52 us, or 305 ns, which is the whole lock window, so a loop at the limit never settles inside it. The lock bench runs only at tt, where leakage is far below the hot value, so it would not show the fault.
