@@ -114,7 +114,7 @@ The design review found ten faults in the architecture before any design work, a
      - high
      - On the extracted ring at tt and 350 nA a ring period costs about 1.4 CPU s, 2.4 s with a divide-by-32 of five static flip-flops. Forty reference periods are 1,280 ring periods, 30 CPU minutes with the ring alone and 51 with that divider, past signoff's 30-minute default for a run.
      - The divider is an XSPICE counter. The bench takes the largest trtol whose frequency over ten ring periods stays within 0.1 % of trtol=0.01, its CPU time is measured with every part of the loop attached, its ``minutes`` is set above that, and the loop is designed to lock early.
-     - The lock bench divides by 32 with an XSPICE d_fdiv. The trtol bench (``signoff sim signoff/thyristor_ring.toml trtol --corner tt``, doc/budget.md, Time-step tolerance) kept trtol=0.1 (+0.045 % on the mended stage at 462.1 nA, where 0.3 gave +0.104 %), which cut a period of the ring alone from 1.26 to 0.70 CPU s before the mend; tests/trtol.test holds that choice. With the PFD, pump, V-to-I and filter attached the bench's run at tt took 3366 CPU s for 23.5 reference periods, 4.48 CPU s a period, on a fully loaded machine (1342 s and 1.79 s before the mend, with other runs on six cores; doc/budget.md, Lock bench). Its ``minutes`` is 120, above the 40 periods at most on a machine 2.5 times slower. The bench's share of the two-core CI time has not been measured.
+     - The lock bench divides by 32 with an XSPICE d_fdiv. The trtol bench (``signoff sim signoff/thyristor_ring.toml trtol --corner tt``, doc/budget.md, Time-step tolerance) kept trtol=0.1 (+0.045 % on the mended stage at 462.1 nA, where 0.3 gave +0.104 %), which cut a period of the ring alone from 3.53 to 1.98 CPU s on a loaded machine; tests/trtol.test holds that choice. With the PFD, pump, V-to-I and filter attached the bench's run at tt took 3366 CPU s for 23.5 reference periods, 4.48 CPU s a period, while other runs filled every other core (doc/budget.md, Lock bench). Its ``minutes`` is 120, above the 40 periods at most on a machine 2.5 times slower. The bench's share of the two-core CI time has not been measured.
    * - DR18
      - The ring current model misses the charge that two devices fight over
      - medium
@@ -126,7 +126,7 @@ The design review found ten faults in the architecture before any design work, a
      - medium
      - With a 3.28 kHz crossover and 60 degrees after the 18-degree sampling delay, C1/C2 is 89.5 and the zero lies at 344 Hz. A behavioural loop started 5 % low locked in 946 us against the 1000 us limit, and in 1099 us with the VCO gain 30 % low.
      - ``cedryn pll`` chooses the margin from its lock-time estimate over a VCO gain spread of plus and minus 30 %, keeping at least 45 degrees after the delay at the highest gain.
-     - cedryn/pll.tcl holds the filter, the margin after the delay, a behavioural lock-time estimate (tri-state PFD, pump, filter, linear VCO, divide-by-32, stepped 2000 times a reference period) and the choice over the spread. tests/pll.test holds the filter against a hand calculation, the estimate against the case's loop (946 and 519 us within 2 %; the 30 % low loop passes the 40 periods and gives no figure), the lock decision just inside and just past 1 % and a loop that slips, and the chosen margin: for Icp = 100 nA and K = 2.3 MHz/V it is 51 degrees, with 45 degrees or more at 1.3 times the gain and a worst lock of 610 us at 0.7 times. ``cedryn pll`` chooses 51 degrees for the project's loop (519 us estimated at tt, 580 us at worst over the spread), and the lock bench around the extracted ring at tt gives 549.3 us, 5.6 % longer, with the spacings of both loops within 95 ns of each other up to the lock (doc/pll_parts.md, Lock bench). tests/lock.test holds the estimate within 10 % of the bench's figure, which twice or half the pump current misses.
+     - cedryn/pll.tcl holds the filter, the margin after the delay, a behavioural lock-time estimate (tri-state PFD, pump, filter, linear VCO, divide-by-32, stepped 2000 times a reference period) and the choice over the spread. tests/pll.test holds the filter against a hand calculation, the estimate against the case's loop (946 and 519 us within 2 %; the 30 % low loop passes the 40 periods and gives no figure), the lock decision just inside and just past 1 % and a loop that slips, and the chosen margin: for Icp = 100 nA and K = 2.3 MHz/V it is 51 degrees, with 45 degrees or more at 1.3 times the gain and a worst lock of 610 us at 0.7 times. ``cedryn pll`` chooses 51 degrees for the project's loop (519 us estimated at tt, 580 us at worst over the spread), and the lock bench around the extracted ring at tt gives 549.3 us, 5.9 % longer, with the spacings of both loops within 95 ns of each other up to the lock (doc/pll_parts.md, Lock bench). tests/lock.test holds the estimate within 10 % of the bench's figure, which twice or half the pump current misses.
    * - S1
      - The device tables blend MRP's off current across widths
      - medium
@@ -157,6 +157,12 @@ The design review found ten faults in the architecture before any design work, a
      - 10.48 % at ss, 1 uA; only the 1 MHz current was swept.
      - Three currents swept; CL 4.5 um, latch 2/0.35 and 0.42/0.35 um.
      - tests/supply.test; supply rows of the sign-off run.
+   * - P3
+     - PLL note gave schematic lock points and slopes
+     - medium
+     - At ff 0.26 V and 1.0 uA/V; the extracted ring locks at 0.362 V, 3.76 uA/V.
+     - Figures from the vco bench and 10 mV points.
+     - tests/pll.test hand calculation at tt.
 
 Second review
 -------------

@@ -346,7 +346,7 @@ The ring_current row (at most 5 uA) is met at every corner, with the least margi
 
 The supply bench (benches/supply.sp, run by benches/ring.tcl) holds the supply row. It searches the control current for a 1 us period with the ring at 1.0 V, in the same steps as the current bench, and reuses the last step as the 1.0 V point. It then sweeps 0.9, 1.0, 1.1 and 1.2 V at three fixed control currents: Ictrl,min, that 1 MHz current and Ictrl,max. At each end of the range the 1.0 V run comes first, and the other three runs of a sweep are set for its stage delay. Only the ring's VDD and RST follow the swept supply, and the mirror keeps its own 1.0 V source (DR15), so ICTRL stays put. The edges and the valid-ring test of each run use that run's own supply. Each sweep's change is (largest - smallest) over its delay at 1.0 V, and supply.delay_change_pct, the figure of the row, is the worst of the three. The sweeps at the two ends are also rows of their own in signoff/thyristor_ring.toml (supply_sensitivity_min_current and supply_sensitivity_max_current). No figure is printed when ICTRL moves by more than 0.2 % or when any run is dead or invalid, so the max rows then fail.
 
-The figures below are of the mended stage, from `signoff sim signoff/thyristor_ring.toml supply --corner CORNER` at eb919ba on the extracted ring, one corner a run. Stage delays are in ns.
+The figures below are of the mended stage, from `signoff sim signoff/thyristor_ring.toml supply --corner CORNER` at eb919ba on the extracted ring, one corner a run. The supply bench of the sign-off run in `.ci/run` on main at 705cc69 printed the same delays and changes at every corner and current. Stage delays are in ns.
 
 | corner | ICTRL | 0.9 V | 1.0 V | 1.1 V | 1.2 V | change |
 |---|---|---|---|---|---|---|

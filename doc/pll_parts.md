@@ -71,7 +71,7 @@ The V-to-I turns the loop-filter voltage VCTRL into the ring's control current. 
 
 The mirror is sized for the top of the range at ss and 0.9 V. There its diode must leave about 0.2 V to the input device and the degeneration, so it is wide. Four units of 4/4 um reach 917 nA at 0.8 V, and at 0.7 V the curve already bends as the input device leaves saturation. Each mirror is made of repeated instances of one unit.
 
-The offset at the bottom of the range stays near Ictrl,min at tt and ss, as case R2-2 of the design review table requires. At ff and 85 C the input device conducts from about 0.2 V, so the current at 0.2 V is 27 nA, while at 0 V it falls to 14 nA. Both are well below the 83 nA that runs the ring at 1 MHz at ff, 1.2 V and 85 C in the same case.
+The offset at the bottom of the range stays near Ictrl,min at tt and ss, as case R2-2 of the design review table requires. At ff and 85 C the input device conducts from about 0.2 V, so the current at 0.2 V is 27 nA, while at 0 V it falls to 14 nA. Both are well below the 307 nA that the extracted ring needs for 1.048576 MHz at ff, 1.2 V and 85 C (vco bench, Loop values).
 
 ### Results
 
@@ -95,9 +95,8 @@ Each run takes about 2 s. The corners are those of the sign-off configuration (t
 | ff | 1.0 | 13.7 | 26.1 | 118 | 394 | 792 | 1208 | 1584 | 1892 | 4.17 | 3440 |
 | **ff** | **1.2** | **14.0** | **27.3** | **131** | **465** | **985** | **1562** | **2125** | **2638** | **5.61** | **3512** |
 
-- At ss and 0.9 V the top of the range gives 917 nA, 53 % above the 600 nA that the ring needs there for 1.048576 MHz, against the 20 % required. At 0.7 V it gives 831 nA, 39 % above.
-- The lock points lie inside the range: about 0.45 V at tt (340 nA), 0.62 V at ss and 0.9 V (600 nA), and 0.26 V at ff, 1.2 V and 85 C (88.5 nA).
-- The slope near the lock point is far from the slope at 0.5 V. It is about 3.5 uA/V at tt, 2.9 uA/V at ss and 0.9 V, and 1.0 uA/V at ff and 85 C. The ring needs the least current for 1 MHz at ff, so its gain in Hz per nA is highest there and the VCO gain varies less than the slope does, but `cedryn pll` must take the slope at each corner's lock point.
+- The headroom at ss and 0.9 V (at least 20 % over the ring's need), the lock points and the slope at each lock point depend on the current that the extracted ring needs for 1.048576 MHz, which the vco bench finds, so they are given under Loop values.
+- The slope at a lock point is not the slope at 0.5 V in the table. At ff, where the lock point lies near 0.36 V, it is a third below it, and at ss, near 0.65 V, it is 13 % above it. `cedryn pll` therefore takes the slope of the 10 mV step that holds each corner's lock point.
 - At ff, 85 C and 1.2 V the cell leaks 3.5 nA into IOUT. This is the off current of the 16 um of output PMOS at a gate-source voltage near zero. It adds to the offset and is absorbed by the loop.
 - The bench reads the current drawn from VCTRL over the whole sweep, and it is 0 at every corner, because the kit's models hold no gate tunnelling. VCTRL is a gate and nothing else, so the V-to-I takes no charge from the loop filter in simulation, and the leakage count of case R2-3 gets nothing from it.
 
@@ -178,9 +177,8 @@ With a frequency error only the output of the faster input stays high. The other
 `bin/cedryn pll` reads the last `signoff sim` runs of three benches at tt, ss and ff and writes design/pll.tcl. The figures below are for the stage as mended for the supply row (CL 4.5/4.5 um, latch PMOS 2/0.35 um, latch NMOS 0.42/0.35 um). They come from `signoff sim signoff/thyristor_ring.toml vco --corner tt,ss,ff`, `... pump --corner tt,ss,ff` and `... vtoi --corner tt,ss,ff` with the code of 538e488 (their printed lines are kept in tests/fixtures/pll_sim), and from `bin/cedryn pll` on the same code with the offset runs of Offset at ff in place.
 
 - The vco bench runs the extracted ring at the current that gives 1.048576 MHz (the current bench's search, aimed at the PLL's target) and at 5 % of current either side. The VCO's gain at the target is 1.75, 1.18 and 2.37 MHz/uA at tt, ss and ff, at 462, 688 and 307 nA. Before the mend it was 2.19, 1.49 and 2.93 MHz/uA at 366, 544 and 245 nA. The tt fit of the delay model gives 1.76 MHz/uA between the same two ring points (tests/pll.test).
-- The vtoi bench prints IOUT at every 10 mV of its sweep, and `cedryn pll` reads the points from 0.2 to 0.8 V. The V-to-I reaches the lock currents at 0.483, 0.645 and 0.362 V, with slopes of 4.03, 3.12 and 3.76 uA/V there, so the loop's VCO gain is 7.07, 3.69 and 8.92 MHz/V.
+- The vtoi bench prints IOUT at every 10 mV of its sweep, and `cedryn pll` reads the points from 0.2 to 0.8 V. The V-to-I reaches the lock currents inside that range, at 0.483 V at tt (1.0 V, 27 C), 0.645 V at ss (0.9 V, -40 C) and 0.362 V at ff (1.2 V, 85 C). Its slope over the 10 mV step that holds each lock point is 4.03, 3.12 and 3.76 uA/V, so the loop's VCO gain is 7.07, 3.69 and 8.92 MHz/V. The gain spreads further over the corners than the slope does, because the ring's gain per current is highest at ff and least at ss.
 - At ss and 0.9 V the top of the V-to-I's range, 917 nA at 0.8 V, lies 33 % above the 688 nA that the extracted ring needs for the target, against the 20 % required. At 0.7 V it gives 831 nA, 21 % above.
-- The ss lock point of 0.645 V lies 5 mV under the top of the range over which the pump's up and down currents match within 5 % at ss (0.31 to 0.65 V, Charge pump).
 - Icp is the mean of the pump's up and down currents at 0.5 V: 149.7 nA at tt, 108.8 nA at ss, 151.1 nA at ff. The loop gain (Icp times the gains) at ss is 0.379 of tt's and at ff 1.273 of it.
 
 The loop is designed at tt for a crossover of 3.28 kHz, a tenth of the reference, where the PFD's sampling delay takes 18 degrees. Over the margins of 45 to 70 degrees after the delay, the choice keeps those with at least 45 degrees at 1.3 times the gain and a lock within 40 reference periods at 0.7, 1.0 and 1.3 times, and takes the least worst lock time.
@@ -241,7 +239,7 @@ The spacings of the bench and of the estimate, in ns, at the reference edges aft
 
 The bench peaks 5 % higher and shrinks by about 13 % a period against about 14 % for the estimate, so it crosses the window one period later. tests/lock.test holds the estimate within 10 % of the bench's figure, which the same loop with twice or half the pump current misses (366 and 641 us).
 
-The same bench on the stage before the mend (main at 499f3e0) also locked in 549.3 us, with every spacing of the table within 40 ns of the one above. `cedryn pll` scales C1 and C2 with the VCO gain and keeps the crossover, the margin and the start in frequency, so the loop's behaviour in reference periods and the estimate stay the same. That run took 1342 CPU s, 1.79 s a ring period, for the same 752 ring periods. This run took 2.5 times as long, 2.3 times as much a time point, while other runs filled every core of the 8-core machine. The rise has not been separated from that load (doc/budget.md, Lock bench). tests/lock.test holds the estimate within 10 % of the bench's figure, which the same loop with twice or half the pump current misses (366 and 641 us).
+The same bench on the stage before the mend (main at 499f3e0) also locked in 549.3 us, with every spacing of the table within 40 ns of the one above. `cedryn pll` scales C1 and C2 with the VCO gain and keeps the crossover, the margin and the start in frequency, so the loop's behaviour in reference periods and the estimate stay the same. That run took 1342 CPU s, 1.79 s a ring period, for the same 752 ring periods. This run took 2.5 times as long, 2.3 times as much a time point, while other runs filled every core of the 8-core machine. The rise has not been separated from that load (doc/budget.md, Lock bench).
 
 ## Offset at ff
 
@@ -270,6 +268,6 @@ The runs below are on the extracted ring of the mended stage with the code of 53
 ## Open points between the parts
 
 - Rule R2-3 asks for Icp at least 1000 times the worst leakage of the pump, its switches and the V-to-I at ff, 85 C and 1.2 V. The pump's own worst leakage into OUT is 141.1 pA there, and the pump bench gives Icp over it as 1025 (Charge pump, above), 2.5 % over the rule. The V-to-I's input is a MOS gate, and the bench reads no current into VCTRL, because the kit's models hold no gate tunnelling. Its 3.5 nA of leakage into IOUT flows into the ring's control pin, not out of the filter, so it adds to the offset current rather than to the static phase offset. `cedryn pll` is to count the filter-side leakage only; this reading of the rule is the project's and is written down here so that it can be argued.
-- The pump reaches 108 to 109 nA at ss, 0.9 V and -40 C against 150 nA at tt and ff, and its up and down currents match within 5 % only over 0.31 to 0.65 V at ss. The V-to-I puts the ss lock point near 0.62 V, inside that range but close to its top.
-- The V-to-I's slope at each corner's lock point (about 3.5 uA/V at tt, 2.9 at ss and 1.0 at ff, 85 C) spreads far more than the plus and minus 30 % of the VCO gain over which `cedryn pll` chooses its margin, though the ring's higher gain at ff offsets part of it. The loop gain over the corners has not been worked out.
+- The pump reaches 108 to 109 nA at ss, 0.9 V and -40 C against 150 nA at tt and ff, and its up and down currents match within 5 % only over 0.31 to 0.65 V at ss. The ss lock point, 0.645 V (Loop values), lies 5 mV under the top of that range.
+- The V-to-I's slope at each corner's lock point and the ring's gain per current together set the loop gain at ss and ff (Loop values). The ss gain lies outside the plus and minus 30 % of tt's over which `cedryn pll` chooses its margin. The margins at the ss and ff gains come from `cedryn pll`'s own model of the loop, not from a lock bench run.
 - The parts have run together only in the lock bench at tt. No corner other than tt and no mismatch sample of the loop has been run.

@@ -174,7 +174,7 @@ A margin is the distance from the figure to the bound in the row's own unit: poi
 - The area does not grow steadily with size, because the channel's track count follows where the stubs fall. M2 at 2/6 um gives 427.3 um2 against 449.5 um2 at 2/4 um.
 - The fight's parts scale by the tables' kp, which has held the whole stage charge within 2.5 % for MRP at 1/2 um and MRN at 0.5/0.7 um (tests/current.test), but a single part by up to a factor of 2.5. No candidate other than today's has been compared with an extracted ring.
 - The fight's rest is held at today's sizes. At ff it is 0.414 uA of the 3.296 uA, so a candidate with other latch devices is judged there with today's latch fight.
-- The charge run's currents start at 247 nA at ss and sf on the mended stage (157 nA before the mend), so a candidate whose QB slope puts it below that at ss is refused, never extrapolated.
+- The charge run's currents start at 247 nA at ss and sf on the mended stage, so a candidate whose QB slope puts it below that at ss is refused, never extrapolated.
 - The supply row is predicted at the 1 MHz current alone, while its figure is the worst of the sweeps at Ictrl,min, the 1 MHz current and Ictrl,max. On the mended stage at ss the sweep at Ictrl,max gives 7.86 %, 3.67 points above the prediction of 4.19 %. The guard does not cover that sweep, so `cedryn size` can choose a stage that misses the row at Ictrl,max.
 - The ring current runs 5 to 7 % low against the extracted ring, from wiring that the estimate does not hold (Where the error comes from). A candidate's predicted current should be read with that margin.
 - One `cedryn rows` of every row took 0.3 CPU s for today's stage before the ring current. The ring current at its three corners took 0.26 s more, timed alone with `clock clicks` on a shared machine.
