@@ -208,7 +208,7 @@ proc ring::supply_bench {runner} {
             set spent [expr {$spent + [dict get $result cpu]}]
             dict set results $supply $result
         }
-        dict set sweeps $point [dict create {*}[concat {*}[lmap supply $supplies {list $supply [dict get $results $supply]}]]]
+        dict set sweeps $point $results
     }
 
     ring::value ictrl_set_na [expr {[dict get $currents mid] * 1e9}]

@@ -640,27 +640,28 @@ proc cedryn::reset::period_decide {trial reference} {
 proc cedryn::reset::period_run {context name reference} {
     variable ictrl
     set settings [cedryn::ring::settings $ictrl reset]
-    set netlist [file join [dict get $context dir] $name netlist.spice]
-    set folder [cedryn::ring::prepare [dict replace $context netlist $netlist] $name $settings {} ring.sp]
-    period_netlist [dict get $context stage] [dict get $context ring] [dict get $context vdd] $reference $netlist
-    set data [cedryn::ring::finish $folder $settings [launch $folder]]
-    set result [cedryn::ring::analyse $data $settings [dict get $context vdd]]
+    set result [period_attempt $context $name $reference $settings]
     set cpu [dict get $result cpu]
 
     # A main size slower than the expected delay runs out of time while it still runs,
     # so it is run once more at the length its own period asks, as the benches do
     set longer [cedryn::ring::longer $settings $result reset]
     if {$longer ne ""} {
-        set folder [cedryn::ring::prepare [dict replace $context netlist $netlist] $name $longer {} ring.sp]
-        period_netlist [dict get $context stage] [dict get $context ring] [dict get $context vdd] $reference $netlist
-        set data [cedryn::ring::finish $folder $longer [launch $folder]]
-        set result [cedryn::ring::analyse $data $longer [dict get $context vdd]]
+        set result [period_attempt $context $name $reference $longer]
         set cpu [expr {$cpu + [dict get $result cpu]}]
         dict set result rerun 1
     }
     dict incr [namespace current]::pool finished
     dict set [namespace current]::pool cpu [expr {[pool_get cpu] + $cpu}]
     return $result
+}
+
+proc cedryn::reset::period_attempt {context name reference settings} {
+    set netlist [file join [dict get $context dir] $name netlist.spice]
+    set folder [cedryn::ring::prepare [dict replace $context netlist $netlist] $name $settings {} ring.sp]
+    period_netlist [dict get $context stage] [dict get $context ring] [dict get $context vdd] $reference $netlist
+    set data [cedryn::ring::finish $folder $settings [launch $folder]]
+    return [cedryn::ring::analyse $data $settings [dict get $context vdd]]
 }
 
 # The trial ring and its reference at one MRP size, each resized in both halves
